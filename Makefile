@@ -1,0 +1,63 @@
+SIGNOFF_CONFIG := signoff/ilcm.toml
+CORNER ?= tt
+CORNERS := tt ss ff
+PYTHON ?= python3
+
+.PHONY: all rtl test test-model test-rtl lint loop ring signoff flicker checks smoke-ftl lock clean
+
+all: rtl
+
+# the wrapper goes first, so that the filter inherits its time unit
+rtl: build/rtl/ftl_cosim.vvp
+
+build/rtl/ftl_cosim.vvp: bench/cosim/ftl_cosim.sv rtl/ilcm_ftl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+test: test-model test-rtl
+
+test-model:
+	$(PYTHON) -m pytest -q
+
+test-rtl:
+	tests/rtl/run.sh
+
+lint:
+	verilator --lint-only -Wall rtl/ilcm_ftl.sv
+	verilator --lint-only -Wall bench/cosim/ftl_cosim.sv rtl/ilcm_ftl.sv
+
+# one bench at one corner, through the sign-off command
+loop ring: rtl
+	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+# flicker fit of single devices at the three corners
+flicker:
+	for corner in $(CORNERS); do \
+	  tclsh bench/flicker.tcl $$corner build/flicker/$$corner && \
+	  PYTHONPATH=model $(PYTHON) -m nukilcm.flicker build/flicker/$$corner || exit 1; \
+	done
+
+# block benches outside sign-off, one corner at a time
+checks:
+	tclsh bench/divider_check.tcl $(CORNER)
+	tclsh bench/spd_check.tcl $(CORNER)
+	tclsh bench/bias_check.tcl $(CORNER)
+	tclsh bench/inject_check.tcl $(CORNER)
+
+# a missing .vvp hangs ngspice, hence the time limit
+smoke-ftl: build/rtl/ftl_cosim.vvp
+	mkdir -p build/cosim
+	echo 'set num_threads=1' > build/cosim/.spiceinit
+	SPICE_USERINIT_DIR=build/cosim timeout 120 ngspice -b bench/cosim/ftl_smoke.sp > build/cosim/ftl_smoke.log 2>&1
+	grep -q '^code_after = 33$$' build/cosim/ftl_smoke.log
+	grep -q '^steps_up = 1$$' build/cosim/ftl_smoke.log
+
+# copy of the locked limits, never run in CI
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A run marked *not yet run* has no result behind it.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
+     - blocks lock, bandwidth, model agreement
+     - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``). Phase steps of both signs in the ``loop`` bench. The logic-bench case at beta 0.25 is not yet run (no logic bench).
+   * - R2
+     - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
+     - blocks spur
+     - The detector samples the tap of n4, with clocks from the replica one stage before the pulse.
+     - ``loop`` bench spur row. The window offset is measured by ``inject_check``.
+   * - R3
+     - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
+     - blocks range_high, band_overlap
+     - Eight equal steps of about 7.8 % from seven graded capacitors, thermometer coded, and a DAC span of about 9.5 %.
+     - ``ring`` bench at every corner. The crossings are not yet run.
+   * - R4
+     - A 64-cycle count resolves 1.56 %, so the band search can end 17 LSB off and the loop never locks.
+     - blocks cold start, lock
+     - 256-cycle band windows, both bracketing bands compared, three measured-error code steps.
+     - Not yet run (no sequencer).
+   * - R5
+     - Keeping whichever bracketing band the search ends on strands the DAC at an end stop.
+     - blocks cold start
+     - The nearer band is kept, CODE is retried in the other band, and an end stop in TRACK hops bands.
+     - Not yet run (no sequencer).
+   * - R6
+     - Lock survives a ratio write and a missing reference.
+     - blocks logic bench
+     - A CTRL write clears lock and restarts, each TRACK window checks 256 plus or minus 1 divider edges, and the watchdog gates lock.
+     - Not yet run (no lock detector).
+   * - R7
+     - The transistor loop and CI exceed their time.
+     - blocks the 30 minute CI aim
+     - The transistor loop starts from preset codes and voltages for about 60 reference periods.
+     - CPU time of the ``loop`` bench at tt, recorded in the README.
+   * - R8
+     - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
+     - degrades the power margin
+     - The target is -78 dBc/Hz at 1 MHz at the worst corner.
+     - Not yet run (no model bench).
+   * - R9
+     - An inverting output buffer gives each phase a falling ring edge.
+     - departs from the specification
+     - The output buffer has two inverters.
+     - ``cells/outbuf.sp`` is non-inverting. The spacing bench is not yet run.
+   * - R10
+     - The process corners move more than mobility, so a spread estimated from mobility alone is too small.
+     - misleads design
+     - The spread is taken from the ring bench.
+     - ``ring`` bench prints the frequency at band 3, code 32 at every corner.
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - S1
+     - The bias start-up is never simulated, so a bias that stays off passes every row.
+     - blocks start-up
+     - The bias bench ramps the supply from zero with every node discharged.
+     - ``bias_check`` at every corner and crossing.
+   * - S2
+     - The detector window is centred one stage before the pulse start, not on n4's edge at zero error, so tracking rests 0.20 to 0.26 % off.
+     - blocks spur
+     - The window is centred on n4's measured edge with injection on and zero frequency error.
+     - ``inject_check`` window offset at tt, ss and ff.
+   * - S3
+     - After a supply step the loop stays unlocked, because most causes of loss of lock start no restart.
+     - blocks relock
+     - Not built yet. The sequencer must restart on every cause of loss of lock, except while inj_off or override is set.
+     - Listed as pending.
+   * - S4
+     - A band hop can slip a whole ring cycle while lock stays asserted.
+     - silent phase slip
+     - Not built yet. Lock must be cleared and loss of lock asserted at the start of every hop, until a clean TRACK window follows.
+     - Listed as pending.
+   * - S5
+     - The spur row measures a chosen preset code, not a code where tracking comes to rest.
+     - spur row measures the wrong case
+     - Still open. The spur must be measured at the highest and lowest codes that the tracking loop holds.
+     - Listed as pending.
+   * - S6
+     - Lock is asserted on a free-running ring with injection off.
+     - false lock
+     - Not built yet. Lock needs injection on and a window without both early and late, and loss of lock clears lock.
+     - Listed as pending.

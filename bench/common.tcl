@@ -72,8 +72,7 @@ proc run_ngspice {dir deck} {
 }
 
 proc python_measure {module args} {
-    set env(PYTHONPATH) [file join $::root model]
-    if {[catch {exec env PYTHONPATH=[file join $::root model] python3 -m $module {*}$args} output]} {
+    if {[catch {exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m $module {*}$args} output]} {
         puts stderr $output
         exit 1
     }
@@ -154,7 +153,7 @@ Cwn4 n4 0 {1f*wire}
     foreach run $runs {
         lassign $run band code
         append deck "alterparam band=$band\nalterparam code=$code\nreset\n"
-        append deck "tran 2p 3.6n 0 2p\n"
+        append deck "tran 2p 4.8n 0 2p\n"
         append deck "let first = 0\nlet last = -1\n"
         append deck "meas tran first when v(ph0)=$half rise=4\n"
         append deck "meas tran last when v(ph0)=$half rise=12\n"

@@ -35,7 +35,8 @@ def loop_figures(table, vdd, ratio, reference_frequency, steps, window=10):
     if len(reference_edges) < window + 2:
         raise MeasurementError(f"only {len(reference_edges)} reference edges")
     lock = lock_figures(reference_edges, clock_edges, ratio, window=window)
-    start, stop = reference_edges[-window - 1], reference_edges[-1]
+    start = reference_edges[-window - 1]
+    stop = start + window / reference_frequency
     carrier = ratio * reference_frequency
     figures = {
         "locked": lock["locked"],

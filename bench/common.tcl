@@ -153,14 +153,40 @@ Cwn4 n4 0 {1f*wire}
     foreach run $runs {
         lassign $run band code
         append deck "alterparam band=$band\nalterparam code=$code\nreset\n"
-        append deck "tran 2p 4.8n 0 2p\n"
+        append deck "tran 2p 6n 0 2p\n"
         append deck "let first = 0\nlet last = -1\n"
-        append deck "meas tran first when v(ph0)=$half rise=4\n"
-        append deck "meas tran last when v(ph0)=$half rise=12\n"
-        append deck "let frequency = 8 / (last - first)\n"
+        append deck "meas tran first when v(ph0)=$half rise=3\n"
+        append deck "meas tran last when v(ph0)=$half rise=9\n"
+        append deck "let frequency = 6 / (last - first)\n"
         append deck "echo tune $band $code \$&frequency\n"
     }
     append deck "echo bench_complete\n.endc\n.end\n"
     write_file [file join $dir $name.sp] $deck
     return [run_ngspice $dir $name.sp]
+}
+
+# operating point of the bias and dac at one code, as .ic lines for the loop deck,
+# whose own operating point does not converge with the dynamic divider in it
+proc bias_point {settings code prefix} {
+    set dir [dict get $settings dir]
+    set deck "bias point at [dict get $settings corner]\n"
+    append deck ".include [dict get $settings header]\n"
+    append deck ".include [dict get $settings netlist]\n"
+    append deck "vring vring 0 {vdd}\n"
+    append deck [code_sources $code]
+    append deck "Xbias vring 0 vbn bias\nXidac vring 0 vbn d0 d1 d2 d3 d4 d5 vsn vsp idac\n"
+    append deck ".control\nop\nprint all > $dir/bias_point.txt\necho bench_complete\n.endc\n.end\n"
+    write_file [file join $dir bias_point.sp] $deck
+    run_ngspice $dir bias_point.sp
+    set text ""
+    foreach line [split [read_file [file join $dir bias_point.txt]] \n] {
+        if {[regexp {^\s*(x(?:bias|idac)\.\S+|vbn|vsn|vsp)\s*=\s*(\S+)} $line -> node value]} {
+            append text ".ic v($prefix$node)=$value\n"
+        }
+    }
+    if {![string match "*vsn)*" $text] || ![string match "*vsp)*" $text] || ![string match "*vbn)*" $text]} {
+        puts stderr "bias point lacks vbn, vsn or vsp, see $dir/bias_point.txt"
+        exit 1
+    }
+    return $text
 }

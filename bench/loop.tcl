@@ -58,11 +58,11 @@ append deck {Rsource source ref_pad 100
 }
 append deck [band_sources $band]
 append deck {
-* ratio 16, injection on, divider out of reset after 2 ns
+* ratio 16, injection on, divider out of reset after twelve ring cycles
 vr0 r0 0 {vdd}
 vr1 r1 0 0
 vinject inj_en 0 {vdd}
-vreset rst_n 0 pwl(0 0 2n 0 2.02n {vdd})
+vreset rst_n 0 pwl(0 0 3n 0 3.02n {vdd})
 
 Xilcm vdd vring 0 ref_pad inj_en rst_n r0 r1
 + band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5
@@ -89,10 +89,12 @@ Aftl \[dclk drst denable dearly dlate dload dp5 dp4 dp3 dp2 dp1 dp0\]
 Abridgeout \[dc5 dc4 dc3 dc2 dc1 dc0 dup ddown\] \[d5 d4 d3 d2 d1 d0 up down\] bridgeout
 .model bridgeout dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=10p t_fall=10p
 
-* ring preset mid-swing, with the phase error that the first edges leave
+* ring preset mid-swing, with the phase error that the first edges leave, and the bias
+* and dac at their operating point. Every other node starts discharged.
 .ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0
+[bias_point $settings $code xilcm.]
 .options method=trap
-.tran $max_step [format %.6e $stop] 0 $max_step
+.tran $max_step [format %.6e $stop] 0 $max_step uic
 .control
 run
 wrdata $dir/loop.txt v(ref) v(ph0) v(div) i(vdd) i(vring) v(early) v(late)

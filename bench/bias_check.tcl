@@ -1,0 +1,364 @@
+set corners {
+    tt {card TT vdd 0.700 temp 25 rscale 1.0 cscale 1.0}
+    ss {card SS vdd 0.665 temp 125 rscale 1.1 cscale 1.1}
+    ff {card FF vdd 0.735 temp -40 rscale 0.9 cscale 0.9}
+}
+set step_ps 2
+set ramp_ns 100
+set start_stop_ns 400
+set release_ns 20
+set release_stop_ns 150
+set start_tolerance 0.02
+set band 3
+
+# code sequence of the settling run, one step every 15 ns
+set window_ns 15
+set sequence {31 32 31 0 63 0}
+set steps {lsb_up 1 lsb_down 2 full_up 4 full_down 5}
+
+# ring starving gates besides the ring's own, in the pulse generator's replica chain
+set replica_stages 7
+
+proc fail {message} {
+    puts stderr "bias_check: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# arguments
+set corner [lindex $argv 0]
+if {![dict exists $corners $corner] || [llength $argv] % 2 == 0} {
+    fail "usage: tclsh bench/bias_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C?"
+}
+foreach key {card vdd temp rscale cscale} {
+    set $key [dict get $corners $corner $key]
+}
+set name $corner
+foreach {option value} [lrange $argv 1 end] {
+    set key [string range $option 1 end]
+    if {$key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
+        fail "unknown option $option $value"
+    }
+    set $key $value
+    append name _$key$value
+}
+set root [file normalize [file join [file dirname [info script]] ..]]
+set outdir [file join $root build bias_check $name]
+file mkdir $outdir
+set pdk /opt/pdk
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} { set pdk $env(PDK_ROOT) }
+set models $pdk/asap7/models/ngspice/7nm_$card.pm
+if {![file readable $models]} { fail "missing model file $models" }
+write_text $outdir/.spiceinit "set num_threads=1\nset ng_nomodcheck\nosdi $pdk/asap7/models/osdi/bsimcmg.osdi\n"
+set env(SPICE_USERINIT_DIR) $outdir
+foreach cell {bias idac ring_stage ring injector outbuf} {
+    if {![file readable $root/cells/$cell.sp]} { fail "missing cells/$cell.sp" }
+}
+
+proc header {title cells} {
+    global models temp vdd rscale cscale root
+    set text "* $title\n.include $models\n.temp $temp\n"
+    append text ".param vdd=$vdd rscale=$rscale cscale=$cscale wire=1\n.options method=trap\n"
+    foreach cell $cells { append text ".include $root/cells/$cell.sp\n" }
+    return $text
+}
+
+# bias and idac with the routes of the top level
+proc bias_circuit {} {
+    return "
+* bias and idac
+Xbias vdd 0 vbn bias
+Xidac vdd 0 vbn d0 d1 d2 d3 d4 d5 vsn vsp idac
+Cwvbn vbn 0 {1f*wire}
+Cwvsn vsn 0 {1f*wire}
+Cwvsp vsp 0 {1f*wire}
+"
+}
+
+# code lines, as static levels or as a sequence of steps
+proc code_levels {code} {
+    set text ""
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text "vd$bit d$bit 0 [expr {($code >> $bit) & 1 ? {{vdd}} : 0}]\n"
+    }
+    return $text
+}
+
+proc code_steps {} {
+    global sequence window_ns vdd
+    set text ""
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set previous [expr {([lindex $sequence 0] >> $bit) & 1 ? $vdd : 0}]
+        set points "0 $previous"
+        for {set k 1} {$k < [llength $sequence]} {incr k} {
+            set level [expr {([lindex $sequence $k] >> $bit) & 1 ? $vdd : 0}]
+            set edge [expr {$k * $window_ns}]
+            append points " ${edge}n $previous [expr {$edge + 0.03}]n $level"
+            set previous $level
+        }
+        append text "vd$bit d$bit 0 pwl($points)\n"
+    }
+    return $text
+}
+
+# stages held still, so their starving devices sit in triode with the full gate capacitance
+proc replica_load {} {
+    global replica_stages
+    set text "\n* pulse generator replicas, held still\n"
+    for {set k 1} {$k <= $replica_stages} {incr k} {
+        append text "Nreplican$k 0 vsn 0 0 nmos_lvt l=42n nfin=80\n"
+        append text "Nreplicap$k vdd vsp vdd vdd pmos_lvt l=42n nfin=120\n"
+    }
+    return $text
+}
+
+proc ring_load {} {
+    set text "\n* ring stages held still and the injectors\n"
+    for {set k 1} {$k <= 5} {incr k} {
+        append text "Nringn$k 0 vsn 0 0 nmos_lvt l=42n nfin=80\n"
+        append text "Nringp$k vdd vsp vdd vdd pmos_lvt l=42n nfin=120\n"
+        append text "Ninjector$k 0 vsn 0 0 nmos_lvt l=42n nfin=40\n"
+    }
+    return "$text[replica_load]"
+}
+
+proc ring_circuit {} {
+    global band
+    set text "\n* ring at band $band, injector off\n"
+    for {set k 1} {$k <= 7} {incr k} {
+        append text "vband$k band$k 0 [expr {$band >= $k ? {{vdd}} : 0}]\n"
+    }
+    append text "Xring vdd 0 vsn vsp band1 band2 band3 band4 band5 band6 band7 n0 n1 n2 n3 n4 ring\n"
+    append text "Xinjector 0 vsn 0 n0 injector\n"
+    append text "Cwn0 n0 0 {1f*wire}\nCwn1 n1 0 {1f*wire}\nCwn2 n2 0 {1f*wire}\nCwn3 n3 0 {1f*wire}\nCwn4 n4 0 {1f*wire}\n"
+    append text ".ic v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd} v(n4)=0\n"
+    return "$text[replica_load]"
+}
+
+# uniform puts the data on the time step's grid, for averages by sample count
+proc transient {stop vectors data {options ""} {uniform 0}} {
+    global step_ps
+    set text "\n.tran ${step_ps}p ${stop}n $options\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+    append text "let t_end = time\[length(time) - 1\]\necho \"t_end = \$&t_end\"\n"
+    if {$uniform} { append text "linearize $vectors\n" }
+    append text "wrdata $data $vectors\n.endc\n.end\n"
+    return $text
+}
+
+# decks
+set deck [header "bias start-up from a ${ramp_ns} ns supply ramp, every node discharged" {bias idac}]
+append deck "vdd vdd 0 pwl(0 0 ${ramp_ns}n {vdd})\n[bias_circuit]\n* code 32\n"
+append deck "vd0 d0 0 0\nvd1 d1 0 0\nvd2 d2 0 0\nvd3 d3 0 0\nvd4 d4 0 0\nRd5 d5 vdd 1\n"
+append deck [ring_load]
+append deck "\n.save v(vbn) v(vsn) @n.xbias.ndiode\[ids\]\n"
+append deck [transient $start_stop_ns "v(vbn) v(vsn) @n.xbias.ndiode\[ids\]" start.data uic]
+write_text $outdir/start.sp $deck
+
+set deck [header "bias released from its zero-current state at ${release_ns} ns" {bias idac}]
+append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 32][ring_load]"
+append deck "\n* hold vbn low and vbp high, then release\n"
+append deck "vhold hold 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.01}]n 0)\n"
+append deck "Sholdvbn vbn 0 hold 0 holdswitch\nSholdvbp xbias.vbp vdd hold 0 holdswitch\n"
+append deck ".model holdswitch sw vt=0.5 vh=0.01 ron=1 roff=1e15\n"
+append deck "\n.save v(vbn)\n"
+append deck [transient $release_stop_ns "v(vbn)" release.data uic]
+write_text $outdir/release.sp $deck
+
+set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bias idac}]
+append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 0][ring_load]\n"
+append deck "\n* reltol at 1e-5, as the default 1e-3 leaves steps 0.1 lsb off. Tighter current\n"
+append deck "* and voltage tolerances make some operating points fail at ff\n"
+append deck ".options reltol=1e-5\n\n"
+append deck ".control\nlet code = 0\nwhile code < 64\n  let rest = code\n  let bit = 0\n  while bit < 6\n"
+append deck "    let high = rest - 2 * floor(rest / 2)\n    let rest = floor(rest / 2)\n    let level = high * $vdd\n"
+append deck "    alter vd\$&bit dc = level\n    let bit = bit + 1\n  end\n  op\n"
+append deck "  let supply = -i(vdd)\n"
+append deck "  echo \"code \$&code \$&@n.xidac.nvsndiode\[ids\] \$&@n.xidac.nvspdiode\[ids\] \$&supply\"\n"
+append deck "  let code = code + 1\nend\necho sweep_complete\n.endc\n.end\n"
+write_text $outdir/sweep.sp $deck
+
+set stop [expr {$window_ns * [llength $sequence]}]
+set deck [header "idac steps [join $sequence { to }] every $window_ns ns, ring running" {bias idac ring_stage ring injector outbuf}]
+append deck "vdd vdd 0 {vdd}\n[bias_circuit]\n* code steps\n[code_steps][ring_circuit]"
+append deck [transient $stop "v(vsn) v(n0)" settle.data "" 1]
+write_text $outdir/settle.sp $deck
+
+# run two at a time, check each reached its end time
+proc run_decks {stems} {
+    global outdir
+    cd $outdir
+    while {[llength $stems] > 0} {
+        set batch [lrange $stems 0 1]
+        set stems [lrange $stems 2 end]
+        set channels {}
+        foreach stem $batch {
+            file delete $stem.log $stem.data
+            lappend channels $stem [open "|ngspice -b $stem.sp 2>@1" r]
+        }
+        foreach {stem channel} $channels {
+            write_text $stem.log [read $channel]
+            if {[catch {close $channel} message]} { fail "ngspice failed on $stem.sp: $message" }
+        }
+        foreach stem $batch {
+            set log [read_text $stem.log]
+            if {[regexp {\.tran\s+\S+\s+(\S+)n} [read_text $stem.sp] -> stop]} {
+                if {![regexp {t_end = (\S+)} $log -> t_end]} { fail "$stem.log: no end time" }
+                if {$t_end < $stop * 1e-9 * (1 - 1e-4)} { fail "$stem.sp stopped at $t_end s of $stop ns" }
+                if {![file exists $stem.data]} { fail "missing $stem.data" }
+            } elseif {![string match *sweep_complete* $log]} {
+                fail "$stem.sp did not finish, see $stem.log"
+            }
+        }
+    }
+}
+
+proc read_data {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    set names [lindex $lines 0]
+    set columns {}
+    foreach column $names { dict set columns $column {} }
+    foreach line [lrange $lines 1 end] {
+        foreach column $names value $line { dict lappend columns $column $value }
+    }
+    return $columns
+}
+
+proc number {value what} {
+    if {![string is double -strict $value]} { fail "no value for $what" }
+    return $value
+}
+
+# time after start until the trace stays within a fraction of its final value
+proc settle_time {times values start tolerance} {
+    set final [lindex $values end]
+    set last $start
+    foreach t $times v $values {
+        if {$t > $start && abs($v - $final) > $tolerance * abs($final)} { set last $t }
+    }
+    return [expr {$last - $start}]
+}
+
+# rising crossings by linear interpolation
+proc rising {times values level} {
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$v0 < $level && $v1 >= $level} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+run_decks {start release sweep settle}
+set results {}
+
+# start-up
+set columns [read_data $outdir/start.data]
+set times [dict get $columns time]
+set start [settle_time $times [dict get $columns v(vbn)] [expr {$ramp_ns * 1e-9}] $start_tolerance]
+set ibias [number [lindex [dict get $columns @n.xbias.ndiode\[ids\]] end] ibias]
+set settled [settle_time $times [dict get $columns v(vbn)] 0 $start_tolerance]
+lappend results bias_start_ns [format %.2f [expr {$start * 1e9}]] bias_settled_ns [format %.2f [expr {$settled * 1e9}]]
+lappend results ibias_ua [format %.3f [expr {$ibias * 1e6}]]
+set columns [read_data $outdir/release.data]
+set release [settle_time [dict get $columns time] [dict get $columns v(vbn)] [expr {$release_ns * 1e-9}] $start_tolerance]
+lappend results bias_release_ns [format %.2f [expr {$release * 1e9}]]
+
+# code sweep
+set table "code,iref_ua,ivsp_ua,supply_ua\n"
+foreach line [split [read_text $outdir/sweep.log] \n] {
+    if {[regexp {^code (\S+) (\S+) (\S+) (\S+)} $line -> code nmos pmos supply]} {
+        set code [expr {int([number $code code])}]
+        set iref($code) [expr {[number $nmos "iref at code $code"] * 1e6}]
+        set ivsp($code) [expr {-[number $pmos "vsp diode current at code $code"] * 1e6}]
+        set isupply($code) [expr {[number $supply "supply at code $code"] * 1e6}]
+        append table [format "%d,%.4f,%.4f,%.3f\n" $code $iref($code) $ivsp($code) $isupply($code)]
+    }
+}
+for {set code 0} {$code < 64} {incr code} {
+    if {![info exists iref($code)]} { fail "sweep.log has no result for code $code" }
+}
+write_text $outdir/sweep.csv $table
+set lsb [expr {($iref(63) - $iref(0)) / 63}]
+set lsb_vsp [expr {($ivsp(63) - $ivsp(0)) / 63}]
+set monotonic 1
+set dnl_worst 0
+for {set code 1} {$code < 64} {incr code} {
+    set step [expr {$iref($code) - $iref([expr {$code - 1}])}]
+    if {$step <= 0} { set monotonic 0 }
+    set dnl [expr {$step / $lsb - 1}]
+    if {abs($dnl) > abs($dnl_worst)} { set dnl_worst $dnl }
+}
+lappend results iref_0_ua [format %.3f $iref(0)] iref_32_ua [format %.3f $iref(32)] iref_63_ua [format %.3f $iref(63)]
+lappend results lsb_pct [format %.4f [expr {100 * $lsb / $iref(32)}]] dnl_worst_lsb [format %+.3f $dnl_worst] monotonic $monotonic
+lappend results ivsp_32_ua [format %.3f $ivsp(32)] lsb_vsp_pct [format %.4f [expr {100 * $lsb_vsp / $ivsp(32)}]]
+lappend results supply_32_ua [format %.2f $isupply(32)] supply_63_ua [format %.2f $isupply(63)]
+
+# settling, on vsn averaged over one ring period to remove the ring's ripple
+set columns [read_data $outdir/settle.data]
+set times [dict get $columns time]
+set values [dict get $columns v(vsn)]
+set edges [rising $times [dict get $columns v(n0)] [expr {$vdd / 2}]]
+set early {}
+foreach edge $edges { if {$edge > 3e-9 && $edge < $window_ns * 1e-9} { lappend early $edge } }
+if {[llength $early] < 10} { fail "ring not running before the first step" }
+set period [expr {([lindex $early end] - [lindex $early 0]) / ([llength $early] - 1)}]
+lappend results ring_ghz [format %.4f [expr {1e-9 / $period}]]
+set average {}
+set sum 0.0
+set first 0
+foreach t $times v $values {
+    set sum [expr {$sum + $v}]
+    while {[lindex $times $first] < $t - $period} {
+        set sum [expr {$sum - [lindex $values $first]}]
+        incr first
+    }
+    lappend average [expr {$sum / ([llength $average] + 1 - $first)}]
+}
+for {set k 0} {$k < [llength $sequence]} {incr k} {
+    set end [expr {($k + 1) * $window_ns * 1e-9}]
+    set total 0.0
+    set count 0
+    foreach t $times a $average {
+        if {$t > $end - 3e-9 && $t <= $end} { set total [expr {$total + $a}]; incr count }
+    }
+    set final($k) [expr {$total / $count}]
+}
+set lsb_volts [expr {abs($final(4) - $final(3)) / 63}]
+foreach {step k} $steps {
+    set begin [expr {$k * $window_ns * 1e-9}]
+    set last $begin
+    foreach t $times a $average {
+        if {$t > $begin && $t < $begin + ($window_ns - 3) * 1e-9 && abs($a - $final($k)) > 0.5 * $lsb_volts} { set last $t }
+    }
+    set settle($step) [expr {($last - $begin) * 1e9}]
+}
+lappend results vsn_lsb_uv [format %.1f [expr {$lsb_volts * 1e6}]]
+lappend results settle_lsb_ns [format %.2f [expr {max($settle(lsb_up), $settle(lsb_down))}]]
+lappend results settle_full_ns [format %.2f [expr {max($settle(full_up), $settle(full_down))}]]
+foreach {step k} $steps {
+    lappend results settle_${step}_ns [format %.2f $settle($step)]
+}
+
+set report "corner = $name\n"
+foreach {key value} $results { append report "$key = $value\n" }
+write_text $outdir/results.txt $report
+puts -nonewline $report
+puts "results in $outdir/results.txt"

@@ -23,7 +23,15 @@ foreach band {0 1 2 3 4 5 6 7} {
     lappend runs [list $band 32]
 }
 set band [python_measure nukilcm.tuning band [tune_ring $settings tune_bands $runs] $target]
-set code [python_measure nukilcm.tuning code [tune_ring $settings tune_codes [list [list $band 0] [list $band 63]]] $band $target]
+set estimate [python_measure nukilcm.tuning code [tune_ring $settings tune_codes [list [list $band 0] [list $band 63]]] $band $target]
+
+# the code is not linear in frequency over the span, so measure the codes around the
+# estimate and keep the nearest: the injection holds only about 0.2 % of error
+set runs {}
+for {set code [expr {max(0, $estimate - 3)}]} {$code <= min(63, $estimate + 3)} {incr code} {
+    lappend runs [list $band $code]
+}
+set code [python_measure nukilcm.tuning nearest [tune_ring $settings tune_near $runs] $band $target]
 puts "preset_band = $band"
 puts "preset_code = $code"
 

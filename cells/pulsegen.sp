@@ -16,7 +16,7 @@ Xreplica8 vdd vss vsn vsp tap7 tap8 band1 band2 band3 band4 band5 band6 band7 ri
 * replica loads
 * trim taps 3 to 7 so that the six stages from tap 2 to tap 8 last 0.58 ring periods
 * tap 2 carries more, which opens the sampling window to 26 ps, tap 8 stands in for a next stage
-Cload2 tap2 vss {2.7f*cscale}
+Cload2 tap2 vss {5.0f*cscale}
 Cload3 tap3 vss {0.5f*cscale}
 Cload4 tap4 vss {0.5f*cscale}
 Cload5 tap5 vss {0.5f*cscale}

@@ -19,7 +19,7 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``). Phase steps of both signs in the ``loop`` bench. The logic-bench case at beta 0.25 is not yet run (no logic bench).
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt. The logic-bench case at beta 0.25 is not yet run (no logic bench).
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
@@ -69,6 +69,8 @@ Findings on the plan
 Cases from a second reading
 ---------------------------
 
+These cases were found by reading the plan a second time, without simulation.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 12 30 22
@@ -81,13 +83,13 @@ Cases from a second reading
    * - S1
      - The bias start-up is never simulated, so a bias that stays off passes every row.
      - blocks start-up
-     - The bias bench ramps the supply from zero with every node discharged.
-     - ``bias_check`` at every corner and crossing.
+     - The bias has a three-device start-up circuit. The bias bench ramps the supply from zero with every node discharged, and releases a bias held at zero current.
+     - ``bias_check`` at tt, ss, ff and the crossings, run outside CI: vbn settles before the ramp ends, and a released zero state starts within 2.3 ns. The row in the model bench waits for that bench.
    * - S2
      - The detector window is centred one stage before the pulse start, not on n4's edge at zero error, so tracking rests 0.20 to 0.26 % off.
      - blocks spur
      - The window is centred on n4's measured edge with injection on and zero frequency error.
-     - ``inject_check`` window offset at tt, ss and ff.
+     - ``inject_check`` at tt: the tap of n4 sits 0.2 ps before the window centre in lock at zero error, after both clocks were passed through two copies of the tap buffer. Not yet rerun at ss and ff.
    * - S3
      - After a supply step the loop stays unlocked, because most causes of loss of lock start no restart.
      - blocks relock
@@ -108,3 +110,20 @@ Cases from a second reading
      - false lock
      - Not built yet. Lock needs injection on and a window without both early and late, and loss of lock clears lock.
      - Listed as pending.
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - change
+     - reason
+     - test or run
+   * - The band reaches ``ring_stage``, ``ring`` and ``pulsegen`` as seven thermometer lines, band1 to band7, decoded in the logic, in place of b0 to b2.
+     - A decoder in every ring stage and replica stage would add about 150 devices to the transistor loop.
+     - ``ring`` bench, all eight bands.
+   * - The detector's clocks pass through two copies of the tap buffer.
+     - The detector sees n4 behind its tap buffer, 17 ps after the ring node at tt, which put the window off centre.
+     - ``inject_check`` window offset.

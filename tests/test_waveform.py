@@ -185,3 +185,13 @@ def test_preset_rejects_a_band_that_falls_with_the_code():
     table[(2, 63)], table[(2, 0)] = table[(2, 0)], table[(2, 63)]
     with pytest.raises(waveform.MeasurementError):
         tuning.preset_code(table, 2, 3.5e9)
+
+
+@pytest.mark.parametrize("offset", [-1, 1])
+def test_nearest_code_of_a_refined_search(offset):
+    from nukilcm import tuning
+
+    table = {(4, code): 4.0e9 * (1 + 0.0015 * (code - 40 - offset)) for code in range(37, 44)}
+    assert tuning.nearest_code(table, 4, 4.0e9) == 40 + offset
+    with pytest.raises(waveform.MeasurementError):
+        tuning.nearest_code(table, 5, 4.0e9)

@@ -45,6 +45,14 @@ def preset_code(table, band, target):
     return min(63, max(0, round(63 * (target - low) / (high - low))))
 
 
+def nearest_code(table, band, target):
+    """Of the codes measured in one band, the one whose frequency lies nearest the target."""
+    codes = [code for measured_band, code in table if measured_band == band]
+    if not codes:
+        raise MeasurementError(f"no code measured in band {band}")
+    return min(codes, key=lambda code: abs(table[(band, code)] - target))
+
+
 def main(arguments):
     if len(arguments) == 1:
         print_figures(tuning_figures(read_tuning_log(arguments[0])))
@@ -53,8 +61,11 @@ def main(arguments):
     elif len(arguments) == 4 and arguments[0] == "code":
         table = read_tuning_log(arguments[1])
         print(preset_code(table, int(arguments[2]), float(arguments[3])))
+    elif len(arguments) == 4 and arguments[0] == "nearest":
+        table = read_tuning_log(arguments[1])
+        print(nearest_code(table, int(arguments[2]), float(arguments[3])))
     else:
-        raise SystemExit("usage: python3 -m nukilcm.tuning LOG | band LOG TARGET | code LOG BAND TARGET")
+        raise SystemExit("usage: python3 -m nukilcm.tuning LOG | band LOG TARGET | code LOG BAND TARGET | nearest LOG BAND TARGET")
 
 
 if __name__ == "__main__":

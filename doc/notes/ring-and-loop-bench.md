@@ -15,3 +15,7 @@ The spur was first taken between two measured reference edges. The span then dif
 ## Phase offset near a reference edge
 
 Each period's phase offset was the time from the reference edge to the first ph0 edge after it. In lock that offset sits near a whole ring period (231 ps of 250 ps at tt), so a small disturbance could move the edge across the reference edge, count it in the wrong period and show a jump of a whole ring period. Each period's window now starts half a ring period before the circular mean of the offsets.
+
+## Preset code off by half a percent
+
+With the DAC span raised to about 9.8 % of frequency, the loop bench's preset came from a straight line between codes 0 and 63. The ring's frequency is concave in the code, so code 41 at band 4 ran 0.45 % fast at tt, beyond the roughly 0.2 % that the injection holds, and the loop slipped a cycle every 12 reference periods in the first whole sign-off run. The bench now measures the seven codes around the straight-line estimate and keeps the nearest.

@@ -19,7 +19,7 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt. The logic-bench case at beta 0.25 is not yet run (no logic bench).
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench, and 0.24 and 0.36 in the transistor loop at its preset code, a difference still open. The logic-bench case at beta 0.25 is not yet run (no logic bench).
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
@@ -49,7 +49,7 @@ Findings on the plan
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
      - The transistor loop starts from preset codes and voltages for about 60 reference periods.
-     - CPU time of the ``loop`` bench at tt, recorded in the README.
+     - A 20-period transistor loop at tt took 7.3 minutes before the 60-period bench was written. The 60-period ``loop`` bench takes about 12 CPU-minutes a corner, and the whole sign-off run 13 minutes on 8 cores (README).
    * - R8
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
      - degrades the power margin
@@ -89,7 +89,7 @@ These cases were found by reading the plan a second time, without simulation.
      - The detector window is centred one stage before the pulse start, not on n4's edge at zero error, so tracking rests 0.20 to 0.26 % off.
      - blocks spur
      - The window is centred on n4's measured edge with injection on and zero frequency error.
-     - ``inject_check`` at tt: the tap of n4 sits 0.2 ps before the window centre in lock at zero error, after both clocks were passed through two copies of the tap buffer. Not yet rerun at ss and ff.
+     - ``inject_check`` in lock at zero error, after both clocks were passed through two copies of the tap buffer: the tap of n4 sits +0.57 ps from the window centre at tt, -4.8 ps at ss and +2.3 ps at ff, inside tdz of 13 ps. The rest points at ss and ff are therefore not yet symmetric about zero error.
    * - S3
      - After a supply step the loop stays unlocked, because most causes of loss of lock start no restart.
      - blocks relock

@@ -125,4 +125,4 @@ No ring or loop bench, no noise (`.noise` of the idac's devices into the starvin
 
 ## DAC span too small for the ring
 
-With an LSB of 0.15 % of I_ref, the ring bench at tt measured an LSB of 0.045 % of the ring's frequency and an overlap of -188 MHz between adjacent bands. The ring is only partly starved: its frequency moves by about a quarter to a third of the starving current (0.30 % of frequency for 1.3 % of current with ideal gate voltages at tt, band 3). The DAC units were raised from 2/32 to 7/32 of the bias current, and the base from 44/32 to 49/32 so that code 32 stays near 84 uA. The LSB is now about 0.5 % of I_ref, and the ring bench's figures are in the README. The bias bench figures above were taken before this change and have not been rerun. A ring that follows its starving current more closely, with stronger inverter devices against smaller starving devices, would restore the smaller LSB and is left for later work.
+With an LSB of 0.15 % of I_ref, the ring bench at tt measured an LSB of 0.045 % of the ring's frequency and an overlap of -188 MHz between adjacent bands. The ring is only partly starved: its frequency moves by about a quarter to a third of the starving current (0.30 % of frequency for 1.3 % of current with ideal gate voltages at tt, band 3). The DAC units were raised from 2/32 to 7/32 of the bias current, and the base from 44/32 to 49/32 so that code 32 stays near 84 uA. The LSB is now about 0.5 % of I_ref, and the ring bench's figures are in the README. The bias bench figures above were taken before this change. Rerun at tt after it, the bench gives I_ref of 70.3, 84.4 and 97.7 uA at codes 0, 32 and 63, an LSB of 0.514 % of I_ref, a worst DNL of -0.025 LSB, monotonic, one-LSB and full-scale settling of 2.7 and 5.3 ns, and 258 uA of supply at code 32. It has not been rerun at ss and ff. A ring that follows its starving current more closely, with stronger inverter devices against smaller starving devices, would restore the smaller LSB and is left for later work.

@@ -19,24 +19,7 @@ set steps {lsb_up 1 lsb_down 2 full_up 4 full_down 5}
 # ring starving gates besides the ring's own, in the pulse generator's replica chain
 set replica_stages 7
 
-proc fail {message} {
-    puts stderr "bias_check: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] text.tcl]
 
 # arguments
 set corner [lindex $argv 0]

@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] text.tcl]
 
 proc need_env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -36,18 +37,6 @@ proc deck_preamble {settings title} {
     return $text
 }
 
-proc write_file {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
-
-proc read_file {path} {
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
 
 # ngspice can stop a transient early and still exit 0, so every deck echoes a
 # marker after its last analysis and the log must hold it
@@ -57,7 +46,7 @@ proc run_ngspice {dir deck} {
         puts stderr "ngspice failed on $deck: $message"
         exit 1
     }
-    set text [read_file $log]
+    set text [read_text $log]
     if {![string match "*bench_complete*" $text]} {
         puts stderr "ngspice did not finish $deck, see $log"
         exit 1
@@ -161,7 +150,7 @@ Cwn4 n4 0 {1f*wire}
         append deck "echo tune $band $code \$&frequency\n"
     }
     append deck "echo bench_complete\n.endc\n.end\n"
-    write_file [file join $dir $name.sp] $deck
+    write_text [file join $dir $name.sp] $deck
     return [run_ngspice $dir $name.sp]
 }
 
@@ -176,10 +165,10 @@ proc bias_point {settings code prefix} {
     append deck [code_sources $code]
     append deck "Xbias vring 0 vbn bias\nXidac vring 0 vbn d0 d1 d2 d3 d4 d5 vsn vsp idac\n"
     append deck ".control\nop\nprint all > $dir/bias_point.txt\necho bench_complete\n.endc\n.end\n"
-    write_file [file join $dir bias_point.sp] $deck
+    write_text [file join $dir bias_point.sp] $deck
     run_ngspice $dir bias_point.sp
     set text ""
-    foreach line [split [read_file [file join $dir bias_point.txt]] \n] {
+    foreach line [split [read_text [file join $dir bias_point.txt]] \n] {
         if {[regexp {^\s*(x(?:bias|idac)\.\S+|vbn|vsn|vsp)\s*=\s*(\S+)} $line -> node value]} {
             append text ".ic v($prefix$node)=$value\n"
         }

@@ -11,24 +11,7 @@ set points {half 0.5 full 1.0}
 set sweep "dec 20 1k 100meg"
 set sweep_points 101
 
-proc fail {message} {
-    puts stderr "flicker: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] text.tcl]
 
 proc model_card {text name} {
     set card {}

@@ -15,24 +15,7 @@ set sweep_errors {-0.20 -0.16 -0.12 -0.08 -0.04 0.00 0.04 0.08 0.12 0.16 0.20}
 set sweep_periods 28
 set sweep_average 4
 
-proc fail {message} {
-    puts stderr "inject_check: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] text.tcl]
 
 # arguments
 lassign $argv corner what

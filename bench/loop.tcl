@@ -110,7 +110,7 @@ echo bench_complete
 .endc
 .end
 "
-write_file [file join $dir loop.sp] $deck
+write_text [file join $dir loop.sp] $deck
 run_ngspice $dir loop.sp
 
 set step_arguments {}

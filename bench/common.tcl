@@ -38,8 +38,9 @@ proc deck_preamble {settings title} {
 }
 
 
-# ngspice can stop a transient early and still exit 0, so every deck echoes a
-# marker after its last analysis and the log must hold it
+# every deck echoes a marker at the end of its control script. ngspice can stop a
+# transient early and still exit 0 and reach the marker, so each bench also checks
+# its measures or the transient's end time
 proc run_ngspice {dir deck} {
     set log [file join $dir [file rootname $deck].log]
     if {[catch {exec ngspice -b [file join $dir $deck] >& $log} message]} {

@@ -118,4 +118,4 @@ foreach step $steps {
     lassign $step name period size
     lappend step_arguments --step $name:$period
 }
-puts [python_measure nukilcm.loop $dir/loop.txt --vdd $vdd --ratio $ratio {*}$step_arguments --offsets $dir/offsets.txt]
+puts [python_measure nukilcm.loop $dir/loop.txt --vdd $vdd --ratio $ratio --stop $stop {*}$step_arguments --offsets $dir/offsets.txt]

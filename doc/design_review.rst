@@ -19,7 +19,7 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench, and 0.24 and 0.36 in the transistor loop at its preset code, a difference still open. The logic-bench case at beta 0.25 is not yet run (no logic bench).
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench, and 0.12 and 0.33 in the transistor loop at its preset code, a difference still open. The logic-bench case at beta 0.25 is not yet run (no logic bench).
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur

@@ -16,19 +16,24 @@ from nukilcm.waveform import (
 COLUMNS = ["ref", "ph0", "div", "supply", "ring_supply", "early", "late"]
 
 
-def step_response(offsets, step_period):
+def step_response(offsets, step_period, count=6):
     """Share of a reference phase step removed each period, from the phase offsets
-    that follow the step. The first offset after the step holds the whole step."""
-    settled = np.nanmedian(offsets[step_period + 8 : step_period + 12])
-    errors = offsets[step_period : step_period + 6] - settled
-    ratios = errors[1:] / errors[:-1]
-    ratios = ratios[np.isfinite(ratios) & (np.abs(errors[:-1]) > 1e-12)]
+    that follow the step.
+
+    Successive differences of an exponential settling fall by the same ratio
+    whatever its final value, so no settled offset is needed.
+    """
+    differences = np.diff(offsets[step_period : step_period + count])
+    ratios = differences[1:] / differences[:-1]
+    ratios = ratios[np.isfinite(ratios) & (np.abs(differences[:-1]) > 1e-15)]
     if len(ratios) == 0:
         return math.nan
     return float(1 - np.median(ratios))
 
 
-def loop_figures(table, vdd, ratio, reference_frequency, steps, window=10):
+def loop_figures(table, vdd, ratio, reference_frequency, steps, stop, window=10):
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"the run stopped at {table['time'][-1]:.4e} s of {stop:.4e} s")
     half = vdd / 2
     reference_edges = crossings(table["time"], table["ref"], half, rising=True)
     clock_edges = crossings(table["time"], table["ph0"], half, rising=True)
@@ -67,6 +72,7 @@ def main():
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--ratio", type=int, default=16)
     parser.add_argument("--reference", type=float, default=250e6)
+    parser.add_argument("--stop", type=float, required=True, help="end time of the transient")
     parser.add_argument("--step", action="append", default=[], help="NAME:PERIOD of a phase step")
     parser.add_argument("--offsets", help="file for the phase offset of each period")
     options = parser.parse_args()
@@ -75,7 +81,7 @@ def main():
         name, period = item.split(":")
         steps.append((name, int(period)))
     table = read_table(options.data, COLUMNS)
-    figures, lock = loop_figures(table, options.vdd, options.ratio, options.reference, steps)
+    figures, lock = loop_figures(table, options.vdd, options.ratio, options.reference, steps, options.stop)
     if options.offsets:
         with open(options.offsets, "w") as stream:
             for period, (count, offset) in enumerate(zip(lock["counts"], lock["offsets"])):

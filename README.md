@@ -45,10 +45,10 @@ Beside the rows, the same runs print the following figures. The spur at tt is th
 | DAC LSB in frequency | 0.156 % | 0.075 % | 0.31 % | `ring` bench |
 | widest band step | 49 LSB | 109 LSB | 22 LSB | `ring` bench |
 | preset band and code for 4.0 GHz | 4, 38 | 7, 63 | 1, 39 | `loop` bench |
-| share of a phase step removed each period, +20 and -20 ps steps | 0.24, 0.36 | | | `loop` bench |
+| share of a phase step removed each period, +20 and -20 ps steps | 0.12, 0.33 | | | `loop` bench |
 | ring supply (ring, bias, DAC and pulse generator), of the power above | 0.53 mW | | | `loop` bench |
 
-The share of a phase step removed each period differs with the step's sign in the transistor loop at tt (0.24 against 0.36), while the ring-and-injector bench gives 0.356 and 0.359 at zero frequency error. The loop runs with the small frequency error of its preset code, so the difference is listed as open until the model is compared with it.
+The share of a phase step removed each period differs with the step's sign in the transistor loop at tt (0.12 against 0.33), while the ring-and-injector bench gives 0.356 and 0.359 at zero frequency error. The loop runs with the small frequency error of its preset code, so the difference is listed as open until the model is compared with it.
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/` (`make checks CORNER=tt`). Their figures and the design failures met on the way are in `doc/notes/`. The flicker fit that sets the ring's fin ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`.
 

@@ -19,3 +19,19 @@ Each period's phase offset was the time from the reference edge to the first ph0
 ## Preset code off by half a percent
 
 With the DAC span raised to about 9.8 % of frequency, the loop bench's preset came from a straight line between codes 0 and 63. The ring's frequency is concave in the code, so code 41 at band 4 ran 0.45 % fast at tt, beyond the roughly 0.2 % that the injection holds, and the loop slipped a cycle every 12 reference periods in the first whole sign-off run. The bench now measures the seven codes around the straight-line estimate and keeps the nearest.
+
+## Loop operating point at ff
+
+At ff the loop deck's operating point did not converge (gmin and source stepping both failed) with the dynamic divider in it, and the transient stopped at its first point. The deck now starts with `uic`: the ring nodes are preset mid-swing, the bias and DAC nodes take their operating point from a separate deck of those two cells alone at the preset code, and every other node starts discharged.
+
+## Tuning run too short at ss
+
+At ss band 0 runs near 2.1 GHz, so even the shortened measure ran out of the tuning transient. The transient is now 6 ns and the frequency is taken over six periods after the third rising edge.
+
+## Step response biased by its settled value
+
+The share of a phase step removed each period was first taken from errors against the mean offset 8 to 12 periods after the step. At a beta of 0.25 a tenth of the step is still left then, and a test with a known decay read 0.283. The bench now takes the ratio of successive differences of the offsets, which needs no settled value. The first whole sign-off run printed 0.24 and 0.36 at tt with the old estimate; the same offsets give 0.12 and 0.33.
+
+## Early stop not caught in the loop bench
+
+Every deck echoes a marker at the end of its control script, and ngspice reaches that marker even after a transient stops early. The loop bench now also fails when the waveform ends before the transient's stop time.

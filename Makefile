@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss ff
 PYTHON ?= python3
 
-.PHONY: all rtl test test-model test-rtl lint loop loop-behavioural ring signoff flicker checks smoke-ftl lock clean
+.PHONY: all rtl test test-model test-rtl lint loop loop-behavioural ring signoff flicker checks smoke-ftl logic logic-tables lock clean
 
 all: rtl
 
@@ -23,8 +23,20 @@ test-rtl:
 	tests/rtl/run.sh
 
 lint:
-	verilator --lint-only -Wall rtl/ilcm_ftl.sv
+	verilator --lint-only -Wall --top-module ilcm_ctrl rtl/*.sv
 	verilator --lint-only -Wall bench/cosim/ftl_cosim.sv rtl/ilcm_ftl.sv
+
+# the logic's self-checking bench around the phase-domain model, and the reset test
+logic:
+	tclsh bench/logic.tcl
+
+# measured tuning tables for the logic bench, from the ring bench at each corner
+logic-tables:
+	for corner in $(CORNERS); do \
+	  signoff sim $(SIGNOFF_CONFIG) ring --corner $$corner --out build/logic/ring -j 2 && \
+	  PYTHONPATH=model $(PYTHON) -m nukilcm.phase_domain table build/logic/ring/spec/ring/$$corner/tuning.json \
+	    tests/cases/tuning_$$corner.json --made-by "make logic-tables, tclsh bench/ring.tcl at $$corner" || exit 1; \
+	done
 
 # one bench at one corner, through the sign-off command
 loop ring: rtl

@@ -8,3 +8,8 @@ iverilog -g2012 -Wall -Wno-timescale -o "$out/ilcm_ftl_tb.vvp" \
   "$root/tests/rtl/ilcm_ftl_tb.sv" "$root/rtl/ilcm_ftl.sv"
 vvp -n "$out/ilcm_ftl_tb.vvp" | tee "$out/ilcm_ftl_tb.log"
 grep -q '^ilcm_ftl_tb: [0-9]* passed, 0 failed$' "$out/ilcm_ftl_tb.log"
+
+iverilog -g2012 -Wall -Wno-timescale -o "$out/ilcm_ctrl_reset_tb.vvp" \
+  "$root/tests/rtl/ilcm_ctrl_reset_tb.sv" "$root"/rtl/*.sv
+vvp -n "$out/ilcm_ctrl_reset_tb.vvp" | tee "$out/ilcm_ctrl_reset_tb.log"
+grep -q '^unknown_outputs = 0$' "$out/ilcm_ctrl_reset_tb.log"

@@ -77,3 +77,27 @@ lock:
 
 clean:
 	rm -rf build
+
+# slip sweep of the injection's hold range with ideal vsn and vsp, outside CI
+.PHONY: hold
+hold:
+	tclsh bench/inject_check.tcl $(CORNER) hold
+
+# ring bench and bias bench at the crossings of the corners, and the ring at the
+# temperature ends of each process corner, outside CI
+RING_CROSSINGS := ss,temp=-40 ff,temp=125,vdd=0.665 tt,rscale=0.9,cscale=1.1 tt,rscale=1.1,cscale=0.9 tt,temp=-40 tt,temp=125
+BIAS_CROSSINGS := ss,-temp,-40 ff,-temp,125,-vdd,0.665 tt,-rscale,0.9,-cscale,1.1 tt,-rscale,1.1,-cscale,0.9
+.PHONY: crossings
+crossings:
+	mkdir -p build/crossings
+	rm -f build/crossings/ring.txt build/crossings/bias.txt
+	for run in $(RING_CROSSINGS); do \
+	  name=$$(echo $$run | tr ',=' '__'); \
+	  at=$$(echo $${run#*,} | sed 's/^/--at /; s/,/ --at /g'); \
+	  signoff sim $(SIGNOFF_CONFIG) ring --corner $${run%%,*} $$at --out build/crossings/$$name -j 2 > build/crossings/$$name.log 2>&1; \
+	  grep '^ring .*fmin_ghz=' build/crossings/$$name.log >> build/crossings/ring.txt || { tail build/crossings/$$name.log; exit 1; }; \
+	done
+	for run in $(BIAS_CROSSINGS); do \
+	  tclsh bench/bias_check.tcl $$(echo $$run | tr ',' ' ') >> build/crossings/bias.txt || exit 1; \
+	done
+	cat build/crossings/ring.txt build/crossings/bias.txt

@@ -16,15 +16,16 @@ set window_ns 15
 set sequence {31 32 31 0 63 0}
 set steps {lsb_up 1 lsb_down 2 full_up 4 full_down 5}
 
-# ring starving gates besides the ring's own, in the pulse generator's replica chain
-set replica_stages 7
+# ring stages in the pulse generator's replica chain, whose starving gates load vsn and vsp
+set replica_stages 8
+set range 1
 
 source [file join [file dirname [info script]] text.tcl]
 
 # arguments
 set corner [lindex $argv 0]
 if {![dict exists $corners $corner] || [llength $argv] % 2 == 0} {
-    fail "usage: tclsh bench/bias_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C?"
+    fail "usage: tclsh bench/bias_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-range R?"
 }
 foreach key {card vdd temp rscale cscale} {
     set $key [dict get $corners $corner $key]
@@ -32,7 +33,7 @@ foreach key {card vdd temp rscale cscale} {
 set name $corner
 foreach {option value} [lrange $argv 1 end] {
     set key [string range $option 1 end]
-    if {$key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
+    if {$key ni {temp vdd rscale cscale range} || ![string is double -strict $value]} {
         fail "unknown option $option $value"
     }
     set $key $value
@@ -47,6 +48,7 @@ set models $pdk/asap7/models/ngspice/7nm_$card.pm
 if {![file readable $models]} { fail "missing model file $models" }
 write_text $outdir/.spiceinit "set num_threads=1\nset ng_nomodcheck\nosdi $pdk/asap7/models/osdi/bsimcmg.osdi\n"
 set env(SPICE_USERINIT_DIR) $outdir
+if {$range ni {0 1 2 3}} { fail "range must be 0, 1, 2 or 3" }
 foreach cell {bias idac ring_stage ring injector outbuf} {
     if {![file readable $root/cells/$cell.sp]} { fail "missing cells/$cell.sp" }
 }
@@ -61,10 +63,13 @@ proc header {title cells} {
 
 # bias and idac with the routes of the top level
 proc bias_circuit {} {
+    global range
     return "
-* bias and idac
+* bias and idac at range $range
 Xbias vdd 0 vbn bias
-Xidac vdd 0 vbn d0 d1 d2 d3 d4 d5 vsn vsp idac
+Xidac vdd 0 vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp idac
+vrange0 range0 0 [expr {$range & 1 ? {{vdd}} : 0}]
+vrange1 range1 0 [expr {$range & 2 ? {{vdd}} : 0}]
 Cwvbn vbn 0 {1f*wire}
 Cwvsn vsn 0 {1f*wire}
 Cwvsp vsp 0 {1f*wire}
@@ -97,13 +102,13 @@ proc code_steps {} {
     return $text
 }
 
-# stages held still, so their starving devices sit in triode with the full gate capacitance
+# stages held still with their input high, so that both starving devices sit in triode
+# with the full gate capacitance
 proc replica_load {} {
     global replica_stages
     set text "\n* pulse generator replicas, held still\n"
     for {set k 1} {$k <= $replica_stages} {incr k} {
-        append text "Nreplican$k 0 vsn 0 0 nmos_lvt l=42n nfin=80\n"
-        append text "Nreplicap$k vdd vsp vdd vdd pmos_lvt l=42n nfin=120\n"
+        append text "Xreplica$k vdd 0 vsn vsp vdd replica$k 0 0 0 0 0 0 0 ring_stage\n"
     }
     return $text
 }
@@ -111,9 +116,8 @@ proc replica_load {} {
 proc ring_load {} {
     set text "\n* ring stages held still and the injectors\n"
     for {set k 1} {$k <= 5} {incr k} {
-        append text "Nringn$k 0 vsn 0 0 nmos_lvt l=42n nfin=80\n"
-        append text "Nringp$k vdd vsp vdd vdd pmos_lvt l=42n nfin=120\n"
-        append text "Ninjector$k 0 vsn 0 0 nmos_lvt l=42n nfin=40\n"
+        append text "Xstill$k vdd 0 vsn vsp vdd still$k 0 0 0 0 0 0 0 ring_stage\n"
+        append text "Xinjector$k 0 vsn 0 0 injector\n"
     }
     return "$text[replica_load]"
 }
@@ -142,7 +146,7 @@ proc transient {stop vectors data {options ""} {uniform 0}} {
 }
 
 # decks
-set deck [header "bias start-up from a ${ramp_ns} ns supply ramp, every node discharged" {bias idac}]
+set deck [header "bias start-up from a ${ramp_ns} ns supply ramp, every node discharged" {bias idac ring_stage injector}]
 append deck "vdd vdd 0 pwl(0 0 ${ramp_ns}n {vdd})\n[bias_circuit]\n* code 32\n"
 append deck "vd0 d0 0 0\nvd1 d1 0 0\nvd2 d2 0 0\nvd3 d3 0 0\nvd4 d4 0 0\nRd5 d5 vdd 1\n"
 append deck [ring_load]
@@ -150,17 +154,17 @@ append deck "\n.save v(vbn) v(vsn) @n.xbias.ndiode\[ids\]\n"
 append deck [transient $start_stop_ns "v(vbn) v(vsn) @n.xbias.ndiode\[ids\]" start.data uic]
 write_text $outdir/start.sp $deck
 
-set deck [header "bias released from its zero-current state at ${release_ns} ns" {bias idac}]
+set deck [header "bias released from its zero-current state at ${release_ns} ns" {bias idac ring_stage injector}]
 append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 32][ring_load]"
-append deck "\n* hold vbn low and vbp high, then release\n"
+append deck "\n* hold the core diode low and vbp high, then release\n"
 append deck "vhold hold 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.01}]n 0)\n"
-append deck "Sholdvbn vbn 0 hold 0 holdswitch\nSholdvbp xbias.vbp vdd hold 0 holdswitch\n"
+append deck "Sholdcore xbias.core 0 hold 0 holdswitch\nSholdvbp xbias.vbp vdd hold 0 holdswitch\n"
 append deck ".model holdswitch sw vt=0.5 vh=0.01 ron=1 roff=1e15\n"
 append deck "\n.save v(vbn)\n"
 append deck [transient $release_stop_ns "v(vbn)" release.data uic]
 write_text $outdir/release.sp $deck
 
-set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bias idac}]
+set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bias idac ring_stage injector}]
 append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 0][ring_load]\n"
 append deck "\n* reltol at 1e-5, as the default 1e-3 leaves steps 0.1 lsb off. Tighter current\n"
 append deck "* and voltage tolerances make some operating points fail at ff\n"

@@ -82,6 +82,14 @@ proc band_sources {band {prefix vband}} {
     return $text
 }
 
+proc range_sources {range {prefix vrange} {node range}} {
+    set text ""
+    for {set bit 0} {$bit < 2} {incr bit} {
+        append text "$prefix$bit $node$bit 0 [level [expr {($range >> $bit) & 1}]]\n"
+    }
+    return $text
+}
+
 proc code_sources {code {prefix vcode} {node d}} {
     set text ""
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -90,23 +98,90 @@ proc code_sources {code {prefix vcode} {node d}} {
     return $text
 }
 
-# free-running frequency of the ring with its bias, dac and every buffer, at each
-# band and code of runs, as log lines 'tune BAND CODE FREQUENCY'
+# free-running frequency of the ring with its bias, dac and every buffer. A run is
+# {range band code} or {range band code supply}, supply scaling the ring supply. The runs
+# are split over two decks that run side by side, and the log name.log holds the lines
+# 'tune_corner CORNER', 'tune RANGE BAND CODE FREQUENCY', 'starve RANGE BAND CODE
+# CURRENT' (the vsn diode's mean current) and 'power RANGE BAND CODE WATTS' (the ring
+# supply's, which feeds the ring, bias and dac) for runs at the nominal supply, and
+# 'supply RANGE BAND CODE SUPPLY FREQUENCY' for the others
 proc tune_ring {settings name runs} {
     set dir [dict get $settings dir]
-    set deck [deck_preamble $settings "ring tuning at [dict get $settings corner]"]
-    append deck ".param band=3 code=32\n"
-    append deck "vdd vdd 0 {vdd}\nvring vring 0 {vdd}\n"
+    set half [expr {([llength $runs] + 1) / 2}]
+    set decks {}
+    foreach part {a b} chunk [list [lrange $runs 0 [expr {$half - 1}]] [lrange $runs $half end]] {
+        if {[llength $chunk] == 0} { continue }
+        write_text [file join $dir ${name}_$part.sp] [tune_deck $settings $chunk]
+        lappend decks ${name}_$part.sp
+    }
+    set logs [run_parallel $dir $decks 0]
+    set text "tune_corner [dict get $settings corner]\n"
+    set count 0
+    foreach log $logs {
+        foreach line [split [read_text $log] \n] {
+            if {[regexp {^(tune|starve|power|supply) } $line]} { append text $line\n }
+            if {[regexp {^(tune|supply) } $line]} { incr count }
+        }
+    }
+    if {$count != [llength $runs]} {
+        puts stderr "$name: $count frequencies for [llength $runs] runs"
+        exit 1
+    }
+    set log [file join $dir $name.log]
+    write_text $log $text
+    return $log
+}
+
+# supplies and the range, band and code lines as parameters of a deck
+proc setting_sources {} {
+    set text ".param range=1 band=3 code=32 supply=1\n"
+    append text "vdd vdd 0 {vdd}\nvring vring 0 {vdd * supply}\n"
+    for {set bit 0} {$bit < 2} {incr bit} {
+        append text "vrange$bit range$bit 0 {(floor(range / [expr {1 << $bit}]) - 2 * floor(range / [expr {2 << $bit}])) * vdd}\n"
+    }
     for {set k 1} {$k <= 7} {incr k} {
-        append deck "vband$k band$k 0 {band >= $k ? vdd : 0}\n"
+        append text "vband$k band$k 0 {band >= $k ? vdd : 0}\n"
     }
     for {set bit 0} {$bit < 6} {incr bit} {
         set weight [expr {1 << $bit}]
-        append deck "vcode$bit d$bit 0 {(floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])) * vdd}\n"
+        append text "vcode$bit d$bit 0 {(floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])) * vdd}\n"
     }
+    append text "Xbias vring 0 vbn bias\nXidac vring 0 vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp idac\n"
+    return $text
+}
+
+# a transient of a tuning run and its period measures, tried again with other operating
+# point options when it fails. With the ring preset and the bias loops, the plain newton
+# step lands on a false operating point in some settings at ss, and each of the two other
+# options fails at some corner of its own. A run that fails all three leaves a frequency
+# of -6, which the tuning log's reader rejects
+proc tune_attempts {half} {
+    set text ""
+    set attempt {
+let first = 0
+let last = -1
+tran 3p 4.5n 0 3p
+meas tran first when v(ph0)=HALF rise=2
+meas tran last when v(ph0)=HALF rise=8
+}
+    append text [string map [list HALF $half] $attempt]
+    foreach option {noopiter gminsteps=50} {
+        append text "if last <= first
+echo retry with $option
+option $option
+"
+        append text [string map [list HALF $half] $attempt]
+    }
+    append text "end
+end
+"
+    return $text
+}
+
+proc tune_deck {settings runs} {
+    set deck [deck_preamble $settings "ring tuning at [dict get $settings corner]"]
+    append deck [setting_sources]
     append deck {
-Xbias vring 0 vbn bias
-Xidac vring 0 vbn d0 d1 d2 d3 d4 d5 vsn vsp idac
 Xring vring 0 vsn vsp band1 band2 band3 band4 band5 band6 band7 n0 n1 n2 n3 n4 ring
 Xinjector 0 vsn 0 n0 injector
 Xout0 vdd 0 n0 ph0 outbuf
@@ -135,36 +210,113 @@ Cwn3 n3 0 {1f*wire}
 Cwn4 n4 0 {1f*wire}
 
 * start the ring mid-swing rather than from a bias ramp
-.ic v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd} v(n4)=0
+.ic v(n0)=0 v(n1)={vdd * supply} v(n2)=0 v(n3)={vdd * supply} v(n4)=0
+.save v(ph0) @n.xidac.nvsndiode[ids] i(vring)
 .options method=trap
 .control
 }
     set half [expr {[dict get $settings vdd] / 2.0}]
     foreach run $runs {
-        lassign $run band code
-        append deck "alterparam band=$band\nalterparam code=$code\nreset\n"
-        append deck "tran 2p 6n 0 2p\n"
-        append deck "let first = 0\nlet last = -1\n"
-        append deck "meas tran first when v(ph0)=$half rise=3\n"
-        append deck "meas tran last when v(ph0)=$half rise=9\n"
+        lassign $run range band code supply
+        if {$supply eq ""} { set supply 1 }
+        append deck "alterparam range=$range\nalterparam band=$band\nalterparam code=$code\nalterparam supply=$supply\n"
+        append deck "reset\n"
+        append deck [tune_attempts $half]
+        append deck "meas tran current avg @n.xidac.nvsndiode\[ids\] from=1n to=4.5n\n"
+        append deck "meas tran drawn avg i(vring) from=1n to=4.5n\nlet power = -drawn * [dict get $settings vdd] * $supply\n"
         append deck "let frequency = 6 / (last - first)\n"
-        append deck "echo tune $band $code \$&frequency\n"
+        if {$supply == 1} {
+            append deck "echo tune $range $band $code \$&frequency\n"
+            append deck "echo starve $range $band $code \$&current\n"
+            append deck "echo power $range $band $code \$&power\n"
+        } else {
+            append deck "echo supply $range $band $code $supply \$&frequency\n"
+        }
     }
     append deck "echo bench_complete\n.endc\n.end\n"
-    write_text [file join $dir $name.sp] $deck
-    return [run_ngspice $dir $name.sp]
+    return $deck
 }
 
-# operating point of the bias and dac at one code, as .ic lines for the loop deck,
+# decks of one bench side by side, at most two ngspice processes of one thread at once,
+# with the checks of run_ngspice on each log. With strict 0 only the end marker is
+# checked, for decks that retry a failed analysis and check their own measures
+proc run_parallel {dir decks {strict 1} {width 2}} {
+    set logs {}
+    foreach deck $decks {
+        lappend logs [file join $dir [file rootname $deck].log]
+    }
+    set failed {}
+    for {set first 0} {$first < [llength $decks]} {incr first $width} {
+        set last [expr {$first + $width - 1}]
+        set channels {}
+        foreach deck [lrange $decks $first $last] log [lrange $logs $first $last] {
+            lappend channels $deck [open "|ngspice -b [file join $dir $deck] >& $log" w]
+        }
+        foreach {deck channel} $channels {
+            if {[catch {close $channel} message]} { lappend failed "$deck: $message" }
+        }
+    }
+    if {[llength $failed]} {
+        puts stderr "ngspice failed on [join $failed {, }]"
+        exit 1
+    }
+    foreach deck $decks log $logs {
+        check_log $deck $log $strict
+    }
+    return $logs
+}
+
+proc check_log {deck log {strict 1}} {
+    set text [read_text $log]
+    if {![string match "*bench_complete*" $text]} {
+        puts stderr "ngspice did not finish $deck, see $log"
+        exit 1
+    }
+    if {!$strict} { return }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line] || [string match "*doAnalyses*" $line] || [string match "*timestep too small*" $line]} {
+            puts stderr "ngspice reported a failure in $deck: $line"
+            exit 1
+        }
+    }
+}
+
+# range, band and code nearest a target frequency in Hz, from this corner's own runs, as
+# a dict with keys range band code frequency. The range is the one whose coverage has its
+# middle nearest the target, the band the nearest at code 32, and the code the nearest of
+# seven measured around a straight line between codes 0 and 63
+proc preset_codes {settings target {name preset}} {
+    set runs {}
+    for {set range 0} {$range < 4} {incr range} {
+        lappend runs [list $range 0 0] [list $range 7 63]
+    }
+    set range [python_measure nukilcm.tuning range [tune_ring $settings ${name}_range $runs] $target]
+    set runs {}
+    foreach band {0 1 2 3 4 5 6 7} {
+        lappend runs [list $range $band 32]
+    }
+    set band [python_measure nukilcm.tuning band [tune_ring $settings ${name}_band $runs] $range $target]
+    set log [tune_ring $settings ${name}_span [list [list $range $band 0] [list $range $band 63]]]
+    set estimate [python_measure nukilcm.tuning code $log $range $band $target]
+    set runs {}
+    for {set code [expr {max(0, $estimate - 3)}]} {$code <= min(63, $estimate + 3)} {incr code} {
+        lappend runs [list $range $band $code]
+    }
+    lassign [python_measure nukilcm.tuning nearest [tune_ring $settings ${name}_near $runs] $range $band $target] code frequency
+    return [dict create range $range band $band code $code frequency $frequency]
+}
+
+# operating point of the bias and dac at one code and range, as .ic lines for the loop deck,
 # whose own operating point does not converge with the dynamic divider in it
-proc bias_point {settings code prefix} {
+proc bias_point {settings code prefix {range 1}} {
     set dir [dict get $settings dir]
     set deck "bias point at [dict get $settings corner]\n"
     append deck ".include [dict get $settings header]\n"
     append deck ".include [dict get $settings netlist]\n"
     append deck "vring vring 0 {vdd}\n"
+    append deck [range_sources $range]
     append deck [code_sources $code]
-    append deck "Xbias vring 0 vbn bias\nXidac vring 0 vbn d0 d1 d2 d3 d4 d5 vsn vsp idac\n"
+    append deck "Xbias vring 0 vbn bias\nXidac vring 0 vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp idac\n"
     append deck ".control\nop\nprint all > $dir/bias_point.txt\necho bench_complete\n.endc\n.end\n"
     write_text [file join $dir bias_point.sp] $deck
     run_ngspice $dir bias_point.sp

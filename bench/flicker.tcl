@@ -39,9 +39,12 @@ proc find_card {paths name} {
 }
 
 # arguments
+set usage "usage: tclsh bench/flicker.tcl tt|ss|ff ?outdir? ?header? ?-vgsn V? ?-vgsp V? ?-length L?"
 lassign $argv corner outdir header
-if {![dict exists $corners $corner]} {
-    fail "usage: tclsh bench/flicker.tcl tt|ss|ff ?outdir? ?header?"
+set options [lrange $argv 3 end]
+if {![dict exists $corners $corner] || [llength $options] % 2} { fail $usage }
+foreach {key value} $options {
+    if {$key ni {-vgsn -vgsp -length}} { fail $usage }
 }
 if {$outdir eq ""} { set outdir build/flicker/$corner }
 set outdir [file normalize $outdir]
@@ -71,19 +74,33 @@ if {$header eq ""} {
     regexp -line -nocase {^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$} $header_text -> vdd
 }
 
+# gate drive and length, |vgs| = vdd unless the ring's starving bias is given
+set vgs [dict create nmos_lvt $vdd pmos_lvt $vdd]
+if {[dict exists $options -vgsn]} { dict set vgs nmos_lvt [dict get $options -vgsn] }
+if {[dict exists $options -vgsp]} { dict set vgs pmos_lvt [dict get $options -vgsp] }
+dict for {device value} $vgs {
+    if {![string is double -strict $value] || $value <= 0 || $value > $vdd} { fail "gate drive $value for $device" }
+}
+if {[dict exists $options -length]} {
+    set length [dict get $options -length]
+    if {![regexp {^([0-9.]+)n$} $length -> nanometres]} { fail "length $length is not in nm" }
+    set length_m [expr {$nanometres * 1e-9}]
+}
+
 proc write_deck {path device vds} {
-    global vdd length fins sweep preamble
+    global vdd vgs length fins sweep preamble
     set stem [file rootname [file tail $path]]
+    set drive [dict get $vgs $device]
     if {[string match nmos* $device]} {
         set source 0
-        set gate $vdd
+        set gate $drive
         set drain $vds
     } else {
         set source $vdd
-        set gate 0
+        set gate [expr {$vdd - $drive}]
         set drain [expr {$vdd - $vds}]
     }
-    write_text $path "* $device drain noise at |vgs| = $vdd V, |vds| = $vds V
+    write_text $path "* $device drain noise at |vgs| = $drive V, |vds| = $vds V
 $preamble
 * keep sparse 1.3, klu breaks .noise
 .options sparse
@@ -167,7 +184,7 @@ foreach device $devices {
 
         set operating_point ""
         foreach {key value} [list corner $corner device $device vdd $vdd temp $temp \
-                vgs $vdd vds $vds l $length_m nfin $fins drain_current $current \
+                vgs [dict get $vgs $device] vds $vds l $length_m nfin $fins drain_current $current \
                 eot [dict get $card eot] epsrox [dict get $card epsrox] \
                 xl [dict get $card xl] lint [dict get $card lint]] {
             append operating_point "$key = $value\n"

@@ -1,12 +1,12 @@
-# band used for 4.0 GHz at each corner
+# band used for 4.0 GHz at each corner, vsn tunes the rest. Every corner takes a 1 ps
+# step, since at 2 ps decks stopped on a time step too small at ff and at tt
 set corners {
-    tt {card TT vdd 0.700 temp 25 rscale 1.0 cscale 1.0 band 3}
-    ss {card SS vdd 0.665 temp 125 rscale 1.1 cscale 1.1 band 7}
-    ff {card FF vdd 0.735 temp -40 rscale 0.9 cscale 0.9 band 0}
+    tt {card TT vdd 0.700 temp 25 rscale 1.0 cscale 1.0 band 3 step 1}
+    ss {card SS vdd 0.665 temp 125 rscale 1.1 cscale 1.1 band 3 step 1}
+    ff {card FF vdd 0.735 temp -40 rscale 0.9 cscale 0.9 band 3 step 1}
 }
 set ratio 16
 set target_ghz 4.0
-set step_ps 2
 set band_check {0 3 7}
 set settle_periods 20
 set step_periods 8
@@ -14,13 +14,21 @@ set phase_step_ps 20
 set sweep_errors {-0.20 -0.16 -0.12 -0.08 -0.04 0.00 0.04 0.08 0.12 0.16 0.20}
 set sweep_periods 28
 set sweep_average 4
+set curve_settle 3
+set curve_periods 14
+set curve_step_ring 0.32
+set curve_first 3e-9
+# n0's falling edge at rest after the reference edge at the pad, at tt
+set rest_fall 187e-12
+set hold_errors {-0.50 -0.45 -0.40 0.40 0.45 0.50}
+set hold_periods 24
 
 source [file join [file dirname [info script]] text.tcl]
 
 # arguments
 lassign $argv corner what
-if {![dict exists $corners $corner] || $what ni {"" check sweep}} {
-    fail "usage: tclsh bench/inject_check.tcl tt|ss|ff ?check|sweep?"
+if {![dict exists $corners $corner] || $what ni {"" check sweep curve hold}} {
+    fail "usage: tclsh bench/inject_check.tcl tt|ss|ff ?check|sweep|curve|hold?"
 }
 if {$what eq ""} { set what check }
 set root [file normalize [file dirname [info script]]/..]
@@ -29,6 +37,7 @@ file mkdir $outdir
 foreach key {card vdd temp rscale cscale band} {
     set $key [dict get $corners $corner $key]
 }
+set step_ps [dict get $corners $corner step]
 set models /opt/pdk/asap7/models/ngspice/7nm_$card.pm
 if {![file readable $models]} { fail "missing model file $models" }
 write_text $outdir/.spiceinit "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
@@ -320,8 +329,13 @@ if {$what eq "check"} {
         set columns [read_data $outdir/band$band.data]
         set frequency [ring_frequency $columns 1.2e-9 3.9e-9]
         set times [dict get $columns time]
-        set rises [crossings $times [dict get $columns v(pulse)] $half rise]
-        set falls [crossings $times [dict get $columns v(pulse)] $half fall]
+        # the gate turns below vdd, so the width is taken at half its own peak
+        set peak 0.0
+        foreach t $times v [dict get $columns v(pulse)] {
+            if {$t > 4e-9 && $t < 10e-9 && $v > $peak} { set peak $v }
+        }
+        set rises [crossings $times [dict get $columns v(pulse)] [expr {$peak / 2}] rise]
+        set falls [crossings $times [dict get $columns v(pulse)] [expr {$peak / 2}] fall]
         set early [crossings $times [dict get $columns v(sclk_e)] $half rise]
         set late [crossings $times [dict get $columns v(sclk_l)] $half rise]
         set refs [crossings $times [dict get $columns v(ref)] $half rise]
@@ -341,7 +355,7 @@ if {$what eq "check"} {
         set lead [expr {([lindex $rises 0] - ([first_after $late 4e-9] + [first_after $early 4e-9]) / 2) * 1e12}]
         puts [format "band %d: ring %.4f GHz  pulse %.1f ps = %.4f periods  ref to pulse %.1f ps  sclk spacing %.1f ps  window centre to pulse %.1f ps" \
             $band [expr {$frequency / 1e9}] [expr {$width / $frequency * 1e12}] $width $delay $spacing $lead]
-        puts [format "band %d: inj_en low, pulse peak %.1f mV" $band [expr {$held * 1e3}]]
+        puts [format "band %d: gate peak %.1f mV, inj_en low, gate peak %.1f mV" $band [expr {$peak * 1e3}] [expr {$held * 1e3}]]
         if {$held > 0.1 * $vdd} { fail "band $band: inj_en low does not hold the pulse off" }
         lappend results pulse_periods_band$band [format %.4f $width] sclk_spacing_ps_band$band [format %.2f $spacing]
     }
@@ -414,6 +428,76 @@ if {$what eq "check"} {
     }
     write_text $outdir/results.txt [join [lmap {key value} $results {string cat "$key = $value"}] \n]\n
     puts "results in $outdir/results.txt"
+    exit 0
+}
+
+# first reference edge about on the locked phase, after enough free-running edges for
+# the ring period
+proc aligned_first {} {
+    global free_falls rest_fall curve_first
+    foreach fall $free_falls {
+        set edge [expr {$fall - $rest_fall}]
+        if {$edge >= $curve_first} { return $edge }
+    }
+    fail "no free-running fall of n0 to align the reference to"
+}
+
+proc named_analysis {stop stem} {
+    return [string map [list "wrdata $stem.data" "let tap4 = v(spd_data)\nwrdata $stem.data"] \
+        [analysis $stop "ref n4 tap4 sclk_e sclk_l" $stem.data]]
+}
+
+if {$what eq "hold"} {
+    # slip sweep, a constant frequency error a deck, ring started about at rest
+    set first [aligned_first]
+    set stems {}
+    foreach error $hold_errors {
+        set period [expr {$locked_period * (1 + $error / 100.0)}]
+        set stem hold_[string map {- m . p} [format %+.2f $error]]
+        set edges [edge_times $first $period $hold_periods]
+        set deck [header "reference at [format %+.2f $error] % from the ring"]
+        append deck [supplies $vstarve $band_locked] [ring_circuit pulse]
+        append deck [reference_circuit $edges $period] [preset 1]
+        append deck [named_analysis [expr {[lindex $edges end] + 0.3e-9}] $stem]
+        write_text $outdir/$stem.sp $deck
+        lappend stems $stem
+    }
+    run_decks $stems
+    set records [lmap stem $stems {string cat $outdir/$stem.data}]
+    if {[catch {exec env PYTHONPATH=$root/model python3 -m nukilcm.correction hold {*}$records \
+            --vdd $vdd --ratio $ratio 2>@1} output]} {
+        fail $output
+    }
+    puts $output
+    write_text $outdir/hold.txt $output\n
+    puts "results in $outdir/hold.txt"
+    exit 0
+}
+
+if {$what eq "curve"} {
+    # correction curve from one large phase step of each sign at zero error
+    set first [aligned_first]
+    set step [expr {$curve_step_ring * $ring_period}]
+    set count [expr {$curve_settle + $curve_periods + 1}]
+    set stems {}
+    foreach name {late early} sign {-1 1} {
+        set stem curve_$name
+        set edges [edge_times $first $locked_period $count $curve_settle [expr {$sign * $step}]]
+        set deck [header "reference phase step of [format %+.1f [expr {$sign * $step * 1e12}]] ps at zero frequency error"]
+        append deck [supplies $vstarve $band_locked] [ring_circuit pulse]
+        append deck [reference_circuit $edges $locked_period] [preset 1]
+        append deck [named_analysis [expr {[lindex $edges end] + 0.3e-9}] $stem]
+        write_text $outdir/$stem.sp $deck
+        lappend stems $stem
+    }
+    run_decks $stems
+    if {[catch {exec env PYTHONPATH=$root/model python3 -m nukilcm.correction \
+            $outdir/curve_late.data $outdir/curve_early.data --vdd $vdd --ratio $ratio --corner $corner \
+            --output $outdir/correction.json 2>@1} output]} {
+        fail $output
+    }
+    puts $output
+    puts "curve in $outdir/correction.json"
     exit 0
 }
 

@@ -1,12 +1,12 @@
 .subckt ilcm vdd vring vss ref_pad inj_en rst_n r0 r1
-+ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5
++ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5 range0 range1
 + ref div early late ph0 ph1 ph2 ph3 ph4
 * reference receiver
 Xrefbuf vdd vss ref_pad ref refbuf
 
 * bias and current dac on the ring supply
 Xbias vring vss vbn bias
-Xidac vring vss vbn d0 d1 d2 d3 d4 d5 vsn vsp idac
+Xidac vring vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp idac
 
 * ring, injection and its replica timing
 Xring vring vss vsn vsp band1 band2 band3 band4 band5 band6 band7 n0 n1 n2 n3 n4 ring
@@ -62,4 +62,6 @@ Cwd2 d2 vss {1f*wire}
 Cwd3 d3 vss {1f*wire}
 Cwd4 d4 vss {1f*wire}
 Cwd5 d5 vss {1f*wire}
+Cwrange0 range0 vss {1f*wire}
+Cwrange1 range1 vss {1f*wire}
 .ends

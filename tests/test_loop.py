@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from nukilcm import loop
+from nukilcm import injection, loop
 from nukilcm.waveform import MeasurementError
 
 
@@ -47,3 +49,69 @@ def test_loop_figures_reject_a_run_that_stopped_early():
     table, stop = synthetic_run()
     with pytest.raises(MeasurementError):
         loop.loop_figures(table, 0.7, 16, 250e6, [], stop + 1e-9)
+
+
+def flat_curve(beta=0.35, tdz=15e-12, window_offset=0.0):
+    offsets = np.linspace(-100e-12, 100e-12, 41)
+    return injection.CorrectionCurve(offsets, beta * offsets, 4e-9, 250e-12, beta, beta,
+                                     0.875e-2 * 4e-9, 0.875e-2 * 4e-9, tdz, window_offset)
+
+
+def test_resting_codes_of_a_known_window():
+    # 0.1 % a code, beta 0.35, tdz 15 ps: a code rests inside while |e| < 0.13125 %
+    frequencies = {code: 4.0e9 * (1 + 0.001 * (code - 30)) for code in range(25, 36)}
+    assert loop.resting_codes(frequencies, 4.0e9, flat_curve()) == (31, 29, 30)
+
+
+def test_resting_codes_follow_the_window_offset():
+    # window centred 10 ps late: a slow ring, resting late, is held further
+    frequencies = {code: 4.0e9 * (1 + 0.001 * (code - 30)) for code in range(25, 36)}
+    assert loop.resting_codes(frequencies, 4.0e9, flat_curve(window_offset=10e-12)) == (30, 28, 30)
+    assert loop.resting_codes(frequencies, 4.0e9, flat_curve(window_offset=-10e-12)) == (32, 30, 30)
+
+
+def test_resting_codes_beside_a_window_off_centre():
+    # window 20 ps late, tdz 15 ps: held from -0.0004375 to -0.0030625 of error
+    frequencies = {code: 4.0e9 * (1 + 0.001 * (code - 30)) for code in range(25, 36)}
+    assert loop.resting_codes(frequencies, 4.0e9, flat_curve(window_offset=20e-12)) == (29, 27, 29)
+
+
+def test_resting_codes_fail_when_no_code_is_held():
+    frequencies = {10: 4.0e9 * 1.002, 11: 4.0e9 * 1.004}
+    with pytest.raises(MeasurementError):
+        loop.resting_codes(frequencies, 4.0e9, flat_curve())
+
+
+@pytest.mark.parametrize("beta_loop", [0.2, 0.35])
+def test_agreement_of_a_known_decay(beta_loop):
+    curve = flat_curve(beta=0.35)
+    offsets = np.full(40, 100e-12)
+    offsets[20:] = 100e-12 - 20e-12 * (1 - beta_loop) ** np.arange(20)
+    figures = loop.agreement(offsets, [("up", 20, 20e-12)], curve, 0.0, 250e6)
+    expected = math.log(1 - beta_loop) / math.log(1 - 0.35)
+    assert figures["bw_model_up_mhz"] == pytest.approx(-math.log(0.65) * 250 / (2 * math.pi), rel=1e-3)
+    assert figures["bw_err_pct"] == pytest.approx(100 * abs(expected - 1), abs=0.2)
+
+
+def test_agreement_takes_the_worse_step_in_either_order():
+    curve = flat_curve(beta=0.35)
+    offsets = np.full(60, 100e-12)
+    offsets[20:35] = 100e-12 - 20e-12 * 0.65 ** np.arange(15)
+    offsets[35:] = 100e-12 + 20e-12 * 0.8 ** np.arange(25)
+    forward = loop.agreement(offsets, [("up", 20, 20e-12), ("down", 35, -20e-12)], curve, 0.0, 250e6)
+    backward = loop.agreement(offsets, [("down", 35, -20e-12), ("up", 20, 20e-12)], curve, 0.0, 250e6)
+    assert forward["bw_err_pct"] == backward["bw_err_pct"] > 40
+
+
+def test_rest_figures_of_a_locked_run():
+    table, stop = synthetic_run()
+    figures = loop.rest_figures(table, 0.7, 16, 250e6, stop)
+    assert figures["locked"] == 1
+    assert figures["detector_reads"] == 0
+    assert figures["spur_dbc"] < -60
+
+
+def test_main_fails_on_a_missing_curve(tmp_path):
+    with pytest.raises(MeasurementError):
+        loop.main(["resting", str(tmp_path / "log"), "--correction", str(tmp_path / "none.json"),
+                   "--range", "1", "--band", "3", "--code", "30", "--target", "4e9"])

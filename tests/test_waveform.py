@@ -84,34 +84,70 @@ def test_power_of_a_constant_current():
     assert waveform.average_power(time, current, 0.7, 2e-9, 8e-9) == pytest.approx(1.4e-3)
 
 
-def tuning_table():
+def tuning_table(ranges=(0, 1, 2, 3)):
     table = {}
-    for band in range(8):
-        for code in (0, 32, 63):
-            table[(band, code)] = 3.0e9 * 1.078 ** band * (1 + 0.0015 * code)
+    for range_ in ranges:
+        for band in range(8):
+            for code in (0, 32, 63):
+                table[(range_, band, code)] = 2.9e9 * 1.15 ** range_ * 1.078 ** band * (1 + 0.0015 * code)
     return table
 
 
 def test_tuning_figures_of_a_regular_table():
     figures = waveform.tuning_figures(tuning_table())
-    assert figures["fmin_ghz"] == pytest.approx(3.0)
-    assert figures["fmax_ghz"] == pytest.approx(3.0 * 1.078 ** 7 * 1.0945, rel=1e-9)
-    lsb = 0.0015 / (1 + 0.0015 * 32) * 100
-    assert figures["lsb_max_pct"] == pytest.approx(lsb, rel=1e-6)
-    assert figures["overlap_min_mhz"] == pytest.approx(3000 * (1.0945 - 1.078), rel=1e-6)
+    assert figures["fmin_ghz"] == pytest.approx(2.9)
+    assert figures["fmax_ghz"] == pytest.approx(2.9 * 1.15 ** 3 * 1.078 ** 7 * 1.0945, rel=1e-9)
+    assert figures["lsb_max_pct"] == pytest.approx(0.15, rel=1e-6)
+    assert figures["lsb_min_pct"] == pytest.approx(0.15 / 1.0945, rel=1e-6)
+    assert figures["overlap_min_mhz"] == pytest.approx(2900 * (1.0945 - 1.078), rel=1e-6)
+    assert figures["overlap_min_lsb"] == pytest.approx((1.0945 - 1.078) / 0.0015, rel=1e-6)
+    assert figures["band_step_max_lsb"] == pytest.approx(0.078 * 1.048 / 0.0015, rel=1e-6)
+    assert figures["band3_code32_ghz"] == pytest.approx(2.9 * 1.15 * 1.078 ** 3 * 1.048)
+    assert figures["coverage_min"] == pytest.approx(1.078 ** 7 * 1.0945)
+    assert figures["range_step_min"] == pytest.approx(1.15)
+    assert figures["range_step_max"] == pytest.approx(1.15)
+    assert figures["target_ranges"] == 2
 
 
+def test_tuning_target_outside_every_range():
+    table = {key: value * 1.25 for key, value in tuning_table().items()}
+    assert waveform.tuning_figures(table)["target_ranges"] == 0
+
+
+@pytest.mark.parametrize("range_", [0, 3])
 @pytest.mark.parametrize("band", [1, 5])
-def test_tuning_overlap_picks_the_worst_pair(band):
+def test_tuning_overlap_picks_the_worst_pair(range_, band):
     table = tuning_table()
-    table[(band, 0)] = table[(band - 1, 63)] + 2e6
+    table[(range_, band, 0)] = table[(range_, band - 1, 63)] + 2e6
     figures = waveform.tuning_figures(table)
     assert figures["overlap_min_mhz"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["overlap_min_lsb"] < 0
+
+
+@pytest.mark.parametrize("worst, other", [((1, 2), (3, 6)), ((3, 6), (1, 2))])
+def test_tuning_lsb_picks_both_ends(worst, other):
+    table = tuning_table()
+    range_, band = worst
+    table[(range_, band, 0)] = table[(range_, band, 32)] / (1 + 32 * 0.003)
+    range_, band = other
+    table[(range_, band, 63)] = table[(range_, band, 32)] / (1 - 31 * 0.0005)
+    figures = waveform.tuning_figures(table)
+    assert figures["lsb_max_pct"] == pytest.approx(0.3, rel=1e-9)
+    assert figures["lsb_min_pct"] == pytest.approx(0.05, rel=1e-9)
 
 
 def test_tuning_rejects_a_missing_entry():
     table = tuning_table()
-    del table[(4, 32)]
+    del table[(2, 4, 32)]
+    with pytest.raises(waveform.MeasurementError):
+        waveform.tuning_figures(table)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.tuning_figures(tuning_table(ranges=(0, 1, 3)))
+
+
+def test_tuning_rejects_a_bad_frequency():
+    table = tuning_table()
+    table[(0, 0, 0)] = float("nan")
     with pytest.raises(waveform.MeasurementError):
         waveform.tuning_figures(table)
 
@@ -138,25 +174,6 @@ def test_read_table_rejects_a_garbled_file(tmp_path):
         waveform.read_table(path, ["a"])
 
 
-def test_tuning_log_round_trip(tmp_path):
-    from nukilcm import tuning
-
-    path = tmp_path / "ring.log"
-    lines = [f"tune {band} {code} {frequency!r}" for (band, code), frequency in tuning_table().items()]
-    path.write_text("noise line\n" + "\n".join(lines) + "\n")
-    figures = waveform.tuning_figures(tuning.read_tuning_log(path))
-    assert figures["fmin_ghz"] == pytest.approx(3.0)
-
-
-def test_tuning_log_rejects_a_garbled_line(tmp_path):
-    from nukilcm import tuning
-
-    path = tmp_path / "ring.log"
-    path.write_text("tune 3 32 nonsense\n")
-    with pytest.raises(waveform.MeasurementError):
-        tuning.read_tuning_log(path)
-
-
 def test_lock_phase_near_the_reference_edge_does_not_wrap():
     reference = np.arange(21) * 4e-9
     jitter = np.tile([0.5e-12, -0.5e-12], 160)[: 16 * 20 - 1]
@@ -166,32 +183,23 @@ def test_lock_phase_near_the_reference_edge_does_not_wrap():
     assert figures["spread_ps"] < 1.1
 
 
-def test_preset_for_a_target():
-    from nukilcm import tuning
+@pytest.mark.parametrize("steps", [(1.10, 1.20, 1.15), (1.15, 1.20, 1.10)])
+def test_tuning_range_steps_pick_both_ends(steps):
+    table = tuning_table(ranges=(0,))
+    scale = 1.0
+    for range_, step in enumerate(steps, start=1):
+        scale *= step
+        for band in range(8):
+            for code in (0, 32, 63):
+                table[(range_, band, code)] = table[(0, band, code)] * scale
+    figures = waveform.tuning_figures(table)
+    assert figures["range_step_max"] == pytest.approx(1.20, rel=1e-9)
+    assert figures["range_step_min"] == pytest.approx(1.10, rel=1e-9)
 
+
+@pytest.mark.parametrize("narrow", [0, 3])
+def test_tuning_coverage_picks_the_narrowest_range(narrow):
     table = tuning_table()
-    assert tuning.nearest_band(table, 4.0e9) == 3
-    assert tuning.nearest_band(table, 4.3e9) == 4
-    target = table[(4, 0)] * (1 + 0.0015 * 20)
-    assert tuning.preset_code(table, 4, target) == 20
-    assert tuning.preset_code(table, 4, 1e9) == 0
-    assert tuning.preset_code(table, 4, 1e10) == 63
-
-
-def test_preset_rejects_a_band_that_falls_with_the_code():
-    from nukilcm import tuning
-
-    table = tuning_table()
-    table[(2, 63)], table[(2, 0)] = table[(2, 0)], table[(2, 63)]
-    with pytest.raises(waveform.MeasurementError):
-        tuning.preset_code(table, 2, 3.5e9)
-
-
-@pytest.mark.parametrize("offset", [-1, 1])
-def test_nearest_code_of_a_refined_search(offset):
-    from nukilcm import tuning
-
-    table = {(4, code): 4.0e9 * (1 + 0.0015 * (code - 40 - offset)) for code in range(37, 44)}
-    assert tuning.nearest_code(table, 4, 4.0e9) == 40 + offset
-    with pytest.raises(waveform.MeasurementError):
-        tuning.nearest_code(table, 5, 4.0e9)
+    table[(narrow, 7, 63)] /= 1.01
+    figures = waveform.tuning_figures(table)
+    assert figures["coverage_min"] == pytest.approx(1.078 ** 7 * 1.0945 / 1.01, rel=1e-9)

@@ -509,11 +509,13 @@ def case_code_retry(both):
     loop, monitor = start(table, curve, 16, 7)
     range_, band, code = monitor.injection_start_code
     loop.close()
-    # the target 3.5 % above the nearer band's code 32, which now reaches only 2 % above it, and
-    # inside the upper band's reach
+    # the target 0.45 of a band step above the nearer band's code 32, which now reaches only a
+    # quarter of a step above it, and inside the upper band's reach. Steps of the measured
+    # tables are 5 to 7 %, so a fixed 3.5 % would make the upper band the nearer one
+    step = table.frequency(range_, band + 1, 32) / table.frequency(range_, band, 32) - 1
     target = 16 / REFERENCE_PERIOD
-    shifted = table.scaled(target / (1.035 * table.frequency(range_, band, 32)))
-    squeezed = compressed(shifted, range_, band, 1.02)
+    shifted = table.scaled(target / ((1 + 0.45 * step) * table.frequency(range_, band, 32)))
+    squeezed = compressed(shifted, range_, band, 1 + 0.25 * step)
     if both:
         squeezed = compressed(squeezed, range_, band + 1, 1.0)
         squeezed = TuningTable({key: f * (0.9 if key[:2] == (range_, band + 1) else 1.0)

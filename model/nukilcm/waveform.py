@@ -139,37 +139,57 @@ def average_power(time, current, supply, start, stop):
     return -supply * charge / (time[mask][-1] - time[mask][0])
 
 
-def tuning_figures(table):
-    """Range figures from a tuning table {(band, code): frequency in Hz}.
+def tuning_figures(table, ranges=(0, 1, 2, 3), target=(3.5e9, 4.5e9)):
+    """Range figures from a tuning table {(range, band, code): frequency in Hz}.
 
-    The table must hold codes 0, 32 and 63 of every band from 0 to 7.
+    The table must hold codes 0, 32 and 63 of every band from 0 to 7 at each of
+    ranges. The LSB is taken on each half of a band's span, against the frequency
+    at its low end for the lower half and at its high end for the upper half, so
+    that the largest and smallest lie at the ends of the span.
     """
-    bands = sorted({band for band, _ in table})
-    if bands != list(range(8)):
-        raise MeasurementError(f"tuning table has bands {bands}, 0 to 7 needed")
-    for band in bands:
-        for code in (0, 32, 63):
-            value = table.get((band, code))
-            if value is None or not math.isfinite(value) or value <= 0:
-                raise MeasurementError(f"tuning table lacks band {band} code {code}")
+    for range_ in ranges:
+        for band in range(8):
+            for code in (0, 32, 63):
+                value = table.get((range_, band, code))
+                if value is None or not math.isfinite(value) or value <= 0:
+                    raise MeasurementError(f"tuning table lacks range {range_} band {band} code {code}")
     overlaps = []
+    overlaps_lsb = []
     steps = []
     lsbs = []
-    for band in bands:
-        lsb = (table[(band, 63)] - table[(band, 0)]) / 63
-        lsbs.append(100 * lsb / table[(band, 32)])
-        if band < 7:
-            overlaps.append(table[(band, 63)] - table[(band + 1, 0)])
-            steps.append((table[(band + 1, 32)] - table[(band, 32)]) / lsb)
-    return {
-        "fmin_ghz": min(table[(band, 0)] for band in bands) / 1e9,
-        "fmax_ghz": max(table[(band, 63)] for band in bands) / 1e9,
+    coverages = []
+    for range_ in ranges:
+        f = {(band, code): table[(range_, band, code)] for band in range(8) for code in (0, 32, 63)}
+        for band in range(8):
+            lower = (f[(band, 32)] - f[(band, 0)]) / 32
+            upper = (f[(band, 63)] - f[(band, 32)]) / 31
+            lsbs += [100 * lower / f[(band, 0)], 100 * upper / f[(band, 63)]]
+            if band < 7:
+                overlap = f[(band, 63)] - f[(band + 1, 0)]
+                overlaps.append(overlap)
+                overlaps_lsb.append(overlap / upper)
+                steps.append((f[(band + 1, 32)] - f[(band, 32)]) / ((lower + upper) / 2))
+        coverages.append((f[(0, 0)], f[(7, 63)]))
+    low, high = target
+    holding = [r for r, (bottom, top) in zip(ranges, coverages) if bottom <= low and top >= high]
+    figures = {
+        "fmin_ghz": min(table[(r, 0, 0)] for r in ranges) / 1e9,
+        "fmax_ghz": max(table[(r, 7, 63)] for r in ranges) / 1e9,
         "overlap_min_mhz": min(overlaps) / 1e6,
-        "band3_code32_ghz": table[(3, 32)] / 1e9,
+        "overlap_min_lsb": min(overlaps_lsb),
         "band_step_max_lsb": max(steps),
         "lsb_max_pct": max(lsbs),
         "lsb_min_pct": min(lsbs),
+        "coverage_min": min(top / bottom for bottom, top in coverages),
+        "target_ranges": len(holding),
     }
+    if 1 in ranges:
+        figures["band3_code32_ghz"] = table[(1, 3, 32)] / 1e9
+    for lower_range, upper_range in zip(ranges[:-1], ranges[1:]):
+        ratio = table[(upper_range, 3, 32)] / table[(lower_range, 3, 32)]
+        figures["range_step_max"] = max(figures.get("range_step_max", ratio), ratio)
+        figures["range_step_min"] = min(figures.get("range_step_min", ratio), ratio)
+    return figures
 
 
 def print_figures(figures, stream=sys.stdout):

@@ -1,0 +1,184 @@
+# correction curve of the injection on transistors, from a reference phase step of each sign
+# in one deck, sourced after bench/common.tcl
+
+set correction_ratio 16
+set correction_reference_period 4e-9
+set correction_edge_time 50e-12
+set correction_max_step 2p
+# periods before the steps, after the late step and after the early step, and the step in
+# ring periods. A late step of 0.32 ring periods threw the ring onto the next cycle at tt with
+# the bias and dac in place, since the late correction falls to zero near 85 ps
+set correction_settle 3
+set correction_late_periods 6
+set correction_early_periods 7
+set correction_step 0.25
+# n4's rising edge at rest, after the reference edge at the pad, at tt
+set correction_rest_lead 172e-12
+# free-running edges before the first reference edge, for the ring period. From the solved
+# operating point the ring slows by 0.3 % over the first nanosecond and by 0.03 % more up
+# to 3 ns at tt, so the period is taken from 4 ns on
+set correction_free_from 4e-9
+set correction_first_after 6e-9
+# under uic the ring's period falls from 576 ps to 252 ps over the first 6 ns at ff and halves
+# its distance to the end every 0.8 ns, so a deck that needs uic starts its reference later
+set correction_uic_free_from 10e-9
+set correction_uic_first_after 12e-9
+
+proc correction_pwl {vdd edges} {
+    set points "0 0"
+    foreach edge $edges {
+        set rise [expr {$edge - $::correction_edge_time / 2}]
+        set fall [expr {$rise + $::correction_reference_period / 2}]
+        append points " [format %.6e $rise] 0 [format %.6e [expr {$rise + $::correction_edge_time}]] $vdd"
+        append points " [format %.6e $fall] $vdd [format %.6e [expr {$fall + $::correction_edge_time}]] 0"
+    }
+    return $points
+}
+
+# the ilcm with codes and range from sources, injection on and the divider held in reset
+proc correction_deck {settings preset bias title points stop vectors data} {
+    set vdd [dict get $settings vdd]
+    set deck [deck_preamble $settings $title]
+    append deck ".include $::root/cells/ilcm.sp\n"
+    append deck "vdd vdd 0 {vdd}\nvring vring 0 {vdd}\n"
+    append deck "vsource source 0 pwl($points)\nRsource source ref_pad 100\n"
+    append deck [band_sources [dict get $preset band]]
+    append deck [code_sources [dict get $preset code]]
+    append deck [range_sources [dict get $preset range]]
+    append deck {
+* ratio 16, injection on, no logic
+vr0 r0 0 {vdd}
+vr1 r1 0 0
+vinject inj_en 0 {vdd}
+vreset rst_n 0 0
+
+Xilcm vdd vring 0 ref_pad inj_en rst_n r0 r1
++ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5 range0 range1
++ ref div early late ph0 ph1 ph2 ph3 ph4 ilcm
+Cload0 ph0 0 8f
+Cload1 ph1 0 8f
+Cload2 ph2 0 8f
+Cload3 ph3 0 8f
+Cload4 ph4 0 8f
+}
+    append deck "\n* operating point solved with the ring held mid-swing and the bias and dac at\n"
+    append deck "* their own operating point, not under uic, which leaves the devices' internal nodes\n"
+    append deck "* and the filter on vsp, returned to the ring supply, far from it\n"
+    append deck ".ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0\n"
+    append deck $bias
+    append deck ".save v(ref) v(early) v(late) v(xilcm.n4) v(xilcm.tap4) v(xilcm.sclk_e) v(xilcm.sclk_l)\n"
+    append deck ".options method=trap\n"
+    append deck ".tran $::correction_max_step [format %.6e $stop] 0 $::correction_max_step\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+    append deck "let t_end = time\[length(time) - 1\]\necho \"t_end = \$&t_end\"\n"
+    foreach name {n4 tap4 sclk_e sclk_l} {
+        append deck "let $name = v(xilcm.$name)\n"
+    }
+    append deck "wrdata $data $vectors\necho bench_complete\n.endc\n.end\n"
+    return $deck
+}
+
+# a deck run with the operating point options of the tuning decks in turn, and last under
+# uic as the loop bench runs, since the band capacitors' plates leave the operating point
+# singular at ff with the whole ilcm. Returns the log of the first attempt that reached the
+# stop time
+proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 uic}}} {
+    foreach option $options {
+        set text $deck
+        if {$option eq "uic"} {
+            set tran " 0 $::correction_max_step\n"
+            set text [string map [list $tran " 0 $::correction_max_step uic\n.ic v(vdd)=$vdd v(vring)=$vdd\n"] $deck]
+        } elseif {$option ne ""} {
+            set text [string map [list ".options method=trap\n" ".options method=trap $option\n"] $deck]
+        }
+        write_text [file join $dir $name.sp] $text
+        set log [file join $dir $name.log]
+        catch {exec ngspice -b [file join $dir $name.sp] >& $log}
+        set body [read_text $log]
+        if {[regexp {t_end = (\S+)} $body -> t_end] && [string is double -strict $t_end]
+            && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]} {
+            return $option
+        }
+        puts stderr "$name: no transient to the stop time with options '$option', see $log"
+    }
+    fail "$name: every operating point option failed, see $log"
+}
+
+# path of the correction JSON of the shared contract, written into the settings' folder
+proc correction_curve {settings preset} {
+    set dir [dict get $settings dir]
+    set vdd [dict get $settings vdd]
+    set corner [dict get $settings corner]
+    set ring_period [expr {1.0 / [dict get $preset frequency]}]
+    set half [expr {$vdd / 2.0}]
+    set bias [bias_point $settings [dict get $preset code] xilcm. [dict get $preset range]]
+
+    # free-running ring up to the first reference edge, to place that edge near the rest phase
+    set free_from $::correction_free_from
+    set first_after $::correction_first_after
+    set data [file join $dir correction_free.data]
+    set options {"" noopiter gminsteps=50 uic}
+    while 1 {
+        set stop [expr {$first_after + $ring_period + $::correction_rest_lead}]
+        set option [correction_run $dir correction_free \
+            [correction_deck $settings $preset $bias "free-running ring at $corner" "0 0" $stop n4 $data] $stop $vdd $options]
+        if {$option ne "uic" || $free_from == $::correction_uic_free_from} { break }
+        set free_from $::correction_uic_free_from
+        set first_after $::correction_uic_first_after
+        set options uic
+    }
+    set options [lrange $options [lsearch -exact $options $option] end]
+    set rises {}
+    set previous ""
+    foreach line [lrange [split [string trim [read_text $data]] \n] 1 end] {
+        lassign $line time value
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$v0 < $half && $value >= $half} {
+                lappend rises [expr {$t0 + ($half - $v0) * ($time - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    set first ""
+    foreach rise $rises {
+        if {$rise - $::correction_rest_lead >= $first_after} {
+            set first [expr {$rise - $::correction_rest_lead}]
+            break
+        }
+    }
+    if {$first eq ""} { fail "no free-running edge of n4 after [expr {$first_after * 1e9}] ns in $data" }
+
+    # reference at 16 times the ring's own free-running period, so that the curve is taken
+    # at zero error. The ring in the ilcm runs about 0.1 % from the tuning decks' figure
+    set inside {}
+    foreach rise $rises {
+        if {$rise >= $free_from} { lappend inside $rise }
+    }
+    if {[llength $inside] < 5} { fail "only [llength $inside] free-running edges of n4 after [expr {$free_from * 1e9}] ns in $data" }
+    set ring_period [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+    set reference [expr {$::correction_ratio * $ring_period}]
+
+    # the reference moves early by the step, so the ring lags it, and returns once the ring
+    # has settled, so the ring leads it by the step
+    set step [expr {$::correction_step * $ring_period}]
+    set late_from $::correction_settle
+    set early_from [expr {$late_from + $::correction_late_periods}]
+    set count [expr {$early_from + $::correction_early_periods + 1}]
+    set stop [expr {$first + ($count - 1) * $reference + 0.5e-9}]
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {$first + $k * $reference}]
+        if {$k >= $late_from && $k < $early_from} { set edge [expr {$edge - $step}] }
+        lappend edges $edge
+    }
+    set data [file join $dir correction_steps.data]
+    set title "ring [format %.1f [expr {$step * 1e12}]] ps late then early at $corner"
+    correction_run $dir correction_steps \
+        [correction_deck $settings $preset $bias $title [correction_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] $stop $vdd $options
+    set records [list $data]
+    set output [file join $dir correction.json]
+    puts [string trim [python_measure nukilcm.correction {*}$records --vdd $vdd --ratio $::correction_ratio \
+        --corner $corner --free-from $free_from --output $output]]
+    return $output
+}

@@ -11,7 +11,7 @@ tclsh bench/flicker.tcl tt build/flicker/tt
 PYTHONPATH=model python3 -m nukilcm.flicker build/flicker/tt
 ```
 
-A third argument names a header file, which then replaces the model include and the temperature, and whose `vdd` parameter, if set, replaces the corner's supply. The script exits non-zero when ngspice fails, reports an error, or leaves a file missing or short.
+A third argument names a header file, which then replaces the model include and the temperature, and whose `vdd` parameter, if set, replaces the corner's supply. The options `-vgsn`, `-vgsp` and `-length` set |Vgs| of each device and the gate length in place of vdd and 42 nm. The model bench uses them to fit KF at the ring's starving bias (vsn for the NMOS, vdd − vsp for the PMOS) and at the starving devices' length. The script exits non-zero when ngspice fails, reports an error, or leaves a file missing or short.
 
 `nukilcm.flicker` fits S_ID(f) = K / f^EF + S_floor to each spectrum by least squares in relative error. The floor holds the channel thermal noise and the gate-current shot noise, so the 1/f term is fitted apart from it. KF = K Cox Leff² / I_D follows from equation 21, with Cox = epsrox ε0 / eot and Leff = L + xl − 2 lint taken from the corner's model card. The results go to `fit.json` in the output folder.
 
@@ -39,8 +39,8 @@ In the current-starved stage the peak currents are set by the starving devices, 
 
 ## Model
 
-`nukilcm.ring_noise` implements equation 22, the multipliers M1 to M4 of equation 23, the effective widths of equations 30 and 31 and the optimum of equations 35 and 36. Equation 22 is implemented as printed. A derivation from the delay model of the paper's equations 1 to 11, with the one-sided drain noise density that equation 20 and ngspice give, yields one eighth of the printed value (9 dB lower). The optimum ratio and every comparison between designs are independent of this factor, but an absolute phase-noise estimate from equation 22 is conservative by up to 9 dB.
+`nukilcm.ring_noise` implements equation 22, the multipliers M1 to M4 of equation 23, the effective widths of equations 30 and 31 and the optimum of equations 35 and 36. Equation 22 is implemented as printed. A derivation from the delay model of the paper's equations 1 to 11, with the one-sided drain noise density that equation 20 and ngspice give, yields one eighth of the printed value (9 dB lower). The optimum ratio and every comparison between designs are independent of this factor, but an absolute phase-noise estimate from equation 22 is conservative by up to 9 dB. The model bench confirms the factor: at tt the printed equation at the measured peak currents lies 8.9 dB above the flicker part that the impulse sensitivity and each device's `.noise` give for the same ring, described in the model notes. The jitter estimate therefore uses the impulse sensitivity, and equation 22 is printed beside it.
 
 ## Runs
 
-The flicker bench and the fit were run at tt, ss and ff as tabulated. They have not been run under signoff, nor at the crossings of slow and cold, or fast and hot at low supply.
+The flicker bench and the fit were run at tt, ss and ff as tabulated, outside signoff. The model bench runs them through signoff at the starving gates' bias and length, and its KFN and KFP are in the model notes. Neither has run at the crossings of slow and cold, or fast and hot at low supply.

@@ -1,123 +1,178 @@
 # Pulse generator and injector
 
-`pulsegen` turns each rising edge of the reference into one injection pulse of 0.55 to 0.6 ring periods and two sampling clocks for the SPD. `injector` pulls ring node n0 to vss for the length of the pulse, with a current that follows the ring's starving current. Both are timed or starved by the ring's own devices, so that the pulse, the window and the injection strength scale with band, code and corner. `bench/inject_check.tcl` measures them with the ring on schematic transistors.
+`pulsegen` turns each rising edge of the reference into one gate pulse for the injector and two sampling clocks for the SPD. `injector` pulls ring node n0 towards vss while its gate is high. The gate rises and falls on ramps whose currents are mirrored from the ring's `vsp` and `vsn`, and the injector's current is capped by a device on `vsn`, so the injector's current rises over about 100 ps, peaks and falls again over about 100 ps. The correction then stays within 10 % of a straight line to about 40 ps from zero error at tt with ideal `vsn` and `vsp`, and to about 30 ps on the full circuit, and the hold range is set by the current's peak, not by an edge time. `bench/inject_check.tcl` measures both cells with the ring on schematic transistors, and `bench/correction.tcl` measures the correction curve of the whole `ilcm` for the model.
 
 ## Cells
 
 | cell | ports | devices | function |
 |---|---|---|---|
 | `injector` | vss vsn pulse node | 2 | NMOS switch (gate `pulse`) over an NMOS starved from `vsn`, from the ring node to vss |
-| `pulsegen` | vdd vss ref inj_en vsn vsp band1..band7 pulse sclk_e sclk_l | 120 | input inverter (2), eight replica `ring_stage` (88), pulse gate (8), clock inverters (6), four `outbuf` copies on the clocks (16) |
+| `pulsegen` | vdd vss ref inj_en vsn vsp band1..band7 pulse sclk_e sclk_l | 126 | input inverter (2), eight replica `ring_stage` (88), gate pulse logic (10), ramp driver (4), clock inverters (6), four `outbuf` copies on the clocks (16) |
 
 ### injector
 
-The switch (8 fins, 21 nm) sits above the starving device (14 fins, 42 nm), so the ring node sees one small drain, under 0.2 fF by input charge at tt, against a node of about 25 fF. The ring carries four dummy copies, one on each other node. The starving device has the ring's starving length and gate, so in saturation it carries 14/80 of a ring stage's NMOS current at every band, code and corner. Its fins set beta: 40 fins gave 0.65 to 0.69, 16 fins 0.36 to 0.38 and 14 fins 0.356 at tt.
+| device | size | reason |
+|---|---|---|
+| switch | 50 fins, 21 nm | limits the current while its gate ramps through 0.2 to 0.4 V, so its size and the ramp set beta |
+| starving device | 130 fins, 84 nm | the ring's starving length and gate, so the peak current is 130/240 of a ring stage's starving current at every band, code and corner, and sets the hold range |
+
+The switch sits above the starving device, so the ring node sees one drain. The ring carries four dummy copies, one on each other node, so every node carries the 50-fin drain.
 
 ### pulsegen
 
-The reference passes one inverter (8 and 6 fins, 0.8 fF on `ref` by input charge at tt) into a chain of eight `ring_stage` instances on the ring's `vsn`, `vsp` and band lines. On a rising reference edge the odd taps rise and the even taps fall, one ring stage delay apart.
+The reference passes one inverter into a chain of eight `ring_stage` instances on the ring's `vsn`, `vsp` and band lines. On a rising reference edge the odd taps rise and the even taps fall, one ring stage delay apart.
 
-| signal | made from | timing at tt, band 3, 4.0 GHz, locked at zero error |
-|---|---|---|
-| `sclk_e` | tap 1 through two inverters and two `outbuf` copies | rises 32.9 ps after tap 1 |
-| `sclk_l` | tap 2 through one inverter with a low trip point and two `outbuf` copies | rises 33.9 ps after tap 2, 25.9 ps after `sclk_e` |
-| `pulse` start | tap 2 falling, through the NOR's series PMOS | 9.3 ps after tap 2, 11.7 ps before the window centre |
-| `pulse` end | tap 8 falling, through the NAND and the NOR | 10.5 ps after tap 8, 145.3 ps after the start |
-| `inj_en` low | holds the NAND output high and so the NOR output low | pulse under 3 mV, clocks keep running |
+| signal | made from |
+|---|---|
+| `sclk_e` | tap 4 through one inverter with a low trip point and 2.0 fF, then two `outbuf` copies |
+| `sclk_l` | tap 5 through two inverters with 3.3 fF on the second, then two `outbuf` copies |
+| gate pulse logic | `tap2` low and `tap8` high and `inj_en` high, one NAND and one NOR and an inverter, sharp edges |
+| `pulse` | the ramp driver, a current-starved inverter with 5 fins on `vsp` and 3 fins on `vsn` at 84 nm |
+| `inj_en` low | holds the NAND output high and so the gate low, the clocks keep running |
 
-The pulse is `tap2` low and `tap8` high, so it fires on the rising reference edge only. Starting the pulse one stage after the window's first clock, through a single gate, lets both clocks and both pulse edges come from replica taps, so the window and the pulse track the band with little fixed gate delay between them. The SPD samples n4 behind its tap buffer, whose slow input edge from the ring node makes it about twice as slow as one `outbuf` driven by a sharp edge, so each clock passes two `outbuf` copies. The window then sits on the edge the SPD sees, the tap of n4, and moves with the buffer over corners and supply.
+The ramp driver charges the injector's gate from `vsp` and discharges it from `vsn`, so the ramps follow the ring's current over corners and codes. The gate pulse logic lasts six replica stages, about 0.58 ring periods, and the gate turns near 0.42 V at tt, just above where the switch hands the current to the starving device, so the injector's current is close to a triangle with a short top. The gate's ramps do not follow the band, whose capacitors the driver does not see, so at band 0 they are longer and at band 7 shorter in ring periods than at the band used for 4.0 GHz.
 
-The replica nodes carry no injector, no buffers and only 0.15 fF of route, so the loads on taps 3 to 7 are trimmed to make the six stages from tap 2 to tap 8 last 0.58 ring periods. Tap 2 carries 5 fF more, which widens the window to 26 ps (tdz = 13 ps) at tt and moves its centre by half as much. Tap 8 carries 5 fF in place of a next stage.
+The SPD samples n4 behind its tap buffer, so each clock passes two `outbuf` copies and the window moves with the buffer over corners and supply. Tap 5 carries 5 fF, tap 2 5 fF and tap 8 5 fF in place of a next stage, the other taps 0.5 fF.
 
-The pulse rises with a 15.6 ps and falls with a 6.9 ps 10-90 % edge at tt (1 fF and the injector gate). Both clocks rise in 5.5 ps. Each clock drives one SPD clock input and 1 fF of route. The pulse generator draws 48.7 uA from its supply at tt, band 3 (34.1 uW, averaged over one reference period in a run of the band-3 deck with the block on its own supply source, outside the bench).
+## Correction curve
+
+`python3 -m nukilcm.correction RECORD... --vdd V --corner C --output OUT.json` reads ngspice `wrdata` records (`wr_vecnames`, `wr_singlescale`, vectors `ref n4 tap4 sclk_e sclk_l`, and `early late` when present) of reference phase steps and writes the correction curve of the shared contract.
+
+| step | method |
+|---|---|
+| ring period | mean period of n4's rising edges from `--free-from` to the first reference edge, while the ring runs free |
+| phase of a period | n4's rising edges in the quiet part of the period before the window, carried forward to the window centre (the mean of the two clocks' rising edges) at the free-running period, so that the period's own pulse has not touched them. Unwrapped on the count of ring edges, 16 a period |
+| correction of a period | x - x_next - (P - 16 T), with P the interval to the next window and T the ring period |
+| zero-error point | a straight line through the points within 12 ps of the record's rest gives a guess, and the two points that bracket it give the zero |
+| repeated offsets | points whose offsets agree to 0.1 fs are merged into their mean, so that the offsets ascend |
+| beta each side | slope through zero of the points between zero and 20 ps of that sign |
+| hold each side | largest correction of that sign over the reference period, in percent |
+| tdz and window offset | half the clock interval, and the window centre minus the tap's edge carried to the zero-error point |
+| detector window | `early` and `late` read 1 ns after each window. Each edge of the window lies midway between the largest offset without the output and the smallest with it, and the detector's offset is the mean of the two edges |
+
+The detector's window checks the clocks' window against what the samplers decide. Its edges are only as fine as the offsets that the steps reach, a few picoseconds near 15 ps.
+
+It fails on a missing or unreadable record, a missing vector, a slipped cycle, a record whose offsets reach less than 40 ps of either sign, fewer than two points near zero, a detector output that never changes, or `late` reading below the offsets where `early` reads. Beside the contract's keys it writes the record's frequency error, where each peak lies and the detector's window, and it warns when a peak is the record's largest offset, where the hold is a lower bound.
+
+`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 172 ps before an edge of n4. One deck then runs the reference at 16 times that period for three periods, moves it 0.25 ring periods early for six, so that the ring lags it, and returns it for seven, so that the ring leads it. The deck is one ngspice process of about 74 ns. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 12.4 ns and gives the period from 10 ns on, since under `uic` the ring takes several nanoseconds to settle.
+
+The reference follows the ring's own period because the `ilcm` runs about 0.1 % away from the tuning decks' frequency at the same codes (tt, range 2, band 4, code 24), so a reference at 4.000 ns would take the curve at a frequency error. A late step of 0.32 ring periods threw the ring onto the next cycle at tt, since the late correction falls to zero near 85 ps on the full circuit.
 
 ## Bench
 
-`tclsh bench/inject_check.tcl CORNER` (tt, ss or ff) writes its decks, logs and waveforms into `build/inject_check/CORNER/`, runs at most two ngspice processes at a time (one thread each) and writes `results.txt`. `tclsh bench/inject_check.tcl tt sweep` runs the frequency sweep instead and writes `sweep.csv`. The bench exits non-zero when ngspice fails, a run stops before its end time, a waveform file or an edge is missing, or `inj_en` low lets a pulse through.
+`tclsh bench/inject_check.tcl CORNER ?MODE?` (tt, ss or ff) writes its decks, logs and waveforms into `build/inject_check/CORNER/` and runs at most two ngspice processes at a time, one thread each. `vsn` and `vsp` are ideal with equal overdrive, `vsn` set by a secant search for 4.000 GHz at the corner's band (tt 3, ss 7, ff 0).
 
-Every deck has `cells/ring.sp` with one `injector` on n0, five `outbuf` phase buffers into 8 fF, `outbuf` taps on n2 (divider clock, 0.3 fF and 1 fF of route) and n4 (the SPD), 1 fF of route on every ring node, `.options method=trap`, a 2 ps maximum step and `.ic` presets with `uic`. `vsn` and `vsp` are ideal sources with equal overdrive (`vsp` = vdd - `vsn`). The reference is a PWL source with 40 ps 10-90 % edges, 100 ohm, 10 fF on the pad and `cells/refbuf.sp`. `cells/spd.sp` loads the clocks and the n4 tap. Either cell is replaced by a stand-in (two inverters, a 0.3 fF clock load) if it is missing.
-
-| step | decks | method |
+| mode | decks | result |
 |---|---|---|
-| calibration | free-running ring, injector gate at vss, 8 ns | secant search of `vsn` for 4.000 GHz within 10 ppm at the corner's band (tt 3, ss 7, ff 0), from n0's rising edges over 2 to 8 ns |
-| pulse width | bands 0, 3 and 7 at the calibrated `vsn`, 14.5 ns | ring period from n0 before the first reference edge at 4 ns, pulse width at 50 % on the edges at 4 and 8 ns, `inj_en` low from 10 ns with a third edge at 12 ns |
-| phase steps | two decks, reference at exactly 1/16 of the ring, 29 periods | first edge placed so that the pulse starts about 14 ps before a free-running fall of n0. Settled for 20 periods, then the reference moves by +20 ps or -20 ps. Each period gives n4's rising edge, and the tap's, minus the midpoint of the two clock edges. Residual = n4's position minus the mean of the last three settled periods |
-| frequency sweep | 22 decks, reference at -0.20 to +0.20 % from 1/16 of the free-running ring in 0.04 % steps, 28 periods | n0 preset high (n0, n2, n4 high) or low (all inverted) at the start, first reference edge at 0.1 ns. Position = mean of the last four periods |
+| check | pulse width at bands 0, 3 and 7, then +20 and -20 ps steps, 29 periods | `results.txt` |
+| curve | one step of 0.32 ring periods of each sign, 3 and 12 periods | `correction.json` |
+| hold | a constant reference error a deck, 0.40, 0.45 and 0.50 % of each sign, 24 periods, ring started at rest | `hold.txt` |
+| sweep | -0.20 to +0.20 % in 0.04 % steps from two starting phases, 28 periods | `sweep.csv` |
 
-Beta is 1 minus the ratio of successive residuals, and the figure is the mean over the first three periods after the step (residuals from 20 ps down to about 5 ps). Frequency error in the sweep is the ring's free-running frequency over 16 times the reference, minus 1. A positive error is a fast ring.
-
-A check corner takes about 7 minutes of wall time and 12.5 CPU-minutes. The sweep takes about 47 minutes of wall time.
+`make hold CORNER=tt` runs the hold mode. A record held when its phase moved less than 0.5 ps in each of its last three periods, slipped when its phase left its start by half a ring period, and is still moving otherwise, which counts as not held. The hold range of a side is the largest error held with every smaller one of that side held. Pulse widths are taken at half the gate's own peak, since the gate turns below vdd.
 
 ## Results
 
-Schematic transistors, `inject_check` bench, wire loads at 1, ideal `vsn` and `vsp`, reference at 250 MHz, the cells as they stand.
+### Full circuit
+
+Schematic transistors, `correction_curve` on the `ilcm` with `bias`, `idac`, `refbuf`, `spd`, taps and buffers, wire loads at 1, the preset from `preset_codes` at 4.0 GHz on a copy of the cells taken at the start of each run. Clock loads 2.0 fF and 3.3 fF, injector 50 over 130 fins. Bandwidth is `nukilcm.injection.bandwidth` of the larger beta at 250 MHz.
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| preset range, band, code | 2, 4, 31 | 3, 3, 25 | 3, 4, 19 | |
+| tuning decks' frequency at the preset | 4.0024 GHz | 4.0011 GHz | 4.0029 GHz | |
+| free-running frequency in the `ilcm` | 3.9980 GHz | 4.0029 GHz | 3.9934 GHz | |
+| beta, late side | 0.403 | 0.456 | 0.449 | 0.32 to 0.38 |
+| beta, early side | 0.393 | 0.465 | 0.409 | 0.32 to 0.38 |
+| bandwidth | 20.5 MHz | 24.9 MHz | 23.7 MHz | 10 to 25 MHz |
+| hold range, late side | 0.369 % (not met) | 0.40 % or more | 0.361 % (not met) | 0.45 % |
+| hold range, early side | 0.70 % or more | 0.71 % or more | 0.72 % or more | 0.45 % |
+| tdz | 14.79 ps | 14.28 ps | 14.86 ps | 14 to 16 ps |
+| window centre from the tap's edge, zero error | -1.28 ps | +15.16 ps (not met) | -10.92 ps (not met) | within 2 ps |
+| detector's window centre, half width | -2.3 ps, 15.9 ps | +17.4 ps, 16.0 ps | -10.6 ps, 12.4 ps | |
+| late peak at offset | 14.8 ps at 43 ps | 15.9 ps at 57 ps, the largest reached | 14.5 ps at 33 ps | |
+
+The tt column ran with two step decks of 0.25 ring periods side by side, before the bench took both steps in one deck. The ss and ff columns ran on the bench as it stands. All three ran on the same devices as the cells now hold. The architecture's beta of 0.32 to 0.38 is met at no corner on the full circuit, while the bandwidth row holds at every corner. The late side levels off at 14.5 to 16 ps a period from 33 to 57 ps, which sets a hold of 0.36 to 0.40 %, against 0.459 % or more on the ideal-source bench. The detector's own window centre agrees with the clocks' within 2.3 ps at every corner. Its half width is coarser, since the steps leave few offsets near its edges.
+
+### Ideal vsn and vsp
+
+Schematic transistors, `inject_check` curve mode, wire loads at 1, ideal `vsn` and `vsp`, reference at 250 MHz, on a copy of the redesigned `ring_stage` (starving devices 240 fins at 84 nm) taken while the ring was still being tuned, with 0.8 fF on the early clock and none on the late one.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band used for 4.0 GHz | 3 | 7 | 0 |
-| `vsn` for 4.0 GHz | 0.490 V | 0.631 V | 0.425 V |
-| pulse width, band 0 | 0.583 (3.22 GHz) | 0.588 (2.33 GHz) | 0.575 (4.00 GHz) |
-| pulse width, band 3 | 0.580 (4.00 GHz) | 0.586 (2.95 GHz) | 0.572 (4.86 GHz) |
-| pulse width, band 7 | 0.579 (5.28 GHz) | 0.582 (4.00 GHz) | 0.566 (6.18 GHz) |
-| window width (2 tdz) at 4.0 GHz | 25.9 ps | 26.7 ps | 25.6 ps |
-| beta, +20 ps step | 0.356 | 0.390 | 0.289 |
-| beta, -20 ps step | 0.359 | 0.425 | 0.298 |
-| phase-step bandwidth, +20 and -20 ps | 17.5, 17.7 MHz | 19.6, 22.0 MHz | 13.5, 14.1 MHz |
-| n4's tap at the SPD input from the window centre, locked at zero error | +0.57 ps | -4.80 ps | +2.30 ps |
-| n4's rising edge from the window centre, locked at zero error | -17.51 ps | -27.00 ps | -12.64 ps |
-| SPD outputs locked at zero error | early 0, late 0 | early 0, late 0 | early 0, late 0 |
-| `inj_en` low, largest pulse over the three bands | 2.3 mV | 2.8 mV | 2.5 mV |
+| band used for 4.0 GHz | 3 | 3 | 3 |
+| `vsn` for 4.0 GHz | 0.388 V | 0.410 V | 0.395 V |
+| beta, late side | 0.363 | 0.455 (not met) | 0.389 (not met) |
+| beta, early side | 0.375 | 0.469 (not met) | 0.439 (not met) |
+| hold range, late side | 0.459 % or more | 0.478 % | 0.609 % or more |
+| hold range, early side | 1.04 % or more | 1.04 % or more | 1.42 % or more |
+| tdz | 14.27 ps | 11.06 ps (not met) | 17.57 ps (not met) |
+| window centre from the tap's edge, zero error | +1.43 ps | +1.07 ps | +2.53 ps (not met) |
+| late peak at offset | 73 ps, the largest reached | 53 ps | 79 ps, the largest reached |
 
-Pulse widths are in ring periods of that band at the calibrated `vsn`. Window widths at bands 0, 3 and 7 are 32.1, 25.9 and 19.8 ps at tt, so tdz follows the ring period.
+The three columns ran on three states of the redesigned `ring_stage`, whose starving and inverter devices did not change between them. tt ran with its first band capacitors, ss with them retrimmed, and ff with the band bank of gate capacitors that the stage has now, at a 1 ps step. A hold marked "or more" is the correction at the largest offset the record reached, where the curve was still rising. Near zero the late side reads 2.4 ps at 6 ps, 4.8 ps at 13 ps, 8.5 ps at 24 ps, 13.4 ps at 39 ps and 17.5 ps at 59 ps at tt, so it stays within 10 % of a straight line to about 40 ps, against about 15 ps with the abrupt pulse.
 
-At zero error the window centre sits 0.57 ps before the tap's edge at tt, and both SPD outputs stay low at every corner. n4's own edge leads the window centre by 17.5 ps at tt, about the tap buffer's delay. In lock at zero error the pulse starts 5.9 ps after n4 rises, n0 falls 14.6 ps after the pulse starts and rises 1.0 ps before it ends (n0 and `pulse` recorded in a run of the same step deck outside the bench). The balanced fall is therefore 14 ps, not a few ps, into the pulse, and n4's edge comes 6 ps before the pulse rather than a whole stage.
+The bench decks ran with the reference exactly 16 times the calibrated ring, and the curve reader measured a frequency error of +0.05 % at tt and ss, the ring's small shift once the pulse generator loads `vsn` and `vsp`, which it removes from each period's correction.
 
-Residuals after the +20 ps step at tt, ps: -20.02, -13.32, -8.52, -5.33, -3.31, -2.05, -1.24, -0.75, -0.44. After the -20 ps step: +20.18, +13.52, +8.57, +5.31, +3.28, +2.01, +1.26, +0.79, +0.51. Beta rises from 0.33 on the first period to about 0.39 on small errors.
+`bench/correction.tcl` ran at tt through `signoff sim` with a private configuration, on the ring stage as it stands. The preset search returned range 2, band 4, code 18 at 4.52 GHz for the 4.0 GHz target, so the ring ran 18 cycles a reference period, and the reader failed on the count of 16 as it should. The free-running ring period was steady at 221.3 ps from 8 ns on, once the operating point was solved rather than taken under `uic`. No curve on transistors with `bias` and `idac` exists yet.
 
-### Frequency sweep at tt
-
-`tclsh bench/inject_check.tcl tt sweep`, band 3, `vsn` = 0.490 V, 28 reference periods a point, position = n4's rising edge minus the window centre, mean of the last four periods. `build/inject_check/tt/sweep.csv` also lists the tap's position and the spread over those four periods. The sweep ran once, with the window on n4's own edge (tap 2 load 2.7 fF, no `outbuf` copies on the clocks). The later clock changes load no replica tap before the pulse, so the ring's locked positions are unchanged, and the table moves by a constant against the present window (-17.22 ps with the copies at 2.7 fF, measured at zero error). The changed tap 2 load was not swept.
-
-| error | n0 preset high | n0 preset low |
-|---|---|---|
-| -0.20 % | +36.44 ps (still moving, 1.5 ps) | +27.35 ps |
-| -0.16 % | +19.00 ps | +18.32 ps |
-| -0.12 % | +12.39 ps | +12.34 ps |
-| -0.08 % | +7.47 ps | +7.46 ps |
-| -0.04 % | +3.11 ps | +3.11 ps |
-| 0.00 % | -1.05 ps | -1.05 ps |
-| +0.04 % | -5.29 ps | -5.29 ps |
-| +0.08 % | -9.99 ps | -10.00 ps |
-| +0.12 % | -14.75 ps | -14.81 ps |
-| +0.16 % | -20.24 ps | -20.95 ps |
-| +0.20 % | -27.25 ps | -43.19 ps (still moving, 3.4 ps) |
-
-At zero error both starts rest at -1.05 ps, 0.00 ps apart, against the 1 ps allowed, and within -0.12 to +0.12 % they agree within 0.06 ps. The position moves by 1.09 ps per 0.01 % between -0.08 and +0.08 %, which is beta = 0.367 in the small-signal sense, near the step bench's 0.356. The run printed a slope taken over -0.20 to +0.20 % (beta 0.251), which the unsettled ends distort, so the bench now takes it over -0.08 to +0.08 %. That line was not rerun, the figure above comes from the same table. Beyond 0.12 % the start that begins on the far side of the pulse approaches slowly, because the correction per period levels off near 9 ps at offsets of 35 to 60 ps (the -0.20 % run that starts high), close to the 8 ps per period that 0.2 % asks. From that, injection alone holds the ring to an estimated 0.23 % of error at tt. The hold range itself was not swept.
+`make hold CORNER=tt` ran once at 2 ps steps on the ring stage as it stands, `vsn` = 0.393 V. At -0.50 % the ring had not settled after 24 periods and still moved 1.3 ps a period late, so 0.50 % is not held on the late side. The -0.45 % deck stopped on a time step too small at 17 ns, with the ring 10 ps late and settling, and the other four decks did not run, so the slip sweep gives no hold figure yet.
 
 ## Failures met
 
-**Injector too strong.** The first injector, 40 fins of starving device and 16 of switch, gave beta 0.69 and 0.65 at tt (46.8 and 41.4 MHz). Fix: 14 fins of starving device and 8 of switch, beta 0.356 and 0.359.
+**Hold range of an abrupt pulse.** With the first injector (8-fin switch over 14 fins starved at 42 nm, gate edges of 7 to 16 ps) the correction levelled off at 9 ps a period from 40 ps on, so the hold was 0.235 % late and 0.228 % early at tt (curve mode, first ring). Fix: the ramp driver and a stronger injector.
 
-**Window a stage early.** The first pulse generator had seven replica stages, started the pulse from tap 1 through a NAND and the NOR, ended it on tap 7, and took `sclk_e` from the reference through an inverter and `sclk_l` from tap 1 through two. The window centre came 14.4 ps before the pulse start, and locked at zero error n4 rose 11.8 ps after the window centre (17.9 ps with the strong injector). The balanced fall of n0 sits 14 to 17 ps into the pulse, so n4 rises only 2 to 6 ps before it, not a stage before. Delaying the pulse start by 10 ps of gate delay instead would have left about 30 ps of untracked delay between tap 1 and the pulse and moved the window by an estimated 8 ps at bands 0 and 7. Fix: an eighth replica stage, the pulse from tap 2 to tap 8 with a single gate on its start, the clocks from tap 1 and tap 2. n4 then sat 1.06 ps before the window centre at tt.
+**Gate did not ramp.** A driver of 3 fins on `vsp` and 2 on `vsn` at 84 nm on a 24-fin switch turned the gate in 28 ps and the injector at 42 fins gave beta 0.73. A driver of 2 and 1 fins on a 16-fin switch never took the gate above 0.53 V and beta fell below 0.1. Between them the gate's rise stalls near 0.4 V, where the switch's channel and its drain on the falling ring node add gate charge, so the gate turns there rather than at the rail. Fix: the switch and the driver sized together, 50 fins against 5 and 3.
 
-**SPD read late at zero error.** With the window centred on n4 (-1.06 ps at tt, -6.10 ps at ss, +1.05 ps at ff), the SPD, which samples n4's tap, saw the tap's edge 16 to 17 ps after the window centre and 2.6 to 3.9 ps past `sclk_l`. It read `late` in lock at zero error at all three corners. The FTL would then rest only with n4 between about 30 ps and 3 ps early, a frequency error of +0.03 to +0.26 % at beta 0.355 against the 0.14 % allowed. `sclk_l` also rose in 24 ps, slowed by its low trip point. Fix: two `outbuf` copies on each clock, which put the window centre on the tap's edge at every corner and sharpen both clock edges to 5.5 ps, and 5 fF in place of 2.7 fF on tap 2, which brought the window back from 24.2 to 25.9 ps at tt.
+**Early side far stronger than the late side.** Near the pulse's end the injector holds back n0's rising edge against the starved pull-up, which gives a correction of 50 ps and more a period, while near the start it only adds to the pull-down. The late side sets the hold range, and a step of 0.4 ring periods landed past the late side's unstable point, so the ring slipped onto the neighbouring cycle. Fix: the correction decks step by 0.32 ring periods, and the hold is judged on the late side.
 
-**Pulse too long.** With loads on the replica taps estimated from the input charge of a ring stage (6.7 fF) and the ring's buffer and injector loads (2 fF), the seven-stage pulse lasted 0.611 to 0.622 ring periods over bands 0, 3 and 7. The replica stages ran 2 % slower than the ring's, and the NOR's three-fin NMOS ended the pulse 14.7 ps after tap 7's slow edge crossed mid-rail. Fix: trimmed tap loads, and a NAND with an 8-fin PMOS that fires early on tap 8's falling edge, then a 6-fin NMOS in the NOR. The pulse now lasts 0.566 to 0.588 periods at every band and corner.
+**Window 70 ps early.** With the ramped gate the ring rests about three stages later against the reference than with the abrupt pulse, and the clocks from taps 1 and 2 put the window centre 70 ps before the tap's edge. Fix: the clocks from taps 4 and 5, with the polarities changed to match, and 0.8 fF on the early clock.
 
-**Pulse shortened by a heavier buffer.** The `outbuf` input stage went from two to four fins during this work. The ring slowed by 1.8 % at equal `vsn`, and the pulse fell to 0.570 ring periods at tt band 3. Fix: 0.5 fF on each of taps 3 to 7, back to 0.578.
+**Window too wide.** Clocks from taps 5 and 6 with 5 fF on tap 6 and 1 fF on the late inverter gave tdz = 15.2 ps but the centre 26 ps late. Taps 4 and 5 brought the centre to -2.5 ps with tdz = 18.9 ps, and the trip points of the clock inverters moved either by under a picosecond. Fix: 0.8 fF on the early clock moves it alone.
 
-**Calibration ran away at ss.** At ss band 3 the ring gave 2.56 GHz at `vsn` = 0.46 V, and the secant search drove `vsn` to 1.7 V before a run failed with too few ring edges. Fix: the band for 4.0 GHz is set for each corner (tt 3, ss 7, ff 0), and the bench stops when `vsn` leaves 0.3 V to vdd - 0.03 V.
+**Ring stopped in the correction deck.** Under `uic` the filter capacitor on `vsp`, returned to the ring supply, started with the supply node at 0 V, so `vsp` rose to 0.97 V and the ring stood still. Fix: the supplies carry `.ic` values too. `vsp` then still started 75 mV above its operating point, and the ring's period fell from 568 ps to 258 ps over the first 6 ns at tt, so the reference starts after 8 ns. The bias's operating point is printed without the devices' internal nodes, which may be the cause.
 
-**Phase-step deck not settled.** At ff with the first reference edge at 0.1 ns, n4's position still moved 0.47 ps over the last three of 20 settling periods, which skewed the later betas. Fix: the first reference edge is placed from the calibration run's free-running n0, so the ring starts near its locked phase. The drift is now 0.00 ps at tt and ff and 0.2 ps at ss.
+**Time step too small.** With 2 ps steps a correction deck at ff stopped at 19.2 ns on the top node of the stage that drives n0, and a hold deck at tt (-0.45 %) at 17.0 ns on a band line. Fix: the bench takes 1 ps steps at every corner. The ss and tt curves above ran at 2 ps and reached their end times.
 
-**End-time check failed a complete run.** ngspice's `echo` of the last time point prints five digits, so a run that reached 112.4203 ns read as stopped at 112.42 ns. Fix: the bench accepts the run within 1e-4 of its end time.
+**Slipped cycle read as a correction.** The first version of the curve reader took the nearest n4 edge to each window, so a phase past half a ring period wrapped and read as a correction of the wrong sign. Fix: the reader unwraps on the count of ring edges and fails on a real slip.
+
+**Zero point off by the kink.** A straight line through both sides of zero put the zero-error point 0.25 ps off when beta differed by sign, which moved beta by 0.01. Fix: the zero is interpolated between the two points that bracket it.
+
+**Window 12 ps early on the full circuit.** On the `ilcm` with `bias` and `idac` at tt (`correction_curve`, range 2, band 4, code 24, 0.8 fF on the early clock and none on the late one) the ring rested with the tap's edge 25 ps after the window centre at a 0.14 % slow reference, about 12 ps after it at zero error, so the tap's edge sat on `sclk_l` and `late` read in every period. A `pulsegen` alone, with `vsn` and `vsp` held at the same bias point, gave a window within 0.4 ps of the full circuit's width, so the clocks themselves did not move. The shift lies in where the ring rests against the reference, which the ideal-source bench measured on an earlier `ring_stage` (inverter 110 and 140 fins, band 3). The two were not separated by a run. Fix: 2.0 fF on the early clock and 3.3 fF on the late one move both clocks later, by 10 ps and 12 ps at tt.
+
+**Late step slipped a cycle.** A late step of 0.32 ring periods (80 ps) on the full circuit at tt moved the ring further late each period until it slipped onto the next cycle, since the late correction reaches zero near 85 ps. Fix: the correction deck steps 0.25 ring periods.
+
+**Repeated offsets.** Two step decks share the periods before their step, so the first curves held each of those offsets twice, which the contract's ascending offsets forbid. Fix: the reader merges offsets that agree to the written precision, and the bench now runs one deck with both steps.
+
+**Operating point at ff.** With the whole `ilcm` at ff (range 3, band 4, code 19) the operating point failed as written, with `noopiter` and with 50 gmin steps, on singular band capacitor plates in the replica stages. Fix: the bench falls back to `uic` with the supplies, the ring and the bias preset, as the loop bench runs.
 
 ## Open problems
 
-**Beta spread over corners.** With equal overdrive on `vsn` and `vsp`, beta is 0.289 to 0.298 at ff and 0.390 to 0.425 at ss, against 0.30 to 0.40 at every corner. At ss the ring reaches 4.0 GHz only at band 7 with `vsn` = 0.631 V (`vsp` 34 mV above vss), so it is hardly starved and the injector is strong beside it. No injector size meets both corners (the ratio of the extremes exceeds 0.40 / 0.30). The real `idac` sets currents rather than equal overdrives, so the loop bench with `bias` and `idac` should measure beta at ss and ff before the injector is changed.
+**Window moves with the corner.** On the full circuit the window centre sits -1.3 ps from the tap's edge at tt, +15.2 ps at ss and -10.9 ps at ff. Each clock passes one or two inverters and two `outbuf` copies, the tap one `outbuf`, and those gates slow more at ss and speed up more at ff than the replica stages, whose delay the ring's current sets. Loads on the clock inverters move both clocks but add gate delay of the same kind, so they centre one corner only. The likely fix is clocks with the same gates as the tap's path, one `outbuf` each, with the window set by replica taps and replica loads alone.
 
-**Window off the tap at ss and ff.** The tap's edge sits 4.8 ps before the window centre at ss (ring at band 7, hardly starved) and 2.3 ps after it at ff, inside a tdz of about 13 ps but off centre, so the FTL's resting points are not symmetric about zero error there. The SPD's own switch points, 1.3 to 1.8 ps after each clock at tt, shift the dead zone the same way at every corner.
+**Late hold on the full circuit.** The late side levels off at 15 to 16 ps a period, a hold of 0.37 % at tt, about 0.40 % at ss and 0.36 % at ff against 0.45 %, while the early side holds 0.70 % or more. The ideal-source bench gave 0.459 % or more at tt on an earlier `ring_stage` with weaker inverters. A larger starving device raises the peak current and beta together, and beta at ss is already at the bandwidth row's edge.
+
+| attempt | run | late hold | beta, late side |
+|---|---|---|---|
+| starving device 130 fins | `correction_curve`, tt | 0.369 %, peak at 43 ps | 0.403 |
+| starving device 170 fins | late step of `correction_curve` alone, tt, same preset | 0.47 % or more, 18.9 ps at 57 ps | 0.48, 26 MHz |
+
+The 170-fin run read its corrections from the settling of one late step (57, 38, 21, 11 and 6 ps from rest), so its beta comes from three points below 21 ps.
+
+**Beta above the architecture's band.** Beta reads 0.39 to 0.40 at tt, 0.46 at ss and 0.41 to 0.45 at ff on the full circuit, against 0.32 to 0.38. The bandwidth row holds, at 24.9 MHz at ss with 0.1 MHz to spare. While the gate ramps, the switch and not the starving device sets the injector's current, so beta follows the switch's threshold and mobility. The likely lever is a larger switch on a slower ramp, so that the starving device takes the current lower in the ramp.
+
+**Early side far stronger than the late side.** The early side holds more than 1 % and corrects up to 55 ps a period, so a disturbance that takes the ring past about 0.35 ring periods late can pull it onto the next cycle rather than back. The hold range row is met on the late side alone.
+
+**Ramps do not follow the band.** The gate's ramps follow the ring's current but not its band capacitors, so beta moves with the band at a fixed frequency. Only the band used for 4.0 GHz at each corner was measured.
+
+## Planted fault
+
+`tests/faults/injector_quarter.patch` divides the switch's and the starving device's fins by four (12 and 32 fins). On a copy of the cells at tt with the preset of the tt column, the ring ran 1.1 % faster for the lighter drains and rested with `early` reading at zero error. `correction_curve` failed, since the early step reached only 25 ps from rest. The step's settling, read with `nukilcm.injection.step_beta` and `bandwidth`, gives beta 0.049 and 2.0 MHz on the late side and 0.136 and 5.9 MHz on the early side, below the bandwidth row's 10 MHz.
 
 ## Not run
 
-The sweep ran at tt only, and before the clock copies and the heavier tap 2. The window offset and beta were measured at 4.0 GHz only, not at 3.5 or 4.5 GHz and not at bands other than the one used for 4.0 GHz at each corner. No mismatch seeds, no noise, no doubled wire loads, no extra corners (ss cold, ff at 0.665 V and 125 C, passives against the transistors), and no run with `bias` and `idac` in place of the ideal `vsn` and `vsp`.
+The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and the frequency sweep were not run on the new cells, so pulse widths in ring periods are not measured. The logic pulse lasts six replica stages as before, 0.58 ring periods on the first ring. The slip sweep did not finish. The full-circuit curve ran at 4.0 GHz only, once a corner, so the 0.4 % row at 4.5 GHz is not shown, and the hold ranges above are the curve's peaks, not slip sweeps. The ideal-source bench was not rerun with the new clock loads. By the clocks' shift on `pulsegen` alone at tt, its window now sits about 11 ps later than in its table. No mismatch seeds, no noise, no doubled wire loads and no extra corners. No closed loop with the tracking filter ran on the new clock loads.
+
+## Generated files
+
+`tests/cases/correction_tt.json`, `correction_ss.json` and `correction_ff.json` are written by `python3 -m nukilcm.correction` inside `correction_curve`, from the full-circuit runs in the results table. Their `made_by` names the command and its records. They are copies of bench output, not hand edits, and are rewritten whenever the cells change.

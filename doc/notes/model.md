@@ -1,0 +1,218 @@
+# Phase-noise model and model bench
+
+The model estimates the random jitter of the injection-locked ring, the bandwidth of its reference phase-step response and the time from reset to lock. It is Python under `model/nukilcm` and takes every parameter from simulations that `bench/model.tcl` runs at the sign-off corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated impulse sensitivities and device noise, never from a noisy transient.
+
+## Method
+
+The ring's phase is taken as its excess time x, the shift of its edges against a noiseless ring. A charge q put into a node at phase θ of the cycle shifts every later edge by h(θ) q, where h is the timing sensitivity in seconds per coulomb (the impulse sensitivity function in time units). A noise current i between two nodes a and b therefore drives dx/dt = (h_a − h_b) i. For a white current of one-sided density S(θ) the excess time is a random walk of density S_x(f) = ⟨(h_a − h_b)² S⟩ / (2πf)², where ⟨ ⟩ is the mean over the cycle. Flicker noise is one slow process whose amplitude follows the bias, so it enters as ⟨(h_a − h_b) √S⟩². The stages add their shares. The phase noise at the carrier f0 is L(f) = (2π f0)² S_x(f) / 2.
+
+The bias and DAC reach every stage at once through the starving gates, so their noise adds coherently. The model takes the frequency's slope in vsn and vsp from the ring itself, weighs the two gates' noise by those slopes in one node and runs `.noise` on it, which keeps the correlation of vsn and vsp.
+
+Injection removes a share β of the edge's error each reference period, so the error just before a pulse follows e(k+1) = (1 − β) e(k) + w(k), where w is the free-running drift of one period. The free-running spectrum is multiplied by |H|² with H(z) = (1 − 1/z) / (1 − (1 − β)/z) at z = exp(j2πf/250 MHz). This is the error at its largest point in the period, so the figure is conservative. Near half the reference frequency |H|² exceeds 1 (4 / (2 − β)² at 125 MHz), as the sampled drift of one period does. The weaker of the two step signs sets β. The jitter is the integral of L(f) |H|² from 10 kHz to 125 MHz at 4.0 GHz.
+
+The tracking filter acts only when the detector sees the edge outside its window in 24 of 32 cycles. With codes one LSB apart, the resting code keeps at least tdz − (LSB × 4 ns / β) / 2 from a window edge. The model prints that margin, the rms of the sampled error and the chance that noise alone steps the filter in one window. While that chance is negligible the filter adds nothing to the jitter in the band.
+
+The bandwidth comes from the correction curve. The model finds the rest point where the correction cancels the drift of the preset's frequency error, applies reference steps of +20 and −20 ps, iterates the curve, and takes β from the ratio of successive differences, as the loop bench does on transistors. The bandwidth of each sign is −ln(1 − β) × 250 MHz / 2π, and `bw_mhz` is the one nearer to leaving the 10 to 25 MHz band.
+
+### Device noise of the stage
+
+Each device of the stage is listed with its drain and source, and `.noise` is run at each bias point with every kicked node held and sensed in turn. A device falls into one of three kinds by where its drain and source lie.
+
+| kind | nodes | treatment |
+|---|---|---|
+| held | both on kicked nodes or rails | its whole current reaches each kicked node it touches, so the largest density over the sensed nodes is its own noise, acting through h_drain − h_source |
+| coupled | one on a node that is neither (a band capacitor's plate) | the density that reaches each sensed node acts through that node's h, the shares added in phase, which bounds the white part from above |
+| shorted | drain and source on one node (a pmos gate capacitor) | left out, since the channel current circulates inside the device |
+
+ngspice writes a noise line for every device in the deck, whether it is on, off or shorted. A listed device without a line therefore means that the list and the deck were written from different cells, and a device with a line but missing from the list likewise, so either case fails. The bench prints the shorted and coupled devices of each run.
+
+## Bench
+
+`tclsh bench/model.tcl` is the `model` bench, and `tclsh bench/model.tcl loop` runs the same steps and then `loop_bench $settings $figures` from `bench/loop.tcl`. The figures dict holds `beta_late`, `beta_early`, `bw_mhz`, `range`, `band`, `code`, `correction` (the curve's path), `step_ps`, `lock_us` and `rj_ps`. Decks run two at a time, one thread each, in the bench's run folder.
+
+The bench first writes `cells_frozen.spice`, one copy of the supplied netlist with every file it includes, and reads each cell once. Every deck of the run, the tuning and correction decks included, uses that copy, so the cells cannot change between the kicked ring and the noise decks while the cells under `cells/` are being edited.
+
+| step | decks | result |
+|---|---|---|
+| preset | `preset_codes` of the ring's tuning runs | range, band and code for 4.0 GHz |
+| bias start-up | `bias.sp`: bias and idac with still copies of every starving load, operating points at the preset and one code away, then a 10 ns supply ramp from every node discharged | `bias_settle_ns`, from the start of the ramp until vsn and vsp stay within half an LSB of their operating point. The bench fails beyond 512 ns |
+| impulse sensitivity | `ring0.sp`, `ring1.sp`: the ring on bias and idac at the preset with every load of the top level, 16 kicks of 0.8 fC on each of the n0 stage's output and the two inner nodes of its inverter stack, five periods apart, split over two decks, 1.25 ps steps | h at each kicked node on 48 phases, the peak currents, the ring's supply and frequency |
+| slopes | `slope_vsn.sp` with and without 0.5 µA into vsn, `slope_vsp.sp` with it into vsp, 12 ns each | rate per volt on vsn and vsp |
+| flicker | `bench/flicker.tcl` at the starving gates' bias and length | KFN, KFP, the optimum and symmetric ratios |
+| bias points | `points.sp`: one stage, flattened, each kicked node held by its own sensed source at the transient's voltages at 48 phases, `.noise` at each sensed node and AC from each starving gate | each device's noise, the gates' admittance |
+| bias noise | `bias_noise.sp`: bias and idac with their still loads, `.noise` of the weighted node | bias and DAC noise as rate densities |
+| tuning | `tune_ring`: code 32 of every range and band, codes 0 and 63 on bands 0, 7 and the preset band at the preset range and on bands 0 and 7 of every range, two check runs | `tuning.json` of the shared contract, end codes fitted |
+| correction | `correction_curve` of `bench/correction.tcl` at the preset | correction-curve JSON |
+| model | `nukilcm.jitter` | the figures below |
+| cold start | `python3 -m nukilcm.coldstart` on the table and the curve, seed 1, ratio 16 | `lock_us` |
+
+The peak currents of equation 1 of the reference paper are measured on a bench-only variant of `ring_stage` with a 0 V source between the output and each polarity's devices, read as the mean current between 80 and 20 % of the swing on each transition. Every deck is built from the netlist that sign-off supplies, with ports connected by name, so the bench follows the cells as they change.
+
+Each kick's shift is the step between two straight lines fitted to the settled edges before and after it with one common period, two edges after each kick being left out. The fit is local, because the bias still drifts by about 0.05 mV a nanosecond after the operating point.
+
+### Fitted tuning table
+
+The cold start needs codes 0, 32 and 63 of every range and band. `nukilcm.table_fit` measures code 32 everywhere and fits the end codes. The span from code 32 to an end code, in log frequency, is interpolated over the bands measured at the preset range and moved to each other range by the change that band 0 (code 0) or band 7 (code 63) shows between the two ranges. The range trim scales the base and the DAC units together, so the span changes by a few tenths of a percent from range to range, and that change hardly depends on the band. On the ring bench's full tables of the present ring (codes 0, 32 and 63 measured at every range and band) the fit misses no end code by more than 0.083 % at tt, 0.049 % at ss and 0.057 % at ff, against an LSB of 0.10 to 0.18 %. The bench checks each run with codes 0 and 63 of the preset band at the range farthest from the preset, prints the miss as `table_fit_check_pct`, and measures every end code instead when the miss exceeds 0.3 %. Fitted points carry `"measured": false`, and `made_by` says which were fitted. The table takes 28 runs in place of 96, reusing the preset's 25.
+
+| figure | meaning |
+|---|---|
+| `rj_ps` | integrated random jitter, 10 kHz to 125 MHz at 4.0 GHz, after injection |
+| `bw_mhz` | bandwidth of the phase-step response, the sign nearer to leaving 10 to 25 MHz |
+| `lock_us` | reset to lock of the real logic around the fitted table and curve |
+| `bias_settle_ns` | bias start-up, from a discharged circuit |
+| `beta_early`, `beta_late` | share of a +20 and a −20 ps reference step removed each period, from the curve at the rest point |
+| `hold_early_pct`, `hold_late_pct` | the curve's peak over one reference period |
+| `l_1mhz_dbc` and its parts | free-running phase noise at 1 MHz, by ring and bias, thermal and flicker |
+| `l_1mhz_GROUP_dbc`, `rj_GROUP_ps` | free-running L(1 MHz) and jitter after injection of each group of sources |
+| `flicker_corner_mhz` | offset where flicker and thermal parts meet |
+| `ring_power_mw`, `fom_db` | ring cell supply at 4.0 GHz and the figure of merit at 1 MHz |
+| `l22_chosen_1mhz_dbc` | equation 22 as printed, at the measured peak currents, also at the symmetric and optimum effective widths for the same I_DC |
+| `ftl_noise_steps_per_window` | chance that noise alone steps the tracking filter in one window |
+| `table_fit_check_pct` | largest miss of the fitted tuning table against its check runs |
+
+The groups are `ring` (the stage's own devices), `bias_core` (the beta multiplier and its start-up), `bias_output` (the falling-current loop, the rising copy and the vbn diode), `idac_base`, `idac_sum`, `idac_units` (unit reference, bits, steering and dump devices), `idac_feeds` (the copies of the sum into the ring diodes, the middle diode and their range switches), `ring_diodes` (the vsn and vsp diodes) and `still_loads`.
+
+`sources.txt` in the run folder lists L(1 MHz) of every device, and `spectrum.txt` the free-running and injection-locked spectra.
+
+## Results
+
+All runs are schematic, the `model` bench through `signoff sim` with the private configuration, on the cells as they stood at each run while the ring stage, bias, idac, injector and pulse generator were being redesigned. Each run used its own frozen copy of the cells, so the three corners do not share one schematic, and the preset differs from run to run for that reason.
+
+| run | corner | preset range, band, code | end |
+|---|---|---|---|
+| tt1 | tt | 2, 4, 20 | stopped at the correction curve, which held repeated offsets |
+| tt2 | tt | 2, 4, 24 | stopped in the correction decks, the late step slipped a cycle |
+| tt3 | tt | 2, 4, 31 | end to end, every figure printed by the bench |
+| ss1 | ss | 1, 4, 25 | the curve was written, the model stopped on the curve's reference period (since fixed) |
+| ss2 | ss | 3, 3, 25 | end to end, every figure printed by the bench |
+| ff1 | ff | 2, 4, 44 | stopped in the correction decks, whose operating point failed |
+
+The free-running figures come from every step before the curve.
+
+| figure | tt2 | tt3 | ss1 | ss2 | ff1 |
+|---|---|---|---|---|---|
+| `bias_settle_ns` | 25.1 | 24.9 | 30.2 | 27.6 | 22.1 |
+| half an LSB on vsn, vsp (µV) | 84, 97 | 81, 94 | 105, 131 | 119, 144 | 60, 65 |
+| ring frequency in the kicked run (GHz) | 3.998 | 4.001 | 4.002 | 4.003 | 3.997 |
+| peak currents ÎDN, ÎDP (µA) | 560, 420 | 568, 428 | 441, 324 | 515, 383 | 646, 501 |
+| ring cell supply (mW) | 0.463 | 0.468 | 0.353 | 0.401 | 0.582 |
+| γ rms at the output node | 0.61 | 0.59 | 0.60 | 0.50 | 0.63 |
+| edge residual of the kick fits (fs) | 10.5 | 9.9 | 5.3 | 88.5 | 10.8 |
+| KFN, KFP at the starving bias | 7.24e-30, 5.11e-30 | 7.35e-30, 5.18e-30 | 6.64e-30, 4.56e-30 | 8.00e-30, 5.35e-30 | 7.31e-30, 5.35e-30 |
+| rate per volt on vsn, vsp, direct | −3.68, +5.29 | −3.61, +5.26 | −2.30, +3.19 | −1.87, +2.74 | −5.03, +7.59 |
+| the same from the impulse sensitivity | −2.45, +2.80 | −2.31, +2.72 | −1.54, +1.84 | −1.14, +1.34 | −3.37, +5.13 |
+| L(1 MHz), free-running (dBc/Hz) | −64.6 | −64.8 | −66.9 | −67.8 | −64.2 |
+| ring devices, thermal and flicker | −88.2, −102.3 | −88.8, −105.5 | −88.0, −109.6 | −87.4, −102.3 | −88.1, −101.3 |
+| bias and idac, thermal and flicker | −64.7, −82.2 | −64.9, −82.3 | −67.1, −83.5 | −68.0, −84.6 | −64.3, −82.8 |
+| flicker corner (MHz) | 0.018 | 0.018 | 0.023 | 0.022 | 0.014 |
+| figure of merit (dB) | 139.9 | 140.1 | 143.5 | 143.8 | 138.6 |
+| equation 22 as printed, chosen (dBc/Hz) | −95.3 | −95.3 | −93.9 | −93.8 | −97.0 |
+| effective width ratio measured, optimum | 0.75, 0.83 | 0.75, 0.83 | 0.73, 0.82 | 0.74, 0.81 | 0.78, 0.85 |
+| `table_fit_check_pct` | 0.037 | 0.046 | 0.010 | 0.021 | 0.043 |
+
+The locked figures need the curve. Runs tt3 and ss2 printed them through `signoff sim`. At tt `rj_ps` was judged missed and `bw_mhz` and `lock_us` met, at ss `rj_ps` and `bw_mhz` missed and `lock_us` met. At ss1 the bench wrote the curve, and the model's last steps were run by hand on that run folder with the bench's own commands once the reference-period fault was fixed. At tt, run tt1's curve was used with its repeated offsets merged to their mean correction, outside the bench, as a check of the chain and not as a figure of the design.
+
+| figure | tt3 | ss2 | ss1, by hand | tt1, curve merged by hand |
+|---|---|---|---|---|
+| `rj_ps` | 10.34 | 6.58 | 7.89 | 11.6 |
+| `bw_mhz` | 20.31 | 26.02 | 19.99 | 20.96 |
+| `beta_early`, `beta_late` | 0.400, 0.394 | 0.480, 0.460 | 0.395, 0.386 | 0.409, 0.344 |
+| `hold_early_pct`, `hold_late_pct` | ≥ 0.622, 0.369 | ≥ 0.714, ≥ 0.399 | ≥ 0.786, 0.383 | 0.700, 0.358 |
+| tdz, window offset (ps) | 14.8, −1.3 | 14.3, +15.2 | 11.1, −6.5 | 13.0, −10.6 |
+| sampled error rms (ps) | 10.35 | 6.59 | 7.90 | 11.6 |
+| `ftl_noise_steps_per_window` | 3.5e-9 | 2.7e-19 | 1.0e-7 | 8.5e-5 |
+| `lock_us` | 17.23 | 17.23 | 17.23 | 17.23 |
+
+At ss2 the injection removes 0.48 of an early step each period, which puts `bw_mhz` at 26.0 MHz, above the specification's 25 MHz. The edge residual of that run's kick fits, 88.5 fs against 5 to 11 fs in the others, is not yet explained. The ring's own devices give only 0.8 ps of the jitter, so it barely moves `rj_ps`.
+
+`lock_us` is the same at every corner because the sequencer's counts set the time to lock once every search lands at its first estimate.
+
+Equation 22 as printed lies about 8 dB above the flicker that the impulse sensitivity gives from the same devices, which the factor of eight of the derivation explains.
+
+### Run cost
+
+Run ff1, by the times of its logs: preset 82 s of wall time (25 runs), bias start-up 25 s, kicked ring 94 s on two decks, slopes 64 s, flicker, bias points and bias noise 6 s, tuning table 92 s (28 runs). That is about 11 CPU-minutes before the curve, of which the bench's own steps after the preset take about 8.5. The two correction decks took about 9 minutes of wall time at tt and ss, about 17 CPU-minutes, so a whole corner costs about 20 to 25 CPU-minutes and 13 to 15 minutes of wall time (run ss2, whole, 15 minutes and 20 CPU-minutes).
+
+## Bias noise and its fix
+
+The bias and idac set the starving current of every stage at once, so the relative noise of each mirror's current reaches the ring's frequency in full and adds coherently over the five stages. Their thermal noise sets the free-running L(1 MHz) at −64 to −68 dBc/Hz, 10 to 14 dB short of the −78 dBc/Hz budget, while the ring's own devices give about −88 dBc/Hz. Flicker adds little at 1 MHz.
+
+| group | L(1 MHz) tt2 | ss1 | ff1 | jitter after injection tt2 (ps) | ss1 | ff1 |
+|---|---|---|---|---|---|---|
+| bias output (vbn diode, copies, falling-current loop) | −68.6 | −71.2 | −67.8 | 7.19 | 4.86 | 7.97 |
+| bias core | −73.2 | −75.4 | −73.2 | 4.18 | 2.97 | 4.23 |
+| idac base | −72.2 | −74.4 | −72.0 | 4.69 | 3.34 | 4.88 |
+| idac sum | −72.8 | −75.4 | −72.1 | 4.34 | 2.92 | 4.78 |
+| idac units | −77.6 | −80.0 | −82.3 | 2.50 | 1.74 | 1.48 |
+| idac feeds (sum copies, middle diode, range switches) | −76.1 | −77.5 | −75.9 | 2.94 | 2.29 | 3.09 |
+| vsn and vsp diodes | −82.1 | −83.3 | −81.8 | 1.44 | 1.13 | 1.51 |
+| ring devices | −88.1 | −88.0 | −87.9 | 0.79 | 0.76 | 0.80 |
+| total | −64.6 | −66.9 | −64.2 | 11.3 | 7.89 | 11.9 |
+
+The jitter of ss1 uses its own curve. No curve exists at tt2 and ff1, so their jitter uses β = 0.344, the weaker sign of tt1's curve, and ff is the worst corner on that basis. The high-pass of injection flattens the spectrum below its bandwidth, so most of the bias's jitter lies near and above it: 5 % of the variance below 1 MHz, 40 % below 10 MHz, 65 % below 20 MHz and 90 % below 50 MHz, at every corner.
+
+### Mirrors of the chain
+
+The operating point of bias and idac at the preset (run ss1 and ff1 cells, the preset codes) gives each mirror's current and its gm/I. Weak inversion would give about 23 /V at 125 C and 38 /V at −40 C.
+
+| device | current ss (µA) | gm/I ss (1/V) | current ff (µA) | gm/I ff (1/V) |
+|---|---|---|---|---|
+| bias core diode | 20.1 | 11.9 | 14.0 | 23.0 |
+| bias feed and load | 20.1 each | 10.4 | 14.0 each | 22.8 |
+| falling current (follow, falling, copy) | 9.8 | 16.7 to 26.1 | 13.0 | 28.4 to 42.4 |
+| rising copy | 6.6 | 10.4 | 4.6 | 22.8 |
+| vbn diode | 16.7 | 12.8 | 17.8 | 21.1 |
+| idac base | 13.0 | 12.8 | 14.1 | 21.1 |
+| idac sum diode | 11.9 | 10.1 | 13.6 | 19.5 |
+| idac unit reference | 1.3 | 18.2 | 1.2 | 33.9 |
+| vsn feed and diode | 46.6, 55.8 | 10.0, 10.4 | 49.6, 71.8 | 19.5, 15.9 |
+| middle diode | 28.4 | 12.7 | 36.1 | 19.6 |
+| vsp feed and diode | 43.4 | 12.6, 7.8 | 56.5 | 19.6, 14.1 |
+
+Every mirror sits in moderate inversion, with a gm/I of half to two thirds of weak inversion. A mirror's relative current noise is 4kTγ (gm/I) / I, and every mirror of the chain passes its input's relative noise on unchanged, so each one adds its own share. Bias and idac draw about 200 µA at ss (0.13 mW) and 240 µA at ff (0.18 mW), of which the idac's base and sum branch carries only 12 to 14 µA and gives a third of the bias noise. A lower gm/I at the same current would need about 0.15 V more gate overdrive on each diode for 3 dB, which the 0.665 V supply at ss does not leave. The levers are the current and filtering.
+
+### Current
+
+Scaling a mirror's current by k at the same gm/I (k times the fins) divides its noise by k. The same k on every bias and idac mirror needs k = 9.3 for a model jitter of 4 ps at ff (1.7 mW for bias and idac) and k = 42 for the 2 ps that the budget gives the ring (7.6 mW), the rest of the 4 ps row being for the reference buffer, pulse generator and injector, which the model does not hold. Spending the current where the noise is dearest per watt is cheaper. With separate factors on the bias cell, on the idac's base, sum and units (which keep their ratio, so the LSB stays a share of the sum) and on the feeds and ring diodes, a model jitter of 4 ps at ff needs factors of 10.7, 16.3 and 2.5 (0.98 mW), and 2 ps needs 49, 74 and 11 (4.5 mW).
+
+### Filters
+
+A capacitor on vbn filters the bias cell's noise before the DAC, so it costs no DAC settling. It must let the bias start within the sequencer's BIAS state of 512 ns, about seven time constants from a discharged start, which puts its corner at 3 MHz or more at ss. With the vbn diode's gm of 214 µS at ss that is about 11 pF, whose corner rises to about 5.4 MHz at ff with the diode's higher gm.
+
+A capacitor on vsn and vsp filters every source, the idac's included, but it also filters the DAC's steps. For a one-LSB step to settle to half an LSB within the idac's 10 ns, the time constant must be 14 ns or less, a corner of 11 MHz or more at ss. With the vsn diode's gm of 580 µS at ss that is about 8 pF on vsn in place of 0.5 pF (and the like on vsp), which gives about 21 MHz at ff.
+
+Both capacitors scale with their diode's gm, so they grow with the current factor of their branch.
+
+### Combined fix
+
+| at ff, β = 0.344 | factors bias, idac, feeds | bias and idac power (mW) | model jitter (ps) |
+|---|---|---|---|
+| present | 1, 1, 1 | 0.18 | 11.9 |
+| currents alone | 10.7, 16.3, 2.5 | 0.98 | 4.0 |
+| currents alone | 49, 74, 11 | 4.5 | 2.0 |
+| vbn at 3 MHz and vsn, vsp at 11 MHz (ss corners), currents | 3.5, 8.5, 1.3 | 0.42 | 4.0 |
+| the same | 16, 39, 6 | 1.9 | 2.0 |
+
+The cheapest path to the row is the two capacitors and the idac's base, sum and units at about 8 to 9 times their current (about 120 µA in the base and sum branch), with the bias cell at 3 to 4 times: about 40 pF on vbn and 10 pF on each of vsn and vsp at those currents. Reaching the budget's 2 ps takes about 1.9 mW for bias and idac, with about 180 pF on vbn and 50 pF on each of vsn and vsp. The power fits within the 2.8 mW that the plan's power budget leaves under the 6.5 mW row. The factors come from the model's spectra with each group's noise divided by its factor and a first-order roll-off at each corner, so they assume that each branch keeps its gm/I, that each capacitor grows with its branch's current to hold its corner, and that the capacitors leave the ring's rates per volt unchanged. The bias start-up and the idac's settling must be rerun on the changed cells.
+
+## Failures met
+
+**Bias noise dominates the ring.** The bias and idac set the ring's frequency through the starving gates of every stage at once, and their thermal noise sets L(1 MHz) near −65 dBc/Hz, about 22 dB above the ring's own devices and 13 dB short of the −78 dBc/Hz budget. The analysis above gives the fix. This is a change of the ring's bias cells and is listed as open.
+
+**Device list from other cells.** A run at tt stopped in the noise step with no noise of the band switches nswitch1 to nswitch7. The stage had been edited between the kicked decks, which wrote the device list, and the bias-point deck, which renamed those devices nplateup and added nplatedown and the gate capacitors. ngspice writes a noise line for every device, on, off or shorted, so the missing lines were devices that the deck no longer held. Fix: the bench freezes the netlist and reads each cell once a run, the stage's devices are classed as held, coupled or shorted, and a list and a deck that disagree either way fail.
+
+**Kicks four periods apart.** With four periods between kicks, a kick late in its period left one settled edge before the next kick once the two edges after each kick are dropped, and the fit stopped. Fix: five periods.
+
+**Reference period a few parts in 1e9 short.** At ss the curve's measured reference period put half the reference frequency 0.1 Hz above the end of the spectrum, and the sampled-error integral stopped. Fix: the model uses the nominal 250 MHz once the curve's period is checked within 0.1 % of 4 ns.
+
+**Kick shifts biased by the bias's drift.** A single fit of one period over the whole run read a shift from each kick that included the frequency's drift since the run began, and the mean sensitivity of the output node came out +377 s/C. A 2 µA direct current into n0 made the ring faster, which needs a negative mean. Fix: one fit for each kick over the segments on either side. The mean is now −77 s/C, against −74 s/C from the direct current, and the fit residual fell from 64 to 3 fs.
+
+**Inner nodes of the stack.** Holding only the output node at each bias point gave the vsp slope as −0.08 per volt, of the wrong sign, against +5.1 measured. The starving devices charge the inner node of the stack while the inverter device is off, and that charge reaches the output at the next edge. Fix: kicks on the inner nodes as well, every kicked node held in the bias-point deck, and each device acting through the difference of its nodes' sensitivities. The slopes from the impulse sensitivity are 60 to 70 % of the direct ones. The bias noise therefore uses the direct slopes, and the ring's own thermal and flicker parts may read low by up to about 4 dB.
+
+**Ring preset from node voltages alone.** With `uic` and the bias at its operating point, the stage's inner nodes started discharged, vsp jumped above the supply and the ring took 8 ns to reach its frequency. Fix: the operating point holds the ring nodes through `.ic` and finds every other node.
+
+**Pulse generator in a discharged start.** The bias start-up transient stopped with a time step too small at the end of the supply ramp with the pulse generator in the deck. Fix: still copies of its replica stages load vsn and vsp in its place.
+
+## Not run
+
+tt and ss have run end to end through the bench (runs tt3 and ss2). ff stops in the correction decks on the cells as they stood (run ff1). The bench has not run with the `loop` argument, nor at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The fixes of the noise analysis are estimates from the model's spectra and have not been simulated.

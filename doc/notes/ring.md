@@ -1,0 +1,96 @@
+# Ring
+
+The ring is five `ring_stage` instances in a loop, each a current-starved inverter with its share of the band bank. The starving devices mirror vsn and vsp from the `idac` at twelve times its diodes, so the range, band and code set the frequency: the range and code through the starving current, the band through the node capacitance. Every node carries one output buffer, one tap buffer and one injector, real or dummy. `bench/ring.tcl` measures the tuning of the ring with its bias, DAC and buffers on schematic transistors, and writes the tuning table of the corner.
+
+## Stage
+
+| device | size | reason |
+|---|---|---|
+| starving NMOS | 240 fins, 84 nm | nfin x L / 21 nm = 960, a threshold sigma of 0.97 mV. Its diode in `idac` has 20 fins of the same length |
+| starving PMOS | 240 fins, 84 nm | the same matching. Its diode carries 0.78 of the NMOS diode's current |
+| inverter NMOS | 125 fins, 42 nm | 2.46 mA at ss (vgs = vdd, vds = vdd/2), 2.97 times the starving current at ss for 4.0 GHz (0.83 mA), 3.4 times at vds = vdd |
+| inverter PMOS | 152 fins, 42 nm | 1.90 mA at ss, 2.9 times the PMOS starving current there, 3.6 times at vds = vdd |
+| band capacitor k | PMOS gate, 84 nm, 25 - k fins | one step of 5 to 7 % of frequency |
+| channel drivers | 8-fin PMOS, 2-fin NMOS, 21 nm | drive capacitor k's channel to vdd (bandk low, capacitor in) or vss (bandk high, out) |
+
+The plan asks for inverter devices of three times the starving current at ss. At vds = vdd/2 they reach 2.97 and 2.9 times, and raising them from 110 / 140 to 115 / 140 and then 125 / 152 fins left the ratio at 2.94 to 2.97: the setting for 4.0 GHz at ss needs more starving current in proportion to the capacitance the larger devices add (ring bench at ss, three stage sizes).
+
+The flicker-optimal ratio weffP / weffN = sqrt(KFP / KFN), about 0.78 at tt (flicker fit notes), is taken as the ratio of the starving pair's currents, since the starving devices set the peak currents. Both starving devices keep one size, so the PMOS runs at a lower current density and keeps its headroom at ss. The inverter devices are sized for current, not for the ratio.
+
+Each band capacitor is the gate of a PMOS on the node. With its channel at vdd it inverts over the low part of the swing, and with its channel at vss it never inverts and leaves only its overlap capacitance. A gate capacitor follows the process as the inverter's own capacitance does, so the step in frequency moves little over the corners. The thermometer lines switch one capacitor each, and the capacitors lose one fin each band upward, so the steps grow slowly with the band instead of shrinking.
+
+## Tuning bench
+
+`bench/ring.tcl` runs as the `ring` bench of `signoff/ilcm.toml`. Its deck holds the bias, the DAC, the ring, the real injector's copy on n0 (pulse low), five output buffers with 8 fF and the two tap buffers, with every route of the top level. It measures the frequency from the second to the eighth rising edge of ph0 in a 4.5 ns transient at 3 ps steps, at every range, band and code 0, 32 and 63 (96 runs), and then at the measured setting nearest 4.0 GHz with the ring supply 1 % either way. The runs are split over two ngspice processes. A corner took 5.3 minutes of wall time on a shared machine, about 11 CPU-minutes, twice the 5 CPU-minutes planned.
+
+| figure | meaning |
+|---|---|
+| `fmin_ghz`, `fmax_ghz` | range 0, band 0, code 0 and range 3, band 7, code 63 (the specification's range rows) |
+| `overlap_min_mhz`, `overlap_min_lsb` | least of f(band, 63) - f(band + 1, 0) over every range and band pair, in MHz and in LSB of the lower band's upper half |
+| `lsb_max_pct`, `lsb_min_pct` | the LSB of each half of every band's span, against the frequency at the half's outer end, so the extremes sit at codes 0 and 63 |
+| `band_step_max_lsb` | widest step between bands at code 32, in the band's mean LSB |
+| `coverage_min` | least ratio f(band 7, 63) / f(band 0, 0) of one range setting |
+| `target_ranges` | number of range settings whose coverage holds 3.5 to 4.5 GHz |
+| `range_step_min`, `range_step_max` | ratios of adjacent range settings at band 3, code 32 |
+| `band3_code32_ghz`, `spread_pct` | range 1, band 3, code 32, and its departure from the tt value of the plan |
+| `current_sensitivity_min`, `_max` | d ln f / d ln I between codes 0 and 32 and between 32 and 63 of every range and band, with I the vsn diode's mean current in the run |
+| `supply_sensitivity` | d ln f / d ln vdd at the setting nearest 4.0 GHz, the ring supply (ring, bias and DAC) moved 1 % either way |
+
+The bench writes `tuning.json` in its run folder, the tuning table of the shared format (`python3 -m nukilcm.tuning table LOG OUT.json`). `preset_codes settings target` in `bench/common.tcl` returns the range, band and code nearest a target from about 25 runs of the corner's own ring, for the loop, model and injection benches.
+
+## Results
+
+Schematic transistors, `ring` bench through `signoff sim`, wire loads at 1. The LSB, overlap, coverage and sensitivity to the current cover every range, band and code measured. The supply sensitivity, its frequency and the power (ring, bias and DAC on the ring supply) are taken at the measured setting nearest 4.0 GHz.
+
+| figure | plan | tt | ss | ff |
+|---|---|---|---|---|
+| `fmin_ghz` | 3.5 or less | 2.305 | 2.489 | 1.997 |
+| `fmax_ghz` | 4.5 or more | 5.436 | 5.111 | 5.220 |
+| `overlap_min_mhz` | 1 or more | 95.8 | 93.5 | 66.4 |
+| `overlap_min_lsb` | 8 or more | 23.1 | 21.0 | 15.6 |
+| `lsb_min_pct`, `lsb_max_pct` | 0.10 to 0.18 | 0.136, 0.166 | 0.105, 0.149 | 0.136, 0.173 |
+| `band_step_max_lsb` | | 42.1 | 44.7 | 49.7 |
+| `coverage_min` | 1.53 or more | 1.631 | 1.535 | 1.729 |
+| `target_ranges` | 1 or more | 2 | 2 | 2 |
+| `range_step_min`, `range_step_max` | about 1.15 | 1.092, 1.151 | 1.066, 1.120 | 1.108, 1.170 |
+| `band3_code32_ghz` | | 3.304 | 3.408 | 2.958 |
+| `spread_pct` | | 0.43 | 3.57 | -10.10 |
+| `current_sensitivity_min`, `_max` | 0.8 or more | 0.675, 0.838 | 0.503, 0.724 | 0.794, 0.903 |
+| `supply_sensitivity` | magnitude 0.6 or less | +0.009 | +0.542 | -0.277 |
+| setting for 4.0 GHz (range, band, code) | | 2, 4, 30 | 3, 3, 26 | 3, 4, 19 |
+| ring supply power at 4.0 GHz, mW | ring 1.5, bias and DAC 0.2 | 0.629 | 0.564 | 0.811 |
+| band steps at code 32 | about 7 % | 5.7 to 6.2 % | 5.2 to 5.4 % | 6.3 to 7.2 % |
+
+The spread is taken against 3.29 GHz, the plan's value at tt. At fixed codes ss runs 3 % fast and ff 10 % slow, because the gate capacitance of the devices and of the band bank is largest at ff and -40 C, while the bias current moves by only a few percent. The ring's own share of the power at tt is about RINGPOWER mW, the rest being the bias and DAC (bias notes).
+
+The sensitivity to the supply is small at tt because two effects cancel: at fixed current the starved stage slows with a rising supply (its swing grows), while the 84 nm feed devices of the DAC raise the starving current with it. At ss the inverter-limited share of the delay adds a positive term, and at ff the ring is closest to fully starved and the negative term wins.
+
+## Sensitivity to the starving current
+
+The plan asks for d ln f / d ln I of 0.8 or more at every corner and crossing. The ring reaches it at ff only. Three designs were measured, and the bound is the inverter's own speed rather than its size.
+
+| attempt | stage | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| 1 | inverter 110 / 140 fins, starving 240 fins at 84 nm, fixed band capacitors | 0.64 to 0.80 | 0.47 to 0.67 | 0.77 to 0.87 | ring bench, first cut |
+| 2 | inverter from 30 / 40 to 200 / 260 fins, starving 150 fins at 126 nm, ideal mirrored currents, band 3, 1.7 to 3.4 GHz | 0.49 to 0.88 | 0.32 to 0.78 | | exploration decks outside the benches |
+| 3 | starving 300 fins at 126 nm and 450 fins at 42 nm (lower saturation voltage), 600 uA | 0.64, 0.71 | 0.43 | | exploration decks |
+
+The starved delay scales with 1/I, but each stage also waits for its input to rise far enough for the inverter device to carry the starving current, and that wait does not scale with I. A larger inverter shortens the wait and adds its own capacitance in proportion, so the ring needs more current for the same frequency and the ratio stays. With the starving devices' gates tied to the rails the ring of 40 / 40 fins runs at 10.9 GHz at tt and 7.8 GHz at ss, and the measured sensitivity follows roughly 1 - 0.7 f / f_unstarved, which gives about 0.6 at 4 GHz and ss. A sensitivity of 0.8 at 4.5 GHz and ss would need an unstarved ring near 15 GHz there, out of reach with 42 nm inverter devices. The sensitivity also falls with the current, by about 10 % a range step at ss.
+
+The rows that depend on it are held instead by the DAC: the LSB in frequency is the sensitivity times the LSB in current, and the unit current rises with temperature and with the range (bias and DAC notes).
+
+## Crossings
+
+CROSSINGS
+
+## Failures met
+
+**Band steps followed cscale against the devices.** With fixed band capacitors the node was about two thirds device capacitance, which is smaller at ss and larger at ff, while the capacitors scale with cscale the other way. Steps were 7.4 to 8.5 % at ss and 5.0 to 5.8 % at ff, so at ss the steps outgrew the DAC span (overlap 11 MHz, 1.9 LSB) while ff lacked coverage. Fix: band capacitors made of PMOS gates, which follow the devices. Steps are now 5.2 to 5.4 % at ss, 5.7 to 6.2 % at tt and 6.3 to 7.2 % at ff, in the order of the LSB.
+
+**A floating plate made the operating point singular.** A gate capacitor whose channel floated while switched out left a node defined only by leakage, and at ff the operating point failed with a singular matrix. Fix: the channel is driven to vss by a 2-fin NMOS while the capacitor is out.
+
+**False operating points of the tuning deck.** With the ring preset mid-swing, the transient's operating point converged in one setting in eight at ss to a solution with 8e6 A in the ring supply, and the first time point failed at the bias core. Skipping the plain Newton step cured ss and broke every run at ss once the band capacitors were gates, and 50 gmin steps broke ff. Starting with `uic` from the bias cell's own operating point ran 10 % slow for the first 3 ns, as vsp settles about 30 mV lower in oscillation than at rest. Fix: each run is tried plainly, then with `noopiter`, then with 50 gmin steps, and a run that fails all three gives no frequency and fails the bench.
+
+**Time step too small at ff.** At ff, range 1, band 7, code 63, the transient with 4 ps steps stopped at 0.66 ns. Fix: 3 ps steps, about 60 a period at the fastest setting.
+
+**Range steps smaller in frequency than in current.** See the bias and DAC notes.

@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss ff
 PYTHON ?= python3
 
-.PHONY: all rtl test test-model test-rtl lint loop loop-behavioural ring signoff flicker checks smoke-ftl logic logic-tables lock clean
+.PHONY: all rtl test test-model test-rtl lint loop ring model signoff flicker checks smoke-ftl logic logic-tables lock clean
 
 all: rtl
 
@@ -39,12 +39,8 @@ logic-tables:
 	done
 
 # one bench at one corner, through the sign-off command
-loop ring: rtl
+loop ring model: rtl
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
-
-# the same bench with the bench-only ring, injector and divider models
-loop-behavioural: rtl
-	LOOP_MODELS=behavioural signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

@@ -18,20 +18,9 @@ proc corner_settings {} {
         vdd [need_env SIGNOFF_VDD]]
 }
 
-# LOOP_MODELS=behavioural puts the bench-only models of the ring, injector and
-# divider in place of their transistors, to try a bench's sequence quickly
 proc deck_preamble {settings title} {
     set text "$title\n"
     append text ".include [dict get $settings header]\n"
-    if {[info exists ::env(LOOP_MODELS)] && $::env(LOOP_MODELS) eq "behavioural"} {
-        foreach cell {ring_stage outbuf refbuf pulsegen spd bias idac} {
-            append text ".include $::root/cells/$cell.sp\n"
-        }
-        foreach model {ring injector divider} {
-            append text ".include $::root/bench/behavioural/$model.sp\n"
-        }
-        return $text
-    }
     append text ".include [dict get $settings netlist]\n"
     append text ".include $::root/cells/ring.sp\n"
     return $text

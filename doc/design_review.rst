@@ -19,7 +19,7 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench, and 0.12 and 0.33 in the transistor loop at its preset code, a difference still open. The logic-bench case at beta 0.25 is not yet run (no logic bench).
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench, and 0.12 and 0.33 in the transistor loop at its preset code, a difference still open. The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
@@ -29,22 +29,22 @@ Findings on the plan
      - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
      - blocks range_high, band_overlap
      - Eight equal steps of about 7.8 % from seven graded capacitors, thermometer coded, and a DAC span of about 9.5 %.
-     - ``ring`` bench at every corner. The crossings are not yet run.
+     - ``ring`` bench at every corner: overlap 120, 94 and 66 MHz at tt, ss and ff. The crossings are in the ring notes.
    * - R4
      - A 64-cycle count resolves 1.56 %, so the band search can end 17 LSB off and the loop never locks.
      - blocks cold start, lock
      - 256-cycle band windows, both bracketing bands compared, three measured-error code steps.
-     - Not yet run (no sequencer).
+     - ``logic`` bench: the target swept across a band step in 0.1 % steps with random counter phases, at each ratio on the measured tt, ss and ff tables, ends within 1 LSB of the ideal code and locks in 17.2 us. A 1 % step in 100 ns during TRACK raises lol and relocks.
    * - R5
      - Keeping whichever bracketing band the search ends on strands the DAC at an end stop.
      - blocks cold start
      - The nearer band is kept, CODE is retried in the other band, and an end stop in TRACK hops bands.
-     - Not yet run (no sequencer).
+     - ``logic`` bench: the tables shifted in eighths of a band step lock with cal_fail low at each ratio and corner, a target outside every band and range raises cal_fail, and a CODE end stop is retried in the other band. The 2 % drift over 100 us holds lock at five of six ratio and sign pairs. At ratio 18 going slow the code reaches an end stop, and the hop clears lock as S4 requires (listed miss).
    * - R6
      - Lock survives a ratio write and a missing reference.
      - blocks logic bench
      - A CTRL write clears lock and restarts, each TRACK window checks 256 plus or minus 1 divider edges, and the watchdog gates lock.
-     - Not yet run (no lock detector).
+     - ``logic`` bench: ratio writes 16 to 18 and 18 to 14 clear lock within two cycles and relock in 17.2 us, the old harmonic raises lol within 228 cycles, and a reference stopped for 2 us drops lock and raises lol within 30 ns and relocks after its return.
    * - R7
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
@@ -54,7 +54,7 @@ Findings on the plan
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
      - degrades the power margin
      - The target is -78 dBc/Hz at 1 MHz at the worst corner.
-     - Not yet run (no model bench).
+     - ``model`` bench: L(1 MHz) about -64 to -68 dBc/Hz free-running, set by the bias and DAC (D5), so the -78 dBc/Hz target is not met. A pytest case checks the integrator against a known 1/f^2 spectrum.
    * - R9
      - An inverting output buffer gives each phase a falling ring edge.
      - departs from the specification
@@ -84,7 +84,7 @@ These cases were found by reading the plan a second time, without simulation.
      - The bias start-up is never simulated, so a bias that stays off passes every row.
      - blocks start-up
      - The bias has a three-device start-up circuit. The bias bench ramps the supply from zero with every node discharged, and releases a bias held at zero current.
-     - ``bias_check`` at tt, ss, ff and the crossings, run outside CI: vbn settles before the ramp ends, and a released zero state starts within 2.3 ns. The row in the model bench waits for that bench.
+     - ``bias_check`` at tt, ss, ff and the crossings, run outside CI: vbn settles before the ramp ends, and a released zero state starts within 2.3 ns. The ``model`` bench also starts bias and DAC from a discharged state at every corner and fails beyond the 512 ns BIAS state (26 ns at tt).
    * - S2
      - The detector window is centred one stage before the pulse start, not on n4's edge at zero error, so tracking rests 0.20 to 0.26 % off.
      - blocks spur
@@ -93,23 +93,93 @@ These cases were found by reading the plan a second time, without simulation.
    * - S3
      - After a supply step the loop stays unlocked, because most causes of loss of lock start no restart.
      - blocks relock
-     - Not built yet. The sequencer must restart on every cause of loss of lock, except while inj_off or override is set.
-     - Listed as pending.
+     - The sequencer restarts at BIAS on every cause of loss of lock except a hop, and not while inj_off or override is set.
+     - ``logic`` bench: a 35 mV supply step while locked (3 % of frequency at the budgeted -0.6 sensitivity) raises lol and relocks in 18.2 us.
    * - S4
      - A band hop can slip a whole ring cycle while lock stays asserted.
      - silent phase slip
-     - Not built yet. Lock must be cleared and loss of lock asserted at the start of every hop, until a clean TRACK window follows.
-     - Listed as pending.
+     - Every hop clears lock and asserts loss of lock until a clean TRACK window follows.
+     - ``logic`` bench: drift through a band edge at each ratio hops with lol raised and relocks.
    * - S5
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
-     - Still open. The spur must be measured at the highest and lowest codes that the tracking loop holds.
-     - Listed as pending.
+     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 26 periods.
+     - ``loop`` bench ``spur_dbc``, in the README's results.
    * - S6
      - Lock is asserted on a free-running ring with injection off.
      - false lock
-     - Not built yet. Lock needs injection on and a window without both early and late, and loss of lock clears lock.
-     - Listed as pending.
+     - Lock needs injection on and a window without both early and late, and loss of lock clears lock.
+     - ``logic`` bench: inj_off while locked with a free-running ring drops lock within two cycles and freezes the codes, and a 0.35 % beat on a 0.25 % hold range raises lol after 491 cycles.
+
+Findings on the first landing
+-----------------------------
+
+The first landing closed the loop at tt on transistors. Its netlists, waveforms and pending list were read against the second revision of the plan, and the revision was read once more by a reviewer who had only the requirements, the plan and the landing's figures. D1 to D6 come from the landing and V1 to V5 from that reading. Figures in the last column come from the schematic unless they name the model, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - The partly starved ring follows its starving current by only 0.15 at ss, 0.3 at tt and 0.6 at ff, so it spreads 1.65:1 over the corners and band 7, code 63 reaches only 3.74 GHz at ss.
+     - blocks range_high, band_overlap, lock at ss
+     - Starving devices of 240 fins at 84 nm under inverter devices of 125 and 152 fins, a bias whose output sums the multiplier's current with one that falls with temperature, gate-capacitor bands, and a four-step range trim in the DAC.
+     - ``ring`` bench: fmin 2.28, 2.49 and 2.00 GHz, fmax 5.44, 5.11 and 5.22 GHz, overlap 120, 94 and 66 MHz at tt, ss and ff, and range 1, band 3, code 32 at 3.30, 3.41 and 2.96 GHz. The sensitivity to the starving current is 0.68 to 0.84 at tt, 0.50 to 0.72 at ss and 0.79 to 0.90 at ff, short of the plan's 0.8, with three attempts in the ring notes. ``make crossings`` results are in the ring notes.
+   * - D2
+     - The correction per period levels off near 9 ps at offsets of 35 to 60 ps, so injection holds only about 0.23 % of frequency error at tt, less than one ff LSB.
+     - blocks lock at ff, degrades bandwidth and model agreement
+     - A stronger injector (50-fin switch over a 130-fin starving device) whose gate is driven by a starved inverter from vsp and vsn, so its current ramps in and out over about 100 ps.
+     - Correction curve on the whole circuit (``model`` bench, ``correction_curve``): hold 0.37 % late and 0.62 % or more early at tt, 0.40 and 0.71 % or more at ss, 0.36 and 0.72 % or more at ff. The early side meets the plan's 0.45 %, the late side does not. ``make hold`` was not run to the end.
+   * - D3
+     - The transistor loop rests 12 ps from zero error before its first tracking step, so a +20 ps step drives the edge into the flat part of the correction curve, and beta reads 0.12 and 0.33 for the two signs.
+     - blocks model_agreement
+     - The wider linear range of D2, a main run that starts from the held code nearest the target, and a model step response taken at the same rest point with the same steps.
+     - ``loop`` bench, ``bw_err_pct`` and the bandwidth of each step sign, in the README's results.
+   * - D4
+     - A fully starved rail-to-rail ring runs at f = I / (C V), so 1 mV of supply moves it by about 0.14 %, about 17 to 22 ps peak-to-peak after the injection's high-pass.
+     - degrades supply_dj, stretch row at risk
+     - 84 nm feed devices in the DAC, whose output conductance raises the starving current with the supply.
+     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.01 at tt, +0.54 at ss, -0.28 at ff. The ``dj`` bench is not built yet.
+   * - D5
+     - The loop draws 0.67 mW at tt against a 3.7 mW budget while no phase-noise figure exists.
+     - degrades the jitter margin
+     - The model now shows where the power must go. The bias and DAC's thermal noise through vsn and vsp sets L(1 MHz) near -64 to -68 dBc/Hz, against the -78 dBc/Hz budget, and the model notes give the fix (mirror currents and filter capacitors, about 0.42 mW for the 4 ps row), not yet built.
+     - ``model`` bench ``rj_ps`` and its parts by source, in the README's results and the model notes.
+   * - D6
+     - The lock rules of S3, S4 and S6 exist only in the plan.
+     - blocks logic_bench
+     - The logic builds them as the second revision states them.
+     - ``logic`` bench, 46 cases on the measured tt, ss and ff tables and curves: failures 0, two listed misses (a 2 % drift at ratio 18 that hops and clears lock, and a hop at a band edge that restarts), unknown outputs after reset 0.
+   * - V1
+     - An LSB of 0.2 % is wider than the 0.18 % dead zone at beta 0.30 and tdz 12 ps, so the code toggles, lock never asserts and the error dithers by 0.2 %.
+     - blocks lock, cold_start and spur at ff
+     - Beta 0.32 to 0.38, tdz 14 to 16 ps centred within 2 ps, and an LSB of 0.10 to 0.18 % at every code.
+     - ``ring`` bench LSB 0.137 to 0.177 % at tt, 0.105 to 0.149 % at ss, 0.136 to 0.173 % at ff. On the whole circuit tdz is 14.8 to 14.9 ps, but beta is 0.40 at tt, 0.46 at ss and 0.41 to 0.44 at ff, and the window's centre lies -1.2, +15 and -12 ps from the tap's edge, so the centring is met at tt only (listed). Logic-bench cases at beta 0.25 and at the weakest beta hold one code for 2,000 cycles.
+   * - V2
+     - 1/(R C) alone spans 1.49:1 between the ss and ff passives, and at the crossings the spread reaches about 1.75:1 against 2.03:1 of coverage.
+     - blocks range rows at a crossing
+     - A range trim of the starving current in the DAC, four settings 1.07 to 1.17 times apart, chosen once at start-up by one count.
+     - ``ring`` bench: one range setting covers 1.63, 1.54 and 1.73:1, and two settings hold 3.5 to 4.5 GHz at each corner. ``make crossings`` results are in the ring notes.
+   * - V3
+     - Starving devices of 80 and 120 fins at 42 nm give threshold offsets of 2.4 and 1.9 mV, so a fully starved stage puts 0.66 to 0.82 ps of sigma on each 72 degree interval.
+     - blocks spacing
+     - Every starving device has 240 fins at 84 nm, a threshold offset sigma of 0.97 mV.
+     - The ``spacing`` bench is not built yet.
+   * - V4
+     - With every lol restarting the sequencer, every hop restarts at BIAS and inj_off restarts a search, and a hop estimated from a 256-cycle count lands outside a 0.4 % hold range.
+     - blocks logic_bench, degrades drift tracking
+     - A hop keeps its own sequence with one 1,024-cycle count and restarts the sequencer only without a clean window within 512 cycles. inj_off and override freeze the codes and restart nothing.
+     - ``logic`` bench cases for a hop at the hold range's edge, drift through a band edge at each ratio, a failed hop, inj_off and override while locked. The band-edge case at ratio 16 restarts once on the measured tt table and is a listed miss.
+   * - V5
+     - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
+     - blocks the 30-minute CI aim
+     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 26 periods, the loop bench leaves out the model's noise steps, and a bench's decks run side by side.
+     - Bench times of the sign-off run in the README. The whole transistor loop now costs about 0.35 CPU-minutes a reference period.
 
 Changes to the plan
 -------------------

@@ -102,21 +102,34 @@ proc code_steps {} {
     return $text
 }
 
-# stages held still with their input high, so that both starving devices sit in triode
-# with the full gate capacitance
+# the starving devices of the stages on vsn and vsp, sized as in cells/ring_stage.sp and
+# held still in triode, drain on source, so that each gate shows its full capacitance.
+# Whole stages give the same load at ten times the nodes
+proc starving_size {device} {
+    global root
+    if {![regexp -line "^$device \\S+ \\S+ \\S+ \\S+ \\S+ (l=\\S+ nfin=\\d+)" [read_text $root/cells/ring_stage.sp] -> size]} {
+        fail "no $device in cells/ring_stage.sp"
+    }
+    return $size
+}
+
 proc replica_load {} {
     global replica_stages
+    set nmos [starving_size Nstarven]
+    set pmos [starving_size Nstarvep]
     set text "\n* pulse generator replicas, held still\n"
     for {set k 1} {$k <= $replica_stages} {incr k} {
-        append text "Xreplica$k vdd 0 vsn vsp vdd replica$k 0 0 0 0 0 0 0 ring_stage\n"
+        append text "Nreplican$k 0 vsn 0 0 nmos_lvt $nmos\nNreplicap$k vdd vsp vdd vdd pmos_lvt $pmos\n"
     }
     return $text
 }
 
 proc ring_load {} {
+    set nmos [starving_size Nstarven]
+    set pmos [starving_size Nstarvep]
     set text "\n* ring stages held still and the injectors\n"
     for {set k 1} {$k <= 5} {incr k} {
-        append text "Xstill$k vdd 0 vsn vsp vdd still$k 0 0 0 0 0 0 0 ring_stage\n"
+        append text "Nringn$k 0 vsn 0 0 nmos_lvt $nmos\nNringp$k vdd vsp vdd vdd pmos_lvt $pmos\n"
         append text "Xinjector$k 0 vsn 0 0 injector\n"
     }
     return "$text[replica_load]"
@@ -136,9 +149,18 @@ proc ring_circuit {} {
 }
 
 # uniform puts the data on the time step's grid, for averages by sample count
+# A run from an operating point is tried again with other operating point options when
+# it fails, as the tuning decks do: with the ring preset and the bias loops the plain
+# newton step lands on a false operating point at ss, and each other option fails at
+# some corner of its own
 proc transient {stop vectors data {options ""} {uniform 0}} {
     global step_ps
     set text "\n.tran ${step_ps}p ${stop}n $options\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
+    if {$options ne "uic"} {
+        foreach option {noopiter gminsteps=50} {
+            append text "if length(time) < 3\necho retry with $option\noption $option\nrun\nend\n"
+        }
+    }
     append text "let t_end = time\[length(time) - 1\]\necho \"t_end = \$&t_end\"\n"
     if {$uniform} { append text "linearize $vectors\n" }
     append text "wrdata $data $vectors\n.endc\n.end\n"
@@ -146,7 +168,7 @@ proc transient {stop vectors data {options ""} {uniform 0}} {
 }
 
 # decks
-set deck [header "bias start-up from a ${ramp_ns} ns supply ramp, every node discharged" {bias idac ring_stage injector}]
+set deck [header "bias start-up from a ${ramp_ns} ns supply ramp, every node discharged" {bias idac injector}]
 append deck "vdd vdd 0 pwl(0 0 ${ramp_ns}n {vdd})\n[bias_circuit]\n* code 32\n"
 append deck "vd0 d0 0 0\nvd1 d1 0 0\nvd2 d2 0 0\nvd3 d3 0 0\nvd4 d4 0 0\nRd5 d5 vdd 1\n"
 append deck [ring_load]
@@ -154,7 +176,7 @@ append deck "\n.save v(vbn) v(vsn) @n.xbias.ndiode\[ids\]\n"
 append deck [transient $start_stop_ns "v(vbn) v(vsn) @n.xbias.ndiode\[ids\]" start.data uic]
 write_text $outdir/start.sp $deck
 
-set deck [header "bias released from its zero-current state at ${release_ns} ns" {bias idac ring_stage injector}]
+set deck [header "bias released from its zero-current state at ${release_ns} ns" {bias idac injector}]
 append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 32][ring_load]"
 append deck "\n* hold the core diode low and vbp high, then release\n"
 append deck "vhold hold 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.01}]n 0)\n"
@@ -164,7 +186,7 @@ append deck "\n.save v(vbn)\n"
 append deck [transient $release_stop_ns "v(vbn)" release.data uic]
 write_text $outdir/release.sp $deck
 
-set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bias idac ring_stage injector}]
+set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bias idac injector}]
 append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 0][ring_load]\n"
 append deck "\n* reltol at 1e-5, as the default 1e-3 leaves steps 0.1 lsb off. Tighter current\n"
 append deck "* and voltage tolerances make some operating points fail at ff\n"

@@ -20,16 +20,18 @@ set log [tune_ring $settings ring $runs]
 set figures [python_measure nukilcm.tuning figures $log]
 puts $figures
 
-# supply sensitivity at the measured setting nearest the target, 1 % either way
+# tuning table of the shared format
 set table [file join $dir tuning.json]
 python_measure nukilcm.tuning table $log $table --made-by "tclsh bench/ring.tcl at [dict get $settings corner]"
+
+# supply sensitivity at the measured setting nearest the target, 1 % either way
 set range [python_measure nukilcm.tuning range $log $target]
 set band [python_measure nukilcm.tuning band $log $range $target]
 set code [python_measure nukilcm.tuning code $log $range $band $target]
 set supply [tune_ring $settings ring_supply [list [list $range $band $code] [list $range $band $code 0.99] [list $range $band $code 1.01]]]
 puts [python_measure nukilcm.tuning sensitivity $supply]
 
-regexp {band3_code32_ghz = (\S+)} $figures -> middle
+if {![regexp {band3_code32_ghz = (\S+)} $figures -> middle]} { fail "no band3_code32_ghz in the tuning figures" }
 puts "spread_pct = [format %.2f [expr {100 * ($middle * 1e9 / $plan - 1)}]]"
 puts "supply_range = $range"
 puts "supply_band = $band"

@@ -23,13 +23,44 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 Figures come from `signoff run` on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.30 GHz | 2.49 GHz | 2.00 GHz | `ring` bench |
+| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.44 GHz | 5.11 GHz | 5.22 GHz | `ring` bench |
+| least overlap of adjacent bands | 1 MHz or more | 96 MHz | 94 MHz | 66 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 10.5 ps (not met) | 6.6 ps (not met) | 11.7 ps (not met) | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 20.7 MHz | 26.5 MHz (not met) | 29.2 MHz (not met) | `model` bench, model |
+| cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
+| closed loop reaches and holds lock | 1 | 1 | 1 | no figure (deck stops) | `loop` bench |
+| reference spur at 250 MHz offset | -30 dBc or less | -30.9 dBc | -30.0 dBc | no figure | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 5.1 % | 4.4 % | no figure | `loop` bench |
+| power, every analog block, 4.0 GHz | 6.5 mW or less | 0.82 mW | | | `loop` bench |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, two listed misses |
+| supply-induced jitter, phase spacing, flow | | not built | | | |
+
+Beside the rows, the same runs print the following figures.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| range 1, band 3, code 32 | 3.30 GHz | 3.41 GHz | 2.96 GHz | `ring` bench |
+| DAC LSB in frequency | 0.137 to 0.177 % | 0.105 to 0.149 % | 0.136 to 0.173 % | `ring` bench |
+| coverage of one range setting | 1.63 | 1.54 | 1.73 | `ring` bench |
+| d ln f / d ln vdd at 4.0 GHz | +0.01 | +0.54 | -0.28 | `ring` bench |
+| beta late, early (curve's slope at zero error) | 0.40, 0.40 | 0.46, 0.46 | 0.44, 0.41 | `model` bench, correction curve |
+| hold range late, early | 0.37 %, 0.62 % or more | 0.40 %, 0.71 % or more | 0.36 %, 0.72 % or more | `model` bench, correction curve |
+| tdz, window centre from the tap's edge | 14.8 ps, -1.2 ps | 14.3 ps, +15.1 ps | 14.9 ps, -11.9 ps | `model` bench, correction curve |
+| step bandwidth, +20 and -20 ps steps | 20.3, 21.0 MHz | 24.9, 24.0 MHz | | `loop` bench |
+| spur at the higher and lower resting code | -40.8, -30.9 dBc | -37.8, -30.0 dBc | | `loop` bench |
+
+The spur sits near -31 dBc even within 0.04 % of zero error, so most of it is the pulse's own disturbance of each reference period rather than the resting error, and it leaves almost no margin. The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives against the transistors at tt) meet the three range rows in `make crossings` (ring notes).
 
 The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. It is set by the thermal noise of the bias and DAC, which reaches every stage at once through vsn and vsp. The model notes give the fix, mirror currents and filter capacitors that cost about 0.42 mW for the 4 ps row, and it is not built yet.
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`.
 
-BENCH_TIMES
+The transistor loop simulates 60 reference periods from the held code nearest the target, with reference steps of +20 ps at period 20 and -20 ps at period 35, and judges lock on the last ten. Two more runs of 26 periods hold the highest and lowest codes that the detector's window holds, for the spur. At about 0.35 CPU-minutes a reference period the main run takes about 21 CPU-minutes, under the 30 minutes a corner that would call for a behavioural settling run, so the loop is simulated on transistors in one bench at every corner, its decks side by side.
+
+In a whole `signoff run` on 8 cores from a clean clone, all benches start together, and their wall times under that load were about 13 minutes for each `ring` corner, 24 to 27 for each `model` corner, 39 to 44 for each `loop` corner and under a minute of CPU for `logic`. The rows took 45 minutes of wall time, and the two planted faults add a rerun of the `model` bench at every corner and of the `logic` bench. That is over the 30 minutes aimed at for CI, and the loop's main run and the correction-curve deck, which both the `model` and `loop` benches run, are most of it.
 
 ## Running it
 

@@ -19,7 +19,7 @@ The start-up is unchanged. While the core diode is low, a weak PMOS holds node k
 
 ### idac
 
-The DAC units run from their own diode, a 672 nm PMOS of 45 to 54 fins, so the LSB is set by fin ratios. The unit current comes from an 8-fin copy of vbn with 48 kohm in its source. That current goes as the thermal voltage over the resistor, so the LSB rises by 15 to 20 % against the sum from -40 to 125 C. The ring follows its current less closely when hot (0.69 at ss and -40 C against 0.57 at ss and 125 C, mid-range), and the larger LSB keeps the LSB in frequency inside the plan's window. The range bits also switch three and six fins out of the unit diode, so the LSB rises by about 6 % for each range step, as the ring follows its current less closely at higher currents (0.83 at range 0 against 0.68 at range 3, ff at 125 C and 0.665 V).
+The DAC units run from their own diode, a 672 nm PMOS of 45 to 54 fins, so the LSB is set by fin ratios. The unit current comes from an 8-fin copy of vbn with 48 kohm in its source. That current goes as the thermal voltage over the resistor, so the LSB rises by 15 to 20 % against the sum from -40 to 125 C. The ring follows its current less closely when hot (0.64 to 0.79 at ss and -40 C against 0.50 to 0.72 at ss and 125 C), and the larger LSB keeps the LSB in frequency inside the plan's window. The range bits also switch three and six fins out of the unit diode, so the LSB rises by about 6 % for each range step, as the ring follows its current less closely at higher currents (0.83 at range 0 against 0.68 at range 3, ff at 125 C and 0.665 V).
 
 The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them to vss through a 168 nm NMOS while dk is high. The summing diode (11 fins, 84 nm) gets the base (25/32 of the bias current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped.
 
@@ -40,13 +40,31 @@ Each ring diode has a 0.5 pF filter capacitor, vsn's to vss and vsp's to vring, 
 | `sweep` | an operating point at each code from 0 to 63, with `reltol` at 1e-5 | I_ref (the vsn diode's current) at codes 0, 32 and 63, the LSB (span over 63) in % of I_ref(32), the worst DNL, `monotonic`, the vsp diode's current and LSB, and the supply current of both cells at codes 32 and 63 |
 | `settle` | the ring cell at band 3 with the injector (pulse low), code 31, then 32, 31, 0, 63 and 0, one step every 15 ns | settling of vsn to half an LSB for both one-LSB steps (the major carry) and both full-scale steps, the ring's frequency |
 
-The load on vsn and vsp is made of the cells themselves: five `ring_stage` and five `injector` instances held still, input high and pulse low, and the pulse generator's eight replica stages held the same way. A stage held with its input high leaves both starving devices in triode with their full gate capacitance. In `settle` the ring runs and only the replicas are held still. The output buffers and the two working taps of the top level are not in the settling deck, so its ring runs a few percent fast.
+The load on vsn and vsp follows the cells. In `start`, `release` and `sweep` every starving device is a bench device held still, drain on source, which gives the gate its full capacitance, and its size is read from the `Nstarven` and `Nstarvep` lines of `cells/ring_stage.sp`: five ring stages and the pulse generator's eight replicas, and five `injector` cells with the pulse low. In `settle` the ring runs and only the replicas are held still. The output buffers and the two working taps of the top level are not in the settling deck, so its ring runs a few percent fast.
 
 The ring's ripple on vsn is larger than half an LSB, so the bench averages vsn over one ring period, measured from n0 before the first step. The final value of each step is the mean over the last 3 ns of its 15 ns window, the LSB in volts is the full-scale step over 63, and the settling time ends at the last excursion beyond half of it.
 
 ## Results
 
-RESULTS
+Schematic transistors, `bias_check` bench, range 1, wire loads at 1. The last four columns are the crossings, run by `make crossings`.
+
+| figure | unit | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 |
+|---|---|---|---|---|---|---|---|---|
+| `bias_start_ns` | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `bias_settled_ns` (ramp ends at 100) | ns | 75.4 | 83.5 | 72.7 | 83.8 | 78.3 | 76.9 | 74.0 |
+| `bias_release_ns` | ns | 1.30 | 1.98 | 0.68 | 1.27 | 1.69 | 1.34 | 1.25 |
+| `ibias_ua` | uA | 16.97 | 16.72 | 17.82 | 15.33 | 18.76 | 19.26 | 15.15 |
+| I_ref at code 0, 32, 63 | uA | 51.3, 54.6, 57.8 | 48.9, 52.4, 55.7 | 55.4, 58.6, 61.7 | 44.7, 47.4, 50.1 | 57.5, 61.5, 65.4 | 57.6, 61.3, 65.0 | 46.1, 49.1, 52.0 |
+| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.190, 0.184 | 0.203, 0.193 | 0.172, 0.168 | 0.181, 0.174 | 0.205, 0.196 | 0.192, 0.185 | 0.189, 0.182 |
+| worst DNL | LSB | -0.003 | +0.032 | -0.001 | -0.003 | +0.067 | -0.004 | +0.002 |
+| monotonic | | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| supply current at code 32 and 63 | uA | 205.6, 213.7 | 207.0, 215.4 | 212.9, 220.8 | 175.1, 181.8 | 240.2, 250.1 | 232.1, 241.3 | 184.2, 191.5 |
+| one-LSB and full-scale step, worst | ns | 5.55, 8.70 | 6.07, 9.87 | 5.09, 8.07 | 5.75, 8.82 | 5.49, 8.95 | 5.31, 8.44 | 5.79, 9.01 |
+| ring, band 3, code 31 | GHz | 3.349 | 3.457 | 2.996 | 3.462 | 3.202 | 3.665 | 3.078 |
+
+The bias starts within 84 ns of the ramp's start, before the ramp ends, and leaves a released zero state within 2 ns at every corner and crossing, against the plan's 200 ns. The code is monotonic everywhere, and every step settles to half an LSB within 10 ns, the slowest being the full-scale step down at ss (9.87 ns). Both cells draw 0.144 mW at tt (range 1, code 32), against the plan's 0.2 mW. The LSB in current rises from 0.172 % (ff, -40 C) to 0.205 % (ff, 125 C) as designed, and the ring bench turns it into 0.105 to 0.173 % of frequency.
+
+At ss the first attempt of the settling run failed on its operating point and the third option succeeded, as in the tuning decks.
 
 ## Failures met
 
@@ -61,6 +79,10 @@ RESULTS
 **Operating-point tolerance.** With the default `reltol` the sweep showed false steps of 0.1 LSB. Fix: `reltol` at 1e-5 in the sweep.
 
 **LSB in frequency fell at ss.** With a unit current in fixed proportion to vbn, the LSB was 0.186 % of I_ref at every corner, and the ring's frequency followed it by 0.47 to 0.67 at ss against 0.77 to 0.87 at ff. The LSB in frequency spanned 0.077 % (ss) to 0.175 % (ff), outside the plan's 0.10 to 0.18 %, and the bands did not overlap at ss (ring bench, first cut). Fix: the degenerated unit bias, whose current rises with temperature, and the unit diode's range segments.
+
+**False operating point in the settling run.** At ss the settling run's operating point with the ring preset failed at its first time point, as the tuning decks' did. Fix: the run is tried again with `noopiter` and then with 50 gmin steps.
+
+**Whole stages as the bench's load.** Five ring stages and eight replicas held still as whole cells ran the start-up deck for over ten minutes at ss and -40 C. Fix: only their starving devices, sized from the ring stage's netlist.
 
 **Range steps smaller in frequency.** Feed segments of 6 and 14 fins on 40 (1.15, 1.17 and 1.11 in current) gave frequency steps of 1.05 to 1.12, because the ring follows its current by less than one. Fix: segments of 8 and 18 fins.
 

@@ -35,3 +35,17 @@ The share of a phase step removed each period was first taken from errors agains
 ## Early stop not caught in the loop bench
 
 Every deck echoes a marker at the end of its control script, and ngspice reaches that marker even after a transient stops early. The loop bench now also fails when the waveform ends before the transient's stop time.
+
+## Loop bench at every corner
+
+The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 60 periods with reference steps of +20 ps at period 20 and -20 ps at period 35, and one run at each of the highest and lowest held codes, 26 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of each resting run, and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
+
+At about 0.35 CPU-minutes a reference period on the present cells, the main run takes about 21 CPU-minutes and each resting run about 9.
+
+## Window late in every period
+
+The first run of the bench at tt, with codes fixed 0.018 % from 4.0 GHz, read `late` in every reference period and never `early`, so the tracking filter would step the DAC every 32 periods. On the whole circuit the window's centre sat about 12 ps before the tap's edge, while the ideal-supply bench, on an older ring stage, had it within 2 ps. Fix: loads on the two clock nodes of the pulse generator centre the window at tt (-1.2 ps). At ss and ff the centre still lies +15 and -12 ps off (pulse generator notes), so the held codes lie to one side of zero error there, and the main run starts from the held code nearest the target rather than from the nearest code.
+
+## Loop deck stops at ff
+
+At ff the main and resting decks stop with "timestep too small" 231 ps after a reference edge (41 to 53 ns into the run, with 2 ps steps), with or without the divider running, with `rshunt`, and with Gear integration (which stopped at 1.3 ns). A resting deck with 1 ps steps ran for 17 CPU-minutes without stopping and was ended before its stop time, so it is not known to finish, and 1 ps steps would make the ff corner of the loop bench alone about 50 CPU-minutes. The bench is not yet changed, and its ff corner has no figures (listed).

@@ -61,7 +61,7 @@ Schematic transistors, `ring` bench through `signoff sim`, wire loads at 1. The 
 | ring supply power at 4.0 GHz, mW | ring 1.5, bias and DAC 0.2 | 0.629 | 0.564 | 0.811 |
 | band steps at code 32 | about 7 % | 5.7 to 6.2 % | 5.2 to 5.4 % | 6.3 to 7.2 % |
 
-The spread is taken against 3.29 GHz, the plan's value at tt. At fixed codes ss runs 3 % fast and ff 10 % slow, because the gate capacitance of the devices and of the band bank is largest at ff and -40 C, while the bias current moves by only a few percent. The ring's own share of the power at tt is about RINGPOWER mW, the rest being the bias and DAC (bias notes).
+The spread is taken against 3.29 GHz, the plan's value at tt. At fixed codes ss runs 3 % fast and ff 10 % slow, because the gate capacitance of the devices and of the band bank is largest at ff and -40 C, while the bias current moves by only a few percent. The bias and DAC draw 0.144 mW at range 1 and code 32 (bias bench at tt), so the ring itself takes about 0.48 mW at 4.0 GHz and tt, against the first landing's 0.3 mW.
 
 The sensitivity to the supply is small at tt because two effects cancel: at fixed current the starved stage slows with a rising supply (its swing grows), while the 84 nm feed devices of the DAC raise the starving current with it. At ss the inverter-limited share of the delay adds a positive term, and at ff the ring is closest to fully starved and the negative term wins.
 
@@ -81,16 +81,45 @@ The rows that depend on it are held instead by the DAC: the LSB in frequency is 
 
 ## Crossings
 
-CROSSINGS
+`make crossings` runs the ring bench through `signoff sim --at` at ss with -40 C, at ff with 125 C and 0.665 V, and at tt with the passives set against the transistors, and the bias bench at the same four crossings. It also runs the ring at tt with -40 C and 125 C, for the temperature row. The ring's results are below, the bias bench's in the bias and DAC notes. Schematic transistors, wire loads at 1.
+
+| figure | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 | tt, -40 C | tt, 125 C |
+|---|---|---|---|---|---|---|
+| `fmin_ghz` | 2.451 | 2.174 | 2.538 | 2.108 | 2.284 | 2.348 |
+| `fmax_ghz` | 5.362 | 5.274 | 5.854 | 5.062 | 5.455 | 5.378 |
+| `overlap_min_mhz` | 91.0 | 97.2 | 101.3 | 90.3 | 81.3 | 110.0 |
+| `overlap_min_lsb` | 24.5 | 21.4 | 22.5 | 23.5 | 20.5 | 24.4 |
+| `lsb_min_pct`, `lsb_max_pct` | 0.123, 0.149 | 0.137, 0.173 | 0.129, 0.159 | 0.140, 0.171 | 0.131, 0.163 | 0.130, 0.169 |
+| `coverage_min` | 1.539 | 1.701 | 1.618 | 1.642 | 1.628 | 1.626 |
+| `target_ranges` | 2 | 2 | 2 | 2 | 2 | 2 |
+| `band3_code32_ghz` | 3.411 | 3.164 | 3.615 | 3.038 | 3.276 | 3.348 |
+| `spread_pct` | 3.68 | -3.84 | 9.87 | -7.66 | -0.41 | 1.77 |
+| `current_sensitivity_min`, `_max` | 0.641, 0.793 | 0.636, 0.836 | 0.635, 0.816 | 0.708, 0.859 | 0.723, 0.849 | 0.604, 0.818 |
+| `supply_sensitivity` | +0.312 | +0.079 | +0.099 | +0.000 | -0.016 | +0.091 |
+| setting for 4.0 GHz (range, band, code) | 2, 4, 16 | 3, 3, 47 | 2, 2, 50 | 3, 4, 22 | 2, 4, 31 | 2, 4, 29 |
+
+Every crossing keeps the range rows, at least 20 LSB of overlap, the LSB inside 0.10 to 0.18 % and two range settings that hold 3.5 to 4.5 GHz. Over all corners and crossings range 1, band 3, code 32 runs from 2.958 GHz (ff) to 3.615 GHz (tt with rscale 0.9), 1.22:1, which two range steps carry. The sensitivity to the starving current stays under 0.8 at every crossing (0.60 to 0.86).
+
+At fixed codes (range 1, band 3, code 32) the ring moves with temperature by
+
+| process | -40 C | 25 C | 125 C | spread |
+|---|---|---|---|---|
+| tt, 0.70 V | 3.276 GHz | 3.304 GHz | 3.348 GHz | -0.8 to +1.3 % |
+| ss, 0.665 V | 3.411 GHz | | 3.408 GHz | 0.1 % |
+| ff | 2.958 GHz at 0.735 V | | 3.164 GHz at 0.665 V | +7.0 %, of which about 2.8 % is the lower supply |
+
+which holds the plan's 8 % either way. The ff pair was not run at one supply.
 
 ## Failures met
 
-**Band steps followed cscale against the devices.** With fixed band capacitors the node was about two thirds device capacitance, which is smaller at ss and larger at ff, while the capacitors scale with cscale the other way. Steps were 7.4 to 8.5 % at ss and 5.0 to 5.8 % at ff, so at ss the steps outgrew the DAC span (overlap 11 MHz, 1.9 LSB) while ff lacked coverage. Fix: band capacitors made of PMOS gates, which follow the devices. Steps are now 5.2 to 5.4 % at ss, 5.7 to 6.2 % at tt and 6.3 to 7.2 % at ff, in the order of the LSB.
+**Band steps followed cscale against the devices.** With fixed band capacitors the node was about two thirds device capacitance, which is smaller at ss and larger at ff, while the capacitors scale with cscale the other way. Steps were 7.4 to 8.5 % at ss and 5.0 to 5.8 % at ff, so at ss the steps outgrew the DAC span (overlap 11 MHz, 1.9 LSB), and steps small enough for ss would have left ff short of coverage. Fix: band capacitors made of PMOS gates, which follow the devices. Steps are now 5.2 to 5.4 % at ss, 5.7 to 6.2 % at tt and 6.3 to 7.2 % at ff, in the order of the LSB.
 
 **A floating plate made the operating point singular.** A gate capacitor whose channel floated while switched out left a node defined only by leakage, and at ff the operating point failed with a singular matrix. Fix: the channel is driven to vss by a 2-fin NMOS while the capacitor is out.
 
 **False operating points of the tuning deck.** With the ring preset mid-swing, the transient's operating point converged in one setting in eight at ss to a solution with 8e6 A in the ring supply, and the first time point failed at the bias core. Skipping the plain Newton step cured ss and broke every run at ss once the band capacitors were gates, and 50 gmin steps broke ff. Starting with `uic` from the bias cell's own operating point ran 10 % slow for the first 3 ns, as vsp settles about 30 mV lower in oscillation than at rest. Fix: each run is tried plainly, then with `noopiter`, then with 50 gmin steps, and a run that fails all three gives no frequency and fails the bench.
 
 **Time step too small at ff.** At ff, range 1, band 7, code 63, the transient with 4 ps steps stopped at 0.66 ns. Fix: 3 ps steps, about 60 a period at the fastest setting.
+
+**LSB out of the window at the ends.** With a unit current in fixed proportion to the bias, the LSB in frequency spanned 0.077 % (ss) to 0.175 % (ff) and the bands did not overlap at ss. With the unit current rising with temperature and by 3 % a range step, ff at 125 C and 0.665 V still read 0.193 % at range 0, where the ring follows its current by 0.83, against 0.105 % at ss, range 3. Fix: 6 % a range step, which gives 0.105 to 0.173 % over every corner and crossing (bias and DAC notes).
 
 **Range steps smaller in frequency than in current.** See the bias and DAC notes.

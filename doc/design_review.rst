@@ -194,6 +194,12 @@ Changes to the plan
    * - The band reaches ``ring_stage``, ``ring`` and ``pulsegen`` as seven thermometer lines, band1 to band7, decoded in the logic, in place of b0 to b2.
      - A decoder in every ring stage and replica stage would add about 150 devices to the transistor loop.
      - ``ring`` bench, all eight bands.
+   * - The band bank is made of PMOS gate capacitors, whose channel is driven to vdd or vss by the band line, in place of ideal capacitors switched by PMOS devices.
+     - Ideal capacitors scale with cscale while the ring's own device capacitance moves the other way over the corners, so at ss the band steps outgrew the DAC span (overlap 1.9 LSB). Gate capacitors follow the devices.
+     - ``ring`` bench: band steps 5.2 to 7.2 % over the corners, least overlap 66 MHz (15.6 LSB) at ff.
+   * - The range trim steps are 1.07 to 1.17 apart rather than about 1.15, and the ring follows its starving current by 0.50 to 0.90 rather than 0.8 or more.
+     - Each stage waits for its input to turn the inverter device on, a delay that does not scale with the starving current (ring notes, three attempts). The DAC's unit current rises with temperature and with the range, which holds the LSB in frequency inside 0.10 to 0.18 % instead.
+     - ``ring`` bench and ``make crossings``: LSB 0.105 to 0.177 % at every corner and crossing.
    * - The detector's clocks pass through two copies of the tap buffer.
      - The detector sees n4 behind its tap buffer, 17 ps after the ring node at tt, which put the window off centre.
      - ``inject_check`` window offset.

@@ -33,7 +33,9 @@ def step_response(offsets, step_period, count=6):
     return float(1 - np.median(ratios))
 
 
-def loop_figures(table, vdd, ratio, reference_frequency, steps, stop, window=10):
+def locked_window(table, vdd, ratio, reference_frequency, stop, window=10):
+    """Edges, lock figures and the last window of whole reference periods of a
+    run that must have reached stop."""
     if table["time"][-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"the run stopped at {table['time'][-1]:.4e} s of {stop:.4e} s")
     half = vdd / 2
@@ -43,7 +45,12 @@ def loop_figures(table, vdd, ratio, reference_frequency, steps, stop, window=10)
         raise MeasurementError(f"only {len(reference_edges)} reference edges")
     lock = lock_figures(reference_edges, clock_edges, ratio, window=window)
     start = reference_edges[-window - 1]
-    stop = start + window / reference_frequency
+    return reference_edges, lock, start, start + window / reference_frequency
+
+
+def loop_figures(table, vdd, ratio, reference_frequency, steps, stop, window=10):
+    _, lock, start, stop = locked_window(table, vdd, ratio, reference_frequency, stop, window)
+    half = vdd / 2
     carrier = ratio * reference_frequency
     figures = {
         "locked": lock["locked"],
@@ -120,16 +127,8 @@ def agreement(offsets, steps, curve, error, reference_frequency):
 def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10):
     """Lock and spur of a resting-code run, and how often the detector spoke in
     its last window (a held code reads neither early nor late)."""
-    if table["time"][-1] < stop * (1 - 1e-6):
-        raise MeasurementError(f"the run stopped at {table['time'][-1]:.4e} s of {stop:.4e} s")
+    reference_edges, lock, start, stop = locked_window(table, vdd, ratio, reference_frequency, stop, window)
     half = vdd / 2
-    reference_edges = crossings(table["time"], table["ref"], half, rising=True)
-    clock_edges = crossings(table["time"], table["ph0"], half, rising=True)
-    if len(reference_edges) < window + 2:
-        raise MeasurementError(f"only {len(reference_edges)} reference edges")
-    lock = lock_figures(reference_edges, clock_edges, ratio, window=window)
-    start = reference_edges[-window - 1]
-    stop = start + window / reference_frequency
     samples = [np.interp(edge + 0.5 / reference_frequency, table["time"], table[name]) > half
                for edge in reference_edges[-window - 1 : -1] for name in ("early", "late")]
     return {

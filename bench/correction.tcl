@@ -5,6 +5,7 @@ set correction_ratio 16
 set correction_reference_period 4e-9
 set correction_edge_time 50e-12
 set correction_max_step 2p
+set correction_step_ladder {2p 1.5p 1p}
 # periods before the steps, after the late step and after the early step, and the step in
 # ring periods. A late step of 0.32 ring periods threw the ring onto the next cycle at tt with
 # the bias and dac in place, since the late correction falls to zero near 85 ps
@@ -80,26 +81,32 @@ Cload4 ph4 0 8f
 
 # a deck run with the operating point options of the tuning decks in turn, and last under
 # uic as the loop bench runs, since the band capacitors' plates leave the operating point
-# singular at ff with the whole ilcm. Returns the log of the first attempt that reached the
-# stop time
+# singular at ff with the whole ilcm. A run that stops with timestep too small is run again
+# with the loop bench's smaller steps first, since at ff the detector's late clock edge
+# stopped 2 ps steps. Returns the option of the first attempt that reached the stop time
 proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 uic}}} {
     foreach option $options {
-        set text $deck
-        if {$option eq "uic"} {
-            set tran " 0 $::correction_max_step\n"
-            set text [string map [list $tran " 0 $::correction_max_step uic\n.ic v(vdd)=$vdd v(vring)=$vdd\n"] $deck]
-        } elseif {$option ne ""} {
-            set text [string map [list ".options method=trap\n" ".options method=trap $option\n"] $deck]
+        foreach step $::correction_step_ladder {
+            set text $deck
+            if {$option eq "uic"} {
+                set tran " 0 $::correction_max_step\n"
+                set text [string map [list $tran " 0 $::correction_max_step uic\n.ic v(vdd)=$vdd v(vring)=$vdd\n"] $deck]
+            } elseif {$option ne ""} {
+                set text [string map [list ".options method=trap\n" ".options method=trap $option\n"] $deck]
+            }
+            regsub -line {^\.tran \S+ (\S+) 0 \S+} $text ".tran $step \\1 0 $step" text
+            write_text [file join $dir $name.sp] $text
+            set log [file join $dir $name.log]
+            catch {exec ngspice -b [file join $dir $name.sp] >& $log}
+            set body [read_text $log]
+            if {[regexp {t_end = (\S+)} $body -> t_end] && [string is double -strict $t_end]
+                && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]} {
+                puts "${name}_step_ps = [string map {p {}} $step]"
+                return $option
+            }
+            puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $log"
+            if {![string match "*imestep too small*" $body]} { break }
         }
-        write_text [file join $dir $name.sp] $text
-        set log [file join $dir $name.log]
-        catch {exec ngspice -b [file join $dir $name.sp] >& $log}
-        set body [read_text $log]
-        if {[regexp {t_end = (\S+)} $body -> t_end] && [string is double -strict $t_end]
-            && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]} {
-            return $option
-        }
-        puts stderr "$name: no transient to the stop time with options '$option', see $log"
     }
     fail "$name: every operating point option failed, see $log"
 }

@@ -6,12 +6,15 @@ set loop_ratio 16
 set first_edge 1e-9
 set reference_period 4e-9
 set edge_time 50e-12
-set loop_step 2p
+# largest time steps, tried in turn on a deck that stops. At ff and -40 C the detector's
+# clock edges take a few ps, and with 2 ps steps some runs stopped with timestep too small
+# at the late clock's edge
+set loop_step_ladder {2p 1.5p 1p}
 
 # main run, and the two resting-code runs, in reference periods
-set main_periods 60
-set loop_steps [list [list up 20 20e-12] [list down 35 -20e-12]]
-set rest_periods 26
+set main_periods 48
+set loop_steps [list [list up 16 20e-12] [list down 28 -20e-12]]
+set rest_periods 20
 if {[info exists env(LOOP_PERIODS)]} {
     set main_periods $env(LOOP_PERIODS)
 }
@@ -43,8 +46,8 @@ proc loop_stop {periods} {
 
 # the top level with its loads, ratio 16 and injection on, codes from sources or
 # from the tracking filter
-proc loop_deck {settings name periods steps preset tracking} {
-    global root loop_step
+proc loop_deck {settings name periods steps preset tracking loop_step} {
+    global root
     set vdd [dict get $settings vdd]
     lassign $preset range band code
     set stop [loop_stop $periods]
@@ -119,6 +122,58 @@ echo bench_complete
     return $stop
 }
 
+# decks side by side, each started again with the next smaller step as soon as its transient
+# stops short
+proc run_loop_decks {settings specs} {
+    global loop_step_ladder loop_running
+    set loop_running 0
+    foreach spec $specs {
+        start_loop_deck $settings $spec 0
+    }
+    while {$loop_running > 0} {
+        vwait loop_running
+    }
+}
+
+proc start_loop_deck {settings spec attempt} {
+    global loop_step_ladder loop_running
+    set dir [dict get $settings dir]
+    set name [lindex $spec 0]
+    set step [lindex $loop_step_ladder $attempt]
+    loop_deck $settings {*}$spec $step
+    set log [open [file join $dir $name.log] w]
+    set channel [open "|ngspice -b [file join $dir $name.sp] 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish_loop_deck $settings $spec $attempt $channel $log]
+    incr loop_running
+}
+
+proc finish_loop_deck {settings spec attempt channel log_channel} {
+    global loop_step_ladder loop_running
+    puts -nonewline $log_channel [read $channel]
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    close $log_channel
+    set dir [dict get $settings dir]
+    set name [lindex $spec 0]
+    set step [lindex $loop_step_ladder $attempt]
+    set log [file join $dir $name.log]
+    if {[string match "*imestep too small*" [read_text $log]]} {
+        file rename -force $log [file join $dir ${name}_$step.log]
+        puts stderr "$name: timestep too small with $step steps, see ${name}_$step.log"
+        if {$attempt + 1 >= [llength $loop_step_ladder]} {
+            fail "$name stopped at every step of $loop_step_ladder"
+        }
+        start_loop_deck $settings $spec [expr {$attempt + 1}]
+    } else {
+        if {$status} { fail "ngspice failed on $name.sp: $message" }
+        check_log $name.sp $log
+        puts "${name}_step_ps = [string map {p {}} $step]"
+    }
+    incr loop_running -1
+}
+
 proc loop_bench {settings figures} {
     global loop_target loop_ratio main_periods rest_periods loop_steps
     set dir [dict get $settings dir]
@@ -148,16 +203,16 @@ proc loop_bench {settings figures} {
 
     # main run from the held code nearest the target, so that tracking holds it through the
     # steps, with the two resting codes beside it
-    set main_stop [loop_deck $settings loop $main_periods $loop_steps [list $range $band [dict get $resting rest_nearest]] 1]
-    set rest_stop [loop_deck $settings rest_high $rest_periods {} [list $range $band $high] 0]
-    set decks {loop.sp rest_high.sp}
+    set specs [list [list loop $main_periods $loop_steps [list $range $band [dict get $resting rest_nearest]] 1] \
+        [list rest_high $rest_periods {} [list $range $band $high] 0]]
     set rests [list $dir/rest_high.txt]
     if {$low != $high} {
-        loop_deck $settings rest_low $rest_periods {} [list $range $band $low] 0
-        lappend decks rest_low.sp
+        lappend specs [list rest_low $rest_periods {} [list $range $band $low] 0]
         lappend rests $dir/rest_low.txt
     }
-    run_parallel $dir $decks 1 3
+    run_loop_decks $settings $specs
+    set main_stop [loop_stop $main_periods]
+    set rest_stop [loop_stop $rest_periods]
 
     set step_arguments {}
     foreach step $loop_steps {

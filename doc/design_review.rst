@@ -48,7 +48,7 @@ Findings on the plan
    * - R7
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
-     - The transistor loop starts from preset codes and voltages for about 60 reference periods.
+     - The transistor loop starts from preset codes and voltages for 48 reference periods.
      - A 20-period transistor loop at tt took 7.3 minutes before the 60-period bench was written. The 60-period ``loop`` bench takes about 12 CPU-minutes a corner, and the whole sign-off run 13 minutes on 8 cores (README).
    * - R8
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
@@ -103,7 +103,7 @@ These cases were found by reading the plan a second time, without simulation.
    * - S5
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
-     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 26 periods.
+     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 20 periods.
      - ``loop`` bench ``spur_dbc``, in the README's results.
    * - S6
      - Lock is asserted on a free-running ring with injection off.
@@ -178,7 +178,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
    * - V5
      - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
      - blocks the 30-minute CI aim
-     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 26 periods, the loop bench leaves out the model's noise steps, and a bench's decks run side by side.
+     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 20 periods, the main run 48, the loop bench leaves out the model's noise steps, a bench's decks run side by side, and the sign-off configuration starts the loop bench at every corner first.
      - Bench times of the sign-off run in the README. The whole transistor loop now costs about 0.35 CPU-minutes a reference period.
 
 Changes to the plan

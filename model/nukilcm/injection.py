@@ -29,7 +29,8 @@ class CorrectionCurve:
     """Correction per reference period against the edge's offset, both in seconds."""
 
     def __init__(self, offset, correction, reference_period, ring_period, beta_late, beta_early,
-                 hold_late, hold_early, tdz, window_offset):
+                 hold_late, hold_early, tdz, window_offset, corner=""):
+        self.corner = corner
         self.offset = np.asarray(offset, dtype=float)
         self.correction = np.asarray(correction, dtype=float)
         self.reference_period = reference_period
@@ -63,15 +64,17 @@ def read_curve(path):
         correction = np.array(data["correction_ps"], dtype=float) * 1e-12
         numbers = {key: float(data[key]) for key in CURVE_KEYS[1:3] + CURVE_KEYS[5:]}
     except (TypeError, ValueError):
-        raise MeasurementError(f"{path}: a value is not a number") from None
+        raise MeasurementError(f"{path}: a value is not a finite number") from None
     if offset.ndim != 1 or len(offset) < 4 or len(offset) != len(correction):
-        raise MeasurementError(f"{path}: offset_ps and correction_ps must be lists of equal length, four at least")
+        raise MeasurementError(f"{path}: offset_ps and correction_ps must be lists of four or more, as many offsets as corrections")
     if not (np.all(np.isfinite(offset)) and np.all(np.isfinite(correction))) or np.any(np.diff(offset) <= 0):
-        raise MeasurementError(f"{path}: offsets must be finite and ascending")
+        raise MeasurementError(f"{path}: offsets must be finite and ascend")
     if not all(math.isfinite(value) for value in numbers.values()):
-        raise MeasurementError(f"{path}: a value is not finite")
-    if numbers["reference_period_s"] <= 0 or numbers["ring_period_s"] <= 0:
-        raise MeasurementError(f"{path}: periods must be positive")
+        raise MeasurementError(f"{path}: a value is not a finite number")
+    positive = ["reference_period_s", "ring_period_s", "tdz_ps", "beta_late", "beta_early", "hold_late_pct", "hold_early_pct"]
+    not_positive = [key for key in positive if numbers[key] <= 0]
+    if not_positive:
+        raise MeasurementError(f"{path}: {', '.join(not_positive)} must be positive")
     if offset[0] >= 0 or offset[-1] <= 0:
         raise MeasurementError(f"{path}: the curve must hold offsets of both signs")
     return CorrectionCurve(
@@ -85,6 +88,7 @@ def read_curve(path):
         numbers["hold_early_pct"] / 100 * numbers["reference_period_s"],
         numbers["tdz_ps"] * 1e-12,
         numbers["window_offset_ps"] * 1e-12,
+        str(data["corner"]),
     )
 
 

@@ -3,6 +3,9 @@ import json
 import math
 import random
 
+from nukilcm import injection
+from nukilcm.waveform import MeasurementError
+
 RANGES = 4
 BANDS = 8
 CODES = 64
@@ -160,22 +163,17 @@ class CorrectionCurve:
 
     @classmethod
     def from_json(cls, path):
-        data = _read_json(path)
-        if not isinstance(data, dict):
-            raise ModelError(f"{path} holds no object")
         try:
-            offsets = [_number(x, "offset") * 1e-12 for x in data["offset_ps"]]
-            corrections = [_number(c, "correction") * 1e-12 for c in data["correction_ps"]]
-            keys = {key: _number(data[key], key, positive=True)
-                    for key in ("reference_period_s", "ring_period_s", "tdz_ps")}
-            window_offset = _number(data["window_offset_ps"], "window_offset_ps") * 1e-12
-            betas = {key: _number(data[key], key, positive=True)
-                     for key in ("beta_late", "beta_early", "hold_late_pct", "hold_early_pct")}
-        except (KeyError, TypeError) as error:
-            raise ModelError(f"{path}: missing or unreadable key {error}") from error
-        return cls(offsets, corrections, reference_period=keys["reference_period_s"],
-                   ring_period=keys["ring_period_s"], tdz=keys["tdz_ps"] * 1e-12,
-                   window_offset=window_offset, corner=str(data.get("corner", "")), **betas)
+            curve = injection.read_curve(path)
+        except MeasurementError as error:
+            raise ModelError(str(error)) from None
+        period = curve.reference_period
+        return cls(list(curve.offset), list(curve.correction), reference_period=period,
+                   ring_period=curve.ring_period, tdz=curve.tdz, window_offset=curve.window_offset,
+                   beta_late=curve.beta_late, beta_early=curve.beta_early,
+                   hold_late_pct=round(100 * curve.hold_late / period, 12),
+                   hold_early_pct=round(100 * curve.hold_early / period, 12),
+                   corner=curve.corner)
 
     @classmethod
     def synthetic(cls, beta=0.35, hold_pct=0.5, tdz_ps=15.0, window_offset_ps=0.5, beta_early=None,

@@ -38,7 +38,7 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 ## Loop bench at every corner
 
-The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 60 periods with reference steps of +20 ps at period 20 and -20 ps at period 35, and one run at each of the highest and lowest held codes, 26 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of each resting run, and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
+The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 48 periods with reference steps of +20 ps at period 16 and -20 ps at period 28, and one run at each of the highest and lowest held codes, 20 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of each resting run, and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
 
 At about 0.35 CPU-minutes a reference period on the present cells, the main run takes about 21 CPU-minutes and each resting run about 9.
 
@@ -48,4 +48,7 @@ The first run of the bench at tt, with codes fixed 0.018 % from 4.0 GHz, read `l
 
 ## Loop deck stops at ff
 
-At ff the main and resting decks stop with "timestep too small" 231 ps after a reference edge (41 to 53 ns into the run, with 2 ps steps), with or without the divider running, with `rshunt`, and with Gear integration (which stopped at 1.3 ns). A resting deck with 1 ps steps ran for 17 CPU-minutes without stopping and was ended before its stop time, so it is not known to finish, and 1 ps steps would make the ff corner of the loop bench alone about 50 CPU-minutes. The bench is not yet changed, and its ff corner has no figures (listed).
+At ff the main and resting decks stopped with "timestep too small" 231 ps after a reference edge (41 to 53 ns into the run, with 2 ps steps), with or without the divider running, with `rshunt`, and with Gear integration. The resting deck at code 19 (run of the first whole sign-off at ff, rerun alone) stopped at 41.231 ns every time with 2 ps steps, whether with the KLU solver, `itl4=100`, `gmin=1e-10` or `pivrel=1e-2`, and at 33.231 ns with `chgtol=1e-16`. Each stop falls on the rising edge of the detector's late clock, which at ff and -40 C rises by 0.2 V in 1.5 ps, while the late sampler's precharged node is pushed about 60 mV above the supply. Smaller steps ran through: `chgtol=1e-17` and `1e-18` at 1.5 and 1.9 times the time points, 1.8 ps steps, and 1.5 ps steps over the whole 48-period main run and a 20-period resting run. Fix: the bench runs each deck with 2 ps steps and starts it again with 1.5 ps, then 1 ps, as soon as it stops short, and prints the step each deck finished with (`loop_step_ps`, `rest_high_step_ps`, `rest_low_step_ps`).
+
+With 1.5 ps steps on the cells of that run, the ff main run (from code 19, steps at periods 20 and 35) slipped one cycle at period 2 while it settled from its preset and then held 16 cycles in every period, but its step bandwidths were 22.0 MHz for the +20 ps step and 29.4 MHz for the -20 ps step against the model's 26.1 and 20.9 MHz from the ff curve, an error of 41 %. The model reads the early side of the ff curve as the steeper one and the transistors the late side.
+

@@ -27,6 +27,25 @@ proc deck_preamble {settings title} {
 }
 
 
+# the top level at ratio 16 with injection on and every phase loaded, rst_n from the
+# given source value
+proc ilcm_top {reset} {
+    return "vr0 r0 0 {vdd}
+vr1 r1 0 0
+vinject inj_en 0 {vdd}
+vreset rst_n 0 $reset
+
+Xilcm vdd vring 0 ref_pad inj_en rst_n r0 r1
++ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5 range0 range1
++ ref div early late ph0 ph1 ph2 ph3 ph4 ilcm
+Cload0 ph0 0 8f
+Cload1 ph1 0 8f
+Cload2 ph2 0 8f
+Cload3 ph3 0 8f
+Cload4 ph4 0 8f
+"
+}
+
 # every deck echoes a marker at the end of its control script. ngspice can stop a
 # transient early and still exit 0 and reach the marker, so each bench also checks
 # its measures or the transient's end time

@@ -46,22 +46,8 @@ proc correction_deck {settings preset bias title points stop vectors data} {
     append deck [band_sources [dict get $preset band]]
     append deck [code_sources [dict get $preset code]]
     append deck [range_sources [dict get $preset range]]
-    append deck {
-* ratio 16, injection on, no logic
-vr0 r0 0 {vdd}
-vr1 r1 0 0
-vinject inj_en 0 {vdd}
-vreset rst_n 0 0
-
-Xilcm vdd vring 0 ref_pad inj_en rst_n r0 r1
-+ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5 range0 range1
-+ ref div early late ph0 ph1 ph2 ph3 ph4 ilcm
-Cload0 ph0 0 8f
-Cload1 ph1 0 8f
-Cload2 ph2 0 8f
-Cload3 ph3 0 8f
-Cload4 ph4 0 8f
-}
+    append deck "\n* ratio 16, injection on, no logic\n"
+    append deck [ilcm_top 0]
     append deck "\n* operating point solved with the ring held mid-swing and the bias and dac at\n"
     append deck "* their own operating point, not under uic, which leaves the devices' internal nodes\n"
     append deck "* and the filter on vsp, returned to the ring supply, far from it\n"

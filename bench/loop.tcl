@@ -59,22 +59,8 @@ proc loop_deck {settings name periods steps preset tracking loop_step} {
     append deck "Rsource source ref_pad 100\n"
     append deck [band_sources $band]
     append deck [range_sources $range]
-    append deck {
-* ratio 16, injection on, divider out of reset after twelve ring cycles
-vr0 r0 0 {vdd}
-vr1 r1 0 0
-vinject inj_en 0 {vdd}
-vreset rst_n 0 pwl(0 0 3n 0 3.02n {vdd})
-
-Xilcm vdd vring 0 ref_pad inj_en rst_n r0 r1
-+ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5 range0 range1
-+ ref div early late ph0 ph1 ph2 ph3 ph4 ilcm
-Cload0 ph0 0 8f
-Cload1 ph1 0 8f
-Cload2 ph2 0 8f
-Cload3 ph3 0 8f
-Cload4 ph4 0 8f
-}
+    append deck "\n* ratio 16, injection on, divider out of reset after twelve ring cycles\n"
+    append deck [ilcm_top "pwl(0 0 3n 0 3.02n {vdd})"]
     if {$tracking} {
         set vvp [file join $root build rtl ftl_cosim.vvp]
         if {![file exists $vvp]} {

@@ -67,9 +67,9 @@ proc correction_deck {settings preset bias title points stop vectors data} {
 
 # a deck run with the operating point options of the tuning decks in turn, and last under
 # uic as the loop bench runs, since the band capacitors' plates leave the operating point
-# singular at ff with the whole ilcm. A run that stops with timestep too small is run again
-# with the loop bench's smaller steps first, since at ff the detector's late clock edge
-# stopped 2 ps steps. Returns the option of the first attempt that reached the stop time
+# singular at ff with the whole ilcm. A run that stops with timestep too small after its
+# first nanosecond is run again with the loop bench's smaller steps first, since at ff the
+# detector's late clock edge stopped 2 ps steps. Returns the option of the first attempt that reached the stop time
 proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 uic}}} {
     foreach option $options {
         foreach step $::correction_step_ladder {
@@ -91,7 +91,11 @@ proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 u
                 return $option
             }
             puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $log"
-            if {![string match "*imestep too small*" $body]} { break }
+            # a stop within the first nanosecond is the operating point's, not the step's
+            if {![regexp {imestep too small; time = ([^,\s]+)} $body -> when] || ![string is double -strict $when]
+                || $when < 1e-9} {
+                break
+            }
         }
     }
     fail "$name: every operating point option failed, see $log"

@@ -58,7 +58,7 @@ The model's jitter is an estimate from simulated impulse sensitivities and `.noi
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`.
 
-The transistor loop simulates 60 reference periods from the held code nearest the target, with reference steps of +20 ps at period 20 and -20 ps at period 35, and judges lock on the last ten. Two more runs of 26 periods hold the highest and lowest codes that the detector's window holds, for the spur. At about 0.35 CPU-minutes a reference period the main run takes about 21 CPU-minutes, under the 30 minutes a corner that would call for a behavioural settling run, so the loop is simulated on transistors in one bench at every corner, its decks side by side.
+The transistor loop simulates 48 reference periods from the held code nearest the target, with reference steps of +20 ps at period 16 and -20 ps at period 28, and judges lock on the last ten. Two more runs of 20 periods hold the highest and lowest codes that the detector's window holds, for the spur. Each deck runs with 2 ps steps, and a deck that stops with "timestep too small" starts again with 1.5 ps and then 1 ps steps, which the ff corner needs (loop notes); the step each deck finished with is printed beside the figures.
 
 In a whole `signoff run` on 8 cores from a clean clone, all benches start together, and their wall times under that load were about 13 minutes for each `ring` corner, 24 to 27 for each `model` corner, 39 to 44 for each `loop` corner and under a minute of CPU for `logic`. The rows took 45 minutes of wall time, and the two planted faults add a rerun of the `model` bench at every corner and of the `logic` bench. That is over the 30 minutes aimed at for CI, and the loop's main run and the correction-curve deck, which both the `model` and `loop` benches run, are most of it.
 

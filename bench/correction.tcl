@@ -7,13 +7,14 @@ set correction_edge_time 50e-12
 set correction_max_step 2p
 # periods before the steps, after the late step and after the early step, and the step in
 # ring periods. A late step of 0.32 ring periods threw the ring onto the next cycle at tt with
-# the bias and dac in place, since the late correction falls to zero near 85 ps
-set correction_settle 3
-set correction_late_periods 6
-set correction_early_periods 7
+# the bias and dac in place, since the late correction falls to zero near 85 ps. At a beta
+# near 0.3 a step of 0.25 ring periods needs eight periods to come within 10 ps of rest
+set correction_settle 4
+set correction_late_periods 8
+set correction_early_periods 8
 set correction_step 0.25
 # n4's rising edge at rest, after the reference edge at the pad, at tt
-set correction_rest_lead 172e-12
+set correction_rest_lead 185e-12
 # free-running edges before the first reference edge, for the ring period. From the solved
 # operating point the ring slows by 0.3 % over the first nanosecond and by 0.03 % more up
 # to 3 ns at tt, so the period is taken from 4 ns on
@@ -181,4 +182,27 @@ proc correction_curve {settings preset} {
     puts [string trim [python_measure nukilcm.correction {*}$records --vdd $vdd --ratio $::correction_ratio \
         --corner $corner --free-from $free_from --output $output]]
     return $output
+}
+
+# run as a bench: tclsh bench/correction.tcl ?CORNER RANGE BAND CODE ...?
+# Each quadruple fixes the preset at its corner, and a corner left out takes preset_codes
+# for 4.0 GHz as the model bench does
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    source [file join [file dirname [info script]] common.tcl]
+    if {[llength $argv] % 4} { fail "usage: tclsh bench/correction.tcl ?CORNER RANGE BAND CODE ...?" }
+    set settings [corner_settings]
+    set corner [dict get $settings corner]
+    set preset ""
+    foreach {name range band code} $argv {
+        foreach value [list $range $band $code] {
+            if {![string is integer -strict $value]} { fail "preset $name $range $band $code is not three integers" }
+        }
+        if {$name eq $corner} {
+            # the frequency only guesses the ring period, the free-running run measures it
+            set preset [dict create range $range band $band code $code frequency 4.0e9]
+        }
+    }
+    if {$preset eq ""} { set preset [preset_codes $settings 4.0e9] }
+    foreach key {range band code} { puts "preset_$key = [dict get $preset $key]" }
+    correction_curve $settings $preset
 }

@@ -59,12 +59,13 @@ Nfastbn fastb fast vss vss nmos_lvt l=21n nfin=3 $ sharp edges into the ramp dri
 * ramp driver
 * Starve the injector's gate from vsp on the way up and vsn on the way down, so that the
 * injector's current ramps in and out over about 100 ps and the ramps follow the ring's
-* current over corners. The gate stalls and turns near 0.42 V at tt, where the switch
-* hands the current to the starving device, so the current is near triangular
+* current over corners. The gate stalls and turns near where the switch hands the
+* current to the starving device, so the current is near triangular
 Nrampp1 pulse fastb rampp vdd pmos_lvt l=21n nfin=5 $ switch of the rising ramp
 Nrampp2 rampp vsp vdd vdd pmos_lvt l=84n nfin=5 $ ring's starving length, sets the rising ramp
 Nrampn1 pulse fastb rampn vss nmos_lvt l=21n nfin=3 $ switch of the falling ramp
-Nrampn2 rampn vsn vss vss nmos_lvt l=84n nfin=3 $ ring's starving length, sets the falling ramp
+Nrampn2 rampn vsn vss vss nmos_lvt l=94n nfin=3 $ a tenth weaker than the ring's length, centres the rest between the ramps
+Cramp pulse vss {0.4f*cscale} $ slows both ramps and straightens the early side, beta 0.40 to 0.33 at tt
 
 * wire loads
 Cwrefb refb vss {0.15f*wire}

@@ -1,6 +1,6 @@
 # Pulse generator and injector
 
-`pulsegen` turns each rising edge of the reference into one gate pulse for the injector and two sampling clocks for the SPD. `injector` pulls ring node n0 towards vss while its gate is high. The gate rises and falls on ramps whose currents are mirrored from the ring's `vsp` and `vsn`, and the injector's current is capped by a device on `vsn`, so the injector's current rises over about 100 ps, peaks and falls again over about 100 ps. The correction then stays within 10 % of a straight line to about 40 ps from zero error at tt with ideal `vsn` and `vsp`, and to about 30 ps on the full circuit, and the hold range is set by the current's peak, not by an edge time. `bench/inject_check.tcl` measures both cells with the ring on schematic transistors, and `bench/correction.tcl` measures the correction curve of the whole `ilcm` for the model.
+`pulsegen` turns each rising edge of the reference into one gate pulse for the injector and two sampling clocks for the SPD. `injector` pulls ring node n0 towards vss while its gate is high. The gate rises and falls on ramps whose currents are mirrored from the ring's `vsp` and `vsn` into the switch's gate and a 0.4 fF capacitor beside it, and the injector's current is capped by a device on `vsn`, so the injector's current rises over about 100 ps, peaks and falls again over about 100 ps. The correction then stays within 10 % of a straight line to about 40 ps from zero error at tt with ideal `vsn` and `vsp`, and on the full circuit at tt to about 35 ps on the late side and 60 ps on the early side, and the hold range is set by the current's peak, not by an edge time. `bench/inject_check.tcl` measures both cells with the ring on schematic transistors, and `bench/correction.tcl` measures the correction curve of the whole `ilcm` for the model.
 
 ## Cells
 
@@ -27,10 +27,10 @@ The reference passes one inverter into a chain of eight `ring_stage` instances o
 | `sclk_e` | tap 4 through one inverter with a low trip point and 2.0 fF, then two `outbuf` copies |
 | `sclk_l` | tap 5 through two inverters with 3.3 fF on the second, then two `outbuf` copies |
 | gate pulse logic | `tap2` low and `tap8` high and `inj_en` high, one NAND and one NOR and an inverter, sharp edges |
-| `pulse` | the ramp driver, a current-starved inverter with 5 fins on `vsp` and 3 fins on `vsn` at 84 nm |
+| `pulse` | the ramp driver, a current-starved inverter with 5 fins on `vsp` at 84 nm and 3 fins on `vsn` at 94 nm, and 0.4 fF on the gate |
 | `inj_en` low | holds the NAND output high and so the gate low, the clocks keep running |
 
-The ramp driver charges the injector's gate from `vsp` and discharges it from `vsn`, so the ramps follow the ring's current over corners and codes. The gate pulse logic lasts six replica stages, about 0.58 ring periods, and the gate turns near 0.42 V at tt, just above where the switch hands the current to the starving device, so the injector's current is close to a triangle with a short top. The gate's ramps do not follow the band, whose capacitors the driver does not see, so at band 0 they are longer and at band 7 shorter in ring periods than at the band used for 4.0 GHz.
+The ramp driver charges the injector's gate from `vsp` and discharges it from `vsn`, so the ramps follow the ring's current over corners and codes. The gate pulse logic lasts six replica stages, about 0.58 ring periods. Before the gate capacitor was added the gate turned near 0.42 V at tt, just above where the switch hands the current to the starving device, so the injector's current is close to a triangle with a short top. The capacitor slows both ramps, which lowers beta and straightens the early side of the curve, and it follows `cscale`, so it slows the ramps most at ss, where beta was highest. The falling ramp's device is 94 nm long, about a tenth weaker than a mirror at the ring's length, which moves the zero-error rest point along the curve to where both sides have nearly the same slope at tt. The gate's ramps do not follow the band, whose capacitors the driver does not see, so at band 0 they are longer and at band 7 shorter in ring periods than at the band used for 4.0 GHz.
 
 The SPD samples n4 behind its tap buffer, so each clock passes two `outbuf` copies and the window moves with the buffer over corners and supply. Tap 5 carries 5 fF, tap 2 5 fF and tap 8 5 fF in place of a next stage, the other taps 0.5 fF.
 
@@ -54,9 +54,11 @@ The detector's window checks the clocks' window against what the samplers decide
 
 It fails on a missing or unreadable record, a missing vector, a slipped cycle, a record whose offsets reach less than 40 ps of either sign, fewer than two points near zero, a detector output that never changes, or `late` reading below the offsets where `early` reads. Beside the contract's keys it writes the record's frequency error, where each peak lies and the detector's window, and it warns when a peak is the record's largest offset, where the hold is a lower bound.
 
-`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 172 ps before an edge of n4. One deck then runs the reference at 16 times that period for three periods, moves it 0.25 ring periods early for six, so that the ring lags it, and returns it for seven, so that the ring leads it. The deck is one ngspice process of about 74 ns. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 12.4 ns and gives the period from 10 ns on, since under `uic` the ring takes several nanoseconds to settle.
+`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 185 ps before an edge of n4, near the rest at tt. One deck then runs the reference at 16 times that period for four periods, moves it 0.25 ring periods early for eight, so that the ring lags it, and returns it for eight, so that the ring leads it. The deck is one ngspice process of about 90 ns, about 12 minutes at each corner. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 12.4 ns and gives the period from 10 ns on, since under `uic` the ring takes several nanoseconds to settle.
 
 The reference follows the ring's own period because the `ilcm` runs about 0.1 % away from the tuning decks' frequency at the same codes (tt, range 2, band 4, code 24), so a reference at 4.000 ns would take the curve at a frequency error. A late step of 0.32 ring periods threw the ring onto the next cycle at tt, since the late correction falls to zero near 85 ps on the full circuit.
+
+`tclsh bench/correction.tcl ?CORNER RANGE BAND CODE ...?` runs the same procedure as a bench, through `signoff sim` with a configuration that lists it. A corner given with its range, band and code runs at that preset, and any other corner takes `preset_codes` for 4.0 GHz as the model bench does. It prints the preset and the curve's figures.
 
 ## Bench
 
@@ -75,24 +77,45 @@ The reference follows the ring's own period because the `ilcm` runs about 0.1 % 
 
 ### Full circuit
 
-Schematic transistors, `correction_curve` on the `ilcm` with `bias`, `idac`, `refbuf`, `spd`, taps and buffers, wire loads at 1, the preset from `preset_codes` at 4.0 GHz on a copy of the cells taken at the start of each run. Clock loads 2.0 fF and 3.3 fF, injector 50 over 130 fins. Bandwidth is `nukilcm.injection.bandwidth` of the larger beta at 250 MHz.
+Schematic transistors, `bench/correction.tcl` as a bench through `signoff sim` on the `ilcm` with `bias`, `idac`, `refbuf`, `spd`, taps and buffers, wire loads at 1, at the presets that `preset_codes` gave for 4.0 GHz on these cells before the gate capacitor was added (the capacitor does not load the ring). Clock loads 2.0 fF and 3.3 fF, injector 50 over 130 fins, 0.4 fF on the gate, falling ramp device at 94 nm. The model's bandwidth is the step response of `nukilcm.injection` to steps of +20 and -20 ps from the rest at the model's frequency error, the worse of the two, as the `model` bench computes it.
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
 | preset range, band, code | 2, 4, 31 | 3, 3, 25 | 3, 4, 19 | |
-| tuning decks' frequency at the preset | 4.0024 GHz | 4.0011 GHz | 4.0029 GHz | |
-| free-running frequency in the `ilcm` | 3.9980 GHz | 4.0029 GHz | 3.9934 GHz | |
-| beta, late side | 0.403 | 0.456 | 0.449 | 0.32 to 0.38 |
-| beta, early side | 0.393 | 0.465 | 0.409 | 0.32 to 0.38 |
-| bandwidth | 20.5 MHz | 24.9 MHz | 23.7 MHz | 10 to 25 MHz |
-| hold range, late side | 0.369 % (not met) | 0.40 % or more | 0.361 % (not met) | 0.45 % |
-| hold range, early side | 0.70 % or more | 0.71 % or more | 0.72 % or more | 0.45 % |
-| tdz | 14.79 ps | 14.28 ps | 14.86 ps | 14 to 16 ps |
-| window centre from the tap's edge, zero error | -1.28 ps | +15.16 ps (not met) | -10.92 ps (not met) | within 2 ps |
-| detector's window centre, half width | -2.3 ps, 15.9 ps | +17.4 ps, 16.0 ps | -10.6 ps, 12.4 ps | |
-| late peak at offset | 14.8 ps at 43 ps | 15.9 ps at 57 ps, the largest reached | 14.5 ps at 33 ps | |
+| free-running frequency in the `ilcm` | 4.0061 GHz | 4.0029 GHz | 3.9939 GHz | |
+| beta, late side | 0.334 | 0.376 | 0.341 | 0.32 to 0.38 |
+| beta, early side | 0.332 | 0.372 | 0.299 (not met) | 0.32 to 0.38 |
+| model bandwidth, at the model's frequency error | 15.9 MHz at +0.026 % | 19.4 MHz at +0.086 % | 14.4 MHz at -0.040 % | 10 to 25 MHz |
+| model bandwidth, at zero error | 15.8 MHz | 18.6 MHz | 19.3 MHz | |
+| hold range, late side | 0.351 % or more (not met) | 0.387 % or more (not met) | 0.341 % (not met) | 0.45 % |
+| hold range, early side | 0.493 % or more | 0.561 % or more | 0.607 % or more | 0.45 % |
+| tdz | 14.77 ps | 14.28 ps | 14.89 ps | 14 to 16 ps |
+| window centre from the tap's edge, zero error | -2.15 ps (not met) | +12.16 ps (not met) | -15.33 ps (not met) | within 2 ps |
+| detector's window centre, half width | -1.0 ps, 13.0 ps | +12.1 ps, 11.8 ps | -14.2 ps, 14.2 ps | |
+| late peak at offset | 14.0 ps at 60 ps, the largest reached | 15.5 ps at 59 ps, the largest reached | 13.7 ps at 48 ps | |
 
-The tt column ran with two step decks of 0.25 ring periods side by side, before the bench took both steps in one deck. The ss and ff columns ran on the bench as it stands. All three ran on the same devices as the cells now hold. The architecture's beta of 0.32 to 0.38 is met at no corner on the full circuit, while the bandwidth row holds at every corner. The late side levels off at 14.5 to 16 ps a period from 33 to 57 ps, which sets a hold of 0.36 to 0.40 %, against 0.459 % or more on the ideal-source bench. The detector's own window centre agrees with the clocks' within 2.3 ps at every corner. Its half width is coarser, since the steps leave few offsets near its edges.
+The runs are `build/beta/candR/out_tt`, `build/beta/final_ss` and `build/beta/candR/out_ff` under `signoff sim build/beta/ilcm.toml correction` (a private configuration that adds the bench), on cells equal to these but for their comments. The model's frequency errors at tt and ss are those of the last `model` runs on the cells before this change, whose ring decks do not hold the pulse generator. The ff figure is the `model` bench's own on these cells (`signoff sim build/beta/ilcm.toml model --corner ff`), whose error of -0.040 % puts the rest 4.8 ps late, where the early step reads 0.303 and the late step 0.384. That run also gave rj_ps 13.2 ps against 11.7 ps on the cells before, since the model's injection high-pass takes the smaller beta.
+
+The late side at tt and ss is still rising at the largest offset that the 0.25-period step reaches, so its hold is a lower bound there. Against the cells before the change the late hold fell from 0.369 % to 0.351 % or more at tt and from 0.361 % to 0.341 % at ff, and at ss it stayed near 0.39 %, while beta fell by a sixth to a fifth. The early side at ff steepens past -20 ps to about 0.42, so the model's bandwidth at ff moves from 14.0 MHz at +0.05 % to 22.5 MHz at +0.1 % as the rest point slides onto it, and reads 14.4 MHz at the model bench's -0.040 %. The detector's own window centre agrees with the clocks' within 1.5 ps at every corner.
+
+### Before the gate capacitor
+
+The same bench on the cells before this change, without the gate capacitor and with the falling ramp at 84 nm. The tt column ran with two step decks of 0.25 ring periods side by side, the ss and ff columns with one deck of three, six and seven periods.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| free-running frequency in the `ilcm` | 3.9980 GHz | 4.0029 GHz | 3.9934 GHz |
+| beta, late side | 0.403 | 0.456 | 0.449 |
+| beta, early side | 0.393 | 0.465 | 0.409 |
+| model bandwidth, `model` bench | 20.7 MHz | 26.5 MHz | 29.2 MHz |
+| hold range, late side | 0.369 % | 0.40 % or more | 0.361 % |
+| hold range, early side | 0.70 % or more | 0.71 % or more | 0.72 % or more |
+| tdz | 14.79 ps | 14.28 ps | 14.86 ps |
+| window centre from the tap's edge, zero error | -1.28 ps | +15.16 ps | -10.92 ps |
+| detector's window centre, half width | -2.3 ps, 15.9 ps | +17.4 ps, 16.0 ps | -10.6 ps, 12.4 ps |
+| late peak at offset | 14.8 ps at 43 ps | 15.9 ps at 57 ps, the largest reached | 14.5 ps at 33 ps |
+
+The early side steepened from about 0.41 near zero to 0.47 to 0.49 past -30 ps at ss and ff, so the model's steps from a rest a few picoseconds early read 0.49 at ss and 0.52 at ff.
 
 ### Ideal vsn and vsp
 
@@ -144,35 +167,60 @@ The bench decks ran with the reference exactly 16 times the calibrated ring, and
 
 **Repeated offsets.** Two step decks share the periods before their step, so the first curves held each of those offsets twice, which the contract's ascending offsets forbid. Fix: the reader merges offsets that agree to the written precision, and the bench now runs one deck with both steps.
 
+**Beta above the band at ss and ff.** On the cells before this change (second table of the results) beta read 0.40 at tt, 0.46 at ss and 0.41 to 0.45 at ff, and the early side steepened past -20 ps, so the `model` bench's step bandwidth was 26.5 MHz at ss and 29.2 MHz at ff against the specification's 25 MHz. While the gate ramps, the switch and not the starving device sets the injector's current, so beta follows the gate's slew against the switch's threshold and mobility. Fix: 0.4 fF on the gate slows both ramps, and the falling ramp's device at 94 nm puts the rest point where both sides have the same slope at tt. Each attempt ran the correction bench on a copy of the cells (the corner's preset as in the results).
+
+| gate capacitor | other change | tt late, early | ss late, early | ff late, early | late hold tt, ss, ff |
+|---|---|---|---|---|---|
+| none | | 0.403, 0.393 | 0.456, 0.465 | 0.449, 0.409 | 0.369, 0.40, 0.361 % |
+| 1.0 fF | | 0.249, 0.290 | about 0.30, 0.26 | | 0.320 % at tt |
+| 0.5 fF | | 0.316, 0.329 | 0.353, 0.359 | | 0.357, 0.388 % |
+| 0.4 fF | | 0.309, 0.366 | | 0.313, 0.427 | 0.357, 0.349 % at tt and ff |
+| 0.4 fF | starving device 115 fins | | | 0.288, 0.391 | 0.312 % at ff |
+| 0.4 fF | falling ramp device at 105 nm | | | 0.447, 0.275 | 0.343 % at ff |
+| 0.4 fF | falling ramp device at 94 nm | 0.334, 0.332 | 0.376, 0.372 | 0.341, 0.299 | 0.351, 0.387, 0.341 % |
+
+The ss figures at 1.0 fF are slopes read by hand from the record, since the reader failed on it (next entry). At ff the early side did not follow the gate capacitor (0.409 without it, 0.427 with 0.4 fF) but fell with the starving device, so there it is set by the injector's peak current against the ring's pull-up rather than by the ramp. A slower falling ramp moves the rest point along the curve, 18 ps later against the window at ff for 105 nm, and the two sides' slopes trade places. The late hold falls by about 5 % with the capacitor, far less than beta, because the peak current is capped by the starving device.
+
+**Curve deck too short for a weaker injector.** With 1.0 fF on the gate at ss the ring started 28 ps from its rest, and at a beta near 0.28 three periods before the step and six and seven after it left no two periods within 10 ps of zero error, so the reader failed. Fix: the deck runs four periods before the steps and eight after each, and places the first reference edge 185 ps before an edge of n4, near the rest at tt.
+
 **Operating point at ff.** With the whole `ilcm` at ff (range 3, band 4, code 19) the operating point failed as written, with `noopiter` and with 50 gmin steps, on singular band capacitor plates in the replica stages. Fix: the bench falls back to `uic` with the supplies, the ring and the bias preset, as the loop bench runs.
 
 ## Open problems
 
-**Window moves with the corner.** On the full circuit the window centre sits -1.3 ps from the tap's edge at tt, +15.2 ps at ss and -10.9 ps at ff. Each clock passes one or two inverters and two `outbuf` copies, the tap one `outbuf`, and those gates slow more at ss and speed up more at ff than the replica stages, whose delay the ring's current sets. Loads on the clock inverters move both clocks but add gate delay of the same kind, so they centre one corner only. The likely fix is clocks with the same gates as the tap's path, one `outbuf` each, with the window set by replica taps and replica loads alone.
+**Window moves with the corner.** On the full circuit the window centre sits -2.2 ps from the tap's edge at tt, +12.2 ps at ss and -15.3 ps at ff (-1.3, +15.2 and -10.9 ps before the gate capacitor). Each clock passes one or two inverters and two `outbuf` copies, the tap one `outbuf`, and those gates slow more at ss and speed up more at ff than the replica stages, whose delay the ring's current sets. The falling ramp also sets where the ring rests against the reference, so the gate capacitor and the 94 nm device moved the rest at each corner by a few picoseconds. Loads on the clock inverters move both clocks but add gate delay of the same kind, so they centre one corner only. The likely fix is clocks with the same gates as the tap's path, one `outbuf` each, with the window set by replica taps and replica loads alone. It was not tried.
 
-**Late hold on the full circuit.** The late side levels off at 15 to 16 ps a period, a hold of 0.37 % at tt, about 0.40 % at ss and 0.36 % at ff against 0.45 %, while the early side holds 0.70 % or more. The ideal-source bench gave 0.459 % or more at tt on an earlier `ring_stage` with weaker inverters. A larger starving device raises the peak current and beta together, and beta at ss is already at the bandwidth row's edge.
+**Late hold on the full circuit.** The late side reaches 14 to 15.5 ps a period, a hold of 0.351 % or more at tt, 0.387 % or more at ss and 0.341 % at ff against the plan's 0.45 %, while the early side holds 0.49 % or more. The ideal-source bench gave 0.459 % or more at tt on an earlier `ring_stage` with weaker inverters. A larger starving device raises the peak current and beta together.
 
 | attempt | run | late hold | beta, late side |
 |---|---|---|---|
-| starving device 130 fins | `correction_curve`, tt | 0.369 %, peak at 43 ps | 0.403 |
-| starving device 170 fins | late step of `correction_curve` alone, tt, same preset | 0.47 % or more, 18.9 ps at 57 ps | 0.48, 26 MHz |
+| starving device 130 fins | `correction_curve`, tt, no gate capacitor | 0.369 %, peak at 43 ps | 0.403 |
+| starving device 170 fins | late step of `correction_curve` alone, tt, same preset, no gate capacitor | 0.47 % or more, 18.9 ps at 57 ps | 0.48, 26 MHz |
+| starving device 130 fins, 0.4 fF, falling ramp at 94 nm | correction bench, tt | 0.351 % or more, the largest offset | 0.334 |
 
-The 170-fin run read its corrections from the settling of one late step (57, 38, 21, 11 and 6 ps from rest), so its beta comes from three points below 21 ps.
+The 170-fin run read its corrections from the settling of one late step (57, 38, 21, 11 and 6 ps from rest), so its beta comes from three points below 21 ps. With the gate capacitor beta has room again (0.33 to 0.38), so a starving device of about 150 fins is the next attempt at the late hold, at the cost of beta at ss.
 
-**Beta above the architecture's band.** Beta reads 0.39 to 0.40 at tt, 0.46 at ss and 0.41 to 0.45 at ff on the full circuit, against 0.32 to 0.38. The bandwidth row holds, at 24.9 MHz at ss with 0.1 MHz to spare. While the gate ramps, the switch and not the starving device sets the injector's current, so beta follows the switch's threshold and mobility. The likely lever is a larger switch on a slower ramp, so that the starving device takes the current lower in the ramp.
+**Early side at ff.** At ff the early side's slope is 0.30 within 20 ps of zero error but about 0.42 from -20 to -60 ps, and it does not follow the gate capacitor. The model's step bandwidth at ff therefore depends on where the model's frequency error puts the rest point, 14.0 to 22.5 MHz for errors of -0.04 to +0.1 %, and the step that reads lowest changes with it. Both stay inside the specification's 10 to 25 MHz.
 
-**Early side far stronger than the late side.** The early side holds more than 1 % and corrects up to 55 ps a period, so a disturbance that takes the ring past about 0.35 ring periods late can pull it onto the next cycle rather than back. The hold range row is met on the late side alone.
-
-**Ramps do not follow the band.** The gate's ramps follow the ring's current but not its band capacitors, so beta moves with the band at a fixed frequency. Only the band used for 4.0 GHz at each corner was measured.
+**Ramps do not follow the band.** The gate's ramps follow the ring's current but not its band capacitors, and the gate capacitor follows `cscale` only, so beta moves with the band at a fixed frequency. Only the band used for 4.0 GHz at each corner was measured.
 
 ## Planted fault
 
-`tests/faults/injector_quarter.patch` divides the switch's and the starving device's fins by four (12 and 32 fins). On a copy of the cells at tt with the preset of the tt column, the ring ran 1.1 % faster for the lighter drains and rested with `early` reading at zero error. `correction_curve` failed, since the early step reached only 25 ps from rest. The step's settling, read with `nukilcm.injection.step_beta` and `bandwidth`, gives beta 0.049 and 2.0 MHz on the late side and 0.136 and 5.9 MHz on the early side, below the bandwidth row's 10 MHz.
+`tests/faults/injector_quarter.patch` divides the switch's and the starving device's fins by four (12 and 32 fins). The correction bench ran on a patched copy of the final cells at each corner, with the presets of the results, and the model's step response was taken from each curve at the frequency error of the results table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| beta, late and early side | 0.161, 0.174 | 0.102, 0.152 | 0.075, 0.116 |
+| hold range, late and early side | 0.113 %, 0.110 % | 0.125 %, 0.107 % | 0.111 %, 0.062 % |
+| model bandwidth | 2.6 MHz at +0.026 % | 4.5 MHz at zero error | 3.9 MHz at -0.040 % |
+
+At ss the model's frequency error of +0.086 % takes the step past the curve's largest offset, so the model stops there with an error rather than a figure. The bandwidth row fails with the fault at every corner, and holds without it. The `model` bench itself was not run on the patched cells.
+
+Before the gate capacitor, on a copy of the cells at tt with the preset of the tt column, the ring ran 1.1 % faster for the lighter drains and `correction_curve` failed, since the early step reached only 25 ps from rest. The step's settling gave beta 0.049 and 2.0 MHz on the late side and 0.136 and 5.9 MHz on the early side.
 
 ## Not run
 
-The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and the frequency sweep were not run on the new cells, so pulse widths in ring periods are not measured. The logic pulse lasts six replica stages as before, 0.58 ring periods on the first ring. The slip sweep did not finish. The full-circuit curve ran at 4.0 GHz only, once a corner, so the 0.4 % row at 4.5 GHz is not shown, and the hold ranges above are the curve's peaks, not slip sweeps. The ideal-source bench was not rerun with the new clock loads. By the clocks' shift on `pulsegen` alone at tt, its window now sits about 11 ps later than in its table. No mismatch seeds, no noise, no doubled wire loads and no extra corners. No closed loop with the tracking filter ran on the new clock loads.
+The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and the frequency sweep were not run on the new cells, so pulse widths in ring periods are not measured. The logic pulse lasts six replica stages as before, 0.58 ring periods on the first ring. The slip sweep did not finish. The full-circuit curve ran at 4.0 GHz only, once a corner, so the 0.4 % row at 4.5 GHz is not shown, and the hold ranges above are the curve's peaks, not slip sweeps. The ideal-source bench was not rerun with the new clock loads. By the clocks' shift on `pulsegen` alone at tt, its window now sits about 11 ps later than in its table. No mismatch seeds, no noise, no doubled wire loads and no extra corners. No closed loop with the tracking filter ran on the new clock loads, and the `loop` bench did not run on the gate capacitor. `inject_check` (ideal `vsn` and `vsp`) was not rerun on it either, so its tables hold the cells before it.
 
 ## Generated files
 
-`tests/cases/correction_tt.json`, `correction_ss.json` and `correction_ff.json` are written by `python3 -m nukilcm.correction` inside `correction_curve`, from the full-circuit runs in the results table. Their `made_by` names the command and its records. They are copies of bench output, not hand edits, and are rewritten whenever the cells change.
+`tests/cases/correction_tt.json`, `correction_ss.json` and `correction_ff.json` are written by `python3 -m nukilcm.correction` inside `correction_curve`, from the full-circuit runs in the first results table. The logic bench, `tclsh bench/logic.tcl`, reads them and gave failures 0 with its two listed misses and unknown outputs 0. Their `made_by` names the command and its records. They are copies of bench output, not hand edits, and are rewritten whenever the cells change.

@@ -5,16 +5,27 @@ set corners {
 }
 set step_ps 2
 set ramp_ns 100
-set start_stop_ns 400
+# vbn charges its filter at the output current for about 200 ns at ss
+set start_stop_ns 700
 set release_ns 20
-set release_stop_ns 150
+set release_stop_ns 700
 set start_tolerance 0.02
 set band 3
 
-# code sequence of the settling run, one step every 15 ns
-set window_ns 15
-set sequence {31 32 31 0 63 0}
+# code sequence of the settling run, as code and window in ns. Each window outlasts its
+# step by several time constants of the vsn and vsp filters, so its final value is settled
+set sequence {31 10 32 40 31 40 0 60 63 60 0 60}
 set steps {lsb_up 1 lsb_down 2 full_up 4 full_down 5}
+set codes {}
+set windows {}
+set window_starts {}
+set stop 0
+foreach {code window} $sequence {
+    lappend codes $code
+    lappend windows $window
+    lappend window_starts $stop
+    set stop [expr {$stop + $window}]
+}
 
 # ring stages in the pulse generator's replica chain, whose starving gates load vsn and vsp
 set replica_stages 8
@@ -86,14 +97,14 @@ proc code_levels {code} {
 }
 
 proc code_steps {} {
-    global sequence window_ns vdd
+    global codes window_starts vdd
     set text ""
     for {set bit 0} {$bit < 6} {incr bit} {
-        set previous [expr {([lindex $sequence 0] >> $bit) & 1 ? $vdd : 0}]
+        set previous [expr {([lindex $codes 0] >> $bit) & 1 ? $vdd : 0}]
         set points "0 $previous"
-        for {set k 1} {$k < [llength $sequence]} {incr k} {
-            set level [expr {([lindex $sequence $k] >> $bit) & 1 ? $vdd : 0}]
-            set edge [expr {$k * $window_ns}]
+        for {set k 1} {$k < [llength $codes]} {incr k} {
+            set level [expr {([lindex $codes $k] >> $bit) & 1 ? $vdd : 0}]
+            set edge [lindex $window_starts $k]
             append points " ${edge}n $previous [expr {$edge + 0.03}]n $level"
             set previous $level
         }
@@ -172,8 +183,8 @@ set deck [header "bias start-up from a ${ramp_ns} ns supply ramp, every node dis
 append deck "vdd vdd 0 pwl(0 0 ${ramp_ns}n {vdd})\n[bias_circuit]\n* code 32\n"
 append deck "vd0 d0 0 0\nvd1 d1 0 0\nvd2 d2 0 0\nvd3 d3 0 0\nvd4 d4 0 0\nRd5 d5 vdd 1\n"
 append deck [ring_load]
-append deck "\n.save v(vbn) v(vsn) @n.xbias.ndiode\[ids\]\n"
-append deck [transient $start_stop_ns "v(vbn) v(vsn) @n.xbias.ndiode\[ids\]" start.data uic]
+append deck "\n.save v(vbn) v(vsn) v(xbias.vbp) @n.xbias.ndiode\[ids\]\n"
+append deck [transient $start_stop_ns "v(vbn) v(vsn) v(xbias.vbp) @n.xbias.ndiode\[ids\]" start.data uic]
 write_text $outdir/start.sp $deck
 
 set deck [header "bias released from its zero-current state at ${release_ns} ns" {bias idac injector}]
@@ -182,8 +193,8 @@ append deck "\n* hold the core diode low and vbp high, then release\n"
 append deck "vhold hold 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.01}]n 0)\n"
 append deck "Sholdcore xbias.core 0 hold 0 holdswitch\nSholdvbp xbias.vbp vdd hold 0 holdswitch\n"
 append deck ".model holdswitch sw vt=0.5 vh=0.01 ron=1 roff=1e15\n"
-append deck "\n.save v(vbn)\n"
-append deck [transient $release_stop_ns "v(vbn)" release.data uic]
+append deck "\n.save v(vbn) v(xbias.vbp)\n"
+append deck [transient $release_stop_ns "v(vbn) v(xbias.vbp)" release.data uic]
 write_text $outdir/release.sp $deck
 
 set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bias idac injector}]
@@ -199,10 +210,9 @@ append deck "  echo \"code \$&code \$&@n.xidac.nvsndiode\[ids\] \$&@n.xidac.nvsp
 append deck "  let code = code + 1\nend\necho sweep_complete\n.endc\n.end\n"
 write_text $outdir/sweep.sp $deck
 
-set stop [expr {$window_ns * [llength $sequence]}]
-set deck [header "idac steps [join $sequence { to }] every $window_ns ns, ring running" {bias idac ring_stage ring injector outbuf}]
+set deck [header "idac steps [join $codes { to }] after [join $windows {, }] ns, ring running" {bias idac ring_stage ring injector outbuf}]
 append deck "vdd vdd 0 {vdd}\n[bias_circuit]\n* code steps\n[code_steps][ring_circuit]"
-append deck [transient $stop "v(vsn) v(n0)" settle.data "" 1]
+append deck [transient $stop "v(vsn) v(vsp) v(n0)" settle.data "" 1]
 write_text $outdir/settle.sp $deck
 
 # run two at a time, check each reached its end time
@@ -285,10 +295,14 @@ set start [settle_time $times [dict get $columns v(vbn)] [expr {$ramp_ns * 1e-9}
 set ibias [number [lindex [dict get $columns @n.xbias.ndiode\[ids\]] end] ibias]
 set settled [settle_time $times [dict get $columns v(vbn)] 0 $start_tolerance]
 lappend results bias_start_ns [format %.2f [expr {$start * 1e9}]] bias_settled_ns [format %.2f [expr {$settled * 1e9}]]
+set core [settle_time $times [dict get $columns v(xbias.vbp)] 0 $start_tolerance]
+lappend results core_settled_ns [format %.2f [expr {$core * 1e9}]]
 lappend results ibias_ua [format %.3f [expr {$ibias * 1e6}]]
 set columns [read_data $outdir/release.data]
 set release [settle_time [dict get $columns time] [dict get $columns v(vbn)] [expr {$release_ns * 1e-9}] $start_tolerance]
 lappend results bias_release_ns [format %.2f [expr {$release * 1e9}]]
+set release [settle_time [dict get $columns time] [dict get $columns v(xbias.vbp)] [expr {$release_ns * 1e-9}] $start_tolerance]
+lappend results core_release_ns [format %.2f [expr {$release * 1e9}]]
 
 # code sweep
 set table "code,iref_ua,ivsp_ua,supply_ua\n"
@@ -320,50 +334,59 @@ lappend results lsb_pct [format %.4f [expr {100 * $lsb / $iref(32)}]] dnl_worst_
 lappend results ivsp_32_ua [format %.3f $ivsp(32)] lsb_vsp_pct [format %.4f [expr {100 * $lsb_vsp / $ivsp(32)}]]
 lappend results supply_32_ua [format %.2f $isupply(32)] supply_63_ua [format %.2f $isupply(63)]
 
-# settling, on vsn averaged over one ring period to remove the ring's ripple
+# settling of vsn and vsp, each averaged over one ring period to remove the ring's ripple
 set columns [read_data $outdir/settle.data]
 set times [dict get $columns time]
-set values [dict get $columns v(vsn)]
 set edges [rising $times [dict get $columns v(n0)] [expr {$vdd / 2}]]
 set early {}
-foreach edge $edges { if {$edge > 3e-9 && $edge < $window_ns * 1e-9} { lappend early $edge } }
+foreach edge $edges { if {$edge > 3e-9 && $edge < [lindex $windows 0] * 1e-9} { lappend early $edge } }
 if {[llength $early] < 10} { fail "ring not running before the first step" }
 set period [expr {([lindex $early end] - [lindex $early 0]) / ([llength $early] - 1)}]
 lappend results ring_ghz [format %.4f [expr {1e-9 / $period}]]
-set average {}
-set sum 0.0
-set first 0
-foreach t $times v $values {
-    set sum [expr {$sum + $v}]
-    while {[lindex $times $first] < $t - $period} {
-        set sum [expr {$sum - [lindex $values $first]}]
-        incr first
+foreach node {vsn vsp} {
+    set values [dict get $columns v($node)]
+    set average {}
+    set sum 0.0
+    set first 0
+    foreach t $times v $values {
+        set sum [expr {$sum + $v}]
+        while {[lindex $times $first] < $t - $period} {
+            set sum [expr {$sum - [lindex $values $first]}]
+            incr first
+        }
+        lappend average [expr {$sum / ([llength $average] + 1 - $first)}]
     }
-    lappend average [expr {$sum / ([llength $average] + 1 - $first)}]
-}
-for {set k 0} {$k < [llength $sequence]} {incr k} {
-    set end [expr {($k + 1) * $window_ns * 1e-9}]
-    set total 0.0
-    set count 0
-    foreach t $times a $average {
-        if {$t > $end - 3e-9 && $t <= $end} { set total [expr {$total + $a}]; incr count }
+    # final value of each window, the mean over its last 3 ns
+    for {set k 0} {$k < [llength $codes]} {incr k} {
+        set end [expr {([lindex $window_starts $k] + [lindex $windows $k]) * 1e-9}]
+        set total 0.0
+        set count 0
+        foreach t $times a $average {
+            if {$t > $end - 3e-9 && $t <= $end} { set total [expr {$total + $a}]; incr count }
+        }
+        if {$count == 0} { fail "no $node samples at the end of window $k" }
+        set final($k) [expr {$total / $count}]
     }
-    set final($k) [expr {$total / $count}]
-}
-set lsb_volts [expr {abs($final(4) - $final(3)) / 63}]
-foreach {step k} $steps {
-    set begin [expr {$k * $window_ns * 1e-9}]
-    set last $begin
-    foreach t $times a $average {
-        if {$t > $begin && $t < $begin + ($window_ns - 3) * 1e-9 && abs($a - $final($k)) > 0.5 * $lsb_volts} { set last $t }
+    set lsb_volts [expr {abs($final(4) - $final(3)) / 63}]
+    foreach {step k} $steps {
+        set begin [expr {[lindex $window_starts $k] * 1e-9}]
+        set last $begin
+        foreach t $times a $average {
+            if {$t > $begin && $t < $begin + ([lindex $windows $k] - 3) * 1e-9 && abs($a - $final($k)) > 0.5 * $lsb_volts} { set last $t }
+        }
+        set settle($node,$step) [expr {($last - $begin) * 1e9}]
     }
-    set settle($step) [expr {($last - $begin) * 1e9}]
+    lappend results ${node}_lsb_uv [format %.1f [expr {$lsb_volts * 1e6}]]
 }
-lappend results vsn_lsb_uv [format %.1f [expr {$lsb_volts * 1e6}]]
-lappend results settle_lsb_ns [format %.2f [expr {max($settle(lsb_up), $settle(lsb_down))}]]
-lappend results settle_full_ns [format %.2f [expr {max($settle(full_up), $settle(full_down))}]]
-foreach {step k} $steps {
-    lappend results settle_${step}_ns [format %.2f $settle($step)]
+foreach {figure first second} {settle_lsb_ns lsb_up lsb_down settle_full_ns full_up full_down} {
+    set worst 0
+    foreach node {vsn vsp} { set worst [expr {max($worst, $settle($node,$first), $settle($node,$second))}] }
+    lappend results $figure [format %.2f $worst]
+}
+foreach node {vsn vsp} {
+    foreach {step k} $steps {
+        lappend results settle_${node}_${step}_ns [format %.2f $settle($node,$step)]
+    }
 }
 
 set report "corner = $name\n"

@@ -1,33 +1,54 @@
 # Bias and current DAC
 
-`bias` makes the reference current of the ring and hands it to `idac` as an NMOS gate voltage, vbn. `idac` adds a base current and a 6-bit code, scales the sum by a 2-bit range trim and drives two diodes whose gate voltages, vsn and vsp, starve the ring stages, the pulse generator's replica stages and the injector. Each ring starving device carries twelve times the current of its diode. Both cells sit on the ring supply, `vring`. `bench/bias_check.tcl` measures both cells on schematic transistors at one corner.
+`bias` makes the reference current of the ring and hands it to `idac` as an NMOS gate voltage, vbn. `idac` adds a base current and a 6-bit code, scales the sum by a 2-bit range trim and drives two diodes whose gate voltages, vsn and vsp, starve the ring stages, the pulse generator's replica stages and the injector. Each ring starving device carries four times the current of its diode. Both cells sit on the ring supply, `vring`. `bench/bias_check.tcl` measures both cells on schematic transistors at one corner.
 
 ## Cells
 
 | cell | ports | devices | function |
 |---|---|---|---|
 | `bias` | vdd vss vbn | 14 | weak-inversion beta multiplier with a three-device start-up, a loop that holds a gate-source voltage across a second resistor, and an output diode that sums a third of the multiplier's current with the loop's current |
-| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 44 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, two range inverters, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
+| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 46 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, a diode for the dumped units, two range inverters, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
 
-The code inputs see gates only: bit k loads its line with 2^k PMOS fins and one NMOS fin. Each range bit drives one inverter and one unit-diode switch.
+The code inputs see gates only: bit k loads its line with 12 × 2^k PMOS fins and as many NMOS fins, all 42 nm long. Each range bit drives one inverter and one unit-diode switch.
 
 ### bias
 
-The core is the first landing's beta multiplier in weak inversion: a 32-fin diode and a 256-fin degenerated partner, both 336 nm long, with 5.5 kohm, so its current goes as n VT ln 8 / R and rises by about 1.7 times from -40 to 125 C. A ring that follows its starving current would follow that rise, so the output adds a current that falls with temperature. A PMOS copy of a quarter of the core current biases a 16-fin, 84 nm NMOS in weak inversion (the sense device), and a 64-fin follower holds the sense device's gate-source voltage across 22 kohm. That voltage falls by about 0.3 mV/K, and the follower's current with it. The output diode (32 fins, 336 nm, the node vbn) receives a third of the core current and all of the follower's current, so the sum rises by a few percent from -40 to 125 C, which makes up for the ring at fixed current slowing by about 6 % over the same span.
+The core is the first landing's beta multiplier in weak inversion: a 256-fin diode and a 2048-fin degenerated partner, both 336 nm long, with 688 ohm, so its current goes as n VT ln 8 / R and rises by about 1.7 times from -40 to 125 C. A ring that follows its starving current would follow that rise, so the output adds a current that falls with temperature. A PMOS copy of a quarter of the core current biases a 128-fin, 84 nm NMOS in weak inversion (the sense device), and a 512-fin follower holds the sense device's gate-source voltage across 2.75 kohm. That voltage falls by about 0.3 mV/K, and the follower's current with it. The output diode (256 fins, 336 nm, the node vbn) receives a third of the core current and all of the follower's current, so the sum rises by a few percent from -40 to 125 C, which makes up for the ring at fixed current slowing by about 6 % over the same span.
 
-The start-up is unchanged. While the core diode is low, a weak PMOS holds node kick high, and the kick device pulls vbp down and the core diode up. The falling-current loop needs no start-up of its own, because the core current through its PMOS copy raises the follower's gate as soon as the core runs.
+Every branch runs at eight times the current of the first cut, at the same current density (eight times the fins, an eighth of each resistance), for noise (see Noise below), about 134 µA in the output diode at ss. vbn carries a 40 pF filter capacitor, whose corner with the output diode's 1.7 mS is 6.4 MHz at ss. It filters the cell's noise before the idac, so it costs the DAC's steps nothing, but it slows the start-up: vbn rises at the output current, about 2.2 V/µs at ss, for the first 200 ns.
+
+The start-up is unchanged but for an eight-fin kick device, in step with the core. While the core diode is low, a weak PMOS holds node kick high, and the kick device pulls vbp down and the core diode up. The falling-current loop needs no start-up of its own, because the core current through its PMOS copy raises the follower's gate as soon as the core runs.
 
 ### idac
 
-The DAC units run from their own diode, a 672 nm PMOS of 45 to 54 fins, so the LSB is set by fin ratios. The unit current comes from an 8-fin copy of vbn with 48 kohm in its source. That current goes as the thermal voltage over the resistor, so the LSB rises by 15 to 20 % against the sum from -40 to 125 C. The ring follows its current less closely when hot (0.64 to 0.79 at ss and -40 C against 0.50 to 0.72 at ss and 125 C), and the larger LSB keeps the LSB in frequency inside the plan's window. The range bits also switch three and six fins out of the unit diode, so the LSB rises by about 6 % for each range step, as the ring follows its current less closely at higher currents (0.83 at range 0 against 0.68 at range 3, ff at 125 C and 0.665 V).
+The DAC units run from their own diode, a 672 nm PMOS of 45 to 54 units of 12 fins, so the LSB is set by fin ratios. The unit current comes from a 96-fin copy of vbn with 4 kohm in its source. That current goes as the thermal voltage over the resistor, so the LSB rises by 15 to 20 % against the sum from -40 to 125 C. The ring follows its current less closely when hot (0.64 to 0.79 at ss and -40 C against 0.50 to 0.72 at ss and 125 C), and the larger LSB keeps the LSB in frequency inside the plan's window. The range bits also switch three and six units out of the unit diode, so the LSB rises by about 6 % for each range step, as the ring follows its current less closely at higher currents (0.83 at range 0 against 0.68 at range 3, ff at 125 C and 0.665 V).
 
-The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them to vss through a 168 nm NMOS while dk is high. The summing diode (11 fins, 84 nm) gets the base (25/32 of the bias current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped.
+The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them through a 42 nm NMOS of 12 × 2^k fins, as many as its steering device, into the dump diode while dk is high. The dump diode (20 fins, 84 nm) holds the dumped tails at 0.31 V at codes 31 and 32, 30 to 70 mV under the steered ones, and a 12-fin copy of the sum keeps it on at code 0, when nothing is dumped. A tail dumped to vss would fall by 0.3 V and, when its bit is steered back, recharge from its own current for several nanoseconds before its current reaches sum (Failures met). The summing diode (132 fins, 84 nm) gets the base (300/256 of the vbn diode's current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped. The base, the summing diode and the units run at twelve times the current of the first cut, and a unit is twelve fins, so every ratio, and the LSB as a share of the sum, is unchanged.
 
-The sum is copied into the vsn diode by a 40-fin PMOS with segments of 8 and 18 fins, and into the middle NMOS diode by a 20-fin PMOS with segments of 4 and 9 fins, each segment switched by a PMOS driven from an inverted range bit. The four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.2, 1.45 and 1.65 times the fixed part. The middle diode's copy into the vsp diode is 44/28, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
+The sum is copied into the vsn diode by a 120-fin PMOS with segments of 24 and 54 fins, and into the middle NMOS diode by a 60-fin PMOS with segments of 12 and 27 fins, each segment switched by a PMOS driven from an inverted range bit. The copies, the middle diode and the ring diodes run at three times the current of the first cut. The four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.2, 1.45 and 1.65 times the fixed part. The middle diode's copy into the vsp diode is 132/84, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
 
 The feed devices are 84 nm long, against 168 nm in the first landing. Their drain voltage rises with vring one for one, and their output conductance makes the starving current rise with the supply, which offsets part of the ring's own fall of frequency with a rising supply (see the ring notes).
 
-Each ring diode has a 0.5 pF filter capacitor, vsn's to vss and vsp's to vring, so each gate stays referred to the rail of its starving device.
+vsn carries 5 pF to vss and vsp 3.3 pF to vring, so each gate stays referred to the rail of its starving device. The PMOS diode has less gm for its current (1.1 mS against 1.9 mS at ss), hence the smaller capacitor. Each code step injects some charge into sum through the switches and tails, and the vsn and vsp filters hold its effect for their time constant, so the capacitors are set by the one-LSB settling rather than by the noise: 15 and 10 pF took only 0.25 ps more off the model jitter at ff, but left the step down 12 to 16 ns from half an LSB.
+
+### Noise
+
+The thermal noise of every mirror of the chain reaches the starving gates of all stages at once, and it set the model's jitter at 10.5 ps (tt), 6.6 ps (ss) and 11.7 ps (ff) on the first cut, against the specification's 4 ps (model notes, Bias noise and its fix). Two levers act on it. A mirror's relative current noise falls as its current at a fixed gm/I, so each branch runs at a multiple of its first-cut current with the same multiple of fins and a resistance divided by it, which leaves every voltage and ratio of the DAC plan where it was. Filters cut the noise above their corners: 40 pF on vbn acts on the bias cell alone and costs the DAC's steps nothing, while 5 pF on vsn and 3.3 pF on vsp act on every source but also on the DAC's steps.
+
+The factors and capacitors were chosen on the model bench's own steps, rerun with each candidate: the bias noise deck (`bias_noise.sp`) and `python3 -m nukilcm.jitter report` on the run folders of the last whole sign-off run at tt, ss and ff, with every other input of that run (impulse sensitivities, device noise of the stage, rates per volt, flicker fit, tuning table and correction curve) kept. The rates per volt and the curve belong to the ring and injector, so they hold while vsn and vsp keep their operating points, which every candidate did within 5 µV. The start-up of each candidate was checked on the same folders with the model bench's `bias.sp` deck (10 ns supply ramp, every node discharged, until vsn and vsp stay within half an LSB, limit 512 ns).
+
+| candidate | bias, idac, feeds and ring diodes | vbn, vsn, vsp (pF) | model rj tt, ss, ff (ps) | start-up at ss | outcome |
+|---|---|---|---|---|---|
+| first cut | 1, 1, 1 | none, 0.5, 0.5 | 10.46, 6.58, 11.71 | 27 ns | the sign-off run's figures |
+| a | 4, 8, 2 | none, 1, 1 | 5.11, 3.26, 5.61 | | currents alone fall short |
+| b | 4, 8, 2 | 40, 10, 10 | 3.08, 1.78, 3.71 | | under 4 ps with little margin at ff |
+| c | 6, 12, 3 | 60, 15, 15 | 2.56, 1.52, 3.07 | 549 ns | vbn slews at the output current for 300 ns, start-up beyond 512 ns |
+| d | 6, 12, 3 | 30, 15, 15 | 2.78, 1.62, 3.35 | | halving the vbn filter costs 0.3 ps at ff |
+| e | 8, 12, 3 | 40, 15, 15 | 2.63, 1.56, 3.14 | 290 ns | vsp's corner 11.8 MHz at ss, too close to the 10 ns settling |
+| f | 8, 12, 3 | 40, 15, 10 | 2.76, 1.65, 3.26 | 281 ns | vsp's corner 17 MHz at ss. Model bench at ff (run ff2 of the model notes) 3.19 ps with the sign-off run's curve. One-LSB step down 15.0 ns at ss and 12.0 ns at ff, beyond 10 ns |
+| g, built | 8, 12, 3 | 40, 5, 3.3 | 3.08, 1.91, 3.51 | 273 ns | one-LSB steps within 10 ns at tt, ss and ff (Results) |
+
+Per microampere the idac's base, sum and units are the cheapest noise to remove, the bias cell next and the feeds the dearest, so the idac takes the largest factor. The settling, not the power, limits the capacitors: a lower vbn corner slows the start-up, which is slew-limited (vbn charges at the output current, 0.35 V at 2.2 V/µs at ss), and larger vsn and vsp capacitors hold the charge that each code step injects (Failures met). The start-up column is the model bench's `bias.sp` deck at ss. The model bench's start-up limit is 512 ns.
 
 ## Bench
 
@@ -35,36 +56,50 @@ Each ring diode has a 0.5 pF filter capacitor, vsn's to vss and vsp's to vring, 
 
 | deck | circuit and stimulus | figures |
 |---|---|---|
-| `start` | vdd ramped from 0 in 100 ns, every node at 0 (`uic`), code 32 | `bias_start_ns` (from the end of the ramp until vbn stays within 2 %, 0 if already there), `bias_settled_ns` (the same from the ramp's start), `ibias_ua` (the output diode's current at 400 ns) |
-| `release` | vdd on, the core diode and vbp held at the rails by bench switches until 20 ns | `bias_release_ns`, from the release until vbn stays within 2 % |
+| `start` | vdd ramped from 0 in 100 ns, every node at 0 (`uic`), code 32, 700 ns | `bias_start_ns` (from the end of the ramp until vbn stays within 2 %, 0 if already there), `bias_settled_ns` (the same from the ramp's start), `core_settled_ns` (the same for vbp, the core's start), `ibias_ua` (the output diode's current at 700 ns) |
+| `release` | vdd on, the core diode and vbp held at the rails by bench switches until 20 ns, 700 ns | `bias_release_ns`, from the release until vbn stays within 2 %, and `core_release_ns`, the same for vbp |
 | `sweep` | an operating point at each code from 0 to 63, with `reltol` at 1e-5 | I_ref (the vsn diode's current) at codes 0, 32 and 63, the LSB (span over 63) in % of I_ref(32), the worst DNL, `monotonic`, the vsp diode's current and LSB, and the supply current of both cells at codes 32 and 63 |
-| `settle` | the ring cell at band 3 with the injector (pulse low), code 31, then 32, 31, 0, 63 and 0, one step every 15 ns | settling of vsn to half an LSB for both one-LSB steps (the major carry) and both full-scale steps, the ring's frequency |
+| `settle` | the ring cell at band 3 with the injector (pulse low), code 31 for 10 ns, then 32 and 31 for 40 ns each, then 0, 63 and 0 for 60 ns each | settling of vsn and of vsp to half an LSB for both one-LSB steps (the major carry) and both full-scale steps, the worst of the two nodes as `settle_lsb_ns` and `settle_full_ns`, the ring's frequency |
 
 The load on vsn and vsp follows the cells. In `start`, `release` and `sweep` every starving device is a bench device held still, drain on source, which gives the gate its full capacitance, and its size is read from the `Nstarven` and `Nstarvep` lines of `cells/ring_stage.sp`: five ring stages and the pulse generator's eight replicas, and five `injector` cells with the pulse low. In `settle` the ring runs and only the replicas are held still. The output buffers and the two working taps of the top level are not in the settling deck, so its ring runs a few percent fast.
 
-The ring's ripple on vsn is larger than half an LSB, so the bench averages vsn over one ring period, measured from n0 before the first step. The final value of each step is the mean over the last 3 ns of its 15 ns window, the LSB in volts is the full-scale step over 63, and the settling time ends at the last excursion beyond half of it.
+The ring's ripple on vsn and vsp is larger than half an LSB, so the bench averages each over one ring period, measured from n0 before the first step. The final value of each step is the mean over the last 3 ns of its window, the LSB in volts is the full-scale step over 63, and the settling time ends at the last excursion beyond half of it. The windows are about three time constants of the slower diode with its filter (vsp at ss), so that each final value is the settled one, and the deck runs 270 ns of ring, about 7 minutes at ss.
 
 ## Results
 
-Schematic transistors, `bias_check` bench, range 1, wire loads at 1. The last four columns are the crossings, run by `make crossings`.
+Schematic transistors, range 1, wire loads at 1. The bench's four decks were not all run on the last cells, so each row names its run. `sweep` and `settle` are the decks that `bench/bias_check.tcl` writes, run one at a time from `build/noise/` with only the corner's lines changed, and measured as the bench measures them. The start-up row is the model bench's `bias.sp` deck on the sign-off run's folders with the last cells.
 
-| figure | unit | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 |
-|---|---|---|---|---|---|---|---|---|
-| `bias_start_ns` | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| `bias_settled_ns` (ramp ends at 100) | ns | 75.4 | 83.5 | 72.7 | 83.8 | 78.3 | 76.9 | 74.0 |
-| `bias_release_ns` | ns | 1.30 | 1.98 | 0.68 | 1.27 | 1.69 | 1.34 | 1.25 |
-| `ibias_ua` | uA | 16.97 | 16.72 | 17.82 | 15.33 | 18.76 | 19.26 | 15.15 |
-| I_ref at code 0, 32, 63 | uA | 51.3, 54.6, 57.8 | 48.9, 52.4, 55.7 | 55.4, 58.6, 61.7 | 44.7, 47.4, 50.1 | 57.5, 61.5, 65.4 | 57.6, 61.3, 65.0 | 46.1, 49.1, 52.0 |
-| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.190, 0.184 | 0.203, 0.193 | 0.172, 0.168 | 0.181, 0.174 | 0.205, 0.196 | 0.192, 0.185 | 0.189, 0.182 |
-| worst DNL | LSB | -0.003 | +0.032 | -0.001 | -0.003 | +0.067 | -0.004 | +0.002 |
-| monotonic | | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| supply current at code 32 and 63 | uA | 205.6, 213.7 | 207.0, 215.4 | 212.9, 220.8 | 175.1, 181.8 | 240.2, 250.1 | 232.1, 241.3 | 184.2, 191.5 |
-| one-LSB and full-scale step, worst | ns | 5.55, 8.70 | 6.07, 9.87 | 5.09, 8.07 | 5.75, 8.82 | 5.49, 8.95 | 5.31, 8.44 | 5.79, 9.01 |
-| ring, band 3, code 31 | GHz | 3.349 | 3.457 | 2.996 | 3.462 | 3.202 | 3.665 | 3.078 |
+| figure | unit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| start-up, vsn and vsp within half an LSB of their operating point (model bench deck, 10 ns ramp) | ns | 218.3 | 273.2 | 168.2 | last cells |
+| `bias_settled_ns`, `core_settled_ns` (100 ns ramp) | ns | | 211.2, 99.0 | | `bias_check ss`, bias cell as built, idac of candidate f with one-fin dumps |
+| `bias_release_ns`, `core_release_ns` | ns | | 156.9, 2.3 | | as above |
+| `ibias_ua` | µA | | 133.7 | | as above |
+| I_ref at code 0, 32, 63 | µA | 153.8, 163.8, 173.4 | 146.8, 157.1, 167.0 | 166.1, 175.8, 185.2 | `sweep` |
+| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.190, 0.184 | 0.204, 0.193 | 0.172, 0.168 | as above |
+| worst DNL | LSB | +0.004 | −0.012 | −0.004 | as above |
+| monotonic | | 1 | 1 | 1 | as above |
+| supply current at code 32 and 63 | µA | 1093, 1125 | 1130, 1163 | 1106, 1137 | as above |
+| one-LSB step, worst of vsn and vsp, up and down | ns | 6.60, 7.46 | 6.44, 8.94 | 5.73, 6.05 | `settle`, last cells |
+| full-scale step, worst | ns | 14.0 | 20.2 | 10.1 | as above |
+| ring, band 3, code 31 | GHz | 3.347 | 3.456 | 2.993 | as above |
 
-The bias starts within 84 ns of the ramp's start, before the ramp ends, and leaves a released zero state within 2 ns at every corner and crossing, against the plan's 200 ns. The code is monotonic everywhere, and every step settles to half an LSB within 10 ns, the slowest being the full-scale step down at ss (9.87 ns). Both cells draw 0.144 mW at tt (range 1, code 32), against the plan's 0.2 mW. The LSB in current rises from 0.172 % (ff, -40 C) to 0.205 % (ff, 125 C) as designed, and the ring bench turns it into 0.105 to 0.173 % of frequency.
+The currents and LSBs are three times and equal to the first cut's, as the vsn diode is three times larger, so the DAC plan holds. The bias cell's core starts within 2.3 ns of a release and by the end of a 100 ns ramp, against the plan's 200 ns, but vbn takes about 200 ns more to charge its filter. The model bench's start-up, which ends when vsn and vsp stay within half an LSB, takes 168 to 273 ns against its 512 ns. Every one-LSB step settles to half an LSB within 8.94 ns, the slowest being the step down across the major carry on vsp at ss. A full-scale step takes up to 20 ns at ss. Both cells draw 0.77 mW at tt (range 1, code 32), against 0.14 mW for the first cut and the plan's 0.2 mW.
 
-At ss the first attempt of the settling run failed on its operating point and the third option succeeded, as in the tuning decks.
+The first cut's figures at the crossings of the corners (`make crossings`) are superseded and were not rerun.
+
+The `ring` bench through `signoff sim` on the last cells (with a dump diode of 14 fins, whose operating-point currents equal those of 20 fins within 0.01 µA) keeps its rows and figures against the sign-off run's ring logs (in brackets), with every frequency 0.1 to 0.5 % lower.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmin, fmax (GHz) | 2.299, 5.422 (sign-off run 2.305, 5.436) | 2.484, 5.106 (2.489, 5.111) | 1.992, 5.196 (1.997, 5.220) |
+| least band overlap (MHz) | 96.2 (95.8) | 94.8 (93.6) | 66.5 (66.4) |
+| LSB in frequency (%) | 0.137 to 0.166 (0.136 to 0.166) | 0.106 to 0.149 (0.105 to 0.149) | 0.136 to 0.173 (0.136 to 0.173) |
+| coverage of one range setting | 1.630 (1.631) | 1.535 (1.535) | 1.725 (1.729) |
+| range 1, band 3, code 32 (GHz) | 3.295 (3.304) | 3.402 (3.408) | 2.948 (2.958) |
+| ring supply at 4.0 GHz, ring, bias and idac (mW) | 1.287 (0.629) | 1.229 (0.564) | 1.532 (0.811) |
+
+The tuning runs last 4.5 ns from an operating point. The 0.5 pF filters let vsn and vsp follow the running ring's kickback within a nanosecond, while the larger ones hold them near the operating point through the run, which may account for part of the shift. The two were not separated.
 
 ## Failures met
 
@@ -86,8 +121,16 @@ At ss the first attempt of the settling run failed on its operating point and th
 
 **Range steps smaller in frequency.** Feed segments of 6 and 14 fins on 40 (1.15, 1.17 and 1.11 in current) gave frequency steps of 1.05 to 1.12, because the ring follows its current by less than one. Fix: segments of 8 and 18 fins.
 
+**Bias start-up slowed by the vbn filter.** With the bias cell at six times its current and 60 pF on vbn (corner 3.2 MHz at ss), the model bench's start-up deck settled in 549 ns at ss, beyond the sequencer's 512 ns. The core starts within 10 ns, but vbn then rises at the output current for 300 ns before its small-signal tail. Fix: the bias cell at eight times its current and 40 pF (6.4 MHz at ss), 281 ns at ss.
+
+**Major carry with one-fin dumps.** With the units at twelve times their current and the one-fin dumps kept, the dumped MSB's 10 µA lifted its tail to 0.57 V, above sum, and its off steering device leaked 47 nA into sum: DNL −0.135 LSB at the major carry at ss (`bias_check` sweep). Fix: dump fins that follow the bit.
+
+**LSB step down slowed by dumped tails at vss.** With the dumps sized by the bit and returned to vss, a dumped tail sat 0.3 V below a steered one. On the step from 32 to 31 the MSB's tail had to charge up from its own 10 µA before its current reached sum, the sum jumped by 1.7 LSB the wrong way, and vsn and vsp took 15.8 and 16.5 ns to settle to half an LSB at ss (`settle` deck). Fix: the dumps return into a diode held near the sum's voltage, fed at code 0 by a tenth of the sum's current.
+
+**Operating points with a smaller dump diode.** A dump diode of 10 fins, which put the dump node at the sum's voltage at ss, stopped the model bench's bias operating point at ss (timestep too small at sum), and 14 and 16 fins left one code of the ff sweep without an operating point. Fix: 20 fins, with the dumped tails 30 to 70 mV under the steered ones.
+
 ## Open problems
 
-**Noise of the shared bias.** The noise of the bias and the DAC reaches every stage in common through vsn and vsp, and the 0.5 pF filters act only above about 160 MHz. A first estimate from the model bench on the first landing's cells put it about 20 dB above the ring devices' own noise at 1 MHz. A lower filter corner would slow the DAC's steps beyond 10 ns, so a fix needs either more current in the bias chain or a filter placed before the DAC's summing node.
+**Noise of the shared bias.** Built (Noise above). The model's jitter on the last cells is an estimate from the bias noise deck on the sign-off run's folders, 3.5 ps at ff, and the `model` bench ran at ff only, on candidate f, whose curve decks stopped (model notes, Bias noise and its fix).
 
-**DNL under mismatch.** With the specification's threshold sigma, a one-fin 672 nm unit has a current sigma of about 16 % in weak inversion, and the major carry compares 32 units with 31. Matching to 0.1 LSB would need about 170 times the unit area. Not rerun on the present cell.
+**DNL under mismatch.** With the specification's threshold sigma, a one-fin 672 nm device has a current sigma of about 16 % in weak inversion, so a twelve-fin unit has about 4.6 %, and the major carry compares 32 units with 31. Matching to 0.1 LSB would need about 14 times the present unit area. Not rerun on the present cell.

@@ -195,9 +195,17 @@ Both capacitors scale with their diode's gm, so they grow with the current facto
 
 The cheapest path to the row is the two capacitors and the idac's base, sum and units at about 8 to 9 times their current (about 120 µA in the base and sum branch), with the bias cell at 3 to 4 times: about 40 pF on vbn and 10 pF on each of vsn and vsp at those currents. Reaching the budget's 2 ps takes about 1.9 mW for bias and idac, with about 180 pF on vbn and 50 pF on each of vsn and vsp. The power fits within the 2.8 mW that the plan's power budget leaves under the 6.5 mW row. The factors come from the model's spectra with each group's noise divided by its factor and a first-order roll-off at each corner, so they assume that each branch keeps its gm/I, that each capacitor grows with its branch's current to hold its corner, and that the capacitors leave the ring's rates per volt unchanged. The bias start-up and the idac's settling must be rerun on the changed cells.
 
+### Built
+
+The cells carry the bias cell at eight times its current, the idac's base, sum and units at twelve times and the feeds, middle diode and ring diodes at three times, with 40 pF on vbn, 5 pF on vsn and 3.3 pF on vsp (bias and idac notes). Bias and idac draw 1.09 mA at tt (0.77 mW), against 0.21 mA before. Two limits moved the factors from the table above. A vbn filter of 3 MHz at ss made the start-up slew-limited and took 549 ns, so vbn's corner is 6.4 MHz and the bias cell carries more current. The charge that a code step injects into the DAC's summing node decays with the vsn and vsp filters' time constant, so 15 and 10 pF (corners near 20 MHz) left the one-LSB step down 12 to 16 ns from half an LSB, and the filters are smaller, with the idac's larger factor carrying the noise instead.
+
+Run ff2, the `model` bench through `signoff sim` at ff on the cells with 15 and 10 pF and the DAC's dumps returned to vss (the step before the last two changes), ran every noise step. Its preset was range 3, band 4, code 21, `bias_settle_ns` 171.4, rates per volt −4.90 and +7.27, and L(1 MHz) free-running −72.9 dBc/Hz (bias and idac thermal −73.1, ring devices −89.2), 9 dB below run ff1. Its correction decks stopped (timestep too small at ref_pad 20 ns into `correction_steps`, under every option), so the bench printed no `rj_ps`. The bench's own jitter report on that run's noise data with the curve of the sign-off run at ff gives 3.19 ps (bias output 1.76, feeds 1.41, idac base 1.22, sum 1.18, bias core 0.94, ring diodes 0.69, units 0.67, ring 0.65 ps).
+
+The last cells were checked by rerunning the bias noise deck and the jitter report on the sign-off run's folders at each corner, which keeps that run's sensitivities, rates and curve: 3.08 ps at tt, 1.91 ps at ss and 3.51 ps at ff, against 10.46, 6.58 and 11.71 ps for the first cut by the same route. By the same route run ff2's cells gave 3.26 ps against the 3.19 ps of their own run, so the route reads a little high at ff. The `model` bench has not run end to end on the last cells.
+
 ## Failures met
 
-**Bias noise dominates the ring.** The bias and idac set the ring's frequency through the starving gates of every stage at once, and their thermal noise sets L(1 MHz) near −65 dBc/Hz, about 22 dB above the ring's own devices and 13 dB short of the −78 dBc/Hz budget. The analysis above gives the fix. This is a change of the ring's bias cells and is listed as open.
+**Bias noise dominates the ring.** The bias and idac set the ring's frequency through the starving gates of every stage at once, and their thermal noise set L(1 MHz) near −65 dBc/Hz, about 22 dB above the ring's own devices and 13 dB short of the −78 dBc/Hz budget. Fix: the mirror currents and filters of the section above, built in the bias and idac cells.
 
 **Device list from other cells.** A run at tt stopped in the noise step with no noise of the band switches nswitch1 to nswitch7. The stage had been edited between the kicked decks, which wrote the device list, and the bias-point deck, which renamed those devices nplateup and added nplatedown and the gate capacitors. ngspice writes a noise line for every device, on, off or shorted, so the missing lines were devices that the deck no longer held. Fix: the bench freezes the netlist and reads each cell once a run, the stage's devices are classed as held, coupled or shorted, and a list and a deck that disagree either way fail.
 
@@ -215,4 +223,4 @@ The cheapest path to the row is the two capacitors and the idac's base, sum and 
 
 ## Not run
 
-tt and ss have run end to end through the bench (runs tt3 and ss2). ff stops in the correction decks on the cells as they stood (run ff1). The bench has not run with the `loop` argument, nor at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The fixes of the noise analysis are estimates from the model's spectra and have not been simulated.
+tt and ss have run end to end through the bench (runs tt3 and ss2). ff stops in the correction decks on the cells as they stood (run ff1). The bench has not run with the `loop` argument, nor at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built), but the bench has run on it only at ff, on the step before the last, and without a curve of its own.

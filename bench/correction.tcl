@@ -22,9 +22,11 @@ set correction_rest_lead 185e-12
 set correction_free_from 4e-9
 set correction_first_after 6e-9
 # under uic the ring's period falls from 576 ps to 252 ps over the first 6 ns at ff and halves
-# its distance to the end every 0.8 ns, so a deck that needs uic starts its reference later
-set correction_uic_free_from 10e-9
-set correction_uic_first_after 12e-9
+# its distance to the end every 0.8 ns, so a deck that needs uic starts its reference later.
+# With the bias and dac filters the ring at ff still slowed by 0.1 % from 10 to 12 ns, halving
+# every 1.7 ns, and a period taken there left the reference 0.18 % fast and slipped the late step
+set correction_uic_free_from 16e-9
+set correction_uic_first_after 18e-9
 
 proc correction_pwl {vdd edges} {
     set points "0 0"

@@ -14,6 +14,9 @@ set correction_settle 4
 set correction_late_periods 8
 set correction_early_periods 8
 set correction_step 0.25
+# smaller steps in turn for a ring that slips past the late side's end. At ff with the
+# bias and dac filters the late step of 0.25 ring periods slipped a cycle three periods on
+set correction_step_retries {0.2 0.15}
 # n4's rising edge at rest, after the reference edge at the pad, at tt
 set correction_rest_lead 185e-12
 # free-running edges before the first reference edge, for the ring period. From the solved
@@ -161,25 +164,33 @@ proc correction_curve {settings preset} {
 
     # the reference moves early by the step, so the ring lags it, and returns once the ring
     # has settled, so the ring leads it by the step
-    set step [expr {$::correction_step * $ring_period}]
     set late_from $::correction_settle
     set early_from [expr {$late_from + $::correction_late_periods}]
     set count [expr {$early_from + $::correction_early_periods + 1}]
     set stop [expr {$first + ($count - 1) * $reference + 0.5e-9}]
-    set edges {}
-    for {set k 0} {$k < $count} {incr k} {
-        set edge [expr {$first + $k * $reference}]
-        if {$k >= $late_from && $k < $early_from} { set edge [expr {$edge - $step}] }
-        lappend edges $edge
-    }
     set data [file join $dir correction_steps.data]
-    set title "ring [format %.1f [expr {$step * 1e12}]] ps late then early at $corner"
-    correction_run $dir correction_steps \
-        [correction_deck $settings $preset $bias $title [correction_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] $stop $vdd $options
-    set records [list $data]
     set output [file join $dir correction.json]
-    puts [string trim [python_measure nukilcm.correction {*}$records --vdd $vdd --ratio $::correction_ratio \
-        --corner $corner --free-from $free_from --output $output]]
+    foreach share [concat $::correction_step $::correction_step_retries] {
+        set step [expr {$share * $ring_period}]
+        set edges {}
+        for {set k 0} {$k < $count} {incr k} {
+            set edge [expr {$first + $k * $reference}]
+            if {$k >= $late_from && $k < $early_from} { set edge [expr {$edge - $step}] }
+            lappend edges $edge
+        }
+        set title "ring [format %.1f [expr {$step * 1e12}]] ps late then early at $corner"
+        correction_run $dir correction_steps \
+            [correction_deck $settings $preset $bias $title [correction_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] $stop $vdd $options
+        set status [catch {exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m nukilcm.correction \
+            $data --vdd $vdd --ratio $::correction_ratio --corner $corner --free-from $free_from --output $output} measured]
+        if {!$status} { break }
+        puts stderr $measured
+        if {![string match "*a cycle slipped*" $measured] || $share == [lindex $::correction_step_retries end]} {
+            fail "correction curve: $measured"
+        }
+    }
+    puts "correction_step_share = $share"
+    puts [string trim $measured]
     return $output
 }
 

@@ -155,7 +155,7 @@ The bench decks ran with the reference exactly 16 times the calibrated ring, and
 
 **Ring stopped in the correction deck.** Under `uic` the filter capacitor on `vsp`, returned to the ring supply, started with the supply node at 0 V, so `vsp` rose to 0.97 V and the ring stood still. Fix: the supplies carry `.ic` values too. `vsp` then still started 75 mV above its operating point, and the ring's period fell from 568 ps to 258 ps over the first 6 ns at tt, so the reference starts after 8 ns. The bias's operating point is printed without the devices' internal nodes, which may be the cause.
 
-**Time step too small.** With 2 ps steps a correction deck at ff stopped at 19.2 ns on the top node of the stage that drives n0, and a hold deck at tt (-0.45 %) at 17.0 ns on a band line. Fix: the bench takes 1 ps steps at every corner. The ss and tt curves above ran at 2 ps and reached their end times.
+**Time step too small.** With 2 ps steps a correction deck at ff stopped at 19.2 ns on the top node of the stage that drives n0, and a hold deck at tt (-0.45 %) at 17.0 ns on a band line. Fix: a deck that stops after its first nanosecond runs again with 1.5 ps and then 1 ps steps, as the loop bench's decks do (loop notes). The ss and tt curves above ran at 2 ps and reached their end times, and the ff correction deck of the `loop` bench on the filtered bias reached its end time with 1.5 ps steps.
 
 **Slipped cycle read as a correction.** The first version of the curve reader took the nearest n4 edge to each window, so a phase past half a ring period wrapped and read as a correction of the wrong sign. Fix: the reader unwraps on the count of ring edges and fails on a real slip.
 
@@ -184,6 +184,8 @@ The ss figures at 1.0 fF are slopes read by hand from the record, since the read
 **Curve deck too short for a weaker injector.** With 1.0 fF on the gate at ss the ring started 28 ps from its rest, and at a beta near 0.28 three periods before the step and six and seven after it left no two periods within 10 ps of zero error, so the reader failed. Fix: the deck runs four periods before the steps and eight after each, and places the first reference edge 185 ps before an edge of n4, near the rest at tt.
 
 **Operating point at ff.** With the whole `ilcm` at ff (range 3, band 4, code 19) the operating point failed as written, with `noopiter` and with 50 gmin steps, on singular band capacitor plates in the replica stages. Fix: the bench falls back to `uic` with the supplies, the ring and the bias preset, as the loop bench runs.
+
+**Reference fast after a start under `uic` at ff.** With the bias and DAC filters, the `loop` bench's correction deck at ff (range 3, band 4, code 21) slipped a cycle two periods after its late step. Its free-running ring, started under `uic`, still slowed by 0.1 % from 10 to 12 ns and halved its distance to the end every 1.7 ns, so the period taken from 10 ns left the reference about 0.18 % fast, half the late hold, and the 62 ps late step then ran past it. Fix: a deck started under `uic` takes the period from 16 ns and starts the reference at 18 ns.
 
 ## Open problems
 

@@ -181,8 +181,9 @@ proc correction_curve {settings preset} {
         set title "ring [format %.1f [expr {$step * 1e12}]] ps late then early at $corner"
         correction_run $dir correction_steps \
             [correction_deck $settings $preset $bias $title [correction_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] $stop $vdd $options
-        set status [catch {exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m nukilcm.correction \
-            $data --vdd $vdd --ratio $::correction_ratio --corner $corner --free-from $free_from --output $output} measured]
+        # the measurement says why it failed on stderr, which the retry reads
+        set status [catch {exec env PYTHONPATH=[file join $::root model] python3 -m nukilcm.correction \
+            $data --vdd $vdd --ratio $::correction_ratio --corner $corner --free-from $free_from --output $output 2>@1} measured]
         if {!$status} { break }
         puts stderr $measured
         if {![string match "*a cycle slipped*" $measured] || $share == [lindex $::correction_step_retries end]} {

@@ -75,10 +75,12 @@ proc correction_deck {settings preset bias title points stop vectors data} {
 # uic as the loop bench runs, since the band capacitors' plates leave the operating point
 # singular at ff with the whole ilcm. A run that stops with timestep too small after its
 # first nanosecond is run again with the loop bench's smaller steps first, since at ff the
-# detector's late clock edge stopped 2 ps steps. Returns the option of the first attempt that reached the stop time
-proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 uic}}} {
+# detector's late clock edge stopped 2 ps steps. Returns the option and the step of the
+# first attempt that reached the stop time
+proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 uic}} {ladder ""}} {
+    if {$ladder eq ""} { set ladder $::correction_step_ladder }
     foreach option $options {
-        foreach step $::correction_step_ladder {
+        foreach step $ladder {
             set text $deck
             if {$option eq "uic"} {
                 set tran " 0 $::correction_max_step\n"
@@ -94,7 +96,7 @@ proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 u
             if {[regexp {t_end = (\S+)} $body -> t_end] && [string is double -strict $t_end]
                 && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]} {
                 puts "${name}_step_ps = [string map {p {}} $step]"
-                return $option
+                return [list $option $step]
             }
             puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $log"
             # a stop within the first nanosecond is the operating point's, not the step's
@@ -123,8 +125,8 @@ proc correction_curve {settings preset} {
     set options {"" noopiter gminsteps=50 uic}
     while 1 {
         set stop [expr {$first_after + $ring_period + $::correction_rest_lead}]
-        set option [correction_run $dir correction_free \
-            [correction_deck $settings $preset $bias "free-running ring at $corner" "0 0" $stop n4 $data] $stop $vdd $options]
+        lassign [correction_run $dir correction_free \
+            [correction_deck $settings $preset $bias "free-running ring at $corner" "0 0" $stop n4 $data] $stop $vdd $options] option
         if {$option ne "uic" || $free_from == $::correction_uic_free_from} { break }
         set free_from $::correction_uic_free_from
         set first_after $::correction_uic_first_after
@@ -170,6 +172,8 @@ proc correction_curve {settings preset} {
     set stop [expr {$first + ($count - 1) * $reference + 0.5e-9}]
     set data [file join $dir correction_steps.data]
     set output [file join $dir correction.json]
+    # a retry starts from the option and step that reached the stop time
+    set ladder $::correction_step_ladder
     foreach share [concat $::correction_step $::correction_step_retries] {
         set step [expr {$share * $ring_period}]
         set edges {}
@@ -179,8 +183,11 @@ proc correction_curve {settings preset} {
             lappend edges $edge
         }
         set title "ring [format %.1f [expr {$step * 1e12}]] ps late then early at $corner"
-        correction_run $dir correction_steps \
-            [correction_deck $settings $preset $bias $title [correction_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] $stop $vdd $options
+        lassign [correction_run $dir correction_steps \
+            [correction_deck $settings $preset $bias $title [correction_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] \
+            $stop $vdd $options $ladder] option used
+        set options [lrange $options [lsearch -exact $options $option] end]
+        set ladder [lrange $ladder [lsearch -exact $ladder $used] end]
         # the measurement says why it failed on stderr, which the retry reads
         set status [catch {exec env PYTHONPATH=[file join $::root model] python3 -m nukilcm.correction \
             $data --vdd $vdd --ratio $::correction_ratio --corner $corner --free-from $free_from --output $output 2>@1} measured]

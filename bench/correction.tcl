@@ -24,12 +24,12 @@ set correction_rest_lead 185e-12
 # to 3 ns at tt, so the period is taken from 4 ns on
 set correction_free_from 4e-9
 set correction_first_after 6e-9
-# under uic the ring's period falls from 576 ps to 252 ps over the first 6 ns at ff and halves
-# its distance to the end every 0.8 ns, so a deck that needs uic starts its reference later.
-# With the bias and dac filters the ring at ff still slowed by 0.1 % from 10 to 12 ns, halving
-# every 1.7 ns, and a period taken there left the reference 0.18 % fast and slipped the late step
-set correction_uic_free_from 16e-9
-set correction_uic_first_after 18e-9
+# take the period late in a deck that needs uic. The start under uic kicks vbn by 0.8 mV at
+# ff, and its 40 pF filter lets the ring slow by 0.5 % over the next 50 ns (248.5 ps at 16 ns,
+# 249.4 at 30, 249.75 at 50, 249.82 at 79). A period taken at 16 ns left the reference 0.5 %
+# fast during the late step, past the late side's hold, and slipped a cycle at every step size
+set correction_uic_free_from 56e-9
+set correction_uic_first_after 60e-9
 
 proc correction_pwl {vdd edges} {
     set points "0 0"

@@ -3,9 +3,9 @@
 * sum the base and the dac in a weak-inversion diode, then copy the sum into both ring
 * diodes through the range trim, which therefore scales the base and the units together.
 * Base, sum and units run at twelve times the first cut's current, and the copies and
-* ring diodes at three times, for noise. The ratios, and with them the lsb, are unchanged
-Nbase sum vbn vss vss nmos_lvt l=336n nfin=300 $ 300/256 of the vbn diode, base plus all 63 lsb
-Nsum sum sum vdd vdd pmos_lvt l=84n nfin=132 $ copied into the ring diodes at 0.9 to 1.5 times
+* ring diodes at six times, for noise. The ratios, and with them the lsb, are unchanged
+Nbase sum vbn vss vss nmos_lvt l=336n nfin=300 $ 300/512 of the vbn diode, base plus all 63 lsb
+Nsum sum sum vdd vdd pmos_lvt l=84n nfin=132 $ copied into the ring diodes at 1.8 to 3 times
 
 * dac reference
 * Take the unit current from a degenerated copy of vbn, whose current goes as the thermal
@@ -60,30 +60,30 @@ Ninvert1p range1b range1 vdd vdd pmos_lvt l=21n nfin=1 $ static input
 Ninvert1n range1b range1 vss vss nmos_lvt l=21n nfin=1 $ static input
 
 * nmos ring diode
-Nvsnfeed vsn sum vdd vdd pmos_lvt l=84n nfin=120 $ 120/132 of the summing diode
-Nvsnfeed0 vsnpart0 sum vdd vdd pmos_lvt l=84n nfin=24 $ range0 segment
-Nvsnfeed1 vsnpart1 sum vdd vdd pmos_lvt l=84n nfin=54 $ range1 segment
-Nvsnswitch0 vsn range0b vsnpart0 vdd pmos_lvt l=21n nfin=24 $ about 10 mV across it
-Nvsnswitch1 vsn range1b vsnpart1 vdd pmos_lvt l=21n nfin=48 $ as switch 0
-Nvsndiode vsn vsn vss vss nmos_lvt l=84n nfin=60 $ a quarter of the ring's starving device
+Nvsnfeed vsn sum vdd vdd pmos_lvt l=84n nfin=240 $ 240/132 of the summing diode, twice the current for noise
+Nvsnfeed0 vsnpart0 sum vdd vdd pmos_lvt l=84n nfin=48 $ range0 segment
+Nvsnfeed1 vsnpart1 sum vdd vdd pmos_lvt l=84n nfin=108 $ range1 segment
+Nvsnswitch0 vsn range0b vsnpart0 vdd pmos_lvt l=21n nfin=48 $ about 10 mV across it, fins follow the segment
+Nvsnswitch1 vsn range1b vsnpart1 vdd pmos_lvt l=21n nfin=96 $ as switch 0
+Nvsndiode vsn vsn vss vss nmos_lvt l=84n nfin=120 $ half the ring's starving device
 * Filter every source of the chain, but keep the time constant short: the filter holds
-* the charge that a code step injects into sum, and 15 pF left the one-lsb step down
-* 15 ns from half an lsb at ss
-Cvsn vsn vss {5p*cscale} $ filter, returned to vss as the diode is
+* the charge that a code step injects into sum, and 15 pF on the diode of 60 fins left
+* the one-lsb step down 15 ns from half an lsb at ss
+Cvsn vsn vss {10p*cscale} $ filter, returned to vss as the diode is. Twice the capacitor for twice the gm
 
 * pmos ring diode
 * The middle diode's copy into the vsp diode is 44/28, so the ring's pmos starving current
 * is 0.78 of the nmos one, the flicker-optimal ratio of the two peak currents
-Nmidfeed mid sum vdd vdd pmos_lvt l=84n nfin=60 $ half the vsn feed
-Nmidfeed0 midpart0 sum vdd vdd pmos_lvt l=84n nfin=12 $ range0 segment
-Nmidfeed1 midpart1 sum vdd vdd pmos_lvt l=84n nfin=27 $ range1 segment
-Nmidswitch0 mid range0b midpart0 vdd pmos_lvt l=21n nfin=24 $ as the vsn switches
-Nmidswitch1 mid range1b midpart1 vdd pmos_lvt l=21n nfin=48 $ as the vsn switches
-Nmiddiode mid mid vss vss nmos_lvt l=168n nfin=84 $ weak inversion, so its copy stays out of triode
-Nvspfeed vsp mid vss vss nmos_lvt l=168n nfin=132 $ 1.57 times the middle diode
-Nvspdiode vsp vsp vdd vdd pmos_lvt l=84n nfin=60 $ a quarter of the ring's starving device
-* smaller than on vsn, as the pmos diode has less gm for its current, 1.1 mS at ss
-Cvsp vsp vdd {3.3p*cscale} $ filter, returned to vdd as the diode is
+Nmidfeed mid sum vdd vdd pmos_lvt l=84n nfin=120 $ half the vsn feed
+Nmidfeed0 midpart0 sum vdd vdd pmos_lvt l=84n nfin=24 $ range0 segment
+Nmidfeed1 midpart1 sum vdd vdd pmos_lvt l=84n nfin=54 $ range1 segment
+Nmidswitch0 mid range0b midpart0 vdd pmos_lvt l=21n nfin=48 $ as the vsn switches
+Nmidswitch1 mid range1b midpart1 vdd pmos_lvt l=21n nfin=96 $ as the vsn switches
+Nmiddiode mid mid vss vss nmos_lvt l=168n nfin=168 $ weak inversion, so its copy stays out of triode
+Nvspfeed vsp mid vss vss nmos_lvt l=168n nfin=264 $ 1.57 times the middle diode
+Nvspdiode vsp vsp vdd vdd pmos_lvt l=84n nfin=120 $ half the ring's starving device
+* smaller than on vsn, as the pmos diode has less gm for its current, 2.0 mS against 3.4 mS at ss
+Cvsp vsp vdd {6.6p*cscale} $ filter, returned to vdd as the diode is. Twice the capacitor for twice the gm
 
 * wire loads
 Cwsum sum vss {0.15f*wire}

@@ -4,8 +4,8 @@
 * (weffP/weffN = sqrt(KFP/KFN) at tt). The ratio is set by the idac's two diodes, so both
 * devices keep one size. 240 fins at 84 nm give nfin x L / 21 nm = 960, a threshold sigma of
 * 0.97 mV, at about 3.5 uA a fin at ss for 4.0 GHz, in moderate inversion
-Nstarvep top vsp vdd vdd pmos_lvt l=84n nfin=240 $ mirrors vsp at four times the idac diode
-Nstarven bottom vsn vss vss nmos_lvt l=84n nfin=240 $ mirrors vsn at four times the idac diode
+Nstarvep top vsp vdd vdd pmos_lvt l=84n nfin=240 $ mirrors vsp at twice the idac diode
+Nstarven bottom vsn vss vss nmos_lvt l=84n nfin=240 $ mirrors vsn at twice the idac diode
 
 * inverter
 * The inverter devices carry about three times the starving current at ss (vgs = vdd,

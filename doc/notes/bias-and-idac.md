@@ -1,6 +1,6 @@
 # Bias and current DAC
 
-`bias` makes the reference current of the ring and hands it to `idac` as an NMOS gate voltage, vbn. `idac` adds a base current and a 6-bit code, scales the sum by a 2-bit range trim and drives two diodes whose gate voltages, vsn and vsp, starve the ring stages, the pulse generator's replica stages and the injector. Each ring starving device carries four times the current of its diode. Both cells sit on the ring supply, `vring`. `bench/bias_check.tcl` measures both cells on schematic transistors at one corner.
+`bias` makes the reference current of the ring and hands it to `idac` as an NMOS gate voltage, vbn. `idac` adds a base current and a 6-bit code, scales the sum by a 2-bit range trim and drives two diodes whose gate voltages, vsn and vsp, starve the ring stages, the pulse generator's replica stages and the injector. Each ring starving device carries twice the current of its diode. Both cells sit on the ring supply, `vring`. `bench/bias_check.tcl` measures both cells on schematic transistors at one corner.
 
 ## Cells
 
@@ -13,11 +13,11 @@ The code inputs see gates only: bit k loads its line with 12 × 2^k PMOS fins an
 
 ### bias
 
-The core is the first landing's beta multiplier in weak inversion: a 256-fin diode and a 2048-fin degenerated partner, both 336 nm long, with 688 ohm, so its current goes as n VT ln 8 / R and rises by about 1.7 times from -40 to 125 C. A ring that follows its starving current would follow that rise, so the output adds a current that falls with temperature. A PMOS copy of a quarter of the core current biases a 128-fin, 84 nm NMOS in weak inversion (the sense device), and a 512-fin follower holds the sense device's gate-source voltage across 2.75 kohm. That voltage falls by about 0.3 mV/K, and the follower's current with it. The output diode (256 fins, 336 nm, the node vbn) receives a third of the core current and all of the follower's current, so the sum rises by a few percent from -40 to 125 C, which makes up for the ring at fixed current slowing by about 6 % over the same span.
+The core is the first landing's beta multiplier in weak inversion: a 512-fin diode and a 4096-fin degenerated partner, both 336 nm long, with 344 ohm, so its current goes as n VT ln 8 / R and rises by about 1.7 times from -40 to 125 C. A ring that follows its starving current would follow that rise, so the output adds a current that falls with temperature. A PMOS copy of a quarter of the core current biases a 256-fin, 84 nm NMOS in weak inversion (the sense device), and a 1024-fin follower holds the sense device's gate-source voltage across 1.375 kohm. That voltage falls by about 0.3 mV/K, and the follower's current with it. The output diode (512 fins, 336 nm, the node vbn) receives a third of the core current and all of the follower's current, so the sum rises by a few percent from -40 to 125 C, which makes up for the ring at fixed current slowing by about 6 % over the same span.
 
-Every branch runs at eight times the current of the first cut, at the same current density (eight times the fins, an eighth of each resistance), for noise (see Noise below), about 134 µA in the output diode at ss. vbn carries a 40 pF filter capacitor, whose corner with the output diode's 1.7 mS is 6.4 MHz at ss. It filters the cell's noise before the idac, so it costs the DAC's steps nothing, but it slows the start-up: vbn rises at the output current, about 2.2 V/µs at ss, for the first 200 ns.
+Every branch runs at sixteen times the current of the first cut, at the same current density (sixteen times the fins, a sixteenth of each resistance), for noise (see Noise below), 267 µA in the output diode at ss. vbn carries an 80 pF filter capacitor, whose corner with the output diode's 3.4 mS is 6.4 MHz at ss, the corner of the 40 pF on half the current. It filters the cell's noise before the idac, so it costs the DAC's steps nothing, but it slows the start-up: vbn rises at the output current, about 2.3 V/µs at ss, for the first 200 ns.
 
-The start-up is unchanged but for an eight-fin kick device, in step with the core. While the core diode is low, a weak PMOS holds node kick high, and the kick device pulls vbp down and the core diode up. The falling-current loop needs no start-up of its own, because the core current through its PMOS copy raises the follower's gate as soon as the core runs.
+The start-up is unchanged but for a 16-fin kick device, in step with the core. The weak load and the sense device keep one and two fins, as the core diode's gate voltage, which sets both, does not change with the core's size. While the core diode is low, a weak PMOS holds node kick high, and the kick device pulls vbp down and the core diode up. The falling-current loop needs no start-up of its own, because the core current through its PMOS copy raises the follower's gate as soon as the core runs.
 
 ### idac
 
@@ -25,11 +25,11 @@ The DAC units run from their own diode, a 672 nm PMOS of 45 to 54 units of 12 fi
 
 The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them through a 42 nm NMOS of 12 × 2^k fins, as many as its steering device, into the dump diode while dk is high. The dump diode (20 fins, 84 nm) holds the dumped tails at 0.31 V at codes 31 and 32, 30 to 70 mV under the steered ones, and a 12-fin copy of the sum keeps it on at code 0, when nothing is dumped. A tail dumped to vss would fall by 0.3 V and, when its bit is steered back, recharge from its own current for several nanoseconds before its current reaches sum (Failures met). The summing diode (132 fins, 84 nm) gets the base (300/256 of the vbn diode's current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped. The base, the summing diode and the units run at twelve times the current of the first cut, and a unit is twelve fins, so every ratio, and the LSB as a share of the sum, is unchanged.
 
-The sum is copied into the vsn diode by a 120-fin PMOS with segments of 24 and 54 fins, and into the middle NMOS diode by a 60-fin PMOS with segments of 12 and 27 fins, each segment switched by a PMOS driven from an inverted range bit. The copies, the middle diode and the ring diodes run at three times the current of the first cut. The four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.2, 1.45 and 1.65 times the fixed part. The middle diode's copy into the vsp diode is 132/84, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
+The sum is copied into the vsn diode by a 240-fin PMOS with segments of 48 and 108 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 24 and 54 fins, each segment switched by a PMOS driven from an inverted range bit, whose fins follow its segment. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. The four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.2, 1.45 and 1.65 times the fixed part. The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
 
 The feed devices are 84 nm long, against 168 nm in the first landing. Their drain voltage rises with vring one for one, and their output conductance makes the starving current rise with the supply, which offsets part of the ring's own fall of frequency with a rising supply (see the ring notes).
 
-vsn carries 5 pF to vss and vsp 3.3 pF to vring, so each gate stays referred to the rail of its starving device. The PMOS diode has less gm for its current (1.1 mS against 1.9 mS at ss), hence the smaller capacitor. Each code step injects some charge into sum through the switches and tails, and the vsn and vsp filters hold its effect for their time constant, so the capacitors are set by the one-LSB settling rather than by the noise: 15 and 10 pF took only 0.25 ps more off the model jitter at ff, but left the step down 12 to 16 ns from half an LSB.
+vsn carries 10 pF to vss and vsp 6.6 pF to vring, so each gate stays referred to the rail of its starving device. The PMOS diode has less gm for its current (2.0 mS against 3.4 mS at ss, range 1, code 32), hence the smaller capacitor. Both capacitors doubled with their diodes, so each filter keeps its corner. Each code step injects some charge into sum through the switches and tails, and the vsn and vsp filters hold its effect for their time constant, so the capacitors are set by the one-LSB settling rather than by the noise: On the diodes of 60 fins, 15 and 10 pF took only 0.25 ps more off the model jitter at ff, but left the step down 12 to 16 ns from half an LSB.
 
 ### Noise
 

@@ -1,12 +1,12 @@
 # Ring
 
-The ring is five `ring_stage` instances in a loop, each a current-starved inverter with its share of the band bank. The starving devices mirror vsn and vsp from the `idac` at twelve times its diodes, so the range, band and code set the frequency: the range and code through the starving current, the band through the node capacitance. Every node carries one output buffer, one tap buffer and one injector, real or dummy. `bench/ring.tcl` measures the tuning of the ring with its bias, DAC and buffers on schematic transistors, and writes the tuning table of the corner.
+The ring is five `ring_stage` instances in a loop, each a current-starved inverter with its share of the band bank. The starving devices mirror vsn and vsp from the `idac` at twice its diodes, so the range, band and code set the frequency: the range and code through the starving current, the band through the node capacitance. Every node carries one output buffer, one tap buffer and one injector, real or dummy. `bench/ring.tcl` measures the tuning of the ring with its bias, DAC and buffers on schematic transistors, and writes the tuning table of the corner.
 
 ## Stage
 
 | device | size | reason |
 |---|---|---|
-| starving NMOS | 240 fins, 84 nm | nfin x L / 21 nm = 960, a threshold sigma of 0.97 mV. Its diode in `idac` has 20 fins of the same length |
+| starving NMOS | 240 fins, 84 nm | nfin x L / 21 nm = 960, a threshold sigma of 0.97 mV. Its diode in `idac` has 120 fins of the same length |
 | starving PMOS | 240 fins, 84 nm | the same matching. Its diode carries 0.78 of the NMOS diode's current |
 | inverter NMOS | 125 fins, 42 nm | 2.46 mA at ss (vgs = vdd, vds = vdd/2), 2.97 times the starving current at ss for 4.0 GHz (0.83 mA), 3.4 times at vds = vdd |
 | inverter PMOS | 152 fins, 42 nm | 1.90 mA at ss, 2.9 times the PMOS starving current there, 3.6 times at vds = vdd |

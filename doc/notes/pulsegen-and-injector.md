@@ -54,7 +54,7 @@ The detector's window checks the clocks' window against what the samplers decide
 
 It fails on a missing or unreadable record, a missing vector, a slipped cycle, a record whose offsets reach less than 40 ps of either sign, fewer than two points near zero, a detector output that never changes, or `late` reading below the offsets where `early` reads. Beside the contract's keys it writes the record's frequency error, where each peak lies and the detector's window, and it warns when a peak is the record's largest offset, where the hold is a lower bound.
 
-`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 185 ps before an edge of n4, near the rest at tt. One deck then runs the reference at 16 times that period for four periods, moves it 0.25 ring periods early for eight, so that the ring lags it, and returns it for eight, so that the ring leads it. The deck is one ngspice process of about 90 ns, about 12 minutes at each corner. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 12.4 ns and gives the period from 10 ns on, since under `uic` the ring takes several nanoseconds to settle.
+`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 185 ps before an edge of n4, near the rest at tt. One deck then runs the reference at 16 times that period for four periods, moves it 0.25 ring periods early for eight, so that the ring lags it, and returns it for eight, so that the ring leads it. The deck is one ngspice process of about 90 ns, about 12 minutes at each corner. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 60 ns and gives the period from 56 ns on, since under `uic` the bias filter's kick takes tens of nanoseconds to die away (Failures met). A steps deck whose measurement finds a slipped cycle runs again with steps of 0.2 and then 0.15 ring periods, from the options and time step that ran the first.
 
 The reference follows the ring's own period because the `ilcm` runs about 0.1 % away from the tuning decks' frequency at the same codes (tt, range 2, band 4, code 24), so a reference at 4.000 ns would take the curve at a frequency error. A late step of 0.32 ring periods threw the ring onto the next cycle at tt, since the late correction falls to zero near 85 ps on the full circuit.
 
@@ -185,7 +185,7 @@ The ss figures at 1.0 fF are slopes read by hand from the record, since the read
 
 **Operating point at ff.** With the whole `ilcm` at ff (range 3, band 4, code 19) the operating point failed as written, with `noopiter` and with 50 gmin steps, on singular band capacitor plates in the replica stages. Fix: the bench falls back to `uic` with the supplies, the ring and the bias preset, as the loop bench runs.
 
-**Reference fast after a start under `uic` at ff.** With the bias and DAC filters, the `loop` bench's correction deck at ff (range 3, band 4, code 21) slipped a cycle two periods after its late step. Its free-running ring, started under `uic`, still slowed by 0.1 % from 10 to 12 ns and halved its distance to the end every 1.7 ns, so the period taken from 10 ns left the reference about 0.18 % fast, half the late hold, and the 62 ps late step then ran past it. Fix: a deck started under `uic` takes the period from 16 ns and starts the reference at 18 ns.
+**Reference fast after a start under `uic` at ff.** With the bias and DAC filters, the `loop` bench's correction deck at ff (range 3, band 4, code 21) slipped a cycle two periods after its late step. Its free-running ring, started under `uic`, still slowed by 0.1 % from 10 to 12 ns and halved its distance to the end every 1.7 ns, so the period taken from 10 ns left the reference about 0.18 % fast, half the late hold, and the 62 ps late step then ran past it. Fix: a deck started under `uic` takes the period from 16 ns and starts the reference at 18 ns. A period taken from 16 ns still slipped a cycle, at a step of 0.25 and of 0.2 ring periods. A free-running `ilcm` at ff under `uic`, saved for 80 ns with vbn, vsn and vsp, showed why: the start kicks vbn 0.8 mV above its operating point, and it returns through its 40 pF filter, halving its distance about every 8 ns, so the ring's period runs 248.5 ps at 16 ns, 249.4 ps at 30 ns, 249.75 ps at 50 ns and 249.82 ps at 79 ns. The reference set at 16 ns ran 0.5 % fast during the late step, past the late side's hold. Fix: a deck started under `uic` takes the period from 56 ns and starts the reference at 60 ns, which lengthens the ff decks by about 40 ns. The retry with a smaller step also never ran at first, as the reason for the failure went to stderr, which the bench did not read; it now does.
 
 ## Open problems
 

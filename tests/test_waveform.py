@@ -203,3 +203,14 @@ def test_tuning_coverage_picks_the_narrowest_range(narrow):
     table[(narrow, 7, 63)] /= 1.01
     figures = waveform.tuning_figures(table)
     assert figures["coverage_min"] == pytest.approx(1.078 ** 7 * 1.0945 / 1.01, rel=1e-9)
+
+
+def test_read_lines_keeps_every_line(tmp_path):
+    path = tmp_path / "text.txt"
+    path.write_text("first\n\nthird\n")
+    assert waveform.read_lines(path) == ["first", "", "third"]
+
+
+def test_read_lines_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(waveform.MeasurementError, match="cannot read"):
+        waveform.read_lines(tmp_path / "missing.txt")

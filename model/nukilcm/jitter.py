@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from nukilcm import injection, phase_noise, ring_noise
-from nukilcm.waveform import MeasurementError
+from nukilcm.waveform import MeasurementError, read_lines
 
 CARRIER = 4.0e9
 REFERENCE = 250e6
@@ -66,11 +66,7 @@ def read_slopes(path):
     """Lines 'GATE RUN FREQUENCY VSN VSP' of the runs with and without a current
     into each starving gate."""
     values = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    for line in lines:
+    for line in read_lines(path):
         words = line.split()
         if not words:
             continue

@@ -1,10 +1,9 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
-from nukilcm.waveform import MeasurementError
+from nukilcm.waveform import MeasurementError, read_lines
 
 WHITE_FREQUENCY = 100e6
 RAILS = ("vdd", "vss")
@@ -14,11 +13,7 @@ BENCH_DEVICES = ("rinput",)
 
 def read_raw(path):
     """Vectors of an ngspice ASCII raw file with one real plot, by name, in order."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
     try:
         count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
         points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
@@ -90,11 +85,7 @@ def cycle_mean(phases, values):
 def read_devices(path):
     """Lines 'NAME DRAIN SOURCE' of the stage's devices."""
     devices = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    for line in lines:
+    for line in read_lines(path):
         words = line.split()
         if not words:
             continue
@@ -239,11 +230,7 @@ def read_admittances(path, count, nodes):
     """Lines 'admittance GATE K NODE Y' of the bias-point deck's log, for the
     gates vsn and vsp, every point and every sensed node."""
     values = {gate: {node: {} for node in nodes} for gate in ("vsn", "vsp")}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    for line in text.splitlines():
+    for line in read_lines(path):
         words = line.split()
         if not words or words[0] != "admittance":
             continue

@@ -8,6 +8,15 @@ class MeasurementError(RuntimeError):
     pass
 
 
+def read_lines(path):
+    """Lines of a text file, or a MeasurementError that names it."""
+    try:
+        with open(path) as stream:
+            return stream.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+
+
 def read_table(path, columns):
     """Read an ngspice wrdata file whose value columns are named in order.
 

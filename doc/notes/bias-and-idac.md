@@ -23,19 +23,19 @@ The start-up is unchanged but for a 16-fin kick device, in step with the core. T
 
 The DAC units run from their own diode, a 672 nm PMOS of 45 to 54 units of 12 fins, so the LSB is set by fin ratios. The unit current comes from a 96-fin copy of vbn with 4 kohm in its source. That current goes as the thermal voltage over the resistor, so the LSB rises by 15 to 20 % against the sum from -40 to 125 C. The ring follows its current less closely when hot (0.64 to 0.79 at ss and -40 C against 0.50 to 0.72 at ss and 125 C), and the larger LSB keeps the LSB in frequency inside the plan's window. The range bits also switch three and six units out of the unit diode, so the LSB rises by about 6 % for each range step, as the ring follows its current less closely at higher currents (0.83 at range 0 against 0.68 at range 3, ff at 125 C and 0.665 V).
 
-The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them through a 42 nm NMOS of 12 × 2^k fins, as many as its steering device, into the dump diode while dk is high. The dump diode (20 fins, 84 nm) holds the dumped tails at 0.31 V at codes 31 and 32, 30 to 70 mV under the steered ones, and a 12-fin copy of the sum keeps it on at code 0, when nothing is dumped. A tail dumped to vss would fall by 0.3 V and, when its bit is steered back, recharge from its own current for several nanoseconds before its current reaches sum (Failures met). The summing diode (132 fins, 84 nm) gets the base (300/256 of the vbn diode's current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped. The base, the summing diode and the units run at twelve times the current of the first cut, and a unit is twelve fins, so every ratio, and the LSB as a share of the sum, is unchanged.
+The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them through a 42 nm NMOS of 12 × 2^k fins, as many as its steering device, into the dump diode while dk is high. The dump diode (20 fins, 84 nm) holds the dumped tails at 0.31 V at codes 31 and 32, 30 to 70 mV under the steered ones, and a 12-fin copy of the sum keeps it on at code 0, when nothing is dumped. A tail dumped to vss would fall by 0.3 V and, when its bit is steered back, recharge from its own current for several nanoseconds before its current reaches sum (Failures met). The summing diode (132 fins, 84 nm) gets the base (300/512 of the vbn diode's current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped. The base, the summing diode and the units run at twelve times the current of the first cut, and a unit is twelve fins, so every ratio, and the LSB as a share of the sum, is unchanged.
 
 The sum is copied into the vsn diode by a 240-fin PMOS with segments of 48 and 108 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 24 and 54 fins, each segment switched by a PMOS driven from an inverted range bit, whose fins follow its segment. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. The four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.2, 1.45 and 1.65 times the fixed part. The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
 
 The feed devices are 84 nm long, against 168 nm in the first landing. Their drain voltage rises with vring one for one, and their output conductance makes the starving current rise with the supply, which offsets part of the ring's own fall of frequency with a rising supply (see the ring notes).
 
-vsn carries 10 pF to vss and vsp 6.6 pF to vring, so each gate stays referred to the rail of its starving device. The PMOS diode has less gm for its current (2.0 mS against 3.4 mS at ss, range 1, code 32), hence the smaller capacitor. Both capacitors doubled with their diodes, so each filter keeps its corner. Each code step injects some charge into sum through the switches and tails, and the vsn and vsp filters hold its effect for their time constant, so the capacitors are set by the one-LSB settling rather than by the noise: On the diodes of 60 fins, 15 and 10 pF took only 0.25 ps more off the model jitter at ff, but left the step down 12 to 16 ns from half an LSB.
+vsn carries 10 pF to vss and vsp 6.6 pF to vring, so each gate stays referred to the rail of its starving device. The PMOS diode has less gm for its current (2.0 mS against 3.4 mS at ss, range 1, code 32), hence the smaller capacitor. Both capacitors doubled with their diodes, so each filter keeps its corner. Each code step injects some charge into sum through the switches and tails, and the vsn and vsp filters hold its effect for their time constant, so the capacitors are set by the one-LSB settling rather than by the noise. On the diodes of 60 fins, 15 and 10 pF took only 0.25 ps more off the model jitter at ff, but left the step down 12 to 16 ns from half an LSB.
 
 ### Noise
 
-The thermal noise of every mirror of the chain reaches the starving gates of all stages at once, and it set the model's jitter at 10.5 ps (tt), 6.6 ps (ss) and 11.7 ps (ff) on the first cut, against the specification's 4 ps (model notes, Bias noise and its fix). Two levers act on it. A mirror's relative current noise falls as its current at a fixed gm/I, so each branch runs at a multiple of its first-cut current with the same multiple of fins and a resistance divided by it, which leaves every voltage and ratio of the DAC plan where it was. Filters cut the noise above their corners: 40 pF on vbn acts on the bias cell alone and costs the DAC's steps nothing, while 5 pF on vsn and 3.3 pF on vsp act on every source but also on the DAC's steps.
+The thermal noise of every mirror of the chain reaches the starving gates of all stages at once, and it set the model's jitter at 10.5 ps (tt), 6.6 ps (ss) and 11.7 ps (ff) on the first cut, against the specification's 4 ps (model notes, Bias noise and its fix). Two levers act on it. A mirror's relative current noise falls as its current at a fixed gm/I, so each branch runs at a multiple of its first-cut current with the same multiple of fins and a resistance divided by it, which leaves every voltage and ratio of the DAC plan where it was. Filters cut the noise above their corners: 80 pF on vbn acts on the bias cell alone and costs the DAC's steps nothing, while 10 pF on vsn and 6.6 pF on vsp act on every source but also on the DAC's steps.
 
-The factors and capacitors were chosen on the model bench's own steps, rerun with each candidate: the bias noise deck (`bias_noise.sp`) and `python3 -m nukilcm.jitter report` on the run folders of the last whole sign-off run at tt, ss and ff, with every other input of that run (impulse sensitivities, device noise of the stage, rates per volt, flicker fit, tuning table and correction curve) kept. The rates per volt and the curve belong to the ring and injector, so they hold while vsn and vsp keep their operating points, which every candidate did within 5 µV. The start-up of each candidate was checked on the same folders with the model bench's `bias.sp` deck (10 ns supply ramp, every node discharged, until vsn and vsp stay within half an LSB, limit 512 ns).
+The factors and capacitors were chosen on the model bench's own steps, rerun with each candidate: the bias noise deck (`bias_noise.sp`) and `python3 -m nukilcm.jitter report` on the run folders of the last whole sign-off run at tt, ss and ff, with every other input of that run (impulse sensitivities, device noise of the stage, rates per volt, flicker fit, tuning table and correction curve) kept. The rates per volt and the curve belong to the ring and injector, so they hold while vsn and vsp keep their operating points, which every candidate did within 5 µV. The start-up of each candidate was checked on the same folders with the model bench's `bias.sp` deck (10 ns supply ramp, every node discharged, until vsn and vsp stay within half an LSB, limit 512 ns). Candidate h was measured on its own runs of the `model` and `bias_check` benches instead (Results).
 
 | candidate | bias, idac, feeds and ring diodes | vbn, vsn, vsp (pF) | model rj tt, ss, ff (ps) | start-up at ss | outcome |
 |---|---|---|---|---|---|
@@ -46,9 +46,10 @@ The factors and capacitors were chosen on the model bench's own steps, rerun wit
 | d | 6, 12, 3 | 30, 15, 15 | 2.78, 1.62, 3.35 | | halving the vbn filter costs 0.3 ps at ff |
 | e | 8, 12, 3 | 40, 15, 15 | 2.63, 1.56, 3.14 | 290 ns | vsp's corner 11.8 MHz at ss, too close to the 10 ns settling |
 | f | 8, 12, 3 | 40, 15, 10 | 2.76, 1.65, 3.26 | 281 ns | vsp's corner 17 MHz at ss. Model bench at ff (run ff2 of the model notes) 3.19 ps with the sign-off run's curve. One-LSB step down 15.0 ns at ss and 12.0 ns at ff, beyond 10 ns |
-| g, built | 8, 12, 3 | 40, 5, 3.3 | 3.08, 1.91, 3.51 | 273 ns | one-LSB steps within 10 ns at tt, ss and ff (Results) |
+| g | 8, 12, 3 | 40, 5, 3.3 | 3.08, 1.91, 3.51 | 273 ns | one-LSB steps within 10 ns at tt, ss and ff (Results, Candidate g) |
+| h, built | 16, 12, 6 | 80, 10, 6.6 | 2.84, not run, 3.16 | not run | tt and ff from the `model` bench end to end on these cells. One-LSB steps 8.65 ns at ss and 5.76 ns at ff (Results) |
 
-Per microampere the idac's base, sum and units are the cheapest noise to remove, the bias cell next and the feeds the dearest, so the idac takes the largest factor. The settling, not the power, limits the capacitors: a lower vbn corner slows the start-up, which is slew-limited (vbn charges at the output current, 0.35 V at 2.2 V/µs at ss), and larger vsn and vsp capacitors hold the charge that each code step injects (Failures met). The start-up column is the model bench's `bias.sp` deck at ss. The model bench's start-up limit is 512 ns.
+Per microampere the idac's base, sum and units are the cheapest noise to remove, the bias cell next and the feeds the dearest, so the idac takes the largest factor. Candidate h spends part of the power row's room on the two groups that led run ff2's jitter, the bias output and the feeds (model notes, Built), by doubling the bias cell and the feeds at the same density, with each filter capacitor doubled so that its corner, and with it the settling, stays that of candidate g. The settling, not the power, limits the capacitors: a lower vbn corner slows the start-up, which is slew-limited (vbn charges at the output current, 0.35 V at about 2.3 V/µs at ss), and larger vsn and vsp capacitors hold the charge that each code step injects (Failures met). The start-up column is the model bench's `bias.sp` deck at ss. The model bench's start-up limit is 512 ns.
 
 ## Bench
 
@@ -67,11 +68,73 @@ The ring's ripple on vsn and vsp is larger than half an LSB, so the bench averag
 
 ## Results
 
-Schematic transistors, range 1, wire loads at 1. The bench's four decks were not all run on the last cells, so each row names its run. `sweep` and `settle` are the decks that `bench/bias_check.tcl` writes, run one at a time from `build/noise/` with only the corner's lines changed, and measured as the bench measures them. The start-up row is the model bench's `bias.sp` deck on the sign-off run's folders with the last cells.
+Schematic transistors, range 1, wire loads at 1, on the cells as built (candidate h). The `bias_check` rows are `tclsh bench/bias_check.tcl ss` and `tclsh bench/bias_check.tcl ff`, each run whole. The bench was not run at tt, and the tt supply current is an operating point of the two cells alone at range 1, code 32, which gives the bench sweep's supply current at ss and ff to the last digit. The start-up row is the model bench's `bias.sp` deck in the `model` runs below.
 
 | figure | unit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| start-up, vsn and vsp within half an LSB of their operating point (model bench deck, 10 ns ramp) | ns | 218.3 | 273.2 | 168.2 | last cells |
+| start-up, vsn and vsp within half an LSB of their operating point (model bench deck, 10 ns ramp) | ns | 218.2 | | 168.1 | `model` bench |
+| `bias_settled_ns`, `core_settled_ns` (100 ns ramp) | ns | | 211.1, 99.0 | 163.5, 98.9 | `bias_check` |
+| `bias_release_ns`, `core_release_ns` | ns | | 156.8, 2.2 | 96.2, 0.4 | as above |
+| `ibias_ua` | µA | | 267.4 | 285.1 | as above |
+| I_ref at code 0, 32, 63 | µA | | 293.6, 314.2, 333.9 | 332.2, 351.6, 370.4 | as above |
+| LSB at the vsn and vsp diodes | % of I_ref(32) | | 0.204, 0.193 | 0.172, 0.168 | as above |
+| worst DNL | LSB | | −0.012 | −0.002 | as above |
+| monotonic | | | 1 | 1 | as above |
+| supply current at code 32 and 63 | µA | 1988 at code 32 | 2064, 2119 | 2005, 2057 | as above, tt from the operating point |
+| one-LSB step, worst of vsn and vsp, up and down | ns | | 6.37, 8.65 | 5.42, 5.76 | as above |
+| full-scale step, worst | ns | | 19.2 | 9.4 | as above |
+| ring, band 3, code 31 | GHz | | 3.456 | 2.993 | as above |
+
+The currents are twice candidate g's and the LSBs as a share of I_ref equal g's, so the DAC plan holds. vsn and vsp keep g's operating points within 1 µV at tt, ss and ff (operating points of both versions of the cells at range 1, code 32), so the ring's tuning holds (`ring` bench below). Every one-LSB step settles to half an LSB within 8.65 ns, the slowest being the step down on vsp at ss, a little faster than g's 8.94 ns. vbn still charges its filter at the output current and stays within 2 % of its final value 211 ns after the start of the ramp at ss, as on g. Both cells draw 1.99 mA at tt (1.39 mW at range 1, code 32), 0.90 mA more than candidate g.
+
+The `model` bench (`signoff sim signoff/ilcm.toml model --corner CORNER`) ran end to end at tt in 16 minutes, and at ff once the correction deck took its period later under `uic` (pulse generator notes, Failures met). The ss corner was not run this way.
+
+| figure | tt | ff |
+|---|---|---|
+| preset range, band, code | 2, 4, 31 | 3, 4, 21 |
+| half an LSB on vsn, vsp (µV) | 77.5, 89.5 | 64.5, 69.5 |
+| rate per volt on vsn, vsp, direct | −3.64, +5.19 | −4.92, +7.26 |
+| L(1 MHz), free-running (dBc/Hz) | −75.7 | −74.9 |
+| bias and idac, thermal and flicker | −76.0, −92.0 | −75.1, −92.5 |
+| ring devices, thermal and flicker | −88.8, −107.5 | −89.4, −107.5 |
+| ring cell supply (mW) | 0.469 | 0.624 |
+| `rj_ps` | 2.84 | 3.16 |
+| `bw_mhz` | 15.2 | 21.3 |
+| `beta_early`, `beta_late` | 0.354, 0.318 | 0.414, 0.336 |
+| `hold_early_pct`, `hold_late_pct` | ≥ 0.495, ≥ 0.358 | ≥ 0.632, 0.347 |
+| `lock_us` | 17.23 | 17.23 |
+
+| group, jitter after injection (ps) | tt | ff |
+|---|---|---|
+| bias output | 1.20 | 1.47 |
+| bias core | 0.70 | 0.78 |
+| idac base | 1.35 | 1.49 |
+| idac sum | 1.26 | 1.43 |
+| idac units | 0.59 | 0.81 |
+| idac feeds | 1.20 | 1.21 |
+| vsn and vsp diodes | 0.59 | 0.59 |
+| ring devices | 0.76 | 0.69 |
+
+The model's jitter is 2.84 ps at tt and 3.16 ps at ff against the specification's 4 ps, with the bandwidth inside 10 to 25 MHz and lock in 17.2 µs at both. The bias output, the idac's base and sum and the feeds now give about equal shares, 1.2 to 1.35 ps each at tt.
+
+The `ring` bench at ff (`signoff sim signoff/ilcm.toml ring --corner ff`) keeps its three rows, with every frequency within 0.1 % of candidate g's (in brackets, Candidate g below). It was not run at tt or ss.
+
+| figure | ff |
+|---|---|
+| fmin, fmax (GHz) | 1.991, 5.193 (1.992, 5.196) |
+| least band overlap (MHz) | 66.5 (66.5) |
+| LSB in frequency (%) | 0.137 to 0.173 (0.136 to 0.173) |
+| coverage of one range setting | 1.724 (1.725) |
+| range 1, band 3, code 32 (GHz) | 2.946 (2.948) |
+| ring supply at 4.0 GHz, ring, bias and idac (mW) | 2.289 (1.532) |
+
+### Candidate g
+
+Figures of the cells before the last, superseded by those above. The bench's four decks were not all run on candidate g, so each row names its run. `sweep` and `settle` are the decks that `bench/bias_check.tcl` writes, run one at a time from `build/noise/` with only the corner's lines changed, and measured as the bench measures them. The start-up row is the model bench's `bias.sp` deck on the sign-off run's folders with candidate g.
+
+| figure | unit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| start-up, vsn and vsp within half an LSB of their operating point (model bench deck, 10 ns ramp) | ns | 218.3 | 273.2 | 168.2 | candidate g |
 | `bias_settled_ns`, `core_settled_ns` (100 ns ramp) | ns | | 211.2, 99.0 | | `bias_check ss`, bias cell as built, idac of candidate f with one-fin dumps |
 | `bias_release_ns`, `core_release_ns` | ns | | 156.9, 2.3 | | as above |
 | `ibias_ua` | µA | | 133.7 | | as above |
@@ -80,7 +143,7 @@ Schematic transistors, range 1, wire loads at 1. The bench's four decks were not
 | worst DNL | LSB | +0.004 | −0.012 | −0.004 | as above |
 | monotonic | | 1 | 1 | 1 | as above |
 | supply current at code 32 and 63 | µA | 1093, 1125 | 1130, 1163 | 1106, 1137 | as above |
-| one-LSB step, worst of vsn and vsp, up and down | ns | 6.60, 7.46 | 6.44, 8.94 | 5.73, 6.05 | `settle`, last cells |
+| one-LSB step, worst of vsn and vsp, up and down | ns | 6.60, 7.46 | 6.44, 8.94 | 5.73, 6.05 | `settle`, candidate g |
 | full-scale step, worst | ns | 14.0 | 20.2 | 10.1 | as above |
 | ring, band 3, code 31 | GHz | 3.347 | 3.456 | 2.993 | as above |
 
@@ -88,7 +151,7 @@ The currents and LSBs are three times and equal to the first cut's, as the vsn d
 
 The first cut's figures at the crossings of the corners (`make crossings`) are superseded and were not rerun.
 
-The `ring` bench through `signoff sim` on the last cells (with a dump diode of 14 fins, whose operating-point currents equal those of 20 fins within 0.01 µA) keeps its rows and figures against the sign-off run's ring logs (in brackets), with every frequency 0.1 to 0.5 % lower.
+The `ring` bench through `signoff sim` on candidate g (with a dump diode of 14 fins, whose operating-point currents equal those of 20 fins within 0.01 µA) keeps its rows and figures against the sign-off run's ring logs (in brackets), with every frequency 0.1 to 0.5 % lower.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -131,6 +194,6 @@ The tuning runs last 4.5 ns from an operating point. The 0.5 pF filters let vsn 
 
 ## Open problems
 
-**Noise of the shared bias.** Built (Noise above). The model's jitter on the last cells is an estimate from the bias noise deck on the sign-off run's folders, 3.5 ps at ff, and the `model` bench ran at ff only, on candidate f, whose curve decks stopped (model notes, Bias noise and its fix).
+**Noise of the shared bias.** Built as candidate h (Noise above). The `model` bench gives 2.84 ps at tt and 3.16 ps at ff end to end. The sign-off run's figures at every corner are in the README's results.
 
 **DNL under mismatch.** With the specification's threshold sigma, a one-fin 672 nm device has a current sigma of about 16 % in weak inversion, so a twelve-fin unit has about 4.6 %, and the major carry compares 32 units with 31. Matching to 0.1 LSB would need about 14 times the present unit area. Not rerun on the present cell.

@@ -197,11 +197,13 @@ The cheapest path to the row is the two capacitors and the idac's base, sum and 
 
 ### Built
 
-The cells carry the bias cell at eight times its current, the idac's base, sum and units at twelve times and the feeds, middle diode and ring diodes at three times, with 40 pF on vbn, 5 pF on vsn and 3.3 pF on vsp (bias and idac notes). Bias and idac draw 1.09 mA at tt (0.77 mW), against 0.21 mA before. Two limits moved the factors from the table above. A vbn filter of 3 MHz at ss made the start-up slew-limited and took 549 ns, so vbn's corner is 6.4 MHz and the bias cell carries more current. The charge that a code step injects into the DAC's summing node decays with the vsn and vsp filters' time constant, so 15 and 10 pF (corners near 20 MHz) left the one-LSB step down 12 to 16 ns from half an LSB, and the filters are smaller, with the idac's larger factor carrying the noise instead.
+The cells carry the bias cell at sixteen times its current, the idac's base, sum and units at twelve times and the feeds, middle diode and ring diodes at six times, with 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp (bias and idac notes, candidate h). Bias and idac draw 1.99 mA at tt (1.39 mW), against 0.21 mA for the first cut. Two limits moved the factors from the table above. A vbn filter of 3 MHz at ss made the start-up slew-limited and took 549 ns, so vbn's corner is 6.4 MHz and the bias cell carries more current. The charge that a code step injects into the DAC's summing node decays with the vsn and vsp filters' time constant, so 15 and 10 pF (corners near 20 MHz) left the one-LSB step down 12 to 16 ns from half an LSB, and the filters are smaller, with the idac's larger factor carrying the noise instead.
 
 Run ff2, the `model` bench through `signoff sim` at ff on the cells with 15 and 10 pF and the DAC's dumps returned to vss (the step before the last two changes), ran every noise step. Its preset was range 3, band 4, code 21, `bias_settle_ns` 171.4, rates per volt −4.90 and +7.27, and L(1 MHz) free-running −72.9 dBc/Hz (bias and idac thermal −73.1, ring devices −89.2), 9 dB below run ff1. Its correction decks stopped (timestep too small at ref_pad 20 ns into `correction_steps`, under every option), so the bench printed no `rj_ps`. The bench's own jitter report on that run's noise data with the curve of the sign-off run at ff gives 3.19 ps (bias output 1.76, feeds 1.41, idac base 1.22, sum 1.18, bias core 0.94, ring diodes 0.69, units 0.67, ring 0.65 ps).
 
-The last cells were checked by rerunning the bias noise deck and the jitter report on the sign-off run's folders at each corner, which keeps that run's sensitivities, rates and curve: 3.08 ps at tt, 1.91 ps at ss and 3.51 ps at ff, against 10.46, 6.58 and 11.71 ps for the first cut by the same route. By the same route run ff2's cells gave 3.26 ps against the 3.19 ps of their own run, so the route reads a little high at ff. The `model` bench has not run end to end on the last cells.
+Candidate g, the cells before the last (bias cell at eight times, feeds and ring diodes at three times, 40, 5 and 3.3 pF), was checked by rerunning the bias noise deck and the jitter report on the sign-off run's folders at each corner, which keeps that run's sensitivities, rates and curve: 3.08 ps at tt, 1.91 ps at ss and 3.51 ps at ff, against 10.46, 6.58 and 11.71 ps for the first cut by the same route. By the same route run ff2's cells gave 3.26 ps against the 3.19 ps of their own run, so the route reads a little high at ff.
+
+On the last cells the `model` bench ran end to end at tt and gave `rj_ps` 2.84 ps, `bw_mhz` 15.2 and `lock_us` 17.23, and at ff 3.16 ps, 21.3 MHz and 17.23 µs, once the correction deck took its period later under `uic` (bias and idac notes, Results). The sign-off run's figures at every corner are in the README's results.
 
 ## Failures met
 
@@ -223,4 +225,4 @@ The last cells were checked by rerunning the bias noise deck and the jitter repo
 
 ## Not run
 
-tt and ss have run end to end through the bench (runs tt3 and ss2). ff stops in the correction decks on the cells as they stood (run ff1). The bench has not run with the `loop` argument, nor at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built), but the bench has run on it only at ff, on the step before the last, and without a curve of its own.
+tt and ss have run end to end through the bench (runs tt3 and ss2). ff stops in the correction decks on the cells as they stood (run ff1). The bench has not run with the `loop` argument, nor at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built). On the last cells the bench ran end to end at tt and ff through `signoff sim`, and at every corner in the sign-off run.

@@ -81,24 +81,25 @@ The rows that depend on it are held instead by the DAC: the LSB in frequency is 
 
 ## Crossings
 
-`make crossings` runs the ring bench through `signoff sim --at` at ss with -40 C, at ff with 125 C and 0.665 V, and at tt with the passives set against the transistors, and the bias bench at the same four crossings. It also runs the ring at tt with -40 C and 125 C, for the temperature row. The ring's results are below, the bias bench's in the bias and DAC notes. Schematic transistors, wire loads at 1.
+`make crossings` runs the ring bench through `signoff sim --at` at ss with -40 C, at ff with 125 C and 0.665 V, and at tt with the passives set against the transistors, and the bias bench at the same four crossings. It also runs the ring at tt with -40 C and 125 C, for the temperature row. The ring's results are below, the bias bench's in the bias and DAC notes. Schematic transistors, wire loads at 1, on the cells as built (bias and DAC notes, candidate h), from one `make crossings` run.
 
 | figure | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 | tt, -40 C | tt, 125 C |
 |---|---|---|---|---|---|---|
-| `fmin_ghz` | 2.451 | 2.174 | 2.538 | 2.108 | 2.284 | 2.348 |
-| `fmax_ghz` | 5.362 | 5.274 | 5.854 | 5.062 | 5.455 | 5.378 |
-| `overlap_min_mhz` | 91.0 | 97.2 | 101.3 | 90.3 | 81.3 | 110.0 |
-| `overlap_min_lsb` | 24.5 | 21.4 | 22.5 | 23.5 | 20.5 | 24.4 |
-| `lsb_min_pct`, `lsb_max_pct` | 0.123, 0.149 | 0.137, 0.173 | 0.129, 0.159 | 0.140, 0.171 | 0.131, 0.163 | 0.130, 0.169 |
-| `coverage_min` | 1.539 | 1.701 | 1.618 | 1.642 | 1.628 | 1.626 |
+| `fmin_ghz` | 2.446 | 2.167 | 2.532 | 2.102 | 2.278 | 2.340 |
+| `fmax_ghz` | 5.352 | 5.258 | 5.840 | 5.045 | 5.436 | 5.365 |
+| `overlap_min_mhz` | 91.2 | 98.3 | 101.8 | 90.6 | 81.5 | 111.0 |
+| `overlap_min_lsb` | 24.8 | 22.0 | 22.9 | 23.9 | 21.0 | 24.8 |
+| `lsb_min_pct`, `lsb_max_pct` | 0.124, 0.150 | 0.139, 0.173 | 0.130, 0.160 | 0.141, 0.172 | 0.131, 0.164 | 0.131, 0.169 |
+| `coverage_min` | 1.539 | 1.700 | 1.617 | 1.640 | 1.627 | 1.625 |
 | `target_ranges` | 2 | 2 | 2 | 2 | 2 | 2 |
-| `band3_code32_ghz` | 3.411 | 3.164 | 3.615 | 3.038 | 3.276 | 3.348 |
-| `spread_pct` | 3.68 | -3.84 | 9.87 | -7.66 | -0.41 | 1.77 |
-| `current_sensitivity_min`, `_max` | 0.641, 0.793 | 0.636, 0.836 | 0.635, 0.816 | 0.708, 0.859 | 0.723, 0.849 | 0.604, 0.818 |
-| `supply_sensitivity` | +0.312 | +0.079 | +0.099 | +0.000 | -0.016 | +0.091 |
-| setting for 4.0 GHz (range, band, code) | 2, 4, 16 | 3, 3, 47 | 2, 2, 50 | 3, 4, 22 | 2, 4, 31 | 2, 4, 29 |
+| `band3_code32_ghz` | 3.403 | 3.152 | 3.605 | 3.028 | 3.266 | 3.337 |
+| `spread_pct` | 3.44 | -4.19 | 9.56 | -7.97 | -0.73 | 1.44 |
+| `current_sensitivity_min`, `_max` | 0.643, 0.792 | 0.639, 0.834 | 0.637, 0.813 | 0.711, 0.855 | 0.725, 0.845 | 0.607, 0.816 |
+| `supply_sensitivity` | +0.306 | +0.070 | +0.095 | -0.005 | -0.022 | +0.084 |
+| ring, bias and idac at 4.0 GHz (mW) | 1.52 | 2.38 | 2.24 | 1.87 | 1.83 | 2.21 |
+| setting for 4.0 GHz (range, band, code) | 2, 4, 18 | 3, 3, 48 | 2, 2, 52 | 3, 4, 24 | 2, 4, 33 | 2, 4, 31 |
 
-Every crossing keeps the range rows, at least 20 LSB of overlap, the LSB inside 0.10 to 0.18 % and two range settings that hold 3.5 to 4.5 GHz. Over all corners and crossings range 1, band 3, code 32 runs from 2.958 GHz (ff) to 3.615 GHz (tt with rscale 0.9), 1.22:1, which two range steps carry. The sensitivity to the starving current stays under 0.8 at every crossing (0.60 to 0.86).
+Every crossing keeps the range rows, at least 20 LSB of overlap, the LSB inside 0.10 to 0.18 % and two range settings that hold 3.5 to 4.5 GHz. Over all corners and crossings range 1, band 3, code 32 runs from 2.946 GHz (ff) to 3.605 GHz (tt with rscale 0.9), 1.22:1, which two range steps carry. The sensitivity to the starving current stays under 0.8 at part of every crossing (0.61 to 0.85).
 
 At fixed codes (range 1, band 3, code 32) the ring moves with temperature by
 

@@ -14,7 +14,10 @@ set loop_step_ladder {2p 1.5p 1p}
 # main run, and the two resting-code runs, in reference periods
 set main_periods 48
 set loop_steps [list [list up 16 20e-12] [list down 28 -20e-12]]
-set rest_periods 20
+# Run the resting codes for 32 periods, so that their last ten begin 88 ns in. Every loop deck
+# starts under uic, which kicks vbn, and at ff the ring's free-running period still
+# drifted by 0.1 % from 40 to 80 ns, which moved a 20-period run's last ten by 13 ps
+set rest_periods 32
 if {[info exists env(LOOP_PERIODS)]} {
     set main_periods $env(LOOP_PERIODS)
 }

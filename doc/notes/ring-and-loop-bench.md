@@ -38,7 +38,7 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 ## Loop bench at every corner
 
-The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 48 periods with reference steps of +20 ps at period 16 and -20 ps at period 28, and one run at each of the highest and lowest held codes, 20 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of each resting run, and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
+The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 48 periods with reference steps of +20 ps at period 16 and -20 ps at period 28, and one run at each of the highest and lowest held codes, 32 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of each resting run, and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
 
 At about 0.35 CPU-minutes a reference period on the present cells, the main run takes about 21 CPU-minutes and each resting run about 9.
 
@@ -52,3 +52,9 @@ At ff the main and resting decks stopped with "timestep too small" 231 ps after 
 
 With 1.5 ps steps on the cells of that run, the ff main run (from code 19, steps at periods 20 and 35) slipped one cycle at period 2 while it settled from its preset and then held 16 cycles in every period, but its step bandwidths were 22.0 MHz for the +20 ps step and 29.4 MHz for the -20 ps step against the model's 26.1 and 20.9 MHz from the ff curve, an error of 41 %. The model reads the early side of the ff curve as the steeper one and the transistors the late side.
 
+
+With the bias and DAC filters (bias and DAC notes, candidate g) and the correction curve taken after the start's kick had died away (pulse generator notes), the loop bench ran whole at ff through `signoff sim`, every deck with 2 ps steps. The main run from code 21 held 16 cycles in every one of its last ten periods (spread 0.39 ps) and its step bandwidths were 18.5 and 16.5 MHz against the model's 19.4 and 18.9 MHz, an error of 12.8 %. Power was 1.76 mW.
+
+## Resting runs still settling at ff
+
+In that run the resting run at code 22 read a spur of -27.1 dBc and did not lock. Its phase against the reference moved from 55 ps at 41 ns to 68 ps at 81 ns, so its last ten periods held a ramp of 13 ps. Every loop deck starts under `uic`, which kicks vbn by about 0.8 mV at ff, and vbn returns through its filter over tens of nanoseconds (pulse generator notes, Failures met), so the ring's free-running frequency was still moving during a 20-period run. Fix: the resting runs last 32 periods, and their last ten begin 88 ns in.

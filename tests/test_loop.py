@@ -111,6 +111,37 @@ def test_rest_figures_of_a_locked_run():
     assert figures["spur_dbc"] < -60
 
 
+def test_rest_figures_count_the_late_reads():
+    table, stop = synthetic_run()
+    # late high around the middle of every period, where the detector is read
+    table["late"] = np.where((np.mod(table["time"], 4e-9) > 1e-9) & (np.mod(table["time"], 4e-9) < 3e-9), 0.7, 0.0)
+    figures = loop.rest_figures(table, 0.7, 16, 250e6, stop)
+    assert figures["detector_reads"] == 10
+    assert figures["held"] == 0
+
+
+def test_rest_figures_hold_a_code_that_reads_in_under_three_quarters():
+    table, stop = synthetic_run()
+    # late read in 7 of the last 10 periods, which start at 56 to 92 ns, under the
+    # filter's 24 of 32
+    late = np.zeros_like(table["time"])
+    for edge in np.arange(68, 93, 4) * 1e-9:
+        late[(table["time"] > edge + 1e-9) & (table["time"] < edge + 3e-9)] = 0.7
+    table["late"] = late
+    figures = loop.rest_figures(table, 0.7, 16, 250e6, stop)
+    assert figures["detector_reads"] == 7
+    assert figures["held"] == 1
+
+
+def test_worst_spur_takes_the_held_codes_in_either_order():
+    held = {"spur_dbc": -33.0, "held": 1}
+    left = {"spur_dbc": -25.0, "held": 0}
+    assert loop.worst_spur(-36.0, [held, left]) == -33.0
+    assert loop.worst_spur(-36.0, [left, held]) == -33.0
+    assert loop.worst_spur(-31.0, [left, held]) == -31.0
+    assert loop.worst_spur(-36.0, [{"spur_dbc": -29.0, "held": 1}, held]) == -29.0
+
+
 def test_main_fails_on_a_missing_curve(tmp_path):
     with pytest.raises(MeasurementError):
         loop.main(["resting", str(tmp_path / "log"), "--correction", str(tmp_path / "none.json"),

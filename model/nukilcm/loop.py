@@ -16,6 +16,8 @@ from nukilcm.waveform import (
 )
 
 COLUMNS = ["ref", "ph0", "div", "supply", "ring_supply", "early", "late"]
+# the tracking filter steps once one side reads in 24 of its 32 periods
+TRACKING_SHARE = 24 / 32
 
 
 def step_response(offsets, step_period, count=6):
@@ -129,13 +131,23 @@ def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10):
     its last window (a held code reads neither early nor late)."""
     reference_edges, lock, start, stop = locked_window(table, vdd, ratio, reference_frequency, stop, window)
     half = vdd / 2
-    samples = [np.interp(edge + 0.5 / reference_frequency, table["time"], table[name]) > half
-               for edge in reference_edges[-window - 1 : -1] for name in ("early", "late")]
+    reads = {name: int(sum(np.interp(edge + 0.5 / reference_frequency, table["time"], table[name]) > half
+                           for edge in reference_edges[-window - 1 : -1]))
+             for name in ("early", "late")}
     return {
         "locked": lock["locked"],
         "spur_dbc": spur_dbc(table["time"], table["ph0"], start, stop, ratio * reference_frequency, reference_frequency),
-        "detector_reads": int(np.count_nonzero(samples)),
+        "detector_reads": reads["early"] + reads["late"],
+        "held": int(max(reads.values()) < TRACKING_SHARE * window),
     }
+
+
+def worst_spur(main_spur, rests):
+    """Worse spur of the codes that tracking holds: the main run's own code, which
+    its tracking filter keeps, and each resting run whose detector reads one way
+    in less than the filter's share of its window. A code that reads one way more
+    often is one that tracking would step away from."""
+    return max([main_spur] + [rest["spur_dbc"] for rest in rests if rest["held"]])
 
 
 def main(arguments=None):
@@ -193,15 +205,15 @@ def main(arguments=None):
     if options.rest:
         if options.rest_stop is None:
             raise MeasurementError("resting-code runs need --rest-stop")
-        spurs = []
+        rests = []
         for name, path in zip(("high", "low"), options.rest):
             rest = rest_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference,
                                 options.rest_stop)
             for key, value in rest.items():
                 figures[f"rest_{name}_{key}"] = value
-            spurs.append(rest["spur_dbc"])
+            rests.append(rest)
         figures["spur_preset_dbc"] = figures.pop("spur_dbc")
-        figures["spur_dbc"] = max(spurs)
+        figures["spur_dbc"] = worst_spur(figures["spur_preset_dbc"], rests)
     if options.offsets:
         with open(options.offsets, "w") as stream:
             for period, (count, offset) in enumerate(zip(lock["counts"], lock["offsets"])):

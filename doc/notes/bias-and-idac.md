@@ -68,24 +68,37 @@ The ring's ripple on vsn and vsp is larger than half an LSB, so the bench averag
 
 ## Results
 
-Schematic transistors, range 1, wire loads at 1, on the cells as built (candidate h). The `bias_check` rows are `tclsh bench/bias_check.tcl ss` and `tclsh bench/bias_check.tcl ff`, each run whole. The bench was not run at tt, and the tt supply current is an operating point of the two cells alone at range 1, code 32, which gives the bench sweep's supply current at ss and ff to the last digit. The start-up row is the model bench's `bias.sp` deck in the `model` runs below.
+Schematic transistors, range 1, wire loads at 1, on the cells as built (candidate h). The `bias_check` rows are `tclsh bench/bias_check.tcl tt`, `ss` and `ff`, each run whole. The start-up row is the model bench's `bias.sp` deck in the `model` runs below.
 
 | figure | unit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | start-up, vsn and vsp within half an LSB of their operating point (model bench deck, 10 ns ramp) | ns | 218.2 | | 168.1 | `model` bench |
-| `bias_settled_ns`, `core_settled_ns` (100 ns ramp) | ns | | 211.1, 99.0 | 163.5, 98.9 | `bias_check` |
-| `bias_release_ns`, `core_release_ns` | ns | | 156.8, 2.2 | 96.2, 0.4 | as above |
-| `ibias_ua` | µA | | 267.4 | 285.1 | as above |
-| I_ref at code 0, 32, 63 | µA | | 293.6, 314.2, 333.9 | 332.2, 351.6, 370.4 | as above |
-| LSB at the vsn and vsp diodes | % of I_ref(32) | | 0.204, 0.193 | 0.172, 0.168 | as above |
-| worst DNL | LSB | | −0.012 | −0.002 | as above |
-| monotonic | | | 1 | 1 | as above |
-| supply current at code 32 and 63 | µA | 1988 at code 32 | 2064, 2119 | 2005, 2057 | as above, tt from the operating point |
-| one-LSB step, worst of vsn and vsp, up and down | ns | | 6.37, 8.65 | 5.42, 5.76 | as above |
-| full-scale step, worst | ns | | 19.2 | 9.4 | as above |
-| ring, band 3, code 31 | GHz | | 3.456 | 2.993 | as above |
+| `bias_settled_ns`, `core_settled_ns` (100 ns ramp) | ns | 183.4, 99.0 | 211.1, 99.0 | 163.5, 98.9 | `bias_check` |
+| `bias_release_ns`, `core_release_ns` | ns | 123.8, 1.4 | 156.8, 2.2 | 96.2, 0.4 | as above |
+| `ibias_ua` | µA | 271.6 | 267.4 | 285.1 | as above |
+| I_ref at code 0, 32, 63 | µA | 307.5, 327.5, 346.8 | 293.6, 314.2, 333.9 | 332.2, 351.6, 370.4 | as above |
+| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.190, 0.183 | 0.204, 0.193 | 0.172, 0.168 | as above |
+| worst DNL | LSB | −0.002 | −0.012 | −0.002 | as above |
+| monotonic | | 1 | 1 | 1 | as above |
+| supply current at code 32 and 63 | µA | 1988, 2042 | 2064, 2119 | 2005, 2057 | as above |
+| one-LSB step, worst of vsn and vsp, up and down | ns | 6.38, 7.13 | 6.37, 8.65 | 5.42, 5.76 | as above |
+| full-scale step, worst | ns | 13.0 | 19.2 | 9.4 | as above |
+| ring, band 3, code 31 | GHz | 3.346 | 3.456 | 2.993 | as above |
 
 The currents are twice candidate g's and the LSBs as a share of I_ref equal g's, so the DAC plan holds. vsn and vsp keep g's operating points within 1 µV at tt, ss and ff (operating points of both versions of the cells at range 1, code 32), so the ring's tuning holds (`ring` bench below). Every one-LSB step settles to half an LSB within 8.65 ns, the slowest being the step down on vsp at ss, a little faster than g's 8.94 ns. vbn still charges its filter at the output current and stays within 2 % of its final value 211 ns after the start of the ramp at ss, as on g. Both cells draw 1.99 mA at tt (1.39 mW at range 1, code 32), 0.90 mA more than candidate g.
+
+`make crossings` ran `bias_check` on these cells at the crossings of the corners, in the same run as the ring's crossings (ring notes).
+
+| figure | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 |
+|---|---|---|---|---|
+| `bias_settled_ns`, `core_settled_ns` | 229.3, 99.1 | 152.1, 98.9 | 184.0, 99.0 | 180.5, 98.9 |
+| `bias_release_ns`, `core_release_ns` | 154.3, 1.6 | 102.3, 1.7 | 123.7, 1.5 | 121.5, 1.3 |
+| LSB at the vsn diode (% of I_ref(32)) | 0.181 | 0.206 | 0.192 | 0.189 |
+| worst DNL (LSB), monotonic | −0.003, 1 | −0.004, 1 | −0.003, 1 | −0.002, 1 |
+| supply current at code 32 (µA) | 1682 | 2368 | 2255 | 1776 |
+| one-LSB step, full-scale step (ns) | 7.55, 13.98 | 6.56, 12.36 | 6.90, 13.08 | 7.27, 12.73 |
+
+Every crossing starts its core within 1.7 ns of a release and by the end of the 100 ns ramp, keeps the DAC monotonic, and settles a one-LSB step within 7.6 ns.
 
 The `model` bench (`signoff sim signoff/ilcm.toml model --corner CORNER`) ran end to end at tt in 16 minutes, and at ff once the correction deck took its period later under `uic` (pulse generator notes, Failures met). The ss corner was not run this way.
 
@@ -149,7 +162,7 @@ Figures of the cells before the last, superseded by those above. The bench's fou
 
 The currents and LSBs are three times and equal to the first cut's, as the vsn diode is three times larger, so the DAC plan holds. The bias cell's core starts within 2.3 ns of a release and by the end of a 100 ns ramp, against the plan's 200 ns, but vbn takes about 200 ns more to charge its filter. The model bench's start-up, which ends when vsn and vsp stay within half an LSB, takes 168 to 273 ns against its 512 ns. Every one-LSB step settles to half an LSB within 8.94 ns, the slowest being the step down across the major carry on vsp at ss. A full-scale step takes up to 20 ns at ss. Both cells draw 0.77 mW at tt (range 1, code 32), against 0.14 mW for the first cut and the plan's 0.2 mW.
 
-The first cut's figures at the crossings of the corners (`make crossings`) are superseded and were not rerun.
+Candidate g was not run at the crossings.
 
 The `ring` bench through `signoff sim` on candidate g (with a dump diode of 14 fins, whose operating-point currents equal those of 20 fins within 0.01 µA) keeps its rows and figures against the sign-off run's ring logs (in brackets), with every frequency 0.1 to 0.5 % lower.
 

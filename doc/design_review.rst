@@ -19,7 +19,7 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench, and 0.12 and 0.33 in the transistor loop at its preset code, a difference still open. The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench. In the transistor loop the two step signs give bandwidths of 15.8 and 15.7 MHz against the model's 16.7 and 15.0 MHz at tt (``loop`` bench, sign-off run). The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
@@ -29,7 +29,7 @@ Findings on the plan
      - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
      - blocks range_high, band_overlap
      - Eight equal steps of about 7.8 % from seven graded capacitors, thermometer coded, and a DAC span of about 9.5 %.
-     - ``ring`` bench at every corner: overlap 120, 94 and 66 MHz at tt, ss and ff. The crossings are in the ring notes.
+     - ``ring`` bench at every corner: overlap 96, 95 and 67 MHz at tt, ss and ff (sign-off run). ``make crossings``: at least 81 MHz (20 LSB) at every crossing (ring notes).
    * - R4
      - A 64-cycle count resolves 1.56 %, so the band search can end 17 LSB off and the loop never locks.
      - blocks cold start, lock
@@ -49,12 +49,12 @@ Findings on the plan
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
      - The transistor loop starts from preset codes and voltages for 48 reference periods.
-     - A 20-period transistor loop at tt took 7.3 minutes before the 60-period bench was written. The 60-period ``loop`` bench takes about 12 CPU-minutes a corner, and the whole sign-off run 13 minutes on 8 cores (README).
+     - Bench times of the sign-off run in the README. A whole run takes well over an hour on 8 cores, over the 30 minutes aimed at.
    * - R8
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
      - degrades the power margin
      - The target is -78 dBc/Hz at 1 MHz at the worst corner.
-     - ``model`` bench: L(1 MHz) about -64 to -68 dBc/Hz free-running, set by the bias and DAC (D5), so the -78 dBc/Hz target is not met. A pytest case checks the integrator against a known 1/f^2 spectrum.
+     - ``model`` bench: L(1 MHz) free-running -75.7, -78.6 and -74.9 dBc/Hz at tt, ss and ff (ff from ``signoff sim`` of the bench), still set by the bias and DAC (D5), so the -78 dBc/Hz target is met at ss only. The jitter row it serves is met (D5). A pytest case checks the integrator against a known 1/f^2 spectrum.
    * - R9
      - An inverting output buffer gives each phase a falling ring edge.
      - departs from the specification
@@ -84,12 +84,12 @@ These cases were found by reading the plan a second time, without simulation.
      - The bias start-up is never simulated, so a bias that stays off passes every row.
      - blocks start-up
      - The bias has a three-device start-up circuit. The bias bench ramps the supply from zero with every node discharged, and releases a bias held at zero current.
-     - ``bias_check`` at tt, ss, ff and the crossings, run outside CI: vbn settles before the ramp ends, and a released zero state starts within 2.3 ns. The ``model`` bench also starts bias and DAC from a discharged state at every corner and fails beyond the 512 ns BIAS state (26 ns at tt).
+     - ``bias_check`` at ss and ff and at the four crossings, run outside CI: the core settles by the end of a 100 ns ramp and a released zero state starts within 2.2 ns, while vbn takes up to 211 ns to charge its filter (bias and DAC notes). The ``model`` bench starts bias and DAC from a discharged state at every corner and fails beyond the 512 ns BIAS state: 218 and 273 ns at tt and ss (sign-off run) and 168 ns at ff (``signoff sim`` of the bench).
    * - S2
      - The detector window is centred one stage before the pulse start, not on n4's edge at zero error, so tracking rests 0.20 to 0.26 % off.
      - blocks spur
      - The window is centred on n4's measured edge with injection on and zero frequency error.
-     - ``inject_check`` in lock at zero error, after both clocks were passed through two copies of the tap buffer: the tap of n4 sits +0.57 ps from the window centre at tt, -4.8 ps at ss and +2.3 ps at ff, inside tdz of 13 ps. The rest points at ss and ff are therefore not yet symmetric about zero error.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run): the window's centre lies -1.9 ps from the tap's edge at zero error at tt, +12.0 ps at ss and -16.2 ps at ff, with tdz of 14.4 to 15.2 ps. The centring is met at tt only and is listed.
    * - S3
      - After a supply step the loop stays unlocked, because most causes of loss of lock start no restart.
      - blocks relock
@@ -103,8 +103,8 @@ These cases were found by reading the plan a second time, without simulation.
    * - S5
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
-     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 20 periods.
-     - ``loop`` bench ``spur_dbc``, in the README's results.
+     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 32 periods, and a resting code whose detector reads one way past the tracking filter's threshold is left out as one that tracking would not hold.
+     - ``loop`` bench ``spur_dbc``: -37.6 dBc at tt and -36.0 dBc at ss, and -28.1 dBc at ff, where the window holds one code (listed) (sign-off run). The resting runs last 32 periods, as a start under ``uic`` leaves the ring drifting for about 60 ns at ff (loop notes).
    * - S6
      - Lock is asserted on a free-running ring with injection off.
      - false lock
@@ -129,27 +129,27 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - The partly starved ring follows its starving current by only 0.15 at ss, 0.3 at tt and 0.6 at ff, so it spreads 1.65:1 over the corners and band 7, code 63 reaches only 3.74 GHz at ss.
      - blocks range_high, band_overlap, lock at ss
      - Starving devices of 240 fins at 84 nm under inverter devices of 125 and 152 fins, a bias whose output sums the multiplier's current with one that falls with temperature, gate-capacitor bands, and a four-step range trim in the DAC.
-     - ``ring`` bench: fmin 2.28, 2.49 and 2.00 GHz, fmax 5.44, 5.11 and 5.22 GHz, overlap 120, 94 and 66 MHz at tt, ss and ff, and range 1, band 3, code 32 at 3.30, 3.41 and 2.96 GHz. The sensitivity to the starving current is 0.68 to 0.84 at tt, 0.50 to 0.72 at ss and 0.79 to 0.90 at ff, short of the plan's 0.8, with three attempts in the ring notes. ``make crossings`` results are in the ring notes.
+     - ``ring`` bench (sign-off run): fmin 2.30, 2.48 and 1.99 GHz, fmax 5.42, 5.11 and 5.19 GHz, overlap 96, 95 and 67 MHz at tt, ss and ff, and range 1, band 3, code 32 at 3.29, 3.40 and 2.95 GHz. The sensitivity to the starving current is 0.68 to 0.84 at tt, 0.51 to 0.72 at ss and 0.80 to 0.90 at ff, short of the plan's 0.8 and listed, with three attempts in the ring notes. ``make crossings`` on the cells as built keeps the range rows at every crossing (ring notes).
    * - D2
      - The correction per period levels off near 9 ps at offsets of 35 to 60 ps, so injection holds only about 0.23 % of frequency error at tt, less than one ff LSB.
      - blocks lock at ff, degrades bandwidth and model agreement
      - A stronger injector (50-fin switch over a 130-fin starving device) whose gate is driven by a starved inverter from vsp and vsn, so its current ramps in and out over about 100 ps.
-     - Correction curve on the whole circuit (``model`` bench, ``correction_curve``): hold 0.37 % late and 0.62 % or more early at tt, 0.40 and 0.71 % or more at ss, 0.36 and 0.72 % or more at ff. The early side meets the plan's 0.45 %, the late side does not. ``make hold`` was not run to the end.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run): hold 0.358 % late and 0.495 % or more early at tt, 0.384 and 0.564 % or more at ss, 0.347 % and 0.632 % or more at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` was not run to the end.
    * - D3
      - The transistor loop rests 12 ps from zero error before its first tracking step, so a +20 ps step drives the edge into the flat part of the correction curve, and beta reads 0.12 and 0.33 for the two signs.
      - blocks model_agreement
      - The wider linear range of D2, a main run that starts from the held code nearest the target, and a model step response taken at the same rest point with the same steps.
-     - ``loop`` bench, ``bw_err_pct`` and the bandwidth of each step sign, in the README's results.
+     - ``loop`` bench ``bw_err_pct``: 4.9, 8.1 and 17.9 % at tt, ss and ff (sign-off run), with the bandwidth of each step sign in the README's results.
    * - D4
      - A fully starved rail-to-rail ring runs at f = I / (C V), so 1 mV of supply moves it by about 0.14 %, about 17 to 22 ps peak-to-peak after the injection's high-pass.
      - degrades supply_dj, stretch row at risk
      - 84 nm feed devices in the DAC, whose output conductance raises the starving current with the supply.
-     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.01 at tt, +0.54 at ss, -0.28 at ff. The ``dj`` bench is not built yet.
+     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.00 at tt, +0.54 at ss, -0.28 at ff (sign-off run). The ``dj`` bench is not built yet.
    * - D5
      - The loop draws 0.67 mW at tt against a 3.7 mW budget while no phase-noise figure exists.
      - degrades the jitter margin
-     - The model now shows where the power must go. The bias and DAC's thermal noise through vsn and vsp sets L(1 MHz) near -64 to -68 dBc/Hz, against the -78 dBc/Hz budget, and the model notes give the fix (mirror currents and filter capacitors, about 0.42 mW for the 4 ps row), not yet built.
-     - ``model`` bench ``rj_ps`` and its parts by source, in the README's results and the model notes.
+     - The model shows where the power must go: the bias and DAC's thermal noise through vsn and vsp. The bias runs at sixteen times its first cut's current, the DAC's base, sum and units at twelve and its feeds and ring diodes at six, with 80, 10 and 6.6 pF on vbn, vsn and vsp, about 1.2 mW more than the first cut at tt (bias and DAC notes, candidates a to h).
+     - ``model`` bench ``rj_ps``: 2.84 and 1.78 ps at tt and ss (sign-off run) and 3.16 ps at ff (``signoff sim`` of the bench, as the sign-off run's ff model bench passed its time-out) against 4 ps, and ``loop`` bench ``power_mw`` 2.15 mW at tt. The parts by source are in the bias and DAC notes.
    * - D6
      - The lock rules of S3, S4 and S6 exist only in the plan.
      - blocks logic_bench
@@ -159,12 +159,12 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - An LSB of 0.2 % is wider than the 0.18 % dead zone at beta 0.30 and tdz 12 ps, so the code toggles, lock never asserts and the error dithers by 0.2 %.
      - blocks lock, cold_start and spur at ff
      - Beta 0.32 to 0.38, tdz 14 to 16 ps centred within 2 ps, and an LSB of 0.10 to 0.18 % at every code.
-     - ``ring`` bench LSB 0.137 to 0.177 % at tt, 0.105 to 0.149 % at ss, 0.136 to 0.173 % at ff. On the whole circuit tdz is 14.8 to 14.9 ps, but beta is 0.40 at tt, 0.46 at ss and 0.41 to 0.44 at ff, and the window's centre lies -1.2, +15 and -12 ps from the tap's edge, so the centring is met at tt only (listed). Logic-bench cases at beta 0.25 and at the weakest beta hold one code for 2,000 cycles.
+     - ``ring`` bench LSB 0.137 to 0.167 % at tt, 0.106 to 0.149 % at ss, 0.137 to 0.173 % at ff (sign-off run). On the whole circuit tdz is 14.4 to 15.2 ps and beta late and early 0.318 and 0.338 at tt, 0.369 and 0.374 at ss and 0.373 and 0.322 at ff, so beta at tt's late side lies just under 0.32 (listed). The window's centre lies -1.9, +12.0 and -16.2 ps from the tap's edge, so the centring is met at tt only (listed). Logic-bench cases at beta 0.25 and at the weakest beta hold one code for 2,000 cycles.
    * - V2
      - 1/(R C) alone spans 1.49:1 between the ss and ff passives, and at the crossings the spread reaches about 1.75:1 against 2.03:1 of coverage.
      - blocks range rows at a crossing
      - A range trim of the starving current in the DAC, four settings 1.07 to 1.17 times apart, chosen once at start-up by one count.
-     - ``ring`` bench: one range setting covers 1.63, 1.54 and 1.73:1, and two settings hold 3.5 to 4.5 GHz at each corner. ``make crossings`` results are in the ring notes.
+     - ``ring`` bench: one range setting covers 1.63, 1.53 and 1.72:1, and two settings hold 3.5 to 4.5 GHz at each corner (sign-off run). ``make crossings``: coverage 1.54 to 1.70 and two settings at every crossing (ring notes).
    * - V3
      - Starving devices of 80 and 120 fins at 42 nm give threshold offsets of 2.4 and 1.9 mV, so a fully starved stage puts 0.66 to 0.82 ps of sigma on each 72 degree interval.
      - blocks spacing
@@ -178,8 +178,8 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
    * - V5
      - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
      - blocks the 30-minute CI aim
-     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 20 periods, the main run 48, the loop bench leaves out the model's noise steps, a bench's decks run side by side, and the sign-off configuration starts the loop bench at every corner first.
-     - Bench times of the sign-off run in the README. The whole transistor loop now costs about 0.35 CPU-minutes a reference period.
+     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 32 periods, the main run 48, the loop bench leaves out the model's noise steps, a bench's decks run side by side, and the sign-off configuration starts the loop bench at every corner first.
+     - Bench times of the sign-off run in the README. A whole run takes well over an hour on 8 cores, over the 30 minutes aimed at, and the two-run form of the loop is not built.
 
 Changes to the plan
 -------------------
@@ -203,3 +203,6 @@ Changes to the plan
    * - The detector's clocks pass through two copies of the tap buffer.
      - The detector sees n4 behind its tap buffer, 17 ps after the ring node at tt, which put the window off centre.
      - ``inject_check`` window offset.
+   * - The bias and DAC draw about 1.4 mW at tt, against the plan's 0.2 mW.
+     - Their thermal noise reaches every ring stage at once through vsn and vsp, and at the plan's currents it set the model's jitter near 11 ps at tt and ff. Higher mirror currents and filters on vbn, vsn and vsp bring it under 4 ps at every corner (bias and DAC notes).
+     - ``model`` bench ``rj_ps`` and ``loop`` bench ``power_mw`` (sign-off run).

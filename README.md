@@ -21,46 +21,50 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from `signoff run` on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone, on schematic transistors with every stated wire load, unless the run column names the model or another run. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.30 GHz | 2.49 GHz | 2.00 GHz | `ring` bench |
-| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.44 GHz | 5.11 GHz | 5.22 GHz | `ring` bench |
-| least overlap of adjacent bands | 1 MHz or more | 96 MHz | 94 MHz | 66 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 10.5 ps (not met) | 6.6 ps (not met) | 11.7 ps (not met) | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 20.7 MHz | 26.5 MHz (not met) | 29.2 MHz (not met) | `model` bench, model |
+| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.30 GHz | 2.48 GHz | 1.99 GHz | `ring` bench |
+| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.42 GHz | 5.11 GHz | 5.19 GHz | `ring` bench |
+| least overlap of adjacent bands | 1 MHz or more | 96 MHz | 95 MHz | 67 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 2.84 ps | 1.78 ps | 3.16 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 15.2 MHz | 19.3 MHz | 21.3 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
-| closed loop reaches and holds lock | 1 | 1 | 1 | no figure (deck stops) | `loop` bench |
-| reference spur at 250 MHz offset | -30 dBc or less | -30.9 dBc | -30.0 dBc | no figure | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 5.1 % | 4.4 % | no figure | `loop` bench |
-| power, every analog block, 4.0 GHz | 6.5 mW or less | 0.82 mW | | | `loop` bench |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, two listed misses |
-| supply-induced jitter, phase spacing, flow | | not built | | | |
+| closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench |
+| reference spur at 250 MHz offset | -30 dBc or less | -37.6 dBc | -36.0 dBc | -28.1 dBc (not met) | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 4.9 % | 8.1 % | 17.9 % | `loop` bench |
+| power, every analog block, 4.0 GHz | 6.5 mW or less | 2.15 mW | | | `loop` bench |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
+| supply-induced jitter, phase spacing, logic flow | | not built | | | |
+
+The `model` bench's figures at ff (jitter, bandwidth, cold start and L(1 MHz)) come from a `signoff sim` run of that bench on the same cells, as the sign-off run's ff `model` bench passed its time-out. The correction curve's figures at ff are the same curve's, printed by the sign-off run's `loop` bench.
 
 Beside the rows, the same runs print the following figures.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| range 1, band 3, code 32 | 3.30 GHz | 3.41 GHz | 2.96 GHz | `ring` bench |
-| DAC LSB in frequency | 0.137 to 0.177 % | 0.105 to 0.149 % | 0.136 to 0.173 % | `ring` bench |
-| coverage of one range setting | 1.63 | 1.54 | 1.73 | `ring` bench |
-| d ln f / d ln vdd at 4.0 GHz | +0.01 | +0.54 | -0.28 | `ring` bench |
-| beta late, early (curve's slope at zero error) | 0.40, 0.40 | 0.46, 0.46 | 0.44, 0.41 | `model` bench, correction curve |
-| hold range late, early | 0.37 %, 0.62 % or more | 0.40 %, 0.71 % or more | 0.36 %, 0.72 % or more | `model` bench, correction curve |
-| tdz, window centre from the tap's edge | 14.8 ps, -1.2 ps | 14.3 ps, +15.1 ps | 14.9 ps, -11.9 ps | `model` bench, correction curve |
-| step bandwidth, +20 and -20 ps steps | 20.3, 21.0 MHz | 24.9, 24.0 MHz | | `loop` bench |
-| spur at the higher and lower resting code | -40.8, -30.9 dBc | -37.8, -30.0 dBc | | `loop` bench |
+| range 1, band 3, code 32 | 3.29 GHz | 3.40 GHz | 2.95 GHz | `ring` bench |
+| DAC LSB in frequency | 0.137 to 0.167 % | 0.106 to 0.149 % | 0.137 to 0.173 % | `ring` bench |
+| coverage of one range setting | 1.63 | 1.53 | 1.72 | `ring` bench |
+| d ln f / d ln vdd at 4.0 GHz | +0.00 | +0.54 | -0.28 | `ring` bench |
+| d ln f / d ln I of the starving current | 0.68 to 0.84 | 0.51 to 0.72 | 0.80 to 0.90 | `ring` bench |
+| L(1 MHz), free-running ring | -75.7 dBc/Hz | -78.6 dBc/Hz | -74.9 dBc/Hz | `model` bench, model |
+| beta late, early (correction curve's slope at zero error) | 0.318, 0.338 | 0.369, 0.374 | 0.373, 0.322 | `model` bench, correction curve |
+| hold range late, early | 0.358 %, 0.495 % or more | 0.384 %, 0.564 % or more | 0.347 %, 0.632 % or more | `model` bench, correction curve |
+| tdz, window centre from the tap's edge | 15.1 ps, -1.9 ps | 14.4 ps, +12.0 ps | 15.2 ps, -16.2 ps | `model` bench, correction curve |
+| step bandwidth, +20 and -20 ps steps, transistors | 15.8, 15.7 MHz (model 16.7, 15.0) | 17.1, 18.7 MHz (model 18.6, 17.8) | 22.4, 18.6 MHz (model 21.6, 15.8) | `loop` bench |
+| spur of the main run, of the higher and of the lower resting code, with that code's detector reads in its last ten periods | -37.9, -28.7 (10 reads, left out), -37.6 dBc (0 reads) | -36.0, -38.9 (10 reads, left out), -36.5 dBc (0 reads) | -28.1, -28.1 dBc (one held code, 22, 0 reads) | `loop` bench |
 
-The spur sits near -31 dBc even within 0.04 % of zero error, so most of it is the pulse's own disturbance of each reference period rather than the resting error, and it leaves almost no margin. The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives against the transistors at tt) meet the three range rows in `make crossings` (ring notes).
+The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. Bias and DAC draw about 1.4 mW of the power row at tt. At tt the bias output, the DAC's base, its sum and its feeds each give 1.2 to 1.35 ps of the jitter and the ring's own devices 0.76 ps (bias and DAC notes).
 
-The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. It is set by the thermal noise of the bias and DAC, which reaches every stage at once through vsn and vsp. The model notes give the fix, mirror currents and filter capacitors that cost about 0.42 mW for the 4 ps row, and it is not built yet.
+The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives against the transistors at tt, and tt at -40 and 125 C) keep the three range rows, at least 20 LSB of band overlap and an LSB of 0.124 to 0.173 % in one `make crossings` run on the cells as built (ring notes).
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`.
 
-The transistor loop simulates 48 reference periods from the held code nearest the target, with reference steps of +20 ps at period 16 and -20 ps at period 28, and judges lock on the last ten. Two more runs of 20 periods hold the highest and lowest codes that the detector's window holds, for the spur. Each deck runs with 2 ps steps, and a deck that stops with "timestep too small" starts again with 1.5 ps and then 1 ps steps, which the ff corner needs (loop notes); the step each deck finished with is printed beside the figures.
+The transistor loop simulates 48 reference periods from the held code nearest the target, with reference steps of +20 ps at period 16 and -20 ps at period 28, and judges lock on the last ten. Two more runs of 32 periods hold the highest and lowest codes that the correction curve places inside the detector's window. The spur row takes the worse of the main run's own spur and that of each resting run whose detector reads one way in fewer than 24 of 32 periods, the tracking filter's threshold, since a code that reads more often is one that tracking steps away from. Each deck runs with 2 ps steps, and a deck that stops with "timestep too small" starts again with 1.5 ps and then 1 ps steps, which the ff corner needs (loop notes). The step each deck finished with is printed beside the figures.
 
-In a whole `signoff run` on 8 cores from a clean clone, all benches start together, and their wall times under that load were about 13 minutes for each `ring` corner, 24 to 27 for each `model` corner, 39 to 44 for each `loop` corner and under a minute of CPU for `logic`. The rows took 45 minutes of wall time, and the two planted faults add a rerun of the `model` bench at every corner and of the `logic` bench. That is over the 30 minutes aimed at for CI, and the loop's main run and the correction-curve deck, which both the `model` and `loop` benches run, are most of it.
+In the last sign-off run of `.ci/run` on 8 cores from a clean clone, all benches started together, and their wall times under that load were 11 minutes for each `ring` corner, 22 to 23 for the `model` bench at tt and ss, 36 to 37 for the `loop` bench at tt and ss, 57 for the `loop` bench at ff and under a minute of CPU for `logic`. The `model` bench at ff passed its 40-minute time-out in that run and printed no figures, so its time-out is now 90 minutes, and a correction deck under `uic` no longer spends its first attempt on 2 ps steps. Its ff figures above come from a `signoff sim` run of the `model` bench on the same cells. The rows take about an hour of wall time, and the two planted faults add a rerun of the `model` bench at every corner and of the `logic` bench, so a whole run takes well over the 30 minutes aimed at for CI. The ff decks, which start under `uic` and wait 60 ns for the bias filter's kick to die away, and the correction curve, which both the `model` and `loop` benches run, are most of it, and the two-run form of the loop is not built.
 
 ## Running it
 

@@ -62,3 +62,7 @@ In that run the resting run at code 22 read a spur of -27.1 dBc and did not lock
 ## Resting code that tracking would leave
 
 On the cells as built the bench chose codes 31 and 32 at tt as the codes that the detector's window holds, from the correction curve. In a 32-period run of code 32 (that run's deck rerun alone) the phase settled within 0.1 ps, but the detector read in every one of the last ten periods and the spur was -28.7 dBc. The ring's resting edge moves by about 19 ps a code at tt (an LSB of 0.15 % over beta 0.32), more than the 15 ps window, so at most one code rests inside it, and the curve's rest points are a few picoseconds off the transistors'. A code whose detector reads one way in every period is one that the tracking filter steps away from, and the specification's spur row takes the codes that tracking holds. Fix: `spur_dbc` is the worse of the main run's own spur, at the code that its tracking filter keeps, and the spur of each resting run whose detector reads one way in less than 24 of 32 periods, the filter's threshold. Every resting run's spur, reads and lock are still printed.
+
+## Loop on the cells as built
+
+The sign-off run of `.ci/run` on the cells as built (bias and DAC notes, candidate h) ran every loop deck with 2 ps steps. The main run held 16 cycles in every one of its last ten periods at every corner, with a phase spread of 0.31, 1.35 and 0.13 ps at tt, ss and ff. Its step bandwidths against the model's were 15.8 and 15.7 MHz against 16.7 and 15.0 at tt, 17.1 and 18.7 against 18.6 and 17.8 at ss, and 22.4 and 18.6 against 21.6 and 15.8 at ff, so `bw_err_pct` was 4.9, 8.1 and 17.9 %. Power was 2.15, 2.09 and 2.52 mW. At tt and ss the higher resting code read its detector in every period and was left out of the spur, and the held codes gave -37.6 and -36.0 dBc. At ff only code 22 is held, and both its resting run and the main run read -28.1 dBc, over the specification's -30 dBc (pending list).

@@ -25,7 +25,7 @@ set correction_rest_lead 185e-12
 set correction_free_from 4e-9
 set correction_first_after 6e-9
 # take the period late in a deck that needs uic. The start under uic kicks vbn by 0.8 mV at
-# ff, and its 40 pF filter lets the ring slow by 0.5 % over the next 50 ns (248.5 ps at 16 ns,
+# ff, and its filter lets the ring slow by 0.5 % over the next 50 ns (248.5 ps at 16 ns,
 # 249.4 at 30, 249.75 at 50, 249.82 at 79). A period taken at 16 ns left the reference 0.5 %
 # fast during the late step, past the late side's hold, and slipped a cycle at every step size
 set correction_uic_free_from 56e-9

@@ -146,3 +146,22 @@ def test_main_fails_on_a_missing_curve(tmp_path):
     with pytest.raises(MeasurementError):
         loop.main(["resting", str(tmp_path / "log"), "--correction", str(tmp_path / "none.json"),
                    "--range", "1", "--band", "3", "--code", "30", "--target", "4e9"])
+
+
+def test_tracking_share_is_read_from_the_filter():
+    assert loop.tracking_share() == 24 / 32
+
+
+def test_tracking_share_from_other_parameters(tmp_path):
+    path = tmp_path / "filter.sv"
+    path.write_text("module f #(\n  parameter int WINDOW = 64,\n  parameter int THRESHOLD = 40\n) ();\nendmodule\n")
+    assert loop.tracking_share(path) == 40 / 64
+
+
+def test_tracking_share_of_a_garbled_filter_fails(tmp_path):
+    path = tmp_path / "filter.sv"
+    path.write_text("module f #(parameter int WINDOW = 32) ();\nendmodule\n")
+    with pytest.raises(MeasurementError):
+        loop.tracking_share(path)
+    with pytest.raises(MeasurementError):
+        loop.tracking_share(tmp_path / "none.sv")

@@ -1,5 +1,7 @@
 import argparse
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -16,8 +18,25 @@ from nukilcm.waveform import (
 )
 
 COLUMNS = ["ref", "ph0", "div", "supply", "ring_supply", "early", "late"]
-# the tracking filter steps once one side reads in 24 of its 32 periods
-TRACKING_SHARE = 24 / 32
+TRACKING_FILTER = Path(__file__).resolve().parents[2] / "rtl" / "ilcm_ftl.sv"
+
+
+def tracking_share(path=TRACKING_FILTER):
+    """Share of its window in which one side must read before the tracking filter
+    steps, THRESHOLD / WINDOW from the filter's parameters."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the tracking filter: {error}") from error
+    values = {}
+    for name in ("WINDOW", "THRESHOLD"):
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if len(found) != 1:
+            raise MeasurementError(f"{path} does not give one value of {name}")
+        values[name] = int(found[0])
+    if not 0 < values["THRESHOLD"] <= values["WINDOW"]:
+        raise MeasurementError(f"{path} gives a threshold of {values['THRESHOLD']} in a window of {values['WINDOW']}")
+    return values["THRESHOLD"] / values["WINDOW"]
 
 
 def step_response(offsets, step_period, count=6):
@@ -126,9 +145,12 @@ def agreement(offsets, steps, curve, error, reference_frequency):
     return figures
 
 
-def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10):
+def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10, share=None):
     """Lock and spur of a resting-code run, and how often the detector spoke in
-    its last window (a held code reads neither early nor late)."""
+    its last window. A held code reads one way in less than the tracking filter's
+    share of the window."""
+    if share is None:
+        share = tracking_share()
     reference_edges, lock, start, stop = locked_window(table, vdd, ratio, reference_frequency, stop, window)
     half = vdd / 2
     reads = {name: int(sum(np.interp(edge + 0.5 / reference_frequency, table["time"], table[name]) > half
@@ -138,7 +160,7 @@ def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10):
         "locked": lock["locked"],
         "spur_dbc": spur_dbc(table["time"], table["ph0"], start, stop, ratio * reference_frequency, reference_frequency),
         "detector_reads": reads["early"] + reads["late"],
-        "held": int(max(reads.values()) < TRACKING_SHARE * window),
+        "held": int(max(reads.values()) < share * window),
     }
 
 

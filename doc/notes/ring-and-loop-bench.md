@@ -38,7 +38,7 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 ## Loop bench at every corner
 
-The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 48 periods with reference steps of +20 ps at period 16 and -20 ps at period 28, and one run at each of the highest and lowest held codes, 32 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of the main run and of each resting run whose code tracking holds (Resting code that tracking would leave), and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
+The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset while the curve's decks run, and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 48 periods with reference steps of +20 ps at period 16 and -20 ps at period 28, and one run at each of the highest and lowest held codes, 32 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of the main run and of each resting run whose code tracking holds (Resting code that tracking would leave), and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
 
 At about 0.35 CPU-minutes a reference period, the main run takes about 21 CPU-minutes and each resting run about 14.
 
@@ -61,7 +61,7 @@ In that run the resting run at code 22 read a spur of -27.1 dBc and did not lock
 
 ## Resting code that tracking would leave
 
-On the cells as built the bench chose codes 31 and 32 at tt as the codes that the detector's window holds, from the correction curve. In a 32-period run of code 32 (that run's deck rerun alone) the phase settled within 0.1 ps, but the detector read in every one of the last ten periods and the spur was -28.7 dBc. The ring's resting edge moves by about 19 ps a code at tt (an LSB of 0.15 % over beta 0.32), more than the 15 ps window, so at most one code rests inside it, and the curve's rest points are a few picoseconds off the transistors'. A code whose detector reads one way in every period is one that the tracking filter steps away from, and the specification's spur row takes the codes that tracking holds. Fix: `spur_dbc` is the worse of the main run's own spur, at the code that its tracking filter keeps, and the spur of each resting run whose detector reads one way in less than 24 of 32 periods, the filter's threshold. Every resting run's spur, reads and lock are still printed.
+On the cells as built the bench chose codes 31 and 32 at tt as the codes that the detector's window holds, from the correction curve. In a 32-period run of code 32 (that run's deck rerun alone) the phase settled within 0.1 ps, but the detector read in every one of the last ten periods and the spur was -28.7 dBc. The ring's resting edge moves by about 19 ps a code at tt (an LSB of 0.15 % over beta 0.32), more than the 15 ps window, so at most one code rests inside it, and the curve's rest points are a few picoseconds off the transistors'. A code whose detector reads one way in every period is one that the tracking filter steps away from, and the specification's spur row takes the codes that tracking holds. Fix: `spur_dbc` is the worse of the main run's own spur, at the code that its tracking filter keeps, and the spur of each resting run whose detector reads one way in less than 24 of 32 periods, the filter's threshold, which `nukilcm.loop` reads from the parameters of `rtl/ilcm_ftl.sv`. Every resting run's spur, reads and lock are still printed.
 
 ## Loop on the cells as built
 

@@ -134,7 +134,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - The correction per period levels off near 9 ps at offsets of 35 to 60 ps, so injection holds only about 0.23 % of frequency error at tt, less than one ff LSB.
      - blocks lock at ff, degrades bandwidth and model agreement
      - A stronger injector (50-fin switch over a 130-fin starving device) whose gate is driven by a starved inverter from vsp and vsn, so its current ramps in and out over about 100 ps.
-     - Correction curve on the whole circuit (``model`` bench, sign-off run): hold 0.358 % late and 0.495 % or more early at tt, 0.384 and 0.564 % or more at ss, 0.347 % and 0.632 % or more at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` was not run to the end.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run): hold 0.358 % late and 0.495 % or more early at tt, 0.384 and 0.564 % or more at ss, 0.347 % and 0.632 % or more at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` at tt, on the injector's block bench with ideal vsn and vsp, held 0.411 % late (moving at 0.461 %) and 0.539 % early, the largest error tried. It was not run at ss or ff.
    * - D3
      - The transistor loop rests 12 ps from zero error before its first tracking step, so a +20 ps step drives the edge into the flat part of the correction curve, and beta reads 0.12 and 0.33 for the two signs.
      - blocks model_agreement

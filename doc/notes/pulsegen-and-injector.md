@@ -139,7 +139,20 @@ The bench decks ran with the reference exactly 16 times the calibrated ring, and
 
 `bench/correction.tcl` ran at tt through `signoff sim` with a private configuration, on the ring stage as it stands. The preset search returned range 2, band 4, code 18 at 4.52 GHz for the 4.0 GHz target, so the ring ran 18 cycles a reference period, and the reader failed on the count of 16 as it should. The free-running ring period was steady at 221.3 ps from 8 ns on, once the operating point was solved rather than taken under `uic`. No curve on transistors with `bias` and `idac` exists yet.
 
-`make hold CORNER=tt` ran once at 2 ps steps on the ring stage as it stands, `vsn` = 0.393 V. At -0.50 % the ring had not settled after 24 periods and still moved 1.3 ps a period late, so 0.50 % is not held on the late side. The -0.45 % deck stopped on a time step too small at 17 ns, with the ring 10 ps late and settling, and the other four decks did not run, so the slip sweep gives no hold figure yet.
+`make hold CORNER=tt` ran once at 2 ps steps on the ring stage as it stands, `vsn` = 0.393 V. At -0.50 % the ring had not settled after 24 periods and still moved 1.3 ps a period late, so 0.50 % is not held on the late side. The -0.45 % deck stopped on a time step too small at 17 ns, with the ring 10 ps late and settling, and the other four decks did not run, so the slip sweep gave no hold figure on that ring stage.
+
+`make hold CORNER=tt` ran to the end on the cells as built, at 1 ps steps, with `vsn` calibrated to 0.4026 V for 4.000 GHz at band 3. Each record's error is the one its reader measured, 0.04 % off the deck's nominal figure, as the pulse generator shifts the ring slightly once it loads `vsn` and `vsp`.
+
+| nominal error (%) | measured error (%) | status |
+|---|---|---|
+| -0.50 | -0.461 | moving |
+| -0.45 | -0.411 | held |
+| -0.40 | -0.361 | held |
+| +0.40 | +0.439 | held |
+| +0.45 | +0.489 | held |
+| +0.50 | +0.539 | held |
+
+The block bench holds 0.411 % on the late side, where the ring is slow, and at least 0.539 % on the early side, the largest error tried. The late side lies under the plan's 0.45 % here too, and above the 0.358 % that the correction curve of the whole circuit gives at tt, where the bias and DAC drive `vsn` and `vsp` in place of ideal sources. The sweep was not run at ss or ff.
 
 ## Failures met
 

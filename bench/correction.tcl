@@ -223,7 +223,10 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
             set preset [dict create range $range band $band code $code frequency 4.0e9]
         }
     }
-    if {$preset eq ""} { set preset [preset_codes $settings 4.0e9] }
-    foreach key {range band code} { puts "preset_$key = [dict get $preset $key]" }
+    # the model bench passes its preset and prints it itself
+    if {$preset eq ""} {
+        set preset [preset_codes $settings 4.0e9]
+        foreach key {range band code} { puts "preset_$key = [dict get $preset $key]" }
+    }
     correction_curve $settings $preset
 }

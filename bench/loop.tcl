@@ -1,5 +1,5 @@
 # closed loop on transistors, sourced by bench/model.tcl after the model steps, whose
-# figures give the preset codes and the correction curve at this corner
+# figures give the preset codes and the running correction curve at this corner
 
 set loop_target 4.0e9
 set loop_ratio 16
@@ -167,20 +167,21 @@ proc loop_bench {settings figures} {
     global loop_target loop_ratio main_periods rest_periods loop_steps
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
-    foreach key {range band code correction} {
+    foreach key {range band code correction_job} {
         if {![dict exists $figures $key]} { fail "the model steps gave no $key" }
     }
     set range [dict get $figures range]
     set band [dict get $figures band]
     set code [dict get $figures code]
-    set correction [dict get $figures correction]
 
-    # codes around the preset, and the highest and lowest that tracking holds there
+    # codes around the preset while the correction curve runs, and the highest and lowest
+    # that tracking holds there
     set runs {}
     for {set near [expr {max(0, $code - 5)}]} {$near <= min(63, $code + 5)} {incr near} {
         lappend runs [list $range $band $near]
     }
     set near_log [tune_ring $settings loop_near $runs]
+    set correction [finish_correction [dict get $figures correction_job]]
     set resting [figure_lines [python_measure nukilcm.loop resting $near_log --correction $correction \
         --range $range --band $band --code $code --target $loop_target]]
     foreach key {rest_high rest_low rest_nearest rest_nearest_error_pct preset_error_pct} {

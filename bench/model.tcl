@@ -213,6 +213,12 @@ proc still_load {settings} {
         append text [instance $settings Xload$k ring_stage [dict create vdd vring vss 0 in mid out load$k]]
         append text "Cwload$k load$k 0 {0.15f*wire}\n"
     }
+    # guess each still output at mid-rail. Its stage has full gain there, and at ff with
+    # the ring's code near 15 the operating point failed on every stepping without it
+    set half [expr {[dict get $settings vdd] / 2.0}]
+    for {set k 0} {$k < $stages} {incr k} {
+        append text ".nodeset v(load$k)=$half\n"
+    }
     for {set k 0} {$k < $injectors} {incr k} {
         append text [instance $settings Xinjectload$k injector [dict create vss 0 pulse 0 node load$k]]
     }
@@ -453,15 +459,27 @@ proc figure_lines {output} {
     return $figures
 }
 
-# correction curve at the preset, from the injection's own bench procedure
-proc model_correction {settings found} {
-    if {[info procs correction_curve] eq ""} {
-        set script [file join $::root bench correction.tcl]
-        if {![file exists $script]} { fail "missing $script for the correction curve" }
-        # at global level, where its settings live
-        uplevel #0 [list source $script]
+# correction curve at the preset, from the injection's own bench run as a child process
+# in its own folder, so that its two long decks run beside the noise and tuning decks
+proc start_correction {settings found} {
+    set script [file join $::root bench correction.tcl]
+    if {![file exists $script]} { fail "missing $script for the correction curve" }
+    set dir [file join [dict get $settings dir] correction]
+    file mkdir $dir
+    set log [file join $dir command.log]
+    set preset [list [dict get $settings corner] [dict get $found range] [dict get $found band] [dict get $found code]]
+    set channel [open "|env SIGNOFF_DIR=$dir SIGNOFF_NETLIST=[dict get $settings netlist] tclsh $script $preset >& $log" w]
+    return [list $channel $dir $log]
+}
+
+proc finish_correction {job} {
+    lassign $job channel dir log
+    if {[catch {close $channel} message]} {
+        puts stderr [read_text $log]
+        fail "correction curve: $message, see $log"
     }
-    set correction [correction_curve $settings $found]
+    puts [string trim [read_text $log]]
+    set correction [file join $dir correction.json]
     if {![file exists $correction]} { fail "no correction curve at $correction" }
     return $correction
 }
@@ -486,10 +504,12 @@ proc model_steps {settings {mode model}} {
     puts "preset_band = $band"
     puts "preset_code = $code"
 
-    # the loop bench compares its step response with the curve's, and needs no noise
+    set correction_job [start_correction $settings $found]
+
+    # the loop bench compares its step response with the curve's, and needs no noise. It
+    # waits for the curve itself
     if {$mode eq "loop"} {
-        set correction [model_correction $settings $found]
-        return [dict create range $range band $band code $code correction $correction]
+        return [dict create range $range band $band code $code correction_job $correction_job]
     }
 
     # bias start-up and operating point
@@ -542,7 +562,7 @@ proc model_steps {settings {mode model}} {
 
     # tuning table of every range and band, and the correction curve at the preset
     set tuning [tuning_table $settings $range $band]
-    set correction [model_correction $settings $found]
+    set correction [finish_correction $correction_job]
 
     set output [python_measure nukilcm.jitter report {*}$noise --correction $correction \
         --tuning $tuning --preset $range $band $code --spectrum $dir/spectrum.txt]
@@ -551,10 +571,20 @@ proc model_steps {settings {mode model}} {
     set figures [figure_lines $output]
 
     # cold start with the real logic around the fitted table and curve
-    set lock [python_measure nukilcm.coldstart --tuning $tuning --correction $correction --ratio $ratio --seed $seed]
+    # a loop that never locks is a result, which the cold start row reads as no value: the
+    # model exits 1 and prints lock_us = inf, and the bench goes on to its other figures
+    set status [catch {exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m nukilcm.coldstart \
+        --tuning $tuning --correction $correction --ratio $ratio --seed $seed} lock]
+    set unlocked [expr {$status && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 1
+        && [regexp -line {^lock_us = inf$} $lock]}]
+    if {$status && !$unlocked} {
+        puts stderr $lock
+        exit 1
+    }
     if {![regexp -line {^lock_us = (\S+)$} $lock -> lock_us] || ![string is double -strict $lock_us]} {
         fail "cold start printed no lock_us"
     }
+    if {$unlocked} { puts "cold start: no lock within the model's 40 us" }
     puts "lock_us = $lock_us"
 
     foreach name {beta_late beta_early bw_mhz} {

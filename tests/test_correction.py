@@ -276,3 +276,26 @@ def test_one_record_of_both_steps():
     assert curve["beta_late"] == pytest.approx(0.35, abs=0.01)
     assert curve["beta_early"] == pytest.approx(0.30, abs=0.01)
     assert min(curve["offset_ps"]) < -90 and max(curve["offset_ps"]) > 90
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tap_delay_of_the_periods_near_zero(reverse):
+    offset = np.array([-40e-12, -3e-12, 2e-12, 5e-12, 30e-12])
+    phase = np.zeros(5)
+    tap_phase = np.array([30e-12, 16e-12, 17e-12, 18e-12, 40e-12])
+    if reverse:
+        offset, phase, tap_phase = offset[::-1], phase[::-1], tap_phase[::-1]
+    assert correction.tap_delay(offset, tap_phase, phase) == pytest.approx(17e-12)
+
+
+def test_tap_delay_of_a_weak_injector_takes_the_two_nearest():
+    # no period within 10 ps of zero, the two nearest are -14 and +21 ps
+    offset = np.array([-40e-12, -14e-12, 21e-12, 35e-12])
+    phase = np.full(4, 5e-12)
+    tap_phase = phase + np.array([20e-12, 16e-12, 18e-12, 30e-12])
+    assert correction.tap_delay(offset, tap_phase, phase) == pytest.approx(17e-12)
+
+
+def test_tap_delay_needs_two_periods():
+    with pytest.raises(MeasurementError):
+        correction.tap_delay(np.array([1e-12]), np.array([17e-12]), np.array([0.0]))

@@ -79,6 +79,35 @@ def test_step_beyond_the_curve_fails(tmp_path):
         injection.phase_step(curve, 0.0, 20e-12)
 
 
+@pytest.mark.parametrize("late, early", [(0.12, 0.08), (0.08, 0.12)])
+def test_step_off_a_short_curve_takes_the_side_slope(tmp_path, late, early):
+    # a weak injector's record reaches 15 ps, short of the 20 ps step
+    curve = injection.read_curve(write_curve(tmp_path, beta_late=late, beta_early=early, reach=15.0))
+    _, later_reference, on_curve = injection.step_response_beta(curve, 0.0, 20e-12)
+    assert (later_reference, on_curve) == (early, False)
+    _, earlier_reference, on_curve = injection.step_response_beta(curve, 0.0, -20e-12)
+    assert (earlier_reference, on_curve) == (late, False)
+
+
+def test_step_on_the_curve_is_iterated(tmp_path):
+    # the curve's stated slopes differ from its points, so an iterated beta shows
+    data = curve_data(beta_late=0.3, beta_early=0.3)
+    data["beta_late"], data["beta_early"] = 0.9, 0.9
+    path = tmp_path / "correction.json"
+    path.write_text(json.dumps(data))
+    curve = injection.read_curve(path)
+    for step in (20e-12, -20e-12):
+        rest, beta, on_curve = injection.step_response_beta(curve, 0.0, step)
+        assert on_curve
+        assert beta == pytest.approx(0.3, rel=1e-9)
+
+
+def test_step_from_a_rest_outside_the_hold_range_fails(tmp_path):
+    curve = injection.read_curve(write_curve(tmp_path, reach=15.0))
+    with pytest.raises(MeasurementError):
+        injection.step_response_beta(curve, -0.01, 20e-12)
+
+
 @pytest.mark.parametrize("first, second", [(12e6, 17e6), (17e6, 12e6)])
 def test_worse_bandwidth_in_both_orders(first, second):
     name, value = injection.worse_bandwidth({"early": first, "late": second})

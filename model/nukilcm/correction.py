@@ -235,6 +235,20 @@ def slope_through_zero(offset, correction, span):
     return float(np.sum(x * c) / np.sum(x * x))
 
 
+def tap_delay(offset, tap_phase, phase, span=10e-12):
+    """Median delay from the ring node to the detector's tap over the periods within
+    span of zero offset. A weak injector never brings the ring that near in the
+    record, and then the two periods nearest zero serve, since the tap's delay
+    hardly moves with the offset."""
+    if len(offset) < 2:
+        raise MeasurementError("fewer than two periods near the zero-error point")
+    near = np.abs(offset) < span
+    if np.count_nonzero(near) < 2:
+        near = np.zeros(len(offset), dtype=bool)
+        near[np.argsort(np.abs(offset))[:2]] = True
+    return float(np.median(tap_phase[near] - phase[near]))
+
+
 def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, skip=1, made_by=""):
     """Correction curve of the shared contract from records of phase steps of
     both signs at the same codes."""
@@ -260,10 +274,7 @@ def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, s
     tap_phase, phase = tap_phase[order], phase[order]
     early_bit, late_bit = early_bit[order], late_bit[order]
     detector = detector_window(offset, early_bit, late_bit)
-    near = np.abs(offset) < 10e-12
-    if np.count_nonzero(near) < 2:
-        raise MeasurementError("fewer than two periods near the zero-error point")
-    delay = float(np.median(tap_phase[near] - phase[near]))
+    delay = tap_delay(offset, tap_phase, phase)
     # Merge offsets equal to the written precision. Both step decks share their periods
     # before the step, and the contract asks for ascending offsets
     keys, inverse = np.unique(np.round(offset * 1e12, 4), return_inverse=True)

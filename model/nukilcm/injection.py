@@ -25,6 +25,10 @@ BAND_LOW_MHZ = 10.0
 BAND_HIGH_MHZ = 25.0
 
 
+class OutsideCurve(MeasurementError):
+    """An offset beyond the measured ends of the correction curve."""
+
+
 class CorrectionCurve:
     """Correction per reference period against the edge's offset, both in seconds."""
 
@@ -44,7 +48,7 @@ class CorrectionCurve:
 
     def __call__(self, offset):
         if np.any(offset < self.offset[0]) or np.any(offset > self.offset[-1]):
-            raise MeasurementError(f"offset {np.max(np.abs(offset)) * 1e12:.1f} ps lies outside the correction curve")
+            raise OutsideCurve(f"offset {np.max(np.abs(offset)) * 1e12:.1f} ps lies outside the correction curve")
         return np.interp(offset, self.offset, self.correction)
 
 
@@ -123,6 +127,19 @@ def phase_step(curve, error, step, periods=12):
         offset = offsets[-1]
         offsets.append(offset - float(curve(offset)) - error * curve.reference_period)
     return rest, np.array(offsets)
+
+
+def step_response_beta(curve, error, step):
+    """Rest point, beta of a reference phase step iterated on the curve from that
+    rest, and whether the step stayed on the curve. A step that leaves the
+    measured curve, as a weak injector's short record allows, takes the curve's
+    slope through zero on the side that the edge moves to."""
+    rest = rest_point(curve, error)
+    try:
+        _, trace = phase_step(curve, error, step)
+    except OutsideCurve:
+        return rest, (curve.beta_early if step > 0 else curve.beta_late), False
+    return rest, step_beta(trace), True
 
 
 def step_beta(offsets, count=6):

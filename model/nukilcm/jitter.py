@@ -232,9 +232,12 @@ def locked(options, offsets, total, carrier, spectra):
     error = carrier / CARRIER - 1
     betas = {}
     rests = {}
+    on_curve = {}
     for name, step in (("early", STEP), ("late", -STEP)):
-        rests[name], trace = injection.phase_step(curve, error, step)
-        betas[name] = injection.step_beta(trace)
+        rests[name], betas[name], on_curve[name] = injection.step_response_beta(curve, error, step)
+        if not on_curve[name]:
+            print(f"jitter: the {name} step leaves the measured curve, so its beta is the curve's slope through zero",
+                  file=sys.stderr)
     bandwidths = {name: injection.bandwidth(beta, reference) for name, beta in betas.items()}
     _, worse_bandwidth = injection.worse_bandwidth(bandwidths)
 
@@ -250,6 +253,7 @@ def locked(options, offsets, total, carrier, spectra):
         "beta_late": betas["late"],
         "bw_early_mhz": bandwidths["early"] / 1e6,
         "bw_late_mhz": bandwidths["late"] / 1e6,
+        "steps_on_curve": int(all(on_curve.values())),
         "curve_beta_early": curve.beta_early,
         "curve_beta_late": curve.beta_late,
         "hold_early_pct": 100 * curve.hold_early / curve.reference_period,

@@ -28,7 +28,7 @@ ngspice writes a noise line for every device in the deck, whether it is on, off 
 
 ## Bench
 
-`tclsh bench/model.tcl` is the `model` bench, and `tclsh bench/model.tcl loop` runs the same steps and then `loop_bench $settings $figures` from `bench/loop.tcl`. The figures dict holds `beta_late`, `beta_early`, `bw_mhz`, `range`, `band`, `code`, `correction` (the curve's path), `step_ps`, `lock_us` and `rj_ps`. Decks run two at a time, one thread each, in the bench's run folder.
+`tclsh bench/model.tcl` is the `model` bench, and `tclsh bench/model.tcl loop` runs the same steps and then `loop_bench $settings $figures` from `bench/loop.tcl`. The figures dict holds `beta_late`, `beta_early`, `bw_mhz`, `range`, `band`, `code`, `correction` (the curve's path), `step_ps`, `lock_us` and `rj_ps`. Decks run two at a time, one thread each, in the bench's run folder. The correction curve runs beside them as a child process, `tclsh bench/correction.tcl CORNER RANGE BAND CODE` in the folder `correction/`, started once the preset is known and awaited when the model needs the curve, so a run has up to three ngspice processes at once. The loop bench starts it the same way and waits for it at once.
 
 The bench first writes `cells_frozen.spice`, one copy of the supplied netlist with every file it includes, and reads each cell once. Every deck of the run, the tuning and correction decks included, uses that copy, so the cells cannot change between the kicked ring and the noise decks while the cells under `cells/` are being edited.
 
@@ -42,9 +42,9 @@ The bench first writes `cells_frozen.spice`, one copy of the supplied netlist wi
 | bias points | `points.sp`: one stage, flattened, each kicked node held by its own sensed source at the transient's voltages at 48 phases, `.noise` at each sensed node and AC from each starving gate | each device's noise, the gates' admittance |
 | bias noise | `bias_noise.sp`: bias and idac with their still loads, `.noise` of the weighted node | bias and DAC noise as rate densities |
 | tuning | `tune_ring`: code 32 of every range and band, codes 0 and 63 on bands 0, 7 and the preset band at the preset range and on bands 0 and 7 of every range, two check runs | `tuning.json` of the shared contract, end codes fitted |
-| correction | `correction_curve` of `bench/correction.tcl` at the preset | correction-curve JSON |
+| correction | `correction_curve` of `bench/correction.tcl` at the preset, beside the steps from the bias start-up to the tuning | `correction/correction.json` |
 | model | `nukilcm.jitter` | the figures below |
-| cold start | `python3 -m nukilcm.coldstart` on the table and the curve, seed 1, ratio 16 | `lock_us` |
+| cold start | `python3 -m nukilcm.coldstart` on the table and the curve, seed 1, ratio 16 | `lock_us`, printed as inf when the logic finds no lock within 40 µs, which the cold start row reads as no value while the bench goes on |
 
 The peak currents of equation 1 of the reference paper are measured on a bench-only variant of `ring_stage` with a 0 V source between the output and each polarity's devices, read as the mean current between 80 and 20 % of the swing on each transition. Every deck is built from the netlist that sign-off supplies, with ports connected by name, so the bench follows the cells as they change.
 
@@ -222,6 +222,10 @@ On the last cells the `model` bench ran end to end at tt and gave `rj_ps` 2.84 p
 **Ring preset from node voltages alone.** With `uic` and the bias at its operating point, the stage's inner nodes started discharged, vsp jumped above the supply and the ring took 8 ns to reach its frequency. Fix: the operating point holds the ring nodes through `.ic` and finds every other node.
 
 **Pulse generator in a discharged start.** The bias start-up transient stopped with a time step too small at the end of the supply ramp with the pulse generator in the deck. Fix: still copies of its replica stages load vsn and vsp in its place.
+
+**A loop that never locked stopped the bench.** With the planted quarter-size injector, the sign-off run's fault check found every model run exited with 1 and printed no bandwidth. The curve had been read (beta 0.10 and 0.11, about 4.2 MHz at tt), but the cold start found no lock within 40 µs, the model exited with 1, and the bench stopped there. Fix: the bench takes exit 1 with `lock_us = inf` from the cold start as a result, prints it, and goes on, so the cold start row shows no value and the bandwidth row its figure.
+
+**Weak injector at ff and a singular bias deck.** With the same fault at ff the bias deck's operating point failed under every stepping at code 15, and once past that the curve's reader stopped, as no period of the record came within 10 ps of zero offset for the tap's delay. The still load stages sit with their inputs at mid-rail, where each has its full gain. Fix: the bias deck guesses each still output at mid-rail by `.nodeset`, which leaves the solution at the preset unchanged (vsn 0.37269 V at ff and code 21 with and without it), and the reader takes the tap's delay from the two periods nearest zero when none lies within 10 ps, since that delay moved by under 1 ps over 95 ps of offset in that record.
 
 ## Not run
 

@@ -39,7 +39,7 @@ Findings on the plan
      - Keeping whichever bracketing band the search ends on strands the DAC at an end stop.
      - blocks cold start
      - The nearer band is kept, CODE is retried in the other band, and an end stop in TRACK hops bands.
-     - ``logic`` bench: the tables shifted in eighths of a band step lock with cal_fail low at each ratio and corner, a target outside every band and range raises cal_fail, and a CODE end stop is retried in the other band. The 2 % drift over 100 us holds lock at five of six ratio and sign pairs. At ratio 18 going slow the code reaches an end stop, and the hop clears lock as S4 requires (listed miss).
+     - ``logic`` bench: the tables shifted in eighths of a band step lock with cal_fail low at each ratio and corner, a target outside every band and range raises cal_fail, and a CODE end stop is retried in the other band. The 2 % drift over 100 us holds lock at every ratio and sign on the measured tables of the cells as built. On the tt table of the cells before the bias and DAC filters, kept as a case input, the code at ratio 18 going slow reaches an end stop, and the hop clears lock as S4 requires (listed miss).
    * - R6
      - Lock survives a ratio write and a missing reference.
      - blocks logic bench
@@ -174,7 +174,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - With every lol restarting the sequencer, every hop restarts at BIAS and inj_off restarts a search, and a hop estimated from a 256-cycle count lands outside a 0.4 % hold range.
      - blocks logic_bench, degrades drift tracking
      - A hop keeps its own sequence with one 1,024-cycle count and restarts the sequencer only without a clean window within 512 cycles. inj_off and override freeze the codes and restart nothing.
-     - ``logic`` bench cases for a hop at the hold range's edge, drift through a band edge at each ratio, a failed hop, inj_off and override while locked. The band-edge case at ratio 16 restarts once on the measured tt table and is a listed miss.
+     - ``logic`` bench cases for a hop at the hold range's edge, drift through a band edge at each ratio, a failed hop, inj_off and override while locked. Every case passes on the measured tables of the cells as built. The band-edge case at ratio 16 restarts once on the tt table of the cells before the bias and DAC filters, kept as a case input, and is a listed miss.
    * - V5
      - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
      - blocks the 30-minute CI aim

@@ -301,9 +301,17 @@ def case_supply_step(sign):
                   f"{monitor.false_lock}")
 
 
-def case_drift(ratio, size):
+def earlier_cells():
+    """Table and curve at tt of the cells before the bias and DAC filters, kept as case
+    inputs because two cases failed on them and pass on the present cells' table."""
+    folder = ROOT / "tests" / "cases"
+    return (TuningTable.from_json(folder / "tuning_tt_earlier_cells.json"),
+            CorrectionCurve.from_json(folder / "correction_tt_earlier_cells.json"))
+
+
+def case_drift(ratio, size, earlier=False):
     """Drift after lock over 100 us: lock holds, the sequencer never returns to BAND."""
-    loop, monitor = locked_loop(ratio)
+    loop, monitor = locked_loop(ratio, *(earlier_cells() if earlier else ()))
     monitor.run(300)
     code_before = loop.outputs.code
     loop.ring.frequency_scale = ramp(loop.ring.time, 100e-6, size)
@@ -312,7 +320,7 @@ def case_drift(ratio, size):
     monitor.run(cycles(110))
     passed = (not monitor.lock_falls and "BAND" not in monitor.states and loop.outputs.lock
               and not monitor.false_lock)
-    return result(f"drift_{ratio}_{size * 100:+.0f}pct_100us", passed,
+    return result(f"drift_{ratio}_{size * 100:+.0f}pct_100us{'_earlier_cells' if earlier else ''}", passed,
                   f"code {code_before} to {loop.outputs.code}, lock falls {len(monitor.lock_falls)}, "
                   f"states {sorted(monitor.states)}, false lock cycles {monitor.false_lock}")
 
@@ -474,9 +482,9 @@ def case_hop_hold_edge():
                   f"cycles after the hop, states {sorted(monitor.states)}")
 
 
-def case_drift_band_edge(ratio):
+def case_drift_band_edge(ratio, earlier=False):
     """Drift through a band edge: hop, lol during it, relock, no restart."""
-    loop, monitor = locked_loop(ratio)
+    loop, monitor = locked_loop(ratio, *(earlier_cells() if earlier else ()))
     monitor.run(300)
     band = loop.outputs.band
     code = loop.outputs.code
@@ -488,7 +496,7 @@ def case_drift_band_edge(ratio):
     hops = len(monitor.lol_rises)
     passed = (loop.outputs.band != band and hops >= 1 and "BIAS" not in monitor.states
               and loop.outputs.lock and not monitor.false_lock)
-    return result(f"drift_band_edge_{ratio}", passed,
+    return result(f"drift_band_edge_{ratio}{'_earlier_cells' if earlier else ''}", passed,
                   f"8 % over 300 us, band {band} to {loop.outputs.band}, code {code} to {loop.outputs.code}, "
                   f"lol rises {hops}, states {sorted(monitor.states)}, locked at the end {loop.outputs.lock}")
 
@@ -596,6 +604,7 @@ def cases(stride):
                ("reference_stop", ()), ("inj_off", ()), ("override", ()), ("hop_hold_edge", ()),
                ("code_retry", (False,)), ("code_retry", (True,)), ("hop_fails", ()), ("beat_within_count", ())]
     listed += [("drift_band_edge", (ratio,)) for ratio in RATIOS]
+    listed += [("drift", (18, -0.02, True)), ("drift_band_edge", (16, True))]
     return listed
 
 

@@ -72,7 +72,7 @@ Setting inj_off or override moves the sequencer to HOLD with the filter off and 
 
 `tclsh bench/logic.tcl` (`make logic`) runs the Icarus reset test and every case two at a time, prints a line a case and then `failures` (cases failed) and `unknown_outputs` (output bits unknown during and after reset). A case that raises, or a missing summary, exits 1. The reset test drives every input unknown during reset, then reads every register for 400 cycles with the divider started late.
 
-Until the ring's measured tables and the injection's measured curves are placed in `tests/cases/` as `tuning_tt.json` and `correction_tt.json` (and `_ss`, `_ff`), the bench uses plan tables and a synthetic curve, and each case line says which. The corner plan tables take the plan's spread at band 3, code 32 of 17 % either way and its LSB bounds.
+The bench reads the ring's measured tables and the injection's measured curves from `tests/cases/` as `tuning_tt.json` and `correction_tt.json` (and `_ss`, `_ff`). Where one is missing it uses a plan table or a synthetic curve, and each case line says which. The corner plan tables take the plan's spread at band 3, code 32 of 17 % either way and its LSB bounds.
 
 | corner | band 3, code 32 at range 1 | band step | DAC span (LSB) |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The synthetic curve has beta 0.35, a hold range of 0.5 %, `tdz` 15 ps and a wind
 
 ## Results
 
-From `tclsh bench/logic.tcl` on the plan tables and the synthetic curve, 16 s on 2 cores. Every case also fails on a false lock, a lock that rises while the ring is not held within the hold range or outlives two windows after it lost hold.
+From `tclsh bench/logic.tcl` on the plan tables and the synthetic curve, 16 s on 2 cores, before the measured tables were placed. Every case also fails on a false lock, a lock that rises while the ring is not held within the hold range or outlives two windows after it lost hold.
 
 | case | result | figures |
 |---|---|---|
@@ -115,10 +115,32 @@ A retry of CODE adds about 2,370 cycles, so a start-up that needs it locks at ab
 
 With `tests/faults/ftl_direction.patch` applied to a copy, the bench reports 21 failures.
 
+### Measured tables and curves
+
+`tests/cases/` holds the tuning tables that `make logic-tables` wrote from the `ring` bench at tt, ss and ff, and the correction curves that the `model` bench wrote at each corner (its `correction/correction.json`), all on the cells as built. `tclsh bench/logic.tcl` on them gave failures 0, two listed misses and 0 unknown outputs, in 13 s on 2 cores. Every case of the table above passed with these figures changed.
+
+| case | figures on the measured tables |
+|---|---|
+| target across a band step, each ratio and corner (60, 53 and 67 targets) | worst code 1 LSB from the nearest, lock 17.23 to 17.24 us |
+| 1 % step in 100 ns during TRACK | `lol` after 227 cycles going fast and 491 going slow, relock 18.15 and 19.20 us |
+| 2 % drift over 100 us, each ratio, both signs | all pass, calibration leaves codes 34, 32 and 14 |
+| drift of 8 % over 300 us through a band edge, each ratio | one hop, locked at the end, no restart |
+
+On these tables calibration leaves codes at least 14 LSB from an end stop, so the 2 % drift no longer reaches one. The hazard stays, and two cases keep the tt table and curve of the cells before the bias and DAC filters (`tuning_tt_earlier_cells.json`, `correction_tt_earlier_cells.json`), on which they failed and still fail. They are listed misses.
+
+| listed miss | figures |
+|---|---|
+| 2 % drift at ratio 18 going slow, earlier cells | code 51 reaches its end stop, the hop clears lock as its rule requires |
+| 8 % drift through a band edge at ratio 16, earlier cells | the hop from band 4 to 3 finds no clean TRACK window within 512 cycles, and the sequencer restarts at BIAS and relocks |
+
+The second miss also failed with the synthetic curve on that table, so its cause lies in the table's band 3 around the landing code, and it is not yet found. On the present tt table scaled by 1.005 to 1.015 the same drift hops from band 4 to 3 and passes.
+
+With `tests/faults/ftl_direction.patch` applied to a copy, the bench on the measured tables reports 29 failures.
+
 ## Failures met
 
 **Lock cleared a cycle late on inj_off.** The lock detector cleared `lock` only when the sequencer left TRACK, one edge after the sequencer saw the CTRL write, so `lock` fell three edges after the write. The lock detector now clears it on inj_off or override directly.
 
 ## Not run
 
-The bench has not been run on measured tuning tables or measured correction curves. The logic has not been through the flow, and only the tracking filter has run inside ngspice.
+The logic has not been through the flow, and only the tracking filter has run inside ngspice.

@@ -238,4 +238,4 @@ The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and t
 
 ## Generated files
 
-`tests/cases/correction_tt.json`, `correction_ss.json` and `correction_ff.json` are written by `python3 -m nukilcm.correction` inside `correction_curve`, from the full-circuit runs in the first results table. The logic bench, `tclsh bench/logic.tcl`, reads them and gave failures 0 with its two listed misses and unknown outputs 0. Their `made_by` names the command and its records. They are copies of bench output, not hand edits, and are rewritten whenever the cells change.
+`tests/cases/correction_tt.json`, `correction_ss.json` and `correction_ff.json` are written by `python3 -m nukilcm.correction` inside `correction_curve`, copied from the `model` bench's runs through `signoff sim` on the cells as built. The logic bench, `tclsh bench/logic.tcl`, reads them and gave failures 0 with its two listed misses and unknown outputs 0. `correction_tt_earlier_cells.json` is the tt curve of the cells before the bias and DAC filters, kept for two logic cases (logic notes). Their `made_by` names the command and its records. They are copies of bench output, not hand edits, and are rewritten whenever the cells change.

@@ -49,12 +49,12 @@ Findings on the plan
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
      - The transistor loop starts from preset codes and voltages for 48 reference periods.
-     - Bench times of the sign-off run in the README. A whole run takes well over an hour on 8 cores, over the 30 minutes aimed at.
+     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 88 minutes on 8 cores, the rows 59 and the faults 28, against the 30 minutes aimed at.
    * - R8
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
      - degrades the power margin
      - The target is -78 dBc/Hz at 1 MHz at the worst corner.
-     - ``model`` bench: L(1 MHz) free-running -75.7, -78.6 and -74.9 dBc/Hz at tt, ss and ff (ff from ``signoff sim`` of the bench), still set by the bias and DAC (D5), so the -78 dBc/Hz target is met at ss only. The jitter row it serves is met (D5). A pytest case checks the integrator against a known 1/f^2 spectrum.
+     - ``model`` bench: L(1 MHz) free-running -75.7, -78.6 and -74.9 dBc/Hz at tt, ss and ff (sign-off run), still set by the bias and DAC (D5), so the -78 dBc/Hz target is met at ss only. The jitter row it serves is met (D5). A pytest case checks the integrator against a known 1/f^2 spectrum.
    * - R9
      - An inverting output buffer gives each phase a falling ring edge.
      - departs from the specification
@@ -178,8 +178,8 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
    * - V5
      - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
      - blocks the 30-minute CI aim
-     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 32 periods, the main run 48, the loop bench leaves out the model's noise steps, a bench's decks run side by side, and the sign-off configuration starts the loop bench at every corner first.
-     - Bench times of the sign-off run in the README. A whole run takes well over an hour on 8 cores, over the 30 minutes aimed at, and the two-run form of the loop is not built.
+     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 32 periods, the main run 48, the loop bench leaves out the model's noise steps, a bench's decks run side by side, the correction curve runs beside the model bench's noise decks and the loop bench's code runs, and the sign-off configuration starts the loop bench at every corner first.
+     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 88 minutes on 8 cores, the rows 59 and the faults 28, against the 30 minutes aimed at, and the two-run form of the loop is not built. The ff correction decks under ``uic`` are the largest part, and an operating point that holds the divider and the reference solves at ff and halves them (pulse generator notes), not yet used by the benches.
 
 Changes to the plan
 -------------------

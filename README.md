@@ -38,8 +38,6 @@ Figures come from the sign-off run of `.ci/run` on a clean clone, on schematic t
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
 | supply-induced jitter, phase spacing, logic flow | | not built | | | |
 
-The `model` bench's figures at ff (jitter, bandwidth, cold start and L(1 MHz)) come from a `signoff sim` run of that bench on the same cells, as the sign-off run's ff `model` bench passed its time-out. The correction curve's figures at ff are the same curve's, printed by the sign-off run's `loop` bench.
-
 Beside the rows, the same runs print the following figures.
 
 | figure | tt | ss | ff | run |
@@ -64,7 +62,7 @@ The blocks were also measured on their own, outside sign-off, with the benches u
 
 The transistor loop simulates 48 reference periods from the held code nearest the target, with reference steps of +20 ps at period 16 and -20 ps at period 28, and judges lock on the last ten. Two more runs of 32 periods hold the highest and lowest codes that the correction curve places inside the detector's window. The spur row takes the worse of the main run's own spur and that of each resting run whose detector reads one way in fewer than 24 of 32 periods, the tracking filter's threshold, since a code that reads more often is one that tracking steps away from. Each deck runs with 2 ps steps, and a deck that stops with "timestep too small" starts again with 1.5 ps and then 1 ps steps, which the ff corner needs (loop notes). The step each deck finished with is printed beside the figures.
 
-In the last sign-off run of `.ci/run` on 8 cores from a clean clone, all benches started together, and their wall times under that load were 11 minutes for each `ring` corner, 22 to 23 for the `model` bench at tt and ss, 36 to 37 for the `loop` bench at tt and ss, 57 for the `loop` bench at ff and under a minute of CPU for `logic`. The `model` bench at ff passed its 40-minute time-out in that run and printed no figures, so its time-out is now 90 minutes, and a correction deck under `uic` no longer spends its first attempt on 2 ps steps. Its ff figures above come from a `signoff sim` run of the `model` bench on the same cells. The rows take about an hour of wall time, and the two planted faults add a rerun of the `model` bench at every corner and of the `logic` bench, so a whole run takes well over the 30 minutes aimed at for CI. The ff decks, which start under `uic` and wait 60 ns for the bias filter's kick to die away, and the correction curve, which both the `model` and `loop` benches run, are most of it, and the two-run form of the loop is not built.
+In the last sign-off run of `.ci/run` on 8 cores from a clean clone, all benches started together, and their wall times under that load were 15 to 16 minutes for each `ring` corner, 22 for the `model` bench at tt and ss and 36 at ff, 41 to 42 for the `loop` bench at tt and ss, 59 for the `loop` bench at ff and under a minute for `logic`. The rows took 59 minutes. The two planted faults add a rerun of the `model` bench at every corner and of the `logic` bench, which took 28 minutes, and the whole `.ci/run` took 88 minutes, three times the 30 minutes aimed at for CI. The correction curve now runs beside the `model` bench's noise decks, which took the `model` bench at tt from 16 to 12 minutes in runs through `signoff sim` with little else on the machine. The ff correction decks, which start under `uic` and wait 56 ns for the bias filter's kick to die away, are the largest part left: the `loop` bench at ff spent 24 of its 59 minutes on them. Holding the divider and the reference through the operating point solves it at ff and halves that time (pulse generator notes, Open problems), but the benches do not use it yet. The two-run form of the loop is not built.
 
 ## Running it
 

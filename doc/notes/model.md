@@ -225,8 +225,8 @@ On the last cells the `model` bench ran end to end at tt and gave `rj_ps` 2.84 p
 
 **A loop that never locked stopped the bench.** With the planted quarter-size injector, the sign-off run's fault check found every model run exited with 1 and printed no bandwidth. The curve had been read (beta 0.10 and 0.11, about 4.2 MHz at tt), but the cold start found no lock within 40 µs, the model exited with 1, and the bench stopped there. Fix: the bench takes exit 1 with `lock_us = inf` from the cold start as a result, prints it, and goes on, so the cold start row shows no value and the bandwidth row its figure.
 
-**Weak injector at ff and a singular bias deck.** With the same fault at ff the bias deck's operating point failed under every stepping at code 15, and once past that the curve's reader stopped, as no period of the record came within 10 ps of zero offset for the tap's delay. The still load stages sit with their inputs at mid-rail, where each has its full gain. Fix: the bias deck guesses each still output at mid-rail by `.nodeset`, which leaves the solution at the preset unchanged (vsn 0.37269 V at ff and code 21 with and without it), and the reader takes the tap's delay from the two periods nearest zero when none lies within 10 ps, since that delay moved by under 1 ps over 95 ps of offset in that record.
+**Weak injector at ff and a singular bias deck.** With the same fault at ff the bias deck's operating point failed under every stepping at code 15, and once past that the curve's reader stopped, as no period of the record came within 10 ps of zero offset for the tap's delay. The still load stages sit with their inputs at mid-rail, where each has its full gain. Fix: the bias deck guesses each still output at mid-rail by `.nodeset`, which leaves the solution at the preset unchanged (vsn 0.37269 V at ff and code 21 with and without it), and the reader takes the tap's delay from the two periods nearest zero when none lies within 10 ps, since that delay moved by under 1 ps over 95 ps of offset in that record. At ss the model's 20 ps step from the rest point reached -40 ps, past the early record's end at -36 ps, and the step response stopped. Fix: a step that leaves the measured curve takes the curve's slope through zero on its side for beta, says so on stderr, and prints `steps_on_curve = 0`. On the cells as built both steps stay on the curve at every corner, and the figures are unchanged.
 
 ## Not run
 
-tt and ss have run end to end through the bench (runs tt3 and ss2). ff stops in the correction decks on the cells as they stood (run ff1). The bench has not run with the `loop` argument, nor at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built). On the last cells the bench ran end to end at tt and ff through `signoff sim`, and at every corner in the sign-off run.
+On the cells as built the bench ran end to end at tt, ss and ff in the sign-off run, and through `signoff sim` at each corner with the correction curve beside the noise decks, with the same figures. With the quarter-size injector it ran end to end through `signoff sim` at tt and ff and printed 4.16 and 2.52 MHz. At ss that run stopped in the step response before the fix that takes the curve's slope, and the step response of its files with the fix gives 4.54 MHz. The bench has not run at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built). On the last cells the bench ran end to end at tt and ff through `signoff sim`, and at every corner in the sign-off run.

@@ -202,6 +202,8 @@ The ss figures at 1.0 fF are slopes read by hand from the record, since the read
 
 ## Open problems
 
+**Cause of the failed operating point at ff.** The band capacitors' singular plates are not the cause, as the same warnings appear in runs that converge (one stage with its output free, the pulse generator alone at every corner). The ring held by `.ic` stops the divider's clock, and the divider's `half` and its five bits then have no DC path. The divider alone fails its operating point at ff and at every corner at -40 C, and the whole `ilcm` without it still fails at ff until `ref` is held. Holding `half` low, the bits at their reset levels and `ref` low by `.ic` solved the operating point at all 18 ff presets tried (ranges 0 and 3, bands 0, 4 and 7, codes 0, 21 and 63), 4 of them with `noopiter`. At ff with range 3, band 4, code 21 the ring's period is then steady at 249.85 ps from 4 ns on, where under `uic` it runs 244.6 ps at 4 ns and 249.81 ps at 56 ns, and the correction bench through `signoff sim` took 657 s against 1351 s. That curve reads beta 0.359 late and 0.335 early, a late hold of 0.360 % and a window centre at -14.5 ps, against 0.373, 0.322, 0.347 % and -16.2 ps from the deck under `uic`, whose reference was 0.016 % fast of the settled ring. tt and ss with the holds agree with their curves without them to 0.07 ps. The correction deck does not hold these nodes yet, as the `model` and `loop` benches have not run with them, and the figures in this file and the pending list are the deck's under `uic`.
+
 **Window moves with the corner.** On the full circuit the window centre sits -2.2 ps from the tap's edge at tt, +12.2 ps at ss and -15.3 ps at ff (-1.3, +15.2 and -10.9 ps before the gate capacitor). Each clock passes one or two inverters and two `outbuf` copies, the tap one `outbuf`, and those gates slow more at ss and speed up more at ff than the replica stages, whose delay the ring's current sets. The falling ramp also sets where the ring rests against the reference, so the gate capacitor and the 94 nm device moved the rest at each corner by a few picoseconds. Loads on the clock inverters move both clocks but add gate delay of the same kind, so they centre one corner only. The likely fix is clocks with the same gates as the tap's path, one `outbuf` each, with the window set by replica taps and replica loads alone. It was not tried.
 
 **Late hold on the full circuit.** The late side reaches 14 to 15.5 ps a period, a hold of 0.351 % or more at tt, 0.387 % or more at ss and 0.341 % at ff against the plan's 0.45 %, while the early side holds 0.49 % or more. The ideal-source bench gave 0.459 % or more at tt on an earlier `ring_stage` with weaker inverters. A larger starving device raises the peak current and beta together.

@@ -584,7 +584,6 @@ proc model_steps {settings {mode model}} {
     if {![regexp -line {^lock_us = (\S+)$} $lock -> lock_us] || ![string is double -strict $lock_us]} {
         fail "cold start printed no lock_us"
     }
-    if {$unlocked} { puts "cold start: no lock within the model's 40 us" }
     puts "lock_us = $lock_us"
 
     foreach name {beta_late beta_early bw_mhz} {

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ CURVE_KEYS = [
 ]
 BAND_LOW_MHZ = 10.0
 BAND_HIGH_MHZ = 25.0
+TRACKING_FILTER = Path(__file__).resolve().parents[2] / "rtl" / "ilcm_ftl.sv"
 
 
 class OutsideCurve(MeasurementError):
@@ -134,11 +136,10 @@ def step_response_beta(curve, error, step):
     rest, and whether the step stayed on the curve. A step that leaves the
     measured curve, as a weak injector's short record allows, takes the curve's
     slope through zero on the side that the edge moves to."""
-    rest = rest_point(curve, error)
     try:
-        _, trace = phase_step(curve, error, step)
+        rest, trace = phase_step(curve, error, step)
     except OutsideCurve:
-        return rest, (curve.beta_early if step > 0 else curve.beta_late), False
+        return rest_point(curve, error), (curve.beta_early if step > 0 else curve.beta_late), False
     return rest, step_beta(trace), True
 
 
@@ -170,10 +171,31 @@ def worse_bandwidth(values):
     return min(values.items(), key=lambda item: band_margin(item[1]))
 
 
-def ftl_step_probability(margin, sigma, window=32, threshold=24):
+def tracking_filter(path=TRACKING_FILTER):
+    """Window and threshold of the tracking filter, from its RTL parameters: it
+    steps once the early and late reads of a window differ by the threshold."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the tracking filter: {error}") from error
+    values = {}
+    for name in ("WINDOW", "THRESHOLD"):
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if len(found) != 1:
+            raise MeasurementError(f"{path} does not give one value of {name}")
+        values[name] = int(found[0])
+    if not 0 < values["THRESHOLD"] <= values["WINDOW"]:
+        raise MeasurementError(f"{path} gives a threshold of {values['THRESHOLD']} in a window of {values['WINDOW']}")
+    return values["WINDOW"], values["THRESHOLD"]
+
+
+def ftl_step_probability(margin, sigma, window=None, threshold=None):
     """Chance that noise alone steps the tracking filter in one window, when the
     sampled edge rests margin inside the detector's window with rms sigma.
-    Each cycle reads +1 beyond the window, and a sum of threshold steps."""
+    Each cycle reads +1 beyond the window, and a sum of threshold steps. The
+    window and threshold default to the filter's own."""
+    if window is None or threshold is None:
+        window, threshold = tracking_filter()
     if sigma <= 0:
         raise MeasurementError("sampled jitter must be positive")
     if margin <= 0:

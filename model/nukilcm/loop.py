@@ -1,7 +1,5 @@
 import argparse
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 
@@ -18,25 +16,13 @@ from nukilcm.waveform import (
 )
 
 COLUMNS = ["ref", "ph0", "div", "supply", "ring_supply", "early", "late"]
-TRACKING_FILTER = Path(__file__).resolve().parents[2] / "rtl" / "ilcm_ftl.sv"
 
 
-def tracking_share(path=TRACKING_FILTER):
+def tracking_share(path=injection.TRACKING_FILTER):
     """Share of its window in which one side must read before the tracking filter
     steps, THRESHOLD / WINDOW from the filter's parameters."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read the tracking filter: {error}") from error
-    values = {}
-    for name in ("WINDOW", "THRESHOLD"):
-        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if len(found) != 1:
-            raise MeasurementError(f"{path} does not give one value of {name}")
-        values[name] = int(found[0])
-    if not 0 < values["THRESHOLD"] <= values["WINDOW"]:
-        raise MeasurementError(f"{path} gives a threshold of {values['THRESHOLD']} in a window of {values['WINDOW']}")
-    return values["THRESHOLD"] / values["WINDOW"]
+    window, threshold = injection.tracking_filter(path)
+    return threshold / window
 
 
 def step_response(offsets, step_period, count=6):

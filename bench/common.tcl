@@ -46,6 +46,94 @@ Cload4 ph4 0 8f
 "
 }
 
+# rising crossings of half in one column of a wrdata file with vector names
+proc rising_edges {data column half} {
+    set lines [split [string trim [read_text $data]] \n]
+    set index [lsearch -exact [lindex $lines 0] $column]
+    if {$index < 0} { fail "no column $column in $data" }
+    set rises {}
+    set previous ""
+    foreach line [lrange $lines 1 end] {
+        set time [lindex $line 0]
+        set value [lindex $line $index]
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$v0 < $half && $value >= $half} {
+                lappend rises [expr {$t0 + ($half - $v0) * ($time - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $rises
+}
+
+# reference at the pad, rail to rail, each edge 50 ps long and centred on its time, high
+# for half of the 4 ns period
+proc reference_pwl {vdd edges {period 4e-9} {edge_time 50e-12}} {
+    set points "0 0"
+    foreach edge $edges {
+        set rise [expr {$edge - $edge_time / 2}]
+        set fall [expr {$rise + $period / 2}]
+        append points " [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge_time}]] $vdd"
+        append points " [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge_time}]] 0"
+    }
+    return $points
+}
+
+# .ic lines that hold the whole ilcm's operating point: the ring mid-swing, the divider at
+# its reset state with half low, and ref low. The held ring stops the divider's clock and
+# leaves half and the five bits with no DC path, and at ff the whole ilcm solves only
+# with these held
+proc ilcm_holds {vdd} {
+    set text ".ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0\n"
+    append text ".ic v(xilcm.xdivider.half)=0 v(xilcm.xdivider.bit1)=$vdd v(xilcm.xdivider.bit2)=0\n"
+    append text ".ic v(xilcm.xdivider.bit3)=$vdd v(xilcm.xdivider.bit4)=0 v(xilcm.xdivider.bit5)=$vdd\n"
+    append text ".ic v(ref)=0\n"
+    return $text
+}
+
+# operating point options of a whole-ilcm transient, tried in turn: the plain operating
+# point with the deck's holds, noopiter and gminsteps=50 on the .options line, and last
+# uic with the supplies preset
+set operating_point_options {"" noopiter gminsteps=50 uic}
+
+# a deck's text with one operating point option and one largest time step. The deck has
+# a line '.options method=trap' and a line '.tran STEP STOP 0 STEP'
+proc operating_point_variant {deck option step vdd} {
+    set text $deck
+    if {$option eq "uic"} {
+        regsub -line {^(\.tran \S+ \S+ 0 \S+)$} $text "\\1 uic\n.ic v(vdd)=$vdd v(vring)=$vdd" text
+    } elseif {$option ne ""} {
+        set text [string map [list ".options method=trap\n" ".options method=trap $option\n"] $text]
+    }
+    regsub -line {^\.tran \S+ (\S+) 0 \S+} $text ".tran $step \\1 0 $step" text
+    return $text
+}
+
+# the next option and step after a run that did not reach its stop time: a smaller step
+# for a transient that stopped with timestep too small after its first nanosecond, else
+# the next of options from the first step. Empty when every attempt is spent
+proc next_attempt {log option step ladder options} {
+    set body [read_text $log]
+    if {[regexp {imestep too small; time = ([^,\s]+)} $body -> when] && [string is double -strict $when]
+        && $when >= 1e-9} {
+        set next [lsearch -exact $ladder $step]
+        if {$next >= 0 && $next + 1 < [llength $ladder]} {
+            return [list $option [lindex $ladder [expr {$next + 1}]]]
+        }
+    }
+    set next [lsearch -exact $options $option]
+    if {$next < 0 || $next + 1 >= [llength $options]} { return "" }
+    return [list [lindex $options [expr {$next + 1}]] [lindex $ladder 0]]
+}
+
+# 1 when a log echoes 't_end = T' with T at the stop time and the end marker
+proc reached_stop {log stop} {
+    set body [read_text $log]
+    return [expr {[regexp {t_end = (\S+)} $body -> t_end] && [string is double -strict $t_end]
+        && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]}]
+}
+
 # every deck echoes a marker at the end of its control script. ngspice can stop a
 # transient early and still exit 0 and reach the marker, so each bench also checks
 # its measures or the transient's end time
@@ -69,12 +157,22 @@ proc run_ngspice {dir deck} {
     return $log
 }
 
-proc python_measure {module args} {
+# exit status and output of a model module. A crash, or an exit status not in accepted,
+# ends the bench with exit 1
+proc python_status {accepted module args} {
+    set status 0
     if {[catch {exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m $module {*}$args} output]} {
-        puts stderr $output
-        exit 1
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS" || [lindex $::errorCode 2] ni $accepted} {
+            puts stderr $output
+            exit 1
+        }
+        set status [lindex $::errorCode 2]
     }
-    return $output
+    return [list $status $output]
+}
+
+proc python_measure {module args} {
+    return [lindex [python_status {} $module {*}$args] 1]
 }
 
 proc level {bit} {

@@ -2,8 +2,6 @@
 # in one deck, sourced after bench/common.tcl
 
 set correction_ratio 16
-set correction_reference_period 4e-9
-set correction_edge_time 50e-12
 set correction_max_step 2p
 set correction_step_ladder {2p 1.5p 1p}
 # periods before the steps, after the late step and after the early step, and the step in
@@ -31,17 +29,6 @@ set correction_first_after 6e-9
 set correction_uic_free_from 56e-9
 set correction_uic_first_after 60e-9
 
-proc correction_pwl {vdd edges} {
-    set points "0 0"
-    foreach edge $edges {
-        set rise [expr {$edge - $::correction_edge_time / 2}]
-        set fall [expr {$rise + $::correction_reference_period / 2}]
-        append points " [format %.6e $rise] 0 [format %.6e [expr {$rise + $::correction_edge_time}]] $vdd"
-        append points " [format %.6e $fall] $vdd [format %.6e [expr {$fall + $::correction_edge_time}]] 0"
-    }
-    return $points
-}
-
 # the ilcm with codes and range from sources, injection on and the divider held in reset
 proc correction_deck {settings preset bias title points stop vectors data} {
     set vdd [dict get $settings vdd]
@@ -57,7 +44,7 @@ proc correction_deck {settings preset bias title points stop vectors data} {
     append deck "\n* operating point solved with the ring held mid-swing and the bias and dac at\n"
     append deck "* their own operating point, not under uic, which leaves the devices' internal nodes\n"
     append deck "* and the filter on vsp, returned to the ring supply, far from it\n"
-    append deck ".ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0\n"
+    append deck [ilcm_holds $vdd]
     append deck $bias
     append deck ".save v(ref) v(early) v(late) v(xilcm.n4) v(xilcm.tap4) v(xilcm.sclk_e) v(xilcm.sclk_l)\n"
     append deck ".options method=trap\n"
@@ -71,40 +58,26 @@ proc correction_deck {settings preset bias title points stop vectors data} {
     return $deck
 }
 
-# a deck run with the operating point options of the tuning decks in turn, and last under
-# uic as the loop bench runs, since the band capacitors' plates leave the operating point
-# singular at ff with the whole ilcm. A run that stops with timestep too small after its
-# first nanosecond is run again with the loop bench's smaller steps first, since at ff the
-# detector's late clock edge stopped 2 ps steps. Returns the option and the step of the
-# first attempt that reached the stop time
-proc correction_run {dir name deck stop vdd {options {"" noopiter gminsteps=50 uic}} {ladder ""}} {
+# a deck run with the operating point options in turn (ilcm_holds). At ff the plain step
+# lands on a false operating point at some presets, and noopiter solves those. A run that
+# stops with timestep too small after its first nanosecond is run again with the loop
+# bench's smaller steps first, since at ff the detector's late clock edge stopped 2 ps
+# steps. Returns the option and the step of the first attempt that reached the stop time
+proc correction_run {dir name deck stop vdd {options ""} {ladder ""}} {
+    if {$options eq ""} { set options $::operating_point_options }
     if {$ladder eq ""} { set ladder $::correction_step_ladder }
-    foreach option $options {
-        foreach step $ladder {
-            set text $deck
-            if {$option eq "uic"} {
-                set tran " 0 $::correction_max_step\n"
-                set text [string map [list $tran " 0 $::correction_max_step uic\n.ic v(vdd)=$vdd v(vring)=$vdd\n"] $deck]
-            } elseif {$option ne ""} {
-                set text [string map [list ".options method=trap\n" ".options method=trap $option\n"] $deck]
-            }
-            regsub -line {^\.tran \S+ (\S+) 0 \S+} $text ".tran $step \\1 0 $step" text
-            write_text [file join $dir $name.sp] $text
-            set log [file join $dir $name.log]
-            catch {exec ngspice -b [file join $dir $name.sp] >& $log}
-            set body [read_text $log]
-            if {[regexp {t_end = (\S+)} $body -> t_end] && [string is double -strict $t_end]
-                && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]} {
-                puts "${name}_step_ps = [string map {p {}} $step]"
-                return [list $option $step]
-            }
-            puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $log"
-            # a stop within the first nanosecond is the operating point's, not the step's
-            if {![regexp {imestep too small; time = ([^,\s]+)} $body -> when] || ![string is double -strict $when]
-                || $when < 1e-9} {
-                break
-            }
+    set attempt [list [lindex $options 0] [lindex $ladder 0]]
+    set log [file join $dir $name.log]
+    while {$attempt ne ""} {
+        lassign $attempt option step
+        write_text [file join $dir $name.sp] [operating_point_variant $deck $option $step $vdd]
+        catch {exec ngspice -b [file join $dir $name.sp] >& $log}
+        if {[reached_stop $log $stop]} {
+            puts "${name}_step_ps = [string map {p {}} $step]"
+            return [list $option $step]
         }
+        puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $log"
+        set attempt [next_attempt $log $option $step $ladder $options]
     }
     fail "$name: every operating point option failed, see $log"
 }
@@ -122,7 +95,7 @@ proc correction_curve {settings preset} {
     set free_from $::correction_free_from
     set first_after $::correction_first_after
     set data [file join $dir correction_free.data]
-    set options {"" noopiter gminsteps=50 uic}
+    set options $::operating_point_options
     while 1 {
         set stop [expr {$first_after + $ring_period + $::correction_rest_lead}]
         lassign [correction_run $dir correction_free \
@@ -133,18 +106,7 @@ proc correction_curve {settings preset} {
         set options uic
     }
     set options [lrange $options [lsearch -exact $options $option] end]
-    set rises {}
-    set previous ""
-    foreach line [lrange [split [string trim [read_text $data]] \n] 1 end] {
-        lassign $line time value
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            if {$v0 < $half && $value >= $half} {
-                lappend rises [expr {$t0 + ($half - $v0) * ($time - $t0) / ($value - $v0)}]
-            }
-        }
-        set previous [list $time $value]
-    }
+    set rises [rising_edges $data n4 $half]
     set first ""
     foreach rise $rises {
         if {$rise - $::correction_rest_lead >= $first_after} {
@@ -187,7 +149,7 @@ proc correction_curve {settings preset} {
         }
         set title "ring [format %.1f [expr {$step * 1e12}]] ps late then early at $corner"
         lassign [correction_run $dir correction_steps \
-            [correction_deck $settings $preset $bias $title [correction_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] \
+            [correction_deck $settings $preset $bias $title [reference_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] \
             $stop $vdd $options $ladder] option used
         set options [lrange $options [lsearch -exact $options $option] end]
         set ladder [lrange $ladder [lsearch -exact $ladder $used] end]
@@ -202,6 +164,18 @@ proc correction_curve {settings preset} {
     }
     puts "correction_step_share = $share"
     puts [string trim $measured]
+
+    # n4's rising edge after the reference edge at the pad, at rest before the step, for
+    # the loop bench's runs that start in lock
+    set rises [rising_edges $data n4 $half]
+    set leads {}
+    foreach edge [lrange $edges 1 [expr {$late_from - 1}]] {
+        foreach rise $rises {
+            if {$rise > $edge} { lappend leads [expr {$rise - $edge}]; break }
+        }
+    }
+    if {[llength $leads] != $late_from - 1} { fail "no rising edge of n4 after every reference edge before the step in $data" }
+    puts "rest_lead_ps = [format %.3f [expr {[tcl::mathop::+ {*}$leads] / [llength $leads] * 1e12}]]"
     return $output
 }
 

@@ -1,64 +1,52 @@
 # closed loop on transistors, sourced by bench/model.tcl after the model steps, whose
 # figures give the preset codes and the running correction curve at this corner
 
+# The two-run form of the architecture (Budgets): the settling from the preset and through
+# the steps is the model's, on the ring's tuning and correction curve fitted at this
+# corner, and the transistor runs start in lock. Two step runs from the held code nearest
+# the target, with the tracking filter in co-simulation, each give one sign's phase-step
+# response, and the highest and lowest held codes rest for 20 periods each.
 set loop_target 4.0e9
 set loop_ratio 16
-set first_edge 1e-9
 set reference_period 4e-9
-set edge_time 50e-12
 # largest time steps, tried in turn on a deck that stops. At ff and -40 C the detector's
 # clock edges take a few ps, and with 2 ps steps some runs stopped with timestep too small
 # at the late clock's edge
 set loop_step_ladder {2p 1.5p 1p}
 
-# main run, and the two resting-code runs, in reference periods
-set main_periods 48
-set loop_steps [list [list up 16 20e-12] [list down 28 -20e-12]]
-# Run the resting codes for 32 periods, so that their last ten begin 88 ns in. Every loop deck
-# starts under uic, which kicks vbn, and at ff the ring's free-running period still
-# drifted by 0.1 % from 40 to 80 ns, which moved a 20-period run's last ten by 13 ps
-set rest_periods 32
-if {[info exists env(LOOP_PERIODS)]} {
-    set main_periods $env(LOOP_PERIODS)
-}
+# first reference edge after the divider leaves reset at 3 ns
+set start_after 3.5e-9
+# step runs: ten reference periods, the reference moving by the step at the fourth edge
+# and staying, and the response read over the six periods after it
+set step_runs [list [list up 20e-12] [list down -20e-12]]
+set step_edge 4
+set step_periods 10
+set rest_periods 20
 
-# reference pwl with phase steps, rail to rail, 40 ps from 10 to 90 percent
-proc reference_points {vdd periods steps} {
-    global first_edge reference_period edge_time
-    set points "0 0"
-    set shift 0.0
+# reference edge times from the first, moved by size from edge step on
+proc loop_edges {first periods {step ""} {size 0.0}} {
+    global reference_period
+    set edges {}
     for {set k 0} {$k <= $periods} {incr k} {
-        foreach step $steps {
-            lassign $step name period size
-            if {$k == $period} {
-                set shift [expr {$shift + $size}]
-            }
-        }
-        set rise [expr {$first_edge + $k * $reference_period + $shift}]
-        set fall [expr {$rise + $reference_period / 2}]
-        append points " [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge_time}]] $vdd"
-        append points " [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge_time}]] 0"
+        set edge [expr {$first + $k * $reference_period}]
+        if {$step ne "" && $k >= $step} { set edge [expr {$edge + $size}] }
+        lappend edges $edge
     }
-    return $points
+    return $edges
 }
 
-proc loop_stop {periods} {
-    global first_edge reference_period
-    return [expr {$first_edge + ($periods + 0.5) * $reference_period}]
-}
-
-# the top level with its loads, ratio 16 and injection on, codes from sources or
-# from the tracking filter
-proc loop_deck {settings name periods steps preset tracking loop_step} {
-    global root
+# the top level with its loads, ratio 16 and injection on, codes from sources or from the
+# tracking filter, with the operating point held as the correction decks hold it
+proc loop_deck {settings name edges preset tracking} {
+    global root reference_period
     set vdd [dict get $settings vdd]
     lassign $preset range band code
-    set stop [loop_stop $periods]
+    set stop [expr {[lindex $edges end] + $reference_period / 2}]
 
     set deck [deck_preamble $settings "closed loop $name at [dict get $settings corner]"]
     append deck ".include $root/cells/ilcm.sp\n"
     append deck "vdd vdd 0 {vdd}\nvring vring 0 {vdd}\n"
-    append deck "vsource source 0 pwl([reference_points $vdd $periods $steps])\n"
+    append deck "vsource source 0 pwl([reference_pwl $vdd $edges])\n"
     append deck "Rsource source ref_pad 100\n"
     append deck [band_sources $band]
     append deck [range_sources $range]
@@ -70,11 +58,12 @@ proc loop_deck {settings name periods steps preset tracking loop_step} {
             fail "missing $vvp: run make first"
         }
         append deck {
-* tracking filter in co-simulation, loaded with the preset at the first edge
+* tracking filter in co-simulation, loaded with the preset at the first reference edge
 vftlreset ftl_rst_n 0 pwl(0 0 0.3n 0 0.32n {vdd})
 vftlenable ftl_enable 0 {vdd}
-vftlload ftl_load 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
 }
+        set release [expr {[lindex $edges 0] + 1e-9}]
+        append deck "vftlload ftl_load 0 pwl(0 {vdd} [format %.6e $release] {vdd} [format %.6e [expr {$release + 20e-12}]] 0)\n"
         append deck [code_sources $code vpreset preset]
         append deck "
 Abridgein \[ref ftl_rst_n ftl_enable early late ftl_load preset5 preset4 preset3 preset2 preset1 preset0\]
@@ -90,34 +79,31 @@ Abridgeout \[dc5 dc4 dc3 dc2 dc1 dc0 dup ddown\] \[d5 d4 d3 d2 d1 d0 up down\] b
         append deck "\n* codes held, as the tracking filter holds them between steps\n"
         append deck [code_sources $code]
     }
-    append deck "
-* ring preset mid-swing, with the phase error that the first edges leave, and the bias
-* and dac at their operating point. Preset the supplies too, because under uic a filter
-* capacitor returned to a supply that starts at zero kicks its gate when the supply rises.
-* Every other node starts discharged.
-.ic v(vdd)=$vdd v(vring)=$vdd
-.ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0
-[bias_point $settings $code xilcm. $range]
-.options method=trap
-.tran $loop_step [format %.6e $stop] 0 $loop_step uic
+    append deck "\n* operating point with the ring mid-swing, the divider at its reset state and the\n"
+    append deck "* bias and dac at their own operating point\n"
+    append deck [ilcm_holds $vdd]
+    append deck [bias_point $settings $code xilcm. $range]
+    append deck ".options method=trap
+.tran 2p [format %.6e $stop] 0 2p
 .control
 run
+let t_end = time\[length(time) - 1\]
+echo \"t_end = \$&t_end\"
 wrdata [dict get $settings dir]/$name.txt v(ref) v(ph0) v(div) i(vdd) i(vring) v(early) v(late)
 echo bench_complete
 .endc
 .end
 "
-    write_text [file join [dict get $settings dir] $name.sp] $deck
-    return $stop
+    return [list $deck $stop]
 }
 
-# decks side by side, each started again with the next smaller step as soon as its transient
-# stops short
+# decks side by side, each started again with the next operating point option or smaller
+# step as soon as it stops short
 proc run_loop_decks {settings specs} {
     global loop_step_ladder loop_running
     set loop_running 0
     foreach spec $specs {
-        start_loop_deck $settings $spec 0
+        start_loop_deck $settings $spec [list [lindex $::operating_point_options 0] [lindex $loop_step_ladder 0]]
     }
     while {$loop_running > 0} {
         vwait loop_running
@@ -125,11 +111,11 @@ proc run_loop_decks {settings specs} {
 }
 
 proc start_loop_deck {settings spec attempt} {
-    global loop_step_ladder loop_running
+    global loop_running
     set dir [dict get $settings dir]
-    set name [lindex $spec 0]
-    set step [lindex $loop_step_ladder $attempt]
-    loop_deck $settings {*}$spec $step
+    lassign $spec name text stop
+    lassign $attempt option step
+    write_text [file join $dir $name.sp] [operating_point_variant $text $option $step [dict get $settings vdd]]
     set log [open [file join $dir $name.log] w]
     set channel [open "|ngspice -b [file join $dir $name.sp] 2>@1" r]
     fconfigure $channel -blocking 0
@@ -142,29 +128,44 @@ proc finish_loop_deck {settings spec attempt channel log_channel} {
     puts -nonewline $log_channel [read $channel]
     if {![eof $channel]} { return }
     fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
+    catch {close $channel}
     close $log_channel
     set dir [dict get $settings dir]
-    set name [lindex $spec 0]
-    set step [lindex $loop_step_ladder $attempt]
+    lassign $spec name text stop
+    lassign $attempt option step
     set log [file join $dir $name.log]
-    if {[string match "*imestep too small*" [read_text $log]]} {
-        file rename -force $log [file join $dir ${name}_$step.log]
-        puts stderr "$name: timestep too small with $step steps, see ${name}_$step.log"
-        if {$attempt + 1 >= [llength $loop_step_ladder]} {
-            fail "$name stopped at every step of $loop_step_ladder"
-        }
-        start_loop_deck $settings $spec [expr {$attempt + 1}]
-    } else {
-        if {$status} { fail "ngspice failed on $name.sp: $message" }
+    if {[reached_stop $log $stop]} {
         check_log $name.sp $log
         puts "${name}_step_ps = [string map {p {}} $step]"
+        if {$option ne ""} { puts "$name: operating point with options '$option'" }
+    } else {
+        set failed [file join $dir ${name}_[string map {= {}} $option]_$step.log]
+        file rename -force $log $failed
+        puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $failed"
+        set next [next_attempt $failed $option $step $loop_step_ladder $::operating_point_options]
+        if {$next eq ""} { fail "$name: every operating point option and step failed" }
+        start_loop_deck $settings $spec $next
     }
     incr loop_running -1
 }
 
+# the first reference edge of a run started in lock at a code: n4's free-running edge from
+# the correction bench's run at the preset, moved to this code's frequency, less the rest
+# lead at zero error and the code's resting offset
+proc lock_start {settings correction lead frequencies preset code} {
+    global start_after
+    set rises [rising_edges [file join [file dirname $correction] correction_free.data] n4 [expr {[dict get $settings vdd] / 2.0}]]
+    set scale [expr {double([dict get $frequencies $code]) / [dict get $frequencies $preset]}]
+    set rest [python_measure nukilcm.loop rest_offset --correction $correction --scale $scale --target $::loop_target]
+    foreach rise $rises {
+        set edge [expr {$rise / $scale - $lead - $rest}]
+        if {$edge >= $start_after} { return $edge }
+    }
+    fail "no free-running edge of n4 after [expr {$start_after * 1e9}] ns in the correction bench's run"
+}
+
 proc loop_bench {settings figures} {
-    global loop_target loop_ratio main_periods rest_periods loop_steps
+    global loop_target loop_ratio rest_periods step_runs step_edge step_periods
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
     foreach key {range band code correction_job} {
@@ -181,36 +182,49 @@ proc loop_bench {settings figures} {
         lappend runs [list $range $band $near]
     }
     set near_log [tune_ring $settings loop_near $runs]
+    set frequencies {}
+    foreach line [split [read_text $near_log] \n] {
+        if {[regexp "^tune $range $band (\\d+) (\\S+)" $line -> near frequency]} { dict set frequencies $near $frequency }
+    }
     set correction [finish_correction [dict get $figures correction_job]]
+    if {![regexp -line {^rest_lead_ps = (\S+)$} [read_text [file join [file dirname $correction] command.log]] -> lead]} {
+        fail "the correction bench printed no rest_lead_ps"
+    }
+    set lead [expr {$lead * 1e-12}]
     set resting [figure_lines [python_measure nukilcm.loop resting $near_log --correction $correction \
         --range $range --band $band --code $code --target $loop_target]]
     foreach key {rest_high rest_low rest_nearest rest_nearest_error_pct preset_error_pct} {
         if {![dict exists $resting $key]} { fail "no $key for the resting-code runs" }
         puts "$key = [dict get $resting $key]"
     }
+    set nearest [dict get $resting rest_nearest]
     set high [dict get $resting rest_high]
     set low [dict get $resting rest_low]
 
-    # main run from the held code nearest the target, so that tracking holds it through the
-    # steps, with the two resting codes beside it
-    set specs [list [list loop $main_periods $loop_steps [list $range $band [dict get $resting rest_nearest]] 1] \
-        [list rest_high $rest_periods {} [list $range $band $high] 0]]
-    set rests [list $dir/rest_high.txt]
-    if {$low != $high} {
-        lappend specs [list rest_low $rest_periods {} [list $range $band $low] 0]
-        lappend rests $dir/rest_low.txt
+    # step runs from the held code nearest the target, with tracking, and the resting
+    # codes held, every deck side by side
+    set specs {}
+    set first [lock_start $settings $correction $lead $frequencies $code $nearest]
+    set step_arguments {}
+    foreach run $step_runs {
+        lassign $run name size
+        lassign [loop_deck $settings step_$name [loop_edges $first $step_periods $step_edge $size] \
+            [list $range $band $nearest] 1] text stop
+        lappend specs [list step_$name $text $stop]
+        lappend step_arguments --step $name:$dir/step_$name.txt:$step_edge:$size:$stop
+    }
+    set rest_arguments {}
+    foreach {name rest} [list high $high low $low] {
+        if {$name eq "low" && $low == $high} { continue }
+        set start [lock_start $settings $correction $lead $frequencies $code $rest]
+        lassign [loop_deck $settings rest_$name [loop_edges $start $rest_periods] [list $range $band $rest] 0] text stop
+        lappend specs [list rest_$name $text $stop]
+        lappend rest_arguments --rest $name:$dir/rest_$name.txt:$stop
     }
     run_loop_decks $settings $specs
-    set main_stop [loop_stop $main_periods]
-    set rest_stop [loop_stop $rest_periods]
 
-    set step_arguments {}
-    foreach step $loop_steps {
-        lassign $step name period size
-        lappend step_arguments --step $name:$period:$size
-    }
-    puts [python_measure nukilcm.loop run $dir/loop.txt --vdd $vdd --ratio $loop_ratio --stop $main_stop \
-        {*}$step_arguments --offsets $dir/offsets.txt --correction $correction \
-        --error [dict get $resting rest_nearest_error_pct] \
-        {*}[concat {*}[lmap rest $rests {list --rest $rest}]] --rest-stop $rest_stop]
+    puts [python_measure nukilcm.loop run --vdd $vdd --ratio $loop_ratio \
+        {*}$step_arguments {*}$rest_arguments --offsets $dir/offsets.txt --correction $correction \
+        --error [dict get $resting rest_nearest_error_pct] --near $near_log --range $range --band $band --preset $code \
+        --target $loop_target]
 }

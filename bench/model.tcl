@@ -573,11 +573,9 @@ proc model_steps {settings {mode model}} {
     # cold start with the real logic around the fitted table and curve
     # a loop that never locks is a result, which the cold start row reads as no value: the
     # model exits 1 and prints lock_us = inf, and the bench goes on to its other figures
-    set status [catch {exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m nukilcm.coldstart \
-        --tuning $tuning --correction $correction --ratio $ratio --seed $seed} lock]
-    set unlocked [expr {$status && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 1
-        && [regexp -line {^lock_us = inf$} $lock]}]
-    if {$status && !$unlocked} {
+    lassign [python_status 1 nukilcm.coldstart --tuning $tuning --correction $correction --ratio $ratio --seed $seed] \
+        status lock
+    if {$status && ![regexp -line {^lock_us = inf$} $lock]} {
         puts stderr $lock
         exit 1
     }
@@ -623,17 +621,10 @@ proc tuning_table {settings range band} {
     }
     lappend logs [tune_ring $settings tuning $runs]
     set tuning [file join $dir tuning.json]
-    set command [list exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m nukilcm.table_fit {*}$logs \
-        --anchor-range $range --output $tuning --limit $table_fit_limit]
-    if {![catch $command output]} {
-        puts $output
-        return $tuning
-    }
-    if {[lindex $::errorCode 0] ne "CHILDSTATUS" || [lindex $::errorCode 2] != 3} {
-        puts stderr $output
-        exit 1
-    }
+    lassign [python_status 3 nukilcm.table_fit {*}$logs --anchor-range $range --output $tuning --limit $table_fit_limit] \
+        status output
     puts $output
+    if {!$status} { return $tuning }
     puts "the fitted tuning table misses its check runs, so every end code is measured"
     set runs {}
     foreach r {0 1 2 3} {

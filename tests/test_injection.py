@@ -163,3 +163,22 @@ def test_missing_or_unreadable_curve_fails(tmp_path):
     (tmp_path / "correction.json").write_text("{")
     with pytest.raises(MeasurementError):
         injection.read_curve(tmp_path / "correction.json")
+
+
+def test_held_error_keeps_a_held_preset(tmp_path):
+    # limit 25 ps holds 0.625 % either way
+    curve = injection.read_curve(write_curve(tmp_path))
+    assert injection.held_error(curve, {30: 0.004, 31: 0.0}, 30) == (30, 0.004)
+
+
+@pytest.mark.parametrize("order", [(29, 30, 31), (31, 30, 29)])
+def test_held_error_steps_to_the_held_code_nearest_zero(tmp_path, order):
+    # limit 5 ps holds 0.125 %: the preset at +0.2 % is not held, and of -0.1 % and +0.05 % the second is nearer
+    curve = injection.read_curve(write_curve(tmp_path, limit=5.0))
+    errors = {29: -0.001, 30: 0.002, 31: 0.0005}
+    assert injection.held_error(curve, {code: errors[code] for code in order}, 30) == (31, 0.0005)
+
+
+def test_held_error_with_no_code_held(tmp_path):
+    curve = injection.read_curve(write_curve(tmp_path, limit=5.0))
+    assert injection.held_error(curve, {30: 0.002, 31: -0.003}, 30) is None

@@ -1,5 +1,8 @@
+import argparse
+import json
 import math
 
+import numpy as np
 import pytest
 
 from nukilcm import jitter
@@ -75,3 +78,47 @@ def test_reference_frequency_is_nominal_and_checked():
     Curve.reference_period = 5e-9
     with pytest.raises(MeasurementError):
         jitter.reference_frequency(Curve)
+
+
+def locked_inputs(tmp_path, limit, frequencies):
+    offset = np.linspace(-60.0, 60.0, 241)
+    correction = np.where(offset >= 0, np.minimum(0.35 * offset, limit), np.maximum(0.35 * offset, -limit))
+    curve = {"corner": "tt", "made_by": "test", "reference_period_s": 4e-9, "ring_period_s": 2.5e-10,
+             "offset_ps": offset.tolist(), "correction_ps": correction.tolist(), "beta_late": 0.35, "beta_early": 0.35,
+             "hold_late_pct": 100 * limit * 1e-12 / 4e-9, "hold_early_pct": 100 * limit * 1e-12 / 4e-9,
+             "tdz_ps": 15.0, "window_offset_ps": 0.0}
+    (tmp_path / "curve.json").write_text(json.dumps(curve))
+    points = [{"range": 1, "band": 3, "code": code, "frequency_hz": value} for code, value in frequencies.items()]
+    (tmp_path / "tuning.json").write_text(json.dumps({"points": points}))
+    options = argparse.Namespace(correction=tmp_path / "curve.json", tuning=tmp_path / "tuning.json", preset=[1, 3, 30])
+    offsets = np.logspace(3, 8.2, 400)
+    total = 1e-9 / offsets ** 2
+    return options, offsets, total
+
+
+def test_locked_steps_at_the_held_code_when_the_preset_is_not_held(tmp_path):
+    # 25 ps holds 0.625 %: the preset at +0.7 % is not held, and of codes 29 and 31 at -0.1
+    # and +0.05 % the second is nearer the target
+    frequencies = {29: 4.0e9 * 0.999, 30: 4.0e9 * 1.007, 31: 4.0e9 * 1.0005}
+    options, offsets, total = locked_inputs(tmp_path, 25.0, frequencies)
+    figures, _ = jitter.locked(options, offsets, total, 4.0e9 * 1.007, {"ring": total})
+    assert figures["held_code"] == 31
+    assert figures["preset_held"] == 0
+    assert figures["frequency_error_pct"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_locked_keeps_a_held_preset(tmp_path):
+    frequencies = {29: 4.0e9 * 0.999, 30: 4.0e9 * 1.0002, 31: 4.0e9 * 1.0015}
+    options, offsets, total = locked_inputs(tmp_path, 25.0, frequencies)
+    figures, _ = jitter.locked(options, offsets, total, 4.0e9 * 1.0002, {"ring": total})
+    assert figures["held_code"] == 30
+    assert figures["preset_held"] == 1
+    assert figures["bw_mhz"] == pytest.approx(-math.log(0.65) * 250 / (2 * math.pi), rel=0.02)
+
+
+def test_locked_with_no_held_code_takes_the_slopes(tmp_path):
+    frequencies = {30: 4.0e9 * 1.002, 31: 4.0e9 * 1.004}
+    options, offsets, total = locked_inputs(tmp_path, 5.0, frequencies)
+    figures, _ = jitter.locked(options, offsets, total, 4.0e9 * 1.002, {"ring": total})
+    assert figures["preset_held"] == 0
+    assert figures["beta_early"] == figures["beta_late"] == 0.35

@@ -34,21 +34,62 @@ def synthetic_run(periods=24, offset=100e-12, stop=None):
     return table, time[-1] if stop is None else stop
 
 
-def test_loop_figures_of_a_locked_run():
-    table, stop = synthetic_run()
-    figures, _ = loop.loop_figures(table, 0.7, 16, 250e6, [], stop)
-    assert figures["locked"] == 1
-    assert figures["offset_ps"] == pytest.approx(100.0, abs=1.0)
+def stepped_run(offsets, periods=13, ring=250e-12, extra=None):
+    """A run whose ring edges sit offsets[k] after reference edge k, 16 a period,
+    or 17 in period extra. Edges are 2 ps ramps, so that crossings fall on them."""
+    table, _ = synthetic_run(periods)
+    time = table["time"]
+    edges = []
+    for k in range(periods):
+        count, spacing = (17, 230e-12) if k == extra else (16, ring)
+        edges.extend(0.9e-9 + k * 4e-9 + offsets[k] + np.arange(count) * spacing)
+    points, values = [0.0], [0.0]
+    for edge in edges:
+        points += [edge - 1e-12, edge + 1e-12, edge + 100e-12, edge + 102e-12]
+        values += [0.0, 0.7, 0.7, 0.0]
+    table["ph0"] = np.interp(time, points, values)
+    table["ref"] = np.interp(time, [0.0] + [0.9e-9 + k * 4e-9 + d for k in range(periods + 1) for d in (-1e-12, 1e-12, 2e-9, 2.002e-9)],
+                             [0.0] + [0.0, 0.7, 0.7, 0.0] * (periods + 1))
+    return table, time[-1]
+
+
+@pytest.mark.parametrize("size", [20e-12, -20e-12])
+def test_step_run_of_a_known_decay(size):
+    # reference moved later by size at edge 6: the edge leads by size, then returns at 0.3 a period
+    offsets = np.full(14, 100e-12)
+    offsets[6:] = 100e-12 - size * 0.7 ** np.arange(8)
+    table, stop = stepped_run(offsets)
+    figures, lock = loop.step_run_figures(table, 0.7, 16, 250e6, 6, stop)
+    assert figures["beta"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["cycles"] == 1
+    assert figures["corrected"] == 1
     assert figures["power_mw"] == pytest.approx(1.05, rel=1e-3)
-    assert figures["ring_power_mw"] == pytest.approx(0.35, rel=1e-3)
-    assert figures["div_period_ns"] == pytest.approx(4.0, rel=1e-3)
     assert figures["spur_dbc"] < -60
+    assert lock["offsets"][6] == pytest.approx(100e-12 - size, abs=1e-12)
 
 
-def test_loop_figures_reject_a_run_that_stopped_early():
-    table, stop = synthetic_run()
+def test_step_run_moving_away_is_not_corrected():
+    offsets = np.full(14, 100e-12)
+    offsets[6:] = 100e-12 - 10e-12 * 1.3 ** np.arange(8)
+    table, stop = stepped_run(offsets)
+    figures, _ = loop.step_run_figures(table, 0.7, 16, 250e6, 6, stop)
+    assert figures["beta"] < 0
+    assert figures["corrected"] == 0
+
+
+def test_step_run_with_a_slipped_cycle_is_not_corrected():
+    offsets = np.full(14, 100e-12)
+    offsets[6:] = 100e-12 - 20e-12 * 0.7 ** np.arange(8)
+    table, stop = stepped_run(offsets, extra=3)
+    figures, _ = loop.step_run_figures(table, 0.7, 16, 250e6, 6, stop)
+    assert figures["cycles"] == 0
+    assert figures["corrected"] == 0
+
+
+def test_step_run_that_stopped_early_fails():
+    table, stop = stepped_run(np.full(14, 100e-12))
     with pytest.raises(MeasurementError):
-        loop.loop_figures(table, 0.7, 16, 250e6, [], stop + 1e-9)
+        loop.step_run_figures(table, 0.7, 16, 250e6, 6, stop + 1e-9)
 
 
 def flat_curve(beta=0.35, tdz=15e-12, window_offset=0.0):
@@ -138,8 +179,30 @@ def test_worst_spur_takes_the_held_codes_in_either_order():
     left = {"spur_dbc": -25.0, "held": 0}
     assert loop.worst_spur(-36.0, [held, left]) == -33.0
     assert loop.worst_spur(-36.0, [left, held]) == -33.0
-    assert loop.worst_spur(-31.0, [left, held]) == -31.0
+    assert loop.worst_spur(-31.0, [left, held]) == -33.0
     assert loop.worst_spur(-36.0, [{"spur_dbc": -29.0, "held": 1}, held]) == -29.0
+    assert loop.worst_spur(-36.0, [held, {"spur_dbc": -29.0, "held": 1}]) == -29.0
+
+
+def test_worst_spur_with_no_held_code_takes_the_nearest():
+    left = {"spur_dbc": -25.0, "held": 0}
+    assert loop.worst_spur(-36.0, [left]) == -36.0
+    assert loop.worst_spur(-36.0, []) == -36.0
+
+
+def test_rest_offset_follows_the_frequency():
+    # beta 0.35 on a 250 ps ring: 0.1 % fast drifts 4 ps a period and rests 11.43 ps early
+    curve = flat_curve()
+    assert loop.rest_offset(curve, 1.001, 4.0e9) == pytest.approx(-4e-12 / 0.35, rel=1e-3)
+    assert loop.rest_offset(curve, 0.999, 4.0e9) == pytest.approx(4e-12 / 0.35, rel=1e-3)
+
+
+def test_parse_run_reads_from_the_right():
+    assert loop.parse_run("up:/a:b/step.txt:6:2e-11", 4, "step run") == ("up", "/a:b/step.txt", [6.0, 2e-11])
+    with pytest.raises(MeasurementError):
+        loop.parse_run("up:/a/step.txt:six:2e-11", 4, "step run")
+    with pytest.raises(MeasurementError):
+        loop.parse_run("up:6:2e-11", 4, "step run")
 
 
 def test_main_fails_on_a_missing_curve(tmp_path):
@@ -165,3 +228,26 @@ def test_tracking_share_of_a_garbled_filter_fails(tmp_path):
         loop.tracking_share(path)
     with pytest.raises(MeasurementError):
         loop.tracking_share(tmp_path / "none.sv")
+
+
+def test_settle_locks_a_held_code():
+    result, offsets = loop.settle(flat_curve(), {30: 4.0e9}, 4.0e9, 30, 50e-12, window=32, threshold=24)
+    assert result["locked"] == 1
+    assert result["code"] == 30
+    # the +20 ps step at period 16 leaves the edge 20 ps early
+    assert offsets[16] - offsets[15] == pytest.approx(-20e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("code, final", [(30, 31), (32, 31)])
+def test_settle_steps_the_code_towards_the_target(code, final):
+    # 0.3 % from the target rests 34 ps off centre, past tdz, and reads one way every period
+    frequencies = {30: 4.0e9 * 0.997, 31: 4.0e9, 32: 4.0e9 * 1.003}
+    result, _ = loop.settle(flat_curve(), frequencies, 4.0e9, code, 0.0, periods=60, steps=(), window=32, threshold=24)
+    assert result["code"] == final
+    assert result["locked"] == 1
+
+
+def test_settle_beyond_the_hold_range_is_not_locked():
+    # 1 % drifts 40 ps a period, past the flat curve's 35 ps
+    result, _ = loop.settle(flat_curve(), {30: 4.0e9 * 1.01}, 4.0e9, 30, 0.0, window=32, threshold=24)
+    assert result["locked"] == 0

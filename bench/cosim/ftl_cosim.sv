@@ -18,7 +18,9 @@ module ftl_cosim (
   wire       step_down;
 
   assign {clk_ref, rst_n, enable, early, late, load, code_load} = din;
-  assign dout = {code, step_up, step_down};
+  // the dac takes the loaded code while load is high, as it takes the sequencer's code
+  // before tracking starts, so a deck can start at its preset before the first clock
+  assign dout = {load ? code_load : code, step_up, step_down};
 
   ilcm_ftl ftl (
     .clk_ref(clk_ref),

@@ -131,6 +131,25 @@ def phase_step(curve, error, step, periods=12):
     return rest, np.array(offsets)
 
 
+def held_error(curve, errors, preset):
+    """Code and frequency error where the loop rests, of {code: error} in one band:
+    the preset where the injection holds its error, else the held code nearest
+    zero error, as tracking would step to it. None when no code is held."""
+    held = {}
+    for code, error in errors.items():
+        try:
+            rest_point(curve, error)
+        except MeasurementError:
+            continue
+        held[code] = error
+    if preset in held:
+        return preset, held[preset]
+    if not held:
+        return None
+    code = min(held, key=lambda key: (abs(held[key]), key))
+    return code, held[code]
+
+
 def step_response_beta(curve, error, step):
     """Rest point, beta of a reference phase step iterated on the curve from that
     rest, and whether the step stayed on the curve. A step that leaves the

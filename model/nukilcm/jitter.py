@@ -228,16 +228,33 @@ def locked(options, offsets, total, carrier, spectra):
     """Phase-step response, high-pass and integrated jitter of the injection-locked ring."""
     curve = injection.read_curve(options.correction)
     reference = reference_frequency(curve)
-    lsb, _ = tuning_lsb(options.tuning, options.preset)
-    error = carrier / CARRIER - 1
+    lsb, frequencies = tuning_lsb(options.tuning, options.preset)
+    preset = options.preset[2]
+    if preset not in frequencies:
+        raise MeasurementError(f"the tuning table has no code {preset} at the preset's band")
+    # the table's codes moved by the ring's own offset from the table at the preset
+    errors = {code: frequency * carrier / frequencies[preset] / CARRIER - 1 for code, frequency in frequencies.items()}
+    found = injection.held_error(curve, errors, preset)
     betas = {}
     rests = {}
     on_curve = {}
-    for name, step in (("early", STEP), ("late", -STEP)):
-        rests[name], betas[name], on_curve[name] = injection.step_response_beta(curve, error, step)
-        if not on_curve[name]:
-            print(f"jitter: the {name} step leaves the measured curve, so its beta is the curve's slope through zero",
+    if found is None:
+        # no code rests inside the hold range: the curve's slopes through zero stand in
+        print("jitter: no code of the preset's band lies inside the hold range, so beta is the curve's slope through zero",
+              file=sys.stderr)
+        held, error = preset, errors[preset]
+        for name, slope in (("early", curve.beta_early), ("late", curve.beta_late)):
+            rests[name], betas[name], on_curve[name] = math.nan, slope, False
+    else:
+        held, error = found
+        if held != preset:
+            print(f"jitter: the preset's error lies outside the hold range, so the step is taken at code {held}",
                   file=sys.stderr)
+        for name, step in (("early", STEP), ("late", -STEP)):
+            rests[name], betas[name], on_curve[name] = injection.step_response_beta(curve, error, step)
+            if not on_curve[name]:
+                print(f"jitter: the {name} step leaves the measured curve, so its beta is the curve's slope through zero",
+                      file=sys.stderr)
     bandwidths = {name: injection.bandwidth(beta, reference) for name, beta in betas.items()}
     _, worse_bandwidth = injection.worse_bandwidth(bandwidths)
 
@@ -260,6 +277,8 @@ def locked(options, offsets, total, carrier, spectra):
         "hold_late_pct": 100 * curve.hold_late / curve.reference_period,
         "rest_offset_ps": rests["early"] * 1e12,
         "frequency_error_pct": error * 100,
+        "held_code": held,
+        "preset_held": int(found is not None and held == preset),
         "free_running_rj_ps": phase_noise.integrated_jitter(offsets, total, CARRIER, LOW, HIGH) * 1e12,
         "sampled_jitter_ps": sigma * 1e12,
         "ftl_margin_ps": margin * 1e12,

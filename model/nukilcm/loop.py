@@ -43,6 +43,13 @@ def step_response(offsets, step_period, count=6):
 def locked_window(table, vdd, ratio, reference_frequency, stop, window=10):
     """Edges, lock figures and the last window of whole reference periods of a
     run that must have reached stop."""
+    reference_edges, lock = run_lock(table, vdd, ratio, stop, window)
+    start = reference_edges[-window - 1]
+    return reference_edges, lock, start, start + window / reference_frequency
+
+
+def run_lock(table, vdd, ratio, stop, window=10):
+    """Reference edges and lock figures of a run that must have reached stop."""
     if table["time"][-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"the run stopped at {table['time'][-1]:.4e} s of {stop:.4e} s")
     half = vdd / 2
@@ -50,36 +57,31 @@ def locked_window(table, vdd, ratio, reference_frequency, stop, window=10):
     clock_edges = crossings(table["time"], table["ph0"], half, rising=True)
     if len(reference_edges) < window + 2:
         raise MeasurementError(f"only {len(reference_edges)} reference edges")
-    lock = lock_figures(reference_edges, clock_edges, ratio, window=window)
-    start = reference_edges[-window - 1]
-    return reference_edges, lock, start, start + window / reference_frequency
+    return reference_edges, lock_figures(reference_edges, clock_edges, ratio, window=window)
 
 
-def loop_figures(table, vdd, ratio, reference_frequency, steps, stop, window=10):
-    _, lock, start, stop = locked_window(table, vdd, ratio, reference_frequency, stop, window)
-    half = vdd / 2
-    carrier = ratio * reference_frequency
-    figures = {
-        "locked": lock["locked"],
-        "spread_ps": lock["spread_ps"],
-        "offset_ps": float(np.median(lock["offsets"][-window:])) * 1e12,
-        "start_error_ps": (lock["offsets"][0] - np.median(lock["offsets"][-window:])) * 1e12,
-        "spur_dbc": spur_dbc(table["time"], table["ph0"], start, stop, carrier, reference_frequency),
-        "power_mw": 1e3 * (
-            average_power(table["time"], table["supply"], vdd, start, stop)
-            + average_power(table["time"], table["ring_supply"], vdd, start, stop)
-        ),
-        "ring_power_mw": 1e3 * average_power(table["time"], table["ring_supply"], vdd, start, stop),
-    }
-    divider_edges = crossings(table["time"], table["div"], half, rising=True)
-    late_edges = divider_edges[divider_edges > start]
-    if len(late_edges) >= 2:
-        figures["div_period_ns"] = float(np.mean(np.diff(late_edges))) * 1e9
-    else:
-        figures["div_period_ns"] = 0.0
-    for name, period in steps:
-        figures[f"beta_{name}"] = step_response(lock["offsets"], period)
-    return figures, lock
+def step_run_figures(table, vdd, ratio, reference_frequency, step_period, stop, quiet_from=1):
+    """Figures of a run started in lock whose reference moves at step_period and
+    stays: every period must hold ratio clock cycles, and the step must be taken
+    back at a share beta between 0 and 1 a period (a correction of the right sign).
+    Spur and power come from the periods from quiet_from up to the step."""
+    reference_edges, lock = run_lock(table, vdd, ratio, stop, window=step_period - quiet_from)
+    if len(lock["offsets"]) < step_period + 6:
+        raise MeasurementError(f"only {len(lock['offsets'])} reference periods, {step_period + 6} needed")
+    beta = step_response(lock["offsets"], step_period)
+    # a whole number of reference periods, which the step does not move
+    start = reference_edges[quiet_from]
+    end = start + (step_period - quiet_from) / reference_frequency
+    cycles = int(bool(np.all(lock["counts"] == ratio)))
+    return {
+        "cycles": cycles,
+        "beta": beta,
+        "corrected": int(cycles and 0 < beta < 1),
+        "spur_dbc": spur_dbc(table["time"], table["ph0"], start, end, ratio * reference_frequency, reference_frequency),
+        "power_mw": 1e3 * (average_power(table["time"], table["supply"], vdd, start, end)
+                           + average_power(table["time"], table["ring_supply"], vdd, start, end)),
+        "ring_power_mw": 1e3 * average_power(table["time"], table["ring_supply"], vdd, start, end),
+    }, lock
 
 
 def resting_codes(frequencies, target, curve):
@@ -126,7 +128,8 @@ def agreement(offsets, steps, curve, error, reference_frequency):
         predicted = injection.bandwidth(injection.step_beta(model_offsets), reference_frequency)
         figures[f"bw_loop_{name}_mhz"] = measured / 1e6
         figures[f"bw_model_{name}_mhz"] = predicted / 1e6
-        worst = max(worst, 100 * abs(measured - predicted) / predicted)
+        figures[f"bw_err_{name}_pct"] = 100 * abs(measured - predicted) / predicted
+        worst = max(worst, figures[f"bw_err_{name}_pct"])
     figures["bw_err_pct"] = worst
     return figures
 
@@ -150,12 +153,69 @@ def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10, share=
     }
 
 
-def worst_spur(main_spur, rests):
-    """Worse spur of the codes that tracking holds: the main run's own code, which
-    its tracking filter keeps, and each resting run whose detector reads one way
-    in less than the filter's share of its window. A code that reads one way more
-    often is one that tracking would step away from."""
-    return max([main_spur] + [rest["spur_dbc"] for rest in rests if rest["held"]])
+def worst_spur(nearest_spur, rests):
+    """Worse spur of the highest and lowest codes that tracking holds: each resting
+    run whose detector reads one way in less than the filter's share of its window.
+    A code that reads one way more often is one that tracking would step away from.
+    With no resting run held, the spur of the code that the step runs' tracking
+    filter keeps, read in their periods before the step."""
+    held = [rest["spur_dbc"] for rest in rests if rest["held"]]
+    return max(held) if held else nearest_spur
+
+
+def rest_offset(curve, scale, target):
+    """Resting offset of a code whose free-running frequency is scale times the
+    curve's own ring, against a reference of target over the curve's ratio."""
+    error = scale / (curve.ring_period * target) - 1
+    return injection.rest_point(curve, error)
+
+
+def settle(curve, frequencies, target, code, start, periods=48, steps=((16, 20e-12), (28, -20e-12)),
+           window=None, threshold=None, spread_limit=2e-12, last=10):
+    """Settling run of the two-run form on the behavioural ring: the edge's offset
+    a reference period at a time on the correction curve, from start at code, the
+    code stepped by the tracking filter's rule (+1 a late read, -1 an early one,
+    one LSB up or down once a window's sum reaches the threshold), and steps of
+    (period, size), size positive for a later reference. frequencies {code: Hz}
+    are the ring's own in the ilcm. Locked when no offset leaves the curve and the
+    last offsets spread by less than spread_limit."""
+    if window is None or threshold is None:
+        window, threshold = injection.tracking_filter()
+    offset, total, count = start, 0, 0
+    offsets, codes = [], []
+    try:
+        for period in range(periods):
+            for at, size in steps:
+                if period == at:
+                    offset -= size
+            if code not in frequencies:
+                raise MeasurementError(f"the tracking filter stepped to code {code}, which was not measured")
+            offsets.append(offset)
+            codes.append(code)
+            total += int(offset - curve.window_offset > curve.tdz) - int(offset - curve.window_offset < -curve.tdz)
+            count += 1
+            error = frequencies[code] / target - 1
+            offset = offset - float(curve(offset)) - error * curve.reference_period
+            if count == window:
+                code += 1 if total >= threshold else -1 if total <= -threshold else 0
+                total, count = 0, 0
+    except injection.OutsideCurve:
+        return {"locked": 0, "spread_ps": math.inf, "code": code}, np.array(offsets)
+    spread = max(offsets[-last:]) - min(offsets[-last:])
+    return {"locked": int(spread < spread_limit), "spread_ps": spread * 1e12, "code": codes[-1]}, np.array(offsets)
+
+
+def parse_run(item, count, what):
+    """NAME:PATH:... split on colons from the right, the fields after the path numbers."""
+    parts = item.rsplit(":", count - 2)
+    name, _, path = parts[0].partition(":")
+    try:
+        numbers = [float(part) for part in parts[1:]]
+    except ValueError:
+        raise MeasurementError(f"unreadable {what} {item}") from None
+    if not name or not path or len(numbers) != count - 2:
+        raise MeasurementError(f"unreadable {what} {item}")
+    return name, path, numbers
 
 
 def main(arguments=None):
@@ -168,18 +228,25 @@ def main(arguments=None):
     resting.add_argument("--band", type=int, required=True)
     resting.add_argument("--code", type=int, required=True)
     resting.add_argument("--target", type=float, required=True)
-    run = commands.add_parser("run", help="figures of the main run and the resting-code runs")
-    run.add_argument("data")
+    offset = commands.add_parser("rest_offset", help="resting offset of a code, in s, late positive")
+    offset.add_argument("--correction", required=True)
+    offset.add_argument("--scale", type=float, required=True, help="code's frequency over the preset's")
+    offset.add_argument("--target", type=float, default=4.0e9)
+    run = commands.add_parser("run", help="figures of the step runs and the resting-code runs")
     run.add_argument("--vdd", type=float, required=True)
     run.add_argument("--ratio", type=int, default=16)
     run.add_argument("--reference", type=float, default=250e6)
-    run.add_argument("--stop", type=float, required=True, help="end time of the main transient")
-    run.add_argument("--step", action="append", default=[], help="NAME:PERIOD:SIZE of a phase step, size in s")
-    run.add_argument("--offsets", help="file for the phase offset of each period")
+    run.add_argument("--step", action="append", default=[], required=True,
+                     help="NAME:PATH:PERIOD:SIZE:STOP of a step run, size in s, positive for a later reference")
+    run.add_argument("--rest", action="append", default=[], help="NAME:PATH:STOP of a resting-code run")
+    run.add_argument("--offsets", help="file for the phase offset of each period of each step run")
     run.add_argument("--correction", required=True)
-    run.add_argument("--error", type=float, required=True, help="preset code's frequency error, percent")
-    run.add_argument("--rest", action="append", default=[], help="waveform of a resting-code run")
-    run.add_argument("--rest-stop", type=float, help="end time of the resting-code runs")
+    run.add_argument("--error", type=float, required=True, help="step runs' code's frequency error, percent")
+    run.add_argument("--near", required=True, help="tuning log of the codes around the preset")
+    run.add_argument("--range", type=int, required=True)
+    run.add_argument("--band", type=int, required=True)
+    run.add_argument("--preset", type=int, required=True, help="preset code, where the settling runs start")
+    run.add_argument("--target", type=float, default=4.0e9)
     options = parser.parse_args(arguments)
     curve = injection.read_curve(options.correction)
 
@@ -198,34 +265,56 @@ def main(arguments=None):
             "rest_nearest_error_pct": 100 * (frequencies[nearest] / options.target - 1),
         })
         return
+    if options.command == "rest_offset":
+        print(f"{rest_offset(curve, options.scale, options.target):.6e}")
+        return
 
-    steps = []
+    figures = {}
+    runs = []
+    offsets = []
     for item in options.step:
-        try:
-            name, period, size = item.split(":")
-            steps.append((name, int(period), float(size)))
-        except ValueError:
-            raise MeasurementError(f"unreadable step {item}") from None
-    table = read_table(options.data, COLUMNS)
-    figures, lock = loop_figures(table, options.vdd, options.ratio, options.reference,
-                                 [(name, period) for name, period, _ in steps], options.stop)
-    figures.update(agreement(lock["offsets"], steps, curve, options.error / 100, options.reference))
-    if options.rest:
-        if options.rest_stop is None:
-            raise MeasurementError("resting-code runs need --rest-stop")
-        rests = []
-        for name, path in zip(("high", "low"), options.rest):
-            rest = rest_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference,
-                                options.rest_stop)
-            for key, value in rest.items():
-                figures[f"rest_{name}_{key}"] = value
-            rests.append(rest)
-        figures["spur_preset_dbc"] = figures.pop("spur_dbc")
-        figures["spur_dbc"] = worst_spur(figures["spur_preset_dbc"], rests)
+        name, path, (period, size, stop) = parse_run(item, 5, "step run")
+        step, lock = step_run_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference,
+                                      int(period), stop)
+        for key, value in step.items():
+            figures[f"step_{name}_{key}"] = value
+        figures.update(agreement(lock["offsets"], [(name, int(period), size)], curve, options.error / 100,
+                                 options.reference))
+        runs.append((name, step))
+        offsets.extend((name, k, count, offset) for k, (count, offset) in enumerate(zip(lock["counts"], lock["offsets"])))
+    figures["bw_err_pct"] = max(figures[f"bw_err_{name}_pct"] for name, _ in runs)
+    rests = []
+    for item in options.rest:
+        name, path, (stop,) = parse_run(item, 3, "resting run")
+        rest = rest_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference, stop)
+        for key, value in rest.items():
+            figures[f"rest_{name}_{key}"] = value
+        rests.append(rest)
+    # settling runs on the behavioural ring, from the preset with the edge 80 % of the
+    # curve's measured span late and early
+    table = read_tuning_log(options.near)
+    tuned = {code: frequency for (range_, band, code), frequency in table.items()
+             if range_ == options.range and band == options.band}
+    if options.preset not in tuned:
+        raise MeasurementError(f"the preset code {options.preset} was not measured")
+    own = {code: frequency / (tuned[options.preset] * curve.ring_period) for code, frequency in tuned.items()}
+    settled = []
+    for name, start in (("late", 0.8 * curve.offset[-1]), ("early", 0.8 * curve.offset[0])):
+        result, _ = settle(curve, own, options.target, options.preset, start)
+        for key, value in result.items():
+            figures[f"settle_{name}_{key}"] = value
+        settled.append(result["locked"])
+
+    # the step runs' code is the one their tracking filter holds nearest the target
+    figures["spur_nearest_dbc"] = max(step["spur_dbc"] for _, step in runs)
+    figures["spur_dbc"] = worst_spur(figures["spur_nearest_dbc"], rests)
+    figures["power_mw"] = float(np.mean([step["power_mw"] for _, step in runs]))
+    figures["locked"] = int(all(settled) and all(step["corrected"] for _, step in runs)
+                            and all(rest["locked"] for rest in rests))
     if options.offsets:
         with open(options.offsets, "w") as stream:
-            for period, (count, offset) in enumerate(zip(lock["counts"], lock["offsets"])):
-                stream.write(f"{period} {count} {offset * 1e12:.3f}\n")
+            for name, period, count, value in offsets:
+                stream.write(f"{name} {period} {count} {value * 1e12:.3f}\n")
     print_figures(figures)
 
 

@@ -19,7 +19,7 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench. In the transistor loop the two step signs give bandwidths of 15.8 and 15.7 MHz against the model's 16.7 and 15.0 MHz at tt (``loop`` bench, sign-off run). The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench. In the transistor loop's step runs the two step signs give bandwidths of 17.2 and 15.6 MHz against the model's 16.7 and 15.0 MHz at tt (``loop`` bench, sign-off run). The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
@@ -48,8 +48,8 @@ Findings on the plan
    * - R7
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
-     - The transistor loop starts from preset codes and voltages for 48 reference periods.
-     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 88 minutes on 8 cores, the rows 59 and the faults 28, against the 30 minutes aimed at.
+     - The loop bench takes the two-run form: its transistor runs start in lock (two step runs of ten periods and two resting runs of 20), and the settling from the preset is the model's on the corner's correction curve and tuning runs. Every bench command starts at once.
+     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 40 minutes on 8 cores, the rows 29 and the faults 10, against the 30 minutes aimed at.
    * - R8
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
      - degrades the power margin
@@ -103,8 +103,8 @@ These cases were found by reading the plan a second time, without simulation.
    * - S5
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
-     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 32 periods, and a resting code whose detector reads one way past the tracking filter's threshold is left out as one that tracking would not hold.
-     - ``loop`` bench ``spur_dbc``: -37.6 dBc at tt and -36.0 dBc at ss, and -28.1 dBc at ff, where the window holds one code (listed) (sign-off run). The resting runs last 32 periods, as a start under ``uic`` leaves the ring drifting for about 60 ns at ff (loop notes).
+     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 20 periods, and a resting code whose detector reads one way past the tracking filter's threshold is left out as one that tracking would not hold.
+     - ``loop`` bench ``spur_dbc``: -37.9 dBc at tt and -36.0 dBc at ss, and -28.1 dBc at ff, where the window holds one code (listed) (sign-off run). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
    * - S6
      - Lock is asserted on a free-running ring with injection off.
      - false lock
@@ -134,12 +134,12 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - The correction per period levels off near 9 ps at offsets of 35 to 60 ps, so injection holds only about 0.23 % of frequency error at tt, less than one ff LSB.
      - blocks lock at ff, degrades bandwidth and model agreement
      - A stronger injector (50-fin switch over a 130-fin starving device) whose gate is driven by a starved inverter from vsp and vsn, so its current ramps in and out over about 100 ps.
-     - Correction curve on the whole circuit (``model`` bench, sign-off run): hold 0.358 % late and 0.495 % or more early at tt, 0.384 and 0.564 % or more at ss, 0.347 % and 0.632 % or more at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` at tt, on the injector's block bench with ideal vsn and vsp, held 0.411 % late (moving at 0.461 %) and 0.539 % early, the largest error tried. It was not run at ss or ff.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run): hold 0.358 % late and 0.495 % or more early at tt, 0.384 and 0.564 % or more at ss, 0.360 % and 0.633 % or more at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` at tt, on the injector's block bench with ideal vsn and vsp, held 0.411 % late (moving at 0.461 %) and 0.539 % early, the largest error tried. It was not run at ss or ff.
    * - D3
      - The transistor loop rests 12 ps from zero error before its first tracking step, so a +20 ps step drives the edge into the flat part of the correction curve, and beta reads 0.12 and 0.33 for the two signs.
      - blocks model_agreement
-     - The wider linear range of D2, a main run that starts from the held code nearest the target, and a model step response taken at the same rest point with the same steps.
-     - ``loop`` bench ``bw_err_pct``: 4.9, 8.1 and 17.9 % at tt, ss and ff (sign-off run), with the bandwidth of each step sign in the README's results.
+     - The wider linear range of D2, step runs that start in lock at the held code nearest the target, and a model step response taken at the same rest point with the same steps.
+     - ``loop`` bench ``bw_err_pct``: 3.9, 3.2 and 16.0 % at tt, ss and ff (sign-off run), with the bandwidth of each step sign in the README's results.
    * - D4
      - A fully starved rail-to-rail ring runs at f = I / (C V), so 1 mV of supply moves it by about 0.14 %, about 17 to 22 ps peak-to-peak after the injection's high-pass.
      - degrades supply_dj, stretch row at risk
@@ -178,8 +178,8 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
    * - V5
      - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
      - blocks the 30-minute CI aim
-     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the resting-code runs last 32 periods, the main run 48, the loop bench leaves out the model's noise steps, a bench's decks run side by side, the correction curve runs beside the model bench's noise decks and the loop bench's code runs, and the sign-off configuration starts the loop bench at every corner first.
-     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 88 minutes on 8 cores, the rows 59 and the faults 28, against the 30 minutes aimed at, and the two-run form of the loop is not built. The ff correction decks under ``uic`` are the largest part, and an operating point that holds the divider and the reference solves at ff and halves them (pulse generator notes), not yet used by the benches.
+     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the loop bench takes the two-run form with its transistor runs started in lock (two step runs of ten periods, two resting runs of 20), every whole-ilcm deck holds the divider and the reference through its operating point so that none waits out a start under ``uic``, a bench's decks run side by side, the correction curve runs beside the model bench's noise decks and the loop bench's code runs, and CI starts every bench command at once.
+     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 40 minutes and 262 CPU-minutes on 8 cores, the rows 29 and the faults 10, against the 30 minutes aimed at. At tt the loop bench's two resting runs are the largest part, 21 of its 47 CPU-minutes (loop notes).
 
 Changes to the plan
 -------------------

@@ -28,12 +28,12 @@ Figures come from the sign-off run of `.ci/run` on a clean clone, on schematic t
 | lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.30 GHz | 2.48 GHz | 1.99 GHz | `ring` bench |
 | highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.42 GHz | 5.11 GHz | 5.19 GHz | `ring` bench |
 | least overlap of adjacent bands | 1 MHz or more | 96 MHz | 95 MHz | 67 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 2.84 ps | 1.78 ps | 3.16 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 15.2 MHz | 19.3 MHz | 21.3 MHz | `model` bench, model |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 2.84 ps | 1.78 ps | 3.14 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 15.2 MHz | 19.3 MHz | 20.0 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
-| closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench |
-| reference spur at 250 MHz offset | -30 dBc or less | -37.6 dBc | -36.0 dBc | -28.1 dBc (not met) | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 4.9 % | 8.1 % | 17.9 % | `loop` bench |
+| closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
+| reference spur at 250 MHz offset | -30 dBc or less | -37.9 dBc | -36.0 dBc | -28.1 dBc (not met) | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 3.9 % | 3.2 % | 16.0 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.15 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
 | supply-induced jitter, phase spacing, logic flow | | not built | | | |
@@ -48,11 +48,11 @@ Beside the rows, the same runs print the following figures.
 | d ln f / d ln vdd at 4.0 GHz | +0.00 | +0.54 | -0.28 | `ring` bench |
 | d ln f / d ln I of the starving current | 0.68 to 0.84 | 0.51 to 0.72 | 0.80 to 0.90 | `ring` bench |
 | L(1 MHz), free-running ring | -75.7 dBc/Hz | -78.6 dBc/Hz | -74.9 dBc/Hz | `model` bench, model |
-| beta late, early (correction curve's slope at zero error) | 0.318, 0.338 | 0.369, 0.374 | 0.373, 0.322 | `model` bench, correction curve |
-| hold range late, early | 0.358 %, 0.495 % or more | 0.384 %, 0.564 % or more | 0.347 %, 0.632 % or more | `model` bench, correction curve |
-| tdz, window centre from the tap's edge | 15.1 ps, -1.9 ps | 14.4 ps, +12.0 ps | 15.2 ps, -16.2 ps | `model` bench, correction curve |
-| step bandwidth, +20 and -20 ps steps, transistors | 15.8, 15.7 MHz (model 16.7, 15.0) | 17.1, 18.7 MHz (model 18.6, 17.8) | 22.4, 18.6 MHz (model 21.6, 15.8) | `loop` bench |
-| spur of the main run, of the higher and of the lower resting code, with that code's detector reads in its last ten periods | -37.9, -28.7 (10 reads, left out), -37.6 dBc (0 reads) | -36.0, -38.9 (10 reads, left out), -36.5 dBc (0 reads) | -28.1, -28.1 dBc (one held code, 22, 0 reads) | `loop` bench |
+| beta late, early (correction curve's slope at zero error) | 0.318, 0.338 | 0.369, 0.374 | 0.359, 0.335 | `model` bench, correction curve |
+| hold range late, early | 0.358 %, 0.495 % or more | 0.384 %, 0.564 % or more | 0.360 %, 0.633 % or more | `model` bench, correction curve |
+| tdz, window centre from the tap's edge | 15.1 ps, -1.9 ps | 14.4 ps, +12.0 ps | 15.2 ps, -14.5 ps | `model` bench, correction curve |
+| step bandwidth, +20 and -20 ps steps, transistors | 17.2, 15.6 MHz (model 16.7, 15.0) | 18.9, 18.3 MHz (model 18.6, 17.8) | 23.2, 20.0 MHz (model 21.8, 17.3) | `loop` bench, step runs |
+| spur of the step runs' code, of the higher and of the lower resting code, with that code's detector reads in its last ten periods | -39.3, -28.8 (10 reads, left out), -37.9 dBc (0 reads) | -40.8, -39.6 (10 reads, left out), -36.0 dBc (0 reads) | -27.4, -28.1 dBc (one held code, 22, 0 reads) | `loop` bench |
 
 The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. Bias and DAC draw about 1.4 mW of the power row at tt. At tt the bias output, the DAC's base, its sum and its feeds each give 1.2 to 1.35 ps of the jitter and the ring's own devices 0.76 ps (bias and DAC notes).
 
@@ -60,9 +60,9 @@ The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`.
 
-The transistor loop simulates 48 reference periods from the held code nearest the target, with reference steps of +20 ps at period 16 and -20 ps at period 28, and judges lock on the last ten. Two more runs of 32 periods hold the highest and lowest codes that the correction curve places inside the detector's window. The spur row takes the worse of the main run's own spur and that of each resting run whose detector reads one way in fewer than 24 of 32 periods, the tracking filter's threshold, since a code that reads more often is one that tracking steps away from. Each deck runs with 2 ps steps, and a deck that stops with "timestep too small" starts again with 1.5 ps and then 1 ps steps, which the ff corner needs (loop notes). The step each deck finished with is printed beside the figures.
+The `loop` bench takes the two-run form that the specification allows where the transistor loop would take over 30 minutes a corner. The settling is the model's, on the behavioural ring, the correction curve of the whole circuit and the tuning runs at that corner: from the preset, with the edge 80 % of the curve's span late and then early, through reference steps of +20 ps at period 16 and -20 ps at period 28, with the tracking filter's rule, and lock judged on the last ten of 48 periods. On transistors four decks start in lock. Two step runs of ten reference periods from the held code nearest the target, with the tracking filter in co-simulation, move the reference by +20 and -20 ps at the fourth edge, and each must hold 16 ring cycles in every period and take the step back, which gives the transistors' step bandwidth of each sign. Two runs of 20 periods hold the highest and lowest codes that the correction curve places inside the detector's window. `locked` needs every one of these runs. The spur row takes the worse of the resting runs whose detector reads one way in fewer than 24 of 32 periods, the tracking filter's threshold, since a code that reads more often is one that tracking steps away from. Where neither is held, it takes the step runs' first three periods, at the code that their tracking filter keeps. Each deck holds the divider and the reference through its operating point, runs with 2 ps steps, and starts again with the next operating point option or with 1.5 ps and then 1 ps steps if it stops short (loop notes). The step each deck finished with is printed beside the figures.
 
-In the last sign-off run of `.ci/run` on 8 cores from a clean clone, all benches started together, and their wall times under that load were 15 to 16 minutes for each `ring` corner, 22 for the `model` bench at tt and ss and 36 at ff, 41 to 42 for the `loop` bench at tt and ss, 59 for the `loop` bench at ff and under a minute for `logic`. The rows took 59 minutes. The two planted faults add a rerun of the `model` bench at every corner and of the `logic` bench, which took 28 minutes, and the whole `.ci/run` took 88 minutes, three times the 30 minutes aimed at for CI. The correction curve now runs beside the `model` bench's noise decks, which took the `model` bench at tt from 16 to 12 minutes in runs through `signoff sim` with little else on the machine. The ff correction decks, which start under `uic` and wait 56 ns for the bias filter's kick to die away, are the largest part left: the `loop` bench at ff spent 24 of its 59 minutes on them. Holding the divider and the reference through the operating point solves it at ff and halves that time (pulse generator notes, Open problems), but the benches do not use it yet. The two-run form of the loop is not built.
+In the last sign-off run of `.ci/run` on 8 cores from a clean clone, `signoff run -j 12` started every bench command together, and their wall times under that load were 11 to 12 minutes for each `ring` corner, 17 to 18 for the `model` bench at tt and ss and 21 at ff, 25 for the `loop` bench at tt and ss and 29 at ff, and under a minute for `logic`. The rows took 29 minutes. The two planted faults rerun the `model` bench at every corner and the `logic` bench, which took 10 minutes, and both were caught (the quarter-size injector at 1.4 to 4.5 MHz). The whole `.ci/run` took 40 minutes and 262 CPU-minutes, against the 30 minutes aimed at for CI. In `signoff sim` runs at tt with each ngspice run's CPU time taken, the `loop` bench spent 21 of its 47 CPU-minutes on the two resting runs, 12 on the two step runs, 10 on the correction curve and 5 on the tuning runs, and the `model` bench 7 of its 17 on the correction curve (loop notes). Where a weak injector's hold range leaves out the preset's error, the model takes the step at the held code nearest the target, as tracking would (model notes).
 
 ## Running it
 
@@ -75,7 +75,7 @@ make loop        # the closed transistor loop at tt, through signoff sim
 make test        # the model's pytest cases, the tracking filter's test and the reset test
 ```
 
-`make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench and `make logic` the logic's self-checking bench. `make crossings` runs the ring and bias benches at the crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole, and prints the pending list.
+`make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench and `make logic` the logic's self-checking bench. `make crossings` runs the ring and bias benches at the crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole with every bench command started at once, and prints the pending list.
 
 ## Layout
 

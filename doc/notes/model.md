@@ -227,6 +227,8 @@ On the last cells the `model` bench ran end to end at tt and gave `rj_ps` 2.84 p
 
 **Weak injector at ff and a singular bias deck.** With the same fault at ff the bias deck's operating point failed under every stepping at code 15, and once past that the curve's reader stopped, as no period of the record came within 10 ps of zero offset for the tap's delay. The still load stages sit with their inputs at mid-rail, where each has its full gain. Fix: the bias deck guesses each still output at mid-rail by `.nodeset`, which leaves the solution at the preset unchanged (vsn 0.37269 V at ff and code 21 with and without it), and the reader takes the tap's delay from the two periods nearest zero when none lies within 10 ps, since that delay moved by under 1 ps over 95 ps of offset in that record. At ss the model's 20 ps step from the rest point reached -40 ps, past the early record's end at -36 ps, and the step response stopped. Fix: a step that leaves the measured curve takes the curve's slope through zero on its side for beta, says so on stderr, and prints `steps_on_curve = 0`. On the cells as built both steps stay on the curve at every corner, and the figures are unchanged.
 
+**Weak injector's preset outside its hold range.** Once the correction decks held the divider and the reference through their operating point, the quarter-size injector's `model` bench at ff in the sign-off run stopped in the jitter report, as the kicked ring at the preset ran 0.108 % from 4.0 GHz and that curve held only 0.097 % late and 0.065 % early, so the model found no rest point and the fault went uncaught. Fix: where the preset's error lies outside the hold range, the model takes the step at the code of the preset's band that the injection holds nearest the target, as tracking would step to it, moved by the kicked ring's own offset from the tuning table, and prints `held_code` and `preset_held`. Where no code is held, the curve's slopes through zero stand in for beta. On that run's files the report gives code 14 and 1.38 MHz, and on the clean run's files at tt and ff the preset is held and the figures are unchanged.
+
 ## Not run
 
 On the cells as built the bench ran end to end at tt, ss and ff in the sign-off run, and through `signoff sim` at each corner with the correction curve beside the noise decks, with the same figures. With the quarter-size injector it ran end to end through `signoff sim` at tt and ff and printed 4.16 and 2.52 MHz. At ss that run stopped in the step response before the fix that takes the curve's slope, and the step response of its files with the fix gives 4.54 MHz. The bench has not run at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built). On the last cells the bench ran end to end at tt and ff through `signoff sim`, and at every corner in the sign-off run.

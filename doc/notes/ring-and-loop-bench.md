@@ -38,9 +38,11 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 ## Loop bench at every corner
 
-The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset while the curve's decks run, and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. Three decks run side by side: the main run with the tracking filter in co-simulation, from the held code nearest the target, 48 periods with reference steps of +20 ps at period 16 and -20 ps at period 28, and one run at each of the highest and lowest held codes, 32 periods with the codes held. Lock is judged on the last ten periods of the main run, the spur on the last ten of the main run and of each resting run whose code tracking holds (Resting code that tracking would leave), and `bw_err_pct` compares each step's bandwidth with the model's iteration of the curve from the same rest point for the same step.
+The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset while the curve's decks run, and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. It runs in the two-run form of the architecture (Budgets), since the transistor loop settling from its preset took over 30 CPU-minutes a corner (Loop bench over its budget).
 
-At about 0.35 CPU-minutes a reference period, the main run takes about 21 CPU-minutes and each resting run about 14.
+Four decks run side by side, each started in lock. Two step runs of ten reference periods from the held code nearest the target, with the tracking filter in co-simulation, move the reference by +20 ps and by -20 ps at the fourth edge and keep it there. Each must hold 16 ring cycles in every period and take the step back at a share between 0 and 1 a period, a correction of the right sign, and each gives that sign's step bandwidth, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of the highest and lowest held codes lasts 20 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last ten. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs all of these. The spur is the worse of the resting runs whose code tracking holds (Resting code that tracking would leave), or where neither is held the step runs' first three periods, at the code their tracking filter keeps. The step runs' own spur is printed as `spur_nearest_dbc`. At ff their first three periods still hold the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
+
+A run starts in lock by the timing of its first reference edge. The correction bench's free-running deck at the preset gives n4's rising edges from the same operating point, and its step deck gives n4's rest lead on the reference at zero error. The bench moves those edges to the run's code by the codes' measured frequencies and subtracts the lead and the code's resting offset on the curve. In a run through `signoff sim` at tt the resting runs started 3.7 ps from their rest, and the step runs about 15 ps from it, which they take back within the three periods before their step at a beta near 0.33. Their dac's inputs come from the co-simulation, and the difference was not traced further.
 
 ## Window late in every period
 
@@ -66,3 +68,10 @@ On the cells as built the bench chose codes 31 and 32 at tt as the codes that th
 ## Loop on the cells as built
 
 The sign-off run of `.ci/run` on the cells as built (bias and DAC notes, candidate h) ran every loop deck with 2 ps steps. The main run held 16 cycles in every one of its last ten periods at every corner, with a phase spread of 0.31, 1.35 and 0.13 ps at tt, ss and ff. Its step bandwidths against the model's were 15.8 and 15.7 MHz against 16.7 and 15.0 at tt, 17.1 and 18.7 against 18.6 and 17.8 at ss, and 22.4 and 18.6 against 21.6 and 15.8 at ff, so `bw_err_pct` was 4.9, 8.1 and 17.9 %. Power was 2.15, 2.09 and 2.52 mW. At tt and ss the higher resting code read its detector in every period and was left out of the spur, and the held codes gave -37.6 and -36.0 dBc. At ff only code 22 is held, and both its resting run and the main run read -28.1 dBc, over the specification's -30 dBc (pending list).
+
+## Loop bench over its budget
+
+In the sign-off run of `.ci/run` on the cells as built, the loop bench took 41 to 59 minutes of wall time a corner, and the whole `.ci/run` 88 minutes. Measured with each ngspice run's CPU time through `signoff sim` at tt, a whole-`ilcm` deck costs about 0.31 CPU-minutes a reference period (the correction curve's step deck, 393 s for 21 periods), so the 48-period main run with two 32-period resting runs came to about 35 CPU-minutes before the correction curve and the tuning runs, over the 30 minutes a corner beyond which the specification asks for the two-run form. The resting runs were 32 periods long because every deck started under `uic` and the bias filter's kick had to die away (Resting runs still settling at ff). Fix: the decks hold the divider and the reference through the operating point (pulse generator notes), so that no deck needs `uic`, the resting runs are back at 20 periods, and the bench takes the two-run form of the architecture (Loop bench at every corner). At tt through `signoff sim`, on a machine running other benches beside it, the loop bench then took 47 CPU-minutes and 24 minutes of wall time, of which the two resting runs took 21 CPU-minutes, the two step runs 12, the correction curve 10 and the tuning runs 5.
+
+The first step runs read `code` 32 in place of the preset. The tracking filter loads its preset on the first reference edge while `load` is high, and `load` fell at 2 ns, before the first edge, which a run started in lock puts after 3.5 ns. Fix: `load` falls 1 ns after the first reference edge, and the co-simulation wrapper gives the dac the loaded code while `load` is high, as the sequencer's code reaches the dac before tracking starts.
+

@@ -79,21 +79,52 @@ clean:
 hold:
 	tclsh bench/inject_check.tcl $(CORNER) hold
 
-# ring bench and bias bench at the crossings of the corners, and the ring at the
-# temperature ends of each process corner, outside CI
+# ring bench and every block's shortest bench at the crossings of the corners (the
+# injector's in curve mode), and the ring at the temperature ends of each process
+# corner, outside CI
 RING_CROSSINGS := ss,temp=-40 ff,temp=125,vdd=0.665 tt,rscale=0.9,cscale=1.1 tt,rscale=1.1,cscale=0.9 tt,temp=-40 tt,temp=125
-BIAS_CROSSINGS := ss,-temp,-40 ff,-temp,125,-vdd,0.665 tt,-rscale,0.9,-cscale,1.1 tt,-rscale,1.1,-cscale,0.9
+BLOCK_CROSSINGS := ss,-temp,-40 ff,-temp,125,-vdd,0.665 tt,-rscale,0.9,-cscale,1.1 tt,-rscale,1.1,-cscale,0.9
+CROSSING_RESULTS := ring bias divider spd inject
 .PHONY: crossings
 crossings:
 	mkdir -p build/crossings
-	rm -f build/crossings/ring.txt build/crossings/bias.txt
+	rm -f $(CROSSING_RESULTS:%=build/crossings/%.txt)
 	for run in $(RING_CROSSINGS); do \
 	  name=$$(echo $$run | tr ',=' '__'); \
 	  at=$$(echo $${run#*,} | sed 's/^/--at /; s/,/ --at /g'); \
 	  signoff sim $(SIGNOFF_CONFIG) ring --corner $${run%%,*} $$at --out build/crossings/$$name -j 2 > build/crossings/$$name.log 2>&1; \
 	  grep '^ring .*fmin_ghz=' build/crossings/$$name.log >> build/crossings/ring.txt || { tail build/crossings/$$name.log; exit 1; }; \
 	done
-	for run in $(BIAS_CROSSINGS); do \
+	for run in $(BLOCK_CROSSINGS); do \
 	  tclsh bench/bias_check.tcl $$(echo $$run | tr ',' ' ') >> build/crossings/bias.txt || exit 1; \
 	done
-	cat build/crossings/ring.txt build/crossings/bias.txt
+	for run in $(BLOCK_CROSSINGS); do \
+	  tclsh bench/divider_check.tcl $$(echo $$run | tr ',' ' ') >> build/crossings/divider.txt || exit 1; \
+	done
+	for run in $(BLOCK_CROSSINGS); do \
+	  tclsh bench/spd_check.tcl $$(echo $$run | tr ',' ' ') >> build/crossings/spd.txt || exit 1; \
+	done
+	for run in $(BLOCK_CROSSINGS); do \
+	  tclsh bench/inject_check.tcl $$(echo $$run | tr ',' ' ') curve >> build/crossings/inject.txt || exit 1; \
+	done
+	cat $(CROSSING_RESULTS:%=build/crossings/%.txt)
+
+# every transistor and model bench at every corner with the stated wire loads and with
+# them doubled, and the datasheet's margin table from that run, outside CI
+WIRE_BENCHES := ring dj spacing model loop
+WIRE_CORES ?= 8
+.PHONY: wire2
+wire2: rtl
+	signoff sim $(SIGNOFF_CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire=1,2 -j $(WIRE_CORES) --out build/wire2
+	PYTHONPATH=model $(PYTHON) -m nukilcm.margins build/wire2/spec/values.csv signoff/ilcm.limits.toml doc/margins.md \
+	  "make wire2"
+
+# device footprint and capacitance of each block, for the datasheet
+.PHONY: area
+area:
+	PYTHONPATH=model $(PYTHON) -m nukilcm.area cells ilcm
+
+# the logic through the stock OpenROAD flow for asap7, with its timing, route and power figures
+.PHONY: flow
+flow:
+	tclsh bench/flow.tcl

@@ -290,11 +290,11 @@ proc tune_deck {settings runs} {
     append deck {
 Xring vring 0 vsn vsp band1 band2 band3 band4 band5 band6 band7 n0 n1 n2 n3 n4 ring
 Xinjector 0 vsn 0 n0 injector
-Xout0 vdd 0 n0 ph0 outbuf
-Xout1 vdd 0 n2 ph1 outbuf
-Xout2 vdd 0 n4 ph2 outbuf
-Xout3 vdd 0 n1 ph3 outbuf
-Xout4 vdd 0 n3 ph4 outbuf
+Xout0 vdd 0 n0 ph0 phasebuf
+Xout1 vdd 0 n2 ph1 phasebuf
+Xout2 vdd 0 n4 ph2 phasebuf
+Xout3 vdd 0 n1 ph3 phasebuf
+Xout4 vdd 0 n3 ph4 phasebuf
 Xtap2 vdd 0 n2 tap2 outbuf
 Xtap4 vdd 0 n4 tap4 outbuf
 

@@ -1,29 +1,40 @@
-set usage "usage: tclsh bench/divider_check.tcl tt|ss|ff|sscold|ffhot ?wire=N?"
+set usage "usage: tclsh bench/divider_check.tcl tt|ss|ff|sscold|ffhot ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?wire=N?"
 
-# model, vdd, temperature, rscale and cscale, required clock in GHz
+# model, vdd, temperature, rscale, cscale, required clock in GHz
 array set corners {
-    tt     {TT 0.700 25  1.0 6.6}
-    ss     {SS 0.665 125 1.1 5.5}
-    ff     {FF 0.735 -40 0.9 7.6}
-    sscold {SS 0.665 -40 1.1 5.5}
-    ffhot  {FF 0.665 125 0.9 7.6}
+    tt     {TT 0.700 25  1.0 1.0 6.6}
+    ss     {SS 0.665 125 1.1 1.1 5.5}
+    ff     {FF 0.735 -40 0.9 0.9 7.6}
+    sscold {SS 0.665 -40 1.1 1.1 5.5}
+    ffhot  {FF 0.665 125 0.9 0.9 7.6}
 }
 set frequencies {3.0 4.0 5.5 6.6 7.6 11.0 15.0}
 # ratio and its code r1 r0
 set ratios {14 {0 0} 16 {0 1} 18 {1 0}}
 set periods 2
 
-set wire 1
-if {[llength $argv] == 2 && [regexp {^wire=([0-9.]+)$} [lindex $argv 1] -> wire]} {
-    set argv [lrange $argv 0 0]
-}
-if {[llength $argv] != 1 || ![info exists corners([lindex $argv 0])]} {
+# arguments, the required clock stays the process corner's
+set corner [lindex $argv 0]
+if {![info exists corners($corner)]} {
     puts stderr $usage
     exit 2
 }
-set corner [lindex $argv 0]
-lassign $corners($corner) model vdd temp scale required
+lassign $corners($corner) model vdd temp rscale cscale required
 set run $corner
+set wire 1
+set arguments [lrange $argv 1 end]
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    if {[regexp {^wire=([0-9.]+)$} $option -> wire]} { continue }
+    set arguments [lassign $arguments value]
+    set key [string range $option 1 end]
+    if {[string index $option 0] ne "-" || $key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
+        puts stderr $usage
+        exit 2
+    }
+    set $key $value
+    append run _$key$value
+}
 if {$wire != 1} {
     append run _wire[string map {. g} $wire]
 }
@@ -33,6 +44,10 @@ set cell [file join $root cells divider.sp]
 set kit /opt/pdk/asap7
 set work [file join $root build divider_check $run]
 file mkdir $work
+puts "corner = $run"
+foreach key {vdd temp rscale cscale wire} {
+    puts "$key = [set $key]"
+}
 
 set init [open [file join $work .spiceinit] w]
 puts $init "set num_threads=1"
@@ -44,7 +59,7 @@ proc tag {f} { return [string map {. g} $f] }
 proc ps {t} { return [format %.2fp [expr {$t * 1e12}]] }
 
 proc deck {f} {
-    global corner model vdd temp scale cell kit ratios periods wire
+    global run model vdd temp rscale cscale cell kit ratios periods wire
     set period [expr {1e-9 / $f}]
     set start 0.1e-9
     # flush five half-rate cycles before release, with margin
@@ -55,10 +70,10 @@ proc deck {f} {
     set mid [expr {$vdd / 2}]
 
     set d {}
-    lappend d "divider check, corner $corner, wire $wire, clock $f GHz"
+    lappend d "divider check, corner $run, wire $wire, clock $f GHz"
     lappend d ".include $kit/models/ngspice/7nm_$model.pm"
     lappend d ".include $cell"
-    lappend d ".param vdd=$vdd rscale=$scale cscale=$scale wire=$wire"
+    lappend d ".param vdd=$vdd rscale=$rscale cscale=$cscale wire=$wire"
     lappend d ".temp $temp"
     lappend d ".options method=trap"
     lappend d ""

@@ -25,17 +25,41 @@ set hold_periods 24
 
 source [file join [file dirname [info script]] text.tcl]
 
-# arguments
-lassign $argv corner what
-if {![dict exists $corners $corner] || $what ni {"" check sweep curve hold}} {
-    fail "usage: tclsh bench/inject_check.tcl tt|ss|ff ?check|sweep|curve|hold?"
-}
-if {$what eq ""} { set what check }
-set root [file normalize [file dirname [info script]]/..]
-set outdir $root/build/inject_check/$corner
-file mkdir $outdir
+# arguments, a mode and options in any order after the corner
+set usage "usage: tclsh bench/inject_check.tcl tt|ss|ff ?check|sweep|curve|hold? ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-jobs N?"
+set corner [lindex $argv 0]
+if {![dict exists $corners $corner]} { fail $usage }
 foreach key {card vdd temp rscale cscale band} {
     set $key [dict get $corners $corner $key]
+}
+set what check
+set jobs 2
+set label $corner
+set arguments [lrange $argv 1 end]
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    if {$option in {check sweep curve hold}} {
+        set what $option
+        continue
+    }
+    set arguments [lassign $arguments value]
+    set key [string range $option 1 end]
+    if {$option eq "-jobs" && [string is integer -strict $value] && $value > 0} {
+        set jobs $value
+        continue
+    }
+    if {[string index $option 0] ne "-" || $key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
+        fail $usage
+    }
+    set $key $value
+    append label _$key$value
+}
+set root [file normalize [file dirname [info script]]/..]
+set outdir $root/build/inject_check/$label
+file mkdir $outdir
+puts "corner = $label"
+foreach key {vdd temp rscale cscale} {
+    puts "$key = [set $key]"
 }
 set step_ps [dict get $corners $corner step]
 set models /opt/pdk/asap7/models/ngspice/7nm_$card.pm
@@ -54,7 +78,7 @@ proc header {title} {
     set text "* $title\n.include $models\n.temp $temp\n"
     append text ".param vdd=$vdd rscale=$rscale cscale=$cscale wire=1\n"
     append text ".options method=trap\n"
-    foreach cell {ring_stage ring outbuf injector pulsegen} {
+    foreach cell {ring_stage ring outbuf phasebuf injector pulsegen} {
         append text ".include $root/cells/$cell.sp\n"
     }
     if {$have_refbuf} { append text ".include $root/cells/refbuf.sp\n" }
@@ -81,7 +105,7 @@ proc ring_circuit {gate} {
     append text "Xinjector vss vsn $gate n0 injector\n"
     append text "\n* output buffers into the specified 8 fF\n"
     for {set k 0} {$k < 5} {incr k} {
-        append text "Xoutput$k vdd vss n$k phase$k outbuf\nCphase$k phase$k vss 8f\nCroute$k n$k vss {1f*wire}\n"
+        append text "Xoutput$k vdd vss n$k phase$k phasebuf\nCphase$k phase$k vss 8f\nCroute$k n$k vss {1f*wire}\n"
     }
     append text "\n* divider and spd taps\n"
     append text "Xtap2 vdd vss n2 divider_clock outbuf\nCdivider divider_clock vss {1f*wire + 0.3f}\n"
@@ -155,13 +179,13 @@ proc analysis {stop vectors data} {
     return $text
 }
 
-# run decks two at a time, check each reached its end time
+# run decks jobs at a time, check each reached its end time
 proc run_decks {stems} {
-    global outdir
+    global outdir jobs
     cd $outdir
     while {[llength $stems] > 0} {
-        set batch [lrange $stems 0 1]
-        set stems [lrange $stems 2 end]
+        set batch [lrange $stems 0 [expr {$jobs - 1}]]
+        set stems [lrange $stems $jobs end]
         set channels {}
         foreach stem $batch {
             file delete $stem.log $stem.data
@@ -310,7 +334,7 @@ proc window_positions {columns edges} {
 lassign [calibrate] vstarve ring_hz free_falls
 set ring_period [expr {1.0 / $ring_hz}]
 set locked_period [expr {$ratio * $ring_period}]
-set results [list corner $corner band $band_locked vsn [format %.6f $vstarve] ring_ghz [format %.6f [expr {$ring_hz / 1e9}]]]
+set results [list corner $label band $band_locked vsn [format %.6f $vstarve] ring_ghz [format %.6f [expr {$ring_hz / 1e9}]]]
 
 if {$what eq "check"} {
     # pulse width at three bands: ring free-running until the first reference edge
@@ -492,7 +516,7 @@ if {$what eq "curve"} {
     }
     run_decks $stems
     if {[catch {exec env PYTHONPATH=$root/model python3 -m nukilcm.correction \
-            $outdir/curve_late.data $outdir/curve_early.data --vdd $vdd --ratio $ratio --corner $corner \
+            $outdir/curve_late.data $outdir/curve_early.data --vdd $vdd --ratio $ratio --corner $label \
             --output $outdir/correction.json 2>@1} output]} {
         fail $output
     }

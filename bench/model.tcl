@@ -332,7 +332,7 @@ proc ring_circuit {settings preset sense} {
     append deck [instance $settings Xinjector injector [dict create vss 0 pulse 0 node n0]]
     set k 0
     foreach node {n0 n2 n4 n1 n3} {
-        append deck [instance $settings Xout$k outbuf [dict create vss 0 in $node out ph$k]]
+        append deck [instance $settings Xout$k phasebuf [dict create vss 0 in $node out ph$k]]
         append deck "Cload$k ph$k 0 8f\n"
         incr k
     }

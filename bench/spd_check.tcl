@@ -1,22 +1,45 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-set corner [lindex $argv 0]
-array set corners {
-    tt {TT 0.700 25 1.0}
-    ss {SS 0.665 125 1.1}
-    ff {FF 0.735 -40 0.9}
+set usage "usage: tclsh bench/spd_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-jobs N?"
+set corners {
+    tt {process TT vdd 0.700 temp 25 rscale 1.0 cscale 1.0}
+    ss {process SS vdd 0.665 temp 125 rscale 1.1 cscale 1.1}
+    ff {process FF vdd 0.735 temp -40 rscale 0.9 cscale 0.9}
 }
-if {![info exists corners($corner)]} {
-    puts stderr "usage: tclsh bench/spd_check.tcl tt|ss|ff"
+set jobs 2
+
+# arguments
+set corner [lindex $argv 0]
+if {![dict exists $corners $corner] || [llength $argv] % 2 == 0} {
+    puts stderr $usage
     exit 2
 }
-lassign $corners($corner) process vdd temp scale
-set dir [file join $root build spd_check $corner]
+dict for {key value} [dict get $corners $corner] {
+    set $key $value
+}
+set label $corner
+foreach {option value} [lrange $argv 1 end] {
+    set key [string range $option 1 end]
+    if {$option eq "-jobs" && [string is integer -strict $value] && $value > 0} {
+        set jobs $value
+        continue
+    }
+    if {[string index $option 0] ne "-" || $key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
+        puts stderr $usage
+        exit 2
+    }
+    set $key $value
+    append label _$key$value
+}
+set dir [file join $root build spd_check $label]
 file mkdir $dir
 set init [open [file join $dir .spiceinit] w]
 puts $init "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 close $init
 set env(SPICE_USERINIT_DIR) $dir
-set jobs 2
+puts "corner = $label"
+foreach key {vdd temp rscale cscale} {
+    puts "$key = [set $key]"
+}
 
 # sweep and timing, in ps
 set sweep_from -30
@@ -31,10 +54,10 @@ set short_after 400
 set hold_for 4000
 
 proc header {} {
-    global process vdd temp scale root
-    return "* spd_check $::corner
+    global process vdd temp rscale cscale root label
+    return "* spd_check $label
 .include /opt/pdk/asap7/models/ngspice/7nm_$process.pm
-.param vdd=$vdd rscale=$scale cscale=$scale wire=1
+.param vdd=$vdd rscale=$rscale cscale=$cscale wire=1
 .temp $temp
 .options method=trap
 .include $root/cells/outbuf.sp
@@ -51,7 +74,7 @@ proc write_deck {name text} {
     close $f
 }
 
-# run decks, two ngspice at a time
+# run decks, up to jobs ngspice at a time
 proc launch {} {
     while {$::running < $::jobs && [llength $::queue]} {
         set name [lindex $::queue 0]
@@ -343,7 +366,6 @@ foreach name {spd_hold_high spd_hold_low} {
     }
 }
 
-puts "corner = $corner"
 figure in_rise_ps [ps outbuf in_rise]
 figure rise_ps [ps outbuf out_rise]
 figure fall_ps [ps outbuf out_fall]

@@ -14,11 +14,11 @@ Xpulsegen vring vss ref inj_en vsn vsp band1 band2 band3 band4 band5 band6 band7
 Xinjector vss vsn pulse n0 injector
 
 * phases from rising edges, ph1 is n2 and so on
-Xout0 vdd vss n0 ph0 outbuf
-Xout1 vdd vss n2 ph1 outbuf
-Xout2 vdd vss n4 ph2 outbuf
-Xout3 vdd vss n1 ph3 outbuf
-Xout4 vdd vss n3 ph4 outbuf
+Xout0 vdd vss n0 ph0 phasebuf
+Xout1 vdd vss n2 ph1 phasebuf
+Xout2 vdd vss n4 ph2 phasebuf
+Xout3 vdd vss n1 ph3 phasebuf
+Xout4 vdd vss n3 ph4 phasebuf
 
 * taps for the divider and the sampling phase detector
 Xtap2 vdd vss n2 tap2 outbuf

@@ -51,6 +51,7 @@ module ilcm_ctrl (
   logic        count_enable;
   logic [11:0] count;
   logic        watchdog;
+  logic        watchdog_synced;
   logic        watchdog_seen;
   logic        window_end;
   logic        lock_held;
@@ -65,8 +66,8 @@ module ilcm_ctrl (
     .reg_addr(reg_addr),
     .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata),
-    .lock(lock),
-    .lol(lol),
+    .lock(lock_held && !watchdog_synced),
+    .lol(lol_held || watchdog_synced),
     .cal_fail(cal_fail),
     .state(state),
     .band(band),
@@ -117,6 +118,7 @@ module ilcm_ctrl (
     .enable(count_enable),
     .count(count),
     .watchdog(watchdog),
+    .watchdog_synced(watchdog_synced),
     .watchdog_seen(watchdog_seen)
   );
 
@@ -153,7 +155,8 @@ module ilcm_ctrl (
     .lost(lost)
   );
 
-  // the watchdog acts at once, while the reference domain has no clock
+  // the watchdog acts on the ports at once, while the reference domain has no clock. The
+  // status register reads its synchronised copy, as it is read on clk_ref
   assign lock = lock_held && !watchdog;
   assign lol = lol_held || watchdog;
 

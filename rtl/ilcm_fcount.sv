@@ -8,6 +8,7 @@ module ilcm_fcount #(
   input  logic        enable,
   output logic [11:0] count,
   output logic        watchdog,
+  output logic        watchdog_synced,
   output logic        watchdog_seen
 );
 
@@ -39,6 +40,7 @@ module ilcm_fcount #(
     end
   end
 
+  assign watchdog_synced = fired_sync[1];
   assign watchdog_seen = fired_sync[1] && !fired_last;
 
   // divider domain

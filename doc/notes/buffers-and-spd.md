@@ -63,6 +63,29 @@ One run of the same bench at ss with every wire load doubled gave 22.9 and 23.1 
 
 A sensitivity run outside the bench, at tt, shifted each SPD device's threshold by one sigma (30 mV / sqrt(nfin x L / 21 nm)) and found the `early` switch point by bisection from both presets. The shifts add in quadrature to 0.44 ps per sampler, so the dead zone's width varies by about 0.6 ps (one sigma). The same run found the two presets' switch points 0.8 ps apart. The tap buffer's own delay spread moves both switch points together and leaves the width alone.
 
+## Crossings
+
+`tclsh bench/spd_check.tcl CORNER` takes the options `-temp`, `-vdd`, `-rscale` and `-cscale`, which override the corner's values and add their settings to the build folder's name (`build/spd_check/ss_temp-40/`), and `-jobs`, the number of ngspice processes at a time (2 by default). The bench prints the settings it ran at ahead of its figures. `make crossings` runs it at the four crossings of the corners. Each column below is one such run, `tclsh bench/spd_check.tcl` with the arguments in the first row and `-jobs 1`, made one at a time outside the make target. The cells are as built, with the four-fin input stage of `outbuf`, so the tt column of the results, measured with two fins, is not a baseline for these figures.
+
+| figure | unit | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 |
+|---|---|---|---|---|---|
+| arguments | | `ss -temp -40` | `ff -temp 125 -vdd 0.665` | `tt -rscale 0.9 -cscale 1.1` | `tt -rscale 1.1 -cscale 0.9` |
+| `outbuf` rise and fall, 10-90 %, 8 fF | ps | 14.0, 15.0 | 12.6, 13.0 | 12.6, 13.1 | 12.6, 13.1 |
+| `outbuf` delay, rising and falling | ps | 24.8, 25.9 | 21.2, 21.6 | 21.7, 22.5 | 21.7, 22.5 |
+| `outbuf` supply power at 4 GHz | uW | 19.1 | 21.8 | 22.2 | 22.2 |
+| `ref` rise and fall, 10-90 %, 3 fF | ps | 11.4, 11.6 | 10.6, 10.9 | 10.4, 10.6 | 10.4, 10.6 |
+| `refbuf` delay, rising and falling | ps | 23.8, 27.3 | 19.5, 22.8 | 20.3, 23.7 | 20.3, 23.7 |
+| `d` rise and `sclk_e` rise at the SPD | ps | 5.6, 12.7 | 6.2, 12.3 | 5.6, 12.0 | 5.6, 12.0 |
+| `early` and `late` zero-offset points | ps | +2.5, +2.5 | +0.7, +0.7 | +1.6, +1.6 | +1.6, +1.6 |
+| aperture, `early` and `late` | ps | 2.0, 2.0 | 1.0, 1.0 | 2.0, 2.0 | 2.0, 2.0 |
+| dead zone between the two switch points | ps | 25.3 | 25.4 | 25.4 | 25.4 |
+| clock to `early` and to `late` | ps | 34.5, 46.8 | 31.7, 42.4 | 30.9, 41.7 | 30.9, 41.7 |
+| largest departure from the rail over 4 ns, `early` and `late` | mV | 0.15, 0.02 | 0.24, 0.08 | 0.19, 0.02 | 0.19, 0.02 |
+| bench | | ran clean | ran clean | ran clean | ran clean |
+| `outbuf` edges under 25 ps, `ref` edges under 20 ps | | met | met | met | met |
+
+A clean run has every measure present, a sweep that reaches both sides of each switch point and outputs that keep their values over the 4 ns hold runs. The edge limits are those of the architecture (Blocks). Neither buffer nor the SPD has a resistor or capacitor of its own, and the bench's 1 kohm and 100 ohm sources do not follow `rscale`, so both passive crossings give the tt figures. Each run took 84 to 95 CPU-seconds.
+
 ## Failures met
 
 **Sampler decision followed its previous output.** In the first `spd` (clock device of the output stage next to ground, precharged stage of 2 fins, keeper 84 nm long) a rising d 2 to 5 ps after `sclk_e` gave `early` = 1 from the high preset and 0 from the low one at tt. The precharged node stops at mid-rail when d's edge cuts off its discharge, and the output stage's stack node, precharged to a level set by the previous output, pulls it by 60 to 110 mV through the gate capacitance when the clock turns on. The keeper then wins against the weakly driven output stage. Fix: the clock device next to `q`, so that the stack node under the data device stays at ground, the precharged stage at 6 fins with a 2-fin data NMOS for a faster fall, a minimum output stage, and a keeper of one fin at 252 nm. The dependence on the preset fell to within one 1 ps step at every corner, and to 0.8 ps by bisection at tt.
@@ -75,4 +98,4 @@ The two-fin input stage of `outbuf` makes its rising-edge delay spread 0.88 ps a
 
 ## Not run
 
-No mismatch seeds with `delvtrand` (only the one-sigma sensitivities above), no noise or jitter, no extra corners (ss cold, ff at 0.665 V and 125 C, passives against the transistors), and wire loads doubled only at ss. The samplers were checked with a 4 GHz d only, not at 3.5 or 4.5 GHz.
+No mismatch seeds with `delvtrand` (only the one-sigma sensitivities above), no noise or jitter, and wire loads doubled only at ss. The samplers were checked with a 4 GHz d only, not at 3.5 or 4.5 GHz.

@@ -60,6 +60,19 @@ Below each limit every period was exactly 14, 16 or 18 clock cycles, and `div` s
 
 Two scratch decks outside the bench, with the same source and loads, looked at `div` between its edges. At ss and 5.5 GHz `div` rose at most 21 mV while low and fell at most 37 mV while high, and at ff and 7.6 GHz 8 mV and 2 mV. A third scratch deck at tt and 7.6 GHz switched the code six times while running, at three offsets within a half-rate cycle. Every period was 14, 16 or 18 clock cycles, and the new ratio took over within one period.
 
+## Crossings
+
+`tclsh bench/divider_check.tcl CORNER` takes the options `-temp`, `-vdd`, `-rscale` and `-cscale`, which override the corner's values and add their settings to the run's name and folder (`build/divider_check/ss_temp-40/`). The required clock stays the process corner's. The bench prints the settings it ran at before the sweep. `make crossings` runs it at the four crossings of the corners, and each row below is one such run, made one at a time outside the make target with the same arguments.
+
+| crossing | arguments | required clock | divides correctly up to | power | div rise, fall | ratio and reset figures | result |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C | `ss -temp -40` | 5.5 GHz | 15 GHz, top of sweep | 4.13 uW | 20.1 ps, 15.9 ps | all 1 | met |
+| ff, 125 C, 0.665 V | `ff -temp 125 -vdd 0.665` | 7.6 GHz | 15 GHz, top of sweep | 5.31 uW | 17.8 ps, 14.1 ps | all 1 | met |
+| tt, rscale 0.9, cscale 1.1 | `tt -rscale 0.9 -cscale 1.1` | 6.6 GHz | 15 GHz, top of sweep | 5.13 uW | 17.8 ps, 14.1 ps | all 1 | met |
+| tt, rscale 1.1, cscale 0.9 | `tt -rscale 1.1 -cscale 0.9` | 6.6 GHz | 15 GHz, top of sweep | 5.13 uW | 17.8 ps, 14.1 ps | all 1 | met |
+
+Every period at every clock of the sweep was exactly 14, 16 or 18 clock cycles. The ring's fastest setting at these crossings is 5.84 GHz (ring notes, Crossings), so the architecture's 1.2 times it (Blocks) is 7.0 GHz, well inside the sweep. The first two rows repeat the sscold and ffhot runs of the results. The block has no resistor or capacitor besides its wire loads, so both passive crossings give the tt figures. Each run took 236 to 256 CPU-seconds.
+
 ## Design failures
 
 Ratio 16 divided by 14 at tt and 7.6 GHz in the first netlist. The clocked PMOS of the merged feedback gate sat at the supply end of the pull-up, so the gate's inner nodes charged to vdd while the clock was low and shared that charge with `sample1` while it was high, which flipped the sampled bit. The clocked PMOS now sits next to `sample1`.
@@ -72,4 +85,4 @@ The DC operating point does not converge with the TSPC nodes floating, so the be
 
 ## Not run
 
-Mismatch, supply noise, the passives crossing at tt (the block has no resistor or capacitor besides wire loads), the project's output buffer as the clock source and the whole loop were not run with this block.
+Mismatch, supply noise, the project's output buffer as the clock source and the whole loop were not run with this block.

@@ -154,6 +154,28 @@ The bench decks ran with the reference exactly 16 times the calibrated ring, and
 
 The block bench holds 0.411 % on the late side, where the ring is slow, and at least 0.539 % on the early side, the largest error tried. The late side lies under the plan's 0.45 % here too, and above the 0.358 % that the correction curve of the whole circuit gives at tt, where the bias and DAC drive `vsn` and `vsp` in place of ideal sources. The sweep was not run at ss or ff.
 
+## Crossings
+
+`tclsh bench/inject_check.tcl CORNER ?MODE?` takes the options `-temp`, `-vdd`, `-rscale` and `-cscale`, which override the corner's values and add their settings to the build folder's name (`build/inject_check/ss_temp-40/`), and `-jobs`, the number of ngspice processes at a time (2 by default). The mode and the options may come in any order after the corner. The bench prints the settings it ran at before the calibration. `make crossings` runs the curve mode at the four crossings of the corners, since its two decks of about 71 ns are the shortest of the modes (about 270 ns for the check mode). Each column below is one such run with `-jobs 1`, made one at a time outside the make target, on the cells as built with `refbuf` and `spd`, ideal `vsn` and `vsp`, wire loads at 1 and band 3.
+
+| figure | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 | target |
+|---|---|---|---|---|---|
+| arguments | `ss curve -temp -40` | `ff curve -temp 125 -vdd 0.665` | `tt curve -rscale 0.9 -cscale 1.1` | `tt curve -rscale 1.1 -cscale 0.9` | |
+| `vsn` for 4.000 GHz | 0.4151 V | 0.3795 V | 0.4026 V | 0.4026 V | |
+| beta, late side | 0.216 (not met) | 0.473 (not met) | 0.343 | 0.348 | 0.32 to 0.38 |
+| beta, early side | 0.193 (not met) | 0.484 (not met) | 0.359 | 0.365 | 0.32 to 0.38 |
+| hold range, late side | 0.338 % or more (not met) | 0.441 % (not met) | 0.408 % or more (not met) | 0.413 % or more (not met) | 0.45 % |
+| hold range, early side | 0.570 % or more | 1.074 % or more | 0.931 % or more | 0.964 % or more | 0.45 % |
+| tdz | 17.03 ps (not met) | 16.29 ps (not met) | 17.07 ps (not met) | 16.98 ps (not met) | 14 to 16 ps |
+| window centre from the tap's edge, zero error | +22.59 ps (not met) | -2.22 ps (not met) | +8.43 ps (not met) | +6.90 ps (not met) | within 2 ps |
+| frequency error read by the curve | +0.046 % | +0.029 % | +0.039 % | +0.039 % | |
+| late peak at offset | 67.5 ps, the largest reached | 51.1 ps | 72.1 ps, the largest reached | 72.8 ps, the largest reached | |
+| bench | ran clean | ran clean | ran clean | ran clean | |
+
+A clean run has a calibration inside its `vsn` range, every deck at its end time and records that the curve reader accepts (no slipped cycle, offsets of both signs, points near zero). The targets are those of the architecture (Injection and tracking). A late hold marked "or more" lies below 0.45 % at the largest offset reached, so it counts as not met. Each run took 865 to 901 CPU-seconds.
+
+The block works at every crossing but meets beta only at the two passive crossings. At ss and -40 C beta falls to 0.22 and 0.19 and the window centre sits 22.6 ps after the tap's edge. At ff, 125 C and 0.665 V beta rises to 0.47 and 0.48. tdz lies near 17 ps and the late hold under 0.45 % at every crossing. The ring's band capacitors are PMOS gates and do not follow `cscale` (ring notes), so both passive crossings calibrate to the same `vsn`, and their differences come from the pulse generator's capacitors alone. The bench has no run at tt, ss or ff on the cells as built, so the part of each miss that comes from the crossing is not separated from the part that comes from the ideal sources and the clock loads (Not run). On the full circuit at tt the curve reads beta 0.334 and 0.332, tdz 14.77 ps and the window at -2.15 ps (Results).
+
 ## Failures met
 
 **Hold range of an abrupt pulse.** With the first injector (8-fin switch over 14 fins starved at 42 nm, gate edges of 7 to 16 ps) the correction levelled off at 9 ps a period from 40 ps on, so the hold was 0.235 % late and 0.228 % early at tt (curve mode, first ring). Fix: the ramp driver and a stronger injector.
@@ -236,7 +258,7 @@ Before the gate capacitor, on a copy of the cells at tt with the preset of the t
 
 ## Not run
 
-The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and the frequency sweep were not run on the new cells, so pulse widths in ring periods are not measured. The logic pulse lasts six replica stages as before, 0.58 ring periods on the first ring. The slip sweep did not finish. The full-circuit curve ran at 4.0 GHz only, once a corner, so the 0.4 % row at 4.5 GHz is not shown, and the hold ranges above are the curve's peaks, not slip sweeps. The ideal-source bench was not rerun with the new clock loads. By the clocks' shift on `pulsegen` alone at tt, its window now sits about 11 ps later than in its table. No mismatch seeds, no noise, no doubled wire loads and no extra corners. No closed loop with the tracking filter ran on the new clock loads, and the `loop` bench did not run on the gate capacitor. `inject_check` (ideal `vsn` and `vsp`) was not rerun on it either, so its tables hold the cells before it.
+The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and the frequency sweep were not run on the new cells, so pulse widths in ring periods are not measured. The logic pulse lasts six replica stages as before, 0.58 ring periods on the first ring. The slip sweep did not finish. The full-circuit curve ran at 4.0 GHz only, once a corner, so the 0.4 % row at 4.5 GHz is not shown, and the hold ranges above are the curve's peaks, not slip sweeps. The ideal-source bench was not rerun with the new clock loads. By the clocks' shift on `pulsegen` alone at tt, its window now sits about 11 ps later than in its table. No mismatch seeds, no noise and no doubled wire loads, and no corners beyond tt, ss, ff and the crossings. No closed loop with the tracking filter ran on the new clock loads, and the `loop` bench did not run on the gate capacitor. `inject_check` (ideal `vsn` and `vsp`) was not rerun on it at tt, ss or ff either, so its tables hold the cells before it, and only its crossings ran on the cells as built.
 
 ## Generated files
 

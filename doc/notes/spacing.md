@@ -1,0 +1,127 @@
+# Phase spacing
+
+The `spacing` bench measures how far each of the five 72 degree intervals between the phase outputs departs from T/5, on the whole top level in schematic transistors with every device of the ring's signal path carrying its own threshold offset. Its figure `spacing.err_max_ps` is held to 1.5 ps by the specification's phase spacing row.
+
+## Method
+
+`tclsh bench/spacing.tcl`, run by signoff as the bench `spacing` at each corner, takes the range, band and code nearest 4.0 GHz at that corner from the ring tuning runs of `preset_codes`, then runs nine transients of the top level `ilcm` with its 8 fF phase loads: one without mismatch and one for each of the fixed seeds 1 to 8.
+
+| setting | value |
+|---|---|
+| circuit | `cells/ilcm.sp` with every cell from the netlist that signoff gives |
+| injection | off, `inj_en` low |
+| reference pad | held low through the 100 ohm source |
+| divider | in reset, ratio 16 |
+| codes | DC sources at the corner's preset |
+| operating point | the ring held mid-swing, the divider at its reset state, the pulse generator's `high` node at vdd, the bias and DAC at their own operating point with the seed's offsets |
+| transient | 2.25 ns, method trap, largest step 1.25 ps (200 steps a cycle) |
+| measured cycles | the last 1.5 ns, about six |
+| decks at once | three, one ngspice thread each |
+
+A deck that stops short is started again with `noopiter`, then with `gminsteps=50`, and with a 0.625 ps step after a time-step failure past 1 ns. No deck needed a second attempt in the runs below. The measurement fails a run whose period moves by more than 0.1 % between the two halves of its window, against 0.02 % or less in every run below.
+
+### Mismatch
+
+Each device takes `delvtrand` on its instance line, drawn from a normal distribution with sigma 30 mV / sqrt(nfin x L / 21 nm), the mismatch of the architecture's Budgets. For each seed the bench writes `mismatched_cells_SEED.sp` into the run folder, a copy of the cell text with one subcircuit for every instance, named after the instance's path, so that no two instances share a value. The draws come from a splitmix64 generator started at the seed, in the order of the netlist, with a Box-Muller transform.
+
+Every seed puts offsets on 235 devices, in the bias (14), the DAC (46), the five ring stages (125), the real and dummy injectors (10), the dummy taps and the divider and detector taps (20), and the five phase buffers (20). The reference buffer, pulse generator, divider and detector keep nominal devices, since in this bench they sit idle and touch the ring only through the tap inputs.
+
+Each run proves its offsets. The bench checks that the drawn offsets over their sigma have a mean within 0.3 and a spread between 0.8 and 1.25, and every mismatch deck prints each device's `delvtrand` back from ngspice after the transient, which the bench compares with the drawn value device by device. A missing or different value fails the bench.
+
+### Figure
+
+`python3 -m nukilcm.spacing` reads the rising edges of ph0 to ph4 at vdd/2. For every edge of one phase in the last 1.5 ns it takes the time to the next edge of the following phase, in the fixed order ph0, ph1, ph2, ph3, ph4, ph0, and averages over the cycles. T is the run's own mean period. The phases are never sorted, so outputs in the wrong order read as intervals of 2T/5 or more, not as a reordered set.
+
+| figure | meaning |
+|---|---|
+| `err_max_ps` | largest departure of any interval from T/5 over the nine runs |
+| `systematic_ps` | the same for the run without mismatch |
+| `worst_seed` | the run of `err_max_ps`, 0 for the run without mismatch |
+| `worst_interval` | its interval, 0 for ph0 to ph1 |
+| `seedN_ps` | each seed's largest departure |
+| `period_ps`, `period_min_ps`, `period_max_ps` | T without mismatch, and its range over the seeds |
+| `NAME_cpu_s` | analysis time of each deck, operating point included |
+
+`tests/test_spacing.py` checks the measurement on synthetic trains. Ideal phases give zero, one phase moved by a known time moves its two intervals by plus and minus that time, ring order departs by 2T/5 on every interval, the worst seed is found in either order, a run still settling fails, and so does a missing, garbled or short file.
+
+## Results
+
+Spacing bench, schematic, signoff sim at each corner (`signoff sim signoff/ilcm.toml spacing --corner CORNER`), wire loads at 1.
+
+| figure | unit | tt | ss | ff |
+|---|---|---|---|---|
+| preset range, band, code | | 2, 4, 31 | 3, 3, 26 | 3, 4, 21 |
+| preset frequency | GHz | 3.9988 | 4.0023 | 3.9997 |
+| `err_max_ps` | ps | 2.47 | 3.21 | 2.58 |
+| worst seed, interval | | 8, 2 | 1, 0 | 8, 2 |
+| `systematic_ps` | ps | 0.040 | 0.035 | 0.031 |
+| rms departure over the 40 seeded intervals | ps | 1.08 | 1.29 | 1.00 |
+| period over the seeds | ps | 239.6 to 262.0 | 244.5 to 255.1 | 234.2 to 266.8 |
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt, ps | 2.19 | 1.21 | 1.55 | 0.88 | 1.60 | 0.49 | 1.69 | 2.47 |
+| ss, ps | 3.21 | 1.45 | 2.24 | 0.88 | 1.76 | 0.60 | 2.17 | 2.38 |
+| ff, ps | 1.66 | 1.07 | 1.07 | 0.85 | 1.49 | 0.48 | 1.45 | 2.58 |
+
+The row fails at every corner. Without mismatch the intervals lie within 0.04 ps of T/5, so the failure is mismatch alone. An earlier version of this bench, with another draw of offsets, read about 2.1 ps at tt, 2.6 ps at ss and 2.1 ps at ff. These figures are near those, higher at ss.
+
+The offsets of the bias and DAC move each seed's free-running frequency by up to 7 %, and the bench keeps the preset code rather than tuning each seed back to 4.0 GHz, as the tracking loop would. The split runs below keep the bias and DAC without offsets and so run near 249.7 ps. They give seed 8 at tt 1.63 ps from its buffers and 0.73 ps from its ring, together 2.36 ps, against 2.47 ps at its own 262 ps in the bench. The frequency spread thus moves the figure by about 5 %.
+
+### CPU
+
+Analysis time per deck, operating point included, from ngspice's `rusage`, and the user CPU of the whole bench from the shell's `time`:
+
+| corner | per deck | nine decks | bench |
+|---|---|---|---|
+| tt | 14.4 to 21.1 s | 154 s | 286 s |
+| ss | 14.2 to 22.5 s | 154 s | 280 s |
+| ff | 16.7 to 20.2 s | 168 s | 312 s |
+
+The rest of the bench is the preset's 25 ring tuning runs, about 130 s. A corner takes about 5 CPU-minutes and 2.1 minutes of wall time, the plan's budget. The deck times vary by about a third from run to run of the same deck, with the machine's load.
+
+## Analysis
+
+Runs outside the bench at tt, on the bench's own decks and offsets with every offset outside one group set to zero, and the bias at its point without mismatch, split the departures by group. Departures of the groups add almost linearly (seed 1: 2.98 ps from the buffers and -0.74 ps from the ring, against 2.19 ps in all).
+
+| offsets on | rms over 40 intervals, ps | largest, ps |
+|---|---|---|
+| all 235 devices (the bench) | 1.08 | 2.47 |
+| the five phase buffers, all four devices | 1.07 | 2.98 |
+| their input inverters | 1.04 | 2.98 |
+| their input PMOS only | 0.18 | 0.36 |
+| ring stages, injectors and taps, no buffers, bias or DAC | 0.40 | 0.79 |
+
+The input NMOS of each phase buffer (4 fins at 42 nm, sigma 10.6 mV) sets almost all of it, about 1.0 ps rms, since it alone turns the middle node on a rising ring edge and so sets the phase's rising edge. The input PMOS (4 fins at 21 nm, 15 mV) adds 0.18 ps, and the output inverter about 0.26 ps in quadrature. The ring's own share, 0.40 ps, already equals the plan's sigma budget for an interval.
+
+Sizing runs outside the bench, at tt, with offsets on the buffer devices scaled to the new sigma from the same draws, show what the buffer costs:
+
+| input inverter of every `outbuf` | rms from the buffers, ps | period without mismatch, ps |
+|---|---|---|
+| 4 fins, 21 and 42 nm (the cell) | 1.04 (inputs) | 249.7 |
+| 8 fins | 0.71 (inputs) | 256.8 |
+| 12 fins | 0.59 (inputs) | 264.1 |
+| 4 fins, both 84 nm | 0.90 (all four devices) | 255.4 |
+| 4 fins, both 168 nm | 0.92 (all four devices) | 263.4 |
+
+The spread falls as one over the square root of the fins, as the threshold crossing on a ring edge of fixed slope would. Length buys little. The slower middle node hands the spread to the output inverter, and the longer gates load the ring node about as much as more fins would. Each ring node carries two buffers, so each fin added to both input devices costs about 0.7 % of frequency, which the ring's starving current must make up at about the same share of its power.
+
+The largest of the 40 seeded intervals has run at 2.3 to 2.6 times their rms, so 1.5 ps needs about 0.62 ps rms at tt. With the ring at 0.40 ps, the buffer PMOS at 0.18 ps and the output inverter at 0.26 ps, the input NMOS may keep about 0.35 ps, which by the square-root rule needs about 34 fins, roughly 11 % more ring node load and ring power at tt (an estimate from the runs above, not simulated). At ss the whole spread is 20 % larger. A fix within reason therefore needs a smaller share from the ring as well as a wider input NMOS in the buffer (its PMOS matters little). The ring's share was not split further.
+
+## Failures met
+
+**Every mismatch deck stopped at zero time.** The per-seed copy of the cells and the deck had one file name, `mismatch_N.sp`, and the deck overwrote the copy before ngspice read it, so ngspice ran a file of bare subcircuits. Fix: the copies are `mismatched_cells_N.sp`.
+
+**No analysis time in the log.** `rusage totaltime` after a transient printed nothing in ngspice 45. Fix: the decks print `rusage everything` and the bench reads its total analysis time, and fails without it.
+
+**Operating point failed at ff.** Seeds 1, 4 and 6 at ff failed the plain operating point. Seed 6 also failed `noopiter`, whose transient stopped at its first point on the pulse generator's node `high`, and `gminsteps=50`. With `inj_en` low both PMOS on that node are off, so only leakage sets it. Seed 6 then ran with `uic`, and its period moved from 285.7 ps down to 243.7 ps and back up to 244.6 ps over 4 ns as the bias filters recovered, which read 0.62 ps where the settled run reads 0.48 ps. Fix: the deck holds `high` at vdd for the operating point, every seed at ff then solves at the first attempt, `uic` is no longer tried, and the measurement fails a run whose period has not settled.
+
+**The spacing row fails at every corner.** The phase buffers' input NMOS sets about 1.0 ps rms of interval spread at tt. The cells are unchanged, and the analysis above gives the cost of a fix.
+
+## Planted fault
+
+`tests/faults/phase_order.patch` wires the five output buffers in ring order (ph1 on n1 and so on). Applied to a copy of the project, the same signoff sim at tt read `err_max_ps` = 106.4 and `systematic_ps` = 99.9, a departure of 2T/5 (intervals of 3T/5) in the run without mismatch. It was not run by hand at ss or ff.
+
+## Not run
+
+No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, and the group and sizing splits at tt only. The figures come from the schematic, not from the model.

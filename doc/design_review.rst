@@ -59,7 +59,7 @@ Findings on the plan
      - An inverting output buffer gives each phase a falling ring edge.
      - departs from the specification
      - The output buffer has two inverters.
-     - ``cells/outbuf.sp`` is non-inverting. The spacing bench is not yet run.
+     - ``cells/phasebuf.sp`` is non-inverting. The ``spacing`` bench reads each interval in the fixed order ph0 to ph4, and the planted ring-order wiring reads 106 ps at tt (spacing notes).
    * - R10
      - The process corners move more than mobility, so a spread estimated from mobility alone is too small.
      - misleads design
@@ -144,7 +144,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - A fully starved rail-to-rail ring runs at f = I / (C V), so 1 mV of supply moves it by about 0.14 %, about 17 to 22 ps peak-to-peak after the injection's high-pass.
      - degrades supply_dj, stretch row at risk
      - 84 nm feed devices in the DAC, whose output conductance raises the starving current with the supply.
-     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.00 at tt, +0.54 at ss, -0.28 at ff (sign-off run). The ``dj`` bench is not built yet.
+     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.00 at tt, +0.54 at ss, -0.28 at ff (sign-off run). ``dj`` bench, 1 mV at 20 MHz on the ring supply, locked: ``pp_ps`` 5.06, 8.49 and 8.79 ps at tt, ss and ff against 30 ps and the 15 ps stretch row, with 13.4 to 19.1 ps when the pattern that repeats every reference period is kept, and a sensitivity at 20 MHz of -0.22, +0.36 and -0.43 (``signoff sim`` of the bench at each corner, before the phase buffers).
    * - D5
      - The loop draws 0.67 mW at tt against a 3.7 mW budget while no phase-noise figure exists.
      - degrades the jitter margin
@@ -169,7 +169,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - Starving devices of 80 and 120 fins at 42 nm give threshold offsets of 2.4 and 1.9 mV, so a fully starved stage puts 0.66 to 0.82 ps of sigma on each 72 degree interval.
      - blocks spacing
      - Every starving device has 240 fins at 84 nm, a threshold offset sigma of 0.97 mV.
-     - The ``spacing`` bench is not built yet.
+     - ``spacing`` bench, eight fixed seeds through ``delvtrand`` on 235 devices: 2.47, 3.21 and 2.58 ps at tt, ss and ff with 4-fin buffer inputs, set by the phase buffers' input NMOS, while the ring, injectors and taps give 0.40 ps rms an interval. With phase buffers of 24-fin input NMOS, 1.27 ps at tt and 1.61 ps at ff (``signoff sim`` of the bench), so the row is met at tt and listed at ff (spacing notes).
    * - V4
      - With every lol restarting the sequencer, every hop restarts at BIAS and inj_off restarts a search, and a hop estimated from a 256-cycle count lands outside a 0.4 % hold range.
      - blocks logic_bench, degrades drift tracking
@@ -206,3 +206,6 @@ Changes to the plan
    * - The bias and DAC draw about 1.4 mW at tt, against the plan's 0.2 mW.
      - Their thermal noise reaches every ring stage at once through vsn and vsp, and at the plan's currents it set the model's jitter near 11 ps at tt and ff. Higher mirror currents and filters on vbn, vsn and vsp bring it under 4 ps at every corner (bias and DAC notes).
      - ``model`` bench ``rj_ps`` and ``loop`` bench ``power_mw`` (sign-off run).
+   * - The phases take their own buffer, ``phasebuf``, with a 24-fin input NMOS, and ``outbuf`` stays the tap buffer.
+     - The 4-fin input NMOS of ``outbuf`` set most of the phase spacing error (2.47 to 3.21 ps). Growing only the phase buffers keeps one phase buffer and one tap buffer on every ring node and leaves the pulse generator's clock buffers as they were.
+     - ``spacing`` bench, 1.27 ps at tt and 1.61 ps at ff. The ring runs 3.5 % slower at a fixed code, and the ``ring`` bench at ss keeps the range rows (spacing notes).

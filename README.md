@@ -17,7 +17,7 @@ nukilcm is an injection-locked clock multiplier for the receive lanes of a SoC P
    bias --vbn--> idac --vsn, vsp--> ring (n0..n4) --> outbuf x5 --> ph0..ph4
 ```
 
-The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are n0, n2, n4, n1 and n3 through non-inverting buffers. Every ring node carries the same load: one output buffer, one tap buffer and one injector device, real or dummy. The band reaches the ring and the pulse generator's replica stages as seven thermometer lines, band1 to band7, decoded in the logic.
+The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are n0, n2, n4, n1 and n3 through non-inverting phase buffers. Every ring node carries the same load: one phase buffer, one tap buffer and one injector device, real or dummy. The band reaches the ring and the pulse generator's replica stages as seven thermometer lines, band1 to band7, decoded in the logic.
 
 ## Results
 
@@ -36,7 +36,10 @@ Figures come from the sign-off run of `.ci/run` on a clean clone, on schematic t
 | model against transistors, step bandwidth | 20 % or less | 3.9 % | 3.2 % | 16.0 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.15 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
-| supply-induced jitter, phase spacing, logic flow | | not built | | | |
+| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 5.06 ps | 8.49 ps | 8.79 ps | `dj` bench, `signoff sim` before the phase buffers |
+| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.27 ps | | 1.61 ps (not met) | `spacing` bench, `signoff sim` |
+| routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.959, 0.027 ns | | | `flow` bench, routed logic, `signoff sim` |
+| routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.352 mW | | | `flow` bench, routed logic, `signoff sim` |
 
 Beside the rows, the same runs print the following figures.
 
@@ -75,7 +78,7 @@ make loop        # the closed transistor loop at tt, through signoff sim
 make test        # the model's pytest cases, the tracking filter's test and the reset test
 ```
 
-`make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench and `make logic` the logic's self-checking bench. `make crossings` runs the ring and bias benches at the crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole with every bench command started at once, and prints the pending list.
+`make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench and `make logic` the logic's self-checking bench. `signoff sim signoff/ilcm.toml dj --corner tt` and the same with `spacing` run the supply-induced jitter and phase spacing benches, and `make flow` takes the logic through the stock OpenROAD flow for asap7 (dj, spacing and flow notes). `make wire2` runs every transistor and model bench at 1x and 2x wire and writes the margin table of the datasheet, and `make area` prints each block's device footprint. `make crossings` runs the ring and bias benches at the crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole with every bench command started at once, and prints the pending list.
 
 ## Layout
 
@@ -87,4 +90,5 @@ make test        # the model's pytest cases, the tracking filter's test and the 
 | `model/nukilcm/` | Python measurements and the phase-noise model |
 | `tests/` | pytest cases, the logic's reset test, the planted faults and the generated tables and curves in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the flicker fit and the design notes |
+| `flow/` | the logic's OpenROAD design folder, `config.mk` and `constraint.sdc` |
+| `doc/` | the datasheet, the design review, the flicker fit and the design notes |

@@ -42,7 +42,7 @@ In the free deck the ideal edges are a line of fitted slope. The supply sensitiv
 
 ## Results
 
-dj bench, schematic, `signoff sim` at each corner, wire loads at 1.
+dj bench, schematic, `signoff sim` at each corner, wire loads at 1, with `outbuf` on the phases before the phase buffers of the spacing notes.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|

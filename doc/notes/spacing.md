@@ -46,6 +46,8 @@ Each run proves its offsets. The bench checks that the drawn offsets over their 
 
 ## Results
 
+The figures below were measured with `outbuf` on the phases, before the phase buffers of the last failure below.
+
 Spacing bench, schematic, signoff sim at each corner (`signoff sim signoff/ilcm.toml spacing --corner CORNER`), wire loads at 1.
 
 | figure | unit | tt | ss | ff |
@@ -116,7 +118,15 @@ The largest of the 40 seeded intervals has run at 2.3 to 2.6 times their rms, so
 
 **Operating point failed at ff.** Seeds 1, 4 and 6 at ff failed the plain operating point. Seed 6 also failed `noopiter`, whose transient stopped at its first point on the pulse generator's node `high`, and `gminsteps=50`. With `inj_en` low both PMOS on that node are off, so only leakage sets it. Seed 6 then ran with `uic`, and its period moved from 285.7 ps down to 243.7 ps and back up to 244.6 ps over 4 ns as the bias filters recovered, which read 0.62 ps where the settled run reads 0.48 ps. Fix: the deck holds `high` at vdd for the operating point, every seed at ff then solves at the first attempt, `uic` is no longer tried, and the measurement fails a run whose period has not settled.
 
-**The spacing row fails at every corner.** The phase buffers' input NMOS sets about 1.0 ps rms of interval spread at tt. The cells are unchanged, and the analysis above gives the cost of a fix.
+**The spacing row failed at every corner.** The phase buffers' input NMOS set about 1.0 ps rms of interval spread at tt, 2.47, 3.21 and 2.58 ps at tt, ss and ff in the bench. Fix: the phases take their own buffer, `phasebuf`, whose input NMOS has 24 fins at 42 nm (sigma 4.3 mV), while the taps keep `outbuf`, so that every ring node still carries one phase buffer and one tap buffer and the pulse generator's clock buffers are unchanged. Only the phase buffer's input NMOS grew, since it alone sets a rising phase edge, which costs half of what growing both input devices of both buffers on a node would.
+
+| attempt | tt, ps | ss, ps | ff, ps | ring at the same code | run |
+|---|---|---|---|---|---|
+| 1. `outbuf` on the phases, input nmos 4 fins | 2.47 | 3.21 | 2.58 | | spacing bench, signoff sim at each corner |
+| 2. `phasebuf`, input nmos 24 fins, preset from the ring tuned with `outbuf` | | 1.08 | | 3.5 % slower at ss (258.8 ps) | spacing bench on a copy, signoff sim at ss |
+| 3. `phasebuf` in the top level and in the tuning decks | 1.27 | | 1.61 | | spacing bench, signoff sim at tt and ff |
+
+The third attempt meets the row at tt and misses it at ff by 0.11 ps. The ring bench at ss on the same cells keeps the range rows (2.41 to 4.89 GHz, overlap 97 MHz, signoff sim at ss). Analysis by the square-root rule gives the buffers about 0.45 ps rms at 24 fins, and the ring, injectors and taps keep their 0.40 ps, so the ring's share is the next lever. It was not split further.
 
 ## Planted fault
 

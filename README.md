@@ -21,23 +21,23 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` on a clean clone, on schematic transistors with every stated wire load, unless the run column names the model or another run. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone of the commit that brought the phase buffers, read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model or another run. That run had not ended when these figures were written: the `loop` bench at ff, the `dj` bench and the planted faults were still running, so the loop's ff figures come from the sign-off run before the phase buffers (marked earlier run), and the `dj`, `logic` and `flow` figures from `signoff sim` of each bench. The figures beside the rows, below, come from the run before the phase buffers, whose ring ran about 3.5 % faster at a fixed code. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.30 GHz | 2.48 GHz | 1.99 GHz | `ring` bench |
-| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.42 GHz | 5.11 GHz | 5.19 GHz | `ring` bench |
-| least overlap of adjacent bands | 1 MHz or more | 96 MHz | 95 MHz | 67 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 2.84 ps | 1.78 ps | 3.14 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 15.2 MHz | 19.3 MHz | 20.0 MHz | `model` bench, model |
+| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.23 GHz | 2.41 GHz | 1.93 GHz | `ring` bench |
+| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.17 GHz | 4.89 GHz | 4.94 GHz | `ring` bench |
+| least overlap of adjacent bands | 1 MHz or more | 97 MHz | 97 MHz | 69 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 2.50 ps | 1.96 ps | 2.79 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 19.6 MHz | 16.7 MHz | 22.7 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
-| closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset | -30 dBc or less | -37.9 dBc | -36.0 dBc | -28.1 dBc (not met) | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 3.9 % | 3.2 % | 16.0 % | `loop` bench |
-| power, every analog block, 4.0 GHz | 6.5 mW or less | 2.15 mW | | | `loop` bench |
+| closed loop reaches and holds lock | 1 | 1 | 1 | 1 (earlier run) | `loop` bench, two-run form: transistors started in lock, settling on the model |
+| reference spur at 250 MHz offset | -30 dBc or less | -39.4 dBc | -36.9 dBc | -28.1 dBc (not met, earlier run) | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 4.5 % | 1.4 % | 16.0 % (earlier run) | `loop` bench |
+| power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
 | supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 5.06 ps | 8.49 ps | 8.79 ps | `dj` bench, `signoff sim` before the phase buffers |
-| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.27 ps | | 1.61 ps (not met) | `spacing` bench, `signoff sim` |
+| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.27 ps | 1.02 ps | 1.61 ps (not met) | `spacing` bench |
 | routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.959, 0.027 ns | | | `flow` bench, routed logic, `signoff sim` |
 | routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.352 mW | | | `flow` bench, routed logic, `signoff sim` |
 

@@ -54,19 +54,19 @@ A missing or unparsed report, a warning or error in a timing session other than 
 
 ## Results
 
-Flow bench, routed logic, stock ORFS flow, through `signoff sim` at tt (the bench has no corners of its own).
+Flow bench, routed logic, stock ORFS flow, through `signoff sim` at tt (the bench has no corners of its own), with the STATUS register reading the synchronised watchdog flag (see Failures met).
 
 | figure | value | limit |
 |---|---|---|
-| `setup_slack_ns` | -0.0126 (slow), 0.1060 at fast | 0 or more, missed |
-| `hold_slack_ns` | 0.0236 (fast), 0.0527 at slow | 0 or more |
+| `setup_slack_ns` | 0.959 (slow), 1.386 at fast | 0 or more |
+| `hold_slack_ns` | 0.027 (fast), 0.058 at slow | 0 or more |
 | `violations` | 0 | 0 |
-| `power_mw` | 0.4325 | 0.5 or less |
+| `power_mw` | 0.352 | 0.5 or less |
 | `unclocked_pins`, `unconstrained_endpoints`, `other_setup_warnings` | 0, 0, 0 | |
 
 The design has 341 flip-flops and 3,941 cells of 441 um2 in a 1,310 um2 die, at 43 % utilisation. The whole bench took 6.5 minutes of wall time on 2 cores, 10.4 CPU-minutes, of which the flow took 6.3 and the three timing sessions about 10 seconds. A direct run of `tclsh bench/flow.tcl` gave the same figures.
 
-The setup miss is on two paths, from `fcount.watchdog` in the `div` domain to `regs.reg_rdata[0]` and `reg_rdata[1]`. The STATUS register reads `lock` and `lol`, which the watchdog flag gates at once, with no synchroniser. Timed at the clocks' 200 ps alignment the paths miss by 12.6 ps and 4.9 ps at slow. The next setup slack at slow is 0.985 ns in the `div` domain. The fix belongs in the logic, where the register would read the flag's synchronised copy, and the constraints leave the path timed until then.
+Before the logic's fix the first run read a setup slack of -0.0126 ns at slow and a power of 0.4325 mW. The miss was on two paths from `fcount.watchdog` in the `div` domain to `regs.reg_rdata[0]` and `reg_rdata[1]`, since the STATUS register read `lock` and `lol`, which the watchdog flag gates at once with no synchroniser. Timed at the clocks' 200 ps alignment the paths missed by 12.6 ps and 4.9 ps at slow.
 
 ## Not run
 
@@ -84,4 +84,4 @@ The flow's `make lvs` fails as installed and is not run, and the bench says so i
 | the route's DRC report was empty | the router writes markers only, none when clean | the count is checked against the route log's last `Number of violations` |
 | a DRC sample route stopped with DRT-0509 | this OpenROAD refuses `detailed_route -bottom_routing_layer` | `set_routing_layers -signal M2-M7` before `detailed_route` |
 | `get_nets -of_objects` on a pin with no net returned `NULL` | clock tree dummy loads drive no net | the parasitics check skips such drivers |
-| setup missed by 12.6 ps at slow | the STATUS read of `lock` and `lol` crosses from `div` without a synchroniser | not fixed here: a 50 ps setup margin in the flow did not close it, and the logic's fix is outside the flow |
+| setup missed by 12.6 ps at slow | the STATUS read of `lock` and `lol` crosses from `div` without a synchroniser | a 50 ps setup margin in the flow did not close it. The STATUS register now reads `lock` and `lol` gated by the flag's synchronised copy (`watchdog_synced`, the second stage of `fired_sync`), while the ports keep the flag's direct gating. The logic bench and the reset test pass on the change |

@@ -124,6 +124,16 @@ wire2: rtl
 area:
 	PYTHONPATH=model $(PYTHON) -m nukilcm.area cells ilcm
 
+# tuning, lock, phase noise and layout plots into doc/plots, from fresh runs of the ring,
+# model, loop and flow benches, or with PLOTS_RUN=DIR (and PLOTS_NAME=...) from a run
+# that exists, simulating nothing
+PLOTS_CORES ?= 8
+.PHONY: plots
+plots: $(if $(PLOTS_RUN),,rtl)
+	$(if $(PLOTS_RUN),,signoff sim $(SIGNOFF_CONFIG) ring model loop flow --corner tt,ss,ff -j $(PLOTS_CORES) --out build/plots)
+	PYTHONPATH=model $(PYTHON) -m nukilcm.plots $(or $(PLOTS_RUN),build/plots) doc/plots \
+	  "$(or $(PLOTS_NAME),$(if $(PLOTS_RUN),the run in $(PLOTS_RUN),make plots))"
+
 # the logic through the stock OpenROAD flow for asap7, with its timing, route and power figures
 .PHONY: flow
 flow:

@@ -93,9 +93,11 @@ proc ilcm_holds {vdd} {
 }
 
 # operating point options of a whole-ilcm transient, tried in turn: the plain operating
-# point with the deck's holds, noopiter and gminsteps=50 on the .options line, and last
-# uic with the supplies preset
-set operating_point_options {"" noopiter gminsteps=50 uic}
+# point with the deck's holds, noopiter, gminsteps=50 and rshunt=1e12 on the .options
+# line, and last uic with the supplies preset. rshunt ties the pulse generator replica's
+# band-switch nodes, which float with their switches off and left the matrix singular
+# in the step runs at ff, through 1 Tohm each (under 1 pA at the supply)
+set operating_point_options {"" noopiter gminsteps=50 rshunt=1e12 uic}
 
 # a deck's text with one operating point option and one largest time step. The deck has
 # a line '.options method=trap' and a line '.tran STEP STOP 0 STEP'

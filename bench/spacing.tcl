@@ -22,9 +22,10 @@ set max_step 1.25p
 set window 1.5e-9
 set stop 2.25e-9
 
-# operating point options tried in turn. uic is left out: a run started with it at ff
+# operating point options tried in turn, rshunt=1e12 for the floating band-switch nodes
+# as in the whole-ilcm decks. uic is left out: a run started with it at ff
 # still drifted by 0.3 % in period 4 ns later, as the bias filters recover
-set operating_points {"" noopiter gminsteps=50}
+set operating_points {"" noopiter gminsteps=50 rshunt=1e12}
 
 # decks at once, each one ngspice thread
 set width 3

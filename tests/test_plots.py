@@ -1,0 +1,269 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from PIL import Image
+
+from nukilcm import plots
+from nukilcm.waveform import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+REFERENCE_PERIOD = 4e-9
+CLOCK_PERIOD = REFERENCE_PERIOD / 16
+FIRST_EDGE = 3.5e-9
+OFFSET = 50e-12
+BETA = 0.4
+
+
+def folders(tmp_path, bench, names):
+    for name in names:
+        (tmp_path / "spec" / bench / name).mkdir(parents=True)
+    return tmp_path
+
+
+def test_corner_folder_of_a_plain_run(tmp_path):
+    run = folders(tmp_path, "ring", ["tt", "ss", "ttx"])
+    assert plots.corner_folder(run, "ring", "tt").name == "tt"
+    assert plots.corner_folder(run, "ring", "ss").name == "ss"
+
+
+def test_corner_folder_picks_the_stated_wire_load(tmp_path):
+    run = folders(tmp_path, "ring", ["tt_wire_2.0", "tt_wire_1.0", "ss_wire_1", "ss_wire_2"])
+    assert plots.corner_folder(run, "ring", "tt").name == "tt_wire_1.0"
+    assert plots.corner_folder(run, "ring", "ss").name == "ss_wire_1"
+
+
+@pytest.mark.parametrize("names", [["tt", "tt_wire_1.0"], ["tt_wire_2.0"], ["tt_temp_-40"], ["tt_wire"], ["ss"]])
+def test_corner_folder_fails_without_one_wire_one_folder(tmp_path, names):
+    run = folders(tmp_path, "ring", names)
+    with pytest.raises(plots.PlotError):
+        plots.corner_folder(run, "ring", "tt")
+
+
+def test_corner_folder_fails_without_the_bench(tmp_path):
+    with pytest.raises(plots.PlotError, match="no loop bench"):
+        plots.corner_folder(folders(tmp_path, "ring", ["tt"]), "loop", "tt")
+
+
+def test_figures_take_the_last_value_and_skip_notes(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("beta = 0.3\ncorrection: the late peak lies at the largest offset\nbeta = 0.35\nrj_ps = 2.5\n")
+    assert plots.read_figures(log) == {"beta": 0.35, "rj_ps": 2.5}
+
+
+@pytest.mark.parametrize("text", ["rj_ps = fast\n", "a note alone\n", ""])
+def test_figures_fail_on_a_garbled_log(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_figures(log)
+
+
+def test_figures_fail_on_a_missing_log(tmp_path):
+    with pytest.raises(MeasurementError):
+        plots.read_figures(tmp_path / "command.log")
+
+
+def ring_run(tmp_path, corners=plots.CORNERS):
+    run = folders(tmp_path, "ring", corners)
+    for corner in corners:
+        shutil.copy(CASES / f"tuning_{corner}.json", run / "spec" / "ring" / corner / "tuning.json")
+    return run
+
+
+def test_tuning_plot_draws_every_corner(tmp_path):
+    path = tmp_path / "tuning.png"
+    plots.tuning_plot(ring_run(tmp_path), "test run", path)
+    assert Image.open(path).size == (800, 500)
+    assert path.stat().st_size < plots.LARGEST_BYTES
+
+
+def test_tuning_plot_fails_on_a_missing_corner(tmp_path):
+    with pytest.raises(plots.PlotError, match="ff"):
+        plots.tuning_plot(ring_run(tmp_path, ("tt", "ss")), "test run", tmp_path / "tuning.png")
+
+
+def test_tuning_plot_fails_on_a_garbled_or_swapped_table(tmp_path):
+    run = ring_run(tmp_path)
+    (run / "spec" / "ring" / "ss" / "tuning.json").write_text('{"corner": "ss", "points": [')
+    with pytest.raises(MeasurementError):
+        plots.tuning_plot(run, "test run", tmp_path / "tuning.png")
+    shutil.copy(CASES / "tuning_tt.json", run / "spec" / "ring" / "ss" / "tuning.json")
+    with pytest.raises(plots.PlotError, match="not ss"):
+        plots.tuning_plot(run, "test run", tmp_path / "tuning.png")
+
+
+def step_offsets(size, periods=10, step=4):
+    """Clock edge after each reference edge: the ring takes back BETA of the step each period."""
+    return [OFFSET if k < step else OFFSET - size * (1 - BETA) ** (k - step) for k in range(periods)]
+
+
+def square(rises, high, ramp=10e-12):
+    """Breakpoints of a square wave rising at rises and falling high later, crossing VDD / 2 at each edge."""
+    points = []
+    for rise in rises:
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD), (rise + high - ramp / 2, VDD),
+                   (rise + high + ramp / 2, 0.0)]
+    return points
+
+
+def write_step_run(folder, name, size, periods=10, step=4):
+    """Waveforms, deck and printed offsets of a step run whose reference moves by size at edge step."""
+    references = [FIRST_EDGE + k * REFERENCE_PERIOD + (size if k >= step else 0.0) for k in range(periods + 1)]
+    offsets = step_offsets(size, periods, step)
+    clocks = [edge + offset + n * CLOCK_PERIOD for edge, offset in zip(references, offsets) for n in range(16)]
+    stop = references[-1] + REFERENCE_PERIOD / 2
+    waves = [square(references, REFERENCE_PERIOD / 2), square(clocks, CLOCK_PERIOD / 2)]
+    time = np.unique(np.concatenate([[0.0, stop]] + [[t for t, _ in wave] for wave in waves]))
+    columns = [np.interp(time, [t for t, _ in wave], [v for _, v in wave]) for wave in waves]
+    columns += [np.zeros(len(time))] * 5
+    with open(folder / f"step_{name}.txt", "w") as stream:
+        for k, t in enumerate(time):
+            stream.write(" ".join(f"{t:.12e} {column[k]:.12e}" for column in columns) + "\n")
+    (folder / f"step_{name}.sp").write_text(f"step run\n.tran 2p {stop:.6e} 0 2p\n.end\n")
+    with open(folder / "offsets.txt", "a") as stream:
+        for period, offset in enumerate(offsets):
+            stream.write(f"{name} {period} 16 {offset * 1e12:.3f}\n")
+
+
+def loop_run(tmp_path):
+    run = folders(tmp_path, "loop", ["tt"])
+    folder = run / "spec" / "loop" / "tt"
+    (folder / "header.spice").write_text(f"* tt\n.temp 25\n.param vdd={VDD}\n.param wire=1.0\n")
+    for name, size in plots.STEP_RUNS:
+        write_step_run(folder, name, size)
+    return run, folder
+
+
+def test_step_offsets_known_answer(tmp_path):
+    _, folder = loop_run(tmp_path)
+    runs = plots.step_offsets(folder)
+    for name, size in plots.STEP_RUNS:
+        counts, offsets, beta = runs[name]
+        assert np.all(counts == 16)
+        assert offsets == pytest.approx(step_offsets(size), abs=1e-15)
+        assert beta == pytest.approx(BETA, abs=1e-3)
+    # a later reference shortens the edge's lead by the step
+    assert runs["up"][1][4] == pytest.approx(30e-12, abs=1e-15)
+    assert runs["down"][1][4] == pytest.approx(70e-12, abs=1e-15)
+
+
+def test_lock_plot_draws(tmp_path):
+    run, _ = loop_run(tmp_path)
+    path = tmp_path / "lock.png"
+    plots.lock_plot(run, "test run", path)
+    assert Image.open(path).size == (800, 500)
+
+
+def test_step_offsets_fail_against_other_printed_offsets(tmp_path):
+    _, folder = loop_run(tmp_path)
+    text = (folder / "offsets.txt").read_text().replace("up 4 16 30.000", "up 4 16 70.000")
+    (folder / "offsets.txt").write_text(text)
+    with pytest.raises(plots.PlotError, match="period 4"):
+        plots.step_offsets(folder)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("header.spice", "* tt\n.param vdd=high\n"),
+    ("header.spice", "* tt\n.temp 25\n"),
+    ("step_up.sp", "step run\n.tran 2p\n"),
+    ("offsets.txt", "up 0 16\n"),
+])
+def test_step_offsets_fail_on_garbled_input(tmp_path, name, text):
+    _, folder = loop_run(tmp_path)
+    (folder / name).write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.step_offsets(folder)
+
+
+def test_step_offsets_fail_on_a_missing_or_short_run(tmp_path):
+    _, folder = loop_run(tmp_path)
+    lines = (folder / "step_down.txt").read_text().splitlines()
+    (folder / "step_down.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(MeasurementError):
+        plots.step_offsets(folder)
+    (folder / "step_down.txt").unlink()
+    with pytest.raises(MeasurementError):
+        plots.step_offsets(folder)
+
+
+def test_band_jitter_known_answer():
+    offsets = np.geomspace(1e3, 125e6, 200)
+    flat = np.full(len(offsets), 1e-12)
+    expected = math.sqrt(2 * 1e-12 * (125e6 - 10e3)) / (2 * math.pi * 4.0e9)
+    assert plots.band_jitter(offsets, flat) == pytest.approx(expected, rel=1e-3)
+    falling = 1e-2 / offsets**2
+    expected = math.sqrt(2 * 1e-2 * (1 / 10e3 - 1 / 125e6)) / (2 * math.pi * 4.0e9)
+    assert plots.band_jitter(offsets, falling) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "offset free locked\n1e3 -20 -80\n1e4 -40 -90\n",
+    "offset_hz free_running_dbc_hz injection_locked_dbc_hz\n1e3 -20\n1e4 -40 -90\n",
+    "offset_hz free_running_dbc_hz injection_locked_dbc_hz\n1e3 -20 nothing\n1e4 -40 -90\n",
+    "offset_hz free_running_dbc_hz injection_locked_dbc_hz\n",
+])
+def test_spectrum_fails_when_garbled(tmp_path, text):
+    path = tmp_path / "spectrum.txt"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_spectrum(path)
+
+
+def test_spectrum_reads_its_columns(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("offset_hz free_running_dbc_hz injection_locked_dbc_hz\n1e3 -20 -80\n1e4 -40 -90\n")
+    offsets, free, locked = plots.read_spectrum(path)
+    assert list(offsets) == [1e3, 1e4] and list(free) == [-20, -40] and list(locked) == [-80, -90]
+
+
+def test_phase_noise_plot_fails_without_the_model_files(tmp_path):
+    run = folders(tmp_path, "model", ["tt"])
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.write_text("preset_range = 3\npreset_band = 3\npreset_code = 35\nrj_ps = 2.5\n")
+    with pytest.raises(plots.PlotError, match="isf.json"):
+        plots.phase_noise_plot(run, "test run", tmp_path / "phase_noise.png")
+    log.write_text("preset_range = 3\npreset_band = 3\nrj_ps = 2.5\n")
+    with pytest.raises(plots.PlotError, match="preset_code"):
+        plots.phase_noise_plot(run, "test run", tmp_path / "phase_noise.png")
+
+
+def flow_run(tmp_path):
+    run = folders(tmp_path, "flow", ["tt"])
+    folder = run / "spec" / "flow" / "tt"
+    (folder / "command.log").write_text("setup_slack_ns = 0.9\nhold_slack_ns = 0.02\nviolations = 0\npower_mw = 0.35\n")
+    return run, folder
+
+
+def test_layout_plot_fails_without_the_routed_database(tmp_path):
+    run, _ = flow_run(tmp_path)
+    with pytest.raises(plots.PlotError, match="6_final.odb"):
+        plots.layout_plot(run, "test run", tmp_path / "layout.png")
+
+
+def test_layout_plot_fails_without_openroad(tmp_path, monkeypatch):
+    run, folder = flow_run(tmp_path)
+    database = folder / "results" / "asap7" / "ilcm_ctrl" / "base" / "6_final.odb"
+    database.parent.mkdir(parents=True)
+    database.write_bytes(b"")
+    monkeypatch.setattr(plots.shutil, "which", lambda name: None)
+    with pytest.raises(plots.PlotError, match="openroad"):
+        plots.layout_plot(run, "test run", tmp_path / "layout.png")
+
+
+def test_main_fails_and_leaves_no_stale_picture(tmp_path, capsys):
+    run = ring_run(tmp_path / "run")
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "lock.png").write_bytes(b"stale")
+    assert plots.main([str(run), str(out), "test run"]) == 1
+    assert (out / "tuning.png").exists()
+    assert not (out / "lock.png").exists()
+    assert "not drawn: lock, phase_noise, layout" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_folder_without_runs(tmp_path):
+    assert plots.main([str(tmp_path), str(tmp_path / "out"), "test run"]) == 1

@@ -75,3 +75,7 @@ In the sign-off run of `.ci/run` on the cells as built, the loop bench took 41 t
 
 The first step runs read `code` 32 in place of the preset. The tracking filter loads its preset on the first reference edge while `load` is high, and `load` fell at 2 ns, before the first edge, which a run started in lock puts after 3.5 ns. Fix: `load` falls 1 ns after the first reference edge, and the co-simulation wrapper gives the dac the loaded code while `load` is high, as the sequencer's code reaches the dac before tracking starts.
 
+
+## Step runs' operating point at ff
+
+In the sign-off run with the phase buffers the loop bench gave no value at ff. Both step runs, which carry the tracking filter's co-simulation, failed their operating point with every option (plain, `noopiter`, `gminsteps=50`), with singular-matrix warnings on the pulse generator replica's band-switch nodes, which float while their switches are off. The bench then started them under `uic`, the ring began out of lock, and the step response read beta -0.095, for which the measurement rightly fails. The resting runs, without the co-simulation, found their operating point. Fix: `rshunt=1e12` joins the list of operating point options before `uic`, in every whole-`ilcm` deck and in the spacing bench, and ties each node to ground through 1 Tohm, under 1 pA at the supply. With it the loop bench at ff (`signoff sim signoff/ilcm.toml loop --corner ff`, phase buffers with 24-fin input devices) ran both step runs from their operating point, the step-down run finishing with 1.5 ps steps, and read a spur of -36.2 dBc, `bw_err_pct` 14.5 % and 2.59 mW. The preset there is code 47 against 22 before the phase buffers, which slow the ring by about 3.5 %, and the detector window's centre lies 5.1 ps from the tap's edge at ff against 14.5 ps before them.

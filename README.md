@@ -69,7 +69,7 @@ In the last sign-off run of `.ci/run` on 8 cores from a clean clone, `signoff ru
 
 ## Running it
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice 45, Icarus Verilog, Verilator with g++, Tcl and Python 3 with NumPy, SciPy and pytest. `signoff run` judges every row of the specification on the project's own benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list in `signoff/pending`.
+The project needs `signoff`, the machine's sign-off command, together with ngspice 45, Icarus Verilog, Verilator with g++, Tcl and Python 3 with NumPy, SciPy, pytest, Matplotlib and Pillow, and the OpenROAD flow scripts for the logic. `signoff run` judges every row of the specification on the project's own benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list in `signoff/pending`.
 
 On a fresh machine, from the repository root:
 

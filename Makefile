@@ -124,6 +124,13 @@ wire2: rtl
 area:
 	PYTHONPATH=model $(PYTHON) -m nukilcm.area cells ilcm
 
+# power of each block from supply meters in a copy of a loop run's rest_high deck, for the
+# datasheet, one ngspice run outside CI
+POWER_RUN ?= build/signoff/ilcm/spec/loop/tt
+.PHONY: power
+power:
+	tclsh bench/power_check.tcl $(POWER_RUN)
+
 # tuning, lock, phase noise and layout plots into doc/plots, from fresh runs of the ring,
 # model, loop and flow benches, or with PLOTS_RUN=DIR (and PLOTS_NAME=...) from a run
 # that exists, simulating nothing

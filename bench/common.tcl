@@ -139,6 +139,16 @@ proc reached_stop {log stop} {
 # every deck echoes a marker at the end of its control script. ngspice can stop a
 # transient early and still exit 0 and reach the marker, so each bench also checks
 # its measures or the transient's end time
+# first line of a log that reports a failed analysis, or empty
+proc failure_line {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line] || [string match "*doAnalyses*" $line] || [string match "*timestep too small*" $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
 proc run_ngspice {dir deck} {
     set log [file join $dir [file rootname $deck].log]
     if {[catch {exec ngspice -b [file join $dir $deck] >& $log} message]} {
@@ -150,13 +160,42 @@ proc run_ngspice {dir deck} {
         puts stderr "ngspice did not finish $deck, see $log"
         exit 1
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line] || [string match "*doAnalyses*" $line] || [string match "*timestep too small*" $line]} {
-            puts stderr "ngspice reported a failure in $deck: $line"
-            exit 1
-        }
+    set failure [failure_line $text]
+    if {$failure ne ""} {
+        puts stderr "ngspice reported a failure in $deck: $failure"
+        exit 1
     }
     return $log
+}
+
+# a deck of operating points, with a line '.options method=trap', run again with each
+# operating point option but uic while one of its analyses fails. The bias deck's second
+# point, one code away, failed its plain operating point on a copy with a smaller injector
+proc run_ngspice_options {dir deck} {
+    set path [file join $dir $deck]
+    set text [read_text $path]
+    set log [file join $dir [file rootname $deck].log]
+    foreach option $::operating_point_options {
+        if {$option eq "uic"} { continue }
+        set body [string map [list ".options method=trap\n" ".options method=trap $option\n"] $text]
+        if {$option ne "" && $body eq $text} { fail "$deck has no '.options method=trap' line" }
+        write_text $path $body
+        if {[catch {exec ngspice -b $path >& $log} failure]} {
+            set failure "ngspice: $failure"
+        } else {
+            set output [read_text $log]
+            set failure [failure_line $output]
+            if {$failure eq "" && ![string match "*bench_complete*" $output]} { set failure "no bench_complete" }
+        }
+        if {$failure eq ""} {
+            if {$option ne ""} { puts "[file rootname $deck]: operating point with options '$option'" }
+            return $log
+        }
+        set failed [file join $dir "[file rootname $deck]_[string map {= {}} $option].log"]
+        file rename -force $log $failed
+        puts stderr "$deck: failed with options '$option' ($failure), see $failed"
+    }
+    fail "$deck: every operating point option failed"
 }
 
 # exit status and output of a model module. A crash, or an exit status not in accepted,
@@ -381,11 +420,10 @@ proc check_log {deck log {strict 1}} {
         exit 1
     }
     if {!$strict} { return }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line] || [string match "*doAnalyses*" $line] || [string match "*timestep too small*" $line]} {
-            puts stderr "ngspice reported a failure in $deck: $line"
-            exit 1
-        }
+    set failure [failure_line $text]
+    if {$failure ne ""} {
+        puts stderr "ngspice reported a failure in $deck: $failure"
+        exit 1
     }
 }
 

@@ -514,7 +514,7 @@ proc model_steps {settings {mode model}} {
 
     # bias start-up and operating point
     bias_deck $settings $preset
-    set text [read_text [run_ngspice $dir bias.sp]]
+    set text [read_text [run_ngspice_options $dir bias.sp]]
     check_end $text $bias_stop bias.sp
     set start [python_measure nukilcm.settle $dir/bias_start.txt \
         --point {*}[log_values $text operating_point 2] --other {*}[log_values $text other_point 2] --limit $bias_limit]

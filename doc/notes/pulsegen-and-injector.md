@@ -228,6 +228,8 @@ The ss figures at 1.0 fF are slopes read by hand from the record, since the read
 
 **Window moves with the corner.** On the full circuit the window centre sits -2.2 ps from the tap's edge at tt, +12.2 ps at ss and -15.3 ps at ff (-1.3, +15.2 and -10.9 ps before the gate capacitor). Each clock passes one or two inverters and two `outbuf` copies, the tap one `outbuf`, and those gates slow more at ss and speed up more at ff than the replica stages, whose delay the ring's current sets. The falling ramp also sets where the ring rests against the reference, so the gate capacitor and the 94 nm device moved the rest at each corner by a few picoseconds. Loads on the clock inverters move both clocks but add gate delay of the same kind, so they centre one corner only. The likely fix is clocks with the same gates as the tap's path, one `outbuf` each, with the window set by replica taps and replica loads alone. It was not tried.
 
+**Window late after the phase buffers.** With the 32-fin phase buffers on the ring nodes the window centre lies +11.8 ps from the tap's edge at tt, +22.7 ps at ss and +8.2 ps at ff, tdz 13.8, 13.2 and 13.6 ps (model bench's correction curve, sign-off run of `.ci/run`). The heavier nodes slow the ring's edges, and so the tap's, while the clocks keep the replica stages' old loads. At ss the held code then rests far enough from zero error that the spur reads -29.90 dBc, 0.1 dB over the specification's row. A copy with the early clock's 2 fF removed and the late clock's 3.3 fF cut to 2 fF, run through the loop bench at ss (`signoff sim signoff/ilcm.toml loop --corner ss`), put the centre at +4.2 ps and read -35.9 dBc, but the early clock moved about 28 ps and the late one about 8 ps, so tdz grew to 23.4 ps. The two loads act through drivers of different strength and so do not shift the window as one. It was not run at tt or ff and is not in the cells. Loads on the replica taps 4 and 5 that match the ring node's, or the clocks of the entry above, would move both clocks together.
+
 **Late hold on the full circuit.** The late side reaches 14 to 15.5 ps a period, a hold of 0.351 % or more at tt, 0.387 % or more at ss and 0.341 % at ff against the plan's 0.45 %, while the early side holds 0.49 % or more. The ideal-source bench gave 0.459 % or more at tt on an earlier `ring_stage` with weaker inverters. A larger starving device raises the peak current and beta together.
 
 | attempt | run | late hold | beta, late side |

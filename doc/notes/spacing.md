@@ -126,7 +126,28 @@ The largest of the 40 seeded intervals has run at 2.3 to 2.6 times their rms, so
 | 2. `phasebuf`, input nmos 24 fins, preset from the ring tuned with `outbuf` | | 1.08 | | 3.5 % slower at ss (258.8 ps) | spacing bench on a copy, signoff sim at ss |
 | 3. `phasebuf` in the top level and in the tuning decks | 1.27 | | 1.61 | | spacing bench, signoff sim at tt and ff |
 
-The third attempt meets the row at tt and misses it at ff by 0.11 ps. The ring bench at ss on the same cells keeps the range rows (2.41 to 4.89 GHz, overlap 97 MHz, signoff sim at ss). Analysis by the square-root rule gives the buffers about 0.45 ps rms at 24 fins, and the ring, injectors and taps keep their 0.40 ps, so the ring's share is the next lever. It was not split further.
+The third attempt meets the row at tt and misses it at ff by 0.11 ps. The ring bench at ss on the same cells keeps the range rows (2.41 to 4.89 GHz, overlap 97 MHz, signoff sim at ss).
+
+**The spacing row still failed at ff.** Split runs at ff on copies of the bench, each with the offsets of every device outside one group set to zero after the draw (so every device keeps its draw of the full run), gave the largest departure over the eight seeds below. Seed 8, the worst, reads -0.82 ps on interval 2 from the ring and -0.74 ps from the buffers' input inverters, and the groups add almost linearly to the -1.61 ps of the full run.
+
+| offsets on, ff, input nmos 24 fins at 42 nm, input pmos 4 fins at 21 nm unless named | largest over 40 intervals, ps |
+|---|---|
+| ring stages | 0.82 |
+| the five phase buffers | 1.30 |
+| their input inverters | 1.31 |
+| their output inverters | 0.30 |
+| their input nmos only | 1.15 |
+| their input pmos only, 3 fins at 84 nm | 0.08 |
+| injectors, bias and DAC | 0.04 |
+
+The input nmos therefore still set most of the buffers' share. Its departure over its 4.3 mV sigma puts the ring node's slope near its threshold at about 14 mV/ps, not the 35 mV/ps at mid-rail that the 24-fin size assumed. Gate charge, not fins, is what slows the ring, and the fin's fringe charge does not grow with length, so area is cheaper in length. A phase buffer on a pulse source at ss with 8 fF (one-off decks outside the bench) took 1.18 fC of input charge with 24 fins at 42 nm, 2.15 fC with 48 at 42 nm and 2.22 fC with 32 at 84 nm, which has a third more area than 48 at 42 nm. Fix: the input nmos has 32 fins at 84 nm (sigma 2.65 mV), and the input pmos 3 fins at 84 nm (8.7 mV), under a third of its old drive, which still returns the middle node to 80 % of the supply in 71 ps at ss, within the half period at 4.5 GHz.
+
+| attempt | tt, ps | ss, ps | ff, ps | ring at ss | run |
+|---|---|---|---|---|---|
+| 4. input pmos 3 fins at 84 nm | | | 1.63 | | spacing bench, signoff sim at ff |
+| 5. and input nmos 32 fins at 84 nm | | | 1.34 | fmax 4.67 GHz, 4.4 % below attempt 3 | spacing bench and ring bench, signoff sim at ff and ss |
+
+The pmos alone moved seed 8 by 0.02 ps, as the split foretold. The fifth attempt meets the row at ff with 0.16 ps to spare, its seeds reading 0.78, 0.53, 0.50, 0.65, 0.68, 0.23, 0.83 and 1.34 ps. The range row's margin at ss falls from 8.7 % to 3.9 %. The tt and ss figures of this cell set come from the sign-off run (README).
 
 ## Planted fault
 
@@ -134,4 +155,4 @@ The third attempt meets the row at tt and misses it at ff by 0.11 ps. The ring b
 
 ## Not run
 
-No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, and the group and sizing splits at tt only. The figures come from the schematic, not from the model.
+No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, the group and sizing splits at tt, and the split of attempt 4 at ff only. The figures come from the schematic, not from the model.

@@ -19,17 +19,17 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench. In the transistor loop's step runs the two step signs give bandwidths of 17.2 and 15.6 MHz against the model's 16.7 and 15.0 MHz at tt (``loop`` bench, sign-off run). The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench. In the transistor loop's step runs the two step signs give bandwidths of 18.1 and 16.3 MHz against the model's 17.5 and 15.1 MHz at tt (``loop`` bench, sign-off run with the 32-fin phase buffers). The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
      - The detector samples the tap of n4, with clocks from the replica one stage before the pulse.
-     - ``loop`` bench spur row. The window offset is measured by ``inject_check``.
+     - ``loop`` bench spur row: -48.2, -29.9 and -42.5 dBc at tt, ss and ff (sign-off run with the 32-fin phase buffers), missed at ss by 0.1 dB and listed, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
    * - R3
      - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
      - blocks range_high, band_overlap
      - Eight equal steps of about 7.8 % from seven graded capacitors, thermometer coded, and a DAC span of about 9.5 %.
-     - ``ring`` bench at every corner: overlap 96, 95 and 67 MHz at tt, ss and ff (sign-off run). ``make crossings``: at least 81 MHz (20 LSB) at every crossing (ring notes).
+     - ``ring`` bench at every corner: overlap 99, 99 and 71 MHz at tt, ss and ff (sign-off run with the 32-fin phase buffers). ``make crossings``: at least 81 MHz (20 LSB) at every crossing, on the cells before the phase buffers (ring notes).
    * - R4
      - A 64-cycle count resolves 1.56 %, so the band search can end 17 LSB off and the loop never locks.
      - blocks cold start, lock
@@ -49,22 +49,22 @@ Findings on the plan
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
      - The loop bench takes the two-run form: its transistor runs start in lock (two step runs of ten periods and two resting runs of 20), and the settling from the preset is the model's on the corner's correction curve and tuning runs. Every bench command starts at once.
-     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 40 minutes on 8 cores, the rows 29 and the faults 10, against the 30 minutes aimed at.
+     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 68 minutes on 8 cores with the dj, spacing and flow benches and four faults, the rows 55 and the faults 12, against the 30 minutes aimed at (listed).
    * - R8
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
      - degrades the power margin
      - The target is -78 dBc/Hz at 1 MHz at the worst corner.
-     - ``model`` bench: L(1 MHz) free-running -75.7, -78.6 and -74.9 dBc/Hz at tt, ss and ff (sign-off run), still set by the bias and DAC (D5), so the -78 dBc/Hz target is met at ss only. The jitter row it serves is met (D5). A pytest case checks the integrator against a known 1/f^2 spectrum.
+     - ``model`` bench: L(1 MHz) free-running -76.1, -79.4 and -75.5 dBc/Hz at tt, ss and ff (sign-off run with the 32-fin phase buffers), still set by the bias and DAC (D5), so the -78 dBc/Hz target is met at ss only. The jitter row it serves is met (D5). A pytest case checks the integrator against a known 1/f^2 spectrum.
    * - R9
      - An inverting output buffer gives each phase a falling ring edge.
      - departs from the specification
      - The output buffer has two inverters.
-     - ``cells/phasebuf.sp`` is non-inverting. The ``spacing`` bench reads each interval in the fixed order ph0 to ph4, and the planted ring-order wiring reads 106 ps at tt (spacing notes).
+     - ``cells/phasebuf.sp`` is non-inverting. The ``spacing`` bench reads each interval in the fixed order ph0 to ph4, and the planted ring-order wiring (fault ``phase_order``) reads 106 ps at tt (spacing notes) and is caught by ``signoff run`` once the row is met at every corner.
    * - R10
      - The process corners move more than mobility, so a spread estimated from mobility alone is too small.
      - misleads design
      - The spread is taken from the ring bench.
-     - ``ring`` bench prints the frequency at band 3, code 32 at every corner.
+     - ``ring`` bench prints the frequency at range 1, band 3, code 32 at every corner: 3.03, 3.15 and 2.69 GHz at tt, ss and ff (sign-off run with the 32-fin phase buffers).
 
 Cases from a second reading
 ---------------------------
@@ -84,12 +84,12 @@ These cases were found by reading the plan a second time, without simulation.
      - The bias start-up is never simulated, so a bias that stays off passes every row.
      - blocks start-up
      - The bias has a three-device start-up circuit. The bias bench ramps the supply from zero with every node discharged, and releases a bias held at zero current.
-     - ``bias_check`` at ss and ff and at the four crossings, run outside CI: the core settles by the end of a 100 ns ramp and a released zero state starts within 2.2 ns, while vbn takes up to 211 ns to charge its filter (bias and DAC notes). The ``model`` bench starts bias and DAC from a discharged state at every corner and fails beyond the 512 ns BIAS state: 218 and 273 ns at tt and ss (sign-off run) and 168 ns at ff (``signoff sim`` of the bench).
+     - ``bias_check`` at ss and ff and at the four crossings, run outside CI: the core settles by the end of a 100 ns ramp and a released zero state starts within 2.2 ns, while vbn takes up to 211 ns to charge its filter (bias and DAC notes). The ``model`` bench starts bias and DAC from a discharged state at every corner and fails beyond the 512 ns BIAS state: 217, 274 and 168 ns at tt, ss and ff (sign-off run with the 32-fin phase buffers).
    * - S2
      - The detector window is centred one stage before the pulse start, not on n4's edge at zero error, so tracking rests 0.20 to 0.26 % off.
      - blocks spur
      - The window is centred on n4's measured edge with injection on and zero frequency error.
-     - Correction curve on the whole circuit (``model`` bench, sign-off run): the window's centre lies -1.9 ps from the tap's edge at zero error at tt, +12.0 ps at ss and -16.2 ps at ff, with tdz of 14.4 to 15.2 ps. The centring is met at tt only and is listed.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run with the 32-fin phase buffers): the window's centre lies +11.8 ps from the tap's edge at zero error at tt, +22.7 ps at ss and +8.2 ps at ff, with tdz of 13.2 to 13.8 ps, against -1.9, +12.0 and -14.5 ps before the phase buffers. The centring is met at no corner and is listed, with one attempt at ss in the pulse generator notes.
    * - S3
      - After a supply step the loop stays unlocked, because most causes of loss of lock start no restart.
      - blocks relock
@@ -104,7 +104,7 @@ These cases were found by reading the plan a second time, without simulation.
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
      - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 20 periods, and a resting code whose detector reads one way past the tracking filter's threshold is left out as one that tracking would not hold.
-     - ``loop`` bench ``spur_dbc``: -37.9 dBc at tt and -36.0 dBc at ss, and -28.1 dBc at ff, where the window holds one code (listed) (sign-off run). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
+     - ``loop`` bench ``spur_dbc``: -48.2 dBc at tt and -42.5 dBc at ff, where the window holds one code, and -29.9 dBc at ss, where code 47 reads its detector in every period and is left out and the held code 46 misses by 0.1 dB (listed) (sign-off run with the 32-fin phase buffers). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
    * - S6
      - Lock is asserted on a free-running ring with injection off.
      - false lock
@@ -129,27 +129,27 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - The partly starved ring follows its starving current by only 0.15 at ss, 0.3 at tt and 0.6 at ff, so it spreads 1.65:1 over the corners and band 7, code 63 reaches only 3.74 GHz at ss.
      - blocks range_high, band_overlap, lock at ss
      - Starving devices of 240 fins at 84 nm under inverter devices of 125 and 152 fins, a bias whose output sums the multiplier's current with one that falls with temperature, gate-capacitor bands, and a four-step range trim in the DAC.
-     - ``ring`` bench (sign-off run): fmin 2.30, 2.48 and 1.99 GHz, fmax 5.42, 5.11 and 5.19 GHz, overlap 96, 95 and 67 MHz at tt, ss and ff, and range 1, band 3, code 32 at 3.29, 3.40 and 2.95 GHz. The sensitivity to the starving current is 0.68 to 0.84 at tt, 0.51 to 0.72 at ss and 0.80 to 0.90 at ff, short of the plan's 0.8 and listed, with three attempts in the ring notes. ``make crossings`` on the cells as built keeps the range rows at every crossing (ring notes).
+     - ``ring`` bench (sign-off run with the 32-fin phase buffers): fmin 2.14, 2.32 and 1.85 GHz, fmax 4.90, 4.67 and 4.62 GHz, overlap 99, 99 and 71 MHz at tt, ss and ff, and range 1, band 3, code 32 at 3.03, 3.15 and 2.69 GHz. The sensitivity to the starving current is 0.68 to 0.84 at tt, 0.51 to 0.72 at ss and 0.80 to 0.90 at ff, short of the plan's 0.8 and listed, with three attempts in the ring notes. ``make crossings`` on the cells before the phase buffers keeps the range rows at every crossing (ring notes).
    * - D2
      - The correction per period levels off near 9 ps at offsets of 35 to 60 ps, so injection holds only about 0.23 % of frequency error at tt, less than one ff LSB.
      - blocks lock at ff, degrades bandwidth and model agreement
      - A stronger injector (50-fin switch over a 130-fin starving device) whose gate is driven by a starved inverter from vsp and vsn, so its current ramps in and out over about 100 ps.
-     - Correction curve on the whole circuit (``model`` bench, sign-off run): hold 0.358 % late and 0.495 % or more early at tt, 0.384 and 0.564 % or more at ss, 0.360 % and 0.633 % or more at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` at tt, on the injector's block bench with ideal vsn and vsp, held 0.411 % late (moving at 0.461 %) and 0.539 % early, the largest error tried. It was not run at ss or ff.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run with the 32-fin phase buffers): hold 0.400 % late and 0.492 % early at tt, 0.424 and 0.508 % at ss, 0.393 and 0.593 % at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` at tt, on the injector's block bench with ideal vsn and vsp, held 0.411 % late (moving at 0.461 %) and 0.539 % early, the largest error tried. It was not run at ss or ff.
    * - D3
      - The transistor loop rests 12 ps from zero error before its first tracking step, so a +20 ps step drives the edge into the flat part of the correction curve, and beta reads 0.12 and 0.33 for the two signs.
      - blocks model_agreement
      - The wider linear range of D2, step runs that start in lock at the held code nearest the target, and a model step response taken at the same rest point with the same steps.
-     - ``loop`` bench ``bw_err_pct``: 3.9, 3.2 and 16.0 % at tt, ss and ff (sign-off run), with the bandwidth of each step sign in the README's results.
+     - ``loop`` bench ``bw_err_pct``: 7.9, 10.5 and 12.7 % at tt, ss and ff (sign-off run with the 32-fin phase buffers), with the bandwidth of each step sign in the README's results.
    * - D4
      - A fully starved rail-to-rail ring runs at f = I / (C V), so 1 mV of supply moves it by about 0.14 %, about 17 to 22 ps peak-to-peak after the injection's high-pass.
      - degrades supply_dj, stretch row at risk
      - 84 nm feed devices in the DAC, whose output conductance raises the starving current with the supply.
-     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.00 at tt, +0.54 at ss, -0.28 at ff (sign-off run). ``dj`` bench, 1 mV at 20 MHz on the ring supply, locked: ``pp_ps`` 5.06, 8.49 and 8.79 ps at tt, ss and ff against 30 ps and the 15 ps stretch row, with 13.4 to 19.1 ps when the pattern that repeats every reference period is kept, and a sensitivity at 20 MHz of -0.22, +0.36 and -0.43 (``signoff sim`` of the bench at each corner, before the phase buffers).
+     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.06 at tt, +0.56 at ss, -0.28 at ff. ``dj`` bench, 1 mV at 20 MHz on the ring supply, locked: ``pp_ps`` 3.82, 9.46 and 8.60 ps at tt, ss and ff against 30 ps and the 15 ps stretch row, with 9.4 to 16.6 ps when the pattern that repeats every reference period is kept, and a sensitivity at 20 MHz of -0.17, +0.40 and -0.43 (sign-off run with the 32-fin phase buffers).
    * - D5
      - The loop draws 0.67 mW at tt against a 3.7 mW budget while no phase-noise figure exists.
      - degrades the jitter margin
      - The model shows where the power must go: the bias and DAC's thermal noise through vsn and vsp. The bias runs at sixteen times its first cut's current, the DAC's base, sum and units at twelve and its feeds and ring diodes at six, with 80, 10 and 6.6 pF on vbn, vsn and vsp, about 1.2 mW more than the first cut at tt (bias and DAC notes, candidates a to h).
-     - ``model`` bench ``rj_ps``: 2.84 and 1.78 ps at tt and ss (sign-off run) and 3.16 ps at ff (``signoff sim`` of the bench, as the sign-off run's ff model bench passed its time-out) against 4 ps, and ``loop`` bench ``power_mw`` 2.15 mW at tt. The parts by source are in the bias and DAC notes.
+     - ``model`` bench ``rj_ps``: 2.59, 1.67 and 2.72 ps at tt, ss and ff against 4 ps, and ``loop`` bench ``power_mw`` 2.28 mW at tt (sign-off run with the 32-fin phase buffers). ``make power`` on that run puts 0.73 mW in the bias and 0.84 mW in the DAC (datasheet). The parts by source are in the bias and DAC notes and the phase noise plot.
    * - D6
      - The lock rules of S3, S4 and S6 exist only in the plan.
      - blocks logic_bench
@@ -159,17 +159,17 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - An LSB of 0.2 % is wider than the 0.18 % dead zone at beta 0.30 and tdz 12 ps, so the code toggles, lock never asserts and the error dithers by 0.2 %.
      - blocks lock, cold_start and spur at ff
      - Beta 0.32 to 0.38, tdz 14 to 16 ps centred within 2 ps, and an LSB of 0.10 to 0.18 % at every code.
-     - ``ring`` bench LSB 0.137 to 0.167 % at tt, 0.106 to 0.149 % at ss, 0.137 to 0.173 % at ff (sign-off run). On the whole circuit tdz is 14.4 to 15.2 ps and beta late and early 0.318 and 0.338 at tt, 0.369 and 0.374 at ss and 0.373 and 0.322 at ff, so beta at tt's late side lies just under 0.32 (listed). The window's centre lies -1.9, +12.0 and -16.2 ps from the tap's edge, so the centring is met at tt only (listed). Logic-bench cases at beta 0.25 and at the weakest beta hold one code for 2,000 cycles.
+     - ``ring`` bench LSB 0.138 to 0.167 % at tt, 0.108 to 0.149 % at ss, 0.138 to 0.173 % at ff (sign-off run with the 32-fin phase buffers). On the whole circuit tdz is 13.2 to 13.8 ps and beta late and early 0.343 and 0.362 at tt, 0.352 and 0.364 at ss and 0.363 and 0.404 at ff, so tdz lies just under 14 ps and beta at ff's early side over 0.38 (listed). The window's centre lies +11.8, +22.7 and +8.2 ps from the tap's edge, so the centring is met at no corner (listed). Logic-bench cases at beta 0.25 and at the weakest beta hold one code for 2,000 cycles.
    * - V2
      - 1/(R C) alone spans 1.49:1 between the ss and ff passives, and at the crossings the spread reaches about 1.75:1 against 2.03:1 of coverage.
      - blocks range rows at a crossing
      - A range trim of the starving current in the DAC, four settings 1.07 to 1.17 times apart, chosen once at start-up by one count.
-     - ``ring`` bench: one range setting covers 1.63, 1.53 and 1.72:1, and two settings hold 3.5 to 4.5 GHz at each corner (sign-off run). ``make crossings``: coverage 1.54 to 1.70 and two settings at every crossing (ring notes).
+     - ``ring`` bench: one range setting covers 1.58, 1.50 and 1.65:1 at tt, ss and ff (sign-off run with the 32-fin phase buffers). ``make crossings``: coverage 1.54 to 1.70 and two settings at every crossing (ring notes).
    * - V3
      - Starving devices of 80 and 120 fins at 42 nm give threshold offsets of 2.4 and 1.9 mV, so a fully starved stage puts 0.66 to 0.82 ps of sigma on each 72 degree interval.
      - blocks spacing
      - Every starving device has 240 fins at 84 nm, a threshold offset sigma of 0.97 mV.
-     - ``spacing`` bench, eight fixed seeds through ``delvtrand`` on 235 devices: 2.47, 3.21 and 2.58 ps at tt, ss and ff with 4-fin buffer inputs, set by the phase buffers' input NMOS, while the ring, injectors and taps give 0.40 ps rms an interval. With phase buffers of 24-fin input NMOS, 1.27 ps at tt and 1.61 ps at ff (``signoff sim`` of the bench), so the row is met at tt and listed at ff (spacing notes).
+     - ``spacing`` bench, eight fixed seeds through ``delvtrand`` on 235 devices: 2.47, 3.21 and 2.58 ps at tt, ss and ff with 4-fin buffer inputs, set by the phase buffers' input NMOS, while the ring, injectors and taps give 0.40 ps rms an interval. With phase buffers of 24-fin input NMOS at 42 nm, 1.27 ps at tt and 1.61 ps at ff (``signoff sim`` of the bench). With 32 fins at 84 nm and a 3-fin 84 nm input PMOS, 1.00, 0.92 and 1.34 ps at tt, ss and ff (sign-off run), met at every corner (spacing notes).
    * - V4
      - With every lol restarting the sequencer, every hop restarts at BIAS and inj_off restarts a search, and a hop estimated from a 256-cycle count lands outside a 0.4 % hold range.
      - blocks logic_bench, degrades drift tracking
@@ -179,7 +179,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
      - blocks the 30-minute CI aim
      - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the loop bench takes the two-run form with its transistor runs started in lock (two step runs of ten periods, two resting runs of 20), every whole-ilcm deck holds the divider and the reference through its operating point so that none waits out a start under ``uic``, a bench's decks run side by side, the correction curve runs beside the model bench's noise decks and the loop bench's code runs, and CI starts every bench command at once.
-     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 40 minutes and 262 CPU-minutes on 8 cores, the rows 29 and the faults 10, against the 30 minutes aimed at. At tt the loop bench's two resting runs are the largest part, 21 of its 47 CPU-minutes (loop notes).
+     - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 68 minutes on 8 cores, the rows 55 and the faults 12, against the 30 minutes aimed at (listed). At tt the loop bench's two resting runs are the largest part, 21 of its 47 CPU-minutes (loop notes).
 
 Changes to the plan
 -------------------
@@ -206,6 +206,6 @@ Changes to the plan
    * - The bias and DAC draw about 1.4 mW at tt, against the plan's 0.2 mW.
      - Their thermal noise reaches every ring stage at once through vsn and vsp, and at the plan's currents it set the model's jitter near 11 ps at tt and ff. Higher mirror currents and filters on vbn, vsn and vsp bring it under 4 ps at every corner (bias and DAC notes).
      - ``model`` bench ``rj_ps`` and ``loop`` bench ``power_mw`` (sign-off run).
-   * - The phases take their own buffer, ``phasebuf``, with a 24-fin input NMOS, and ``outbuf`` stays the tap buffer.
+   * - The phases take their own buffer, ``phasebuf``, with an input NMOS of 32 fins at 84 nm and an input PMOS of 3 fins at 84 nm, and ``outbuf`` stays the tap buffer.
      - The 4-fin input NMOS of ``outbuf`` set most of the phase spacing error (2.47 to 3.21 ps). Growing only the phase buffers keeps one phase buffer and one tap buffer on every ring node and leaves the pulse generator's clock buffers as they were.
-     - ``spacing`` bench, 1.27 ps at tt and 1.61 ps at ff. The ring runs 3.5 % slower at a fixed code, and the ``ring`` bench at ss keeps the range rows (spacing notes).
+     - ``spacing`` bench, 1.00, 0.92 and 1.34 ps at tt, ss and ff (sign-off run). The ring runs about 8 % slower at a fixed code than with ``outbuf``, and the ``ring`` bench keeps the range rows with fmax 4.67 GHz at ss and 4.62 GHz at ff. The heavier nodes moved the detector's window late (S2).

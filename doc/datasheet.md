@@ -66,27 +66,69 @@ The logic (`rtl/ilcm_ctrl.sv`) runs on `clk_ref`, with the divider's edge counte
 
 ## Results
 
-ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. The figures and the runs behind them are those of the README's results table, where the run that each comes from is given in full.
+ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit `3b493dd`, on the schematic unless the run column names the model, and the README's results table gives the figures printed beside these rows.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.23 GHz | 2.41 GHz | 1.93 GHz | `ring` bench |
-| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.17 GHz | 4.89 GHz | 4.94 GHz | `ring` bench |
-| least overlap of adjacent bands | 1 MHz or more | 97 MHz | 97 MHz | 69 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less | 2.50 ps | 1.96 ps | 2.79 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 19.6 MHz | 16.7 MHz | 22.7 MHz | `model` bench, model |
+| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.32 GHz | 1.85 GHz | `ring` bench |
+| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 4.90 GHz | 4.67 GHz | 4.62 GHz | `ring` bench |
+| least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 71 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.59 ps | 1.67 ps | 2.72 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 16.4 MHz | 17.9 MHz | 21.1 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
-| closed loop reaches and holds lock | 1 | 1 | 1 | 1 (earlier run) | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset | -30 dBc or less | -39.4 dBc | -36.9 dBc | -28.1 dBc (not met, earlier run) | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 4.5 % | 1.4 % | 16.0 % (earlier run) | `loop` bench |
+| closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
+| reference spur at 250 MHz offset | -30 dBc or less | -48.2 dBc | -29.9 dBc (not met) | -42.5 dBc | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 7.9 % | 10.5 % | 12.7 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
-| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 5.06 ps | 8.49 ps | 8.79 ps | `dj` bench, `signoff sim` before the phase buffers |
-| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.27 ps | 1.02 ps | 1.61 ps (not met) | `spacing` bench |
-| routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.959, 0.027 ns | | | `flow` bench, routed logic, `signoff sim` |
-| routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.352 mW | | | `flow` bench, routed logic, `signoff sim` |
+| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.82 ps | 9.46 ps | 8.60 ps | `dj` bench |
+| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.00 ps | 0.92 ps | 1.34 ps | `spacing` bench |
+| routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.959, 0.027 ns | | | `flow` bench, routed logic |
+| routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.352 mW | | | `flow` bench, routed logic |
 
-The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 13.4, 18.4 and 19.1 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss and ff (dj notes). Rows not met are listed with their reasons in `signoff/pending`.
+The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 9.41, 16.57 and 12.79 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss (dj notes). The spur row misses at ss by 0.1 dB, as the detector's window lies 22.7 ps after the tap's edge there (pulse generator notes). Rows not met are listed with their reasons in `signoff/pending`.
+
+## Power by block
+
+Power of each block at tt, 4.0 GHz, locked at the held code with every phase loaded by 8 fF, from `make power` on the resting deck of the same sign-off run's `loop` bench at tt (schematic). The check meters each instance's supply pin with a 0 V source in a copy of the deck, averages over the three reference periods that the loop bench's `power_mw` uses, and fails if the meters' sum and the supplies differ by more than 1 %. They agree within 1e-6 %, and with the loop bench's 2.277 mW within 0.03 %.
+
+| block | instances | power (mW) | share |
+|---|---|---|---|
+| reference receiver | 1 | 0.0004 | 0.0 % |
+| bias | 1 | 0.729 | 32.0 % |
+| DAC | 1 | 0.844 | 37.1 % |
+| ring | 1 | 0.510 | 22.4 % |
+| pulse generator | 1 | 0.048 | 2.1 % |
+| phase buffers | 5 | 0.120 | 5.3 % |
+| tap buffers | 2 | 0.020 | 0.9 % |
+| divider | 1 | 0.005 | 0.2 % |
+| detector | 1 | 0.001 | 0.1 % |
+| total | 14 | 2.276 | 100 % |
+
+The injector has no supply pin. It pulls n0 toward ground through its starving device, so its charge is drawn by the ring stage that restores n0 and is counted in the ring's row. The bias and DAC carry their noise currents (Results), and the routed logic adds 0.352 mW at 250 MHz (flow bench).
+
+## Start-up timing
+
+The sequencer's states take the fixed cycle counts of the table in Operation, 4,304 reference cycles (17.2 us) from reset to lock at every corner, from the `model` bench's cold start on the real logic. The bias and DAC start from a discharged state inside the 512 ns of BIAS. The `model` bench ramps their supply from zero with every node discharged, reads the time for vsn and vsp to settle (`bias_settle_ns`) and fails beyond BIAS. They settle in 217 ns at tt, 274 ns at ss and 168 ns at ff, mostly vbn charging its 80 pF filter (bias and DAC notes). After a ratio write, a restart or a loss of lock the sequence begins again at BIAS. A band hop in TRACK takes one 1,024-cycle count and clears lock until a clean window follows.
+
+## Plots
+
+`make plots` draws these from fresh sign-off simulations of the `ring`, `model`, `loop` and `flow` benches, and `make plots PLOTS_RUN=DIR` from a run that exists. The ones shown come from the sign-off run above, and each names its run and source.
+
+| plot | shows | source |
+|---|---|---|
+| `plots/tuning.png` | every band and range at tt, ss and ff against code, with the 3.5, 4.0 and 4.5 GHz targets | `ring` bench, schematic |
+| `plots/lock.png` | ph0's edge after each reference edge through the +20 and -20 ps steps at tt | `loop` bench step runs, schematic, tracking filter in co-simulation |
+| `plots/phase_noise.png` | phase noise by source, free-running and locked, with the 10 kHz to 125 MHz band | phase-domain model at tt |
+| `plots/layout.png` | the routed `ilcm_ctrl` | `flow` bench, routed logic |
+
+![tuning curves](plots/tuning.png)
+
+![lock transient](plots/lock.png)
+
+![phase noise by source](plots/phase_noise.png)
+
+![routed logic](plots/layout.png)
 
 ## Margins at doubled wire load
 
@@ -94,7 +136,7 @@ The supply-induced figure leaves out the pattern that repeats every reference pe
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at ss with -40 C, at ff with 0.665 V and 125 C, and at tt with the passives set against the transistors (rscale 0.9 with cscale 1.1, and the reverse), in one run of each bench on the cells before the phase buffers.
+Each block's shortest bench ran once, outside CI, at ss with -40 C, at ff with 0.665 V and 125 C, and at tt with the passives set against the transistors (rscale 0.9 with cscale 1.1, and the reverse), in one run of each bench on the cells before the phase buffers. They were not run again on the present cells.
 
 | block | bench | result at the crossings | notes |
 |---|---|---|---|

@@ -258,6 +258,8 @@ At ss the model's frequency error of +0.086 % takes the step past the curve's la
 
 Before the gate capacitor, on a copy of the cells at tt with the preset of the tt column, the ring ran 1.1 % faster for the lighter drains and `correction_curve` failed, since the early step reached only 25 ps from rest. The step's settling gave beta 0.049 and 2.0 MHz on the late side and 0.136 and 5.9 MHz on the early side.
 
+**Fault no longer caught after the 32-fin phase buffers.** In the sign-off run of `.ci/run` with the 32-fin phase buffers, signoff ran the `model` bench on the patched copy at every corner and counted the fault as not caught, since the bandwidth row gave an error rather than a failing value. At tt the bias deck's second operating point, one code from the preset, failed its plain solution on the patched copy (trouble at `xbias.core`) and the bench stopped. It now runs that deck again with `noopiter`, `gminsteps=50` and `rshunt=1e12` in turn, and `noopiter` solved it in a copy of the failing deck. At ss the cold start did not lock within 40 us. At ff the correction curve spanned only -14.8 to +81.2 ps against the 20 ps of each sign that the fit needs, so the model gave no bandwidth. Why the early side falls short there was not run down. The fault stays listed until the row fails with a value at every corner or the curve's reader gives a bandwidth for a curve that short.
+
 ## Not run
 
 The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and the frequency sweep were not run on the new cells, so pulse widths in ring periods are not measured. The logic pulse lasts six replica stages as before, 0.58 ring periods on the first ring. The slip sweep did not finish. The full-circuit curve ran at 4.0 GHz only, once a corner, so the 0.4 % row at 4.5 GHz is not shown, and the hold ranges above are the curve's peaks, not slip sweeps. The ideal-source bench was not rerun with the new clock loads. By the clocks' shift on `pulsegen` alone at tt, its window now sits about 11 ps later than in its table. No mismatch seeds, no noise and no doubled wire loads, and no corners beyond tt, ss, ff and the crossings. No closed loop with the tracking filter ran on the new clock loads, and the `loop` bench did not run on the gate capacitor. `inject_check` (ideal `vsn` and `vsp`) was not rerun on it at tt, ss or ff either, so its tables hold the cells before it, and only its crossings ran on the cells as built.

@@ -21,7 +21,7 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` on a clean clone of the commit that brought the phase buffers' 32-fin input devices (CI Matplotlib commit, `3b493dd`), read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. That run failed on the spur row at ss and on the weak-injector fault, which are now listed, and the last commit's run repeats it with the bias deck's retry. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone of the commit that brought the phase buffers' 32-fin input devices (CI Matplotlib commit, `3b493dd`), read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. That run failed on the spur row at ss and on the weak-injector fault, which are now listed. The next run, with the bias deck's retry, repeated every figure it reached and stopped the `dj` bench at ff at its 60-minute time-out, which is now 90 minutes (dj notes). Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The model's jitter is an estimate from simulated impulse sensitivities and `.noi
 
 The spur row misses at ss by 0.1 dB. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and at ss the held code rests to one side of zero error (pulse generator notes). A first re-centring at ss met the row at -35.9 dBc but widened the window, and is not in the cells.
 
-The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives against the transistors at tt, and tt at -40 and 125 C) keep the three range rows, at least 20 LSB of band overlap and an LSB of 0.124 to 0.173 % in one `make crossings` run on the cells before the phase buffers (ring notes). The crossings were not run again on the present cells.
+The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives against the transistors at tt, and tt at -40 and 125 C) keep the three range rows, at least 20 LSB of band overlap and an LSB of 0.124 to 0.173 % in one `make crossings` run on the cells before the phase buffers (ring notes). On the present cells only the crossing that lowers the highest frequency was run again, ff at 0.665 V and 125 C (`signoff sim` of the `ring` bench with `--at temp=125 --at vdd=0.665`), which reads 2.02 to 4.72 GHz with 101 MHz of least overlap.
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers, the supply-induced jitter, the phase spacing and the flow. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`. `make plots` draws the tuning curves, the lock transient, the phase noise by source and the routed logic into `doc/plots/`.
 

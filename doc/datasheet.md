@@ -136,7 +136,7 @@ The sequencer's states take the fixed cycle counts of the table in Operation, 4,
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at ss with -40 C, at ff with 0.665 V and 125 C, and at tt with the passives set against the transistors (rscale 0.9 with cscale 1.1, and the reverse), in one run of each bench on the cells before the phase buffers. They were not run again on the present cells.
+Each block's shortest bench ran once, outside CI, at ss with -40 C, at ff with 0.665 V and 125 C, and at tt with the passives set against the transistors (rscale 0.9 with cscale 1.1, and the reverse), in one run of each bench on the cells before the phase buffers. On the present cells only the ring bench at ff with 0.665 V and 125 C was run again, and it reads 2.02 to 4.72 GHz with 101 MHz of least overlap.
 
 | block | bench | result at the crossings | notes |
 |---|---|---|---|

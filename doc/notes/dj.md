@@ -88,6 +88,8 @@ The whole `ilcm` costs about 0.27 CPU-minutes a reference period in these decks,
 
 **Locked deck stopped at ff.** With 2 ps steps the ff locked deck stopped with timestep too small at 16.678 ns, 178 ps after a reference edge, naming ref_pad, as the loop bench's decks did at ff (Ring and loop bench, Loop deck stops at ff). The ladder ran it again at 1.5 ps to the end, which took 19.2 CPU-minutes against about 14 at 2 ps. Fix: none in the bench beyond the ladder, and the bench's time-out is 60 minutes.
 
+**Time-out at ff.** In the sign-off runs of `.ci/run` with the 32-fin phase buffers, every bench started at once on 8 cores, the ff corner of this bench took 55 minutes of wall time in one run and passed its 60-minute time-out in the next, as the 2 ps locked deck stopped and ran again at 1.5 ps. Fix: the bench's time-out in the sign-off configuration is 90 minutes. Starting the ff locked deck at 1.5 ps would save the stopped attempt, and was not tried.
+
 ## Not run
 
 The doubled wire loads, the crossings of the corners and mismatch were not run. The tone was tried only at 20 MHz and 1 mV.

@@ -136,9 +136,6 @@ proc reached_stop {log stop} {
         && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]}]
 }
 
-# every deck echoes a marker at the end of its control script. ngspice can stop a
-# transient early and still exit 0 and reach the marker, so each bench also checks
-# its measures or the transient's end time
 # first line of a log that reports a failed analysis, or empty
 proc failure_line {text} {
     foreach line [split $text \n] {
@@ -149,6 +146,9 @@ proc failure_line {text} {
     return ""
 }
 
+# every deck echoes a marker at the end of its control script. ngspice can stop a
+# transient early and still exit 0 and reach the marker, so each bench also checks
+# its measures or the transient's end time
 proc run_ngspice {dir deck} {
     set log [file join $dir [file rootname $deck].log]
     if {[catch {exec ngspice -b [file join $dir $deck] >& $log} message]} {
@@ -175,8 +175,7 @@ proc run_ngspice_options {dir deck} {
     set path [file join $dir $deck]
     set text [read_text $path]
     set log [file join $dir [file rootname $deck].log]
-    foreach option $::operating_point_options {
-        if {$option eq "uic"} { continue }
+    foreach option [lsearch -all -inline -not -exact $::operating_point_options uic] {
         set body [string map [list ".options method=trap\n" ".options method=trap $option\n"] $text]
         if {$option ne "" && $body eq $text} { fail "$deck has no '.options method=trap' line" }
         write_text $path $body

@@ -22,10 +22,10 @@ set max_step 1.25p
 set window 1.5e-9
 set stop 2.25e-9
 
-# operating point options tried in turn, rshunt=1e12 for the floating band-switch nodes
-# as in the whole-ilcm decks. uic is left out: a run started with it at ff
-# still drifted by 0.3 % in period 4 ns later, as the bias filters recover
-set operating_points {"" noopiter gminsteps=50 rshunt=1e12}
+# operating point options tried in turn, those of the whole-ilcm decks but uic. A run
+# started with uic at ff still drifted by 0.3 % in period 4 ns later, as the bias
+# filters recover
+set operating_points [lsearch -all -inline -not -exact $operating_point_options uic]
 
 # decks at once, each one ngspice thread
 set width 3

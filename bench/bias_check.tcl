@@ -31,7 +31,7 @@ foreach {code window} $sequence {
 set replica_stages 8
 set range 1
 
-source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] lib text.tcl]
 
 # arguments
 set corner [lindex $argv 0]

@@ -1,5 +1,5 @@
 # correction curve of the injection on transistors, from a reference phase step of each sign
-# in one deck, sourced after bench/common.tcl
+# in one deck, sourced after bench/lib/common.tcl
 
 set correction_ratio 16
 set correction_max_step 2p
@@ -71,7 +71,7 @@ proc correction_run {dir name deck stop vdd {options ""} {ladder ""}} {
     while {$attempt ne ""} {
         lassign $attempt option step
         write_text [file join $dir $name.sp] [operating_point_variant $deck $option $step $vdd]
-        catch {exec ngspice -b [file join $dir $name.sp] >& $log}
+        catch {exec {*}[ngspice_command [file join $dir $name.sp]] >& $log}
         if {[reached_stop $log $stop]} {
             puts "${name}_step_ps = [string map {p {}} $step]"
             return [list $option $step]
@@ -183,7 +183,7 @@ proc correction_curve {settings preset} {
 # Each quadruple fixes the preset at its corner, and a corner left out takes preset_codes
 # for 4.0 GHz as the model bench does
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    source [file join [file dirname [info script]] common.tcl]
+    source [file join [file dirname [info script]] lib common.tcl]
     if {[llength $argv] % 4} { fail "usage: tclsh bench/correction.tcl ?CORNER RANGE BAND CODE ...?" }
     set settings [corner_settings]
     set corner [dict get $settings corner]

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] lib common.tcl]
 
 set settings [corner_settings]
 set dir [dict get $settings dir]
@@ -69,18 +69,15 @@ echo bench_complete
     return $deck
 }
 
-# decks side by side, one ngspice process of one thread each, under /usr/bin/time for
-# their CPU. A deck that stops short runs again with the next operating point option or
-# smaller step. Returns a dict of each deck's CPU seconds over all its attempts
+# decks side by side, one ngspice process of one thread each. A deck that stops short
+# runs again with the next operating point option or smaller step
 proc run_dj_decks {settings specs} {
     global step_ladder
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
     set pending {}
-    set cpu {}
     foreach spec $specs {
         lappend pending [list $spec [list [lindex $::operating_point_options 0] [lindex $step_ladder 0]]]
-        dict set cpu [lindex $spec 0] 0.0
     }
     while {[llength $pending]} {
         set channels {}
@@ -90,7 +87,7 @@ proc run_dj_decks {settings specs} {
             lassign $attempt option step
             write_text [file join $dir $name.sp] [operating_point_variant $text $option $step $vdd]
             set log [file join $dir $name.log]
-            lappend channels [open "|/usr/bin/time -v -o [file join $dir $name.time] ngspice -b [file join $dir $name.sp] >& $log" w]
+            lappend channels [open "|[ngspice_command [file join $dir $name.sp]] >& $log" w]
         }
         set next {}
         foreach item $pending channel $channels {
@@ -98,7 +95,6 @@ proc run_dj_decks {settings specs} {
             lassign $spec name text stop
             lassign $attempt option step
             catch {close $channel}
-            dict set cpu $name [expr {[dict get $cpu $name] + [cpu_seconds [file join $dir $name.time]]}]
             set log [file join $dir $name.log]
             if {[reached_stop $log $stop]} {
                 check_log $name.sp $log
@@ -115,16 +111,6 @@ proc run_dj_decks {settings specs} {
         }
         set pending $next
     }
-    return $cpu
-}
-
-# user and system seconds from the report of /usr/bin/time -v
-proc cpu_seconds {path} {
-    set text [read_text $path]
-    if {![regexp {User time \(seconds\): (\S+)} $text -> user] || ![regexp {System time \(seconds\): (\S+)} $text -> system]} {
-        fail "no CPU time in $path"
-    }
-    return [expr {$user + $system}]
 }
 
 set preset [preset_codes $settings $target]
@@ -150,10 +136,7 @@ set free_stop [expr {$free_start + $window_length}]
 set free_end [expr {$free_stop + 0.5e-9}]
 lappend specs [list free [dj_deck $settings free $preset $bias "0 0" 0 $free_tone_start $free_end] $free_end]
 
-set cpu [run_dj_decks $settings $specs]
-foreach name {locked free} {
-    puts "${name}_cpu_min = [format %.2f [expr {[dict get $cpu $name] / 60.0}]]"
-}
+run_dj_decks $settings $specs
 
 puts [string trim [python_measure nukilcm.dj locked $dir/locked.txt --vdd $vdd \
     --reference-period $reference_period --ratio $ratio --tone $tone --amplitude $amplitude \
@@ -162,3 +145,4 @@ puts [string trim [python_measure nukilcm.dj locked $dir/locked.txt --vdd $vdd \
 puts [string trim [python_measure nukilcm.dj free $dir/free.txt --vdd $vdd \
     --reference-period $reference_period --ratio $ratio --tone $tone --amplitude $amplitude \
     --tone-start $free_tone_start --window $free_start $free_stop]]
+cpu_report $dir

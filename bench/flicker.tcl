@@ -11,7 +11,7 @@ set points {half 0.5 full 1.0}
 set sweep "dec 20 1k 100meg"
 set sweep_points 101
 
-source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] lib text.tcl]
 
 proc model_card {text name} {
     set card {}
@@ -169,7 +169,7 @@ foreach device $devices {
         file delete $outdir/$stem.dc $outdir/$stem.noise
         write_deck $outdir/$stem.sp $device $vds
 
-        if {[catch {exec ngspice -b $stem.sp >& $stem.log} message]} {
+        if {[catch {exec {*}[ngspice_command $stem.sp] >& $stem.log} message]} {
             fail "ngspice failed on $stem.sp: $message"
         }
         if {[regexp -line -nocase {^.*error.*$} [read_text $stem.log] line]} {

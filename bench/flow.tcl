@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench text.tcl]
+source [file join $root bench lib text.tcl]
 
 # report parsers, which raise an error on anything they do not recognise
 

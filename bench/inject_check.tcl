@@ -23,7 +23,7 @@ set rest_fall 187e-12
 set hold_errors {-0.50 -0.45 -0.40 0.40 0.45 0.50}
 set hold_periods 24
 
-source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] lib text.tcl]
 
 # arguments, a mode and options in any order after the corner
 set usage "usage: tclsh bench/inject_check.tcl tt|ss|ff ?check|sweep|curve|hold? ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-jobs N?"

@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench text.tcl]
+source [file join $root bench lib text.tcl]
 
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set dir [file normalize $::env(SIGNOFF_DIR)]

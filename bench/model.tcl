@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] lib common.tcl]
 
 set target 4.0e9
 set ratio 16
@@ -493,7 +493,7 @@ proc model_steps {settings {mode model}} {
     file mkdir [file join $dir points]
 
     # preset codes for 4.0 GHz, as the ring's own procedure finds them
-    if {[info procs preset_codes] eq ""} { fail "bench/common.tcl has no preset_codes procedure" }
+    if {[info procs preset_codes] eq ""} { fail "bench/lib/common.tcl has no preset_codes procedure" }
     set found [preset_codes $settings $target]
     foreach key {range band code} {
         if {![dict exists $found $key]} { fail "preset_codes gave no $key" }
@@ -668,7 +668,8 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
     set mode [expr {[lindex $argv 0] eq "loop" ? "loop" : "model"}]
     set figures [model_steps $settings $mode]
     if {$mode eq "loop"} {
-        source [file join $::root bench loop.tcl]
+        source [file join $::root bench lib loop.tcl]
         loop_bench $settings $figures
     }
+    cpu_report [dict get $settings dir]
 }

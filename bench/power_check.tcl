@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] lib common.tcl]
 
 set run rest_high
 set ratio 16

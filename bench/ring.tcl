@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] lib common.tcl]
 
 set settings [corner_settings]
 set dir [dict get $settings dir]
@@ -37,3 +37,4 @@ puts "supply_range = $range"
 puts "supply_band = $band"
 puts "supply_code = $code"
 puts "tuning table in $table"
+cpu_report $dir

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] lib common.tcl]
 
 set settings [corner_settings]
 set dir [dict get $settings dir]
@@ -250,7 +250,6 @@ Cload4 ph4 0 8f
     append deck ".control\nrun\n"
     append deck "let t_end = time\[length(time) - 1\]\necho \"t_end = \$&t_end\"\n"
     append deck "wrdata [file join [dict get $settings dir] $name.txt] v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)\n"
-    append deck "rusage everything\n"
     # read every offset back, to show that each instance holds its own
     foreach device $devices {
         append deck "print @n.[lindex $device 0]\[delvtrand\]\n"
@@ -302,7 +301,7 @@ proc start_next_decks {settings} {
         set dir [dict get $settings dir]
         write_text [file join $dir $name.sp] [operating_point_variant $text $option $step [dict get $settings vdd]]
         set log [open [file join $dir $name.log] w]
-        set channel [open "|ngspice -b [file join $dir $name.sp] 2>@1" r]
+        set channel [open "|[ngspice_command [file join $dir $name.sp]] 2>@1" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finish_deck $settings $spec $attempt $channel $log]
         incr decks_running
@@ -337,12 +336,6 @@ proc finish_deck {settings spec attempt channel log_channel} {
     start_next_decks $settings
 }
 
-proc analysis_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} [read_text $log] -> seconds] || ![string is double -strict $seconds]} {
-        fail "no analysis time in $log"
-    }
-    return $seconds
-}
 
 set preset [preset_codes $settings $target spacing_preset]
 foreach key {range band code frequency} {
@@ -377,20 +370,12 @@ foreach run $runs {
 run_decks $settings $specs
 
 set arguments [list --vdd $vdd --window $window --systematic [file join $dir systematic.txt]]
-set total 0.0
-set largest 0.0
 foreach run $runs {
     lassign $run name cells top devices
-    set log [file join $dir $name.log]
-    if {$name ne "systematic"} { check_readback $name $log $devices }
-    set seconds [analysis_seconds $log]
-    puts "${name}_cpu_s = [format %.1f $seconds]"
-    set total [expr {$total + $seconds}]
-    set largest [expr {max($largest, $seconds)}]
     if {$name ne "systematic"} {
+        check_readback $name [file join $dir $name.log] $devices
         lappend arguments --seed [string range $name [string length mismatch_] end]:[file join $dir $name.txt]
     }
 }
-puts "deck_cpu_max_s = [format %.1f $largest]"
-puts "deck_cpu_total_s = [format %.1f $total]"
 puts [python_measure nukilcm.spacing {*}$arguments]
+cpu_report $dir

@@ -117,7 +117,7 @@ proc start_loop_deck {settings spec attempt} {
     lassign $attempt option step
     write_text [file join $dir $name.sp] [operating_point_variant $text $option $step [dict get $settings vdd]]
     set log [open [file join $dir $name.log] w]
-    set channel [open "|ngspice -b [file join $dir $name.sp] 2>@1" r]
+    set channel [open "|[ngspice_command [file join $dir $name.sp]] 2>@1" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list finish_loop_deck $settings $spec $attempt $channel $log]
     incr loop_running

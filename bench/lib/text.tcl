@@ -16,3 +16,9 @@ proc write_text {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# ngspice under /usr/bin/time, which appends the deck's name and its user and system
+# seconds to cpu.log in the deck's folder, one line an attempt
+proc ngspice_command {path} {
+    return [list /usr/bin/time -a -o [file join [file dirname $path] cpu.log] -f "[file tail $path] %U %S" ngspice -b $path]
+}

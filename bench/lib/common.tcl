@@ -1,0 +1,229 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] ilcm.tcl]
+source [file join [file dirname [info script]] tuning.tcl]
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "$name is not set: run this bench through signoff sim or signoff run"
+        exit 2
+    }
+    return $::env($name)
+}
+
+proc corner_settings {} {
+    return [dict create \
+        header [need_env SIGNOFF_HEADER] \
+        netlist [need_env SIGNOFF_NETLIST] \
+        dir [need_env SIGNOFF_DIR] \
+        corner [need_env SIGNOFF_CORNER] \
+        vdd [need_env SIGNOFF_VDD]]
+}
+
+proc deck_preamble {settings title} {
+    set text "$title\n"
+    append text ".include [dict get $settings header]\n"
+    append text ".include [dict get $settings netlist]\n"
+    append text ".include $::root/cells/ring.sp\n"
+    return $text
+}
+
+
+# rising crossings of half in one column of a wrdata file with vector names
+proc rising_edges {data column half} {
+    set lines [split [string trim [read_text $data]] \n]
+    set index [lsearch -exact [lindex $lines 0] $column]
+    if {$index < 0} { fail "no column $column in $data" }
+    set rises {}
+    set previous ""
+    foreach line [lrange $lines 1 end] {
+        set time [lindex $line 0]
+        set value [lindex $line $index]
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$v0 < $half && $value >= $half} {
+                lappend rises [expr {$t0 + ($half - $v0) * ($time - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $rises
+}
+
+# first line of a log that reports a failed analysis, or empty
+proc failure_line {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line] || [string match "*doAnalyses*" $line] || [string match "*timestep too small*" $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# CPU seconds of every deck in a bench's folder and in the folders below it, each deck's
+# attempts added together, then the bench's own CPU with every child it has waited for
+# (ngspice, the model and child benches alike), as figures
+proc cpu_report {dir} {
+    set decks {}
+    foreach log [lsort [concat [glob -nocomplain -directory $dir cpu.log] [glob -nocomplain -directory $dir */cpu.log]]] {
+        set prefix [expr {[file dirname $log] eq $dir ? "" : "[file tail [file dirname $log]]_"}]
+        foreach line [split [string trim [read_text $log]] \n] {
+            if {[regexp {^Command (exited with non-zero status|terminated by signal) } $line]} { continue }
+            if {![regexp {^(\S+)\.sp (\S+) (\S+)$} $line -> deck user system]
+                    || ![string is double -strict $user] || ![string is double -strict $system]} {
+                fail "unread line in $log: $line"
+            }
+            dict set decks $prefix$deck [expr {[dict exists $decks $prefix$deck] ? [dict get $decks $prefix$deck] : 0.0} + $user + $system]
+        }
+    }
+    foreach deck [dict keys $decks] {
+        puts "${deck}_cpu_s = [format %.1f [dict get $decks $deck]]"
+    }
+    set stat [read_text /proc/[pid]/stat]
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {11 12 13 14} { incr total [lindex $fields $index] }
+    puts "bench_cpu_min = [format %.2f [expr {double($total) / $ticks / 60.0}]]"
+}
+
+# every deck echoes a marker at the end of its control script. ngspice can stop a
+# transient early and still exit 0 and reach the marker, so each bench also checks
+# its measures or the transient's end time
+proc run_ngspice {dir deck} {
+    set log [file join $dir [file rootname $deck].log]
+    if {[catch {exec {*}[ngspice_command [file join $dir $deck]] >& $log} message]} {
+        puts stderr "ngspice failed on $deck: $message"
+        exit 1
+    }
+    set text [read_text $log]
+    if {![string match "*bench_complete*" $text]} {
+        puts stderr "ngspice did not finish $deck, see $log"
+        exit 1
+    }
+    set failure [failure_line $text]
+    if {$failure ne ""} {
+        puts stderr "ngspice reported a failure in $deck: $failure"
+        exit 1
+    }
+    return $log
+}
+
+# a deck of operating points, with a line '.options method=trap', run again with each
+# operating point option but uic while one of its analyses fails. The bias deck's second
+# point, one code away, failed its plain operating point on a copy with a smaller injector
+proc run_ngspice_options {dir deck} {
+    set path [file join $dir $deck]
+    set text [read_text $path]
+    set log [file join $dir [file rootname $deck].log]
+    foreach option [lsearch -all -inline -not -exact $::operating_point_options uic] {
+        set body [string map [list ".options method=trap\n" ".options method=trap $option\n"] $text]
+        if {$option ne "" && $body eq $text} { fail "$deck has no '.options method=trap' line" }
+        write_text $path $body
+        if {[catch {exec {*}[ngspice_command $path] >& $log} failure]} {
+            set failure "ngspice: $failure"
+        } else {
+            set output [read_text $log]
+            set failure [failure_line $output]
+            if {$failure eq "" && ![string match "*bench_complete*" $output]} { set failure "no bench_complete" }
+        }
+        if {$failure eq ""} {
+            if {$option ne ""} { puts "[file rootname $deck]: operating point with options '$option'" }
+            return $log
+        }
+        set failed [file join $dir "[file rootname $deck]_[string map {= {}} $option].log"]
+        file rename -force $log $failed
+        puts stderr "$deck: failed with options '$option' ($failure), see $failed"
+    }
+    fail "$deck: every operating point option failed"
+}
+
+# exit status and output of a model module. A crash, or an exit status not in accepted,
+# ends the bench with exit 1
+proc python_status {accepted module args} {
+    set status 0
+    if {[catch {exec -ignorestderr env PYTHONPATH=[file join $::root model] python3 -m $module {*}$args} output]} {
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS" || [lindex $::errorCode 2] ni $accepted} {
+            puts stderr $output
+            exit 1
+        }
+        set status [lindex $::errorCode 2]
+    }
+    return [list $status $output]
+}
+
+proc python_measure {module args} {
+    return [lindex [python_status {} $module {*}$args] 1]
+}
+
+proc level {bit} {
+    return [expr {$bit ? "{vdd}" : "0"}]
+}
+
+# thermometer lines of a 3-bit band, line k high for band k and above
+proc band_sources {band {prefix vband}} {
+    set text ""
+    for {set k 1} {$k <= 7} {incr k} {
+        append text "$prefix$k band$k 0 [level [expr {$band >= $k}]]\n"
+    }
+    return $text
+}
+
+proc range_sources {range {prefix vrange} {node range}} {
+    set text ""
+    for {set bit 0} {$bit < 2} {incr bit} {
+        append text "$prefix$bit $node$bit 0 [level [expr {($range >> $bit) & 1}]]\n"
+    }
+    return $text
+}
+
+proc code_sources {code {prefix vcode} {node d}} {
+    set text ""
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text "$prefix$bit $node$bit 0 [level [expr {($code >> $bit) & 1}]]\n"
+    }
+    return $text
+}
+
+# decks of one bench side by side, at most two ngspice processes of one thread at once,
+# with the checks of run_ngspice on each log. With strict 0 only the end marker is
+# checked, for decks that retry a failed analysis and check their own measures
+proc run_parallel {dir decks {strict 1} {width 2}} {
+    set logs {}
+    foreach deck $decks {
+        lappend logs [file join $dir [file rootname $deck].log]
+    }
+    set failed {}
+    for {set first 0} {$first < [llength $decks]} {incr first $width} {
+        set last [expr {$first + $width - 1}]
+        set channels {}
+        foreach deck [lrange $decks $first $last] log [lrange $logs $first $last] {
+            lappend channels $deck [open "|[ngspice_command [file join $dir $deck]] >& $log" w]
+        }
+        foreach {deck channel} $channels {
+            if {[catch {close $channel} message]} { lappend failed "$deck: $message" }
+        }
+    }
+    if {[llength $failed]} {
+        puts stderr "ngspice failed on [join $failed {, }]"
+        exit 1
+    }
+    foreach deck $decks log $logs {
+        check_log $deck $log $strict
+    }
+    return $logs
+}
+
+proc check_log {deck log {strict 1}} {
+    set text [read_text $log]
+    if {![string match "*bench_complete*" $text]} {
+        puts stderr "ngspice did not finish $deck, see $log"
+        exit 1
+    }
+    if {!$strict} { return }
+    set failure [failure_line $text]
+    if {$failure ne ""} {
+        puts stderr "ngspice reported a failure in $deck: $failure"
+        exit 1
+    }
+}

@@ -1,0 +1,114 @@
+# the top level at ratio 16 with injection on and every phase loaded, rst_n from the
+# given source value
+proc ilcm_top {reset} {
+    return "vr0 r0 0 {vdd}
+vr1 r1 0 0
+vinject inj_en 0 {vdd}
+vreset rst_n 0 $reset
+
+Xilcm vdd vring 0 ref_pad inj_en rst_n r0 r1
++ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5 range0 range1
++ ref div early late ph0 ph1 ph2 ph3 ph4 ilcm
+Cload0 ph0 0 8f
+Cload1 ph1 0 8f
+Cload2 ph2 0 8f
+Cload3 ph3 0 8f
+Cload4 ph4 0 8f
+"
+}
+
+# reference at the pad, rail to rail, each edge 50 ps long and centred on its time, high
+# for half of the 4 ns period
+proc reference_pwl {vdd edges {period 4e-9} {edge_time 50e-12}} {
+    set points "0 0"
+    foreach edge $edges {
+        set rise [expr {$edge - $edge_time / 2}]
+        set fall [expr {$rise + $period / 2}]
+        append points " [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge_time}]] $vdd"
+        append points " [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge_time}]] 0"
+    }
+    return $points
+}
+
+# .ic lines that hold the whole ilcm's operating point: the ring mid-swing, the divider at
+# its reset state with half low, and ref low. The held ring stops the divider's clock and
+# leaves half and the five bits with no DC path, and at ff the whole ilcm solves only
+# with these held
+proc ilcm_holds {vdd} {
+    set text ".ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0\n"
+    append text ".ic v(xilcm.xdivider.half)=0 v(xilcm.xdivider.bit1)=$vdd v(xilcm.xdivider.bit2)=0\n"
+    append text ".ic v(xilcm.xdivider.bit3)=$vdd v(xilcm.xdivider.bit4)=0 v(xilcm.xdivider.bit5)=$vdd\n"
+    append text ".ic v(ref)=0\n"
+    return $text
+}
+
+# operating point options of a whole-ilcm transient, tried in turn: the plain operating
+# point with the deck's holds, noopiter, gminsteps=50 and rshunt=1e12 on the .options
+# line, and last uic with the supplies preset. rshunt ties the pulse generator replica's
+# band-switch nodes, which float with their switches off and left the matrix singular
+# in the step runs at ff, through 1 Tohm each (under 1 pA at the supply)
+set operating_point_options {"" noopiter gminsteps=50 rshunt=1e12 uic}
+
+# a deck's text with one operating point option and one largest time step. The deck has
+# a line '.options method=trap' and a line '.tran STEP STOP 0 STEP'
+proc operating_point_variant {deck option step vdd} {
+    set text $deck
+    if {$option eq "uic"} {
+        regsub -line {^(\.tran \S+ \S+ 0 \S+)$} $text "\\1 uic\n.ic v(vdd)=$vdd v(vring)=$vdd" text
+    } elseif {$option ne ""} {
+        set text [string map [list ".options method=trap\n" ".options method=trap $option\n"] $text]
+    }
+    regsub -line {^\.tran \S+ (\S+) 0 \S+} $text ".tran $step \\1 0 $step" text
+    return $text
+}
+
+# the next option and step after a run that did not reach its stop time: a smaller step
+# for a transient that stopped with timestep too small after its first nanosecond, else
+# the next of options from the first step. Empty when every attempt is spent
+proc next_attempt {log option step ladder options} {
+    set body [read_text $log]
+    if {[regexp {imestep too small; time = ([^,\s]+)} $body -> when] && [string is double -strict $when]
+        && $when >= 1e-9} {
+        set next [lsearch -exact $ladder $step]
+        if {$next >= 0 && $next + 1 < [llength $ladder]} {
+            return [list $option [lindex $ladder [expr {$next + 1}]]]
+        }
+    }
+    set next [lsearch -exact $options $option]
+    if {$next < 0 || $next + 1 >= [llength $options]} { return "" }
+    return [list [lindex $options [expr {$next + 1}]] [lindex $ladder 0]]
+}
+
+# 1 when a log echoes 't_end = T' with T at the stop time and the end marker
+proc reached_stop {log stop} {
+    set body [read_text $log]
+    return [expr {[regexp {t_end = (\S+)} $body -> t_end] && [string is double -strict $t_end]
+        && $t_end >= $stop * (1 - 1e-4) && [string match "*bench_complete*" $body]}]
+}
+
+# operating point of the bias and dac at one code and range, as .ic lines for the loop deck,
+# whose own operating point does not converge with the dynamic divider in it
+proc bias_point {settings code prefix {range 1}} {
+    set dir [dict get $settings dir]
+    set deck "bias point at [dict get $settings corner]\n"
+    append deck ".include [dict get $settings header]\n"
+    append deck ".include [dict get $settings netlist]\n"
+    append deck "vring vring 0 {vdd}\n"
+    append deck [range_sources $range]
+    append deck [code_sources $code]
+    append deck "Xbias vring 0 vbn bias\nXidac vring 0 vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp idac\n"
+    append deck ".control\nop\nprint all > $dir/bias_point.txt\necho bench_complete\n.endc\n.end\n"
+    write_text [file join $dir bias_point.sp] $deck
+    run_ngspice $dir bias_point.sp
+    set text ""
+    foreach line [split [read_text [file join $dir bias_point.txt]] \n] {
+        if {[regexp {^\s*(x(?:bias|idac)\.\S+|vbn|vsn|vsp)\s*=\s*(\S+)} $line -> node value]} {
+            append text ".ic v($prefix$node)=$value\n"
+        }
+    }
+    if {![string match "*vsn)*" $text] || ![string match "*vsp)*" $text] || ![string match "*vbn)*" $text]} {
+        puts stderr "bias point lacks vbn, vsn or vsp, see $dir/bias_point.txt"
+        exit 1
+    }
+    return $text
+}

@@ -28,7 +28,7 @@ ngspice writes a noise line for every device in the deck, whether it is on, off 
 
 ## Bench
 
-`tclsh bench/model.tcl` is the `model` bench, and `tclsh bench/model.tcl loop` runs the same steps and then `loop_bench $settings $figures` from `bench/loop.tcl`. The figures dict holds `beta_late`, `beta_early`, `bw_mhz`, `range`, `band`, `code`, `correction` (the curve's path), `step_ps`, `lock_us` and `rj_ps`. Decks run two at a time, one thread each, in the bench's run folder. The correction curve runs beside them as a child process, `tclsh bench/correction.tcl CORNER RANGE BAND CODE` in the folder `correction/`, started once the preset is known and awaited when the model needs the curve, so a run has up to three ngspice processes at once. The loop bench starts it the same way and waits for it at once.
+`tclsh bench/model.tcl` is the `model` bench, and `tclsh bench/model.tcl loop` runs the same steps and then `loop_bench $settings $figures` from `bench/lib/loop.tcl`. The figures dict holds `beta_late`, `beta_early`, `bw_mhz`, `range`, `band`, `code`, `correction` (the curve's path), `step_ps`, `lock_us` and `rj_ps`. Decks run two at a time, one thread each, in the bench's run folder. The correction curve runs beside them as a child process, `tclsh bench/correction.tcl CORNER RANGE BAND CODE` in the folder `correction/`, started once the preset is known and awaited when the model needs the curve, so a run has up to three ngspice processes at once. The loop bench starts it the same way and waits for it at once.
 
 The bench first writes `cells_frozen.spice`, one copy of the supplied netlist with every file it includes, and reads each cell once. Every deck of the run, the tuning and correction decks included, uses that copy, so the cells cannot change between the kicked ring and the noise decks while the cells under `cells/` are being edited.
 

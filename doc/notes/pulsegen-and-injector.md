@@ -222,7 +222,7 @@ The ss figures at 1.0 fF are slopes read by hand from the record, since the read
 
 **Reference fast after a start under `uic` at ff.** With the bias and DAC filters, the `loop` bench's correction deck at ff (range 3, band 4, code 21) slipped a cycle two periods after its late step. Its free-running ring, started under `uic`, still slowed by 0.1 % from 10 to 12 ns and halved its distance to the end every 1.7 ns, so the period taken from 10 ns left the reference about 0.18 % fast, half the late hold, and the 62 ps late step then ran past it. Fix: a deck started under `uic` takes the period from 16 ns and starts the reference at 18 ns. A period taken from 16 ns still slipped a cycle, at a step of 0.25 and of 0.2 ring periods. A free-running `ilcm` at ff under `uic`, saved for 80 ns with vbn, vsn and vsp, showed why: the start kicks vbn 0.8 mV above its operating point, and it returns through its 40 pF filter, halving its distance about every 8 ns, so the ring's period runs 248.5 ps at 16 ns, 249.4 ps at 30 ns, 249.75 ps at 50 ns and 249.82 ps at 79 ns. The reference set at 16 ns ran 0.5 % fast during the late step, past the late side's hold. Fix: a deck started under `uic` takes the period from 56 ns and starts the reference at 60 ns, which lengthens the ff decks by about 40 ns. The retry with a smaller step also never ran at first, as the reason for the failure went to stderr, which the bench did not read; it now does.
 
-**Cause of the failed operating point at ff.** The band capacitors' singular plates are not the cause, as the same warnings appear in runs that converge (one stage with its output free, the pulse generator alone at every corner). The ring held by `.ic` stops the divider's clock, and the divider's `half` and its five bits then have no DC path. The divider alone fails its operating point at ff and at every corner at -40 C, and the whole `ilcm` without it still fails at ff until `ref` is held. Holding `half` low, the bits at their reset levels and `ref` low by `.ic` solved the operating point at all 18 ff presets tried (ranges 0 and 3, bands 0, 4 and 7, codes 0, 21 and 63), 4 of them with `noopiter`. At ff with range 3, band 4, code 21 the ring's period is then steady at 249.85 ps from 4 ns on, where under `uic` it runs 244.6 ps at 4 ns and 249.81 ps at 56 ns, and the correction bench through `signoff sim` took 657 s against 1351 s. That curve reads beta 0.359 late and 0.335 early, a late hold of 0.360 % and a window centre at -14.5 ps, against 0.373, 0.322, 0.347 % and -16.2 ps from the deck under `uic`, whose reference was 0.016 % fast of the settled ring. tt and ss with the holds agree with their curves without them to 0.07 ps. Fix: every whole-`ilcm` deck of the correction and loop benches holds these nodes (`ilcm_holds` in `bench/common.tcl`), and `uic` is left as the last of the operating point options.
+**Cause of the failed operating point at ff.** The band capacitors' singular plates are not the cause, as the same warnings appear in runs that converge (one stage with its output free, the pulse generator alone at every corner). The ring held by `.ic` stops the divider's clock, and the divider's `half` and its five bits then have no DC path. The divider alone fails its operating point at ff and at every corner at -40 C, and the whole `ilcm` without it still fails at ff until `ref` is held. Holding `half` low, the bits at their reset levels and `ref` low by `.ic` solved the operating point at all 18 ff presets tried (ranges 0 and 3, bands 0, 4 and 7, codes 0, 21 and 63), 4 of them with `noopiter`. At ff with range 3, band 4, code 21 the ring's period is then steady at 249.85 ps from 4 ns on, where under `uic` it runs 244.6 ps at 4 ns and 249.81 ps at 56 ns, and the correction bench through `signoff sim` took 657 s against 1351 s. That curve reads beta 0.359 late and 0.335 early, a late hold of 0.360 % and a window centre at -14.5 ps, against 0.373, 0.322, 0.347 % and -16.2 ps from the deck under `uic`, whose reference was 0.016 % fast of the settled ring. tt and ss with the holds agree with their curves without them to 0.07 ps. Fix: every whole-`ilcm` deck of the correction and loop benches holds these nodes (`ilcm_holds` in `bench/lib/common.tcl`), and `uic` is left as the last of the operating point options.
 
 ## Open problems
 

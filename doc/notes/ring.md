@@ -36,7 +36,7 @@ Each band capacitor is the gate of a PMOS on the node. With its channel at vdd i
 | `current_sensitivity_min`, `_max` | d ln f / d ln I between codes 0 and 32 and between 32 and 63 of every range and band, with I the vsn diode's mean current in the run |
 | `supply_sensitivity` | d ln f / d ln vdd at the setting nearest 4.0 GHz, the ring supply (ring, bias and DAC) moved 1 % either way |
 
-The bench writes `tuning.json` in its run folder, the tuning table of the shared format (`python3 -m nukilcm.tuning table LOG OUT.json`). `preset_codes settings target` in `bench/common.tcl` returns the range, band and code nearest a target from about 25 runs of the corner's own ring, for the loop, model and injection benches.
+The bench writes `tuning.json` in its run folder, the tuning table of the shared format (`python3 -m nukilcm.tuning table LOG OUT.json`). `preset_codes settings target` in `bench/lib/common.tcl` returns the range, band and code nearest a target from about 25 runs of the corner's own ring, for the loop, model and injection benches.
 
 ## Results
 

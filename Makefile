@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS := tt ss ff
 PYTHON ?= python3
 
-.PHONY: all rtl test test-model test-rtl lint loop ring model signoff flicker checks smoke-ftl logic logic-tables lock clean
+.PHONY: all rtl test test-model test-rtl lint loop ring model dj spacing signoff flicker checks smoke-ftl logic logic-tables lock clean
 
 all: rtl
 
@@ -39,7 +39,7 @@ logic-tables:
 	done
 
 # one bench at one corner, through the sign-off command
-loop ring model: rtl
+loop ring model dj spacing: rtl
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 signoff: all

@@ -11,27 +11,40 @@ set seeds {1 2 3 4 5 6 7 8}
 # threshold offset sigma in V of a device with nfin x L of 21 nm
 set sigma_unit 0.030
 
-# cells whose every device takes its own offset, reached from the top level. The
-# reference buffer, pulse generator, divider and detector sit idle in this bench
-# (reference low, injection off, divider in reset) and keep nominal devices
-set mismatched_cells {ilcm ring ring_stage injector outbuf phasebuf bias idac}
+# cells whose every device takes its own offset, reached from the top level
+set mismatched_cells {spacing_top ring ring_stage injector outbuf phasebuf bias idac}
 
-# about 200 steps a cycle. The intervals settle to 0.01 ps within two periods of the
-# held start, and are averaged over the six cycles of the last window
-set max_step 1.25p
-set window 1.5e-9
-set stop 2.25e-9
+# blocks of the top level kept whole. The reference buffer, pulse generator, divider and
+# detector sit idle with the reference low and injection off, and leave only their load
+set kept_cells {bias idac ring injector phasebuf outbuf}
 
-# operating point options tried in turn, those of the whole-ilcm decks but uic. A run
-# started with uic at ff still drifted by 0.3 % in period 4 ns later, as the bias
-# filters recover
-set operating_points [lsearch -all -inline -not -exact $operating_point_options uic]
+# outputs of the pulse generator, which rest low while the reference is low. Keep the
+# pulse's driver: n0 lifts the pulse by 30 mV through the injector's gate, and with the
+# pulse on vss the run without mismatch read 0.0004 ps against 0.030 ps. The clocks'
+# buffers hold them hard, and they go to vss
+set driven_low {pulse}
+set resting_low {sclk_e sclk_l}
+
+# 125 steps a cycle. At 100 a cycle the interpolated edges of a seed whose period is a
+# whole number of steps moved its interval by 0.06 ps. The intervals settle to 0.01 ps
+# within two periods of the held start, and the window holds four cycles of a seed
+# 20 % slow, as the measurement needs
+set max_step 2p
+set window 1.2e-9
+set stop 1.7e-9
+
+# operating point options tried in turn, those of the whole-ilcm decks but uic, with
+# gminsteps=50 first. The plain point of three seeds in eight at tt settled on a false
+# solution with 0.4 to 1.5 GA from the ring supply, and the transient stopped at its
+# first step. A run started with uic at ff still drifted by 0.3 % in period 4 ns later, as
+# the bias filters recover
+set operating_points [concat gminsteps=50 [lsearch -all -inline -not -regexp $operating_point_options {^(uic|gminsteps=50)$}]]
 
 # decks at once, each one ngspice thread
-set width 3
+set width 2
 
 # the largest step is halved for a deck that stops with timestep too small
-set step_ladder [list $max_step 0.625p]
+set step_ladder [list $max_step 1p]
 
 # subcircuit text as joined lines, from the netlist and the files it includes, or from
 # cells/ for a level above them
@@ -72,6 +85,226 @@ proc joined_lines {text} {
         }
     }
     return $lines
+}
+
+# ports, devices, instances and other lines of a subcircuit. A device is {name drain
+# gate source bulk rest}, an instance {name nets cell parameters}
+proc subckt_parts {settings cell} {
+    set parts [dict create ports {} devices {} instances {} others {}]
+    foreach line [subckt_lines $settings $cell] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set head [lindex $words 0]
+        if {$head eq ".subckt"} {
+            dict set parts ports [lrange $words 2 end]
+        } elseif {$head eq ".ends"} {
+            continue
+        } elseif {[string match n* $head]} {
+            if {[llength $words] < 6} { fail "$cell: cannot read device line '$line'" }
+            dict lappend parts devices [list $head {*}[lrange $words 1 4] [lrange $words 5 end]]
+        } elseif {[string match x* $head]} {
+            set nets [lrange $words 1 end]
+            set parameters {}
+            while {[llength $nets] && [string match *=* [lindex $nets end]]} {
+                set parameters [linsert $parameters 0 [lindex $nets end]]
+                set nets [lrange $nets 0 end-1]
+            }
+            dict lappend parts instances [list $head [lrange $nets 0 end-1] [lindex $nets end] $parameters]
+        } else {
+            dict lappend parts others $words
+        }
+    }
+    return $parts
+}
+
+# net of an instance for each port of its cell
+proc port_map {settings instance} {
+    lassign $instance name nets cell
+    set ports [dict get [subckt_parts $settings $cell] ports]
+    if {[llength $ports] != [llength $nets]} { fail "$name has [llength $nets] nets for the [llength $ports] ports of $cell" }
+    set map {}
+    foreach port $ports net $nets { dict set map $port $net }
+    return $map
+}
+
+# devices of a cell and its children whose gate lies on one of gates, as device lines on
+# the nets of map, each with its drain moved onto its source. Map holds the cell's nets
+# that reach the load's ports
+proc gate_devices {settings cell map gates path} {
+    set lines ""
+    set parts [subckt_parts $settings $cell]
+    foreach device [dict get $parts devices] {
+        lassign $device name drain gate source bulk rest
+        if {![dict exists $map $gate] || [dict get $map $gate] ni $gates} { continue }
+        foreach net [list $source $bulk] {
+            if {![dict exists $map $net]} { fail "$cell: $name, gated by $gate, has $net outside its ports" }
+        }
+        set source [dict get $map $source]
+        if {[llength $path]} { set name n[join [concat $path $name] _] }
+        append lines "$name $source [dict get $map $gate] $source [dict get $map $bulk] [join $rest]\n"
+    }
+    foreach instance [dict get $parts instances] {
+        set inner {}
+        dict for {port net} [port_map $settings $instance] {
+            if {[dict exists $map $net]} { dict set inner $port [dict get $map $net] }
+        }
+        append lines [gate_devices $settings [lindex $instance 2] $inner $gates [concat $path [lindex $instance 0]]]
+    }
+    return $lines
+}
+
+# devices of a flat cell channel-connected to those of stage, added until none shares a
+# drain or source net with them off the rails, and the nets they join
+proc channel_stage {devices rails stage} {
+    while 1 {
+        set nets {}
+        foreach device $stage {
+            foreach net [list [lindex $device 1] [lindex $device 3]] {
+                if {$net ni $rails && $net ni $nets} { lappend nets $net }
+            }
+        }
+        set grown [lmap device $devices {
+            expr {$device in $stage || [lindex $device 1] in $nets || [lindex $device 3] in $nets ? $device : [continue]}
+        }]
+        if {[llength $grown] == [llength $stage]} { return [list $stage $nets] }
+        set stage $grown
+    }
+}
+
+# lines of a stage of a flat cell, with the wire capacitors on its nets, and the nets they
+# use. A gate that is neither a port nor a net of the stage goes to the high rail when
+# tie_high is set and fails otherwise
+proc stage_lines {cell parts stage nets tie_high} {
+    set ports [dict get $parts ports]
+    set high [lsort -unique [lmap device [dict get $parts devices] {
+        expr {[string match pmos* [lindex $device 5 0]] ? [lindex $device 4] : [continue]}
+    }]]
+    if {[llength $high] != 1} { fail "$cell: no single high rail among '$high'" }
+    foreach instance [dict get $parts instances] {
+        foreach net [lindex $instance 1] {
+            if {$net in $nets} { fail "$cell: a kept stage reaches the instance [lindex $instance 0]" }
+        }
+    }
+    set body ""
+    set used {}
+    foreach device $stage {
+        lassign $device name drain gate source bulk rest
+        if {$gate ni $ports && $gate ni $nets} {
+            if {!$tie_high} { fail "$cell: $name in a kept stage has its gate on $gate" }
+            set gate $high
+        }
+        lappend used $drain $gate $source $bulk
+        append body "$name $drain $gate $source $bulk [join $rest]\n"
+    }
+    foreach words [dict get $parts others] {
+        if {[string match c* [lindex $words 0]] && ([lindex $words 1] in $nets || [lindex $words 2] in $nets)} {
+            lappend used {*}[lrange $words 1 2]
+            append body "[join $words]\n"
+        }
+    }
+    return [list $body [lsort -unique $used]]
+}
+
+# a subcircuit name of the first stage of a flat cell behind its input port: the devices
+# gated by the port and every device channel-connected to them, and its ports
+proc input_stage {settings cell port name} {
+    set parts [subckt_parts $settings $cell]
+    set devices [dict get $parts devices]
+    set rails [lsort -unique [lmap device $devices { lindex $device 4 }]]
+    set seeds [lmap device $devices { expr {[lindex $device 2] eq $port ? $device : [continue]} }]
+    if {![llength $seeds]} { fail "$cell has no device gated by $port" }
+    lassign [channel_stage $devices $rails $seeds] stage nets
+    lassign [stage_lines $cell $parts $stage $nets 0] body used
+    set kept [lmap net [dict get $parts ports] { expr {$net in $used ? $net : [continue]} }]
+    return [list ".subckt $name $kept\n$body.ends\n" $kept]
+}
+
+# a subcircuit name for an idle block, and its ports: the stages that drive its outputs
+# in driven, with their inputs inside the block tied high, which leaves them resting low,
+# and still copies of every other device gated by the ports in gates
+proc idle_block {settings cell driven gates name} {
+    set parts [subckt_parts $settings $cell]
+    set devices [dict get $parts devices]
+    set rails [lsort -unique [lmap device $devices { lindex $device 4 }]]
+    set seeds [lmap device $devices {
+        expr {[lindex $device 1] in $driven || [lindex $device 3] in $driven ? $device : [continue]}
+    }]
+    if {![llength $seeds]} { fail "$cell has no device on $driven" }
+    lassign [channel_stage $devices $rails $seeds] stage nets
+    lassign [stage_lines $cell $parts $stage $nets 1] body used
+    set map {}
+    foreach port [dict get $parts ports] { dict set map $port $port }
+    set names [lmap device $stage { lindex $device 0 }]
+    foreach line [split [string trim [gate_devices $settings $cell $map $gates {}]] \n] {
+        if {$line eq "" || [lindex $line 0] in $names} { continue }
+        lappend used {*}[lrange $line 1 4]
+        append body "$line\n"
+    }
+    set kept [lmap net [dict get $parts ports] { expr {$net in $used ? $net : [continue]} }]
+    return [list ".subckt $name $kept\n$body.ends\n" $kept]
+}
+
+# the top level with only what the spacing needs: the bias, dac, ring, injector and every
+# buffer whole, the pulse generator's pulse driver and its devices on vsn and vsp, the
+# divider's and detector's first stages on their taps, the detector's clocks on vss, and
+# the routes of the nets that are left. Returns the text of its subcircuits and its
+# ports, and leaves its lines for the mismatched copies
+proc spacing_top {settings} {
+    global kept_cells driven_low resting_low subckt_cache
+    set parts [subckt_parts $settings ilcm]
+    set instances [dict get $parts instances]
+    set ties {}
+    foreach instance $instances {
+        if {[lindex $instance 2] ne "pulsegen"} { continue }
+        set map [port_map $settings $instance]
+        foreach port $resting_low {
+            dict set ties [dict get $map $port] [dict get $map vss]
+        }
+    }
+    if {![dict size $ties]} { fail "the top level has no pulse generator" }
+    set text ""
+    set lines {}
+    set touched {}
+    foreach instance $instances {
+        lassign $instance name nets cell parameters
+        set map [port_map $settings $instance]
+        if {$cell in $kept_cells} {
+            set ports [dict keys $map]
+            set used $cell
+        } elseif {$cell eq "pulsegen"} {
+            lassign [idle_block $settings $cell $driven_low {vsn vsp} pulsegen_idle] definition ports
+            set used pulsegen_idle
+        } elseif {$cell eq "divider"} {
+            lassign [input_stage $settings $cell clk divider_input] definition ports
+            set used divider_input
+        } elseif {$cell eq "spd"} {
+            lassign [input_stage $settings $cell d spd_input] definition ports
+            set used spd_input
+        } elseif {$cell eq "refbuf"} {
+            continue
+        } else {
+            fail "no rule for the top level's block $cell"
+        }
+        if {$used ne $cell} { append text $definition }
+        set outer {}
+        foreach port $ports {
+            set net [dict get $map $port]
+            if {[dict exists $ties $net]} { set net [dict get $ties $net] }
+            lappend outer $net
+            lappend touched $net
+        }
+        lappend lines [join [concat $name $outer $used $parameters]]
+    }
+    foreach words [dict get $parts others] {
+        if {![string match c* [lindex $words 0]]} { fail "the top level has a line '[join $words]' with no rule" }
+        set nodes [lmap net [lrange $words 1 2] { expr {[dict exists $ties $net] ? [dict get $ties $net] : $net} }]
+        if {[lindex $nodes 0] ne [lindex $nodes 1] && [lindex $nodes 0] in $touched && [lindex $nodes 1] in $touched} {
+            lappend lines [join [concat [lindex $words 0] $nodes [lrange $words 3 end]]]
+        }
+    }
+    set ports [lmap port [dict get $parts ports] { expr {$port in $touched ? $port : [continue]} }]
+    set subckt_cache(spacing_top) [concat [list ".subckt spacing_top $ports"] $lines [list .ends]]
+    append text "[join $subckt_cache(spacing_top) \n]\n"
+    return [list $text $ports]
 }
 
 # a plain SPICE number with an optional scale suffix
@@ -159,7 +392,7 @@ proc mismatch_netlist {settings seed} {
     set mismatch_seed $seed
     set mismatch_text "* every device's own threshold offset, seed $seed\n"
     set mismatch_devices {}
-    set top [mismatch_copy $settings ilcm xilcm]
+    set top [mismatch_copy $settings spacing_top xilcm]
     set path [file join [dict get $settings dir] mismatched_cells_$seed.sp]
     write_text $path $mismatch_text
     return [list $path $top $mismatch_devices]
@@ -214,35 +447,27 @@ proc bias_holds {settings name} {
     return $text
 }
 
-# the whole top level free-running: injection off, the reference pad held low through
-# its source, the divider in reset, codes from sources, every phase loaded
+# the top level free-running at the preset codes, every phase loaded, with the ring held
+# mid-swing and the bias and dac at their own operating point for its start
 proc spacing_deck {settings name cells top preset holds devices} {
-    global root max_step stop
+    global max_step stop top_ports
     set vdd [dict get $settings vdd]
     lassign $preset range band code
     set deck [deck_preamble $settings "phase spacing $name at [dict get $settings corner]"]
-    append deck ".include $root/cells/ilcm.sp\n"
+    append deck ".include [file join [dict get $settings dir] spacing_top.sp]\n"
     if {$cells ne ""} { append deck ".include $cells\n" }
     append deck "vdd vdd 0 {vdd}\nvring vring 0 {vdd}\n"
-    append deck "vsource source 0 0\nRsource source ref_pad 100\n"
     append deck [band_sources $band]
     append deck [range_sources $range]
     append deck [code_sources $code]
-    append deck "vr0 r0 0 {vdd}\nvr1 r1 0 0\nvinject inj_en 0 0\nvreset rst_n 0 0\n"
-    append deck "
-Xilcm vdd vring 0 ref_pad inj_en rst_n r0 r1
-+ band1 band2 band3 band4 band5 band6 band7 d0 d1 d2 d3 d4 d5 range0 range1
-+ ref div early late ph0 ph1 ph2 ph3 ph4 $top
-Cload0 ph0 0 8f
-Cload1 ph1 0 8f
-Cload2 ph2 0 8f
-Cload3 ph3 0 8f
-Cload4 ph4 0 8f
-"
-    append deck [ilcm_holds $vdd]
-    # hold the pulse generator's node between its two off PMOS, which has no DC path with
-    # inj_en low. Without the hold, the operating point at ff failed on it for some seeds
-    append deck ".ic v(xilcm.xpulsegen.high)=$vdd\n"
+    append deck "Xilcm [lmap port $top_ports { expr {$port eq "vss" ? 0 : $port} }] $top\n"
+    for {set k 0} {$k < 5} {incr k} {
+        append deck "Cload$k ph$k 0 8f\n"
+    }
+    append deck ".ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0\n"
+    # hold the divider's half low, as in the whole-ilcm decks. With its clock held low
+    # neither of its drivers conducts
+    append deck ".ic v(xilcm.xdivider.half)=0\n"
     append deck $holds
     append deck ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)\n"
     append deck ".options method=trap\n"
@@ -321,7 +546,7 @@ proc finish_deck {settings spec attempt channel log_channel} {
     set log [file join $dir $name.log]
     if {[reached_stop $log $stop]} {
         check_log $name.sp $log
-        if {$option ne "" || $step ne [lindex $step_ladder 0]} {
+        if {$option ne [lindex $::operating_points 0] || $step ne [lindex $step_ladder 0]} {
             puts "$name: operating point with options '$option' and $step steps"
         }
     } else {
@@ -337,14 +562,17 @@ proc finish_deck {settings spec attempt channel log_channel} {
 }
 
 
+lassign [spacing_top $settings] top_text top_ports
+write_text [file join $dir spacing_top.sp] $top_text
+
 set preset [preset_codes $settings $target spacing_preset]
 foreach key {range band code frequency} {
     puts "preset_$key = [dict get $preset $key]"
 }
 set codes [list [dict get $preset range] [dict get $preset band] [dict get $preset code]]
 
-# mismatched copies and their bias points, then the whole-circuit runs
-set runs [list [list systematic "" ilcm {}]]
+# mismatched copies and their bias points, then the runs of the top level
+set runs [list [list systematic "" spacing_top {}]]
 set bias_decks {}
 write_text [file join $dir systematic_bias.sp] [bias_deck $settings systematic "" bias idac $codes]
 lappend bias_decks systematic_bias.sp

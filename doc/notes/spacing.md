@@ -1,36 +1,48 @@
 # Phase spacing
 
-The `spacing` bench measures how far each of the five 72 degree intervals between the phase outputs departs from T/5, on the whole top level in schematic transistors with every device of the ring's signal path carrying its own threshold offset. Its figure `spacing.err_max_ps` is held to 1.5 ps by the specification's phase spacing row.
+The `spacing` bench measures how far each of the five 72 degree intervals between the phase outputs departs from T/5, on the top level in schematic transistors with every device of the ring's signal path carrying its own threshold offset. Its figure `spacing.err_max_ps` is held to 1.5 ps by the specification's phase spacing row.
 
 ## Method
 
-`tclsh bench/spacing.tcl`, run by signoff as the bench `spacing` at each corner, takes the range, band and code nearest 4.0 GHz at that corner from the ring tuning runs of `preset_codes`, then runs nine transients of the top level `ilcm` with its 8 fF phase loads: one without mismatch and one for each of the fixed seeds 1 to 8.
+`tclsh bench/spacing.tcl`, run by signoff as the bench `spacing` at each corner, takes the range, band and code nearest 4.0 GHz at that corner from the ring tuning runs of `preset_codes`, then runs nine transients of the top level with its 8 fF phase loads: one without mismatch and one for each of the fixed seeds 1 to 8.
+
+### Circuit
+
+The decks hold what the intervals need and the load of the rest. At each run the bench builds the subcircuit `spacing_top` from the lines of `ilcm` in `cells/ilcm.sp`, keeping their order and instance names, and writes it to `spacing_top.sp` in the run folder. The wiring of the phase buffers and every route therefore come from the top level itself.
+
+| block of the top level | in the deck |
+|---|---|
+| bias, DAC, ring, injector on n0, phase buffers, tap buffers | whole |
+| pulse generator | the stage that drives `pulse` (both ramp switches, their starving devices and `Cramp`) with its input tied high, so that the pulse rests low, and the starving pairs of its eight replica stages as still copies on vsn and vsp |
+| divider | its first stage behind `clk`, the nine devices of the prescaler |
+| detector | its first stage behind `d`, the input devices of both samplers, with its clocks on vss |
+| reference buffer | left out, since its output reaches only the pulse generator |
+| routes | every route of the top level on a net that is left |
+
+A first stage is the devices gated by the input and every device channel-connected to them, read from the cell's text, with the cell's wire capacitors on their nets. A still copy is a device gated by vsn or vsp with its drain on its source, which is how each of them sits in the idle pulse generator, where no current flows with the reference low. An operating point of the whole top level at tt with the reference low (a copy of the run without mismatch of the long decks below, run by hand) gave the pulse and both detector clocks within 9 uV of vss, and the drains of the first two replica stages' starving devices and of the ramp's starving devices within 8 uV of their rails. In the transient, n0 lifts the pulse by about 30 mV through the injector's gate, which is why the pulse's driver stays in the deck.
 
 | setting | value |
 |---|---|
-| circuit | `cells/ilcm.sp` with every cell from the netlist that signoff gives |
-| injection | off, `inj_en` low |
-| reference pad | held low through the 100 ohm source |
-| divider | in reset, ratio 16 |
+| injection | off, the pulse at rest |
 | codes | DC sources at the corner's preset |
-| operating point | the ring held mid-swing, the divider at its reset state, the pulse generator's `high` node at vdd, the bias and DAC at their own operating point with the seed's offsets |
-| transient | 2.25 ns, method trap, largest step 1.25 ps (200 steps a cycle) |
-| measured cycles | the last 1.5 ns, about six |
-| decks at once | three, one ngspice thread each |
+| operating point | the ring held mid-swing, the divider's `half` low, the bias and DAC at their own operating point with the seed's offsets |
+| transient | 1.7 ns, method trap, largest step 2 ps (125 steps a cycle) |
+| measured cycles | the last 1.2 ns, about 4.8 |
+| decks at once | two, one ngspice thread each |
 
-A deck that stops short is started again with `noopiter`, then with `gminsteps=50`, and with a 0.625 ps step after a time-step failure past 1 ns. No deck needed a second attempt in the runs below. The measurement fails a run whose period moves by more than 0.1 % between the two halves of its window, against 0.02 % or less in every run below.
+The operating point is solved with `gminsteps=50`. A deck that stops short is started again with the plain point, then `noopiter`, then `rshunt=1e12`, and with a 1 ps step after a time-step failure past 1 ns. The measurement fails a run whose period moves by more than 0.1 % between the two halves of its window, or with fewer than four rising edges of a phase in it. The window holds four cycles of a seed 20 % slower than 4.0 GHz.
 
 ### Mismatch
 
 Each device takes `delvtrand` on its instance line, drawn from a normal distribution with sigma 30 mV / sqrt(nfin x L / 21 nm), the mismatch of the architecture's Budgets. For each seed the bench writes `mismatched_cells_SEED.sp` into the run folder, a copy of the cell text with one subcircuit for every instance, named after the instance's path, so that no two instances share a value. The draws come from a splitmix64 generator started at the seed, in the order of the netlist, with a Box-Muller transform.
 
-Every seed puts offsets on 235 devices, in the bias (14), the DAC (46), the five ring stages (125), the real and dummy injectors (10), the dummy taps and the divider and detector taps (20), and the five phase buffers (20). The reference buffer, pulse generator, divider and detector keep nominal devices, since in this bench they sit idle and touch the ring only through the tap inputs.
+Every seed puts offsets on 235 devices, in the bias (14), the DAC (46), the five ring stages (125), the real and dummy injectors (10), the dummy taps and the divider and detector taps (20), and the five phase buffers (20). What stands for the pulse generator, divider and detector keeps nominal devices. The mismatched instances keep the top level's order, so each device draws the same offset as in the whole top level's decks.
 
 Each run proves its offsets. The bench checks that the drawn offsets over their sigma have a mean within 0.3 and a spread between 0.8 and 1.25, and every mismatch deck prints each device's `delvtrand` back from ngspice after the transient, which the bench compares with the drawn value device by device. A missing or different value fails the bench.
 
 ### Figure
 
-`python3 -m nukilcm.spacing` reads the rising edges of ph0 to ph4 at vdd/2. For every edge of one phase in the last 1.5 ns it takes the time to the next edge of the following phase, in the fixed order ph0, ph1, ph2, ph3, ph4, ph0, and averages over the cycles. T is the run's own mean period. The phases are never sorted, so outputs in the wrong order read as intervals of 2T/5 or more, not as a reordered set.
+`python3 -m nukilcm.spacing` reads the rising edges of ph0 to ph4 at vdd/2. For every edge of one phase in the last 1.2 ns it takes the time to the next edge of the following phase, in the fixed order ph0, ph1, ph2, ph3, ph4, ph0, and averages over the cycles. T is the run's own mean period. The phases are never sorted, so outputs in the wrong order read as intervals of 2T/5 or more, not as a reordered set.
 
 | figure | meaning |
 |---|---|
@@ -40,13 +52,14 @@ Each run proves its offsets. The bench checks that the drawn offsets over their 
 | `worst_interval` | its interval, 0 for ph0 to ph1 |
 | `seedN_ps` | each seed's largest departure |
 | `period_ps`, `period_min_ps`, `period_max_ps` | T without mismatch, and its range over the seeds |
-| `NAME_cpu_s` | analysis time of each deck, operating point included |
+| `NAME_cpu_s` | user and system CPU of each deck, from `/usr/bin/time` |
+| `bench_cpu_min` | CPU of the whole bench with every child, the preset's tuning decks included |
 
 `tests/test_spacing.py` checks the measurement on synthetic trains. Ideal phases give zero, one phase moved by a known time moves its two intervals by plus and minus that time, ring order departs by 2T/5 on every interval, the worst seed is found in either order, a run still settling fails, and so does a missing, garbled or short file.
 
 ## Results
 
-The figures below were measured with `outbuf` on the phases, before the phase buffers of the last failure below.
+The figures below were measured with `outbuf` on the phases, before the phase buffers of the last failure below, on the whole top level with the 2.25 ns decks.
 
 Spacing bench, schematic, signoff sim at each corner (`signoff sim signoff/ilcm.toml spacing --corner CORNER`), wire loads at 1.
 
@@ -80,7 +93,57 @@ Analysis time per deck, operating point included, from ngspice's `rusage`, and t
 | ss | 14.2 to 22.5 s | 154 s | 280 s |
 | ff | 16.7 to 20.2 s | 168 s | 312 s |
 
-The rest of the bench is the preset's 25 ring tuning runs, about 130 s. A corner takes about 5 CPU-minutes and 2.1 minutes of wall time, the plan's budget. The deck times vary by about a third from run to run of the same deck, with the machine's load.
+The rest of the bench is the preset's 25 ring tuning runs, about 130 s. A corner took about 5 CPU-minutes and 2.1 minutes of wall time. The deck times vary by about a third from run to run of the same deck, with the machine's load. The shortened decks below replace these.
+
+## Shortened decks
+
+The long decks held the whole top level for 2.25 ns at a largest step of 1.25 ps and measured the last 1.5 ns. The pulse generator's replica chain, the divider and the detector, about 300 devices that sat idle or toggled without touching the figure, were solved at every time point. The short decks keep the circuit above, 1.7 ns at 2 ps, and measure the last 1.2 ns.
+
+All runs below are at tt, on the cells of the phase buffers with 32 fins at 84 nm, at the preset range 3, band 4, code 30 (3.997 GHz). The long run is the bench at commit 09c33e2 (signoff sim at tt). The short runs are signoff sim at tt on a copy of the project with this bench, the runs named by their folders under `build/work/spacing/`. Each seed draws the same offsets in every run.
+
+| run | circuit, step, stop, window | `err_max_ps` | `systematic_ps` | period over the seeds, ps |
+|---|---|---|---|---|
+| long | whole top level, 1.25 ps, 2.25 ns, 1.5 ns | 0.9976 | 0.0304 | 239.92 to 260.43 |
+| `run1` | short circuit, 1.25 ps, 2.25 ns, 1.5 ns | 0.9975 | 0.0304 | 239.92 to 260.43 |
+| `run2` | short circuit, 2 ps, 1.5 ns, 1.0 ns | 0.9967 | 0.0297 | 240.00 to 260.50 |
+| `run3` | short circuit, 2 ps, 1.7 ns, 1.2 ns (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
+| `run4` | as `run3`, with the uncommitted tuning decks of the working tree | 0.9972 | 0.0297 | 240.00 to 260.50 |
+
+| seed, ps | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| long | 0.6830 | 0.5776 | 0.4316 | 0.6637 | 0.5905 | 0.3644 | 0.7525 | 0.9976 |
+| `run1` | 0.6830 | 0.5776 | 0.4316 | 0.6637 | 0.5905 | 0.3644 | 0.7525 | 0.9975 |
+| `run3` | 0.6899 | 0.5794 | 0.4298 | 0.6629 | 0.5744 | 0.3635 | 0.7539 | 0.9972 |
+
+The figure moves by 0.0004 ps against the 0.05 ps that a tenth of the row's margin at tt allows, and no seed by more than 0.016 ps. The short circuit alone (`run1`) moves no seed by more than 0.0001 ps, so what moves is the step's interpolation of the edges.
+
+CPU at tt, user and system, from `/usr/bin/time` on each deck and on the whole bench. The long run's deck times are ngspice's own analysis time, which that version of the bench printed:
+
+| run | per deck | nine decks | preset's tuning decks | bench |
+|---|---|---|---|---|
+| long | 26.2 to 42.6 s | 284 s | about 70 s with the rest | 357 s (5.9 min) |
+| `run1` | 10.2 to 15.7 s | 114 s, 8.4 s of it in failed operating points | 190 s | 308 s (5.1 min) |
+| `run2` | 3.6 to 4.7 s | 36 s | 159 s | 198 s (3.3 min) |
+| `run3` | 4.1 to 4.7 s | 40 s | 166 s | 208 s (3.5 min) |
+| `run4` | 4.0 to 4.6 s | 38 s | 17 s | 59 s (0.97 min) |
+
+Every run shared the machine with the other benches, at a load average of 9 to 13 on eight cores, and the same deck's CPU moved by up to a factor of two with the load. With the committed `preset_codes`, its 25 tuning runs are four fifths of the bench, over its 3 CPU-minute share. `run4` ran in the working tree with shorter tuning decks of `preset_codes` that were not yet committed, which gave the same preset and the same figures at under 1 CPU-minute.
+
+### Step and window
+
+Runs by hand with ngspice, two at a time, on `run1`'s nine decks with only the step, the stop and the window changed:
+
+| largest step | stop, window | `err_max_ps` | largest move of a seed against `run1` | nine decks |
+|---|---|---|---|---|
+| 1.25 ps | 1.5 ns, 1.0 ns | 0.9973 | 0.006 ps, seed 2 | 65 s |
+| 1.67 ps | 1.5 ns, 1.0 ns | 0.9990 | 0.015 ps, seed 3 | 40 s |
+| 2 ps | 1.5 ns, 1.0 ns | 0.9967 | 0.016 ps, seed 5 | 33 s |
+| 2.5 ps | 2.25 ns, 1.5 ns | 0.9990 | 0.063 ps, seed 1 | 44 s |
+| 2.5 ps | 1.5 ns, 1.0 ns | 1.0009 | 0.056 ps, seed 1 | 30 s |
+
+The shorter window alone moves no seed by more than 0.006 ps, as the intervals settle within two periods of the held start. At 2.5 ps seed 1 moves by 0.06 ps: its period, 240.0 ps, is 96 steps, so each cycle's edges fall at the same place between time points and their interpolation errors do not average out. A cubic fit through four points around each crossing halved that move to 0.031 ps and was not taken. The bench takes 2 ps, the largest step that keeps every seed within a third of the 0.05 ps, and lengthens the window to 1.2 ns so that it holds four cycles of the slowest seed at ff in the Results above (266.8 ps).
+
+Nine seeds in one deck would save little, since a deck's start costs under 0.1 s and each seed still needs its own operating point.
 
 ## Analysis
 
@@ -149,10 +212,12 @@ The input nmos therefore still set most of the buffers' share. Its departure ove
 
 The pmos alone moved seed 8 by 0.02 ps, as the split foretold. The fifth attempt meets the row at ff with 0.16 ps to spare, its seeds reading 0.78, 0.53, 0.50, 0.65, 0.68, 0.23, 0.83 and 1.34 ps. The range row's margin at ss falls from 8.7 % to 3.9 %. The tt and ss figures of this cell set come from the sign-off run (README).
 
+**Three seeds' operating points were false on the short decks.** Seeds 6, 7 and 8 of `run1` at tt settled, after dynamic gmin stepping, on points with 0.4 to 1.5 GA from the ring supply, and the transient stopped at its first step, with the trouble reported on the prescaler's nodes. Holding the prescaler's nodes or dropping the hold on `half` did not change it, and `noopiter` failed for seeds 6 and 7 too. `rshunt=1e12` solved seeds 7 and 8 but not 6. Fix: the short decks solve with `gminsteps=50` first, which solved all nine decks at tt at the first attempt in `run2` and `run3`.
+
 ## Planted fault
 
-`tests/faults/phase_order.patch` wires the five output buffers in ring order (ph1 on n1 and so on). Applied to a copy of the project, the same signoff sim at tt read `err_max_ps` = 106.4 and `systematic_ps` = 99.9, a departure of 2T/5 (intervals of 3T/5) in the run without mismatch. It was not run by hand at ss or ff.
+`tests/faults/phase_order.patch` wires the five output buffers in ring order (ph1 on n1 and so on). The bench reads the phase buffers' wiring from `cells/ilcm.sp`, so the patch reaches the short decks. Applied to a copy of the project, the whole-top-level bench read `err_max_ps` = 106.4 and `systematic_ps` = 99.9 at tt, a departure of 2T/5 (intervals of 3T/5) in the run without mismatch. The short bench on a patched copy (signoff sim at tt, `build/work/spacing/fault`, with the 1.7 ns decks) read `err_max_ps` = 105.12 and `systematic_ps` = 99.97, and the row failed, at 3.31 CPU-minutes. The fault was not run by hand at ss or ff.
 
 ## Not run
 
-No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, the group and sizing splits at tt, and the split of attempt 4 at ff only. The figures come from the schematic, not from the model.
+No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, the group and sizing splits at tt, and the split of attempt 4 at ff only. The figures come from the schematic, not from the model. The short decks were run at tt only, and not beside the long decks at ss or ff, where `gminsteps=50` as the first operating point is also untried.

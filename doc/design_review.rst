@@ -181,6 +181,86 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the loop bench takes the two-run form with its transistor runs started in lock (two step runs of ten periods, two resting runs of 20), every whole-ilcm deck holds the divider and the reference through its operating point so that none waits out a start under ``uic``, a bench's decks run side by side, the correction curve runs beside the model bench's noise decks and the loop bench's code runs, and CI starts every bench command at once.
      - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 68 minutes on 8 cores, the rows 55 and the faults 12, against the 30 minutes aimed at (listed). At tt the loop bench's two resting runs are the largest part, 21 of its 47 CPU-minutes (loop notes).
 
+Findings on the corner-closing cells
+------------------------------------
+
+The cells that closed lock at tt, ss and ff were read as netlists and bench scripts, their sign-off run was repeated on a clean clone, and the plan's third revision was read once more by a reviewer who worked its changes by hand. E1 to E7 come from the cells and the repeated run, G1 to G5 from the reading of the revision, and H1 from the locked waveforms read edge by edge. A run marked *not yet run* has no result behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - E1
+     - Tracking holds any rest inside the detector's window, so drift can leave the edge at the window's edge, -29.1, -25.9 and -30.0 dBc at tt, ss and ff by the plan's formula, while the bench read codes near the preset.
+     - blocks spur
+     - Resting runs keep the held code and set the reference period so that the edge rests inside each edge of the window, with no fallback.
+     - ``loop`` bench resting runs at the window's edges, *not yet run*. The present bench reads the resting codes near the preset (README).
+   * - E2
+     - The detector's clocks are timed by replica nodes with fixed capacitors and pass gates that the data doesn't, so the window's centre moved by 10 to 23 ps when the phase buffers grew.
+     - blocks spur
+     - Every replica node carries a ring node's devices, each clock passes one tap buffer, and the window is set by the choice of taps and a trim.
+     - ``model`` bench window centre at tt, ss and ff and in ``make wire2``, *not yet run* on such cells. Now +11.8, +22.7 and +8.2 ps (listed).
+   * - E3
+     - With the window off centre tracking can rest 0.32 % slow at ss against a late hold of 0.424 %, a 1.3 mV supply step from a slip.
+     - degrades drift tracking
+     - The centred window of E2, and a late hold of 0.45 %.
+     - ``model`` bench hold range at every corner and ``make hold``. Now 0.393 to 0.424 % late (listed).
+   * - E4
+     - The injector's switch limits its current while its gate ramps, so beta follows that device's threshold, 0.19 to 0.22 at ss and -40 C and 0.47 to 0.48 at ff with 0.665 V and 125 C.
+     - blocks bandwidth at the crossings
+     - Each injector segment is a scaled copy of a ring stage's pull-down, so beta is a ratio of currents.
+     - ``make crossings`` and the ``model`` bench's beta, *not yet run* on such an injector (listed).
+   * - E5
+     - The binary DAC's major carry spans -0.56 to +0.21 LSB of differential nonlinearity over 12 seeds, so about one part in twenty has a step wider than the dead zone and its tracking limit-cycles.
+     - blocks lock on some parts
+     - The upper bits as equal unary segments decoded in the logic, and the largest code step over 8 seeds printed by the ``ring`` bench.
+     - ``ring`` bench largest code step over 8 seeds, *not yet run* (segmented DAC not yet built, listed).
+   * - E6
+     - The repeated sign-off run took 83 minutes on eight cores and 528 CPU-minutes, over four hours on two cores against the 120 minutes after which a run can't land.
+     - blocks landing on a two-core machine
+     - Each bench brought toward its allotment of the Benches section by fewer, shorter and smaller decks, each shortened deck checked against the long one at tt, and each bench printing its CPU by deck.
+     - CPU of one whole ``.ci/run`` with each bench's share, in the README.
+   * - E7
+     - At ff the quarter-size injector's correction curve is too short for the model's fit, so the bandwidth row has no figure and the fault is an error.
+     - blocks the fault's catch
+     - The model's bandwidth from the curve's slope at zero error and its step response from the curve as measured.
+     - Planted fault ``injector_quarter`` at every corner in the sign-off run. It failed the bandwidth row at tt and ss and gave no figure at ff in the sign-off run with the 32-fin phase buffers (listed).
+   * - G1
+     - With ring-node loads on the replicas adjacent taps lie T/10 apart with opposite edges, so no pair of whole taps gives the window, and a window fixed in picoseconds can't suit every ratio.
+     - blocks lock at ratio 18
+     - tdz of 0.060 to 0.066 T from a trim that scales with the ring.
+     - ``model`` bench tdz at ratios 14, 16 and 18, *not yet run*.
+   * - G2
+     - Taps move the centre in whole stages, and the pulse path's fixed gates stay uncancelled, so a window centred at tt lies about 4.8 ps off at ss.
+     - blocks spur at ss
+     - Copies of the pulse path's gates in both clock paths, a sub-stage trim, and the centre within 0.008 T at every ratio.
+     - ``model`` bench window centre at ratios 14, 16 and 18 at every corner, *not yet run*.
+   * - G3
+     - With the ramp timed in whole stages beta follows the ring's current sensitivity, 0.235 to 0.414 over corners, and hard segments a stage apart leave flats in the curve.
+     - blocks bandwidth
+     - Injector segments as scaled copies of a ring stage's pull-down, at most half a stage apart.
+     - ``model`` bench beta and hold range at the band and code extremes, *not yet run*.
+   * - G4
+     - One decaying step samples offsets about 5 ps apart near the window's edge, so the centre and tdz are known only to about 2.6 ps.
+     - blocks spur judgement
+     - The window from a settled run's clock edges and the sampler's own aperture offset.
+     - ``model`` bench window figures and each resting run's offset, *not yet run*.
+   * - G5
+     - With a window fixed in picoseconds the spur at ratio 18 reads up to 1.5 dB worse than at ratio 16, where alone it is judged.
+     - blocks spur at ratio 18
+     - A window in fractions of T, and resting runs at ratios 14, 16 and 18.
+     - ``loop`` bench resting runs at every ratio, *not yet run*.
+   * - H1
+     - The pulse moves the rising edges of n1 and n3 (ph3 and ph4) 5.5 to 6.7 ps early once a period, so their spur is up to 12 dB above ph0's, on which alone the spur was read.
+     - blocks spur, degrades spacing in lock
+     - The spur taken on the worst phase, and the pulse timed so that its start meets n0's natural falling edge at zero error.
+     - ``loop`` bench spur and displacement on every phase, *not yet run*.
+
 Changes to the plan
 -------------------
 

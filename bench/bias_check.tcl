@@ -1,8 +1,5 @@
-set corners {
-    tt {card TT vdd 0.700 temp 25 rscale 1.0 cscale 1.0}
-    ss {card SS vdd 0.665 temp 125 rscale 1.1 cscale 1.1}
-    ff {card FF vdd 0.735 temp -40 rscale 0.9 cscale 0.9}
-}
+source [file join [file dirname [info script]] lib check.tcl]
+
 set step_ps 2
 set ramp_ns 100
 # vbn charges its filter at the output current for about 200 ns at ss
@@ -29,47 +26,15 @@ foreach {code window} $sequence {
 
 # ring stages in the pulse generator's replica chain, whose starving gates load vsn and vsp
 set replica_stages 8
-set range 1
-
-source [file join [file dirname [info script]] lib text.tcl]
 
 # arguments
-set corner [lindex $argv 0]
-if {![dict exists $corners $corner] || [llength $argv] % 2 == 0} {
-    fail "usage: tclsh bench/bias_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-range R?"
-}
-foreach key {card vdd temp rscale cscale} {
-    set $key [dict get $corners $corner $key]
-}
-set name $corner
-foreach {option value} [lrange $argv 1 end] {
-    set key [string range $option 1 end]
-    if {$key ni {temp vdd rscale cscale range} || ![string is double -strict $value]} {
-        fail "unknown option $option $value"
-    }
-    set $key $value
-    append name _$key$value
-}
-set root [file normalize [file join [file dirname [info script]] ..]]
-set outdir [file join $root build bias_check $name]
-file mkdir $outdir
-set pdk /opt/pdk
-if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} { set pdk $env(PDK_ROOT) }
-set models $pdk/asap7/models/ngspice/7nm_$card.pm
-if {![file readable $models]} { fail "missing model file $models" }
-write_text $outdir/.spiceinit "set num_threads=1\nset ng_nomodcheck\nosdi $pdk/asap7/models/osdi/bsimcmg.osdi\n"
-set env(SPICE_USERINIT_DIR) $outdir
-if {$range ni {0 1 2 3}} { fail "range must be 0, 1, 2 or 3" }
-foreach cell {bias idac ring_stage ring injector outbuf} {
-    if {![file readable $root/cells/$cell.sp]} { fail "missing cells/$cell.sp" }
-}
+set usage "usage: tclsh bench/bias_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-range R?"
+set settings [check_settings $usage $argv -options {range {1 {^[0-3]$} 1}}]
+set settings [check_folder bias_check $settings]
+dict with settings {}
 
 proc header {title cells} {
-    global models temp vdd rscale cscale root
-    set text "* $title\n.include $models\n.temp $temp\n"
-    append text ".param vdd=$vdd rscale=$rscale cscale=$cscale wire=1\n.options method=trap\n"
-    foreach cell $cells { append text ".include $root/cells/$cell.sp\n" }
-    return $text
+    return [check_header $::settings $title $cells]
 }
 
 # bias and idac with the routes of the top level
@@ -79,23 +44,13 @@ proc bias_circuit {} {
 * bias and idac at range $range
 Xbias vdd 0 vbn bias
 Xidac vdd 0 vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp idac
-vrange0 range0 0 [expr {$range & 1 ? {{vdd}} : 0}]
-vrange1 range1 0 [expr {$range & 2 ? {{vdd}} : 0}]
-Cwvbn vbn 0 {1f*wire}
+[range_sources $range]Cwvbn vbn 0 {1f*wire}
 Cwvsn vsn 0 {1f*wire}
 Cwvsp vsp 0 {1f*wire}
 "
 }
 
-# code lines, as static levels or as a sequence of steps
-proc code_levels {code} {
-    set text ""
-    for {set bit 0} {$bit < 6} {incr bit} {
-        append text "vd$bit d$bit 0 [expr {($code >> $bit) & 1 ? {{vdd}} : 0}]\n"
-    }
-    return $text
-}
-
+# code lines as a sequence of steps
 proc code_steps {} {
     global codes window_starts vdd
     set text ""
@@ -148,10 +103,7 @@ proc ring_load {} {
 
 proc ring_circuit {} {
     global band
-    set text "\n* ring at band $band, injector off\n"
-    for {set k 1} {$k <= 7} {incr k} {
-        append text "vband$k band$k 0 [expr {$band >= $k ? {{vdd}} : 0}]\n"
-    }
+    set text "\n* ring at band $band, injector off\n[band_sources $band]"
     append text "Xring vdd 0 vsn vsp band1 band2 band3 band4 band5 band6 band7 n0 n1 n2 n3 n4 ring\n"
     append text "Xinjector 0 vsn 0 n0 injector\n"
     append text "Cwn0 n0 0 {1f*wire}\nCwn1 n1 0 {1f*wire}\nCwn2 n2 0 {1f*wire}\nCwn3 n3 0 {1f*wire}\nCwn4 n4 0 {1f*wire}\n"
@@ -185,20 +137,20 @@ append deck "vd0 d0 0 0\nvd1 d1 0 0\nvd2 d2 0 0\nvd3 d3 0 0\nvd4 d4 0 0\nRd5 d5 
 append deck [ring_load]
 append deck "\n.save v(vbn) v(vsn) v(xbias.vbp) @n.xbias.ndiode\[ids\]\n"
 append deck [transient $start_stop_ns "v(vbn) v(vsn) v(xbias.vbp) @n.xbias.ndiode\[ids\]" start.data uic]
-write_text $outdir/start.sp $deck
+write_text $dir/start.sp $deck
 
 set deck [header "bias released from its zero-current state at ${release_ns} ns" {bias idac injector}]
-append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 32][ring_load]"
+append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_sources 32 vd][ring_load]"
 append deck "\n* hold the core diode low and vbp high, then release\n"
 append deck "vhold hold 0 pwl(0 1 ${release_ns}n 1 [expr {$release_ns + 0.01}]n 0)\n"
 append deck "Sholdcore xbias.core 0 hold 0 holdswitch\nSholdvbp xbias.vbp vdd hold 0 holdswitch\n"
 append deck ".model holdswitch sw vt=0.5 vh=0.01 ron=1 roff=1e15\n"
 append deck "\n.save v(vbn) v(xbias.vbp)\n"
 append deck [transient $release_stop_ns "v(vbn) v(xbias.vbp)" release.data uic]
-write_text $outdir/release.sp $deck
+write_text $dir/release.sp $deck
 
 set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bias idac injector}]
-append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_levels 0][ring_load]\n"
+append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_sources 0 vd][ring_load]\n"
 append deck "\n* reltol at 1e-5, as the default 1e-3 leaves steps 0.1 lsb off. Tighter current\n"
 append deck "* and voltage tolerances make some operating points fail at ff\n"
 append deck ".options reltol=1e-5\n\n"
@@ -208,51 +160,25 @@ append deck "    alter vd\$&bit dc = level\n    let bit = bit + 1\n  end\n  op\n
 append deck "  let supply = -i(vdd)\n"
 append deck "  echo \"code \$&code \$&@n.xidac.nvsndiode\[ids\] \$&@n.xidac.nvspdiode\[ids\] \$&supply\"\n"
 append deck "  let code = code + 1\nend\necho sweep_complete\n.endc\n.end\n"
-write_text $outdir/sweep.sp $deck
+write_text $dir/sweep.sp $deck
 
 set deck [header "idac steps [join $codes { to }] after [join $windows {, }] ns, ring running" {bias idac ring_stage ring injector outbuf}]
 append deck "vdd vdd 0 {vdd}\n[bias_circuit]\n* code steps\n[code_steps][ring_circuit]"
 append deck [transient $stop "v(vsn) v(vsp) v(n0)" settle.data "" 1]
-write_text $outdir/settle.sp $deck
+write_text $dir/settle.sp $deck
 
-# run two at a time, check each reached its end time
+# two at a time, each to its end. Logs not scanned for failures, as a retried
+# transient's first attempt stays in its log
 proc run_decks {stems} {
-    global outdir
-    cd $outdir
-    while {[llength $stems] > 0} {
-        set batch [lrange $stems 0 1]
-        set stems [lrange $stems 2 end]
-        set channels {}
-        foreach stem $batch {
-            file delete $stem.log $stem.data
-            lappend channels $stem [open "|ngspice -b $stem.sp 2>@1" r]
-        }
-        foreach {stem channel} $channels {
-            write_text $stem.log [read $channel]
-            if {[catch {close $channel} message]} { fail "ngspice failed on $stem.sp: $message" }
-        }
-        foreach stem $batch {
-            set log [read_text $stem.log]
-            if {[regexp {\.tran\s+\S+\s+(\S+)n} [read_text $stem.sp] -> stop]} {
-                if {![regexp {t_end = (\S+)} $log -> t_end]} { fail "$stem.log: no end time" }
-                if {$t_end < $stop * 1e-9 * (1 - 1e-4)} { fail "$stem.sp stopped at $t_end s of $stop ns" }
-                if {![file exists $stem.data]} { fail "missing $stem.data" }
-            } elseif {![string match *sweep_complete* $log]} {
-                fail "$stem.sp did not finish, see $stem.log"
-            }
+    global dir
+    run_checks $dir [lmap stem $stems {string cat $stem .sp}] 0
+    foreach stem $stems {
+        if {[regexp -line {^\.tran } [read_text $dir/$stem.sp]]} {
+            check_end $dir $stem.sp
+        } elseif {![string match *sweep_complete* [read_text $dir/$stem.log]]} {
+            fail "$stem.sp did not finish, see $stem.log"
         }
     }
-}
-
-proc read_data {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    set names [lindex $lines 0]
-    set columns {}
-    foreach column $names { dict set columns $column {} }
-    foreach line [lrange $lines 1 end] {
-        foreach column $names value $line { dict lappend columns $column $value }
-    }
-    return $columns
 }
 
 proc number {value what} {
@@ -289,7 +215,7 @@ run_decks {start release sweep settle}
 set results {}
 
 # start-up
-set columns [read_data $outdir/start.data]
+set columns [read_data $dir/start.data]
 set times [dict get $columns time]
 set start [settle_time $times [dict get $columns v(vbn)] [expr {$ramp_ns * 1e-9}] $start_tolerance]
 set ibias [number [lindex [dict get $columns @n.xbias.ndiode\[ids\]] end] ibias]
@@ -298,7 +224,7 @@ lappend results bias_start_ns [format %.2f [expr {$start * 1e9}]] bias_settled_n
 set core [settle_time $times [dict get $columns v(xbias.vbp)] 0 $start_tolerance]
 lappend results core_settled_ns [format %.2f [expr {$core * 1e9}]]
 lappend results ibias_ua [format %.3f [expr {$ibias * 1e6}]]
-set columns [read_data $outdir/release.data]
+set columns [read_data $dir/release.data]
 set release [settle_time [dict get $columns time] [dict get $columns v(vbn)] [expr {$release_ns * 1e-9}] $start_tolerance]
 lappend results bias_release_ns [format %.2f [expr {$release * 1e9}]]
 set release [settle_time [dict get $columns time] [dict get $columns v(xbias.vbp)] [expr {$release_ns * 1e-9}] $start_tolerance]
@@ -306,7 +232,7 @@ lappend results core_release_ns [format %.2f [expr {$release * 1e9}]]
 
 # code sweep
 set table "code,iref_ua,ivsp_ua,supply_ua\n"
-foreach line [split [read_text $outdir/sweep.log] \n] {
+foreach line [split [read_text $dir/sweep.log] \n] {
     if {[regexp {^code (\S+) (\S+) (\S+) (\S+)} $line -> code nmos pmos supply]} {
         set code [expr {int([number $code code])}]
         set iref($code) [expr {[number $nmos "iref at code $code"] * 1e6}]
@@ -318,7 +244,7 @@ foreach line [split [read_text $outdir/sweep.log] \n] {
 for {set code 0} {$code < 64} {incr code} {
     if {![info exists iref($code)]} { fail "sweep.log has no result for code $code" }
 }
-write_text $outdir/sweep.csv $table
+write_text $dir/sweep.csv $table
 set lsb [expr {($iref(63) - $iref(0)) / 63}]
 set lsb_vsp [expr {($ivsp(63) - $ivsp(0)) / 63}]
 set monotonic 1
@@ -335,7 +261,7 @@ lappend results ivsp_32_ua [format %.3f $ivsp(32)] lsb_vsp_pct [format %.4f [exp
 lappend results supply_32_ua [format %.2f $isupply(32)] supply_63_ua [format %.2f $isupply(63)]
 
 # settling of vsn and vsp, each averaged over one ring period to remove the ring's ripple
-set columns [read_data $outdir/settle.data]
+set columns [read_data $dir/settle.data]
 set times [dict get $columns time]
 set edges [rising $times [dict get $columns v(n0)] [expr {$vdd / 2}]]
 set early {}
@@ -389,8 +315,9 @@ foreach node {vsn vsp} {
     }
 }
 
-set report "corner = $name\n"
+set report "corner = $label\n"
 foreach {key value} $results { append report "$key = $value\n" }
-write_text $outdir/results.txt $report
+write_text $dir/results.txt $report
 puts -nonewline $report
-puts "results in $outdir/results.txt"
+puts "results in $dir/results.txt"
+cpu_report $dir

@@ -1,65 +1,30 @@
+source [file join [file dirname [info script]] lib check.tcl]
+
 set usage "usage: tclsh bench/divider_check.tcl tt|ss|ff|sscold|ffhot ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?wire=N?"
 
-# model, vdd, temperature, rscale, cscale, required clock in GHz
-array set corners {
-    tt     {TT 0.700 25  1.0 1.0 6.6}
-    ss     {SS 0.665 125 1.1 1.1 5.5}
-    ff     {FF 0.735 -40 0.9 0.9 7.6}
-    sscold {SS 0.665 -40 1.1 1.1 5.5}
-    ffhot  {FF 0.665 125 0.9 0.9 7.6}
-}
+# required clock in GHz at each process corner
+set required_ghz {tt 6.6 ss 5.5 ff 7.6}
 set frequencies {3.0 4.0 5.5 6.6 7.6 11.0 15.0}
 # ratio and its code r1 r0
 set ratios {14 {0 0} 16 {0 1} 18 {1 0}}
 set periods 2
 
 # arguments, the required clock stays the process corner's
-set corner [lindex $argv 0]
-if {![info exists corners($corner)]} {
-    puts stderr $usage
-    exit 2
+set settings [check_settings $usage $argv -corners [check_corners {sscold ffhot}] \
+    -words {wire {1 {^wire=([0-9.]+)$}}}]
+if {[dict get $settings wire] != 1} {
+    dict append settings label _wire[string map {. g} [dict get $settings wire]]
 }
-lassign $corners($corner) model vdd temp rscale cscale required
-set run $corner
-set wire 1
-set arguments [lrange $argv 1 end]
-while {[llength $arguments] > 0} {
-    set arguments [lassign $arguments option]
-    if {[regexp {^wire=([0-9.]+)$} $option -> wire]} { continue }
-    set arguments [lassign $arguments value]
-    set key [string range $option 1 end]
-    if {[string index $option 0] ne "-" || $key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
-        puts stderr $usage
-        exit 2
-    }
-    set $key $value
-    append run _$key$value
-}
-if {$wire != 1} {
-    append run _wire[string map {. g} $wire]
-}
-
-set root [pwd]
-set cell [file join $root cells divider.sp]
-set kit /opt/pdk/asap7
-set work [file join $root build divider_check $run]
-file mkdir $work
-puts "corner = $run"
-foreach key {vdd temp rscale cscale wire} {
-    puts "$key = [set $key]"
-}
-
-set init [open [file join $work .spiceinit] w]
-puts $init "set num_threads=1"
-puts $init "set ng_nomodcheck"
-puts $init "osdi $kit/models/osdi/bsimcmg.osdi"
-close $init
+set settings [check_folder divider_check $settings]
+dict with settings {}
+set required [dict get $required_ghz $process]
+print_settings $settings {vdd temp rscale cscale wire}
 
 proc tag {f} { return [string map {. g} $f] }
 proc ps {t} { return [format %.2fp [expr {$t * 1e12}]] }
 
 proc deck {f} {
-    global run model vdd temp rscale cscale cell kit ratios periods wire
+    global settings label vdd ratios periods wire
     set period [expr {1e-9 / $f}]
     set start 0.1e-9
     # flush five half-rate cycles before release, with margin
@@ -70,12 +35,6 @@ proc deck {f} {
     set mid [expr {$vdd / 2}]
 
     set d {}
-    lappend d "divider check, corner $run, wire $wire, clock $f GHz"
-    lappend d ".include $kit/models/ngspice/7nm_$model.pm"
-    lappend d ".include $cell"
-    lappend d ".param vdd=$vdd rscale=$rscale cscale=$cscale wire=$wire"
-    lappend d ".temp $temp"
-    lappend d ".options method=trap"
     lappend d ""
     lappend d "Vvss vss 0 0"
     lappend d "Vvdd vdd 0 $vdd"
@@ -114,28 +73,16 @@ proc deck {f} {
     }
     lappend d ".meas tran finish find v(vdd) at=[ps [expr {$stop - $step}]]"
     lappend d ".end"
-    return [join $d \n]
+    return "[check_header $settings "divider check, corner $label, wire $wire, clock $f GHz" divider][join $d \n]"
 }
 
+# one deck at a time. Logs not scanned for failures, as measures above the required
+# clock may fail
 proc simulate {f} {
-    global work
-    set name [file join $work divider_[tag $f].sp]
-    set out [open $name w]
-    puts $out [deck $f]
-    close $out
-    if {[catch {exec env SPICE_USERINIT_DIR=$work ngspice -b $name 2>@1} log]} {
-        puts stderr "ngspice failed at $f GHz, see [file rootname $name].log"
-        set fh [open [file rootname $name].log w]; puts $fh $log; close $fh
-        exit 1
-    }
-    set fh [open [file rootname $name].log w]; puts $fh $log; close $fh
-    set result [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $line -> key value]} {
-            dict set result $key $value
-        }
-    }
-    return $result
+    global dir
+    set deck divider_[tag $f].sp
+    write_text [file join $dir $deck] "[deck $f]\n"
+    return [log_measures [lindex [run_checks $dir [list $deck] 0 1] 0]]
 }
 
 set fmax 0.0
@@ -150,16 +97,14 @@ foreach f $frequencies {
     set m [simulate $f]
     set within [expr {$f <= $required + 1e-9}]
     if {![dict exists $m finish]} {
-        puts stderr "transient stopped early at $f GHz"
-        exit 1
+        fail "transient stopped early at $f GHz"
     }
     set all 1
     set line {}
     foreach {ratio code} $ratios {
         foreach key [list held$ratio current$ratio] {
             if {![dict exists $m $key]} {
-                puts stderr "measure $key missing at $f GHz"
-                exit 1
+                fail "measure $key missing at $f GHz"
             }
         }
         if {[dict get $m held$ratio] > 0.1 * $vdd} {
@@ -171,8 +116,7 @@ foreach f $frequencies {
             set key period${ratio}_$k
             if {![dict exists $m $key]} {
                 if {$within} {
-                    puts stderr "measure $key missing at $f GHz"
-                    exit 1
+                    fail "measure $key missing at $f GHz"
                 }
                 set good 0
                 lappend counts -
@@ -196,7 +140,7 @@ foreach f $frequencies {
             }
         }
     }
-    puts "* $run, clock $f GHz, clock cycles per div period [join $line {; }]"
+    puts "* $label, clock $f GHz, clock cycles per div period [join $line {; }]"
     if {!$all} {
         set passing 0
     }
@@ -224,3 +168,4 @@ if {[llength $edges] == 2} {
     puts [format "div_rise_ps = %.1f" [lindex $edges 0]]
     puts [format "div_fall_ps = %.1f" [lindex $edges 1]]
 }
+cpu_report $dir

@@ -1,10 +1,9 @@
-# band used for 4.0 GHz at each corner, vsn tunes the rest. Every corner takes a 1 ps
+source [file join [file dirname [info script]] lib check.tcl]
+
+# band 3 gives 4.0 GHz at every corner and vsn tunes the rest. Every corner takes a 1 ps
 # step, since at 2 ps decks stopped on a time step too small at ff and at tt
-set corners {
-    tt {card TT vdd 0.700 temp 25 rscale 1.0 cscale 1.0 band 3 step 1}
-    ss {card SS vdd 0.665 temp 125 rscale 1.1 cscale 1.1 band 3 step 1}
-    ff {card FF vdd 0.735 temp -40 rscale 0.9 cscale 0.9 band 3 step 1}
-}
+set band 3
+set step_ps 1
 set ratio 16
 set target_ghz 4.0
 set band_check {0 3 7}
@@ -23,49 +22,13 @@ set rest_fall 187e-12
 set hold_errors {-0.50 -0.45 -0.40 0.40 0.45 0.50}
 set hold_periods 24
 
-source [file join [file dirname [info script]] lib text.tcl]
-
 # arguments, a mode and options in any order after the corner
 set usage "usage: tclsh bench/inject_check.tcl tt|ss|ff ?check|sweep|curve|hold? ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-jobs N?"
-set corner [lindex $argv 0]
-if {![dict exists $corners $corner]} { fail $usage }
-foreach key {card vdd temp rscale cscale band} {
-    set $key [dict get $corners $corner $key]
-}
-set what check
-set jobs 2
-set label $corner
-set arguments [lrange $argv 1 end]
-while {[llength $arguments] > 0} {
-    set arguments [lassign $arguments option]
-    if {$option in {check sweep curve hold}} {
-        set what $option
-        continue
-    }
-    set arguments [lassign $arguments value]
-    set key [string range $option 1 end]
-    if {$option eq "-jobs" && [string is integer -strict $value] && $value > 0} {
-        set jobs $value
-        continue
-    }
-    if {[string index $option 0] ne "-" || $key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
-        fail $usage
-    }
-    set $key $value
-    append label _$key$value
-}
-set root [file normalize [file dirname [info script]]/..]
-set outdir $root/build/inject_check/$label
-file mkdir $outdir
-puts "corner = $label"
-foreach key {vdd temp rscale cscale} {
-    puts "$key = [set $key]"
-}
-set step_ps [dict get $corners $corner step]
-set models /opt/pdk/asap7/models/ngspice/7nm_$card.pm
-if {![file readable $models]} { fail "missing model file $models" }
-write_text $outdir/.spiceinit "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
-set env(SPICE_USERINIT_DIR) $outdir
+set settings [check_settings $usage $argv -options {jobs {2 {^[1-9][0-9]*$} 0}} \
+    -words {what {check {^(check|sweep|curve|hold)$}}}]
+set settings [check_folder inject_check $settings]
+dict with settings {}
+print_settings $settings
 set half [expr {$vdd / 2.0}]
 set band_locked $band
 
@@ -74,16 +37,11 @@ set have_refbuf [file exists $root/cells/refbuf.sp]
 set have_spd [file exists $root/cells/spd.sp]
 
 proc header {title} {
-    global models temp vdd rscale cscale root have_refbuf have_spd
-    set text "* $title\n.include $models\n.temp $temp\n"
-    append text ".param vdd=$vdd rscale=$rscale cscale=$cscale wire=1\n"
-    append text ".options method=trap\n"
-    foreach cell {ring_stage ring outbuf phasebuf injector pulsegen} {
-        append text ".include $root/cells/$cell.sp\n"
-    }
-    if {$have_refbuf} { append text ".include $root/cells/refbuf.sp\n" }
-    if {$have_spd} { append text ".include $root/cells/spd.sp\n" }
-    return $text
+    global have_refbuf have_spd
+    set cells {ring_stage ring outbuf phasebuf injector pulsegen}
+    if {$have_refbuf} { lappend cells refbuf }
+    if {$have_spd} { lappend cells spd }
+    return [check_header $::settings $title $cells]
 }
 
 # supplies, starving and band lines
@@ -91,10 +49,7 @@ proc supplies {vstarve band} {
     global vdd
     set text "\n* supplies\nvdd vdd 0 $vdd\nvss vss 0 0\n"
     append text "vvsn vsn 0 [format %.6f $vstarve]\nvvsp vsp 0 [format %.6f [expr {$vdd - $vstarve}]]\n"
-    for {set k 1} {$k <= 7} {incr k} {
-        append text "vband$k band$k 0 [expr {$band >= $k ? $vdd : 0}]\n"
-    }
-    return $text
+    return "$text[band_sources $band]"
 }
 
 # ring with its injector, output buffers and taps
@@ -179,42 +134,13 @@ proc analysis {stop vectors data} {
     return $text
 }
 
-# run decks jobs at a time, check each reached its end time
+# decks jobs at a time, each run to its end
 proc run_decks {stems} {
-    global outdir jobs
-    cd $outdir
-    while {[llength $stems] > 0} {
-        set batch [lrange $stems 0 [expr {$jobs - 1}]]
-        set stems [lrange $stems $jobs end]
-        set channels {}
-        foreach stem $batch {
-            file delete $stem.log $stem.data
-            lappend channels $stem [open "|ngspice -b $stem.sp 2>@1" r]
-        }
-        foreach {stem channel} $channels {
-            write_text $stem.log [read $channel]
-            if {[catch {close $channel} message]} { fail "ngspice failed on $stem.sp: $message" }
-        }
-        foreach stem $batch {
-            set log [read_text $stem.log]
-            if {![regexp {t_end = (\S+)} $log -> t_end]} { fail "$stem.log: no end time" }
-            regexp {\.tran\s+\S+\s+(\S+)} [read_text $stem.sp] -> stop
-            if {$t_end < $stop * (1 - 1e-4)} { fail "$stem.sp stopped at $t_end s of $stop s" }
-            if {![file exists $stem.data]} { fail "missing $stem.data" }
-        }
+    global dir jobs
+    run_checks $dir [lmap stem $stems {string cat $stem .sp}] 1 $jobs
+    foreach stem $stems {
+        check_end $dir $stem.sp
     }
-}
-
-# waveform columns from wrdata
-proc read_data {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    set names [lindex $lines 0]
-    set columns {}
-    foreach name $names { dict set columns $name {} }
-    foreach line [lrange $lines 1 end] {
-        foreach name $names value $line { dict lappend columns $name $value }
-    }
-    return $columns
 }
 
 # level crossings by linear interpolation, rise or fall
@@ -265,7 +191,7 @@ proc ring_frequency {columns from to} {
 
 # calibration: vsn up and vsp down together for the target at the corner's band, injection off
 proc calibrate {} {
-    global outdir band_locked target_ghz half vdd
+    global dir band_locked target_ghz half vdd
     set target [expr {$target_ghz * 1e9}]
     set points {}
     set vstarve 0.46
@@ -274,9 +200,9 @@ proc calibrate {} {
         set deck [header "free-running ring at band $band_locked, vsn [format %.6f $vstarve] V"]
         append deck [supplies $vstarve $band_locked] [ring_circuit vss] [preset 1]
         append deck [analysis 8e-9 v(n0) $stem.data]
-        write_text $outdir/$stem.sp $deck
+        write_text $dir/$stem.sp $deck
         run_decks $stem
-        set columns [read_data $outdir/$stem.data]
+        set columns [read_data $dir/$stem.data]
         set frequency [ring_frequency $columns 2e-9 8e-9]
         lappend points $vstarve $frequency
         puts [format "calibrate: vsn = %.6f V  f = %.6f GHz" $vstarve [expr {$frequency / 1e9}]]
@@ -345,12 +271,12 @@ if {$what eq "check"} {
         append deck [supplies $vstarve $band] [ring_circuit pulse]
         append deck [reference_circuit {4e-9 8e-9 12e-9} 4e-9 10e-9] [preset 1]
         append deck [analysis 14.5e-9 "v(n0) v(pulse) v(sclk_e) v(sclk_l) v(ref)" $stem.data]
-        write_text $outdir/$stem.sp $deck
+        write_text $dir/$stem.sp $deck
         lappend stems $stem
     }
     run_decks $stems
     foreach band $band_check {
-        set columns [read_data $outdir/band$band.data]
+        set columns [read_data $dir/band$band.data]
         set frequency [ring_frequency $columns 1.2e-9 3.9e-9]
         set times [dict get $columns time]
         # the gate turns below vdd, so the width is taken at half its own peak
@@ -404,13 +330,13 @@ if {$what eq "check"} {
         append deck [supplies $vstarve $band_locked] [ring_circuit pulse]
         append deck [reference_circuit $edges $locked_period] [preset 1]
         append deck [analysis [expr {[lindex $edges end] + 0.3e-9}] $vectors $stem.data]
-        write_text $outdir/$stem.sp $deck
+        write_text $dir/$stem.sp $deck
         lappend stems $stem
     }
     run_decks $stems
     foreach sign {plus minus} step [list $phase_step_ps -$phase_step_ps] {
         set edges [edge_times $first $locked_period $count $settle_periods [expr {$step * 1e-12}]]
-        set columns [read_data $outdir/step_$sign.data]
+        set columns [read_data $dir/step_$sign.data]
         set positions [window_positions $columns $edges]
         set before {}
         set tap_before {}
@@ -450,8 +376,9 @@ if {$what eq "check"} {
         lappend results beta_$sign [format %.3f $beta] window_offset_ps_$sign [format %.2f $locked] \
             tap_offset_ps_$sign [format %.2f [mean $tap_before]]
     }
-    write_text $outdir/results.txt [join [lmap {key value} $results {string cat "$key = $value"}] \n]\n
-    puts "results in $outdir/results.txt"
+    write_text $dir/results.txt [join [lmap {key value} $results {string cat "$key = $value"}] \n]\n
+    puts "results in $dir/results.txt"
+    cpu_report $dir
     exit 0
 }
 
@@ -483,18 +410,16 @@ if {$what eq "hold"} {
         append deck [supplies $vstarve $band_locked] [ring_circuit pulse]
         append deck [reference_circuit $edges $period] [preset 1]
         append deck [named_analysis [expr {[lindex $edges end] + 0.3e-9}] $stem]
-        write_text $outdir/$stem.sp $deck
+        write_text $dir/$stem.sp $deck
         lappend stems $stem
     }
     run_decks $stems
-    set records [lmap stem $stems {string cat $outdir/$stem.data}]
-    if {[catch {exec env PYTHONPATH=$root/model python3 -m nukilcm.correction hold {*}$records \
-            --vdd $vdd --ratio $ratio 2>@1} output]} {
-        fail $output
-    }
+    set records [lmap stem $stems {string cat $dir/$stem.data}]
+    set output [python_measure nukilcm.correction hold {*}$records --vdd $vdd --ratio $ratio]
     puts $output
-    write_text $outdir/hold.txt $output\n
-    puts "results in $outdir/hold.txt"
+    write_text $dir/hold.txt $output\n
+    puts "results in $dir/hold.txt"
+    cpu_report $dir
     exit 0
 }
 
@@ -511,17 +436,15 @@ if {$what eq "curve"} {
         append deck [supplies $vstarve $band_locked] [ring_circuit pulse]
         append deck [reference_circuit $edges $locked_period] [preset 1]
         append deck [named_analysis [expr {[lindex $edges end] + 0.3e-9}] $stem]
-        write_text $outdir/$stem.sp $deck
+        write_text $dir/$stem.sp $deck
         lappend stems $stem
     }
     run_decks $stems
-    if {[catch {exec env PYTHONPATH=$root/model python3 -m nukilcm.correction \
-            $outdir/curve_late.data $outdir/curve_early.data --vdd $vdd --ratio $ratio --corner $label \
-            --output $outdir/correction.json 2>@1} output]} {
-        fail $output
-    }
+    set output [python_measure nukilcm.correction $dir/curve_late.data $dir/curve_early.data \
+        --vdd $vdd --ratio $ratio --corner $label --output $dir/correction.json]
     puts $output
-    puts "curve in $outdir/correction.json"
+    puts "curve in $dir/correction.json"
+    cpu_report $dir
     exit 0
 }
 
@@ -537,7 +460,7 @@ foreach error $sweep_errors {
         append deck [supplies $vstarve $band_locked] [ring_circuit pulse]
         append deck [reference_circuit $edges $period] [preset [expr {$start eq "high"}]]
         append deck [analysis [expr {[lindex $edges end] + 0.3e-9}] "v(n4) v(spd_data) v(sclk_e) v(sclk_l)" $stem.data]
-        write_text $outdir/$stem.sp $deck
+        write_text $dir/$stem.sp $deck
         lappend stems $stem
         lappend runs $stem $error $start $edges
     }
@@ -545,7 +468,7 @@ foreach error $sweep_errors {
 run_decks $stems
 set table "error_pct,start,n4_from_centre_ps,tap_from_centre_ps,spread_ps\n"
 foreach {stem error start edges} $runs {
-    set tail [lrange [window_positions [read_data $outdir/$stem.data] $edges] end-[expr {$sweep_average - 1}] end]
+    set tail [lrange [window_positions [read_data $dir/$stem.data] $edges] end-[expr {$sweep_average - 1}] end]
     set node [lmap entry $tail {lindex $entry 0}]
     set tap [lmap entry $tail {lindex $entry 2}]
     set spread [expr {[tcl::mathfunc::max {*}$node] - [tcl::mathfunc::min {*}$node]}]
@@ -553,7 +476,7 @@ foreach {stem error start edges} $runs {
     append table [format "%.2f,%s,%.3f,%.3f,%.3f\n" $error $start [mean $node] [mean $tap] $spread]
     if {$spread > 1.0} { puts [format "warning: %s still moving, %.2f ps over the last %d periods" $stem $spread $sweep_average] }
 }
-write_text $outdir/sweep.csv $table
+write_text $dir/sweep.csv $table
 puts "error %   n4 from window centre, ps (n0 preset high, low)"
 foreach error $sweep_errors {
     puts [format "%+6.2f   %+8.2f %+8.2f" $error [dict get $position $error high] [dict get $position $error low]]
@@ -564,4 +487,5 @@ puts [format "zero error: %+.2f ps and %+.2f ps, %.2f ps apart" $zero_high $zero
 # slope from the small-signal points, the ends settle slowly near the edge of the hold range
 set slope [expr {([mean [dict values [dict get $position 0.08]]] - [mean [dict values [dict get $position -0.08]]]) / 0.16}]
 puts [format "slope over -0.08 to +0.08 %%: %.2f ps per 0.01 %%, beta from it %.3f" [expr {$slope / 100}] [expr {-$locked_period * 1e12 / 100 / $slope}]]
-puts "table in $outdir/sweep.csv"
+puts "table in $dir/sweep.csv"
+cpu_report $dir

@@ -1,45 +1,10 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-set usage "usage: tclsh bench/spd_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-jobs N?"
-set corners {
-    tt {process TT vdd 0.700 temp 25 rscale 1.0 cscale 1.0}
-    ss {process SS vdd 0.665 temp 125 rscale 1.1 cscale 1.1}
-    ff {process FF vdd 0.735 temp -40 rscale 0.9 cscale 0.9}
-}
-set jobs 2
+source [file join [file dirname [info script]] lib check.tcl]
 
-# arguments
-set corner [lindex $argv 0]
-if {![dict exists $corners $corner] || [llength $argv] % 2 == 0} {
-    puts stderr $usage
-    exit 2
-}
-dict for {key value} [dict get $corners $corner] {
-    set $key $value
-}
-set label $corner
-foreach {option value} [lrange $argv 1 end] {
-    set key [string range $option 1 end]
-    if {$option eq "-jobs" && [string is integer -strict $value] && $value > 0} {
-        set jobs $value
-        continue
-    }
-    if {[string index $option 0] ne "-" || $key ni {temp vdd rscale cscale} || ![string is double -strict $value]} {
-        puts stderr $usage
-        exit 2
-    }
-    set $key $value
-    append label _$key$value
-}
-set dir [file join $root build spd_check $label]
-file mkdir $dir
-set init [open [file join $dir .spiceinit] w]
-puts $init "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-close $init
-set env(SPICE_USERINIT_DIR) $dir
-puts "corner = $label"
-foreach key {vdd temp rscale cscale} {
-    puts "$key = [set $key]"
-}
+set usage "usage: tclsh bench/spd_check.tcl tt|ss|ff ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?-jobs N?"
+set settings [check_settings $usage $argv -options {jobs {2 {^[1-9][0-9]*$} 0}}]
+set settings [check_folder spd_check $settings]
+dict with settings {}
+print_settings $settings
 
 # sweep and timing, in ps
 set sweep_from -30
@@ -54,84 +19,25 @@ set short_after 400
 set hold_for 4000
 
 proc header {} {
-    global process vdd temp rscale cscale root label
-    return "* spd_check $label
-.include /opt/pdk/asap7/models/ngspice/7nm_$process.pm
-.param vdd=$vdd rscale=$rscale cscale=$cscale wire=1
-.temp $temp
-.options method=trap
-.include $root/cells/outbuf.sp
-.include $root/cells/refbuf.sp
-.include $root/cells/spd.sp
-Vdd vdd 0 {vdd}
-"
+    return "[check_header $::settings "spd_check $::label" {outbuf refbuf spd}]Vdd vdd 0 {vdd}\n"
 }
 
 proc write_deck {name text} {
-    set f [open [file join $::dir $name.sp] w]
-    puts $f $text
-    puts $f ".end"
-    close $f
+    write_text [file join $::dir $name.sp] "$text\n.end\n"
 }
 
-# run decks, up to jobs ngspice at a time
-proc launch {} {
-    while {$::running < $::jobs && [llength $::queue]} {
-        set name [lindex $::queue 0]
-        set ::queue [lrange $::queue 1 end]
-        set f [open "|ngspice -b [file join $::dir $name.sp] 2>@1" r]
-        fconfigure $f -blocking 0
-        set ::job($f) $name
-        set ::text($f) ""
-        fileevent $f readable [list drain $f]
-        incr ::running
-    }
-    if {$::running == 0} { set ::done 1 }
-}
-
-proc drain {f} {
-    append ::text($f) [read $f]
-    if {![eof $f]} return
-    fconfigure $f -blocking 1
-    set name $::job($f)
-    set ::rc($name) 0
-    if {[catch {close $f} message options]} {
-        set code [dict get $options -errorcode]
-        set ::rc($name) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-    }
-    set log [open [file join $::dir $name.log] w]
-    puts -nonewline $log $::text($f)
-    close $log
-    set ::result($name) {}
-    foreach line [split $::text($f) \n] {
-        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)(\s|$)} $line -> key value] && [string is double $value]} {
-            dict set ::result($name) $key $value
-        }
-    }
-    unset ::text($f) ::job($f)
-    incr ::running -1
-    launch
-}
-
+# decks up to jobs at a time, each deck's measures kept by its name
 proc run_decks {names} {
-    set ::queue $names
-    set ::running 0
-    set ::done 0
-    launch
-    if {!$::done} { vwait ::done }
-    foreach name $names {
-        if {$::rc($name) != 0} {
-            puts stderr "error: ngspice failed on $name (exit $::rc($name)), see [file join $::dir $name.log]"
-            exit 1
-        }
+    set logs [run_checks $::dir [lmap name $names {string cat $name .sp}] 1 $::jobs]
+    foreach name $names log $logs {
+        set ::result($name) [log_measures $log]
     }
 }
 
 # a measure, in the deck's units, or exit
 proc measure {name key} {
     if {![dict exists $::result($name) $key]} {
-        puts stderr "error: measure $key missing in $name, see [file join $::dir $name.log]"
-        exit 1
+        fail "measure $key missing in $name, see [file join $::dir $name.log]"
     }
     return [dict get $::result($name) $key]
 }
@@ -336,8 +242,7 @@ proc window {groups column value_column before} {
         set first_after $t
     }
     if {$last_before eq "" || $first_after eq ""} {
-        puts stderr "error: the sweep does not reach both sides of the switch point"
-        exit 1
+        fail "the sweep does not reach both sides of the switch point"
     }
     return [list [expr {($last_before + $first_after) / 2}] [expr {$first_after - $last_before}]]
 }
@@ -360,8 +265,7 @@ foreach name {spd_hold_high spd_hold_low} {
         set value [measure $name ${output}_end]
         set want [expr {($name eq "spd_hold_high") == ($output eq "early")}]
         if {($value > $vdd / 2) != $want} {
-            puts stderr "error: $output lost its value in $name"
-            exit 1
+            fail "$output lost its value in $name"
         }
     }
 }
@@ -389,3 +293,4 @@ figure early_delay_ps [expr {max([ps spd_hold_high early_delay], [ps spd_hold_lo
 figure late_delay_ps [expr {max([ps spd_hold_high late_delay], [ps spd_hold_low late_delay])}]
 figure early_hold_mv $early_hold
 figure late_hold_mv $late_hold
+cpu_report $dir

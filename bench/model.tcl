@@ -5,21 +5,29 @@ set ratio 16
 set seed 1
 
 # kicks for the impulse sensitivity, kick_count phases on each kicked node, about
-# 2.5 % of the ring node's charge each at tt. Keep five periods between kicks: with four,
-# a kick late in its period leaves one settled edge before the next
-set kick_count 16
-set kick_spacing 5
+# 2.5 % of the ring node's charge each at tt, all in one transient. Each kick falls
+# 1/kick_count of a period later in its period than the one before, so every gap holds
+# kick_spacing or kick_spacing + 1 edges, of which the first is left out while the
+# swing recovers
+set kick_count 8
+set kick_spacing 3
 set kick_charge 0.8e-15
 set kick_width 2e-12
 set quiet_periods 12
 set max_step 1.25p
 
-# current into a starving gate for the frequency's slope, a few LSB of vsn
-set slope_current 0.5e-6
+# current into a starving gate for the frequency's slope, about ten LSB of vsn, and the
+# slope runs' step and window. At 0.5 uA or at 5 ps steps the rate scattered by 5 % from
+# window to window, at 2 uA and 2.5 ps by under 0.5 %
+set slope_current 2e-6
+set slope_step 2.5p
+set slope_from 2e-9
+set slope_stop 6e-9
 
 # bias start-up, within the sequencer's BIAS state of 128 reference cycles
 set bias_limit 512e-9
 set bias_stop 700e-9
+set bias_step 1n
 
 # largest miss of the fitted tuning table against its check runs, about two LSB, beyond
 # which the bench measures codes 0 and 63 of every range and band
@@ -234,7 +242,7 @@ proc bias_cells {settings} {
 
 # operating point at the preset and one code away, then a start from every node discharged
 proc bias_deck {settings preset} {
-    global bias_stop
+    global bias_stop bias_step
     lassign $preset range band code
     set other [expr {$code < 63 ? $code + 1 : $code - 1}]
     set dir [dict get $settings dir]
@@ -254,35 +262,31 @@ proc bias_deck {settings preset} {
     append deck "alterparam code=$code\nreset\n"
     # the supply ramps in 10 ns from a discharged circuit
     append deck "alterparam supply=0\nreset\n"
-    append deck "tran 100p [format %.4e $bias_stop] 0 100p uic\n"
+    append deck "tran $bias_step [format %.4e $bias_stop] 0 $bias_step uic\n"
     append deck "wrdata $dir/bias_start.txt v(vsn) v(vsp)\n"
     append deck "let end_time = time\[length(time) - 1\]\necho end_time \$&end_time\n"
     append deck "echo bench_complete\n.endc\n.end\n"
     write_text [file join $dir bias.sp] $deck
 }
 
-# kicks at kick_count phases on each kicked node, shared out over two decks that run
-# side by side, as {time node} in time order
-proc kick_plan {period nodes part} {
+# kicks at kick_count phases on each kicked node, as {time node} in time order
+proc kick_plan {period nodes} {
     global kick_count kick_spacing quiet_periods
     set kicks {}
-    set slot 0
-    for {set k $part} {$k < $kick_count * [llength $nodes]} {incr k 2} {
-        set node [lindex $nodes [expr {$k / $kick_count}]]
-        set phase [expr {double($k % $kick_count) / $kick_count}]
-        lappend kicks [list [expr {($quiet_periods + $slot * $kick_spacing + $phase) * $period}] $node]
-        incr slot
+    for {set slot 0} {$slot < $kick_count * [llength $nodes]} {incr slot} {
+        set node [lindex $nodes [expr {$slot / $kick_count}]]
+        lappend kicks [list [expr {($quiet_periods + $slot * ($kick_spacing + 1.0 / $kick_count)) * $period}] $node]
     }
     return $kicks
 }
 
 # the ring on bias and idac at the preset, every load of the top level, kicks on the
 # stage that drives n0
-proc ring_deck {settings preset sense part} {
+proc ring_deck {settings preset sense} {
     global kick_charge kick_width max_step kick_spacing target
     set dir [dict get $settings dir]
     set period [expr {1.0 / $target}]
-    set kicks [kick_plan $period [dict get $sense kick_nodes] $part]
+    set kicks [kick_plan $period [dict get $sense kick_nodes]]
     set height [expr {2 * $kick_charge / $kick_width}]
     set record "charge $kick_charge\n"
     set sources ""
@@ -299,7 +303,7 @@ proc ring_deck {settings preset sense part} {
     foreach kick $kicks {
         append record [format "kick %.9e %s\n" {*}$kick]
     }
-    write_text [file join $dir kicks$part.txt] $record
+    write_text [file join $dir kicks.txt] $record
     set stop [expr {[lindex $kicks end 0] + ($kick_spacing + 1) * $period}]
 
     set ports [dict get $sense ports]
@@ -314,10 +318,10 @@ proc ring_deck {settings preset sense part} {
     append deck "tran $max_step [format %.6e $stop] 0 $max_step\n"
     set inner ""
     foreach node [lrange [dict get $sense kick_nodes] 1 end] { append inner " v(xring.$first.$node)" }
-    append deck "wrdata $dir/ring$part.txt v(n0) v($in) v.xring.$first.vsensen#branch v.xring.$first.vsensep#branch v(vsn) v(vsp) vcore#branch$inner\n"
+    append deck "wrdata $dir/ring.txt v(n0) v($in) v.xring.$first.vsensen#branch v.xring.$first.vsensep#branch v(vsn) v(vsp) vcore#branch$inner\n"
     append deck "let end_time = time\[length(time) - 1\]\necho end_time \$&end_time\n"
     append deck "echo bench_complete\n.endc\n.end\n"
-    write_text [file join $dir ring$part.sp] $deck
+    write_text [file join $dir ring.sp] $deck
     return $stop
 }
 
@@ -347,29 +351,27 @@ proc ring_circuit {settings preset sense} {
     return $deck
 }
 
-# runs of the ring without kicks, with and without a small current into a starving
-# gate, for the frequency's slope in vsn and vsp. The run without current is the same
-# for both gates, so only the vsn deck holds it
-proc slope_deck {settings preset sense gate runs} {
-    global max_step slope_current
+# runs of the ring without kicks, with no current and with slope_current into each
+# starving gate in turn, for the frequency's slope in vsn and vsp. Each run starts from
+# its own operating point, since a current stepped inside one transient takes the gate
+# filters' time to settle
+proc slope_deck {settings preset sense} {
+    global slope_step slope_stop slope_current
     set dir [dict get $settings dir]
-    set deck "ring frequency against $gate at [dict get $settings corner]\n"
+    set deck "ring frequency against vsn and vsp at [dict get $settings corner]\n"
     append deck ".include [dict get $settings header]\n.include [dict get $settings netlist]\n"
     append deck ".subckt ring_stage_sense [dict get $sense ports]\n[dict get $sense body].ends\n"
     append deck ".subckt ring_stage_kick [dict get $sense ports]\n[dict get $sense body].ends\n"
     append deck [ring_circuit $settings $preset $sense]
-    append deck ".param injection=0\niinject 0 $gate dc {injection}\n"
-    append deck ".options method=trap\n.control\n"
-    set half [expr {[dict get $settings vdd] / 2}]
-    foreach run $runs {
-        set current [expr {$run eq "base" ? 0 : $slope_current}]
-        append deck "alterparam injection=$current\nreset\ntran $max_step 12n 0 $max_step\n"
-        append deck "let first = 0\nlet last = -1\nmeas tran first when v(n0)=$half rise=12\nmeas tran last when v(n0)=$half rise=40\n"
-        append deck "meas tran vn avg v(vsn) from=4n to=12n\nmeas tran vp avg v(vsp) from=4n to=12n\n"
-        append deck "let frequency = 28 / (last - first)\necho slope $run \$&frequency \$&vn \$&vp\n"
+    append deck ".param into_vsn=0 into_vsp=0\niintovsn 0 vsn dc {into_vsn}\niintovsp 0 vsp dc {into_vsp}\n"
+    append deck ".options method=trap\n.control\nset wr_singlescale\n"
+    foreach {run vsn vsp} [list base 0 0 vsn $slope_current 0 vsp 0 $slope_current] {
+        append deck "alterparam into_vsn=$vsn\nalterparam into_vsp=$vsp\nreset\n"
+        append deck "tran $slope_step [format %.4e $slope_stop] 0 $slope_step\n"
+        append deck "wrdata $dir/slope_$run.txt v(n0) v(vsn) v(vsp)\n"
     }
     append deck "echo bench_complete\n.endc\n.end\n"
-    write_text [file join $dir slope_$gate.sp] $deck
+    write_text [file join $dir slopes.sp] $deck
 }
 
 # one stage, flattened so that its inner nodes can be held, at each bias point. Every
@@ -485,7 +487,7 @@ proc finish_correction {job} {
 }
 
 proc model_steps {settings {mode model}} {
-    global target ratio seed bias_limit bias_stop
+    global target ratio seed bias_limit bias_stop slope_from slope_stop
     set settings [frozen_settings $settings]
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
@@ -521,23 +523,18 @@ proc model_steps {settings {mode model}} {
     puts $start
     lassign [log_values $text operating_point 2] vsn vsp
 
-    # kicked ring, half the kicks in each of two decks
+    # kicked ring, the one deck of the run beside the correction curve's
     set sense [sense_variant $settings]
-    set stops {}
-    foreach part {0 1} { lappend stops [ring_deck $settings $preset $sense $part] }
-    set logs [run_parallel $dir {ring0.sp ring1.sp}]
-    foreach log $logs stop $stops deck {ring0.sp ring1.sp} { check_end [read_text $log] $stop $deck }
+    set stop [ring_deck $settings $preset $sense]
+    check_end [read_text [run_ngspice $dir ring.sp]] $stop ring.sp
     puts [python_measure nukilcm.isf $dir/isf.json --points $dir/points.txt --vdd $vdd --stages [dict get $sense stages] \
-        --nodes {*}[lrange [dict get $sense kick_nodes] 1 end] --run $dir/ring0.txt $dir/kicks0.txt --run $dir/ring1.txt $dir/kicks1.txt]
+        --nodes {*}[lrange [dict get $sense kick_nodes] 1 end] --run $dir/ring.txt $dir/kicks.txt]
 
     # frequency against vsn and vsp, for the bias noise
-    slope_deck $settings $preset $sense vsn {base moved}
-    slope_deck $settings $preset $sense vsp {moved}
-    lassign [run_parallel $dir {slope_vsn.sp slope_vsp.sp}] vsn_log vsp_log
-    set base [log_values [read_text $vsn_log] "slope base" 3]
-    set lines "vsn base $base\nvsn moved [log_values [read_text $vsn_log] "slope moved" 3]\n"
-    append lines "vsp base $base\nvsp moved [log_values [read_text $vsp_log] "slope moved" 3]\n"
-    write_text [file join $dir slopes.txt] $lines
+    slope_deck $settings $preset $sense
+    run_ngspice $dir slopes.sp
+    puts [python_measure nukilcm.jitter slopes --vdd $vdd --from $slope_from --stop $slope_stop \
+        --base $dir/slope_base.txt --vsn $dir/slope_vsn.txt --vsp $dir/slope_vsp.txt --output $dir/slopes.txt]
 
     # device flicker at the ring's starving bias
     set flicker_dir [file join $dir flicker]
@@ -560,9 +557,10 @@ proc model_steps {settings {mode model}} {
         --bias-noise $dir/bias_noise.raw --flicker $flicker_dir/fit.json]
     puts [python_measure nukilcm.jitter report {*}$noise --sources $dir/sources.txt]
 
-    # tuning table of every range and band, and the correction curve at the preset
-    set tuning [tuning_table $settings $range $band]
+    # the correction curve at the preset, then the tuning table, whose two decks run side
+    # by side once the curve's deck has ended
     set correction [finish_correction $correction_job]
+    set tuning [tuning_table $settings $range $band]
 
     set output [python_measure nukilcm.jitter report {*}$noise --correction $correction \
         --tuning $tuning --preset $range $band $code --spectrum $dir/spectrum.txt]
@@ -599,7 +597,12 @@ proc model_steps {settings {mode model}} {
 proc tuning_table {settings range band} {
     global table_fit_limit
     set dir [dict get $settings dir]
-    set logs [glob -directory $dir preset_range.log preset_band.log preset_span.log preset_near.log]
+    # the preset's tuning logs, which begin with their corner, not the decks' own logs
+    set logs {}
+    foreach log [glob -nocomplain -directory $dir preset*.log] {
+        if {[string match "tune_corner *" [read_text $log]]} { lappend logs $log }
+    }
+    if {![llength $logs]} { fail "no tuning log of the preset in $dir" }
     set measured {}
     foreach log $logs {
         foreach line [split [read_text $log] \n] {

@@ -15,17 +15,21 @@ def sensitivity(phase):
     return 600.0 * np.sin(2 * math.pi * phase) + 150.0
 
 
-def kicked_edges(count=24, spacing=5, quiet=10, drift=0.0):
-    kicks = np.array([(quiet + k * spacing + k / count) * PERIOD for k in range(count)])
+def kicked_edges(count=24, spacing=5, quiet=10, drift=0.0, first_error=0.0):
+    """Edges of a ring kicked once every spacing + 1 / count periods, the first
+    edge after each kick off its settled place by first_error."""
+    kicks = np.array([(quiet + k * (spacing + 1 / count)) * PERIOD for k in range(count)])
     edges = []
     shift = 0.0
     passed = 0
     for cycle in range(quiet + (count + 1) * spacing):
         nominal = cycle * PERIOD * (1 + drift * cycle)
+        error = 0.0
         while passed < count and kicks[passed] < nominal + shift:
             shift += sensitivity((kicks[passed] - edges[-1]) / PERIOD) * CHARGE
             passed += 1
-        edges.append(nominal + shift)
+            error = first_error
+        edges.append(nominal + shift + error)
     return np.array(edges), kicks
 
 
@@ -35,6 +39,16 @@ def test_shifts_of_known_sensitivity(drift):
     shifts, period, _ = isf.kick_shifts(edges, kicks)
     phases = isf.kick_phases(edges, kicks, period)
     assert period == pytest.approx(PERIOD, rel=1e-3)
+    assert np.allclose(shifts / CHARGE, sensitivity(phases), rtol=0.02, atol=10.0)
+
+
+@pytest.mark.parametrize("first_error", [50e-15, -50e-15])
+def test_close_kicks_leave_out_the_first_edge(first_error):
+    # the bench's plan: eight phases, kicks 3 1/8 periods apart
+    edges, kicks = kicked_edges(count=8, spacing=3, first_error=first_error)
+    shifts, period, residual = isf.kick_shifts(edges, kicks)
+    phases = isf.kick_phases(edges, kicks, period)
+    assert residual < 1e-16
     assert np.allclose(shifts / CHARGE, sensitivity(phases), rtol=0.02, atol=10.0)
 
 
@@ -62,6 +76,7 @@ def test_kicks_outside_the_edges_fail():
 
 
 def test_segment_without_settled_edges_fails():
+    # 2 1/24 periods between kicks leave one edge after the first in most gaps
     edges, kicks = kicked_edges(spacing=2)
     with pytest.raises(MeasurementError):
         isf.kick_shifts(edges, kicks)
@@ -133,6 +148,15 @@ def test_settle_time_of_a_known_decay():
     settled = settle.settle_time(time, [value], [final], [0.45e-3])
     # exp(-t / tau) = 1e-3
     assert settled == pytest.approx(5e-9 * math.log(1000), rel=2e-3)
+
+
+def test_settle_time_between_coarse_samples():
+    # 1 ns samples of a 5 ns decay, as the start-up deck's steps
+    time = np.linspace(0, 100e-9, 101)
+    final = 0.45
+    value = final * (1 - np.exp(-time / 5e-9))
+    settled = settle.settle_time(time, [value], [final], [0.45e-3])
+    assert settled == pytest.approx(5e-9 * math.log(1000), rel=5e-3)
 
 
 def test_settle_time_takes_the_later_vector_in_both_orders():

@@ -54,6 +54,59 @@ def test_gates_that_did_not_move_apart_fail(tmp_path):
         jitter.direct_rates(jitter.read_slopes(path))
 
 
+def write_run(path, frequency, vsn, vsp, stop=6e-9, step=2.5e-12):
+    """wrdata of a slope run: n0 a sine about mid-rail, vsn with a ripple at the
+    ring's frequency, vsp flat."""
+    time = np.arange(0, stop + step / 2, step)
+    n0 = 0.35 + 0.35 * np.sin(2 * math.pi * frequency * time)
+    gate_n = vsn + 1e-4 * np.sin(2 * math.pi * frequency * time)
+    gate_p = vsp + 0 * time
+    path.write_text("".join(f"{t:.9e} {a:.9e} {b:.12e} {c:.12e}\n" for t, a, b, c in zip(time, n0, gate_n, gate_p)))
+    return path
+
+
+def test_slope_run_of_known_frequency_and_levels(tmp_path):
+    path = write_run(tmp_path / "run.txt", 4.01e9, 0.388, 0.285)
+    frequency, vsn, vsp = jitter.slope_run(path, 0.7, 2e-9, 6e-9)
+    assert frequency == pytest.approx(4.01e9, rel=1e-5)
+    assert vsn == pytest.approx(0.388, abs=3e-6)
+    assert vsp == pytest.approx(0.285, abs=1e-9)
+
+
+@pytest.mark.parametrize("faster", ["vsn", "vsp"])
+def test_slope_runs_give_the_rates_of_their_gates(tmp_path, faster):
+    # the faster run's gate has the negative rate, whichever gate it is
+    base = jitter.slope_run(write_run(tmp_path / "base.txt", 4.0e9, 0.388, 0.285), 0.7, 2e-9, 6e-9)
+    runs = {}
+    expected = {}
+    for gate, moved in (("vsn", (0.3884, 0.285)), ("vsp", (0.388, 0.2854))):
+        frequency = 4.004e9 if gate == faster else 3.996e9
+        runs[gate] = jitter.slope_run(write_run(tmp_path / f"{gate}.txt", frequency, *moved), 0.7, 2e-9, 6e-9)
+        expected[gate] = -math.log(frequency / 4.0e9) / 0.4e-3
+    path = tmp_path / "slopes.txt"
+    jitter.write_slopes(path, base, runs["vsn"], runs["vsp"])
+    rates = jitter.direct_rates(jitter.read_slopes(path))
+    assert rates == pytest.approx((expected["vsn"], expected["vsp"]), rel=2e-3)
+    assert (rates[0] < 0) == (faster == "vsn")
+
+
+def test_short_or_garbled_slope_run_fails(tmp_path):
+    path = write_run(tmp_path / "run.txt", 4.0e9, 0.388, 0.285, stop=5e-9)
+    with pytest.raises(MeasurementError):
+        jitter.slope_run(path, 0.7, 2e-9, 6e-9)
+    path.write_text(path.read_text().replace("e-09 ", "e-09 x", 1))
+    with pytest.raises(MeasurementError):
+        jitter.slope_run(path, 0.7, 2e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        jitter.slope_run(tmp_path / "none.txt", 0.7, 2e-9, 6e-9)
+
+
+def test_slope_run_without_oscillation_fails(tmp_path):
+    path = write_run(tmp_path / "run.txt", 0.5e9, 0.388, 0.285)
+    with pytest.raises(MeasurementError):
+        jitter.slope_run(path, 0.7, 2e-9, 6e-9)
+
+
 def test_sources_fall_in_their_groups():
     assert jitter.source_group("ring nstarven") == "ring"
     assert jitter.source_group("bias n.xbias.ncore") == "bias_core"

@@ -11,6 +11,9 @@ COLUMNS = ["out", "in", "current_n", "current_p", "vsn", "vsp", "ring_current"]
 GRID = 48
 SETTLE_EDGES = 6
 BIAS_PERIODS = 4
+# edges left out after each kick. The second edge after a kick lay within 7 fs of the
+# settled line at tt, against kick shifts of 230 to 560 fs rms
+KICK_SETTLE = 1
 
 
 def read_columns(path, names):
@@ -46,7 +49,7 @@ def rising_edges(edges):
     return edges
 
 
-def kick_shifts(edges, kick_times, settle=2, least=2):
+def kick_shifts(edges, kick_times, settle=KICK_SETTLE, least=2):
     """Shift of the edges that each kick causes, in seconds, positive when later.
 
     The edges between two kicks form a segment, of which the first settle edges
@@ -150,7 +153,7 @@ def supply_current(table, start, stop):
     return -float(np.trapezoid(table["ring_current"][mask], time) / (time[-1] - time[0]))
 
 
-def measure(table, kick_times, kick_nodes, kick_charge, vdd, stages, settle_edges=SETTLE_EDGES, settle=2):
+def measure(table, kick_times, kick_nodes, kick_charge, vdd, stages, settle_edges=SETTLE_EDGES, settle=KICK_SETTLE):
     """Ring figures, peak currents and timing sensitivity of one kicked
     transient. The edges before the first kick are the unkicked ring, whose
     first settle_edges are left out while it starts."""

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from nukilcm import injection, phase_noise, ring_noise
-from nukilcm.waveform import MeasurementError, read_lines
+from nukilcm.isf import read_columns
+from nukilcm.waveform import MeasurementError, crossings, read_lines
 
 CARRIER = 4.0e9
 REFERENCE = 250e6
@@ -60,6 +61,37 @@ def point_files(folder, count, nodes):
     if missing:
         raise MeasurementError(f"missing bias-point noise: {missing[0]} and {len(missing) - 1} more")
     return files
+
+
+def slope_run(path, vdd, start, stop):
+    """Frequency of n0 from a straight line through its rising edges after start,
+    and the time-weighted means of vsn and vsp over the same span, of one run
+    written as 'n0 vsn vsp' that must reach stop."""
+    table = read_columns(path, ["n0", "vsn", "vsp"])
+    time = table["time"]
+    if time[-1] < stop * (1 - 1e-4):
+        raise MeasurementError(f"{path} ends at {time[-1]:.4e} s, before {stop:.4e} s")
+    edges = crossings(time, table["n0"], vdd / 2, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < 8:
+        raise MeasurementError(f"{path}: only {len(edges)} rising edges of n0 after {start:.4e} s")
+    intervals = np.diff(edges)
+    if np.any(np.abs(intervals / np.median(intervals) - 1) > 0.25):
+        raise MeasurementError(f"{path}: n0 does not oscillate steadily")
+    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    inside = time >= start
+    span = time[inside][-1] - time[inside][0]
+    means = [float(np.trapezoid(table[name][inside], time[inside]) / span) for name in ("vsn", "vsp")]
+    return 1.0 / period, means[0], means[1]
+
+
+def write_slopes(path, base, vsn, vsp):
+    """Lines of read_slopes from the run without current and the run with it into
+    each gate, each (frequency, vsn, vsp)."""
+    with open(path, "w") as stream:
+        for gate, moved in (("vsn", vsn), ("vsp", vsp)):
+            for run, values in (("base", base), ("moved", moved)):
+                stream.write(f"{gate} {run} {values[0]:.10e} {values[1]:.10e} {values[2]:.10e}\n")
 
 
 def read_slopes(path):
@@ -304,6 +336,13 @@ def main(argv=None):
     first.add_argument("--isf", required=True)
     first.add_argument("--admittances", required=True)
     first.add_argument("--slopes", required=True)
+    slopes = commands.add_parser("slopes", help="frequency and gate voltages of the slope runs")
+    slopes.add_argument("--vdd", type=float, required=True)
+    slopes.add_argument("--from", dest="start", type=float, required=True)
+    slopes.add_argument("--stop", type=float, required=True)
+    for name in ("base", "vsn", "vsp"):
+        slopes.add_argument(f"--{name}", required=True)
+    slopes.add_argument("--output", required=True)
     second = commands.add_parser("report", help="every figure of the model")
     second.add_argument("--isf", required=True)
     second.add_argument("--points", required=True)
@@ -317,6 +356,13 @@ def main(argv=None):
     second.add_argument("--spectrum", help="file for the free-running and locked spectra")
     options = parser.parse_args(argv)
     try:
+        if options.command == "slopes":
+            runs = {name: slope_run(getattr(options, name), options.vdd, options.start, options.stop)
+                    for name in ("base", "vsn", "vsp")}
+            write_slopes(options.output, runs["base"], runs["vsn"], runs["vsp"])
+            for name, (frequency, _, _) in runs.items():
+                print(f"slope_{name}_ghz = {frequency / 1e9:.7f}")
+            return 0
         if options.command == "coefficients":
             for name, value in coefficients(options).items():
                 print(f"{name} = {value:.6e}")

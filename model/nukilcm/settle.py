@@ -8,8 +8,9 @@ from nukilcm.waveform import MeasurementError
 
 
 def settle_time(time, values, finals, tolerances):
-    """Last time that any vector lies beyond its tolerance of its final value.
-    None if the last sample is still outside."""
+    """Last time that any vector lies beyond its tolerance of its final value,
+    interpolated between the last sample outside and the next. None if the last
+    sample is still outside."""
     outside = np.zeros(len(time), dtype=bool)
     for value, final, tolerance in zip(values, finals, tolerances):
         outside |= np.abs(value - final) > tolerance
@@ -17,7 +18,14 @@ def settle_time(time, values, finals, tolerances):
         return None
     if not np.any(outside):
         return float(time[0])
-    return float(time[np.nonzero(outside)[0][-1] + 1])
+    last = np.nonzero(outside)[0][-1]
+    settled = time[last]
+    for value, final, tolerance in zip(values, finals, tolerances):
+        before = abs(value[last] - final) - tolerance
+        after = abs(value[last + 1] - final) - tolerance
+        if before > 0:
+            settled = max(settled, time[last] + before / (before - after) * (time[last + 1] - time[last]))
+    return float(settled)
 
 
 def main(argv=None):

@@ -226,3 +226,100 @@ def test_figures_command(tmp_path, capfd):
     assert float(printed["fmin_ghz"]) == pytest.approx(2.9)
     assert float(printed["supply_sensitivity"]) == pytest.approx(-0.5, rel=1e-5)
     assert math.isclose(float(printed["current_sensitivity_min"]), 0.8, rel_tol=1e-5)
+
+
+def full_table(scale=1.0):
+    """Every range, band and code, with a DAC that bows like the ring's."""
+    return {
+        (range_, band, code): scale * frequency(range_, band, 0) * (1 + 0.0015 * code - 4e-6 * code * (63 - code))
+        for range_ in range(4)
+        for band in range(8)
+        for code in range(64)
+    }
+
+
+def search(table, target):
+    measured = {}
+    for _ in range(20):
+        stage, result = tuning.preset_search(measured, target)
+        if stage == "preset":
+            return result, len(measured)
+        assert result and not set(result) & set(measured)
+        measured.update({run: table[run] for run in result})
+    raise AssertionError("the search did not end")
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.25])
+@pytest.mark.parametrize("target", [3.5e9, 4.0e9, 4.5e9])
+def test_preset_search_finds_the_nearest_setting(scale, target):
+    table = full_table(scale)
+    (range_, band, code, found), runs = search(table, target)
+    assert range_ == tuning.nearest_range(table, target)
+    assert band == tuning.nearest_band(table, range_, target)
+    assert code == tuning.nearest_code(table, range_, band, target)
+    assert found == table[(range_, band, code)]
+    assert runs <= 14
+
+
+@pytest.mark.parametrize("offset", [-0.4, 0.4])
+def test_preset_search_takes_the_nearer_of_two_codes(offset):
+    table = full_table()
+    lower, upper = table[(1, 4, 20)], table[(1, 4, 21)]
+    target = (lower + upper) / 2 + offset * (upper - lower) / 2
+    measured = {setting: value for setting, value in table.items() if setting[2] in (0, 32, 63) and setting[:2] != (1, 4)}
+    measured.update({(1, 4, 32): table[(1, 4, 32)], (1, 4, 19): lower * 0.999, (1, 4, 20): lower, (1, 4, 21): upper})
+    assert tuning.preset_search(measured, target) == ("preset", (1, 4, 20 if offset < 0 else 21, lower if offset < 0 else upper))
+
+
+def test_preset_search_stops_at_an_end_code():
+    table = full_table()
+    measured = {setting: value for setting, value in table.items() if setting[2] in (0, 32, 63)}
+    target = table[(0, 0, 0)] * 0.9
+    assert tuning.preset_search(measured, target) == ("preset", (0, 0, 0, table[(0, 0, 0)]))
+    target = table[(3, 7, 63)] * 1.1
+    assert tuning.preset_search(measured, target) == ("preset", (3, 7, 63, table[(3, 7, 63)]))
+
+
+def test_next_indices_brackets_the_target():
+    values = {0: 1.0, 63: 1.1}
+    assert tuning.next_indices(values, 1.05, 0, 63, 1.0015) == [32, 33]
+    assert tuning.next_indices({10: 1.0, 11: 1.2}, 1.1, 0, 63, 1.0015) == []
+    assert tuning.next_indices({10: 1.0}, 1.1, 0, 63, 1.0015) == [63]
+    assert tuning.next_indices({10: 1.0}, 0.9, 0, 63, 1.0015) == [0]
+    assert tuning.next_indices({1: 3.1e9}, 4.0e9, 0, 3, 1.15) == [2, 3]
+    assert tuning.next_indices({1: 3.1e9}, 2.9e9, 0, 3, 1.15) == [0]
+
+
+def test_next_indices_rejects_a_falling_or_empty_set():
+    with pytest.raises(MeasurementError):
+        tuning.next_indices({10: 1.2, 11: 1.0}, 1.1, 0, 63, 1.0015)
+    with pytest.raises(MeasurementError):
+        tuning.next_indices({}, 1.1, 0, 63, 1.0015)
+
+
+def test_preset_command_prints_runs_then_the_preset(tmp_path, capsys):
+    table = full_table()
+    tuning.main(["preset", "4.0e9"])
+    assert capsys.readouterr().out.splitlines() == ["stage range", "run 1 0 0", "run 1 7 63"]
+    logs = []
+    for round_ in range(20):
+        tuning.main(["preset", "4.0e9", *logs])
+        lines = capsys.readouterr().out.splitlines()
+        if lines[0].startswith("preset"):
+            break
+        runs = [tuple(int(word) for word in line.split()[1:]) for line in lines[1:]]
+        logs.append(str(write_log(tmp_path / f"round{round_}.log", {run: table[run] for run in runs})))
+    range_, band, code, value = lines[0].split()[1:]
+    assert (int(range_), int(band), int(code)) == search(table, 4.0e9)[0][:3]
+    assert float(value) == pytest.approx(search(table, 4.0e9)[0][3])
+
+
+def test_preset_command_rejects_a_setting_in_two_logs(tmp_path):
+    table = full_table()
+    first = write_log(tmp_path / "a.log", {(1, 0, 0): table[(1, 0, 0)], (1, 7, 63): table[(1, 7, 63)]})
+    second = write_log(tmp_path / "b.log", {(1, 0, 0): table[(1, 0, 0)]})
+    with pytest.raises(MeasurementError):
+        tuning.main(["preset", "4.0e9", str(first), str(second)])
+    (tmp_path / "c.log").write_text("tune_corner tt\ntune 1 0 0 fast\n")
+    with pytest.raises(MeasurementError):
+        tuning.main(["preset", "4.0e9", str(tmp_path / "c.log")])

@@ -4,14 +4,30 @@
 # 'tune_corner CORNER', 'tune RANGE BAND CODE FREQUENCY', 'starve RANGE BAND CODE
 # CURRENT' (the vsn diode's mean current) and 'power RANGE BAND CODE WATTS' (the ring
 # supply's, which feeds the ring, bias and dac) for runs at the nominal supply, and
-# 'supply RANGE BAND CODE SUPPLY FREQUENCY' for the others
-proc tune_ring {settings name runs} {
+# 'supply RANGE BAND CODE SUPPLY FREQUENCY' for the others. periods, if given, replaces
+# first_periods for the first setting of each transient
+proc tune_ring {settings name runs {periods ""}} {
+    global first_periods stepped_periods
+    if {$periods eq ""} { set periods $first_periods }
     set dir [dict get $settings dir]
-    set half [expr {([llength $runs] + 1) / 2}]
+    # whole groups of one range, code and supply to the deck with less to run
+    set groups {}
+    foreach run $runs {
+        lassign $run range band code supply
+        if {$supply eq ""} { set supply 1 }
+        dict lappend groups [list $range $code $supply] $run
+    }
+    set chunks {{} {}}
+    set loads {0 0}
+    dict for {key group} $groups {
+        set part [expr {[lindex $loads 1] < [lindex $loads 0]}]
+        lset chunks $part [concat [lindex $chunks $part] $group]
+        lset loads $part [expr {[lindex $loads $part] + $periods + 2 + ([llength $group] - 1) * ($stepped_periods + 2)}]
+    }
     set decks {}
-    foreach part {a b} chunk [list [lrange $runs 0 [expr {$half - 1}]] [lrange $runs $half end]] {
+    foreach part {a b} chunk $chunks {
         if {[llength $chunk] == 0} { continue }
-        write_text [file join $dir ${name}_$part.sp] [tune_deck $settings $chunk]
+        write_text [file join $dir ${name}_$part.sp] [tune_deck $settings $chunk $periods]
         lappend decks ${name}_$part.sp
     }
     set logs [run_parallel $dir $decks 0]
@@ -32,53 +48,133 @@ proc tune_ring {settings name runs} {
     return $log
 }
 
-# supplies and the range, band and code lines as parameters of a deck
+# periods measured in a run's first setting, from the second rising edge of ph0 after
+# the operating point, and in each band stepped in after it, from the second rising edge
+# after the step. Each step settles within the period it falls in, as the band lines only
+# switch capacitors, while a code or range step moves the starving bias for over 4 ns
+set first_periods 6
+set stepped_periods 2
+# periods of the first setting in the preset's range and band searches, whose choices lie
+# several percent apart
+set search_periods 2
+# largest time step. The frequency reads 0.07 to 0.19 % low against 1 ps steps, and larger
+# steps would move the preset codes against the model and loop benches' runs
+set tune_step 3p
+
+# supplies, and the range, band and code lines, which the tuning decks set with alter
 proc setting_sources {} {
-    set text ".param range=1 band=3 code=32 supply=1\n"
+    set text ".param supply=1\n"
     append text "vdd vdd 0 {vdd}\nvring vring 0 {vdd * supply}\n"
     for {set bit 0} {$bit < 2} {incr bit} {
-        append text "vrange$bit range$bit 0 {(floor(range / [expr {1 << $bit}]) - 2 * floor(range / [expr {2 << $bit}])) * vdd}\n"
+        append text "vrange$bit range$bit 0 0\n"
     }
     for {set k 1} {$k <= 7} {incr k} {
-        append text "vband$k band$k 0 {band >= $k ? vdd : 0}\n"
+        append text "vband$k band$k 0 0\n"
     }
     for {set bit 0} {$bit < 6} {incr bit} {
-        set weight [expr {1 << $bit}]
-        append text "vcode$bit d$bit 0 {(floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])) * vdd}\n"
+        append text "vcode$bit d$bit 0 0\n"
     }
     append text "Xbias vring 0 vbn bias\nXidac vring 0 vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp idac\n"
     return $text
 }
 
-# a transient of a tuning run and its period measures, tried again with other operating
-# point options when it fails. With the ring preset and the bias loops, the plain newton
-# step lands on a false operating point in some settings at ss, and each of the two other
-# options fails at some corner of its own. A run that fails all three leaves a frequency
-# of -6, which the tuning log's reader rejects
-proc tune_attempts {half} {
+# alter commands that set the band lines, or with range and code every setting line
+proc setting_alters {vdd band {range ""} {code ""}} {
     set text ""
-    set attempt {
-let first = 0
-let last = -1
-tran 3p 4.5n 0 3p
-meas tran first when v(ph0)=HALF rise=2
-meas tran last when v(ph0)=HALF rise=8
-}
-    append text [string map [list HALF $half] $attempt]
-    foreach option {noopiter gminsteps=50} {
-        append text "if last <= first
-echo retry with $option
-option $option
-"
-        append text [string map [list HALF $half] $attempt]
+    if {$range ne ""} {
+        for {set bit 0} {$bit < 2} {incr bit} {
+            append text "alter vrange$bit dc=[expr {($range >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        for {set bit 0} {$bit < 6} {incr bit} {
+            append text "alter vcode$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+        }
     }
-    append text "end
-end
-"
+    for {set k 1} {$k <= 7} {incr k} {
+        append text "alter vband$k dc=[expr {$band >= $k ? $vdd : 0}]\n"
+    }
     return $text
 }
 
-proc tune_deck {settings runs} {
+# one attempt at a transient that starts at the first band of a group and steps the band
+# lines at the stop after each band's last measured edge. A band's frequency is f_INDEX,
+# its vsn diode current current_INDEX and its ring supply current drawn_INDEX, and the
+# attempt leaves good at 0 if any band has no frequency. The transient stops at checks
+# placed from the period that it measures. A band without its edges by its 24th check or
+# by the transient's end fails the attempt, and so does a transient without a first time
+# step, which resume would only run again from its start
+proc tune_attempts {settings range code bands periods} {
+    global stepped_periods tune_step
+    set vdd [dict get $settings vdd]
+    set half [expr {$vdd / 2.0}]
+    set stop [expr {6.0 * [llength $bands] + 4.0}]
+    set text "destroy all\nlet good = 1\nlet running = 0\n"
+    for {set index 0} {$index < [llength $bands]} {incr index} {
+        append text "let f_$index = -1\nlet current_$index = -1\nlet drawn_$index = 0\n"
+    }
+    append text [setting_alters $vdd [lindex $bands 0] $range $code]
+    append text "delete all\nsave v(ph0) @n.xidac.nvsndiode\[ids\] i(vring)\nstop when time > 0.4n\ntran $tune_step ${stop}n 0 $tune_step\nlet running = length(time) > 1\nlet period = 0.5n\n"
+    set index 0
+    foreach band $bands {
+        set count [expr {$index ? $stepped_periods : $periods}]
+        if {$index} {
+            append text "if running > 0 and good > 0\nlet start = time\[length(time) - 1\]\n"
+            append text [setting_alters $vdd $band]
+            append text "end\n"
+        } else {
+            append text "let start = 0\n"
+        }
+        append text [string map [list HALF $half STOP [expr {$stop - 0.5}]n PERIODS $count LAST [expr {$count + 2}] INDEX $index] {let opening = -1
+let first = -1
+let last = -1
+let checks = 0
+while last < 0 and checks < 24 and running > 0 and good > 0
+meas tran opening when v(ph0)=HALF rise=1 td=$&start
+meas tran first when v(ph0)=HALF rise=2 td=$&start
+meas tran last when v(ph0)=HALF rise=LAST td=$&start
+if last < 0
+let now = time[length(time) - 1]
+if now > STOP
+let running = 0
+end
+let next = now + 2 * period
+if first > 0
+let next = first + (PERIODS + 0.15) * (first - opening)
+end
+if next < now + 0.1 * period
+let next = now + 0.1 * period
+end
+if running > 0
+delete all
+stop when time > $&next
+resume
+end
+end
+let checks = checks + 1
+end
+if last > first and first > 0
+let period = (last - first) / PERIODS
+let f_INDEX = 1 / period
+meas tran current_INDEX avg @n.xidac.nvsndiode[ids] from=$&first to=$&last
+meas tran drawn_INDEX avg i(vring) from=$&first to=$&last
+else
+let good = 0
+end
+}]
+        incr index
+    }
+    return $text
+}
+
+# the runs of a deck in groups of one range, code and supply, each group one transient
+# whose band lines step from run to run, and the options that each group retries. With
+# the ring preset and the bias loops, the plain newton step lands on a false operating
+# point in some settings at ss, and each of the two other options fails at some corner of
+# its own. A group that fails all three leaves a frequency of -1, which the tuning log's
+# reader rejects
+proc tune_deck {settings runs {periods ""}} {
+    global first_periods
+    if {$periods eq ""} { set periods $first_periods }
+    set vdd [dict get $settings vdd]
     set deck [deck_preamble $settings "ring tuning at [dict get $settings corner]"]
     append deck [setting_sources]
     append deck {
@@ -112,25 +208,41 @@ Cwn4 n4 0 {1f*wire}
 * start the ring mid-swing rather than from a bias ramp
 .ic v(n0)=0 v(n1)={vdd * supply} v(n2)=0 v(n3)={vdd * supply} v(n4)=0
 .save v(ph0) @n.xidac.nvsndiode[ids] i(vring)
-.options method=trap
+.options method=trap klu
 .control
 }
-    set half [expr {[dict get $settings vdd] / 2.0}]
+    # groups in the order of their first run
+    set groups {}
     foreach run $runs {
         lassign $run range band code supply
         if {$supply eq ""} { set supply 1 }
-        append deck "alterparam range=$range\nalterparam band=$band\nalterparam code=$code\nalterparam supply=$supply\n"
-        append deck "reset\n"
-        append deck [tune_attempts $half]
-        append deck "meas tran current avg @n.xidac.nvsndiode\[ids\] from=1n to=4.5n\n"
-        append deck "meas tran drawn avg i(vring) from=1n to=4.5n\nlet power = -drawn * [dict get $settings vdd] * $supply\n"
-        append deck "let frequency = 6 / (last - first)\n"
-        if {$supply == 1} {
-            append deck "echo tune $range $band $code \$&frequency\n"
-            append deck "echo starve $range $band $code \$&current\n"
-            append deck "echo power $range $band $code \$&power\n"
-        } else {
-            append deck "echo supply $range $band $code $supply \$&frequency\n"
+        dict lappend groups [list $range $code $supply] $band
+    }
+    set supply_now 1
+    dict for {key bands} $groups {
+        lassign $key range code supply
+        if {$supply != $supply_now} {
+            append deck "alterparam supply=$supply\nreset\n"
+            set supply_now $supply
+        }
+        append deck "* range $range, code $code, supply $supply, bands $bands\n"
+        set attempt [tune_attempts $settings $range $code $bands $periods]
+        append deck $attempt
+        foreach option {noopiter gminsteps=50} {
+            append deck "if good = 0\necho retry with $option\noption $option\n$attempt"
+        }
+        append deck "end\nend\n"
+        set index 0
+        foreach band $bands {
+            append deck "let power = -drawn_$index * $vdd * $supply\n"
+            if {$supply == 1} {
+                append deck "echo tune $range $band $code \$&f_$index\n"
+                append deck "echo starve $range $band $code \$&current_$index\n"
+                append deck "echo power $range $band $code \$&power\n"
+            } else {
+                append deck "echo supply $range $band $code $supply \$&f_$index\n"
+            }
+            incr index
         }
     }
     append deck "echo bench_complete\n.endc\n.end\n"
@@ -139,25 +251,36 @@ Cwn4 n4 0 {1f*wire}
 
 # range, band and code nearest a target frequency in Hz, from this corner's own runs, as
 # a dict with keys range band code frequency. The range is the one whose coverage has its
-# middle nearest the target, the band the nearest at code 32, and the code the nearest of
-# seven measured around a straight line between codes 0 and 63
+# middle nearest the target, the band the nearest at code 32, and the code the nearest
+# measured. Each search starts from range 1 and goes on until adjacent measured settings
+# bracket the target (nukilcm.tuning preset), as the start-up sequencer does. The runs of
+# each search are gathered in name_range.log, name_band.log and name_near.log
 proc preset_codes {settings target {name preset}} {
-    set runs {}
-    for {set range 0} {$range < 4} {incr range} {
-        lappend runs [list $range 0 0] [list $range 7 63]
+    global search_periods
+    set dir [dict get $settings dir]
+    set logs {}
+    set rounds {}
+    for {set round 1} {$round <= 16} {incr round} {
+        set answer [python_measure nukilcm.tuning preset $target {*}$logs]
+        if {[regexp {^preset (\d+) (\d+) (\d+) (\S+)$} $answer -> range band code frequency]} {
+            return [dict create range $range band $band code $code frequency $frequency]
+        }
+        set lines [split [string trim $answer] \n]
+        if {![regexp {^stage (range|band|near)$} [lindex $lines 0] -> stage]} { fail "unread preset search: $answer" }
+        set runs {}
+        foreach line [lrange $lines 1 end] {
+            if {![regexp {^run (\d+) (\d+) (\d+)$} $line -> range band code]} { fail "unread preset search: $answer" }
+            lappend runs [list $range $band $code]
+        }
+        if {[llength $runs] == 0} { fail "preset search at the $stage stage asked for no runs" }
+        dict incr rounds $stage
+        set log [tune_ring $settings ${name}_${stage}_[dict get $rounds $stage] $runs [expr {$stage eq "near" ? "" : $search_periods}]]
+        lappend logs $log
+        set text [expr {[dict get $rounds $stage] == 1 ? "" : [read_text [file join $dir ${name}_$stage.log]]}]
+        foreach line [split [read_text $log] \n] {
+            if {$line ne "" && ($text eq "" || ![string match tune_corner* $line])} { append text $line\n }
+        }
+        write_text [file join $dir ${name}_$stage.log] $text
     }
-    set range [python_measure nukilcm.tuning range [tune_ring $settings ${name}_range $runs] $target]
-    set runs {}
-    foreach band {0 1 2 3 4 5 6 7} {
-        lappend runs [list $range $band 32]
-    }
-    set band [python_measure nukilcm.tuning band [tune_ring $settings ${name}_band $runs] $range $target]
-    set log [tune_ring $settings ${name}_span [list [list $range $band 0] [list $range $band 63]]]
-    set estimate [python_measure nukilcm.tuning code $log $range $band $target]
-    set runs {}
-    for {set code [expr {max(0, $estimate - 3)}]} {$code <= min(63, $estimate + 3)} {incr code} {
-        lappend runs [list $range $band $code]
-    }
-    lassign [python_measure nukilcm.tuning nearest [tune_ring $settings ${name}_near $runs] $range $band $target] code frequency
-    return [dict create range $range band $band code $code frequency $frequency]
+    fail "the preset search ended no stage within 16 rounds"
 }

@@ -168,6 +168,86 @@ def nearest_code(table, range_, band, target):
     return min(codes, key=lambda code: abs(table[(range_, band, code)] - target))
 
 
+# design steps of the frequency plan, for the first guess of each search only: range
+# settings about 1.15 apart, bands about 6 % and the LSB about 0.13 %
+RANGE_STEP = 1.15
+BAND_STEP = 1.06
+CODE_STEP = 1.0013
+MIDDLE_CODE = 32
+
+
+def next_indices(values, target, lowest, highest, step):
+    """Settings still to measure before the one nearest the target is known, for a
+    frequency that rises with its setting: empty once the measured settings hold an
+    adjacent pair either side of the target, or an end setting beyond it. Otherwise
+    the one or two unmeasured settings nearest a guess, which interpolates log
+    frequency between the two measured settings nearest the target, or steps from
+    one by step."""
+    if not values:
+        raise MeasurementError("no setting measured to start the search from")
+    below = [index for index, value in values.items() if value <= target]
+    above = [index for index, value in values.items() if value >= target]
+    low = max(below) if below else lowest - 1
+    high = min(above) if above else highest + 1
+    if low > high:
+        raise MeasurementError(f"settings {sorted(values)} do not rise with the frequency")
+    if low >= high - 1 or (low < lowest and high == lowest) or (high > highest and low == highest):
+        return []
+    nearest = sorted(values, key=lambda index: abs(math.log(values[index] / target)))[:2]
+    if len(nearest) == 2 and values[nearest[0]] != values[nearest[1]]:
+        a, b = nearest
+        guess = a + (b - a) * math.log(target / values[a]) / math.log(values[b] / values[a])
+    else:
+        guess = nearest[0] + math.log(target / values[nearest[0]]) / math.log(step)
+    guess = min(high - 1, max(low + 1, guess))
+    return sorted({min(high - 1, math.floor(guess)), max(low + 1, math.ceil(guess))})
+
+
+def range_middles(table):
+    """Geometric middle of the coverage of every range with band 0 code 0 and band 7
+    code 63 measured."""
+    return {
+        range_: math.sqrt(table[(range_, 0, 0)] * table[(range_, 7, 63)])
+        for range_ in RANGES
+        if (range_, 0, 0) in table and (range_, 7, 63) in table
+    }
+
+
+def preset_search(table, target, start_range=1):
+    """Next step of the search for the range, band and code nearest the target.
+
+    Returns ("range" | "band" | "near", runs) while runs are still needed, and
+    ("preset", (range, band, code, frequency)) once each choice is bracketed by
+    adjacent measured settings. The choices are those of nearest_range, nearest_band
+    and nearest_code over every setting, since the frequency rises with the range,
+    the band and the code."""
+    middles = range_middles(table)
+    if not middles:
+        return "range", [(start_range, 0, 0), (start_range, 7, 63)]
+    ranges = next_indices(middles, target, RANGES[0], RANGES[-1], RANGE_STEP)
+    if ranges:
+        return "range", [(range_, band, code) for range_ in ranges for band, code in ((0, 0), (7, 63))]
+    range_ = nearest_range(table, target)
+    bands = {band: table[(range_, band, MIDDLE_CODE)] for band in BANDS if (range_, band, MIDDLE_CODE) in table}
+    if not bands:
+        low, high = coverage(table, range_)
+        if not high > low:
+            raise MeasurementError(f"range {range_} falls from band 0 code 0 to band 7 code 63")
+        guess = len(BANDS) * math.log(target / low) / math.log(high / low) - 0.5
+        guess = min(BANDS[-1], max(BANDS[0], guess))
+        return "band", [(range_, band, MIDDLE_CODE) for band in sorted({math.floor(guess), math.ceil(guess)})]
+    more = next_indices(bands, target, BANDS[0], BANDS[-1], BAND_STEP)
+    if more:
+        return "band", [(range_, band, MIDDLE_CODE) for band in more]
+    band = nearest_band(table, range_, target, MIDDLE_CODE)
+    codes = {code: table[(range_, band, code)] for code in CODES if (range_, band, code) in table}
+    more = next_indices(codes, target, CODES[0], CODES[-1], CODE_STEP)
+    if more:
+        return "near", [(range_, band, code) for code in more]
+    code = nearest_code(table, range_, band, target)
+    return "preset", (range_, band, code, table[(range_, band, code)])
+
+
 def sensitivity_figures(log, target=4.0e9):
     """d ln f / d ln I between neighbouring codes of the runs with a starving current,
     and d ln f / d ln vdd from the runs with a scaled ring supply at the setting nearest
@@ -233,11 +313,25 @@ def main(arguments):
         range_, band = int(rest[1]), int(rest[2])
         code = nearest_code(table, range_, band, float(rest[3]))
         print(code, table[(range_, band, code)])
+    elif command == "preset" and rest:
+        table = {}
+        for path in rest[1:]:
+            for setting, value in read_tuning_log(path).items():
+                if setting in table:
+                    raise MeasurementError(f"{setting} measured twice in the preset's logs")
+                table[setting] = value
+        stage, result = preset_search(table, float(rest[0]))
+        if stage == "preset":
+            print("preset", *result)
+        else:
+            print("stage", stage)
+            for run in result:
+                print("run", *run)
     else:
         raise SystemExit(
             "usage: python3 -m nukilcm.tuning figures LOG | sensitivity LOG | table LOG OUT.json [--made-by TEXT]"
             " | range LOG TARGET | band LOG RANGE TARGET | code LOG RANGE BAND TARGET"
-            " | nearest LOG RANGE BAND TARGET"
+            " | nearest LOG RANGE BAND TARGET | preset TARGET [LOG ...]"
         )
 
 

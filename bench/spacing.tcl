@@ -33,12 +33,13 @@ set max_step 2p
 set window 1.2e-9
 set stop 1.7e-9
 
-# operating point options tried in turn, those of the whole-ilcm decks but uic, with
-# gminsteps=50 first. The plain point of three seeds in eight at tt settled on a false
-# solution with 0.4 to 1.5 GA from the ring supply, and the transient stopped at its
-# first step. A run started with uic at ff still drifted by 0.3 % in period 4 ns later, as
-# the bias filters recover
-set operating_points [concat gminsteps=50 [lsearch -all -inline -not -regexp $operating_point_options {^(uic|gminsteps=50)$}]]
+# operating point options tried in turn, those of the whole-ilcm decks but uic. A run
+# started with uic at ff still drifted by 0.3 % in period 4 ns later, as the bias
+# filters recover. The bias and dac solve in the deck with no hold: held at the point of
+# a deck of their own, three seeds of eight at tt and five at ff settled on false points
+# drawing 0.4 to 1.5 GA, or nan, from the ring supply, and the option that mended one
+# corner failed at the other
+set operating_points [lsearch -all -inline -not -exact $operating_point_options uic]
 
 # decks at once, each one ngspice thread
 set width 2
@@ -418,38 +419,9 @@ proc check_draws {seed devices} {
     return $count
 }
 
-# operating point deck of the bias and dac with the seed's offsets
-proc bias_deck {settings name cells bias idac preset} {
-    lassign $preset range band code
-    set deck "bias point $name at [dict get $settings corner]\n"
-    append deck ".include [dict get $settings header]\n"
-    append deck ".include [dict get $settings netlist]\n"
-    if {$cells ne ""} { append deck ".include $cells\n" }
-    append deck "vring vring 0 {vdd}\n"
-    append deck [range_sources $range]
-    append deck [code_sources $code]
-    append deck "Xbias vring 0 vbn $bias\nXidac vring 0 vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp $idac\n"
-    append deck ".control\nop\nprint all > [file join [dict get $settings dir] ${name}_bias.txt]\necho bench_complete\n.endc\n.end\n"
-    return $deck
-}
-
-# .ic lines under xilcm from that operating point
-proc bias_holds {settings name} {
-    set text ""
-    foreach line [split [read_text [file join [dict get $settings dir] ${name}_bias.txt]] \n] {
-        if {[regexp {^\s*(x(?:bias|idac)\.\S+|vbn|vsn|vsp)\s*=\s*(\S+)} $line -> node value]} {
-            append text ".ic v(xilcm.$node)=$value\n"
-        }
-    }
-    foreach node {vbn vsn vsp} {
-        if {![string match "*v(xilcm.$node)*" $text]} { fail "$name: bias point lacks $node" }
-    }
-    return $text
-}
-
 # the top level free-running at the preset codes, every phase loaded, with the ring held
-# mid-swing and the bias and dac at their own operating point for its start
-proc spacing_deck {settings name cells top preset holds devices} {
+# mid-swing for its start
+proc spacing_deck {settings name cells top preset devices} {
     global max_step stop top_ports
     set vdd [dict get $settings vdd]
     lassign $preset range band code
@@ -468,7 +440,6 @@ proc spacing_deck {settings name cells top preset holds devices} {
     # hold the divider's half low, as in the whole-ilcm decks. With its clock held low
     # neither of its drivers conducts
     append deck ".ic v(xilcm.xdivider.half)=0\n"
-    append deck $holds
     append deck ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)\n"
     append deck ".options method=trap\n"
     append deck ".tran $max_step [format %.6e $stop] 0 $max_step\n"
@@ -546,7 +517,7 @@ proc finish_deck {settings spec attempt channel log_channel} {
     set log [file join $dir $name.log]
     if {[reached_stop $log $stop]} {
         check_log $name.sp $log
-        if {$option ne [lindex $::operating_points 0] || $step ne [lindex $step_ladder 0]} {
+        if {$option ne "" || $step ne [lindex $step_ladder 0]} {
             puts "$name: operating point with options '$option' and $step steps"
         }
     } else {
@@ -571,29 +542,18 @@ foreach key {range band code frequency} {
 }
 set codes [list [dict get $preset range] [dict get $preset band] [dict get $preset code]]
 
-# mismatched copies and their bias points, then the runs of the top level
+# mismatched copies, then the runs of the top level
 set runs [list [list systematic "" spacing_top {}]]
-set bias_decks {}
-write_text [file join $dir systematic_bias.sp] [bias_deck $settings systematic "" bias idac $codes]
-lappend bias_decks systematic_bias.sp
 foreach seed $seeds {
     lassign [mismatch_netlist $settings $seed] path top devices
-    set name mismatch_$seed
     puts "seed${seed}_devices = [check_draws $seed $devices]"
-    set bias [lindex [regexp -inline -line -nocase {^\.subckt (bias_\S+)} [read_text $path]] 1]
-    set idac [lindex [regexp -inline -line -nocase {^\.subckt (idac_\S+)} [read_text $path]] 1]
-    if {$bias eq "" || $idac eq ""} { fail "seed $seed: no mismatched bias or idac in $path" }
-    write_text [file join $dir ${name}_bias.sp] [bias_deck $settings $name $path $bias $idac $codes]
-    lappend bias_decks ${name}_bias.sp
-    lappend runs [list $name $path $top $devices]
+    lappend runs [list mismatch_$seed $path $top $devices]
 }
-run_parallel $dir $bias_decks 1 $width
 
 set specs {}
 foreach run $runs {
     lassign $run name cells top devices
-    set deck [spacing_deck $settings $name $cells $top $codes [bias_holds $settings $name] $devices]
-    lappend specs [list $name $deck $stop]
+    lappend specs [list $name [spacing_deck $settings $name $cells $top $codes $devices] $stop]
 }
 run_decks $settings $specs
 

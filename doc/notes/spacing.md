@@ -25,12 +25,12 @@ A first stage is the devices gated by the input and every device channel-connect
 |---|---|
 | injection | off, the pulse at rest |
 | codes | DC sources at the corner's preset |
-| operating point | the ring held mid-swing, the divider's `half` low, the bias and DAC at their own operating point with the seed's offsets |
+| operating point | the ring held mid-swing and the divider's `half` low, the bias and DAC solved with the rest, with the seed's offsets |
 | transient | 1.7 ns, method trap, largest step 2 ps (125 steps a cycle) |
 | measured cycles | the last 1.2 ns, about 4.8 |
 | decks at once | two, one ngspice thread each |
 
-The operating point is solved with `gminsteps=50`. A deck that stops short is started again with the plain point, then `noopiter`, then `rshunt=1e12`, and with a 1 ps step after a time-step failure past 1 ns. The measurement fails a run whose period moves by more than 0.1 % between the two halves of its window, or with fewer than four rising edges of a phase in it. The window holds four cycles of a seed 20 % slower than 4.0 GHz.
+A deck that stops short is started again with `noopiter`, then `gminsteps=50`, then `rshunt=1e12`, and with a 1 ps step after a time-step failure past 1 ns. No deck of `run5` below needed a second attempt at any corner. The measurement fails a run whose period moves by more than 0.1 % between the two halves of its window, or with fewer than four rising edges of a phase in it. The window holds four cycles of a seed 20 % slower than 4.0 GHz.
 
 ### Mismatch
 
@@ -108,6 +108,7 @@ All runs below are at tt, on the cells of the phase buffers with 32 fins at 84 n
 | `run2` | short circuit, 2 ps, 1.5 ns, 1.0 ns | 0.9967 | 0.0297 | 240.00 to 260.50 |
 | `run3` | short circuit, 2 ps, 1.7 ns, 1.2 ns (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
 | `run4` | as `run3`, with the uncommitted tuning decks of the working tree | 0.9972 | 0.0297 | 240.00 to 260.50 |
+| `run5_tt` | as `run4`, the bias and DAC solved in the deck (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
 
 | seed, ps | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -126,8 +127,19 @@ CPU at tt, user and system, from `/usr/bin/time` on each deck and on the whole b
 | `run2` | 3.6 to 4.7 s | 36 s | 159 s | 198 s (3.3 min) |
 | `run3` | 4.1 to 4.7 s | 40 s | 166 s | 208 s (3.5 min) |
 | `run4` | 4.0 to 4.6 s | 38 s | 17 s | 59 s (0.97 min) |
+| `run5_tt` | 3.7 to 4.4 s | 36 s | 18 s | 56 s (0.92 min) |
 
-Every run shared the machine with the other benches, at a load average of 9 to 13 on eight cores, and the same deck's CPU moved by up to a factor of two with the load. With the committed `preset_codes`, its 25 tuning runs are four fifths of the bench, over its 3 CPU-minute share. `run4` ran in the working tree with shorter tuning decks of `preset_codes` that were not yet committed, which gave the same preset and the same figures at under 1 CPU-minute.
+Every run shared the machine with the other benches, at a load average of 9 to 13 on eight cores, and the same deck's CPU moved by up to a factor of two with the load. With the committed `preset_codes`, its 25 tuning runs are four fifths of the bench, over its 3 CPU-minute share. `run4` and `run5` ran in the working tree with shorter tuning decks of `preset_codes` that were not yet committed, which gave the same preset at tt and the same figures at under 1 CPU-minute. `run1` to `run4` held the bias and DAC at the point of a deck of their own (Failures met), 0.1 s a seed.
+
+The bench as committed, at each corner (signoff sim, `run5_tt`, `run5_ss` and `run5_ff`), with the uncommitted tuning decks:
+
+| corner | preset range, band, code | `err_max_ps` | worst seed | `systematic_ps` | period over the seeds, ps | nine decks | bench |
+|---|---|---|---|---|---|---|---|
+| tt | 3, 4, 30 | 0.9972 | 8 | 0.0297 | 240.0 to 260.5 | 36 s | 0.92 min |
+| ss | 3, 4, 49 | 0.9021 | 7 | 0.0325 | 245.0 to 254.4 | 41 s | 1.28 min |
+| ff | 3, 5, 45 | 1.3318 | 8 | 0.0238 | 234.7 to 264.9 | 44 s | 1.13 min |
+
+The long decks were not run at ss or ff here. The sign-off run of the README read 0.92 ps at ss and 1.34 ps at ff on the same cells.
 
 ### Step and window
 
@@ -212,12 +224,12 @@ The input nmos therefore still set most of the buffers' share. Its departure ove
 
 The pmos alone moved seed 8 by 0.02 ps, as the split foretold. The fifth attempt meets the row at ff with 0.16 ps to spare, its seeds reading 0.78, 0.53, 0.50, 0.65, 0.68, 0.23, 0.83 and 1.34 ps. The range row's margin at ss falls from 8.7 % to 3.9 %. The tt and ss figures of this cell set come from the sign-off run (README).
 
-**Three seeds' operating points were false on the short decks.** Seeds 6, 7 and 8 of `run1` at tt settled, after dynamic gmin stepping, on points with 0.4 to 1.5 GA from the ring supply, and the transient stopped at its first step, with the trouble reported on the prescaler's nodes. Holding the prescaler's nodes or dropping the hold on `half` did not change it, and `noopiter` failed for seeds 6 and 7 too. `rshunt=1e12` solved seeds 7 and 8 but not 6. Fix: the short decks solve with `gminsteps=50` first, which solved all nine decks at tt at the first attempt in `run2` and `run3`.
+**Operating points were false on the short decks.** The decks held every node of the bias and DAC at the point of a deck of their own, as the whole top level's decks do. Seeds 6, 7 and 8 of `run1` at tt settled, after dynamic gmin stepping, on points with 0.4 to 1.5 GA from the ring supply, and the transient stopped at its first step, with the trouble reported on the prescaler's nodes. Holding the prescaler's nodes or dropping the hold on `half` did not change it, and `noopiter` failed for seeds 6 and 7 too. `gminsteps=50` solved them, and `run2` to `run4` took it first, but at ff (a run of `run4`'s bench) it gave nan for seeds 1, 3, 4, 6 and 8, which the plain point solved. Runs by hand of the failing decks at both corners to 20 ps, with the holds as `.nodeset`, on vbn, vsn and vsp only, or left out, and with each option: only the decks without holds solved all eight at the first attempt, and on all nine decks of both corners they found vsn and vsp within 1.4 uV of the bias deck's point. Fix: the bias and DAC solve in the deck with no hold, and the bias decks are gone. A bias that failed to start would leave no edges, which fails the measurement.
 
 ## Planted fault
 
-`tests/faults/phase_order.patch` wires the five output buffers in ring order (ph1 on n1 and so on). The bench reads the phase buffers' wiring from `cells/ilcm.sp`, so the patch reaches the short decks. Applied to a copy of the project, the whole-top-level bench read `err_max_ps` = 106.4 and `systematic_ps` = 99.9 at tt, a departure of 2T/5 (intervals of 3T/5) in the run without mismatch. The short bench on a patched copy (signoff sim at tt, `build/work/spacing/fault`, with the 1.7 ns decks) read `err_max_ps` = 105.12 and `systematic_ps` = 99.97, and the row failed, at 3.31 CPU-minutes. The fault was not run by hand at ss or ff.
+`tests/faults/phase_order.patch` wires the five output buffers in ring order (ph1 on n1 and so on). The bench reads the phase buffers' wiring from `cells/ilcm.sp`, so the patch reaches the short decks. Applied to a copy of the project, the whole-top-level bench read `err_max_ps` = 106.4 and `systematic_ps` = 99.9 at tt, a departure of 2T/5 (intervals of 3T/5) in the run without mismatch. The short bench on a patched copy of the working tree (signoff sim at tt, `fault2`) read `err_max_ps` = 105.12 and `systematic_ps` = 99.97, and the row failed, at 1.29 CPU-minutes. The fault was not run by hand at ss or ff.
 
 ## Not run
 
-No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, the group and sizing splits at tt, and the split of attempt 4 at ff only. The figures come from the schematic, not from the model. The short decks were run at tt only, and not beside the long decks at ss or ff, where `gminsteps=50` as the first operating point is also untried.
+No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, the group and sizing splits at tt, and the split of attempt 4 at ff only. The figures come from the schematic, not from the model. The short decks were run beside the long decks at tt only. At ss and ff they ran once each (`run5_ss`, `run5_ff`) with tuning decks that were not yet committed, and the planted fault ran at tt only.

@@ -107,8 +107,8 @@ All runs below are at tt, on the cells of the phase buffers with 32 fins at 84 n
 | `run1` | short circuit, 1.25 ps, 2.25 ns, 1.5 ns | 0.9975 | 0.0304 | 239.92 to 260.43 |
 | `run2` | short circuit, 2 ps, 1.5 ns, 1.0 ns | 0.9967 | 0.0297 | 240.00 to 260.50 |
 | `run3` | short circuit, 2 ps, 1.7 ns, 1.2 ns (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
-| `run4` | as `run3`, with the uncommitted tuning decks of the working tree | 0.9972 | 0.0297 | 240.00 to 260.50 |
-| `run5_tt` | as `run4`, the bias and DAC solved in the deck (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
+| `run4` | as `run3`, with the tuning decks that step the band inside one transient | 0.9972 | 0.0297 | 240.00 to 260.50 |
+| `run5_tt`, `run6_tt` | as `run4`, the bias and DAC solved in the deck (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
 
 | seed, ps | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -128,10 +128,11 @@ CPU at tt, user and system, from `/usr/bin/time` on each deck and on the whole b
 | `run3` | 4.1 to 4.7 s | 40 s | 166 s | 208 s (3.5 min) |
 | `run4` | 4.0 to 4.6 s | 38 s | 17 s | 59 s (0.97 min) |
 | `run5_tt` | 3.7 to 4.4 s | 36 s | 18 s | 56 s (0.92 min) |
+| `run6_tt` | 3.9 to 4.7 s | 37 s | 22 s | 62 s (1.03 min) |
 
-Every run shared the machine with the other benches, at a load average of 9 to 13 on eight cores, and the same deck's CPU moved by up to a factor of two with the load. With the committed `preset_codes`, its 25 tuning runs are four fifths of the bench, over its 3 CPU-minute share. `run4` and `run5` ran in the working tree with shorter tuning decks of `preset_codes` that were not yet committed, which gave the same preset at tt and the same figures at under 1 CPU-minute. `run1` to `run4` held the bias and DAC at the point of a deck of their own (Failures met), 0.1 s a seed.
+Every run shared the machine with the other benches, at a load average of 9 to 13 on eight cores, and the same deck's CPU moved by up to a factor of two with the load. In `run1` to `run3` the 25 tuning runs of `preset_codes` were four fifths of the bench, over its 3 CPU-minute share. `run4` and `run5` ran with the tuning decks that step the band inside one transient, from the working tree before they were committed, and `run6_tt` with them committed. They gave the same preset at tt and the same figures at about 1 CPU-minute. `run1` to `run4` held the bias and DAC at the point of a deck of their own (Failures met), 0.1 s a seed.
 
-The bench as committed, at each corner (signoff sim, `run5_tt`, `run5_ss` and `run5_ff`), with the uncommitted tuning decks:
+The bench at each corner (signoff sim, `run5_tt`, `run5_ss` and `run5_ff`), with those tuning decks:
 
 | corner | preset range, band, code | `err_max_ps` | worst seed | `systematic_ps` | period over the seeds, ps | nine decks | bench |
 |---|---|---|---|---|---|---|---|
@@ -232,4 +233,4 @@ The pmos alone moved seed 8 by 0.02 ps, as the split foretold. The fifth attempt
 
 ## Not run
 
-No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, the group and sizing splits at tt, and the split of attempt 4 at ff only. The figures come from the schematic, not from the model. The short decks were run beside the long decks at tt only. At ss and ff they ran once each (`run5_ss`, `run5_ff`) with tuning decks that were not yet committed, and the planted fault ran at tt only.
+No per-seed tuning back to 4.0 GHz, no doubled wire loads, no extracted netlist, no supply or temperature beyond the three corners, the group and sizing splits at tt, and the split of attempt 4 at ff only. The figures come from the schematic, not from the model. The short decks were run beside the long decks at tt only. At ss and ff they ran once each (`run5_ss`, `run5_ff`), and the planted fault ran at tt only.

@@ -99,14 +99,14 @@ The rest of the bench is the preset's 25 ring tuning runs, about 130 s. A corner
 
 The long decks held the whole top level for 2.25 ns at a largest step of 1.25 ps and measured the last 1.5 ns. The pulse generator's replica chain, the divider and the detector, about 300 devices that sat idle or toggled without touching the figure, were solved at every time point. The short decks keep the circuit above, 1.7 ns at 2 ps, and measure the last 1.2 ns.
 
-All runs below are at tt, on the cells of the phase buffers with 32 fins at 84 nm, at the preset range 3, band 4, code 30 (3.997 GHz). The long run is the bench at commit 09c33e2 (signoff sim at tt). The short runs are signoff sim at tt on a copy of the project with this bench, the runs named by their folders under `build/work/spacing/`. Each seed draws the same offsets in every run.
+All runs below are at tt, on the cells of the phase buffers with 32 fins at 84 nm, at the preset range 3, band 4, code 30 (3.997 GHz). The long run is the bench at commit 09c33e2 (signoff sim at tt). The short runs are signoff sim at tt with this bench, named by their folders under `build/work/spacing/`. Each seed draws the same offsets in every run.
 
 | run | circuit, step, stop, window | `err_max_ps` | `systematic_ps` | period over the seeds, ps |
 |---|---|---|---|---|
 | long | whole top level, 1.25 ps, 2.25 ns, 1.5 ns | 0.9976 | 0.0304 | 239.92 to 260.43 |
 | `run1` | short circuit, 1.25 ps, 2.25 ns, 1.5 ns | 0.9975 | 0.0304 | 239.92 to 260.43 |
 | `run2` | short circuit, 2 ps, 1.5 ns, 1.0 ns | 0.9967 | 0.0297 | 240.00 to 260.50 |
-| `run3` | short circuit, 2 ps, 1.7 ns, 1.2 ns (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
+| `run3` | short circuit, 2 ps, 1.7 ns, 1.2 ns | 0.9972 | 0.0297 | 240.00 to 260.50 |
 | `run4` | as `run3`, with the tuning decks that step the band inside one transient | 0.9972 | 0.0297 | 240.00 to 260.50 |
 | `run5_tt`, `run6_tt` | as `run4`, the bias and DAC solved in the deck (the bench) | 0.9972 | 0.0297 | 240.00 to 260.50 |
 

@@ -73,7 +73,7 @@ proc cpu_report {dir} {
                     || ![string is double -strict $user] || ![string is double -strict $system]} {
                 fail "unread line in $log: $line"
             }
-            dict set decks $prefix$deck [expr {[dict exists $decks $prefix$deck] ? [dict get $decks $prefix$deck] : 0.0} + $user + $system]
+            dict set decks $prefix$deck [expr {([dict exists $decks $prefix$deck] ? [dict get $decks $prefix$deck] : 0.0) + $user + $system}]
         }
     }
     foreach deck [dict keys $decks] {

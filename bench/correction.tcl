@@ -7,10 +7,13 @@ set correction_step_ladder {2p 1.5p 1p}
 # periods before the steps, after the late step and after the early step, and the step in
 # ring periods. A late step of 0.32 ring periods threw the ring onto the next cycle at tt with
 # the bias and dac in place, since the late correction falls to zero near 85 ps. At a beta
-# near 0.3 a step of 0.25 ring periods needs eight periods to come within 10 ps of rest
-set correction_settle 4
-set correction_late_periods 8
-set correction_early_periods 8
+# near 0.34 a step of 0.25 ring periods comes within 10 ps of rest in seven periods. The
+# model's step response reads the curve within 20 ps of zero, so each side keeps its
+# points down to about 10 ps, and the period before the step adds one more on the start's
+# side
+set correction_settle 2
+set correction_late_periods 7
+set correction_early_periods 7
 set correction_step 0.25
 # smaller steps in turn for a ring that slips past the late side's end. At ff with the
 # bias and dac filters the late step of 0.25 ring periods slipped a cycle three periods on
@@ -47,6 +50,8 @@ proc correction_deck {settings preset bias title points stop vectors data} {
     append deck [ilcm_holds $vdd]
     append deck $bias
     append deck ".save v(ref) v(early) v(late) v(xilcm.n4) v(xilcm.tap4) v(xilcm.sclk_e) v(xilcm.sclk_l)\n"
+    # KLU, a fifth cheaper than the default solver on the whole ilcm
+    append deck ".options klu\n"
     append deck ".options method=trap\n"
     append deck ".tran $::correction_max_step [format %.6e $stop] 0 $::correction_max_step\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
@@ -68,18 +73,23 @@ proc correction_run {dir name deck stop vdd {options ""} {ladder ""}} {
     if {$ladder eq ""} { set ladder $::correction_step_ladder }
     set attempt [list [lindex $options 0] [lindex $ladder 0]]
     set log [file join $dir $name.log]
+    set count 0
     while {$attempt ne ""} {
         lassign $attempt option step
+        incr count
         write_text [file join $dir $name.sp] [operating_point_variant $deck $option $step $vdd]
         catch {exec {*}[ngspice_command [file join $dir $name.sp]] >& $log}
         if {[reached_stop $log $stop]} {
             puts "${name}_step_ps = [string map {p {}} $step]"
+            puts "${name}_attempts = $count"
             return [list $option $step]
         }
-        puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $log"
-        set attempt [next_attempt $log $option $step $ladder $options]
+        set failed [file join $dir ${name}_[string map {= {}} $option]_$step.log]
+        file rename -force $log $failed
+        puts "$name: no transient to the stop time with options '$option' and $step steps, see $failed"
+        set attempt [next_attempt $failed $option $step $ladder $options]
     }
-    fail "$name: every operating point option failed, see $log"
+    fail "$name: every operating point option failed, see the logs of $name in $dir"
 }
 
 # path of the correction JSON of the shared contract, written into the settings' folder
@@ -149,7 +159,7 @@ proc correction_curve {settings preset} {
         }
         set title "ring [format %.1f [expr {$step * 1e12}]] ps late then early at $corner"
         lassign [correction_run $dir correction_steps \
-            [correction_deck $settings $preset $bias $title [reference_pwl $vdd $edges] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] \
+            [correction_deck $settings $preset $bias $title [reference_pwl $vdd $edges 4e-9 50e-12 [step_seconds $::correction_max_step]] $stop "ref n4 tap4 sclk_e sclk_l early late" $data] \
             $stop $vdd $options $ladder] option used
         set options [lrange $options [lsearch -exact $options $option] end]
         set ladder [lrange $ladder [lsearch -exact $ladder $used] end]
@@ -165,17 +175,26 @@ proc correction_curve {settings preset} {
     puts "correction_step_share = $share"
     puts [string trim $measured]
 
-    # n4's rising edge after the reference edge at the pad, at rest before the step, for
-    # the loop bench's runs that start in lock
-    set rises [rising_edges $data n4 $half]
-    set leads {}
-    foreach edge [lrange $edges 1 [expr {$late_from - 1}]] {
+    # n4's rising edge after the reference edge at the pad at zero error, for the loop
+    # bench's runs that start in lock: the curve's rest after the reference node's edge
+    # plus the reference buffer's delay from the pad. The periods before the step hold the
+    # start's settling, so they do not give the rest
+    if {![regexp -line {^rest_after_reference_ps = (\S+)$} $measured -> after] || ![string is double -strict $after]} {
+        fail "the correction curve printed no rest_after_reference_ps"
+    }
+    set rises [rising_edges $data ref $half]
+    set delays {}
+    foreach edge $edges {
         foreach rise $rises {
-            if {$rise > $edge} { lappend leads [expr {$rise - $edge}]; break }
+            if {$rise > $edge - 0.5 * $ring_period} { lappend delays [expr {$rise - $edge}]; break }
         }
     }
-    if {[llength $leads] != $late_from - 1} { fail "no rising edge of n4 after every reference edge before the step in $data" }
-    puts "rest_lead_ps = [format %.3f [expr {[tcl::mathop::+ {*}$leads] / [llength $leads] * 1e12}]]"
+    if {[llength $delays] != [llength $edges]} { fail "no reference buffer edge after every reference edge in $data" }
+    set delay [lindex [lsort -real $delays] [expr {[llength $delays] / 2}]]
+    set lead [expr {fmod($delay + $after * 1e-12, $ring_period)}]
+    if {$lead <= 0} { set lead [expr {$lead + $ring_period}] }
+    puts "reference_delay_ps = [format %.3f [expr {$delay * 1e12}]]"
+    puts "rest_lead_ps = [format %.3f [expr {$lead * 1e12}]]"
     return $output
 }
 

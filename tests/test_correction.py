@@ -90,6 +90,7 @@ def test_curve_of_a_known_record(records, order):
     assert curve["hold_early_pct"] == pytest.approx(100 * 12e-12 / REFERENCE, rel=0.02)
     assert curve["tdz_ps"] == pytest.approx(13.0, abs=0.05)
     assert curve["window_offset_ps"] == pytest.approx(-(REST + TAP_DELAY) * 1e12, abs=0.2)
+    assert curve["rest_after_reference_ps"] == pytest.approx((EARLY_CLOCK + WINDOW / 2 + REST) * 1e12, abs=0.2)
     assert curve["frequency_error_pct"] == pytest.approx(0.05, abs=0.002)
     assert curve["reference_period_s"] == pytest.approx(REFERENCE, rel=1e-6)
     assert curve["ring_period_s"] == pytest.approx(REFERENCE / (RATIO * 1.0005), rel=1e-6)
@@ -98,6 +99,15 @@ def test_curve_of_a_known_record(records, order):
     offsets = np.array(curve["offset_ps"]) * 1e-12
     expected = np.array([known_curve(x) for x in offsets]) * 1e12
     assert np.allclose(curve["correction_ps"], expected, atol=0.3)
+
+
+def test_rest_after_reference_within_one_ring_period():
+    delays = np.array([43e-12, 44e-12, 42e-12])
+    assert correction.rest_after_reference(delays, -15e-12, 250e-12) == pytest.approx(28e-12)
+    assert correction.rest_after_reference(delays, -60e-12, 250e-12) == pytest.approx(233e-12)
+    assert correction.rest_after_reference(delays, 240e-12, 250e-12) == pytest.approx(33e-12)
+    with pytest.raises(MeasurementError):
+        correction.rest_after_reference(np.array([]), 0.0, 250e-12)
 
 
 def test_correction_has_the_sign_of_the_offset(records):

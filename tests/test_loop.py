@@ -68,6 +68,21 @@ def test_step_run_of_a_known_decay(size):
     assert lock["offsets"][6] == pytest.approx(100e-12 - size, abs=1e-12)
 
 
+def test_two_steps_in_one_run():
+    # reference later by 20 ps at edge 3 and back at edge 9, taken back at 0.3 and 0.4
+    offsets = np.full(17, 100e-12)
+    offsets[3:9] = 100e-12 - 20e-12 * 0.7 ** np.arange(6)
+    offsets[9:] = 100e-12 + (offsets[8] + 20e-12 - 100e-12) * 0.6 ** np.arange(8)
+    table, stop = stepped_run(offsets, periods=16)
+    up, _ = loop.step_run_figures(table, 0.7, 16, 250e6, 3, stop, quiet_to=3)
+    down, _ = loop.step_run_figures(table, 0.7, 16, 250e6, 9, stop, quiet_to=3)
+    assert up["beta"] == pytest.approx(0.3, abs=2e-3)
+    assert down["beta"] == pytest.approx(0.4, abs=2e-3)
+    assert up["spur_dbc"] == down["spur_dbc"] < -60
+    with pytest.raises(MeasurementError):
+        loop.step_run_figures(table, 0.7, 16, 250e6, 3, stop, quiet_to=9)
+
+
 def test_step_run_moving_away_is_not_corrected():
     offsets = np.full(14, 100e-12)
     offsets[6:] = 100e-12 - 10e-12 * 1.3 ** np.arange(8)
@@ -123,6 +138,20 @@ def test_resting_codes_fail_when_no_code_is_held():
         loop.resting_codes(frequencies, 4.0e9, flat_curve())
 
 
+@pytest.mark.parametrize("codes", [range(30, 36), range(25, 32)])
+def test_resting_codes_fail_when_the_held_run_reaches_a_measured_end(codes):
+    # codes 29 to 31 are held, and one side's neighbour was not measured
+    frequencies = {code: 4.0e9 * (1 + 0.001 * (code - 30)) for code in codes}
+    with pytest.raises(MeasurementError, match="is needed"):
+        loop.resting_codes(frequencies, 4.0e9, flat_curve())
+
+
+def test_resting_codes_stop_at_the_dac_ends():
+    # codes 0 to 4 are held, and there is no code below 0 to measure
+    frequencies = {code: 4.0e9 * (1 + 0.0004 * (code - 1)) for code in range(0, 8)}
+    assert loop.resting_codes(frequencies, 4.0e9, flat_curve()) == (4, 0, 1)
+
+
 @pytest.mark.parametrize("beta_loop", [0.2, 0.35])
 def test_agreement_of_a_known_decay(beta_loop):
     curve = flat_curve(beta=0.35)
@@ -172,6 +201,26 @@ def test_rest_figures_hold_a_code_that_reads_in_under_three_quarters():
     figures = loop.rest_figures(table, 0.7, 16, 250e6, stop)
     assert figures["detector_reads"] == 7
     assert figures["held"] == 1
+
+
+def test_rest_figures_judge_a_short_window():
+    # late read in the last 2 of 4 periods is held, in 3 of 4 is not
+    for reads, held in ((2, 1), (3, 0)):
+        table, stop = synthetic_run(periods=8)
+        late = np.zeros_like(table["time"])
+        for edge in np.arange(28 - 4 * (reads - 1), 29, 4) * 1e-9:
+            late[(table["time"] > edge + 1e-9) & (table["time"] < edge + 3e-9)] = 0.7
+        table["late"] = late
+        figures = loop.rest_figures(table, 0.7, 16, 250e6, stop, window=4)
+        assert figures["detector_reads"] == reads
+        assert figures["held"] == held
+        assert figures["locked"] == 1
+
+
+def test_rest_figures_of_a_run_shorter_than_its_window_fail():
+    table, stop = synthetic_run(periods=4)
+    with pytest.raises(MeasurementError):
+        loop.rest_figures(table, 0.7, 16, 250e6, stop, window=4)
 
 
 def test_worst_spur_takes_the_held_codes_in_either_order():

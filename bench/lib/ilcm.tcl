@@ -18,14 +18,48 @@ Cload4 ph4 0 8f
 }
 
 # reference at the pad, rail to rail, each edge 50 ps long and centred on its time, high
-# for half of the 4 ns period
-proc reference_pwl {vdd edges {period 4e-9} {edge_time 50e-12}} {
-    set points "0 0"
+# for half of the period. Every corner lies on a multiple of grid, the deck's largest
+# step. After a corner ngspice's time points fall an odd number of picoseconds later, so a
+# corner an odd number of picoseconds after the one before (a half period moved by 2 ps)
+# falls on a time point to within rounding, where the resting decks with a moved period
+# stopped with timestep too small. An edge keeps its place off the grid by taking the
+# ramp's own values at the grid points inside it, so only its two ends are cut, by up to
+# one grid step
+proc reference_pwl {vdd edges {period 4e-9} {edge_time 50e-12} {grid 2e-12}} {
+    set points [list 0 0]
     foreach edge $edges {
         set rise [expr {$edge - $edge_time / 2}]
-        set fall [expr {$rise + $period / 2}]
-        append points " [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge_time}]] $vdd"
-        append points " [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge_time}]] 0"
+        foreach {start low high} [list $rise 0 $vdd [expr {$rise + $period / 2}] $vdd 0] {
+            lappend points {*}[grid_ramp $start $edge_time $low $high $grid]
+        }
+    }
+    for {set k 2} {$k < [llength $points]} {incr k 2} {
+        if {[lindex $points $k] <= [lindex $points [expr {$k - 2}]]} {
+            fail "reference corners out of order at [lindex $points $k] s"
+        }
+    }
+    return [join $points]
+}
+
+# seconds of a time step written as ngspice writes it, 2p or 1.5p
+proc step_seconds {step} {
+    if {![regexp {^([0-9.]+)p$} $step -> value] || ![string is double -strict $value]} {
+        fail "time step $step is not in picoseconds"
+    }
+    return [expr {$value * 1e-12}]
+}
+
+# corners of a ramp from low at start to high after length, on multiples of grid
+proc grid_ramp {start length low high grid} {
+    set first [expr {round(floor($start / $grid + 1e-6))}]
+    set last [expr {round(ceil(($start + $length) / $grid - 1e-6))}]
+    set points {}
+    foreach index [list $first [expr {$first + 1}] [expr {$last - 1}] $last] {
+        set time [expr {$index * $grid}]
+        set share [expr {min(1.0, max(0.0, ($time - $start) / $length))}]
+        set point [list [format %.6e $time] [format %.6g [expr {$low + $share * ($high - $low)}]]]
+        if {[llength $points] && [lindex $points end-1] eq [lindex $point 0]} { continue }
+        lappend points {*}$point
     }
     return $points
 }

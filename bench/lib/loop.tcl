@@ -3,9 +3,10 @@
 
 # The two-run form of the architecture (Budgets): the settling from the preset and through
 # the steps is the model's, on the ring's tuning and correction curve fitted at this
-# corner, and the transistor runs start in lock. Two step runs from the held code nearest
-# the target, with the tracking filter in co-simulation, each give one sign's phase-step
-# response, and the highest and lowest held codes rest for 20 periods each.
+# corner, and the transistor runs start in lock. One step run from the held code nearest
+# the target, with the tracking filter in co-simulation, moves the reference later and
+# then back, and gives each sign's phase-step response, and the highest and lowest held
+# codes rest with the codes held.
 set loop_target 4.0e9
 set loop_ratio 16
 set reference_period 4e-9
@@ -13,23 +14,33 @@ set reference_period 4e-9
 # clock edges take a few ps, and with 2 ps steps some runs stopped with timestep too small
 # at the late clock's edge
 set loop_step_ladder {2p 1.5p 1p}
+# codes either side of the preset in the tuning runs, enough for every code that rests
+# inside the window at an LSB of 0.10 % and a window 15 ps off centre
+set near_codes 3
 
 # first reference edge after the divider leaves reset at 3 ns
 set start_after 3.5e-9
-# step runs: ten reference periods, the reference moving by the step at the fourth edge
-# and staying, and the response read over the six periods after it
-set step_runs [list [list up 20e-12] [list down -20e-12]]
-set step_edge 4
-set step_periods 10
-set rest_periods 20
+# step run: the reference moves 20 ps later at edge 3 and back at edge 9, and each step's
+# response is read over the six periods after it. The periods before the first step give
+# the run's spur and power
+set steps [list [list up 3 20e-12] [list down 9 -20e-12]]
+set step_periods 15
+# resting runs, judged on their last periods. A run started in lock sits within a few
+# picoseconds of its rest, which a beta near 0.33 takes to a tenth in five periods
+set rest_periods 8
+set rest_window 4
 
-# reference edge times from the first, moved by size from edge step on
-proc loop_edges {first periods {step ""} {size 0.0}} {
+# reference edge times from the first, each moved by the sizes of the moves {edge size}
+# at or before it
+proc loop_edges {first periods {moves ""}} {
     global reference_period
     set edges {}
     for {set k 0} {$k <= $periods} {incr k} {
         set edge [expr {$first + $k * $reference_period}]
-        if {$step ne "" && $k >= $step} { set edge [expr {$edge + $size}] }
+        foreach move $moves {
+            lassign $move at size
+            if {$k >= $at} { set edge [expr {$edge + $size}] }
+        }
         lappend edges $edge
     }
     return $edges
@@ -62,7 +73,8 @@ proc loop_deck {settings name edges preset tracking} {
 vftlreset ftl_rst_n 0 pwl(0 0 0.3n 0 0.32n {vdd})
 vftlenable ftl_enable 0 {vdd}
 }
-        set release [expr {[lindex $edges 0] + 1e-9}]
+        # on the reference's grid, as its corners are (reference_pwl)
+        set release [expr {round(([lindex $edges 0] + 1e-9) / 2e-12) * 2e-12}]
         append deck "vftlload ftl_load 0 pwl(0 {vdd} [format %.6e $release] {vdd} [format %.6e [expr {$release + 20e-12}]] 0)\n"
         append deck [code_sources $code vpreset preset]
         append deck "
@@ -83,7 +95,8 @@ Abridgeout \[dc5 dc4 dc3 dc2 dc1 dc0 dup ddown\] \[d5 d4 d3 d2 d1 d0 up down\] b
     append deck "* bias and dac at their own operating point\n"
     append deck [ilcm_holds $vdd]
     append deck [bias_point $settings $code xilcm. $range]
-    append deck ".options method=trap
+    append deck ".options klu
+.options method=trap
 .tran 2p [format %.6e $stop] 0 2p
 .control
 run
@@ -97,24 +110,31 @@ echo bench_complete
     return [list $deck $stop]
 }
 
-# decks side by side, each started again with the next operating point option or smaller
-# step as soon as it stops short
+# decks two at a time, the next waiting deck started as one ends, and a deck that stops
+# short started again at once with the next operating point option or smaller step
 proc run_loop_decks {settings specs} {
-    global loop_step_ladder loop_running
+    global loop_step_ladder loop_running loop_waiting loop_attempts
     set loop_running 0
+    set loop_attempts {}
+    set loop_waiting {}
     foreach spec $specs {
-        start_loop_deck $settings $spec [list [lindex $::operating_point_options 0] [lindex $loop_step_ladder 0]]
+        lappend loop_waiting [list $spec [list [lindex $::operating_point_options 0] [lindex $loop_step_ladder 0]]]
     }
-    while {$loop_running > 0} {
+    while {$loop_running > 0 || [llength $loop_waiting]} {
+        while {$loop_running < 2 && [llength $loop_waiting]} {
+            set loop_waiting [lassign $loop_waiting item]
+            start_loop_deck $settings {*}$item
+        }
         vwait loop_running
     }
 }
 
 proc start_loop_deck {settings spec attempt} {
-    global loop_running
+    global loop_running loop_attempts
     set dir [dict get $settings dir]
     lassign $spec name text stop
     lassign $attempt option step
+    dict incr loop_attempts $name
     write_text [file join $dir $name.sp] [operating_point_variant $text $option $step [dict get $settings vdd]]
     set log [open [file join $dir $name.log] w]
     set channel [open "|[ngspice_command [file join $dir $name.sp]] 2>@1" r]
@@ -124,7 +144,7 @@ proc start_loop_deck {settings spec attempt} {
 }
 
 proc finish_loop_deck {settings spec attempt channel log_channel} {
-    global loop_step_ladder loop_running
+    global loop_step_ladder loop_running loop_waiting loop_attempts
     puts -nonewline $log_channel [read $channel]
     if {![eof $channel]} { return }
     fconfigure $channel -blocking 1
@@ -137,14 +157,15 @@ proc finish_loop_deck {settings spec attempt channel log_channel} {
     if {[reached_stop $log $stop]} {
         check_log $name.sp $log
         puts "${name}_step_ps = [string map {p {}} $step]"
+        puts "${name}_attempts = [dict get $loop_attempts $name]"
         if {$option ne ""} { puts "$name: operating point with options '$option'" }
     } else {
         set failed [file join $dir ${name}_[string map {= {}} $option]_$step.log]
         file rename -force $log $failed
-        puts stderr "$name: no transient to the stop time with options '$option' and $step steps, see $failed"
+        puts "$name: no transient to the stop time with options '$option' and $step steps, see $failed"
         set next [next_attempt $failed $option $step $loop_step_ladder $::operating_point_options]
         if {$next eq ""} { fail "$name: every operating point option and step failed" }
-        start_loop_deck $settings $spec $next
+        set loop_waiting [linsert $loop_waiting 0 [list $spec $next]]
     }
     incr loop_running -1
 }
@@ -165,7 +186,7 @@ proc lock_start {settings correction lead frequencies preset code} {
 }
 
 proc loop_bench {settings figures} {
-    global loop_target loop_ratio rest_periods step_runs step_edge step_periods
+    global loop_target loop_ratio rest_periods rest_window steps step_periods near_codes
     set dir [dict get $settings dir]
     set vdd [dict get $settings vdd]
     foreach key {range band code correction_job} {
@@ -175,10 +196,11 @@ proc loop_bench {settings figures} {
     set band [dict get $figures band]
     set code [dict get $figures code]
 
-    # codes around the preset while the correction curve runs, and the highest and lowest
-    # that tracking holds there
+    # codes around the preset once the correction curve's deck has ended, as the tuning
+    # runs take two processes, and the highest and lowest that tracking holds there
+    set correction [finish_correction [dict get $figures correction_job]]
     set runs {}
-    for {set near [expr {max(0, $code - 5)}]} {$near <= min(63, $code + 5)} {incr near} {
+    for {set near [expr {max(0, $code - $near_codes)}]} {$near <= min(63, $code + $near_codes)} {incr near} {
         lappend runs [list $range $band $near]
     }
     set near_log [tune_ring $settings loop_near $runs]
@@ -186,7 +208,6 @@ proc loop_bench {settings figures} {
     foreach line [split [read_text $near_log] \n] {
         if {[regexp "^tune $range $band (\\d+) (\\S+)" $line -> near frequency]} { dict set frequencies $near $frequency }
     }
-    set correction [finish_correction [dict get $figures correction_job]]
     if {![regexp -line {^rest_lead_ps = (\S+)$} [read_text [file join [file dirname $correction] command.log]] -> lead]} {
         fail "the correction bench printed no rest_lead_ps"
     }
@@ -201,17 +222,21 @@ proc loop_bench {settings figures} {
     set high [dict get $resting rest_high]
     set low [dict get $resting rest_low]
 
-    # step runs from the held code nearest the target, with tracking, and the resting
+    # the step run from the held code nearest the target, with tracking, and the resting
     # codes held, every deck side by side
     set specs {}
     set first [lock_start $settings $correction $lead $frequencies $code $nearest]
+    set moves {}
+    foreach step $steps {
+        lassign $step name at size
+        lappend moves [list $at $size]
+    }
+    lassign [loop_deck $settings step [loop_edges $first $step_periods $moves] [list $range $band $nearest] 1] text stop
+    lappend specs [list step $text $stop]
     set step_arguments {}
-    foreach run $step_runs {
-        lassign $run name size
-        lassign [loop_deck $settings step_$name [loop_edges $first $step_periods $step_edge $size] \
-            [list $range $band $nearest] 1] text stop
-        lappend specs [list step_$name $text $stop]
-        lappend step_arguments --step $name:$dir/step_$name.txt:$step_edge:$size:$stop
+    foreach step $steps {
+        lassign $step name at size
+        lappend step_arguments --step $name:$dir/step.txt:$at:$size:$stop
     }
     set rest_arguments {}
     foreach {name rest} [list high $high low $low] {
@@ -224,7 +249,7 @@ proc loop_bench {settings figures} {
     run_loop_decks $settings $specs
 
     puts [python_measure nukilcm.loop run --vdd $vdd --ratio $loop_ratio \
-        {*}$step_arguments {*}$rest_arguments --offsets $dir/offsets.txt --correction $correction \
+        {*}$step_arguments {*}$rest_arguments --rest-window $rest_window --offsets $dir/offsets.txt --correction $correction \
         --error [dict get $resting rest_nearest_error_pct] --near $near_log --range $range --band $band --preset $code \
         --target $loop_target]
 }

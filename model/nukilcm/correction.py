@@ -52,9 +52,10 @@ def period_phases(table, vdd, ratio, free_from=1e-9, quiet=0.5e-9):
     carried forward to the window centre at the free-running period, so that this
     period's pulse has not touched them. It is unwrapped on the count of ring edges,
     N a period, so that a slipped cycle shows as a phase a whole ring period away.
-    Returns rows (centre, phase, tap phase, half window, early, late), the
-    free-running period and the reference edges. early and late are the detector's
-    outputs 1 ns after the window, 0 or 1, or nan when the record lacks them.
+    Returns rows (centre, phase, tap phase, half window, early, late, window
+    delay), the free-running period and the reference edges. early and late are
+    the detector's outputs 1 ns after the window, 0 or 1, or nan when the record
+    lacks them, and the window delay is the centre's time after the reference edge.
     """
     half = vdd / 2
     time = table["time"]
@@ -87,13 +88,13 @@ def period_phases(table, vdd, ratio, free_from=1e-9, quiet=0.5e-9):
         # index of the ring edge that the phase stands for
         cycle = int(inside[-1] + counts[-1])
         bits = [detector_output(table, name, centre + 1e-9, vdd) for name in ("early", "late")]
-        rows.append((centre, phase, nearest_tap - centre, (second - first) / 2, cycle, *bits))
+        rows.append((centre, phase, nearest_tap - centre, (second - first) / 2, cycle, *bits, centre - edge))
     if len(rows) < 3:
         raise MeasurementError(f"only {len(rows)} whole reference periods")
     unwrapped = []
-    for index, (centre, phase, tap_phase, half_window, cycle, early_bit, late_bit) in enumerate(rows):
+    for index, (centre, phase, tap_phase, half_window, cycle, early_bit, late_bit, delay) in enumerate(rows):
         slip = ratio * index - (cycle - rows[0][4])
-        unwrapped.append((centre, phase + slip * period, tap_phase, half_window, early_bit, late_bit))
+        unwrapped.append((centre, phase + slip * period, tap_phase, half_window, early_bit, late_bit, delay))
     return unwrapped, period, reference
 
 
@@ -149,12 +150,12 @@ def record_points(table, vdd, ratio, free_from=1e-9, skip=1, quiet=0.5e-9):
     rows = rows[skip:]
     start = rows[0][1]
     points = []
-    for (centre, phase, tap_phase, half_window, early_bit, late_bit), following in zip(rows[:-1], rows[1:]):
+    for (centre, phase, tap_phase, half_window, early_bit, late_bit, delay), following in zip(rows[:-1], rows[1:]):
         if abs(phase - start) > period * 0.75:
             raise MeasurementError(f"the ring phase left the record's start by {(phase - start) * 1e12:+.1f} ps at {centre:.4e} s: a cycle slipped")
         drift = (following[0] - centre) - ratio * period
         correction = phase - following[1] - drift
-        points.append((phase, correction, tap_phase, half_window, early_bit, late_bit))
+        points.append((phase, correction, tap_phase, half_window, early_bit, late_bit, delay))
     return np.array(points), period, float(np.median(np.diff(reference)))
 
 
@@ -249,6 +250,17 @@ def tap_delay(offset, tap_phase, phase, span=10e-12):
     return float(np.median(tap_phase[near] - phase[near]))
 
 
+def rest_after_reference(window_delay, zero, period):
+    """Time from the reference edge to the ring's rising edge at zero error, the
+    first such edge after the reference edge: the window's median delay after the
+    reference edge plus the zero-error phase against the window, within one ring
+    period."""
+    if not len(window_delay):
+        raise MeasurementError("no window delays")
+    rest = float(np.median(window_delay)) + zero
+    return rest - period * np.floor(rest / period)
+
+
 def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, skip=1, made_by=""):
     """Correction curve of the shared contract from records of phase steps of
     both signs at the same codes."""
@@ -266,7 +278,7 @@ def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, s
     if max(periods) - min(periods) > 1e-4 * period:
         raise MeasurementError("the records disagree on the free-running ring period")
     reference = float(np.median(references))
-    phase, correction, tap_phase, half_window, early_bit, late_bit = points.T
+    phase, correction, tap_phase, half_window, early_bit, late_bit, window_delay = points.T
     zero = zero_error_point(phase, correction, rest)
     offset = phase - zero
     order = np.argsort(offset)
@@ -299,6 +311,7 @@ def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, s
         "hold_early_pct": -100 * float(correction[peak_early]) / reference,
         "tdz_ps": float(np.median(half_window)) * 1e12,
         "window_offset_ps": -(zero + delay) * 1e12,
+        "rest_after_reference_ps": rest_after_reference(window_delay, zero, period) * 1e12,
         "frequency_error_pct": 100 * (reference / (ratio * period) - 1),
         "peak_late_offset_ps": float(offset[peak_late]) * 1e12,
         "peak_early_offset_ps": float(offset[peak_early]) * 1e12,
@@ -349,7 +362,7 @@ def main(arguments):
         json.dump(curve, stream, indent=1)
         stream.write("\n")
     for name in ("beta_late", "beta_early", "hold_late_pct", "hold_early_pct", "tdz_ps", "window_offset_ps",
-                 "frequency_error_pct", "peak_late_offset_ps", "peak_early_offset_ps"):
+                 "rest_after_reference_ps", "frequency_error_pct", "peak_late_offset_ps", "peak_early_offset_ps"):
         print(f"{name} = {curve[name]:.6g}")
     for name in ("detector_late_edge_ps", "detector_early_edge_ps", "detector_tdz_ps", "detector_offset_ps",
                  "detector_overlap_ps", "detector_both"):

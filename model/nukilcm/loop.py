@@ -60,18 +60,23 @@ def run_lock(table, vdd, ratio, stop, window=10):
     return reference_edges, lock_figures(reference_edges, clock_edges, ratio, window=window)
 
 
-def step_run_figures(table, vdd, ratio, reference_frequency, step_period, stop, quiet_from=1):
+def step_run_figures(table, vdd, ratio, reference_frequency, step_period, stop, quiet_from=1, quiet_to=None):
     """Figures of a run started in lock whose reference moves at step_period and
     stays: every period must hold ratio clock cycles, and the step must be taken
     back at a share beta between 0 and 1 a period (a correction of the right sign).
-    Spur and power come from the periods from quiet_from up to the step."""
-    reference_edges, lock = run_lock(table, vdd, ratio, stop, window=step_period - quiet_from)
+    Spur and power come from the periods from quiet_from up to quiet_to, the run's
+    first step, which is this step unless given."""
+    if quiet_to is None:
+        quiet_to = step_period
+    if not quiet_from < quiet_to <= step_period:
+        raise MeasurementError(f"no quiet periods from {quiet_from} to {quiet_to} before the step at {step_period}")
+    reference_edges, lock = run_lock(table, vdd, ratio, stop, window=quiet_to - quiet_from)
     if len(lock["offsets"]) < step_period + 6:
         raise MeasurementError(f"only {len(lock['offsets'])} reference periods, {step_period + 6} needed")
     beta = step_response(lock["offsets"], step_period)
     # a whole number of reference periods, which the step does not move
     start = reference_edges[quiet_from]
-    end = start + (step_period - quiet_from) / reference_frequency
+    end = start + (quiet_to - quiet_from) / reference_frequency
     cycles = int(bool(np.all(lock["counts"] == ratio)))
     return {
         "cycles": cycles,
@@ -113,6 +118,10 @@ def resting_codes(frequencies, target, curve):
         high += 1
     while low - 1 in held:
         low -= 1
+    # a run of held codes that ends at the last code measured may go on beyond it
+    for end, beyond in ((high, high + 1), (low, low - 1)):
+        if 0 <= beyond <= 63 and beyond not in frequencies:
+            raise MeasurementError(f"held code {end} is the last measured on its side, so code {beyond} is needed")
     return high, low, nearest
 
 
@@ -237,8 +246,10 @@ def main(arguments=None):
     run.add_argument("--ratio", type=int, default=16)
     run.add_argument("--reference", type=float, default=250e6)
     run.add_argument("--step", action="append", default=[], required=True,
-                     help="NAME:PATH:PERIOD:SIZE:STOP of a step run, size in s, positive for a later reference")
+                     help="NAME:PATH:PERIOD:SIZE:STOP of a step, size in s, positive for a later reference; "
+                          "steps of one run name the same path")
     run.add_argument("--rest", action="append", default=[], help="NAME:PATH:STOP of a resting-code run")
+    run.add_argument("--rest-window", type=int, default=10, help="reference periods at the end of a resting-code run that it is judged on")
     run.add_argument("--offsets", help="file for the phase offset of each period of each step run")
     run.add_argument("--correction", required=True)
     run.add_argument("--error", type=float, required=True, help="step runs' code's frequency error, percent")
@@ -272,10 +283,14 @@ def main(arguments=None):
     figures = {}
     runs = []
     offsets = []
-    for item in options.step:
-        name, path, (period, size, stop) = parse_run(item, 5, "step run")
+    steps = [parse_run(item, 5, "step run") for item in options.step]
+    # steps of one run share its quiet periods before the first of them
+    first_step = {}
+    for name, path, (period, size, stop) in steps:
+        first_step[path] = min(first_step.get(path, int(period)), int(period))
+    for name, path, (period, size, stop) in steps:
         step, lock = step_run_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference,
-                                      int(period), stop)
+                                      int(period), stop, quiet_to=first_step[path])
         for key, value in step.items():
             figures[f"step_{name}_{key}"] = value
         figures.update(agreement(lock["offsets"], [(name, int(period), size)], curve, options.error / 100,
@@ -286,7 +301,8 @@ def main(arguments=None):
     rests = []
     for item in options.rest:
         name, path, (stop,) = parse_run(item, 3, "resting run")
-        rest = rest_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference, stop)
+        rest = rest_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference, stop,
+                            window=options.rest_window)
         for key, value in rest.items():
             figures[f"rest_{name}_{key}"] = value
         rests.append(rest)

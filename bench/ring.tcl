@@ -7,7 +7,8 @@ set target 4.0e9
 # range 1, band 3, code 32 at tt in the frequency plan
 set plan 3.29e9
 
-# every range and band at codes 0, 32 and 63
+# every range and band at codes 0, 32 and 63, one transient a range and code, with the
+# first band measured on as few periods as the stepped ones
 set runs {}
 foreach range {0 1 2 3} {
     foreach band {0 1 2 3 4 5 6 7} {
@@ -16,7 +17,7 @@ foreach range {0 1 2 3} {
         }
     }
 }
-set log [tune_ring $settings ring $runs]
+set log [tune_ring $settings ring $runs $stepped_periods]
 set figures [python_measure nukilcm.tuning figures $log]
 puts $figures
 

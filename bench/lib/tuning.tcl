@@ -61,7 +61,8 @@ set search_periods 2
 # steps would move the preset codes against the model and loop benches' runs
 set tune_step 3p
 
-# supplies, and the range, band and code lines, which the tuning decks set with alter
+# supplies, and the range, band and code lines, which the tuning decks set with alter.
+# An altered value outlives a reset, so each transient sets every line
 proc setting_sources {} {
     set text ".param supply=1\n"
     append text "vdd vdd 0 {vdd}\nvring vring 0 {vdd * supply}\n"
@@ -107,11 +108,14 @@ proc tune_attempts {settings range code bands periods} {
     set vdd [dict get $settings vdd]
     set half [expr {$vdd / 2.0}]
     set stop [expr {6.0 * [llength $bands] + 4.0}]
+    # defaults in the const plot, which destroy all leaves current, for any value that
+    # the attempt's own plot never gets
     set text "destroy all\nlet good = 1\nlet running = 0\n"
     for {set index 0} {$index < [llength $bands]} {incr index} {
         append text "let f_$index = -1\nlet current_$index = -1\nlet drawn_$index = 0\n"
     }
     append text [setting_alters $vdd [lindex $bands 0] $range $code]
+    # give the save list again, since delete all clears it with the stops
     append text "delete all\nsave v(ph0) @n.xidac.nvsndiode\[ids\] i(vring)\nstop when time > 0.4n\ntran $tune_step ${stop}n 0 $tune_step\nlet running = length(time) > 1\nlet period = 0.5n\n"
     set index 0
     foreach band $bands {

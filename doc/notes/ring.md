@@ -21,7 +21,7 @@ Each band capacitor is the gate of a PMOS on the node. With its channel at vdd i
 
 ## Tuning bench
 
-`bench/ring.tcl` runs as the `ring` bench of `signoff/ilcm.toml`. Its deck holds the bias, the DAC, the ring, the real injector's copy on n0 (pulse low), five output buffers with 8 fF and the two tap buffers, with every route of the top level. It measures the frequency from the second to the eighth rising edge of ph0 in a 4.5 ns transient at 3 ps steps, at every range, band and code 0, 32 and 63 (96 runs), and then at the measured setting nearest 4.0 GHz with the ring supply 1 % either way. The runs are split over two ngspice processes. A corner took 5.3 minutes of wall time on a shared machine, about 11 CPU-minutes, twice the 5 CPU-minutes planned.
+`bench/ring.tcl` runs as the `ring` bench of `signoff/ilcm.toml`. Its deck holds the bias, the DAC, the ring, the real injector's copy on n0 (pulse low), five output buffers with 8 fF and the two tap buffers, with every route of the top level. It measures every range, band and code 0, 32 and 63 (96 settings) in twelve transients, one for each range and code, whose band lines step from band 0 to band 7 (see Tuning runs). It then runs the measured setting nearest 4.0 GHz with the ring supply at its value and 1 % either way, three single runs measured over six periods. The transients are split over two ngspice processes. Its cost is under Cost.
 
 | figure | meaning |
 |---|---|
@@ -36,7 +36,17 @@ Each band capacitor is the gate of a PMOS on the node. With its channel at vdd i
 | `current_sensitivity_min`, `_max` | d ln f / d ln I between codes 0 and 32 and between 32 and 63 of every range and band, with I the vsn diode's mean current in the run |
 | `supply_sensitivity` | d ln f / d ln vdd at the setting nearest 4.0 GHz, the ring supply (ring, bias and DAC) moved 1 % either way |
 
-The bench writes `tuning.json` in its run folder, the tuning table of the shared format (`python3 -m nukilcm.tuning table LOG OUT.json`). `preset_codes settings target` in `bench/lib/common.tcl` returns the range, band and code nearest a target from about 25 runs of the corner's own ring, for the loop, model and injection benches.
+The bench writes `tuning.json` in its run folder, the tuning table of the shared format (`python3 -m nukilcm.tuning table LOG OUT.json`).
+
+## Tuning runs
+
+`tune_ring` in `bench/lib/tuning.tcl` measures a list of settings for this bench, the preset and the model and loop benches. Settings of one range, code and supply share one transient started from its own operating point, with the ring preset mid-swing, 3 ps steps and the KLU solver. The first setting is measured from the second to the eighth rising edge of ph0, as every single run was before. At each later setting the band lines step at the stop after the last measured edge, and the frequency is taken over the two periods that follow the first rising edge after the step. The transient stops at checks placed from the period that it measures, so it runs only as long as its edges need. The starving current and the ring supply's power are averaged over the measured periods. A caller may measure the first setting on fewer periods, as this bench and the preset's range and band searches do (two).
+
+A band step settles within the period that it falls in, since the band lines only switch the capacitors' channels. A code or range step moves the starving bias for several nanoseconds, so codes and ranges are never stepped inside a transient. The log lines (`tune`, `starve`, `power`, `supply`) and the interface are those of the single runs.
+
+## Preset
+
+`preset_codes settings target` returns the range, band and code nearest a target, for the dj, spacing, model and loop benches. It keeps the rules of the 25-run preset: the range whose coverage has its geometric middle nearest the target, the band nearest at code 32, and the code nearest of those measured. Each choice comes from a search (`python3 -m nukilcm.tuning preset TARGET LOG ...`) that starts at range 1, band 0 code 0 and band 7 code 63, and measures the one or two settings nearest a guess until adjacent measured settings lie either side of the target, or an end setting lies beyond it. The frequency rises with the range, the band and the code, so the bracketed choice is the one that measuring every setting would give. The guesses interpolate log frequency between the measured settings nearest the target, or step by the plan's ratios (1.15 a range, 6 % a band, 0.13 % a code). The code search measures its runs over six periods, as the 25-run preset did. The runs are gathered in `preset_range.log`, `preset_band.log` and `preset_near.log`, which the model bench's tuning table reuses.
 
 ## Results
 
@@ -64,6 +74,41 @@ Schematic transistors, `ring` bench through `signoff sim`, wire loads at 1. The 
 The spread is taken against 3.29 GHz, the plan's value at tt. At fixed codes ss runs 3 % fast and ff 10 % slow, because the gate capacitance of the devices and of the band bank is largest at ff and -40 C, while the bias current moves by only a few percent. The bias and DAC draw 0.144 mW at range 1 and code 32 (bias bench at tt), so the ring itself takes about 0.48 mW at 4.0 GHz and tt, against the first landing's 0.3 mW.
 
 The sensitivity to the supply is small at tt because two effects cancel: at fixed current the starved stage slows with a rising supply (its swing grows), while the 84 nm feed devices of the DAC raise the starving current with it. At ss the inverter-limited share of the delay adds a positive term, and at ff the ring is closest to fully starved and the negative term wins.
+
+## Cost
+
+The `ring` bench at tt through `signoff sim`, wire loads at 1, on a machine shared with other benches. The 99-run bench is the one before the tuning runs shared transients (commit 09c33e2, run folder `/tmp/base/ring/spec/ring/tt`, CPU from `/usr/bin/time` of the whole bench). The stepped bench is the present one (run folder `build/work/tuning/ring3/spec/ring/tt`, CPU from `bench_cpu_min`).
+
+| figure | 99 single runs | stepped | row | a tenth of the row's margin |
+|---|---|---|---|---|
+| `fmin_ghz` | 2.14201 | 2.14233 | 3.5 or less | 0.136 |
+| `fmax_ghz` | 4.89705 | 4.89706 | 4.5 or more | 0.040 |
+| `overlap_min_mhz` | 98.68 | 99.08 | 1 or more | 9.8 |
+| `overlap_min_lsb` | 27.96 | 28.05 | | |
+| `lsb_min_pct`, `lsb_max_pct` | 0.13779, 0.16651 | 0.13802, 0.16645 | | |
+| `band_step_max_lsb` | 37.09 | 36.99 | | |
+| `coverage_min` | 1.5800 | 1.5798 | | |
+| `band3_code32_ghz`, `spread_pct` | 3.0323, -7.83 | 3.0317, -7.85 | | |
+| `range_step_min`, `range_step_max` | 1.0925, 1.1520 | 1.0926, 1.1521 | | |
+| `current_sensitivity_min`, `_max` | 0.683, 0.837 | 0.687, 0.835 | | |
+| `supply_sensitivity` | 0.0596 | 0.0628 | | |
+| setting for 4.0 GHz, ring supply power | 3, 4, 31, 2.083 mW | 3, 4, 31, 2.083 mW | | |
+| CPU-minutes | 10.7 | 2.76 | | |
+
+Over the 96 settings the stepped frequencies lie within -0.050 % and +0.015 % of the single runs'. The stepped settings read up to 0.05 % lower, as the single runs' edges fall in the first two nanoseconds after the operating point, while the ring still drifts. The supply sensitivity moved by 0.003, the size of the stop checks' effect on a run (below). The same bench took 2.47 CPU-minutes at ss and 3.51 at ff (run folders `build/work/tuning/ring_ss2` and `ring_ff2`), and met the three rows there (fmin 2.325 and 1.846 GHz, fmax 4.675 and 4.615 GHz, overlap 99.5 and 71.9 MHz). ff costs most, as its ring runs slowest at fixed codes (band 3, code 32 at 2.69 GHz) and one transient there needs its third operating point option.
+
+The preset at tt chose range 3, band 4, code 30 from 25 single runs in the model bench's run of commit 09c33e2 (`/tmp/base/model/spec/model/tt`), and the same from ten runs in the search (`preset_codes` alone in the ring bench's environment, `/tmp/tuning_exp/pc_tt`). The decks of the 25-run preset took 188 s of deck time there, about 160 CPU-seconds at the ring bench's ratio of CPU to deck time in the same set of runs. The search took 21 CPU-seconds at tt, 25 at ss and 27 at ff. At ss it chose 3, 4, 49 and at ff 3, 5, 45, the range and band that the 25-run rules give on the ring bench's full tables at those corners, with the bracketing codes inside the seven that the 25-run preset would have measured. With the model bench's tuning table after it (`tuning_table` of commit ed08f01 in the same environment, `/tmp/tuning_exp/pt_tt`), preset and table took 1.72 CPU-minutes at tt, and the fit missed its check runs by 0.044 %.
+
+Trials on single decks at tt, outside the benches:
+
+| trial | result |
+|---|---|
+| time step, range 3, code 63, bands 0 to 7 stepped, against 1 ps | 2 ps reads 0.03 to 0.07 % low, 3 ps 0.07 to 0.19 %, 4 ps 0.14 to 0.35 %, 5 ps 0.21 to 0.55 %. 3 ps is kept: 4 ps stopped at ff before (Failures met), and a larger step moves the preset against the other benches' runs |
+| KLU, range 1, band 3, code 32, 12 ns | the same edges to six digits, 14 % less CPU |
+| band steps 0 to 7 at range 1, code 32, 3 ns each | the first whole period after a step lies within 0.05 ps of the settled one |
+| code steps 0, 32, 63, 0 at range 1, band 3, 4 ns each | the ring still read 1.3 % slow 4 ns after the step from 0 to 32, so codes are not stepped |
+| drift after the operating point, range 1, band 3, code 32 | edges 2 to 8 read 0.024 % faster than the periods between 4 and 12 ns |
+| stop checks inside a run | range 3, band 4, code 30 read 3.99724 GHz against 3.99697 GHz with the first check after the eighth edge, 0.007 % |
 
 ## Sensitivity to the starving current
 
@@ -117,10 +162,14 @@ which holds the plan's 8 % either way. The ff pair was not run at one supply.
 
 **A floating plate made the operating point singular.** A gate capacitor whose channel floated while switched out left a node defined only by leakage, and at ff the operating point failed with a singular matrix. Fix: the channel is driven to vss by a 2-fin NMOS while the capacitor is out.
 
-**False operating points of the tuning deck.** With the ring preset mid-swing, the transient's operating point converged in one setting in eight at ss to a solution with 8e6 A in the ring supply, and the first time point failed at the bias core. Skipping the plain Newton step cured ss and broke every run at ss once the band capacitors were gates, and 50 gmin steps broke ff. Starting with `uic` from the bias cell's own operating point ran 10 % slow for the first 3 ns, as vsp settles about 30 mV lower in oscillation than at rest. Fix: each run is tried plainly, then with `noopiter`, then with 50 gmin steps, and a run that fails all three gives no frequency and fails the bench.
+**False operating points of the tuning deck.** With the ring preset mid-swing, the transient's operating point converged in one setting in eight at ss to a solution with 8e6 A in the ring supply, and the first time point failed at the bias core. Skipping the plain Newton step cured ss and broke every run at ss once the band capacitors were gates, and 50 gmin steps broke ff. Starting with `uic` from the bias cell's own operating point ran 10 % slow for the first 3 ns, as vsp settles about 30 mV lower in oscillation than at rest. Fix: each transient is tried plainly, then with `noopiter`, then with 50 gmin steps, and a transient that fails all three gives its settings no frequency and fails the bench. At ff the stepped bench still needs the gmin steps at range 2, code 63 (run folders `build/work/tuning/ring_ff1` and `ring_ff2`).
 
 **Time step too small at ff.** At ff, range 1, band 7, code 63, the transient with 4 ps steps stopped at 0.66 ns. Fix: 3 ps steps, about 60 a period at the fastest setting.
 
 **LSB out of the window at the ends.** With a unit current in fixed proportion to the bias, the LSB in frequency spanned 0.077 % (ss) to 0.175 % (ff) and the bands did not overlap at ss. With the unit current rising with temperature and by 3 % a range step, ff at 125 C and 0.665 V still read 0.193 % at range 0, where the ring follows its current by 0.83, against 0.105 % at ss, range 3. Fix: 6 % a range step, which gives 0.105 to 0.173 % over every corner and crossing (bias and DAC notes).
 
 **Range steps smaller in frequency than in current.** See the bias and DAC notes.
+
+**Stop checks lost the current.** `delete all`, which clears a stop before the next, also clears the deck's save list, so the transient saved every node and the starving current read zero. Fix: the save list is given again before each transient.
+
+**Resume ran a failed transient again.** After an operating point failed, each `resume` of the stop checks started the whole analysis again from its operating point, 192 times in one deck at ff. Fix: a transient without a second time point is marked as not running, and the checks neither stop nor resume it.

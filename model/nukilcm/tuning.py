@@ -195,8 +195,8 @@ def next_indices(values, target, lowest, highest, step):
         return []
     nearest = sorted(values, key=lambda index: abs(math.log(values[index] / target)))[:2]
     if len(nearest) == 2 and values[nearest[0]] != values[nearest[1]]:
-        a, b = nearest
-        guess = a + (b - a) * math.log(target / values[a]) / math.log(values[b] / values[a])
+        nearer, farther = nearest
+        guess = nearer + (farther - nearer) * math.log(target / values[nearer]) / math.log(values[farther] / values[nearer])
     else:
         guess = nearest[0] + math.log(target / values[nearest[0]]) / math.log(step)
     guess = min(high - 1, max(low + 1, guess))

@@ -38,9 +38,13 @@ logic-tables:
 	    tests/cases/tuning_$$corner.json --made-by "make logic-tables, tclsh bench/ring.tcl at $$corner" || exit 1; \
 	done
 
-# one bench at one corner, through the sign-off command
+# one bench at one corner, through the sign-off command, with a line as each of its
+# decks starts and ends. The sign-off command prints the bench's figures once it is done
 loop ring model dj spacing: rtl
-	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+	@rm -rf build/sim/$@/$(CORNER)
+	@signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER) --out build/sim/$@/$(CORNER) & sim=$$!; \
+	  tail -q -F -s 0.2 --pid=$$sim build/sim/$@/$(CORNER)/spec/$@/$(CORNER)/decks.log 2>/dev/null; \
+	  wait $$sim
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

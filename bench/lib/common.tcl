@@ -11,7 +11,11 @@ proc need_env {name} {
     return $::env($name)
 }
 
+# the deck log of a bench and of the benches it starts as children
 proc corner_settings {} {
+    if {![info exists ::env(BENCH_DECK_LOG)]} {
+        set ::env(BENCH_DECK_LOG) [file join [need_env SIGNOFF_DIR] decks.log]
+    }
     return [dict create \
         header [need_env SIGNOFF_HEADER] \
         netlist [need_env SIGNOFF_NETLIST] \

@@ -48,13 +48,16 @@ The SPD samples n4 behind its tap buffer, so each clock passes two `outbuf` copi
 | beta each side | slope through zero of the points between zero and 20 ps of that sign |
 | hold each side | largest correction of that sign over the reference period, in percent |
 | tdz and window offset | half the clock interval, and the window centre minus the tap's edge carried to the zero-error point |
+| rest after the reference | the window centre's median delay after the reference buffer's rising edge plus the zero-error point, within one ring period: n4's first rising edge after the reference edge at zero error |
 | detector window | `early` and `late` read 1 ns after each window. Each edge of the window lies midway between the largest offset without the output and the smallest with it, and the detector's offset is the mean of the two edges |
 
 The detector's window checks the clocks' window against what the samplers decide. Its edges are only as fine as the offsets that the steps reach, a few picoseconds near 15 ps.
 
 It fails on a missing or unreadable record, a missing vector, a slipped cycle, a record whose offsets reach less than 40 ps of either sign, fewer than two points near zero, a detector output that never changes, or `late` reading below the offsets where `early` reads. Beside the contract's keys it writes the record's frequency error, where each peak lies and the detector's window, and it warns when a peak is the record's largest offset, where the hold is a lower bound.
 
-`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 185 ps before an edge of n4, near the rest at tt. One deck then runs the reference at 16 times that period for four periods, moves it 0.25 ring periods early for eight, so that the ring lags it, and returns it for eight, so that the ring leads it. The deck is one ngspice process of about 90 ns, about 12 minutes at each corner. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 60 ns and gives the period from 56 ns on, since under `uic` the bias filter's kick takes tens of nanoseconds to die away (Failures met). A steps deck whose measurement finds a slipped cycle runs again with steps of 0.2 and then 0.15 ring periods, from the options and time step that ran the first.
+`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 185 ps before an edge of n4, about 15 ps late of the rest at tt. One deck then runs the reference at 16 times that period for two periods, moves it 0.25 ring periods early for seven, so that the ring lags it, and returns it for seven, so that the ring leads it. The deck is one ngspice process of about 71 ns, about 6 CPU-minutes at tt. Both decks use the KLU solver, which ran the free-running deck in 30.9 CPU-seconds against 38.8 with the default solver, with n4's edges within 0.14 fs of each other. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 60 ns and gives the period from 56 ns on, since under `uic` the bias filter's kick takes tens of nanoseconds to die away (Failures met). A steps deck whose measurement finds a slipped cycle runs again with steps of 0.2 and then 0.15 ring periods, from the options and time step that ran the first. Every attempt prints its options and step, keeps its log under the attempt's name, and the deck that reached its end prints `NAME_step_ps` and `NAME_attempts`.
+
+The bench prints `rest_lead_ps`, n4's first rising edge after the reference edge at the pad at zero error, for the loop bench's runs that start in lock. It is the curve's rest after the reference buffer's edge plus that buffer's median delay from the pad in the steps record (`reference_delay_ps`). It was first the mean lead over the periods before the step, which still hold the start's settling: 177.5 ps at tt in the long deck, whose ring stood 6.8 to 12.2 ps late of its zero-error point in those periods, against 170.7 ps from the curve in the short one.
 
 The reference follows the ring's own period because the `ilcm` runs about 0.1 % away from the tuning decks' frequency at the same codes (tt, range 2, band 4, code 24), so a reference at 4.000 ns would take the curve at a frequency error. A late step of 0.32 ring periods threw the ring onto the next cycle at tt, since the late correction falls to zero near 85 ps on the full circuit.
 
@@ -74,6 +77,23 @@ The reference follows the ring's own period because the `ilcm` runs about 0.1 % 
 `make hold CORNER=tt` runs the hold mode. A record held when its phase moved less than 0.5 ps in each of its last three periods, slipped when its phase left its start by half a ring period, and is still moving otherwise, which counts as not held. The hold range of a side is the largest error held with every smaller one of that side held. Pulse widths are taken at half the gate's own peak, since the gate turns below vdd.
 
 ## Results
+
+### Shortened curve
+
+The curve of 2, 7 and 7 periods against the earlier one of 4, 8 and 8, at tt on the cells as built, preset range 3, band 4, code 30. The long curve is the `loop` bench's own on the commit before this change (`signoff sim signoff/ilcm.toml loop --corner tt`, run folder `/tmp/base/loop/spec/loop/tt/correction`, equal to the `model` bench's of the same run), the short one the `loop` bench's on this change (`build/work/loop/tt1`). The model's bandwidth is the one the `model` bench computes, the worse of the +20 and -20 ps steps from the rest at that bench's frequency error of +0.0237 %, taken from each curve by `nukilcm.injection`. The `model` bench itself was not run on the short curve.
+
+| figure | long curve | short curve |
+|---|---|---|
+| beta, late and early side | 0.3434, 0.3621 | 0.3463, 0.3588 |
+| hold range, late and early side | 0.400 %, 0.492 %, both at the largest offset | 0.399 %, 0.477 %, both at the largest offset |
+| tdz | 13.835 ps | 13.831 ps |
+| window centre from the tap's edge | 11.835 ps | 11.547 ps |
+| model bandwidth, early and late step | 18.10, 16.45 MHz | 17.42, 17.07 MHz |
+| `bw_mhz` | 16.45 MHz | 17.07 MHz |
+| steps deck | 21 periods, 525 CPU-s | 16 periods, 350.6 CPU-s |
+| free-running deck | not recorded | 31.5 CPU-s |
+
+`bw_mhz` moved by 0.62 MHz, under the 0.64 MHz that a tenth of the bandwidth row's margin allows, and stays on the late step. The early hold is lower because the early step starts from the late step's residue, 0.66^7 of the step, and reaches -57.7 ps in place of -59.5 ps. The model's step response iterates the curve's straight pieces within about 20 ps of zero, so the points that fall there set it. A subset of the long record's own points (periods 1, 4 to 10 and 12 to 18 of it) gave 16.82 MHz late and 18.10 MHz early, and the short deck's own points 17.07 and 17.42 MHz. With 2, 6 and 6 periods (`build/work/loop/corr_2p`) the early step read 18.57 MHz and became the worse side, and that curve was not taken.
 
 ### Full circuit
 
@@ -223,6 +243,10 @@ The ss figures at 1.0 fF are slopes read by hand from the record, since the read
 **Reference fast after a start under `uic` at ff.** With the bias and DAC filters, the `loop` bench's correction deck at ff (range 3, band 4, code 21) slipped a cycle two periods after its late step. Its free-running ring, started under `uic`, still slowed by 0.1 % from 10 to 12 ns and halved its distance to the end every 1.7 ns, so the period taken from 10 ns left the reference about 0.18 % fast, half the late hold, and the 62 ps late step then ran past it. Fix: a deck started under `uic` takes the period from 16 ns and starts the reference at 18 ns. A period taken from 16 ns still slipped a cycle, at a step of 0.25 and of 0.2 ring periods. A free-running `ilcm` at ff under `uic`, saved for 80 ns with vbn, vsn and vsp, showed why: the start kicks vbn 0.8 mV above its operating point, and it returns through its 40 pF filter, halving its distance about every 8 ns, so the ring's period runs 248.5 ps at 16 ns, 249.4 ps at 30 ns, 249.75 ps at 50 ns and 249.82 ps at 79 ns. The reference set at 16 ns ran 0.5 % fast during the late step, past the late side's hold. Fix: a deck started under `uic` takes the period from 56 ns and starts the reference at 60 ns, which lengthens the ff decks by about 40 ns. The retry with a smaller step also never ran at first, as the reason for the failure went to stderr, which the bench did not read; it now does.
 
 **Cause of the failed operating point at ff.** The band capacitors' singular plates are not the cause, as the same warnings appear in runs that converge (one stage with its output free, the pulse generator alone at every corner). The ring held by `.ic` stops the divider's clock, and the divider's `half` and its five bits then have no DC path. The divider alone fails its operating point at ff and at every corner at -40 C, and the whole `ilcm` without it still fails at ff until `ref` is held. Holding `half` low, the bits at their reset levels and `ref` low by `.ic` solved the operating point at all 18 ff presets tried (ranges 0 and 3, bands 0, 4 and 7, codes 0, 21 and 63), 4 of them with `noopiter`. At ff with range 3, band 4, code 21 the ring's period is then steady at 249.85 ps from 4 ns on, where under `uic` it runs 244.6 ps at 4 ns and 249.81 ps at 56 ns, and the correction bench through `signoff sim` took 657 s against 1351 s. That curve reads beta 0.359 late and 0.335 early, a late hold of 0.360 % and a window centre at -14.5 ps, against 0.373, 0.322, 0.347 % and -16.2 ps from the deck under `uic`, whose reference was 0.016 % fast of the settled ring. tt and ss with the holds agree with their curves without them to 0.07 ps. Fix: every whole-`ilcm` deck of the correction and loop benches holds these nodes (`ilcm_holds` in `bench/lib/common.tcl`), and `uic` is left as the last of the operating point options.
+
+**Reference corner on a time point.** After a PWL corner ngspice steps a tenth of its last step and doubles up to the largest step, so at 2 ps steps its time points fall 0.2, 0.6, 1.4 and 3.0 ps after the corner and every 2 ps after that. In a copy of the curve's steps deck with the reference period at 4.002 ns, run to 8 ns at tt (`build/work/loop/probe/moved_old`), the falling edge's first corner, 1951 ps after the rising edge's last one, was itself one of those time points (5.588346000 ns in the record). That run reached its end, and three of six resting decks of that kind had stopped at that corner (Tool notes). Fix: `reference_pwl` puts every corner on a multiple of the deck's largest step, and an edge off that grid takes the ramp's own values at the grid points inside it, so that its middle crossing stays where it was asked and only its ends are cut by up to one step. The same deck with those corners (`moved_new`) reached its end with no time point within 0.4 ps of a corner. The loop bench's release of the tracking filter's preset, 1 ns after the first reference edge, lies on the same grid.
+
+**Time step too small at a clock edge.** The curve's steps deck at tt with 5 ps steps stopped at 6.391 ns, on the first rising edge of `sclk_e`, with "Timestep too small" and the trouble named on `ref_pad` or `xilcm.xrefbuf.mid`, nodes that stood still at that time. The name is the first node in the matrix that failed its convergence test, not the cause. KLU, `trtol=1` and `rshunt=1e12` stopped between 6.390 and 6.395 ns, Gear and `xmu=0.4` earlier, at 3.73 and 2.69 ns, before the first reference edge, and `cshunt=1e-17` took the deck past 6.4 ns and stopped it at the next reference period's clock, 10.406 ns (`build/work/loop/probe`, `build/work/loop/corr_5c`). It looks like the stop of the ff decks at 2 ps on the detector's late clock (loop notes) at a larger step, but that was not shown. The decks keep 2 ps steps.
 
 ## Open problems
 

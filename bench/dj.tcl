@@ -9,64 +9,212 @@ set ratio 16
 set reference_period 4e-9
 set tone 20e6
 set amplitude 1e-3
-# largest time steps, tried in turn on a deck that stops short, as in the loop bench
-set step_ladder {2p 1.5p 1p}
+set window_length [expr {1 / $tone}]
+# largest time steps, tried in turn on a deck that stops short. Every corner of the
+# reference lies on the grid of both
+set step_ladder {2p 1p}
+set grid 2e-12
+set edge_time 50e-12
 
-# locked run: settling from the preset, a quiet window, the tone switched on at its zero
-# crossing, settling again, and two periods of the tone. Injection takes about 0.35 of the
-# phase error each period, so 14 periods bring a start half a ring period off to within
-# 0.2 ps, and 6 periods leave 5 % of the tone's start
-set first_edge 0.5e-9
-set settle_periods 14
-set quiet_periods 8
-set tone_settle_periods 6
-set window_length [expr {2 / $tone}]
-# largest deviation in the quiet window, past which the run has not settled
-set quiet_limit 1e-12
-# free-running run, whose ring needs only its first few nanoseconds from the operating point
-set free_tone_start 1e-9
-set free_start 6e-9
+# free-running run, the tone from the start in both runs
+set free_start 4e-9
 
-# the top level with its loads, the divider held in reset, codes from sources, the tone on
-# the ring supply from tone_start, and the reference and injection as given
-proc dj_deck {settings name preset bias points inject tone_start stop} {
-    global root tone amplitude
-    set vdd [dict get $settings vdd]
-    set deck [deck_preamble $settings "supply tone on the ring, $name, at [dict get $settings corner]"]
-    append deck ".include $root/cells/ilcm.sp\n"
-    append deck "vdd vdd 0 {vdd}\n"
-    append deck "vring vring 0 sin({vdd} $amplitude $tone [format %.6e $tone_start])\n"
-    append deck "vsource source 0 pwl($points)\nRsource source ref_pad 100\n"
-    append deck [band_sources [dict get $preset band]]
-    append deck [range_sources [dict get $preset range]]
-    append deck [code_sources [dict get $preset code]]
-    set top [ilcm_top 0]
-    if {$inject} {
-        append deck "\n* ratio 16, injection on, divider in reset\n"
-    } else {
-        append deck "\n* ratio 16, injection off, divider in reset\n"
-        set top [string map {"vinject inj_en 0 {vdd}" "vinject inj_en 0 0"} $top]
+# locked run: the first reference edge placed where the ring rests in lock, no earlier
+# than earliest, then settle_periods before the window. The injection removes a third of
+# a phase error each period at tt and half at ff, so a ring that starts within
+# start_limit of its rest comes within 0.8 ps of it by the window
+set earliest 1e-9
+set settle_periods 5
+set start_limit 4e-12
+set beta 0.34
+# fastb's falling mid-supply crossing, the pulse generator's drive to the injector's
+# ramp, to n0's natural falling edge at rest with the ring on frequency, from a settled
+# run at tt (Supply-induced jitter bench, Placement)
+set pulse_lead 85.3e-12
+
+# pulse timing run: one reference edge, rising from pulse_rise
+set pulse_rise 0.2e-9
+set pulse_stop 0.6e-9
+
+# subcircuit body as joined lines without comments, from the netlist and the files it
+# includes, or from cells/ for a level above them
+proc subckt_lines {settings name} {
+    set netlist [dict get $settings netlist]
+    set paths [list $netlist]
+    foreach {-> path} [regexp -all -inline -line -nocase {^\s*\.include\s+"?([^"\s]+)"?} [read_text $netlist]] {
+        lappend paths [file normalize [file join [file dirname $netlist] $path]]
     }
-    append deck $top
-    append deck "\n* operating point with the ring mid-swing, the divider at its reset state and the\n"
-    append deck "* bias and dac at their own operating point\n"
-    append deck [ilcm_holds $vdd]
-    append deck $bias
-    append deck ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(vring)
-.options klu
-.options method=trap
-.tran 2p [format %.6e $stop] 0 2p
-.control
-option numdgt=9
-run
-let t_end = time\[length(time) - 1\]
-echo \"t_end = \$&t_end\"
-wrdata [dict get $settings dir]/$name.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(vring)
-echo bench_complete
-.endc
-.end
-"
-    return $deck
+    lappend paths [file join $::root cells $name.sp]
+    foreach path $paths {
+        set inside 0
+        set lines {}
+        foreach line [joined_lines [read_text $path]] {
+            if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s" "$line "]} { set inside 1 }
+            if {$inside} { lappend lines $line }
+            if {$inside && [regexp -nocase {^\s*\.ends} $line]} { return $lines }
+        }
+    }
+    fail "no subcircuit $name in the netlist or cells/"
+}
+
+# continuation lines joined, comments dropped
+proc joined_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        regsub {\s\$.*$} $line "" line
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} { continue }
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc words {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+# ports of a subcircuit and the nets of an instance line, as a map from port to net
+proc port_map {settings instance} {
+    set nets [lrange [words $instance] 1 end]
+    set cell [lindex $nets end]
+    set ports [lrange [words [lindex [subckt_lines $settings $cell] 0]] 2 end]
+    if {[llength $ports] != [llength $nets] - 1} { fail "$cell: [llength $ports] ports against '$instance'" }
+    set map {}
+    foreach port $ports net [lrange $nets 0 end-1] { dict set map $port $net }
+    return [list $cell $map]
+}
+
+proc instance_line {settings name} {
+    foreach line [subckt_lines $settings ilcm] {
+        if {[lindex [words $line] 0] eq $name} { return $line }
+    }
+    fail "the top level has no $name"
+}
+
+# devices of a cell whose gate is on one of ports, as loads on the nets the map gives
+# them, with drain and source on the rail of their bulk, where a device with no current
+# sits, those on nets missing from present left out. Fails when the cell has none
+proc gate_loads {settings cell map ports prefix {present {}}} {
+    set text ""
+    set count 0
+    foreach line [lrange [subckt_lines $settings $cell] 1 end-1] {
+        set fields [words $line]
+        if {![string match -nocase n* [lindex $fields 0]]} { continue }
+        lassign $fields name drain gate source bulk
+        if {$gate ni $ports} { continue }
+        incr count
+        foreach node [list $gate $bulk] {
+            if {![dict exists $map $node]} { fail "$cell: $name has $node, which is not a port" }
+        }
+        if {[llength $present] && ![dict exists $present [dict get $map $gate]]} { continue }
+        set rail [dict get $map $bulk]
+        append text "N${prefix}_[string range $name 1 end] $rail [dict get $map $gate] $rail $rail [join [lrange $fields 5 end]]\n"
+    }
+    if {$count == 0} { fail "$cell: no device on [join $ports {, }]" }
+    return $text
+}
+
+# the pulse generator at rest (reference low), as the starving devices of its replica
+# stages on vsn and vsp and its ramp driver, whose gate sits high, holding pulse low
+proc resting_pulsegen {settings} {
+    lassign [port_map $settings [instance_line $settings Xpulsegen]] cell map
+    set text "\n* the pulse generator at rest\n"
+    set replicas 0
+    set ramp ""
+    foreach line [lrange [subckt_lines $settings $cell] 1 end-1] {
+        set fields [words $line]
+        set name [lindex $fields 0]
+        if {[string match -nocase x* $name]} {
+            set nets [lrange $fields 1 end]
+            set child [lindex $nets end]
+            set inner {}
+            set biased {}
+            foreach port [lrange [words [lindex [subckt_lines $settings $child] 0]] 2 end] net [lrange $nets 0 end-1] {
+                if {[dict exists $map $net]} { dict set inner $port [dict get $map $net] }
+                if {$net in {vsn vsp}} { lappend biased $port }
+            }
+            if {[llength $biased]} {
+                append text [gate_loads $settings $child $inner $biased pulsegen_[string range $name 1 end]]
+                incr replicas
+            }
+        } elseif {[regexp -nocase {^(nramp|cramp|cwramp)} $name]} {
+            set count [expr {[string match -nocase n* $name] ? 4 : 2}]
+            set nodes {}
+            foreach node [lrange $fields 1 $count] {
+                if {[dict exists $map $node]} {
+                    lappend nodes [dict get $map $node]
+                } elseif {$node eq "fastb"} {
+                    lappend nodes [dict get $map vdd]
+                } else {
+                    lappend nodes pulsegen_$node
+                }
+            }
+            append ramp "${name}_pulsegen [join $nodes] [join [lrange $fields [expr {$count + 1}] end]]\n"
+        }
+    }
+    if {$replicas == 0 || [regexp -all {\n} $ramp] < 6} { fail "$cell: no replica stages or ramp driver" }
+    return "$text$ramp"
+}
+
+# the dj circuit as a subcircuit with the top level's instance name, so that held nodes
+# and the bias point keep their names: the top level's instances in keep, the routes of
+# their nets, and the divider's and detector's input devices on the nets that remain.
+# replace maps a net of an instance line to another
+proc dj_top {settings keep {replace {}}} {
+    set lines [lrange [subckt_lines $settings ilcm] 1 end-1]
+    set body ""
+    set nets {}
+    set found {}
+    foreach line $lines {
+        set fields [words $line]
+        set name [lindex $fields 0]
+        if {![string match -nocase x* $name] || $name ni $keep} { continue }
+        lappend found $name
+        set fields [lreplace $fields 1 end-1 {*}[lmap net [lrange $fields 1 end-1] {
+            expr {[dict exists $replace $net] ? [dict get $replace $net] : $net}
+        }]]
+        append body "[join $fields]\n"
+        foreach net [lrange $fields 1 end-1] { dict set nets $net 1 }
+    }
+    foreach name $keep {
+        if {$name ni $found} { fail "the top level has no $name" }
+    }
+    append body "\n* the divider's and detector's input devices in place of the blocks\n"
+    lassign [port_map $settings [instance_line $settings Xdivider]] cell map
+    append body [gate_loads $settings $cell $map clk divider $nets]
+    lassign [port_map $settings [instance_line $settings Xspd]] cell map
+    append body [gate_loads $settings $cell $map {d sclk_e sclk_l} spd $nets]
+    append body "\n* routes\n"
+    foreach line $lines {
+        set fields [words $line]
+        if {[string match -nocase c* [lindex $fields 0]] && [dict exists $nets [lindex $fields 1]]} {
+            append body $line\n
+        }
+    }
+    set ports {}
+    foreach port [lrange [words [lindex [subckt_lines $settings ilcm] 0]] 2 end] {
+        if {[dict exists $nets $port] && $port ni {ref div early late rst_n r0 r1}} { lappend ports $port }
+    }
+    return [list ".subckt dj_top $ports\n$body" $ports]
+}
+
+# reference at the pad, rail to rail, rising from first for each of count periods. Each
+# edge lasts edge_time, and every corner lies on the time grid: a corner off the grid
+# stopped whole-ilcm runs with timestep too small at ref_pad
+proc reference_points {first count} {
+    global vdd reference_period edge_time grid
+    set points "0 0"
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$first + $k * $reference_period}]
+        set fall [expr {$rise + $reference_period / 2}]
+        foreach {time value} [list $rise 0 [expr {$rise + $edge_time}] $vdd $fall $vdd [expr {$fall + $edge_time}] 0] {
+            append points " [format %.6e [expr {round($time / $grid) * $grid}]] $value"
+        }
+    }
+    return $points
 }
 
 # decks side by side, one ngspice process of one thread each. A deck that stops short
@@ -113,6 +261,46 @@ proc run_dj_decks {settings specs} {
     }
 }
 
+# a deck of the dj circuit with the codes from sources, the ring supply's tone from the
+# start, the ring mid-swing and the bias and dac at their own operating point. extra holds
+# the circuit's own sources and holds, saves the vectors written to name.txt
+proc dj_deck {settings name top preset bias extra saves stop} {
+    global tone amplitude
+    set vdd [dict get $settings vdd]
+    lassign $top subckt ports
+    set deck [deck_preamble $settings "supply tone on the ring, $name, at [dict get $settings corner]"]
+    append deck "$subckt.ends\n\n"
+    append deck "vdd vdd 0 {vdd}\n"
+    append deck "vring vring 0 sin({vdd} $amplitude $tone 0)\n"
+    append deck [band_sources [dict get $preset band]]
+    append deck [range_sources [dict get $preset range]]
+    append deck [code_sources [dict get $preset code]]
+    append deck $extra
+    append deck "Xilcm [string map {vss 0} $ports] dj_top\n"
+    append deck "\n* bias and dac at their own operating point\n"
+    append deck $bias
+    append deck ".save [join $saves]
+.options klu
+.options method=trap
+.tran 2p [format %.6e $stop] 0 2p
+.control
+option numdgt=9
+run
+let t_end = time\[length(time) - 1\]
+echo \"t_end = \$&t_end\"
+wrdata [dict get $settings dir]/$name.txt [join $saves]
+echo bench_complete
+.endc
+.end
+"
+    return $deck
+}
+
+set ring_hold ".ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0\n"
+set phases {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)}
+set phase_loads "Cload0 ph0 0 8f\nCload1 ph1 0 8f\nCload2 ph2 0 8f\nCload3 ph3 0 8f\nCload4 ph4 0 8f\n"
+set ring_blocks {Xbias Xidac Xring Xinjector Xout0 Xout1 Xout2 Xout3 Xout4 Xtap2 Xtap4}
+
 set preset [preset_codes $settings $target]
 foreach key {range band code} {
     puts "$key = [dict get $preset $key]"
@@ -120,29 +308,49 @@ foreach key {range band code} {
 puts "frequency_ghz = [format %.6f [expr {[dict get $preset frequency] / 1e9}]]"
 set bias [bias_point $settings [dict get $preset code] xilcm. [dict get $preset range]]
 
-set quiet_start [expr {$first_edge + $settle_periods * $reference_period}]
-set tone_start [expr {$quiet_start + $quiet_periods * $reference_period}]
-set window_start [expr {$tone_start + $tone_settle_periods * $reference_period}]
-set window_stop [expr {$window_start + $window_length}]
-set locked_stop [expr {$window_stop + 0.5e-9}]
-set edges {}
-for {set k 0} {$first_edge + $k * $reference_period < $locked_stop} {incr k} {
-    lappend edges [expr {$first_edge + $k * $reference_period}]
-}
-set specs [list [list locked [dj_deck $settings locked $preset $bias [reference_pwl $vdd $edges] 1 $tone_start $locked_stop] $locked_stop]]
-
-# the reference held low and injection off
+# free-running run, the reference buffer left out and the pulse generator at rest, side
+# by side with the pulse timing run, the reference path alone with the injector's gate.
+# fastb keeps its timing there to 0.1 ps, where pulse itself, with the injector's drain
+# held high, comes 10 ps late
 set free_stop [expr {$free_start + $window_length}]
 set free_end [expr {$free_stop + 0.5e-9}]
-lappend specs [list free [dj_deck $settings free $preset $bias "0 0" 0 $free_tone_start $free_end] $free_end]
+set top [dj_top $settings $ring_blocks]
+lset top 0 "[lindex $top 0][resting_pulsegen $settings]"
+set free_deck [dj_deck $settings free $top $preset $bias "$phase_loads$ring_hold" \
+    [concat $phases v(vring) v(xilcm.n0)] $free_end]
+set top [dj_top $settings {Xrefbuf Xbias Xidac Xpulsegen Xinjector} {n0 vring}]
+set points "0 0 [format %.6e $pulse_rise] 0 [format %.6e [expr {$pulse_rise + $edge_time}]] $vdd"
+set pulse_deck [dj_deck $settings pulse $top $preset $bias \
+    "vsource source 0 pwl($points)\nRsource source ref_pad 100\nvinject inj_en 0 {vdd}\n.ic v(xilcm.ref)=0\n" \
+    {v(ref_pad) v(xilcm.xpulsegen.fastb) v(vring)} $pulse_stop]
+run_dj_decks $settings [list [list free $free_deck $free_end] [list pulse $pulse_deck $pulse_stop]]
 
-run_dj_decks $settings $specs
+# first reference edge where the ring rests, from n0's natural edges in the free run and
+# fastb's delay in the pulse timing run
+set place [python_measure nukilcm.dj place $dir/free.txt --pulse $dir/pulse.txt --vdd $vdd \
+    --reference-period $reference_period --ratio $ratio --tone $tone --window $free_start $free_stop \
+    --pulse-rise $pulse_rise --lead $pulse_lead --beta $beta --earliest $earliest]
+puts [string trim $place]
+if {![regexp -line {^first_rise = (\S+)$} $place -> first_rise] || ![string is double -strict $first_rise]} {
+    fail "no first_rise in '$place'"
+}
+set first_rise [expr {round($first_rise / $grid) * $grid}]
+
+# locked run
+set window_start [expr {$first_rise + $settle_periods * $reference_period}]
+set window_stop [expr {$window_start + $window_length}]
+set locked_stop [expr {$window_stop + 0.5e-9}]
+set count [expr {int(ceil(($locked_stop - $first_rise) / $reference_period))}]
+set top [dj_top $settings [concat Xrefbuf Xpulsegen $ring_blocks]]
+set sources "vsource source 0 pwl([reference_points $first_rise $count])\nRsource source ref_pad 100\n"
+append sources "vinject inj_en 0 {vdd}\n$phase_loads$ring_hold.ic v(xilcm.ref)=0\n"
+set locked_deck [dj_deck $settings locked $top $preset $bias $sources [concat $phases v(vring)] $locked_stop]
+run_dj_decks $settings [list [list locked $locked_deck $locked_stop]]
 
 puts [string trim [python_measure nukilcm.dj locked $dir/locked.txt --vdd $vdd \
     --reference-period $reference_period --ratio $ratio --tone $tone --amplitude $amplitude \
-    --tone-start $tone_start --quiet $quiet_start $tone_start --window $window_start $window_stop \
-    --quiet-limit $quiet_limit]]
+    --window $window_start $window_stop --first-edge $first_rise --start-limit $start_limit]]
 puts [string trim [python_measure nukilcm.dj free $dir/free.txt --vdd $vdd \
     --reference-period $reference_period --ratio $ratio --tone $tone --amplitude $amplitude \
-    --tone-start $free_tone_start --window $free_start $free_stop]]
+    --window $free_start $free_stop]]
 cpu_report $dir

@@ -8,15 +8,13 @@ from nukilcm.waveform import MeasurementError
 
 VDD = 0.7
 PERIOD = 250e-12
+REFERENCE = 16 * PERIOD
 TONE = 20e6
 AMPLITUDE = 1e-3
-TONE_START = 60e-9
-QUIET = (10e-9, 50e-9)
-WINDOW = (70e-9, 170e-9)
-# centred a whole tone period after the tone starts, where a cosine deviation is even
-# and a fitted line takes none of it
-FREE_WINDOW = (60e-9, 160e-9)
-STOP = 172e-9
+TONE_START = 10e-9
+# one period of the tone, 12.5 reference periods
+WINDOW = (30e-9, 80e-9)
+STOP = 82e-9
 
 
 def modulated_edges(period, deviation, offset=0.0, first=0.0, stop=STOP, pattern=None):
@@ -47,21 +45,30 @@ def free_deviation_of(sensitivity):
     return tone_deviation(size)
 
 
-def table_of(edges_by_phase, step=5e-12, supply=True):
-    """Phase waveforms sin(2 pi psi) whose rising crossings of vdd/2 fall on the
-    given edges, and the ring supply with the tone from TONE_START."""
+def waveform(time, edges, falling=False):
+    """sin(2 pi psi) about vdd/2 whose crossings of vdd/2 in one direction fall on the
+    given edges."""
+    psi = np.interp(time, edges, np.arange(len(edges)), left=np.nan)
+    before = time < edges[0]
+    psi[before] = (time[before] - edges[0]) / (edges[1] - edges[0])
+    sign = -1 if falling else 1
+    return VDD / 2 + sign * VDD / 2 * np.sin(2 * math.pi * psi)
+
+
+def table_of(edges_by_phase, step=5e-12, supply=True, n0_falls=None):
+    """Phase waveforms whose rising crossings of vdd/2 fall on the given edges, the
+    ring supply with the tone from TONE_START and, where given, n0 falling on n0_falls."""
     time = np.arange(0, STOP + step / 2, step)
     table = {"time": time}
     for name, edges in edges_by_phase.items():
-        psi = np.interp(time, edges, np.arange(len(edges)), left=np.nan)
-        before = time < edges[0]
-        psi[before] = (time[before] - edges[0]) / (edges[1] - edges[0])
-        table[name] = VDD / 2 + VDD / 2 * np.sin(2 * math.pi * psi)
+        table[name] = waveform(time, edges)
     ring = np.full_like(time, VDD)
     if supply:
         after = time >= TONE_START
         ring[after] += AMPLITUDE * np.sin(2 * math.pi * TONE * (time[after] - TONE_START))
     table["vring"] = ring
+    if n0_falls is not None:
+        table["n0"] = waveform(time, n0_falls, falling=True)
     return table
 
 
@@ -72,53 +79,69 @@ def injection_pattern(size):
     return pattern
 
 
-def locked_table(sizes, period=PERIOD, pattern=None):
-    edges = {name: modulated_edges(period, tone_deviation(size), offset=(17 + 50 * k) * 1e-12, pattern=pattern)
+def locked_table(sizes, period=PERIOD, pattern=None, settling=None):
+    def deviation_of(size):
+        tone = tone_deviation(size)
+        if settling is None:
+            return tone
+        return lambda time: tone(time) + settling(time)
+    edges = {name: modulated_edges(period, deviation_of(size), offset=(17 + 50 * k) * 1e-12, pattern=pattern)
              for k, (name, size) in enumerate(zip(dj.PHASES, sizes))}
     return table_of(edges)
 
 
-def write_record(path, table):
-    columns = []
-    for name in dj.COLUMNS:
-        columns += [table["time"], table[name]]
-    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+def locked(table):
+    return dj.locked_figures(table, VDD, REFERENCE, 16, WINDOW, TONE, TONE_START, AMPLITUDE)
+
+
+def write_record(path, table, columns=dj.COLUMNS):
+    values = []
+    for name in columns:
+        values += [table["time"], table[name]]
+    np.savetxt(path, np.column_stack(values), fmt="%.12e")
 
 
 def test_locked_peak_to_peak_of_a_known_tone():
-    # a tone of 3 ps peak gives 6 ps peak to peak, the settled train before it none
-    figures = dj.locked_figures(locked_table([3e-12] * 5), VDD, 16 * PERIOD, 16, QUIET, WINDOW, TONE, TONE_START,
-                                AMPLITUDE)
+    # a tone of 3 ps peak gives 6 ps peak to peak over one period
+    figures = locked(locked_table([3e-12] * 5))
     assert figures["pp_ps"] == pytest.approx(6.0, rel=0.01)
-    assert figures["quiet_pp_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["total_pp_ps"] == pytest.approx(6.0, rel=0.01)
+    assert abs(figures["drift_ps"]) < 0.01
     assert abs(figures["period_error_max_pct"]) < 1e-3
 
 
 def test_locked_leaves_out_the_reference_pattern():
-    # 8 ps early on one cycle a period, and a tone of 3 ps peak
+    # 8 ps early on one cycle a period and a tone of 3 ps peak, over 12.5 reference periods
     pattern = injection_pattern(8e-12)
-    quiet = dj.locked_figures(locked_table([0.0] * 5, pattern=pattern), VDD, 16 * PERIOD, 16, QUIET, WINDOW, TONE,
-                              TONE_START, AMPLITUDE, quiet_limit=0.1e-12)
+    quiet = locked(locked_table([0.0] * 5, pattern=pattern))
     assert quiet["pp_ps"] == pytest.approx(0.0, abs=0.01)
-    assert quiet["quiet_pp_ps"] == pytest.approx(0.0, abs=0.01)
     assert quiet["pattern_pp_ps"] == pytest.approx(8 * 16 / 15, rel=0.01)
-    assert quiet["total_pp_ps"] == pytest.approx(8 * 16 / 15, rel=0.01)
-    toned = dj.locked_figures(locked_table([3e-12] * 5, pattern=pattern), VDD, 16 * PERIOD, 16, QUIET, WINDOW, TONE,
-                              TONE_START, AMPLITUDE)
+    toned = locked(locked_table([3e-12] * 5, pattern=pattern))
     assert toned["pp_ps"] == pytest.approx(6.0, rel=0.01)
+    assert toned["pattern_pp_ps"] == pytest.approx(8 * 16 / 15, rel=0.01)
     assert toned["total_pp_ps"] > 8 * 16 / 15 + 1
 
 
-def test_pattern_needs_whole_reference_periods():
+def test_pattern_over_whole_periods_of_both_is_each_cycles_mean():
+    rng = np.random.default_rng(1)
+    deviation = rng.normal(size=400)
+    time = 130e-9 + PERIOD * np.arange(400)
+    mean, rest = dj.reference_pattern(deviation, 16)
+    fitted, fitted_rest = dj.reference_pattern(deviation, 16, time, TONE, 0.0)
+    assert np.allclose(fitted, mean - np.mean(mean))
+    assert dj.peak_to_peak(fitted_rest) == pytest.approx(dj.peak_to_peak(rest))
+
+
+def test_pattern_needs_whole_reference_periods_or_a_tone():
     with pytest.raises(MeasurementError, match="whole reference periods"):
         dj.reference_pattern(np.zeros(40), 16)
+    with pytest.raises(MeasurementError, match="time of every edge"):
+        dj.reference_pattern(np.zeros(40), 16, np.zeros(39), TONE)
 
 
 def test_locked_picks_the_worst_phase_in_either_order():
-    rising = dj.locked_figures(locked_table([1e-12, 2e-12, 3e-12, 4e-12, 5e-12]), VDD, 16 * PERIOD, 16, QUIET,
-                               WINDOW, TONE, TONE_START, AMPLITUDE)
-    falling = dj.locked_figures(locked_table([5e-12, 4e-12, 3e-12, 2e-12, 1e-12]), VDD, 16 * PERIOD, 16, QUIET,
-                                WINDOW, TONE, TONE_START, AMPLITUDE)
+    rising = locked(locked_table([1e-12, 2e-12, 3e-12, 4e-12, 5e-12]))
+    falling = locked(locked_table([5e-12, 4e-12, 3e-12, 2e-12, 1e-12]))
     assert rising["pp_ps"] == pytest.approx(10.0, rel=0.01)
     assert rising["pp_phase"] == 4
     assert falling["pp_ps"] == pytest.approx(10.0, rel=0.01)
@@ -131,26 +154,65 @@ def test_worst_phase_in_either_order():
 
 
 def test_unlocked_train_fails():
-    # a ring 0.1 % slow drifts by 100 ps over the window and is not locked
+    # a ring 0.1 % slow drifts by 50 ps over the window and is not locked
     with pytest.raises(MeasurementError, match="not locked"):
-        dj.locked_figures(locked_table([3e-12] * 5, period=PERIOD * 1.001), VDD, 16 * PERIOD, 16, QUIET, WINDOW,
-                          TONE, TONE_START, AMPLITUDE)
+        locked(locked_table([3e-12] * 5, period=PERIOD * 1.001))
 
 
-def test_quiet_limit_catches_an_unsettled_run():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_of_an_unsettled_window(sign):
+    # 4 ps at the window's start, falling by a third each reference period, either way
     def settling(time):
-        return 5e-12 * np.exp(-time / 20e-9)
-    edges = {name: modulated_edges(PERIOD, settling) for name in dj.PHASES}
+        return sign * 4e-12 * (2 / 3) ** ((time - WINDOW[0]) / REFERENCE)
+    assert sign * locked(locked_table([3e-12] * 5, settling=settling))["drift_ps"] < -1.0
+
+
+def settled_from(size, first=12e-9):
+    """Offset of size at the first reference edge, falling by a third each period."""
+    def settling(time):
+        return np.where(time < first, size, size * (2 / 3) ** ((time - first) / REFERENCE))
+    return settling
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_start_error_of_a_ring_started_off_its_rest(sign):
+    # 3 ps off at the first edge gives a mean of 2.34 ps over 0.5 to 4.5 ns after it
+    table = locked_table([0.0] * 5, settling=settled_from(sign * 3e-12))
+    figures = dj.locked_figures(table, VDD, REFERENCE, 16, WINDOW, TONE, TONE_START, AMPLITUDE, first_edge=12e-9)
+    expected = 3 * np.mean((2 / 3) ** ((0.5 + PERIOD * 1e9 * np.arange(16)) / 4))
+    assert figures["start_error_ps"] == pytest.approx(sign * expected, abs=0.15)
     with pytest.raises(MeasurementError, match="not settled"):
-        dj.locked_figures(table_of(edges), VDD, 16 * PERIOD, 16, QUIET, WINDOW, TONE, TONE_START, AMPLITUDE,
-                          quiet_limit=1e-12)
+        dj.locked_figures(table, VDD, REFERENCE, 16, WINDOW, TONE, TONE_START, AMPLITUDE, first_edge=12e-9,
+                          start_limit=2e-12)
+
+
+def test_start_error_of_a_ring_started_at_rest():
+    # the tone's 1 ps is 0.84 ps at 14.5 ns
+    table = locked_table([1e-12] * 5, settling=settled_from(0.0))
+    figures = dj.locked_figures(table, VDD, REFERENCE, 16, WINDOW, TONE, TONE_START, AMPLITUDE, first_edge=12e-9,
+                                start_limit=2e-12)
+    size = np.cos(2 * math.pi * TONE * (14.5e-9 - TONE_START))
+    assert figures["start_error_ps"] == pytest.approx(size, abs=0.1)
+    assert figures["pp_ps"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_start_needs_a_period_before_the_window():
+    with pytest.raises(MeasurementError, match="no whole period"):
+        dj.locked_figures(locked_table([3e-12] * 5), VDD, REFERENCE, 16, WINDOW, TONE, TONE_START, AMPLITUDE,
+                          first_edge=26e-9)
 
 
 def test_locked_run_without_the_tone_fails():
     table = locked_table([3e-12] * 5)
     table["vring"][:] = VDD
     with pytest.raises(MeasurementError, match="ring supply"):
-        dj.locked_figures(table, VDD, 16 * PERIOD, 16, QUIET, WINDOW, TONE, TONE_START, AMPLITUDE)
+        locked(table)
+
+
+def test_locked_window_of_part_of_a_tone_period_fails():
+    with pytest.raises(MeasurementError, match="whole number"):
+        dj.locked_figures(locked_table([3e-12] * 5), VDD, REFERENCE, 16, (30e-9, 70e-9), TONE, TONE_START,
+                          AMPLITUDE)
 
 
 @pytest.mark.parametrize("sensitivity", [0.4, -0.25])
@@ -159,7 +221,7 @@ def test_free_sensitivity_and_sign(sensitivity):
     period = PERIOD * 1.01
     edges = {name: modulated_edges(period, free_deviation_of(sensitivity), offset=50e-12 * k)
              for k, name in enumerate(dj.PHASES)}
-    figures = dj.free_figures(table_of(edges), VDD, FREE_WINDOW, TONE, TONE_START, AMPLITUDE, PERIOD)
+    figures = dj.free_figures(table_of(edges), VDD, WINDOW, TONE, TONE_START, AMPLITUDE, PERIOD)
     size = abs(sensitivity) * AMPLITUDE / VDD / (2 * math.pi * TONE)
     assert figures["supply_sensitivity"] == pytest.approx(sensitivity, rel=0.01)
     assert math.cos(math.radians(figures["supply_phase_deg"])) == pytest.approx(math.copysign(1, sensitivity), abs=1e-3)
@@ -175,16 +237,75 @@ def test_free_sensitivity_lagging_the_supply():
     figures = dj.free_figures(table_of(edges), VDD, WINDOW, TONE, TONE_START, AMPLITUDE, PERIOD)
     assert figures["supply_sensitivity"] == pytest.approx(0.4, rel=0.01)
     assert figures["supply_phase_deg"] == pytest.approx(-30, abs=1)
+    assert figures["free_pp_ps"] == pytest.approx(2 * size * 1e12, rel=0.02)
+
+
+def placement_tables(period, delay):
+    """A free run whose n0 falls at 100 ps and every period after, and a pulse
+    timing run whose fastb falls through vdd/2 delay after the reference rises at 0.2 ns."""
+    falls = 100e-12 + period * np.arange(int(STOP / period) + 1)
+    edges = {name: modulated_edges(period, lambda time: 0.0 * time, offset=50e-12 * k)
+             for k, name in enumerate(dj.PHASES)}
+    free = table_of(edges, n0_falls=falls)
+    time = np.arange(0, 0.6e-9, 1e-12)
+    pulse = {"time": time, "ref_pad": np.interp(time, [0.2e-9, 0.25e-9], [0, VDD]),
+             "fastb": np.interp(time, [0.2e-9 + delay - 50e-12, 0.2e-9 + delay + 50e-12], [VDD, 0]),
+             "vring": np.full_like(time, VDD)}
+    return free, pulse
+
+
+def place(free, pulse, lead=20e-12, earliest=1e-9):
+    return dj.first_reference(free, pulse, VDD, REFERENCE, 16, 0.2e-9, lead, 0.25, earliest, WINDOW, TONE,
+                              TONE_START)
+
+
+def test_first_reference_on_frequency():
+    # n0 falls at 1.35 ns, fastb crosses 150 ps after the rise and n0 rests 20 ps after it
+    figures = place(*placement_tables(PERIOD, 150e-12))
+    assert figures["pulse_delay_ps"] == pytest.approx(150.0, abs=0.01)
+    assert figures["free_drift_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["first_rise"] == pytest.approx(1.35e-9 - 170e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_reference_follows_the_drift(sign):
+    # a ring 0.05 % slow drifts by 2 ps a reference period and rests 8 ps later at beta 0.25
+    period = PERIOD * (1 + sign * 5e-4)
+    figures = place(*placement_tables(period, 150e-12))
+    assert figures["free_drift_ps"] == pytest.approx(sign * 2.0, rel=1e-3)
+    falls = 100e-12 + period * np.arange(40)
+    expected = falls - 170e-12 - sign * 8e-12
+    assert figures["first_rise"] == pytest.approx(expected[expected >= 1e-9][0], abs=0.01e-12)
+
+
+def test_first_reference_needs_one_pulse():
+    free, pulse = placement_tables(PERIOD, 150e-12)
+    pulse["fastb"][:] = VDD
+    with pytest.raises(MeasurementError, match="0 pulses"):
+        place(free, pulse)
 
 
 def test_record_through_main(tmp_path, capsys):
     path = tmp_path / "locked.txt"
     write_record(path, locked_table([2e-12, 3e-12, 2e-12, 2e-12, 2e-12]))
-    dj.main(["locked", str(path), "--vdd", str(VDD), "--quiet", *map(str, QUIET), "--window", *map(str, WINDOW),
+    dj.main(["locked", str(path), "--vdd", str(VDD), "--window", *map(str, WINDOW),
              "--tone-start", str(TONE_START)])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["pp_ps"]) == pytest.approx(6.0, rel=0.01)
     assert float(lines["pp_phase"]) == 1
+
+
+def test_placement_through_main(tmp_path, capsys):
+    free, pulse = placement_tables(PERIOD, 150e-12)
+    write_record(tmp_path / "free.txt", free, dj.COLUMNS + ["n0"])
+    write_record(tmp_path / "pulse.txt", pulse, dj.PULSE_COLUMNS)
+    dj.main(["place", str(tmp_path / "free.txt"), "--pulse", str(tmp_path / "pulse.txt"), "--vdd", str(VDD),
+             "--window", *map(str, WINDOW), "--tone-start", str(TONE_START), "--pulse-rise", "0.2e-9",
+             "--lead", "20e-12", "--beta", "0.25", "--earliest", "1e-9"])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["first_rise"]) == pytest.approx(1.18e-9, abs=0.01e-12)
+    with pytest.raises(MeasurementError, match="--pulse"):
+        dj.main(["place", str(tmp_path / "free.txt"), "--vdd", str(VDD), "--window", *map(str, WINDOW)])
 
 
 def test_missing_record_fails(tmp_path):
@@ -197,17 +318,18 @@ def test_garbled_record_fails(tmp_path):
     path = tmp_path / "garbled.txt"
     path.write_text("0 0.1 0 0.1 0 0.1 0 0.1 0 0.1 0 0.7\n1e-12 0.2 1e-12 x 1e-12 0.2 1e-12 0.2 1e-12 0.2 1e-12 0.7\n")
     with pytest.raises(MeasurementError):
-        dj.main(["free", str(path), "--vdd", str(VDD), "--window", *map(str, WINDOW), "--tone-start", str(TONE_START)])
+        dj.main(["locked", str(path), "--vdd", str(VDD), "--window", *map(str, WINDOW),
+                 "--tone-start", str(TONE_START)])
 
 
 def test_short_record_fails(tmp_path):
     # a run that stopped before the window's end
     table = locked_table([3e-12] * 5)
-    keep = table["time"] < 150e-9
+    keep = table["time"] < 70e-9
     path = tmp_path / "short.txt"
     write_record(path, {name: values[keep] for name, values in table.items()})
     with pytest.raises(MeasurementError, match="does not cover"):
-        dj.main(["locked", str(path), "--vdd", str(VDD), "--quiet", *map(str, QUIET), "--window", *map(str, WINDOW),
+        dj.main(["locked", str(path), "--vdd", str(VDD), "--window", *map(str, WINDOW),
                  "--tone-start", str(TONE_START)])
 
 

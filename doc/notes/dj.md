@@ -1,95 +1,118 @@
 # Supply-induced jitter bench
 
-`bench/dj.tcl` runs as the `dj` bench of `signoff/ilcm.toml`. It puts a 1 mV peak, 20 MHz sine on the ring supply of the whole `ilcm` at 4.0 GHz on schematic transistors and measures the peak-to-peak deviation of the five phases' rising edges, locked to the reference and free-running. The specification's row is "Supply-induced deterministic jitter" (30 ps, stretch 15 ps), read from `dj.pp_ps`.
+`bench/dj.tcl` runs as the `dj` bench of `signoff/ilcm.toml`. It puts a 1 mV peak, 20 MHz sine on the ring supply at 4.0 GHz on schematic transistors and measures the peak-to-peak deviation of the five phases' rising edges over one period of the tone, locked to the reference and free-running. The specification's row is "Supply-induced deterministic jitter" (30 ps, stretch 15 ps), read from `dj.pp_ps`.
 
 ## Circuit
 
-Each deck holds the top level as the loop bench builds it, `ilcm` from `cells/ilcm.sp` with every route's wire load, 8 fF on each phase, the reference at the pad through 100 ohm with 50 ps edges, and range, band and code from DC sources at the corner's preset for 4.0 GHz (`preset_codes`, about 25 tuning runs of the corner's own ring). The divider is held in reset for the whole run, so it loads tap2 as in the product and never switches. The operating point is held as in the loop bench (`ilcm_holds` and the bias and DAC at their own operating point).
+The decks take the top level from `cells/ilcm.sp` (or the netlist that signoff gives) and keep only the blocks that the figures need, with the routes of their nets, 8 fF on each phase, and range, band and code from DC sources at the corner's preset for 4.0 GHz (`preset_codes`). The bias and DAC start from their own operating point (`bias_point`) and the ring from mid-swing. `vring` carries `{vdd}` plus the sine from time zero in every deck, and feeds the ring, bias, DAC and pulse generator. `vdd` feeds the buffers and the reference receiver and stays clean.
 
-`vring` carries `{vdd}` plus the sine, which starts at a zero crossing. It feeds the ring, bias, DAC and pulse generator. `vdd` feeds the buffers, the reference receiver, the divider and the detector and stays clean.
+| deck | blocks | reference | stop |
+|---|---|---|---|
+| `free` | bias, idac, ring, injector, phase buffers, tap buffers, the pulse generator at rest | none | 54.5 ns |
+| `pulse` | refbuf, bias, idac, pulse generator, injector with its drain on `vring` | one edge, rising at 0.2 ns | 0.6 ns |
+| `locked` | refbuf, bias, idac, ring, pulse generator, injector, phase buffers, tap buffers | 4 ns through 100 ohm, first rise placed | window's end plus 0.5 ns |
 
-Two decks run side by side, one ngspice process of one thread each, with `method=trap`, the KLU solver and a largest step of 2 ps. A deck that stops short runs again with the loop bench's ladder (1.5 ps, then 1 ps) and operating point options, and the bench prints the step each deck finished with.
+In place of the divider and the detector, each deck holds their input devices on the nets it keeps (the divider's clock devices on tap2, the detector's data devices on tap4 and its clock devices on `sclk_e` and `sclk_l`), drain and source on the rail of their bulk. The pulse generator at rest is the starving pair of each replica stage, drain and source on its rail, and the ramp driver with its gate `fastb` high, which holds `pulse` low. The devices are read from the cells, so a resized cell is followed, and a deck fails when a named block or port is missing.
 
-| deck | reference | injection | tone from | quiet window | measured window | stop |
-|---|---|---|---|---|---|---|
-| `locked` | 4 ns, first edge at 0.5 ns | on | 88.5 ns | 56.5 to 88.5 ns | 112.5 to 212.5 ns | 213 ns |
-| `free` | held low | off (`inj_en` low) | 1 ns | none | 6 to 106 ns | 106.5 ns |
+Each deck runs as one ngspice process of one thread, with `method=trap`, the KLU solver and a largest step of 2 ps. A deck that stops short runs again with the operating point options of the whole-ilcm decks and 1 ps steps, and the bench prints the step each deck finished with. Every corner of the reference lies on the 2 ps grid, since a corner off the grid stopped whole-ilcm runs at ff with timestep too small at `ref_pad`. `free` and `pulse` run side by side, then `locked`.
 
-The locked deck gives injection 14 reference periods to pull the ring from the preset, then 8 quiet periods, then 6 periods after the tone starts. Injection takes about 0.35 of the phase error each period, so a start half a ring period off comes within 0.2 ps, and 5 % of the tone's start is left when the window opens. The measured window is two periods of the tone and 25 reference periods.
+## Placement
+
+The ring's phase after its held start is the same in every deck, so the free run gives n0's natural falling edges of the locked run up to its first reference edge. The first reference edge rises where the ring would rest in lock:
+
+rise = natural falling edge of n0 - lead - drift / beta - delay
+
+`delay` is the time from the reference's rise to the falling mid-supply crossing of `fastb`, the pulse generator's drive to the injector's ramp, in the `pulse` deck. The same crossing in the locked deck lies within 0.1 ps of it at tt, where the crossing of `pulse` itself comes 10 ps late with the injector's drain held high. `drift` is the free ring's slip in one reference period over the free window, fitted beside the tone, and `beta` is 0.34. `lead` is 85.3 ps, the time from the crossing of `fastb` to n0's natural falling edge at rest with the ring on frequency, read at tt from a locked deck started at rest (the hand run `place2` below, in `build/work/dj/scratch/`). The first natural edge that places the rise after 1 ns is taken, and the rise is rounded to the 2 ps grid.
+
+| run at tt | `fastb` after the rise | n0's natural falling edge after `fastb` | free ring's drift a period | lead |
+|---|---|---|---|---|
+| `place2`, locked deck started at rest, 6 ns | 132.45 ps | 82.97 ps | -0.79 ps | 82.97 + 0.79 / 0.34 = 85.3 ps |
+| `pulse` deck of `run3` | 132.50 ps | | | |
+
+The lead holds less well at ff, where the ring started 3.2 ps from its rest after the first reference period in `ff1`, against 0.1 ps at tt in `run3`. A fit of the per-period mean phase of ph0 to a constant, the tone and a geometric decay gives that start and a decay of 0.51 each period at ff (beta near 0.49), so 5 periods leave 0.1 ps there.
 
 ## Measurement
 
-`python3 -m nukilcm.dj locked|free RECORD --vdd V --tone-start T --window START STOP [--quiet START STOP]` reads the `wrdata` record of ph0 to ph4 and `vring` and takes the rising crossings of each phase at vdd/2.
+`python3 -m nukilcm.dj place|locked|free RECORD ...` reads the `wrdata` records and takes the rising crossings of each phase at vdd/2.
 
-In the locked deck each phase gives the 400 edges from the first at or after the window's start. An interval outside half to one and a half ring periods, or a mean period more than 0.05 % from 250 ps, fails the bench as not locked. The ideal edges are a line of slope 4 ns / 16 with the offset fitted. The injection moves the cycles near its edge by the same amount in every reference period, so the deviation holds a pattern that repeats every 16 cycles. The mean of each of the 16 cycles over the window is that pattern, and the tone, two whole periods in 25 whole reference periods, has no mean in any cycle. `pp_ps` is the peak-to-peak of the deviation less the pattern, the worst phase. The quiet window gets the same treatment for `quiet_pp_ps`, and the bench fails when that exceeds 1 ps, since the ring has then not settled.
+In the locked deck each phase gives the 200 edges of the window, which opens 5 reference periods after the first reference edge and lasts one period of the tone. An interval outside half to one and a half ring periods, or a mean period more than 0.05 % from 250 ps, fails the bench as not locked. The ideal edges are a line of slope 4 ns / 16 with the offset fitted. The injection moves the cycles near its edge by the same amount in every reference period, a pattern that repeats every 16 cycles. The pattern is fitted by least squares together with a sine and cosine at the tone, since one period of the tone holds 12.5 reference periods. Over whole periods of both the fit is each cycle's mean, as before. `pp_ps` is the peak-to-peak of the deviation less the pattern, the worst phase.
 
-In the free deck the ideal edges are a line of fitted slope. The supply sensitivity comes from a least-squares fit of the deviations to the tone. A time deviation of phasor D gives a fractional frequency of phasor -j 2 pi fm D, and its ratio to the supply's own fitted phasor over vdd is the sensitivity. The bench also checks that the ring supply carries the tone's amplitude within 10 % in each measured window and moves by less than a tenth of it in the quiet window.
+The ring's start is checked where the quiet window used to be. `start_error_ps` is the mean offset of a phase's first sixteen cycles from 0.5 ns after the first reference edge against the window's line, the largest of the five. The tone starts at time zero, so its deviation is still small there. The bench fails when it exceeds 4 ps, which the injection brings under 0.8 ps by the window with beta at 0.34.
+
+In the free deck the ideal edges are a line fitted together with a sine and cosine at the tone over one tone period from 4 ns. A line alone over one period takes a share of the tone and read 3.08 ps against 3.51 ps on the same record. The supply sensitivity comes from a least-squares fit of the deviations to the tone. A time deviation of phasor D gives a fractional frequency of phasor -j 2 pi fm D, and its ratio to the supply's own fitted phasor over vdd is the sensitivity. Both decks check that the ring supply carries the tone's amplitude within 10 % over the window.
 
 | figure | meaning |
 |---|---|
-| `pp_ps` | supply-induced peak-to-peak deviation of the worst phase in lock, the pattern at the reference period left out |
-| `quiet_pp_ps` | the same before the tone starts |
-| `total_pp_ps` | peak-to-peak deviation of the worst phase in lock with the pattern kept |
-| `pattern_pp_ps` | peak-to-peak of the pattern in the quiet window, the worst phase |
+| `pp_ps` | supply-induced peak-to-peak deviation of the worst phase in lock over one tone period, the pattern at the reference period left out |
+| `total_pp_ps` | the same with the pattern kept |
+| `pattern_pp_ps` | peak-to-peak of the fitted pattern, the worst phase |
 | `pp_ph0_ps` to `pp_ph4_ps`, `pp_phase` | each phase's `pp_ps` and the worst phase's index |
+| `drift_ps` | largest change over the window of a line fitted to a phase's rest beside the tone |
+| `start_error_ps` | largest offset of a phase's first reference period from its rest, limit 4 ps |
 | `period_error_max_pct` | largest departure of a phase's mean period from 250 ps over the window |
-| `free_pp_ps`, `free_pp_phase` | peak-to-peak deviation from a line of fitted slope, free-running, the worst phase |
+| `first_rise`, `pulse_delay_ps`, `free_drift_ps` | the placement: first reference rise in s, the delay to `fastb` and the free ring's slip a reference period |
+| `free_pp_ps`, `free_pp_phase` | peak-to-peak deviation from the fitted line, free-running, the worst phase |
 | `free_frequency_ghz` | the free ring's mean frequency with the tone on |
 | `supply_sensitivity` | d ln f / d ln V of the ring supply at 20 MHz, free-running, positive when the frequency rises with the supply. Its magnitude carries the sign of the in-phase part |
 | `supply_phase_deg` | phase of the frequency's modulation against the supply sine |
 | `range`, `band`, `code`, `frequency_ghz` | the preset and its frequency in the tuning runs |
-| `locked_cpu_min`, `free_cpu_min` | CPU time of each deck over all its attempts, from `/usr/bin/time -v` |
+| `DECK_cpu_s`, `bench_cpu_min` | CPU of each deck over its attempts and of the whole bench |
 
-## Results
+## Short decks against the long decks
 
-dj bench, schematic, `signoff sim` at each corner, wire loads at 1, with `outbuf` on the phases before the phase buffers of the spacing notes.
+The long decks are the bench at commit 09c33e2 (the whole `ilcm` with the divider in reset, 14 periods of settling from a reference at 0.5 ns, 8 quiet periods, the tone from 88.5 ns and a window of two tone periods from 112.5 ns, and a free deck of 106.5 ns), run once at tt. The short decks are this bench, run at tt with `signoff sim` as `run3` (6 periods of settling) and `run5` (5 periods, the committed form), each named by its folder under `build/work/dj/`. Every run shared the machine with other benches, at a load average near 9 on 8 cores for most of them, and the CPU time of one deck a nanosecond moved by up to 15 % between runs.
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| preset (range, band, code) | | 2, 4, 31 | 3, 3, 26 | 3, 4, 21 |
-| `pp_ps` | 30 (stretch 15) | 5.06 | 8.49 | 8.79 |
-| `quiet_pp_ps` | | 0.16 | 0.09 | 0.08 |
-| `total_pp_ps` | | 13.40 | 18.36 | 19.06 |
-| `pattern_pp_ps` | | 9.65 | 12.19 | 12.38 |
-| `period_error_max_pct` | 0.05 | 0.0008 | 0.0012 | 0.0007 |
-| `free_pp_ps` | | 5.74 | 9.75 | 10.30 |
-| `free_frequency_ghz` | | 4.0026 | 4.0066 | 4.0024 |
-| `supply_sensitivity` | | -0.222 | +0.364 | -0.429 |
-| `supply_phase_deg` | | -140 | -26 | -165 |
-| step of the locked deck, ps | | 2 | 2 | 1.5 |
+| figure at tt | long decks | `run3` | `run5` |
+|---|---|---|---|
+| `pp_ps` | 3.816 | 3.765 | 3.765 |
+| `total_pp_ps` | 9.411 | 9.385 | 9.385 |
+| `pattern_pp_ps` | 6.482 | 6.479 | 6.482 |
+| `quiet_pp_ps` (long) or `start_error_ps` (short) | 0.117 | -0.102 | -0.065 |
+| `period_error_max_pct` | 0.0064 | 0.0019 | 0.0017 |
+| `free_pp_ps` | 4.315 | 3.568 | 3.568 |
+| `supply_sensitivity` | -0.1675 | -0.1561 | -0.1561 |
+| `supply_phase_deg` | -128.5 | -126.3 | -126.3 |
+| `free_frequency_ghz` | 4.0008 | 4.0008 | 4.0008 |
+| preset (range, band, code) | 3, 4, 30 | 3, 4, 30 | 3, 4, 30 |
+| locked deck CPU | 19.06 min | 5.72 min | 5.09 min |
+| free deck CPU | 10.03 min | 1.83 min | 2.08 min |
+| bench CPU | 31.8 min | 7.97 min | 7.73 min |
 
-Every phase lies within 4 % of the worst one at each corner. In lock the injection removes little of the tone at 20 MHz, which lies near the injection-locked bandwidth, and the locked figure is 0.88 of the free one at tt, 0.87 at ss and 0.85 at ff. The pattern repeats at the reference period with the supply clean, so it is the reference spur seen in time (the ph3 and ph4 edge after the injection about 8 ps early at tt), which the spur row judges. `total_pp_ps` keeps it for the record.
+`pp_ps` moves by 0.05 ps, against a tenth of the row's margin at tt of 2.6 ps. The new measurement on the long locked record gives 3.816 over its own two tone periods, 3.743 over the first period and 3.596 over the second. The tone's start leaves a slow settling of about 0.4 ps in the first period of the long window (`drift_ps` 0.36 there, 0.04 in the second period), which comes from the bias's 80 pF filter on `vbn`, and the short window, opening about as long after the tone's start, carries it too (`drift_ps` 0.40 in `run3`).
 
-The ring's sensitivity to its supply at 20 MHz differs from the ring bench's static figure (+0.009 at tt, +0.542 at ss, -0.277 at ff), and its phase lags the supply by 26 to 165 degrees. A path through the bias and DAC filters would give such a lag, but it was not traced.
+The free figures differ more. The long free deck's `free_pp_ps` took a line alone over two tone periods from 6 ns. The new measurement on the long free record gives 4.00 ps over those two periods, 3.60 ps over the first (6 to 56 ns) and 3.73 ps over the second, and the short deck's window from 4 ns reads 3.57 ps. The supply sensitivity moves from -0.153 to -0.164 between the first and second period of the long record, as the same slow settling of the bias ends. The free figures are printed beside the row and are not judged.
 
-### Time step
+In `run3` the placement put the ring's start 0.10 ps from its rest, and `pp_ps` read 3.765 for windows opening 3, 4, 5 or 6 periods after the first reference edge. `run2`, whose lead was taken from the crossing of `pulse` in the `pulse` deck, started 6.2 ps off and read 4.387 ps with 4 periods of settling and 3.581 with 5 or 6.
 
-The tt locked deck, run again by hand with ngspice at 1.25 ps steps (200 a ring period) and nothing else changed, gave `pp_ps` 5.00, `quiet_pp_ps` 0.14, `total_pp_ps` 13.61 and `pattern_pp_ps` 9.95, against 5.06, 0.16, 13.40 and 9.65 at 2 ps, at 1.42 times the CPU time. The free deck at 1.25 ps gave `free_pp_ps` 5.72 and `supply_sensitivity` -0.2205 against 5.74 and -0.2215, and ran 0.035 % faster (4.0040 GHz against 4.0026 GHz), which the locked deck does not see.
+### Cost of a reference period
 
-## CPU
+Run alone on the same machine, an 8.5 ns locked deck took 37 s with KLU and 42 s with the default solver, at 3.7 Newton iterations a time point and almost every step at the 2 ps limit. Loosening `abstol` to 1 nA took 6 % of the iterations and no time, and a looser `vntol` and `chgtol` rejected time points. About 93 % of the time is device evaluation, so the cost follows the device count: the locked deck holds about 490 devices against 573 in the whole `ilcm`, and the free deck about 260.
 
-CPU time of each deck from `/usr/bin/time -v`, on a machine shared with other benches, and the bench's whole CPU and wall time from `signoff sim`.
+## Time step
 
-| corner | preset and bias point | `locked` | `free` | bench CPU | wall |
-|---|---|---|---|---|---|
-| tt | 2.3 min | 14.5 min | 6.8 min | 23.6 min | 15.7 min |
-| ss | 2.3 min | 13.5 min | 6.7 min | 22.6 min | 14.9 min |
-| ff | 2.5 min | 20.4 min | 7.6 min | 30.4 min | 28.1 min |
+The tt locked deck of the long form, run again by hand with ngspice at 1.25 ps steps (200 a ring period) and nothing else changed, gave `pp_ps` 5.00, `quiet_pp_ps` 0.14, `total_pp_ps` 13.61 and `pattern_pp_ps` 9.95, against 5.06, 0.16, 13.40 and 9.65 at 2 ps, at 1.42 times the CPU time. These are from the cells before the 32-fin phase buffers and were not run again.
 
-The whole `ilcm` costs about 0.27 CPU-minutes a reference period in these decks, against the 0.15 that the architecture's budget of 6 CPU-minutes a corner assumed, and the bench takes about four times that budget. Most of it is device evaluation (3.7 Newton iterations a time point at 2 ps, 93 % of the time in loading the matrix).
+## Corners
+
+| figure | limit | tt (`run5`) | ff (`ff2`) |
+|---|---|---|---|
+| preset (range, band, code) | | 3, 4, 30 | FF_PRESET |
+| `pp_ps` | 30 (stretch 15) | 3.765 | FF_PP |
+| `start_error_ps` | 4 | -0.065 | FF_START |
+| `first_rise` | | 1.178 ns | FF_RISE |
+| step of the locked deck, ps | | 2 | FF_STEP |
+| bench CPU | | 7.73 min | FF_BENCH |
 
 ## Failures met
 
-**Quiet window not quiet.** The first locked run read 10.4 ps peak to peak at ph4 before the tone started. The injection moves the edge of ph3 and ph4 after each reference edge about 8 ps early, and every phase by about 0.4 ps at mid-period, where the reference falls, in every period. Fix: the pattern that repeats every reference period is taken out of both windows, which leaves the tone whole, and `total_pp_ps` and `pattern_pp_ps` are printed beside.
+**Quiet window not quiet.** The first locked run read 10.4 ps peak to peak at ph4 before the tone started. The injection moves the edge of ph3 and ph4 after each reference edge early, in every period. Fix: the pattern that repeats every reference period is left out, which leaves the tone whole, and `total_pp_ps` and `pattern_pp_ps` are printed beside.
 
-**Ring still settling in the quiet window.** With the reference's first edge at 1 ns and 10 periods of settling, ph0 started 64 ps from its rest at tt and was still 0.94 ps from it over the quiet window. Fix: 14 periods of settling, which leave 0.16 ps at tt and 0.09 ps at ss.
+**Bench over its budget.** The long form took 31.8 CPU-minutes at tt on the shared machine, 19.1 of them in a locked deck of 53 reference periods and 10.0 in a free deck of 106.5 ns. Fix: the decks hold only the blocks their figures need, the windows are one tone period, the tone runs from the start, and the first reference edge is placed where the ring rests, which leaves 5 periods of settling in place of 28.
 
-**Bench over its budget.** The first form took 27.5 CPU-minutes at tt, of which a 55-period locked deck took 15.5 and a free deck with 40 ns of settling 9.8. The free ring's figures move by less than 2 % whether its window starts at 3 or 41 ns, so its window now starts at 6 ns. The KLU solver ran an 8 ns locked deck in 33 s of CPU against 39 s for the default solver, with edges within 1 fs. With fewer quiet periods and a shorter wait after the tone starts, the bench takes about 23 CPU-minutes a corner.
+**Placement 10 ps early.** The first placement took the lead from the crossing of `pulse` in the `pulse` deck. There the injector's drain is held at the supply and its channel loads `pulse`, which crossed 10 ps later than in the locked deck, and `run2` started 6.2 ps off its rest. Fix: the lead is taken from `fastb`, ahead of the injector.
 
-**Locked deck stopped at ff.** With 2 ps steps the ff locked deck stopped with timestep too small at 16.678 ns, 178 ps after a reference edge, naming ref_pad, as the loop bench's decks did at ff (Ring and loop bench, Loop deck stops at ff). The ladder ran it again at 1.5 ps to the end, which took 19.2 CPU-minutes against about 14 at 2 ps. Fix: none in the bench beyond the ladder, and the bench's time-out is 60 minutes.
-
-**Time-out at ff.** In the sign-off runs of `.ci/run` with the 32-fin phase buffers, every bench started at once on 8 cores, the ff corner of this bench took 55 minutes of wall time in one run and passed its 60-minute time-out in the next, as the 2 ps locked deck stopped and ran again at 1.5 ps. Fix: the bench's time-out in the sign-off configuration is 90 minutes. Starting the ff locked deck at 1.5 ps would save the stopped attempt, and was not tried.
+**Locked deck stopped at ff.** With 2 ps steps the long form's ff locked deck stopped with timestep too small after a reference edge, naming `ref_pad`, and ran again at 1.5 ps. The reference's corners now lie on the 2 ps grid. FF_LADDER
 
 ## Not run
 
-The doubled wire loads, the crossings of the corners and mismatch were not run. The tone was tried only at 20 MHz and 1 mV.
+The ss corner, the doubled wire loads, the crossings of the corners and mismatch were not run on the short decks. The tone was tried only at 20 MHz and 1 mV.

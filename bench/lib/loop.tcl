@@ -25,10 +25,13 @@ set start_after 3.5e-9
 # the run's spur and power
 set steps [list [list up 3 20e-12] [list down 9 -20e-12]]
 set step_periods 15
-# resting runs, judged on their last periods. A run started in lock sits within a few
-# picoseconds of its rest, which a beta near 0.33 takes to a tenth in five periods
-set rest_periods 8
-set rest_window 4
+# resting runs, judged on their last periods. Started from the curve's rest lead, a run
+# sits within 0.3 ps of its rest from its first period
+set rest_periods 5
+set rest_window 3
+# the records end half a nanosecond after the last reference edge, where the last period's
+# figures are read
+set record_tail 0.5e-9
 
 # reference edge times from the first, each moved by the sizes of the moves {edge size}
 # at or before it
@@ -52,7 +55,7 @@ proc loop_deck {settings name edges preset tracking} {
     global root reference_period
     set vdd [dict get $settings vdd]
     lassign $preset range band code
-    set stop [expr {[lindex $edges end] + $reference_period / 2}]
+    set stop [expr {[lindex $edges end] + $::record_tail}]
 
     set deck [deck_preamble $settings "closed loop $name at [dict get $settings corner]"]
     append deck ".include $root/cells/ilcm.sp\n"

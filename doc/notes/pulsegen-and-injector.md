@@ -48,7 +48,7 @@ The SPD samples n4 behind its tap buffer, so each clock passes two `outbuf` copi
 | beta each side | slope through zero of the points between zero and 20 ps of that sign |
 | hold each side | largest correction of that sign over the reference period, in percent |
 | tdz and window offset | half the clock interval, and the window centre minus the tap's edge carried to the zero-error point |
-| rest after the reference | the window centre's median delay after the reference buffer's rising edge plus the zero-error point, within one ring period: n4's first rising edge after the reference edge at zero error |
+| rest after the reference | the window centre's median delay after the reference buffer's rising edge plus the zero-error point, within one ring period, which is n4's first rising edge after the reference edge at zero error |
 | detector window | `early` and `late` read 1 ns after each window. Each edge of the window lies midway between the largest offset without the output and the smallest with it, and the detector's offset is the mean of the two edges |
 
 The detector's window checks the clocks' window against what the samplers decide. Its edges are only as fine as the offsets that the steps reach, a few picoseconds near 15 ps.
@@ -283,6 +283,8 @@ At ss the model's frequency error of +0.086 % takes the step past the curve's la
 Before the gate capacitor, on a copy of the cells at tt with the preset of the tt column, the ring ran 1.1 % faster for the lighter drains and `correction_curve` failed, since the early step reached only 25 ps from rest. The step's settling gave beta 0.049 and 2.0 MHz on the late side and 0.136 and 5.9 MHz on the early side.
 
 **Fault no longer caught after the 32-fin phase buffers.** In the sign-off run of `.ci/run` with the 32-fin phase buffers, signoff ran the `model` bench on the patched copy at every corner and counted the fault as not caught, since the bandwidth row gave an error rather than a failing value. At tt the bias deck's second operating point, one code from the preset, failed its plain solution on the patched copy (trouble at `xbias.core`) and the bench stopped. It now runs that deck again with `noopiter`, `gminsteps=50` and `rshunt=1e12` in turn, and `noopiter` solved it in a copy of the failing deck. At ss the cold start did not lock within 40 us. At ff the correction curve spanned only -14.8 to +81.2 ps against the 20 ps of each sign that the fit needs, so the model gave no bandwidth. Why the early side falls short there was not run down. The fault stays listed until the row fails with a value at every corner or the curve's reader gives a bandwidth for a curve that short.
+
+**Fault on the short curve.** The curve of 2, 7 and 7 periods was not run on the patched copy. At the fault's beta of 0.08 to 0.17 the early step starts from 0.83^7 to 0.92^7 of the late step, 27 to 56 % of it, against 0.83^8 to 0.92^8 before, so the early side reaches less far than with eight periods, with which the fault's curve at ff already spanned too little for a bandwidth (above).
 
 ## Not run
 

@@ -40,9 +40,9 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes three either side of the preset once the curve's decks have ended, and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. It runs in the two-run form of the architecture (Budgets), since the transistor loop settling from its preset took over 30 CPU-minutes a corner (Loop bench over its budget).
 
-Its decks run two at a time, each started in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth. The run must hold 16 ring cycles in every period and take each step back at a share between 0 and 1 a period, a correction of the right sign, and each step gives that sign's step bandwidth over the six periods after it, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of the highest and lowest held codes lasts 8 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last four. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs all of these. The spur is the worse of the resting runs whose code tracking holds (Resting code that tracking would leave), or where neither is held the step run's two periods before its first step, at the code its tracking filter keeps. The step run's own spur is printed as `spur_nearest_dbc`. At ff the first periods of the earlier step runs still held the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
+Its decks run two at a time, each started in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth. The run must hold 16 ring cycles in every period and take each step back at a share between 0 and 1 a period, a correction of the right sign, and each step gives that sign's step bandwidth over the six periods after it, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of the highest and lowest held codes lasts 5 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last three. Every record ends 0.5 ns after its last reference edge. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs all of these. The spur is the worse of the resting runs whose code tracking holds (Resting code that tracking would leave), or where neither is held the step run's two periods before its first step, at the code its tracking filter keeps. The step run's own spur is printed as `spur_nearest_dbc`. At ff the first periods of the earlier step runs still held the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
 
-A run starts in lock by the timing of its first reference edge. The correction bench's free-running deck at the preset gives n4's rising edges from the same operating point, and its step deck gives n4's rest lead on the reference at zero error. The bench moves those edges to the run's code by the codes' measured frequencies and subtracts the lead and the code's resting offset on the curve. In a run through `signoff sim` at tt the resting runs started 3.7 ps from their rest, and the step runs about 15 ps from it, which they take back within the three periods before their step at a beta near 0.33. Their dac's inputs come from the co-simulation (Step runs' start).
+A run starts in lock by the timing of its first reference edge. The correction bench's free-running deck at the preset gives n4's rising edges from the same operating point, and its curve gives n4's rest lead on the reference at zero error (pulse generator notes, Correction curve). The bench moves those edges to the run's code by the codes' measured frequencies and subtracts the lead and the code's resting offset on the curve. In a run through `signoff sim` at tt, with the lead from the curve's periods before its step, the resting runs started 3.7 ps from their rest, and the step runs about 15 ps from it, which they take back within the three periods before their step at a beta near 0.33. Their dac's inputs come from the co-simulation (Step runs' start).
 
 ## Window late in every period
 
@@ -87,37 +87,49 @@ The loop bench at tt through `signoff sim` on the cells as built took 30.1 CPU-m
 | change | reason |
 |---|---|
 | one step run of 15 periods, 20 ps later at edge 3 and back at edge 9, in place of two runs of 10 | one start and one stretch before the steps in place of two. The step back starts about 1.8 ps (0.66^6 of the first step) from rest, and the ratio of successive differences reads the same decay from there |
-| resting runs of 8 periods judged on their last 4, in place of 20 and 10 | a run started in lock is near its rest. In the long run at tt the resting spur read -43.48 dBc over periods 1 to 4, -42.64 over 4 to 8, -42.51 over 6 to 10 and -42.41 over 10 to 20 |
+| resting runs of 5 periods judged on their last 3, in place of 20 and 10 | a run started from the curve's rest lead sits at its rest (below) |
+| records that end 0.5 ns after the last reference edge, in place of 2 ns | the last period's figures are read at that edge |
 | tuning runs at the preset and three codes either side, in place of five | every held code lies within three codes of the preset at an LSB of 0.10 % and a window 15 ps off centre. `nukilcm.loop resting` now fails when the run of held codes reaches the last code measured on either side |
 | the correction curve of 2, 7 and 7 periods (pulse generator notes) | |
 | KLU on every whole-`ilcm` deck | a fifth cheaper, n4's edges within 0.14 fs of the default solver's |
 | decks two at a time, the tuning runs after the curve's deck | at most two ngspice processes at once, as the tuning runs take two |
 
-Both runs are `signoff sim signoff/ilcm.toml loop --corner tt`, the long one on the commit before this change (run folder `/tmp/base/loop/spec/loop/tt`), the short one on this change (`build/work/loop/tt1`). Other benches' runs shared the machine with both.
+The runs are `signoff sim signoff/ilcm.toml loop --corner tt`. The long one ran on the commit before this change (run folder `/tmp/base/loop/spec/loop/tt`), one on this change with resting runs of 8 periods judged on their last 4 and records ending 2 ns after the last edge (`build/work/loop/tt1`), and one on this change as it stands (`build/work/loop/tt2`). Other benches' runs shared the machine with all three, so CPU figures of one deck differ by up to a tenth between runs (the same curve deck took 350.6 and 390.4 CPU-s in the two short runs).
 
-| figure | long decks | short decks | a tenth of the row's margin |
+| figure | long decks | short decks, 8-period resting run | short decks | a tenth of the row's margin |
+|---|---|---|---|---|
+| `locked` | 1 | 1 | 1 | |
+| `spur_dbc` | -48.16 dBc | -47.49 dBc | -47.49 dBc | 1.82 dB |
+| `power_mw` | 2.277 mW | 2.277 mW | 2.277 mW | 0.42 mW |
+| `bw_err_pct` | 7.86 % | 7.72 % | 7.72 % | 1.21 % |
+| loop step bandwidths, up and down | 18.08, 16.31 MHz | 18.05, 16.68 MHz | 18.05, 16.68 MHz | |
+| model step bandwidths, up and down | 17.54, 15.12 MHz | 17.70, 15.48 MHz | 17.70, 15.48 MHz | |
+| resting run at code 30, spur and late reads | -42.41 dBc, 10 of 10 | -42.29 dBc, 4 of 4 | -42.23 dBc, 3 of 3 | |
+| rest lead | 177.5 ps | 170.7 ps | 170.7 ps | |
+
+| deck | long decks | short decks, 8-period resting run | short decks |
 |---|---|---|---|
-| `locked` | 1 | 1 | |
-| `spur_dbc` | -48.16 dBc | -47.49 dBc | 1.82 dB |
-| `power_mw` | 2.277 mW | 2.277 mW | 0.42 mW |
-| `bw_err_pct` | 7.86 % | 7.72 % | 1.21 % |
-| loop step bandwidths, up and down | 18.08, 16.31 MHz | 18.05, 16.68 MHz | |
-| model step bandwidths, up and down | 17.54, 15.12 MHz | 17.70, 15.48 MHz | |
-| resting run at code 30, spur and reads | -42.41 dBc, 10 of 10 late | -42.29 dBc, 4 of 4 late | |
-| rest lead | 177.5 ps | 170.7 ps | |
+| preset tuning runs | not recorded | 66.5 CPU-s | 31.8 CPU-s |
+| correction curve, free-running deck | not recorded | 31.5 CPU-s | 42.2 CPU-s |
+| correction curve, steps deck | 525 CPU-s | 350.6 CPU-s | 390.4 CPU-s |
+| tuning runs near the preset | not recorded | 17.2 CPU-s | 20.7 CPU-s |
+| step runs | 526 CPU-s | 375.3 CPU-s | 312.6 CPU-s |
+| resting runs | 473 CPU-s | 199.2 CPU-s | 123.2 CPU-s |
+| whole bench | 30.1 CPU-min | 17.5 CPU-min | 15.5 CPU-min |
 
-| deck | long decks | short decks |
+The long run's decks ran before the benches printed each deck's CPU, and their figures are the last reading of each ngspice process's CPU time, read every 5 s. In every run the resting code 30 read `late` in every period, so it is not a held code and `spur_dbc` is the step runs' spur before their step. The preset tuning runs are the ring bench's, which changed between the two short runs.
+
+At ff the change with 8-period resting runs ran through `signoff sim signoff/ilcm.toml loop --corner ff` (`build/work/loop/ff1`) in 17.9 CPU-minutes, with every deck at 2 ps steps and in one attempt. The curve's free-running deck took 40.0 CPU-s, its steps deck 355.8, the step run 375.5 and the one resting run 238.0. It read `locked` 1, `spur_dbc` -42.56 dBc from the resting run at code 45, which the tracking filter holds (no detector read in its last four periods), `power_mw` 2.594 mW and `bw_err_pct` 5.04 %. Neither the long decks nor the 5-period resting runs were run at ff, and no run was made at ss.
+
+A resting run's length is set by how far from its rest it starts. The long run's resting run at code 30 started 6.9 ps late (69.7 ps against its rest at 62.8 ps from the reference edge to ph0), the error of the rest lead taken from the curve's periods before the step, and settled to 0.2 ps in nine periods. With the rest lead from the curve, the 8-period resting runs started 0.15 ps from their rest at tt (62.91 ps, 63.06 ps at the end) and 0.28 ps at ff (47.16 and 47.44 ps), and their spur read within 0.15 dB of its value over the last four periods from the first period on.
+
+| window of the 8-period resting run | tt, code 30 | ff, code 45 |
 |---|---|---|
-| correction curve, free-running deck | not recorded | 31.5 CPU-s |
-| correction curve, steps deck | 525 CPU-s | 350.6 CPU-s |
-| step runs | 526 CPU-s | 375.3 CPU-s |
-| resting runs | 473 CPU-s | 199.2 CPU-s |
-| tuning runs near the preset | not recorded | 17.2 CPU-s |
-| whole bench | 30.1 CPU-min | 17.5 CPU-min |
+| periods 1 to 3 | -42.17 dBc | -42.41 dBc |
+| periods 2 to 6 | -42.24 dBc | -42.51 dBc |
+| periods 4 to 8 | -42.29 dBc | -42.56 dBc |
 
-The long run's decks ran before the benches printed each deck's CPU, and their figures are the last reading of each ngspice process's CPU time, read every 5 s. In both runs the resting code 30 read `late` in every period, so it is not a held code and `spur_dbc` is the step runs' spur before their step. The preset tuning runs took 66.5 CPU-seconds in the short run, on the ring bench's cheaper tuning decks.
-
-At ff the same change ran through `signoff sim signoff/ilcm.toml loop --corner ff` (`build/work/loop/ff1`) in 17.9 CPU-minutes, with every deck at 2 ps steps and in one attempt: the curve's free-running deck (40.0 CPU-s) and steps deck (355.8), the step run (375.5) and the one resting run (238.0). It read `locked` 1, `spur_dbc` -42.56 dBc from the resting run at code 45, which the tracking filter holds (no detector read in its last four periods), `power_mw` 2.594 mW and `bw_err_pct` 5.04 %. The long decks were not run at ff.
+The long run's resting run read -42.41 dBc over periods 10 to 20. The resting runs are therefore 5 periods long and judged on their last three.
 
 Not taken:
 

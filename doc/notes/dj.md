@@ -29,7 +29,7 @@ rise = natural falling edge of n0 - lead - drift / beta - delay
 | `place2`, locked deck started at rest, 6 ns | 132.45 ps | 82.97 ps | -0.79 ps | 82.97 + 0.79 / 0.34 = 85.3 ps |
 | `pulse` deck of `run3` | 132.50 ps | | | |
 
-The lead holds less well at ff, where the ring started 3.2 ps from its rest after the first reference period in `ff1`, against 0.1 ps at tt in `run3`. A fit of the per-period mean phase of ph0 to a constant, the tone and a geometric decay gives that start and a decay of 0.51 each period at ff (beta near 0.49), so 5 periods leave 0.1 ps there.
+The lead holds less well at ff, where the ring started 3.1 ps from its rest after the first reference period in `ff2`, against 0.07 ps at tt in `run5`. A fit of the per-period mean phase of ph0 to a constant, the tone and a geometric decay gives that start and a decay of 0.51 each period at ff (beta near 0.49), so 5 periods leave 0.1 ps there.
 
 ## Measurement
 
@@ -50,7 +50,7 @@ In the free deck the ideal edges are a line fitted together with a sine and cosi
 | `drift_ps` | largest change over the window of a line fitted to a phase's rest beside the tone |
 | `start_error_ps` | largest offset of a phase's first reference period from its rest, limit 4 ps |
 | `period_error_max_pct` | largest departure of a phase's mean period from 250 ps over the window |
-| `first_rise`, `pulse_delay_ps`, `free_drift_ps` | the placement: first reference rise in s, the delay to `fastb` and the free ring's slip a reference period |
+| `first_rise`, `pulse_delay_ps`, `free_drift_ps` | the first reference edge's rise in s, the delay to `fastb` and the free ring's slip in a reference period, from the placement |
 | `free_pp_ps`, `free_pp_phase` | peak-to-peak deviation from the fitted line, free-running, the worst phase |
 | `free_frequency_ghz` | the free ring's mean frequency with the tone on |
 | `supply_sensitivity` | d ln f / d ln V of the ring supply at 20 MHz, free-running, positive when the frequency rises with the supply. Its magnitude carries the sign of the in-phase part |
@@ -78,9 +78,9 @@ The long decks are the bench at commit 09c33e2 (the whole `ilcm` with the divide
 | free deck CPU | 10.03 min | 1.83 min | 2.08 min |
 | bench CPU | 31.8 min | 7.97 min | 7.73 min |
 
-`pp_ps` moves by 0.05 ps, against a tenth of the row's margin at tt of 2.6 ps. The new measurement on the long locked record gives 3.816 over its own two tone periods, 3.743 over the first period and 3.596 over the second. The tone's start leaves a slow settling of about 0.4 ps in the first period of the long window (`drift_ps` 0.36 there, 0.04 in the second period), which comes from the bias's 80 pF filter on `vbn`, and the short window, opening about as long after the tone's start, carries it too (`drift_ps` 0.40 in `run3`).
+`pp_ps` moves by 0.05 ps, against a tenth of the row's margin at tt of 2.6 ps. The new measurement on the long locked record gives 3.816 over its own two tone periods, 3.743 over the first period and 3.596 over the second. The tone's start leaves a slow settling of about 0.4 ps in the first period of the long window (`drift_ps` 0.36 there, 0.04 in the second period), and the short window, opening about as long after the tone's start, carries it too (`drift_ps` 0.40 in `run3`, 0.48 in `run5`). The 80 pF filter on the bias's `vbn`, with a corner of 6.4 MHz at ss by its cell, would give a settling of this length, but the path was not traced.
 
-The free figures differ more. The long free deck's `free_pp_ps` took a line alone over two tone periods from 6 ns. The new measurement on the long free record gives 4.00 ps over those two periods, 3.60 ps over the first (6 to 56 ns) and 3.73 ps over the second, and the short deck's window from 4 ns reads 3.57 ps. The supply sensitivity moves from -0.153 to -0.164 between the first and second period of the long record, as the same slow settling of the bias ends. The free figures are printed beside the row and are not judged.
+The free figures differ more. The long free deck's `free_pp_ps` took a line alone over two tone periods from 6 ns. The new measurement on the long free record gives 4.00 ps over those two periods, 3.60 ps over the first (6 to 56 ns) and 3.73 ps over the second, and the short deck's window from 4 ns reads 3.57 ps. The supply sensitivity reads -0.158 over the first period of the long record and -0.164 over the second, and -0.153 from 4 ns, as the same slow settling ends. The free figures are printed beside the row and are not judged.
 
 In `run3` the placement put the ring's start 0.10 ps from its rest, and `pp_ps` read 3.765 for windows opening 3, 4, 5 or 6 periods after the first reference edge. `run2`, whose lead was taken from the crossing of `pulse` in the `pulse` deck, started 6.2 ps off and read 4.387 ps with 4 periods of settling and 3.581 with 5 or 6.
 
@@ -94,14 +94,29 @@ The tt locked deck of the long form, run again by hand with ngspice at 1.25 ps s
 
 ## Corners
 
+`run5` at tt and `ff2` at ff, each with `signoff sim`. `ff2` ran on a lighter machine (load average 1 to 2.5) than `run5`.
+
 | figure | limit | tt (`run5`) | ff (`ff2`) |
 |---|---|---|---|
-| preset (range, band, code) | | 3, 4, 30 | FF_PRESET |
-| `pp_ps` | 30 (stretch 15) | 3.765 | FF_PP |
-| `start_error_ps` | 4 | -0.065 | FF_START |
-| `first_rise` | | 1.178 ns | FF_RISE |
-| step of the locked deck, ps | | 2 | FF_STEP |
-| bench CPU | | 7.73 min | FF_BENCH |
+| preset (range, band, code) | | 3, 4, 30 | 3, 5, 45 |
+| `pp_ps` | 30 (stretch 15) | 3.765 | 8.861 |
+| `total_pp_ps` | | 9.385 | 13.528 |
+| `pattern_pp_ps` | | 6.482 | 6.532 |
+| `drift_ps` | | 0.476 | -0.129 |
+| `start_error_ps` | 4 | -0.065 | 3.092 |
+| `period_error_max_pct` | 0.05 | 0.0017 | 0.0127 |
+| `free_pp_ps` | | 3.568 | 8.997 |
+| `supply_sensitivity` | | -0.1561 | -0.4136 |
+| `supply_phase_deg` | | -126.3 | -164.2 |
+| `first_rise` | | 1.178 ns | 1.188 ns |
+| `pulse_delay_ps` | | 132.5 | 122.5 |
+| `free_drift_ps` | | -0.79 | -0.94 |
+| step of every deck, ps | | 2 | 2 |
+| preset and bias point CPU | | 28.7 s | 29.2 s |
+| `pulse`, `free`, `locked` CPU | | 1.7, 124.9, 305.1 s | 3.4, 108.2, 280.0 s |
+| bench CPU | | 7.73 min | 7.07 min |
+
+No deck needed a second attempt at either corner. At ff the locked figure read 9.359 ps for a window opening 4 periods after the first reference edge and 8.861 for 5, from the same record, where the start left 0.2 and 0.1 ps. The rest of the change is the slow settling of the bias's filter after the tone's start, which the window's place against the tone's start sets. The long form's window opened 24 ns after the tone's start, and this one opens 21.2 ns after it.
 
 ## Failures met
 
@@ -111,7 +126,9 @@ The tt locked deck of the long form, run again by hand with ngspice at 1.25 ps s
 
 **Placement 10 ps early.** The first placement took the lead from the crossing of `pulse` in the `pulse` deck. There the injector's drain is held at the supply and its channel loads `pulse`, which crossed 10 ps later than in the locked deck, and `run2` started 6.2 ps off its rest. Fix: the lead is taken from `fastb`, ahead of the injector.
 
-**Locked deck stopped at ff.** With 2 ps steps the long form's ff locked deck stopped with timestep too small after a reference edge, naming `ref_pad`, and ran again at 1.5 ps. The reference's corners now lie on the 2 ps grid. FF_LADDER
+**Start limit too tight at ff.** `ff1`, with a start limit of 2 ps, failed as unsettled with ph4 3.09 ps from its rest. The injection takes about half a phase error each period at ff, so the start left 0.1 ps at the window. Fix: a limit of 4 ps, which leaves under 0.8 ps at the window with beta at 0.34.
+
+**Locked deck stopped at ff.** With 2 ps steps the long form's ff locked deck stopped with timestep too small after a reference edge, naming `ref_pad`, and ran again at 1.5 ps. Every corner of the reference now lies on the 2 ps grid, and the ff locked deck of `ff1` and `ff2` ran to its end at 2 ps.
 
 ## Not run
 

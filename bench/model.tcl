@@ -16,18 +16,21 @@ set kick_width 2e-12
 set quiet_periods 12
 set max_step 1.25p
 
-# current into a starving gate for the frequency's slope, about ten LSB of vsn, and the
-# slope runs' step and window. At 0.5 uA or at 5 ps steps the rate scattered by 5 % from
-# window to window, at 2 uA and 2.5 ps by under 0.5 %
+# current into a starving gate for the frequency's slope, about two LSB of vsn, and the
+# slope runs' step and window. At 0.5 uA or at 5 ps steps the rate moved by 4 to 11 %
+# from one window to another, at 2 uA and 2.5 ps by under 0.5 %
 set slope_current 2e-6
 set slope_step 2.5p
 set slope_from 2e-9
-set slope_stop 6e-9
+set slope_stop 5e-9
 
 # bias start-up, within the sequencer's BIAS state of 128 reference cycles
 set bias_limit 512e-9
 set bias_stop 700e-9
-set bias_step 1n
+# largest step of the start-up, which moved the settling time at tt by 0.1 ns against
+# 100 ps steps. At 1 ns the transient stopped with a time step too small in the bias
+# core during the supply ramp at ss and ff
+set bias_step 500p
 
 # largest miss of the fitted tuning table against its check runs, about two LSB, beyond
 # which the bench measures codes 0 and 63 of every range and band

@@ -28,31 +28,31 @@ ngspice writes a noise line for every device in the deck, whether it is on, off 
 
 ## Bench
 
-`tclsh bench/model.tcl` is the `model` bench, and `tclsh bench/model.tcl loop` runs the same steps and then `loop_bench $settings $figures` from `bench/lib/loop.tcl`. The figures dict holds `beta_late`, `beta_early`, `bw_mhz`, `range`, `band`, `code`, `correction` (the curve's path), `step_ps`, `lock_us` and `rj_ps`. Decks run two at a time, one thread each, in the bench's run folder. The correction curve runs beside them as a child process, `tclsh bench/correction.tcl CORNER RANGE BAND CODE` in the folder `correction/`, started once the preset is known and awaited when the model needs the curve, so a run has up to three ngspice processes at once. The loop bench starts it the same way and waits for it at once.
+`tclsh bench/model.tcl` is the `model` bench, and `tclsh bench/model.tcl loop` runs the same steps and then `loop_bench $settings $figures` from `bench/lib/loop.tcl`. The figures dict holds `beta_late`, `beta_early`, `bw_mhz`, `range`, `band`, `code`, `correction` (the curve's path), `step_ps`, `lock_us` and `rj_ps`. The correction curve runs as a child process, `tclsh bench/correction.tcl CORNER RANGE BAND CODE` in the folder `correction/`, started once the preset is known. Beside its deck the bench runs its own decks one at a time, and the tuning table's two decks side by side once the curve has ended, so a run never has more than two ngspice processes of one thread. The loop bench starts the curve the same way and waits for it at once.
 
 The bench first writes `cells_frozen.spice`, one copy of the supplied netlist with every file it includes, and reads each cell once. Every deck of the run, the tuning and correction decks included, uses that copy, so the cells cannot change between the kicked ring and the noise decks while the cells under `cells/` are being edited.
 
 | step | decks | result |
 |---|---|---|
 | preset | `preset_codes` of the ring's tuning runs | range, band and code for 4.0 GHz |
-| bias start-up | `bias.sp`: bias and idac with still copies of every starving load, operating points at the preset and one code away, then a 10 ns supply ramp from every node discharged | `bias_settle_ns`, from the start of the ramp until vsn and vsp stay within half an LSB of their operating point. The bench fails beyond 512 ns |
-| impulse sensitivity | `ring0.sp`, `ring1.sp`: the ring on bias and idac at the preset with every load of the top level, 16 kicks of 0.8 fC on each of the n0 stage's output and the two inner nodes of its inverter stack, five periods apart, split over two decks, 1.25 ps steps | h at each kicked node on 48 phases, the peak currents, the ring's supply and frequency |
-| slopes | `slope_vsn.sp` with and without 0.5 µA into vsn, `slope_vsp.sp` with it into vsp, 12 ns each | rate per volt on vsn and vsp |
+| bias start-up | `bias.sp`: bias and idac with still copies of every starving load, operating points at the preset and one code away, then a 10 ns supply ramp from every node discharged, 700 ns at steps of up to 500 ps | `bias_settle_ns`, from the start of the ramp until vsn and vsp stay within half an LSB of their operating point, interpolated between samples. The bench fails beyond 512 ns |
+| impulse sensitivity | `ring.sp`: the ring on bias and idac at the preset with every load of the top level, 12 quiet periods, then 8 kicks of 0.8 fC on each of the n0 stage's output and the two inner nodes of its inverter stack, 3 1/8 periods apart, 24 kicks in one transient, 1.25 ps steps | h at each kicked node on 48 phases, the peak currents, the ring's supply and frequency |
+| slopes | `slopes.sp`: the same ring without kicks, three runs of 5 ns from their own operating points, without current, with 2 µA into vsn and with 2 µA into vsp, 2.5 ps steps | frequency from a straight line through n0's rising edges after 2 ns and the mean vsn and vsp over the same span (`nukilcm.jitter slopes`), then the rate per volt on vsn and vsp |
 | flicker | `bench/flicker.tcl` at the starving gates' bias and length | KFN, KFP, the optimum and symmetric ratios |
 | bias points | `points.sp`: one stage, flattened, each kicked node held by its own sensed source at the transient's voltages at 48 phases, `.noise` at each sensed node and AC from each starving gate | each device's noise, the gates' admittance |
 | bias noise | `bias_noise.sp`: bias and idac with their still loads, `.noise` of the weighted node | bias and DAC noise as rate densities |
+| correction | `correction_curve` of `bench/correction.tcl` at the preset, beside the steps from the bias start-up to the bias noise | `correction/correction.json` |
 | tuning | `tune_ring`: code 32 of every range and band, codes 0 and 63 on bands 0, 7 and the preset band at the preset range and on bands 0 and 7 of every range, two check runs | `tuning.json` of the shared contract, end codes fitted |
-| correction | `correction_curve` of `bench/correction.tcl` at the preset, beside the steps from the bias start-up to the tuning | `correction/correction.json` |
 | model | `nukilcm.jitter` | the figures below |
 | cold start | `python3 -m nukilcm.coldstart` on the table and the curve, seed 1, ratio 16 | `lock_us`, printed as inf when the logic finds no lock within 40 µs, which the cold start row reads as no value while the bench goes on |
 
 The peak currents of equation 1 of the reference paper are measured on a bench-only variant of `ring_stage` with a 0 V source between the output and each polarity's devices, read as the mean current between 80 and 20 % of the swing on each transition. Every deck is built from the netlist that sign-off supplies, with ports connected by name, so the bench follows the cells as they change.
 
-Each kick's shift is the step between two straight lines fitted to the settled edges before and after it with one common period, two edges after each kick being left out. The fit is local, because the bias still drifts by about 0.05 mV a nanosecond after the operating point.
+Each kick's shift is the step between two straight lines fitted to the settled edges before and after it with one common period, the first edge after each kick being left out. The fit is local, because the bias still drifts by about 0.05 mV a nanosecond after the operating point. Each kick falls an eighth of a period later in its period than the one before, so every gap holds three or four edges and leaves two or three to the fit.
 
 ### Fitted tuning table
 
-The cold start needs codes 0, 32 and 63 of every range and band. `nukilcm.table_fit` measures code 32 everywhere and fits the end codes. The span from code 32 to an end code, in log frequency, is interpolated over the bands measured at the preset range and moved to each other range by the change that band 0 (code 0) or band 7 (code 63) shows between the two ranges. The range trim scales the base and the DAC units together, so the span changes by a few tenths of a percent from range to range, and that change hardly depends on the band. On the ring bench's full tables of the present ring (codes 0, 32 and 63 measured at every range and band) the fit misses no end code by more than 0.083 % at tt, 0.049 % at ss and 0.057 % at ff, against an LSB of 0.10 to 0.18 %. The bench checks each run with codes 0 and 63 of the preset band at the range farthest from the preset, prints the miss as `table_fit_check_pct`, and measures every end code instead when the miss exceeds 0.3 %. Fitted points carry `"measured": false`, and `made_by` says which were fitted. The table takes 28 runs in place of 96, reusing the preset's 25.
+The cold start needs codes 0, 32 and 63 of every range and band. `nukilcm.table_fit` measures code 32 everywhere and fits the end codes. The span from code 32 to an end code, in log frequency, is interpolated over the bands measured at the preset range and moved to each other range by the change that band 0 (code 0) or band 7 (code 63) shows between the two ranges. The range trim scales the base and the DAC units together, so the span changes by a few tenths of a percent from range to range, and that change hardly depends on the band. On the ring bench's full tables of the present ring (codes 0, 32 and 63 measured at every range and band) the fit misses no end code by more than 0.083 % at tt, 0.049 % at ss and 0.057 % at ff, against an LSB of 0.10 to 0.18 %. The bench checks each run with codes 0 and 63 of the preset band at the range farthest from the preset, prints the miss as `table_fit_check_pct`, and measures every end code instead when the miss exceeds 0.3 %. Fitted points carry `"measured": false`, and `made_by` says which were fitted. The table takes 28 runs in place of 96, reusing the preset's 25. Code 32 at the other ranges could come from bands 0 and 7 alone, with the ratio to the preset range interpolated over the bands in log frequency. On the tables of runs tt4, ss3 and ff3 that misses by at most 0.066, 0.072 and 0.090 %, and tt4's table so changed gives the same cold start (17.232 µs on tt4's curve). It would take 10 runs in place of 28, but `nukilcm.table_fit` needs code 32 measured at every range and band and does not fit it yet.
 
 | figure | meaning |
 |---|---|
@@ -131,7 +131,68 @@ Equation 22 as printed lies about 8 dB above the flicker that the impulse sensit
 
 ### Run cost
 
-Run ff1, by the times of its logs: preset 82 s of wall time (25 runs), bias start-up 25 s, kicked ring 94 s on two decks, slopes 64 s, flicker, bias points and bias noise 6 s, tuning table 92 s (28 runs). That is about 11 CPU-minutes before the curve, of which the bench's own steps after the preset take about 8.5. The two correction decks took about 9 minutes of wall time at tt and ss, about 17 CPU-minutes, so a whole corner costs about 20 to 25 CPU-minutes and 13 to 15 minutes of wall time (run ss2, whole, 15 minutes and 20 CPU-minutes).
+Before the decks were shortened, run ff1, by the times of its logs, took: preset 82 s of wall time (25 runs), bias start-up 25 s, kicked ring 94 s on two decks, slopes 64 s, flicker, bias points and bias noise 6 s, tuning table 92 s (28 runs). That is about 11 CPU-minutes before the curve, of which the bench's own steps after the preset take about 8.5. The two correction decks took about 9 minutes of wall time at tt and ss, about 17 CPU-minutes, so a whole corner costs about 20 to 25 CPU-minutes and 13 to 15 minutes of wall time (run ss2, whole, 15 minutes and 20 CPU-minutes).
+
+The bench now prints each deck's CPU (`DECK_cpu_s`, its attempts added) and its own CPU with every child that it waited for (`bench_cpu_min`). Run tt4 is the bench at tt with the long decks, run beside the other benches' long runs on one machine. It predates the figures by deck, so its decks are given by the wall time of their logs and the whole run by the user and system time of the bench and its children. Runs tt5, tt6 and tt7 are the shortened bench at tt through `signoff sim` on the same shared machine. Runs tt6 and tt7 also have the tuning decks that step the band inside one transient, and slope runs of 5 ns in place of 6. Run tt7 has the bias start-up at 500 ps steps in place of 1 ns, as the bench stands.
+
+| step | long decks | tt4 wall (s) | short decks | tt5 CPU (s) | tt6 CPU (s) | tt7 CPU (s) |
+|---|---|---|---|---|---|---|
+| preset | 25 runs | 99 | 25 runs, bands stepped in tt6 and tt7 | 187.2 | 16.6 | 24.9 |
+| bias start-up | 100 ps steps, 7018 points | 47 | 1 ns steps, 719 points, in tt7 500 ps, 1421 points | 4.6 | 3.9 | 9.0 |
+| impulse sensitivity | two decks of 24 kicks five periods apart, 27023 points each | 121 and 119, side by side | one deck of 24 kicks 3 1/8 periods apart, 17823 points | 60.1 | 61.5 | 57.5 |
+| slopes | 0.5 µA, three runs of 12 ns at 1.25 ps on two decks | 76 and 41 | 2 µA, three runs at 2.5 ps in one deck | 28.8 | 31.2 | 21.8 |
+| bias points, bias noise | one deck each | 6 and 1 | unchanged | 4.9 | 5.4 | 4.7 |
+| tuning table | 28 runs | 137 and 145, side by side | 28 runs, bands stepped in tt6 and tt7 | 171.2 | 72.4 | 70.7 |
+| correction curve | two decks | not split | two decks, as they stood at each run | 500.6 | 432.3 | 361.7 |
+| whole bench | | 979, with 1293 s of CPU | | 967 | 634 | 561 |
+
+In tt7 the bench's own decks took 93 s of CPU, 118 s with the preset and 189 s with the tuning table, and the whole bench 9.35 CPU-minutes, of which the correction curve's decks took 6.0. The Benches section of the nukilcm architecture allots the bench 8 CPU-minutes a corner.
+
+The correction decks changed between the runs, so the locked figures are also given with each run's noise files and table on tt4's curve, which leaves the shortened decks alone to move them.
+
+| figure | tt4 | tt5 | tt6 | tt7 |
+|---|---|---|---|---|
+| `bias_settle_ns` | 216.9 | 216.6 | 216.6 | 216.7 |
+| ring frequency in the kicked run (GHz) | 4.00095 | 4.00095 | 4.00095 | 4.00095 |
+| edge residual of the kick fits (fs) | 1.96 | 1.42 | 1.42 | 1.42 |
+| γ rms at the output node | 0.601 | 0.560 | 0.560 | 0.560 |
+| rate per volt on vsn, vsp, direct | −3.388, +4.672 | −3.426, +4.627 | −3.422, +4.636 | −3.422, +4.636 |
+| the same from the impulse sensitivity | −2.11, +2.14 | −1.47, +1.79 | −1.47, +1.79 | −1.47, +1.79 |
+| L(1 MHz), free-running (dBc/Hz) | −76.13 | −76.07 | −76.07 | −76.07 |
+| ring devices, thermal and flicker | −89.7, −107.4 | −88.5, −101.0 | −88.5, −101.0 | −88.5, −101.0 |
+| bias and idac, thermal and flicker | −76.43, −92.51 | −76.45, −92.54 | −76.44, −92.53 | −76.44, −92.53 |
+| `rj_ps`, `bw_mhz`, `lock_us` | 2.591, 16.44, 17.232 | 2.610, 16.51, 17.232 | 2.573, 17.07, 17.232 | 2.573, 17.07, 17.232 |
+| the same on tt4's curve | 2.591, 16.44, 17.232 | 2.614, 16.44, 17.232 | 2.617, 16.44, 17.232 | 2.617, 16.44, 17.232 |
+
+On tt4's curve the shortened decks move `rj_ps` by +0.025 ps, against the 0.14 ps that a tenth of its margin at tt allows, and leave `bw_mhz` and `lock_us` where they were. With tt4's files and one of tt5's in turn, the impulse sensitivity gives +0.030 ps of that and the slopes −0.007 ps.
+
+Eight phases a node sample the peaks of h coarsely. The ring's own part reads 1.3 dB higher at 1 MHz and the rates from the impulse sensitivity 20 to 30 % lower than with sixteen. tt4's records taken one deck at a time, eight phases a node each on the long spacing, give −88.1 and −92.1 dBc/Hz for the ring's part against −89.7 from both, so the spread comes from the sampling and not from the closer kicks. A periodic spline through the kicks in place of straight lines left the spread at 3.6 dB against 4.0. The ring's part is about 4 % of the phase noise, so `rj_ps` moves by under 1 %.
+
+Runs ss3 and ff3 are the shortened bench at ss and ff through `signoff sim`, ss3 with the bias start-up at 1 ns steps and ff3 at 500 ps. No long run at those corners stands beside them.
+
+| figure | ss3 | ff3 |
+|---|---|---|
+| preset range, band, code | 3, 4, 49 | 3, 5, 45 |
+| `bias_settle_ns` | 273.7 | 168.3 |
+| edge residual of the kick fits (fs) | 1.08 | 2.85 |
+| rate per volt on vsn, vsp, direct | −1.835, +2.510 | −5.322, +6.475 |
+| `rj_ps`, `bw_mhz`, `lock_us` | 1.675, 17.93, 17.232 | 2.784, 20.16, 17.232 |
+| CPU of bias start-up, kicked ring, slopes, bias points and noise (s) | 17.3 (two attempts), 52.7, 24.2, 5.9 | 11.7, 69.9, 25.3, 9.9 |
+| CPU of preset and tuning table (s) | 27.0, 69.6 | 35.2, 92.9 |
+| CPU of the correction curve (s) | 400.2 | 447.0 |
+| `bench_cpu_min` | 10.16 | 11.75 |
+
+Scratch decks at tt, built from tt4's decks and run outside the bench, chose the steps and the current.
+
+| deck | result |
+|---|---|
+| kicked ring at 2.5 ps steps | ring 0.064 % slower (3.99837 GHz), which moves the frequency error that places the rest point by about half an LSB, so the kicked deck keeps 1.25 ps |
+| slopes, 0.5 µA at 5 ps and at 2.5 ps | rate on vsn −3.4 to −4.4 and −3.5 to −3.7 from one window of 3 to 6 ns to another |
+| slopes, 2 µA at 2.5 ps | −3.42 to −3.43 and +4.63 over every window, and −3.46, +4.58 with −2 µA and −3.41, +4.62 with 1 µA |
+| slopes, two runs without current at 2.5 ps stopping at 6 and 8 ns | frequencies 1.6e-5 apart, about 1.3 % of the 2 µA run's change on vsn |
+| bias start-up at 500 ps and 1 ns steps, tt | `bias_settle_ns` 216.7 and 216.6 against 216.8 at 100 ps, settling interpolated between samples, 11.5 and 3.8 s of CPU |
+| bias start-up at 1 ns steps, ss and ff | time step too small in the bias core during the supply ramp, at 4.5 ns in run ss3 (which the retry with `noopiter` passed) and near 8 ns on ss3's cells with the ff header at codes 15 and 21 |
+| bias start-up at 500 and 250 ps steps, ss and ff | to the end at ss (273.8 ns as at 100 ps, 14.1 and 18.9 s against 39.4 s) and at 500 ps at ff at both codes, so the bench takes 500 ps |
 
 ## Bias noise and its fix
 
@@ -211,7 +272,7 @@ On the last cells the `model` bench ran end to end at tt and gave `rj_ps` 2.84 p
 
 **Device list from other cells.** A run at tt stopped in the noise step with no noise of the band switches nswitch1 to nswitch7. The stage had been edited between the kicked decks, which wrote the device list, and the bias-point deck, which renamed those devices nplateup and added nplatedown and the gate capacitors. ngspice writes a noise line for every device, on, off or shorted, so the missing lines were devices that the deck no longer held. Fix: the bench freezes the netlist and reads each cell once a run, the stage's devices are classed as held, coupled or shorted, and a list and a deck that disagree either way fail.
 
-**Kicks four periods apart.** With four periods between kicks, a kick late in its period left one settled edge before the next kick once the two edges after each kick are dropped, and the fit stopped. Fix: five periods.
+**Kicks four periods apart.** With four periods between kicks, a kick late in its period left one settled edge before the next kick once the two edges after each kick are dropped, and the fit stopped. Fix: five periods. Later the phase was made to advance by an eighth of a period from every kick to the next, the change of kicked node included, which removes the gap a period short at each change, and the fit leaves out one edge after a kick in place of two. On the long run's records at tt the second edge after a kick lay within 7 fs of the settled line (1.4 fs rms), the third within 2.5 fs, and leaving out one edge in place of two moved no shift by more than 13 fs against shifts of 230 to 560 fs rms. Gaps of 3 1/8 periods serve since.
 
 **Reference period a few parts in 1e9 short.** At ss the curve's measured reference period put half the reference frequency 0.1 Hz above the end of the spectrum, and the sampled-error integral stopped. Fix: the model uses the nominal 250 MHz once the curve's period is checked within 0.1 % of 4 ns.
 
@@ -232,3 +293,5 @@ On the last cells the `model` bench ran end to end at tt and gave `rj_ps` 2.84 p
 ## Not run
 
 On the cells as built the bench ran end to end at tt, ss and ff in the sign-off run, and through `signoff sim` at each corner with the correction curve beside the noise decks, with the same figures. With the quarter-size injector it ran end to end through `signoff sim` at tt and ff and printed 4.16 and 2.52 MHz. At ss that run stopped in the step response before the fix that takes the curve's slope, and the step response of its files with the fix gives 4.54 MHz. The bench has not run at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built). On the last cells the bench ran end to end at tt and ff through `signoff sim`, and at every corner in the sign-off run.
+
+The shortened bench ran end to end through `signoff sim` at tt (tt5, tt6, tt7), ss (ss3) and ff (ff3). Only tt has a long run beside it. The shortened bench has not run in a whole sign-off run, with the quarter-size injector, at the crossings or with doubled wire loads.

@@ -116,7 +116,7 @@ proc tune_attempts {settings range code bands periods} {
     }
     append text [setting_alters $vdd [lindex $bands 0] $range $code]
     # give the save list again, since delete all clears it with the stops
-    append text "delete all\nsave v(ph0) @n.xidac.nvsndiode\[ids\] i(vring)\nstop when time > 0.4n\ntran $tune_step ${stop}n 0 $tune_step\nlet running = length(time) > 1\nlet period = 0.5n\n"
+    append text "delete all\nsave v(ph0) @n.xidac.nvsndiode\[ids\] i(vring)\nstop when time > 0.4n\ntran $tune_step ${stop}n 0 $tune_step\nlet running = length(time) gt 1\nlet period = 0.5n\n"
     set index 0
     foreach band $bands {
         set count [expr {$index ? $stepped_periods : $periods}]

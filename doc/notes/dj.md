@@ -29,7 +29,7 @@ rise = natural falling edge of n0 - lead - drift / beta - delay
 | `place2`, locked deck started at rest, 6 ns | 132.45 ps | 82.97 ps | -0.79 ps | 82.97 + 0.79 / 0.34 = 85.3 ps |
 | `pulse` deck of `run3` | 132.50 ps | | | |
 
-The lead holds less well at ff, where the ring started 3.1 ps from its rest after the first reference period in `ff2`, against 0.07 ps at tt in `run5`. A fit of the per-period mean phase of ph0 to a constant, the tone and a geometric decay gives that start and a decay of 0.51 each period at ff (beta near 0.49), so 5 periods leave 0.1 ps there.
+The lead holds less well at ff and ss, where the ring started 3.2 and 5.3 ps from its rest (see Corners).
 
 ## Measurement
 
@@ -86,7 +86,7 @@ In `run3` the placement put the ring's start 0.10 ps from its rest, and `pp_ps` 
 
 ### Cost of a reference period
 
-Run alone on the same machine, an 8.5 ns locked deck took 37 s with KLU and 42 s with the default solver, at 3.7 Newton iterations a time point and almost every step at the 2 ps limit. Loosening `abstol` to 1 nA took 6 % of the iterations and no time, and a looser `vntol` and `chgtol` rejected time points. About 93 % of the time is device evaluation, so the cost follows the device count: the locked deck holds about 490 devices against 573 in the whole `ilcm`, and the free deck about 260.
+An 8.5 ns locked deck run by hand beside the other benches (`p1` in `build/work/dj/scratch/`) took 37.1 s with KLU and 42.4 s with the default solver, at 3.7 Newton iterations a time point and almost every step at the 2 ps limit. Loading the matrix took 34.1 s of the 37.1. Loosening `abstol` to 1 nA took 6 % of the iterations and no time, and a looser `vntol` and `chgtol` rejected time points. The cost therefore follows the device count. The locked deck holds about 490 devices against 573 in the whole `ilcm`, and the free deck about 260.
 
 ## Time step
 
@@ -94,29 +94,40 @@ The tt locked deck of the long form, run again by hand with ngspice at 1.25 ps s
 
 ## Corners
 
-`run5` at tt and `ff2` at ff, each with `signoff sim`. `ff2` ran on a lighter machine (load average 1 to 2.5) than `run5`.
+`run5` at tt, `ff2` at ff and `ss1` at ss, each with `signoff sim`. `ff2` and `ss1` ran on a lighter machine (load average 1 to 2.5) than `run5`.
 
-| figure | limit | tt (`run5`) | ff (`ff2`) |
-|---|---|---|---|
-| preset (range, band, code) | | 3, 4, 30 | 3, 5, 45 |
-| `pp_ps` | 30 (stretch 15) | 3.765 | 8.861 |
-| `total_pp_ps` | | 9.385 | 13.528 |
-| `pattern_pp_ps` | | 6.482 | 6.532 |
-| `drift_ps` | | 0.476 | -0.129 |
-| `start_error_ps` | 4 | -0.065 | 3.092 |
-| `period_error_max_pct` | 0.05 | 0.0017 | 0.0127 |
-| `free_pp_ps` | | 3.568 | 8.997 |
-| `supply_sensitivity` | | -0.1561 | -0.4136 |
-| `supply_phase_deg` | | -126.3 | -164.2 |
-| `first_rise` | | 1.178 ns | 1.188 ns |
-| `pulse_delay_ps` | | 132.5 | 122.5 |
-| `free_drift_ps` | | -0.79 | -0.94 |
-| step of every deck, ps | | 2 | 2 |
-| preset and bias point CPU | | 28.7 s | 29.2 s |
-| `pulse`, `free`, `locked` CPU | | 1.7, 124.9, 305.1 s | 3.4, 108.2, 280.0 s |
-| bench CPU | | 7.73 min | 7.07 min |
+| figure | limit | tt (`run5`) | ff (`ff2`) | ss (`ss1`) |
+|---|---|---|---|---|
+| preset (range, band, code) | | 3, 4, 30 | 3, 5, 45 | 3, 4, 49 |
+| `pp_ps` | 30 (stretch 15) | 3.765 | 8.861 | 9.885 |
+| `total_pp_ps` | | 9.385 | 13.528 | 16.905 |
+| `pattern_pp_ps` | | 6.482 | 6.532 | 9.641 |
+| `drift_ps` | | 0.476 | -0.129 | 1.041 |
+| `start_error_ps` | 4 | -0.065 | 3.092 | -2.669 |
+| `period_error_max_pct` | 0.05 | 0.0017 | 0.0127 | 0.0115 |
+| `free_pp_ps` | | 3.568 | 8.997 | 9.807 |
+| `supply_sensitivity` | | -0.1561 | -0.4136 | +0.4047 |
+| `supply_phase_deg` | | -126.3 | -164.2 | -22.7 |
+| `free_frequency_ghz` | | 4.0008 | 4.0009 | 4.0063 |
+| `first_rise` | | 1.178 ns | 1.188 ns | 1.176 ns |
+| `pulse_delay_ps` | | 132.5 | 122.5 | 148.1 |
+| `free_drift_ps` | | -0.79 | -0.94 | -6.32 |
+| step of every deck, ps | | 2 | 2 | 2 |
+| preset and bias point CPU | | 28.7 s | 29.2 s | 32.7 s |
+| `pulse`, `free`, `locked` CPU | | 1.7, 124.9, 305.1 s | 3.4, 108.2, 280.0 s | 1.4, 107.2, 250.2 s |
+| bench CPU | | 7.73 min | 7.07 min | 6.58 min |
 
-No deck needed a second attempt at either corner. At ff the locked figure read 9.359 ps for a window opening 4 periods after the first reference edge and 8.861 for 5, from the same record, where the start left 0.2 and 0.1 ps. The rest of the change is the slow settling of the bias's filter after the tone's start, which the window's place against the tone's start sets. The long form's window opened 24 ns after the tone's start, and this one opens 21.2 ns after it.
+No deck needed a second attempt at any corner.
+
+A fit of the per-period mean phase of ph0 over the run to a constant, the tone and a geometric decay gives how far the ring started from its rest and how fast it settled. `start_error_ps` carries the tone's share at the start as well, so it reads less than the fit where the two have opposite signs, as at ss.
+
+| corner | start from rest, fit | decay a period | left at the window | `pp_ps`, window 4 or 5 periods after the first edge |
+|---|---|---|---|---|
+| tt (`run5`) | under 0.1 ps | | under 0.01 ps | 3.765, 3.765 |
+| ff (`ff2`) | 3.2 ps | 0.51 | 0.1 ps | 9.359, 8.861 |
+| ss (`ss1`) | -5.3 ps | 0.70 | -0.9 ps | 9.885, 9.885 |
+
+At ff the change between the two windows is mostly the slow settling after the tone's start, which the window's place against the tone's start sets. The long form's window opened 24 ns after the tone's start, and this one opens about 21 ns after it. At ss 0.9 ps of the start is left at the window, within a tenth of the margin but not within the 0.4 ps that the placement gives at tt and ff. The lead was read at tt and beta is the nominal 0.34, and neither was fitted at ss.
 
 ## Failures met
 
@@ -132,4 +143,4 @@ No deck needed a second attempt at either corner. At ff the locked figure read 9
 
 ## Not run
 
-The ss corner, the doubled wire loads, the crossings of the corners and mismatch were not run on the short decks. The tone was tried only at 20 MHz and 1 mV.
+The long decks were run at tt only, so the short decks' figures at ff and ss have no long figure beside them in these runs. The doubled wire loads, the crossings of the corners and mismatch were not run on the short decks. The tone was tried only at 20 MHz and 1 mV.

@@ -16,13 +16,13 @@ set step_ladder {2p 1p}
 set grid 2e-12
 set edge_time 50e-12
 
-# free-running run, the tone from the start in both runs
+# free window's start, the tone on from time zero in every deck
 set free_start 4e-9
 
-# locked run: the first reference edge placed where the ring rests in lock, no earlier
-# than earliest, then settle_periods before the window. The injection removes a third of
-# a phase error each period at tt and half at ff, so a ring that starts within
-# start_limit of its rest comes within 0.8 ps of it by the window
+# first reference edge where the ring rests in lock, no earlier than earliest, and
+# settle_periods before the window. The injection removes a third of a phase error each
+# period at tt and half at ff, so a ring that starts within start_limit of its rest comes
+# within 0.8 ps of it by the window
 set earliest 1e-9
 set settle_periods 5
 set start_limit 4e-12

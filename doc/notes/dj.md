@@ -117,7 +117,7 @@ The tt locked deck of the long form, run again by hand with ngspice at 1.25 ps s
 | `pulse`, `free`, `locked` CPU | | 1.7, 124.9, 305.1 s | 3.4, 108.2, 280.0 s | 1.4, 107.2, 250.2 s |
 | bench CPU | | 7.73 min | 7.07 min | 6.58 min |
 
-No deck needed a second attempt at any corner.
+No deck needed a second attempt at any corner. `run6`, the committed bench run again at tt, repeated `run5`'s figures to the last digit and took 7.72 CPU-minutes (locked 332.2 s, free 110.5 s) at a load average near 3.
 
 A fit of the per-period mean phase of ph0 over the run to a constant, the tone and a geometric decay gives how far the ring started from its rest and how fast it settled. `start_error_ps` carries the tone's share at the start as well, so it reads less than the fit where the two have opposite signs, as at ss.
 

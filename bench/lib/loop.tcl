@@ -15,8 +15,9 @@ set reference_period 4e-9
 # at the late clock's edge
 set loop_step_ladder {2p 1.5p 1p}
 # codes either side of the preset in the tuning runs, enough for every code that rests
-# inside the window at an LSB of 0.10 % and a window 15 ps off centre
-set near_codes 3
+# inside the window at an LSB of 0.10 % and a window 25 ps off centre. Three were too few
+# at ss, whose window sat 22.8 ps off centre
+set near_codes 5
 
 # first reference edge after the divider leaves reset at 3 ns
 set start_after 3.5e-9

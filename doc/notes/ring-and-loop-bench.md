@@ -38,7 +38,7 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 ## Loop bench at every corner
 
-The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes three either side of the preset once the curve's decks have ended, and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. It runs in the two-run form of the architecture (Budgets), since the transistor loop settling from its preset took over 30 CPU-minutes a corner (Loop bench over its budget).
+The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset once the curve's decks have ended, and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. It runs in the two-run form of the architecture (Budgets), since the transistor loop settling from its preset took over 30 CPU-minutes a corner (Loop bench over its budget).
 
 Its decks run two at a time, each started in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth. The run must hold 16 ring cycles in every period and take each step back at a share between 0 and 1 a period, a correction of the right sign, and each step gives that sign's step bandwidth over the six periods after it, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of the highest and lowest held codes lasts 5 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last three. Every record ends 0.5 ns after its last reference edge. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs all of these. The spur is the worse of the resting runs whose code tracking holds (Resting code that tracking would leave), or where neither is held the step run's two periods before its first step, at the code its tracking filter keeps. The step run's own spur is printed as `spur_nearest_dbc`. At ff the first periods of the earlier step runs still held the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
 
@@ -89,12 +89,12 @@ The loop bench at tt through `signoff sim` on the cells as built took 30.1 CPU-m
 | one step run of 15 periods, 20 ps later at edge 3 and back at edge 9, in place of two runs of 10 | one start and one stretch before the steps in place of two. The step back starts about 1.8 ps (0.66^6 of the first step) from rest, and the ratio of successive differences reads the same decay from there |
 | resting runs of 5 periods judged on their last 3, in place of 20 and 10 | a run started from the curve's rest lead sits at its rest (below) |
 | records that end 0.5 ns after the last reference edge, in place of 2 ns | the last period's figures are read at that edge |
-| tuning runs at the preset and three codes either side, in place of five | every held code lies within three codes of the preset at an LSB of 0.10 % and a window 15 ps off centre. `nukilcm.loop resting` now fails when the run of held codes reaches the last code measured on either side |
-| the correction curve of 2, 7 and 7 periods (pulse generator notes) | |
+| tuning runs near the preset after the curve's decks, five codes either side as before | three either side ran in the short runs at tt and ff below. At ss (`build/work/loop/ss1`), with the window 22.8 ps off centre, the held codes ran on past the preset less three, and `nukilcm.loop resting` now fails there rather than cut the run of held codes short |
+| the correction curve's steps deck of 2, 7 and 7 periods, in place of 4, 8 and 8 | 16 periods in place of 21, with the model's bandwidth 0.62 MHz from the long curve's (pulse generator notes, Shortened curve) |
 | KLU on every whole-`ilcm` deck | a fifth cheaper, n4's edges within 0.14 fs of the default solver's |
 | decks two at a time, the tuning runs after the curve's deck | at most two ngspice processes at once, as the tuning runs take two |
 
-The runs are `signoff sim signoff/ilcm.toml loop --corner tt`. The long one ran on the commit before this change (run folder `/tmp/base/loop/spec/loop/tt`), one on this change with resting runs of 8 periods judged on their last 4 and records ending 2 ns after the last edge (`build/work/loop/tt1`), and one on this change as it stands (`build/work/loop/tt2`). Other benches' runs shared the machine with all three, so CPU figures of one deck differ by up to a tenth between runs (the same curve deck took 350.6 and 390.4 CPU-s in the two short runs).
+The runs are `signoff sim signoff/ilcm.toml loop --corner tt`. The long one ran on the commit before this change (run folder `/tmp/base/loop/spec/loop/tt`), one on this change with resting runs of 8 periods judged on their last 4 and records ending 2 ns after the last edge (`build/work/loop/tt1`), and one on this change with three codes either side of the preset (`build/work/loop/tt2`). Other benches' runs shared the machine with all of them, so one deck's CPU differs by up to a third between runs. The change as it stands, with five codes either side, ran once more (`build/work/loop/tt3`) and printed the same figures as `tt2` to the last digit, in 17.9 CPU-minutes, with the curve's decks at 32.4 and 397.5 CPU-s, the tuning runs near the preset at 41.9, the step run at 415.6 and the resting run at 158.3, against 312.6 and 123.2 for the same two decks in `tt2`.
 
 | figure | long decks | short decks, 8-period resting run | short decks | a tenth of the row's margin |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ The runs are `signoff sim signoff/ilcm.toml loop --corner tt`. The long one ran 
 | preset tuning runs | not recorded | 66.5 CPU-s | 31.8 CPU-s |
 | correction curve, free-running deck | not recorded | 31.5 CPU-s | 42.2 CPU-s |
 | correction curve, steps deck | 525 CPU-s | 350.6 CPU-s | 390.4 CPU-s |
-| tuning runs near the preset | not recorded | 17.2 CPU-s | 20.7 CPU-s |
+| tuning runs near the preset, three codes either side | not recorded | 17.2 CPU-s | 20.7 CPU-s |
 | step runs | 526 CPU-s | 375.3 CPU-s | 312.6 CPU-s |
 | resting runs | 473 CPU-s | 199.2 CPU-s | 123.2 CPU-s |
 | whole bench | 30.1 CPU-min | 17.5 CPU-min | 15.5 CPU-min |
@@ -120,6 +120,8 @@ The runs are `signoff sim signoff/ilcm.toml loop --corner tt`. The long one ran 
 The long run's decks ran before the benches printed each deck's CPU, and their figures are the last reading of each ngspice process's CPU time, read every 5 s. In every run the resting code 30 read `late` in every period, so it is not a held code and `spur_dbc` is the step runs' spur before their step. The preset tuning runs are the ring bench's, which changed between the two short runs.
 
 At ff the change with 8-period resting runs ran through `signoff sim signoff/ilcm.toml loop --corner ff` (`build/work/loop/ff1`) in 17.9 CPU-minutes, with every deck at 2 ps steps and in one attempt. The curve's free-running deck took 40.0 CPU-s, its steps deck 355.8, the step run 375.5 and the one resting run 238.0. It read `locked` 1, `spur_dbc` -42.56 dBc from the resting run at code 45, which the tracking filter holds (no detector read in its last four periods), `power_mw` 2.594 mW and `bw_err_pct` 5.04 %. Neither the long decks nor the 5-period resting runs were run at ff, and no run was made at ss.
+
+At ss the change as it stands, with five codes either side of the preset, ran through `signoff sim signoff/ilcm.toml loop --corner ss` (`build/work/loop/ss2`) in 17.2 CPU-minutes, every deck at 2 ps steps and in one attempt. The curve's free-running deck took 27.8 CPU-s, its steps deck 313.5, the step run 356.0 and the resting runs at codes 47 and 46 152.2 and 118.4. It read `locked` 1, `power_mw` 2.149 mW, `bw_err_pct` 9.35 % and `spur_dbc` -29.91 dBc from the resting run at code 46, which the tracking filter holds, against -29.90 dBc at the same code in the sign-off run of `.ci/run` with the 32-fin phase buffers and 20-period resting runs (pending list). Code 47 read `late` in all three of its periods and is left out. The long decks were not run at ss.
 
 A resting run's length is set by how far from its rest it starts. The long run's resting run at code 30 started 6.9 ps late (69.7 ps against its rest at 62.8 ps from the reference edge to ph0), the error of the rest lead taken from the curve's periods before the step, and settled to 0.2 ps in nine periods. With the rest lead from the curve, the 8-period resting runs started 0.15 ps from their rest at tt (62.91 ps, 63.06 ps at the end) and 0.28 ps at ff (47.16 and 47.44 ps), and their spur read within 0.15 dB of its value over the last four periods from the first period on.
 

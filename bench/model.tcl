@@ -36,34 +36,10 @@ set bias_step 500p
 # which the bench measures codes 0 and 63 of every range and band
 set table_fit_limit 0.3
 
-# cell text, from the files that the netlist includes, or from cells/ for a level above
-# them. Each cell is read once a run, so that every deck holds the same cells while
-# they are being edited
+# cell text as joined lines. subckt_lines reads each cell once a run, so that every
+# deck holds the same cells while they are being edited
 proc cell_text {settings name} {
-    global cell_texts
-    if {[info exists cell_texts($name)]} { return $cell_texts($name) }
-    set cell_texts($name) [read_cell_text $settings $name]
-    return $cell_texts($name)
-}
-
-proc read_cell_text {settings name} {
-    set netlist [dict get $settings netlist]
-    set paths [list $netlist]
-    foreach {-> path} [regexp -all -inline -line -nocase {^\s*\.include\s+"?([^"\s]+)"?} [read_text $netlist]] {
-        lappend paths [file normalize [file join [file dirname $netlist] $path]]
-    }
-    lappend paths [file join $::root cells $name.sp]
-    foreach path $paths {
-        set lines [joined_lines [read_text $path]]
-        set inside 0
-        set text ""
-        foreach line $lines {
-            if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s" "$line "]} { set inside 1 }
-            if {$inside} { append text $line \n }
-            if {$inside && [regexp -nocase {^\s*\.ends} $line]} { return $text }
-        }
-    }
-    fail "no subcircuit $name in the netlist or cells/"
+    return "[join [subckt_lines $settings $name] \n]\n"
 }
 
 # settings whose netlist is one copy of the supplied netlist and every file it includes,
@@ -87,21 +63,6 @@ proc flattened_text {path depth} {
         }
     }
     return $text
-}
-
-# continuation lines joined, comments and inline comments dropped
-proc joined_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        regsub {\s\$.*$} $line "" line
-        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} { continue }
-        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
 }
 
 proc subckt_ports {text name} {

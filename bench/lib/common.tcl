@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] ilcm.tcl]
 source [file join [file dirname [info script]] tuning.tcl]
 

@@ -554,10 +554,11 @@ proc model_steps {settings {mode model}} {
         step_ps 20 lock_us $lock_us rj_ps [dict get $figures rj_ps]]
 }
 
-# tuning table of every range and band at this corner. Code 32 is measured everywhere,
-# codes 0 and 63 at the preset range on bands 0, 7 and the preset band and at bands 0 and
-# 7 of every range, and fitted elsewhere. Two runs at the range farthest from the preset
-# check the fit, and a miss beyond table_fit_limit measures every end code instead
+# tuning table of every range and band at this corner. Code 32 is measured at every band
+# of the preset range and at bands 0 and 7 of the others, codes 0 and 63 at the preset
+# range on bands 0, 7 and the preset band and at bands 0 and 7 of every range, and the
+# rest is fitted. Two runs at the range farthest from the preset check the fit, and a miss
+# beyond table_fit_limit measures every code 0, 32 and 63 instead
 proc tuning_table {settings range band} {
     global table_fit_limit
     set dir [dict get $settings dir]
@@ -577,7 +578,8 @@ proc tuning_table {settings range band} {
     set check_range [expr {$range < 2 ? 3 : 0}]
     set wanted {}
     foreach r {0 1 2 3} {
-        foreach b {0 1 2 3 4 5 6 7} { lappend wanted [list $r $b 32] }
+        set bands [expr {$r == $range ? {0 1 2 3 4 5 6 7} : {0 7}}]
+        foreach b $bands { lappend wanted [list $r $b 32] }
         lappend wanted [list $r 0 0] [list $r 7 63]
     }
     foreach b $anchors { lappend wanted [list $range $b 0] [list $range $b 63] }
@@ -592,11 +594,11 @@ proc tuning_table {settings range band} {
         status output
     puts $output
     if {!$status} { return $tuning }
-    puts "the fitted tuning table misses its check runs, so every end code is measured"
+    puts "the fitted tuning table misses its check runs, so every code 0, 32 and 63 is measured"
     set runs {}
     foreach r {0 1 2 3} {
         foreach b {0 1 2 3 4 5 6 7} {
-            foreach c {0 63} {
+            foreach c {0 32 63} {
                 if {![dict exists $measured [list $r $b $c]]} { lappend runs [list $r $b $c] }
             }
         }

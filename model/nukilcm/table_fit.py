@@ -34,6 +34,31 @@ def merged_points(paths):
     return corner, points
 
 
+def fitted_middles(points, anchor_range):
+    """Code 32 of every range and band, {(range, band): frequency}, fitted.
+
+    Code 32 is measured at every band of the anchor range. At another range it is
+    the ratio to the anchor range, in log frequency, interpolated over bands 0 and
+    7 of that range. The range trim scales the whole ring's current, so that ratio
+    moves little and smoothly with the band.
+    """
+    for band in BANDS:
+        if (anchor_range, band, MIDDLE) not in points:
+            raise MeasurementError(f"range {anchor_range} lacks code {MIDDLE} at band {band}")
+    ends = (BANDS[0], BANDS[-1])
+    middles = {}
+    for range_ in RANGES:
+        ratios = []
+        for band in ends:
+            if (range_, band, MIDDLE) not in points:
+                raise MeasurementError(f"range {range_} lacks code {MIDDLE} at band {band}")
+            ratios.append(math.log(points[(range_, band, MIDDLE)] / points[(anchor_range, band, MIDDLE)]))
+        for band in BANDS:
+            ratio = float(np.interp(band, ends, ratios))
+            middles[(range_, band)] = points[(anchor_range, band, MIDDLE)] * math.exp(ratio)
+    return middles
+
+
 def logarithmic_span(points, setting):
     range_, band, code = setting
     middle = (range_, band, MIDDLE)
@@ -42,7 +67,7 @@ def logarithmic_span(points, setting):
     return math.log(points[setting] / points[middle])
 
 
-def fitted_frequency(points, anchor_range, range_, band, code):
+def fitted_frequency(points, middles, anchor_range, range_, band, code):
     """Frequency of an end code (0 or 63) from code 32 of its own range and band.
 
     The span from code 32 to the end code, in log frequency, is interpolated over
@@ -50,7 +75,7 @@ def fitted_frequency(points, anchor_range, range_, band, code):
     change that one band (band 0 for code 0, band 7 for code 63) shows between
     the anchor range and that range. The range trim scales base and units
     together, so the span changes little with range, and that change barely
-    depends on the band.
+    depends on the band. Code 32 is the table's, fitted where it was not measured.
     """
     bands = [b for b in BANDS if (anchor_range, b, code) in points]
     if 0 not in bands or 7 not in bands:
@@ -59,33 +84,46 @@ def fitted_frequency(points, anchor_range, range_, band, code):
     other = RANGE_BAND[code]
     if range_ != anchor_range:
         span += logarithmic_span(points, (range_, other, code)) - logarithmic_span(points, (anchor_range, other, code))
-    if (range_, band, MIDDLE) not in points:
-        raise MeasurementError(f"range {range_} band {band} lacks code {MIDDLE}")
-    return points[(range_, band, MIDDLE)] * math.exp(span)
+    return middles[(range_, band)] * math.exp(span)
 
 
 def fit_table(points, anchor_range):
     """Table of codes 0, 32 and 63 at every range and band, measured where a
     run exists and fitted elsewhere, with every other measured code, as
     {setting: (frequency, measured)}, and the largest error of the fit against
-    the measured end codes that it does not use, in percent (None if none)."""
+    the measured points that it does not use, in percent (None if none).
+    An end code is fitted from its band's code 32 as the table holds it, so a
+    check run whose code 32 is fitted checks both fits at once."""
+    if anchor_range not in RANGES:
+        raise MeasurementError(f"anchor range {anchor_range} out of bounds")
     table = {setting: (frequency, True) for setting, frequency in points.items()}
+    fitted = fitted_middles(points, anchor_range)
     worst = None
+
+    def check(value, measured):
+        nonlocal worst
+        error = 100 * abs(value / measured - 1)
+        worst = error if worst is None else max(worst, error)
+
+    for (range_, band), value in fitted.items():
+        setting = (range_, band, MIDDLE)
+        if setting not in points:
+            table[setting] = (value, False)
+        elif range_ != anchor_range and band not in (BANDS[0], BANDS[-1]):
+            check(value, points[setting])
+    middles = {(range_, band): table[(range_, band, MIDDLE)][0] for range_, band in fitted}
     for range_ in RANGES:
         for band in BANDS:
             for code in TABLE_CODES:
-                setting = (range_, band, code)
                 if code == MIDDLE:
-                    if setting not in points:
-                        raise MeasurementError(f"range {range_} band {band} lacks code {MIDDLE}")
                     continue
+                setting = (range_, band, code)
                 anchor = range_ == anchor_range or band == RANGE_BAND[code]
                 if setting in points and anchor:
                     continue
-                value = fitted_frequency(points, anchor_range, range_, band, code)
+                value = fitted_frequency(points, middles, anchor_range, range_, band, code)
                 if setting in points:
-                    error = 100 * abs(value / points[setting] - 1)
-                    worst = error if worst is None else max(worst, error)
+                    check(value, points[setting])
                 else:
                     table[setting] = (value, False)
     return table, worst
@@ -102,9 +140,9 @@ def write_table(table, corner, made_by, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="tuning table of every range and band, end codes fitted")
+    parser = argparse.ArgumentParser(description="tuning table of every range and band, fitted where not measured")
     parser.add_argument("logs", nargs="+")
-    parser.add_argument("--anchor-range", type=int, required=True, help="range with end codes measured at several bands")
+    parser.add_argument("--anchor-range", type=int, required=True, help="range with code 32 at every band and end codes at several bands")
     parser.add_argument("--output", required=True)
     parser.add_argument("--limit", type=float, required=True,
                         help="largest error of the fit against its check runs, in percent")
@@ -125,8 +163,10 @@ def main(argv=None):
         print(f"table_fit: the fit misses a measured end code by {worst:.3f} %, beyond {options.limit} %", file=sys.stderr)
         return 3
     command = shlex.join(["python3", "-m", "nukilcm.table_fit", *(argv if argv is not None else sys.argv[1:])])
-    made_by = (f"{command}: code 32 measured at every range and band, codes 0 and 63 measured at range "
-               f"{options.anchor_range} and fitted elsewhere ({fitted} points, 'measured' false)")
+    made_by = (f"{command}: code 32 measured at every band of range {options.anchor_range} and at bands 0 and 7 "
+               f"of the others, codes 0 and 63 at several bands of range {options.anchor_range} and at band 0 or 7 of "
+               f"the others, the rest fitted "
+               f"({fitted} points, 'measured' false)")
     write_table(table, corner, made_by, options.output)
     return 0
 

@@ -15,7 +15,6 @@ REFERENCE_PERIOD = 4e-9
 CLOCK_PERIOD = REFERENCE_PERIOD / 16
 FIRST_EDGE = 3.5e-9
 OFFSET = 50e-12
-BETA = 0.4
 
 
 def folders(tmp_path, bench, names):
@@ -96,9 +95,22 @@ def test_tuning_plot_fails_on_a_garbled_or_swapped_table(tmp_path):
         plots.tuning_plot(run, "test run", tmp_path / "tuning.png")
 
 
-def step_offsets(size, periods=10, step=4):
-    """Clock edge after each reference edge: the ring takes back BETA of the step each period."""
-    return [OFFSET if k < step else OFFSET - size * (1 - BETA) ** (k - step) for k in range(periods)]
+# the loop bench's step run: the reference 20 ps later at edge 3 and back at edge 9
+STEPS = (("up", 3, 20e-12, 0.4), ("down", 9, -20e-12, 0.25))
+PERIODS = 15
+
+
+def step_offsets(steps=STEPS, periods=PERIODS):
+    """Clock edge after each reference edge: each step moves the edge's lead by its
+    size the other way, and the ring takes back beta of what is left each period."""
+    offsets, left, beta = [], 0.0, 0.0
+    for k in range(periods):
+        for _, edge, size, share in steps:
+            if k == edge:
+                left, beta = left - size, share
+        offsets.append(OFFSET + left)
+        left *= 1 - beta
+    return offsets
 
 
 def square(rises, high, ramp=10e-12):
@@ -110,45 +122,58 @@ def square(rises, high, ramp=10e-12):
     return points
 
 
-def write_step_run(folder, name, size, periods=10, step=4):
-    """Waveforms, deck and printed offsets of a step run whose reference moves by size at edge step."""
-    references = [FIRST_EDGE + k * REFERENCE_PERIOD + (size if k >= step else 0.0) for k in range(periods + 1)]
-    offsets = step_offsets(size, periods, step)
+def write_step_run(folder, steps=STEPS, periods=PERIODS):
+    """Waveforms, deck, printed offsets and betas of a step run whose reference moves by each step's size at its edge."""
+    references = [FIRST_EDGE + k * REFERENCE_PERIOD + sum(size for _, edge, size, _ in steps if k >= edge)
+                  for k in range(periods + 1)]
+    offsets = step_offsets(steps, periods)
     clocks = [edge + offset + n * CLOCK_PERIOD for edge, offset in zip(references, offsets) for n in range(16)]
     stop = references[-1] + REFERENCE_PERIOD / 2
     waves = [square(references, REFERENCE_PERIOD / 2), square(clocks, CLOCK_PERIOD / 2)]
     time = np.unique(np.concatenate([[0.0, stop]] + [[t for t, _ in wave] for wave in waves]))
     columns = [np.interp(time, [t for t, _ in wave], [v for _, v in wave]) for wave in waves]
     columns += [np.zeros(len(time))] * 5
-    with open(folder / f"step_{name}.txt", "w") as stream:
+    with open(folder / "step.txt", "w") as stream:
         for k, t in enumerate(time):
             stream.write(" ".join(f"{t:.12e} {column[k]:.12e}" for column in columns) + "\n")
-    (folder / f"step_{name}.sp").write_text(f"step run\n.tran 2p {stop:.6e} 0 2p\n.end\n")
-    with open(folder / "offsets.txt", "a") as stream:
-        for period, offset in enumerate(offsets):
-            stream.write(f"{name} {period} 16 {offset * 1e12:.3f}\n")
+    (folder / "step.sp").write_text(f"step run\n.tran 2p {stop:.6e} 0 2p\n.end\n")
+    with open(folder / "offsets.txt", "w") as stream:
+        for name, *_ in steps:
+            for period, offset in enumerate(offsets):
+                stream.write(f"{name} {period} 16 {offset * 1e12:.3f}\n")
+    (folder / "command.log").write_text("".join(f"step_{name}_beta = {beta:g}\n" for name, _, _, beta in steps)
+                                        + "power_mw = 2.3\n")
 
 
-def loop_run(tmp_path):
+def loop_run(tmp_path, steps=STEPS):
     run = folders(tmp_path, "loop", ["tt"])
     folder = run / "spec" / "loop" / "tt"
     (folder / "header.spice").write_text(f"* tt\n.temp 25\n.param vdd={VDD}\n.param wire=1.0\n")
-    for name, size in plots.STEP_RUNS:
-        write_step_run(folder, name, size)
+    write_step_run(folder, steps)
     return run, folder
 
 
 def test_step_offsets_known_answer(tmp_path):
     _, folder = loop_run(tmp_path)
-    runs = plots.step_offsets(folder)
-    for name, size in plots.STEP_RUNS:
-        counts, offsets, beta = runs[name]
-        assert np.all(counts == 16)
-        assert offsets == pytest.approx(step_offsets(size), abs=1e-15)
-        assert beta == pytest.approx(BETA, abs=1e-3)
+    counts, offsets, steps = plots.step_offsets(folder)
+    assert np.all(counts == 16)
+    assert offsets == pytest.approx(step_offsets(), abs=1e-15)
+    assert [(name, edge) for name, edge, _, _ in steps] == [("up", 3), ("down", 9)]
+    for (_, _, size, beta), (_, _, expected_size, expected_beta) in zip(steps, STEPS):
+        assert size == pytest.approx(expected_size, abs=1e-15)
+        assert beta == pytest.approx(expected_beta, abs=1e-3)
     # a later reference shortens the edge's lead by the step
-    assert runs["up"][1][4] == pytest.approx(30e-12, abs=1e-15)
-    assert runs["down"][1][4] == pytest.approx(70e-12, abs=1e-15)
+    assert offsets[3] == pytest.approx(30e-12, abs=1e-15)
+    assert offsets[9] == pytest.approx(OFFSET + 20e-12 - 20e-12 * 0.6**6, abs=1e-15)
+
+
+def test_step_offsets_follow_the_run_in_either_order(tmp_path):
+    steps = (("early", 3, -20e-12, 0.25), ("late", 8, 20e-12, 0.4))
+    _, folder = loop_run(tmp_path, steps)
+    _, _, found = plots.step_offsets(folder)
+    assert [(name, edge) for name, edge, _, _ in found] == [("early", 3), ("late", 8)]
+    assert [beta for *_, beta in found] == pytest.approx([0.25, 0.4], abs=1e-3)
+    assert found[0][2] == pytest.approx(-20e-12, abs=1e-15)
 
 
 def test_lock_plot_draws(tmp_path):
@@ -160,17 +185,34 @@ def test_lock_plot_draws(tmp_path):
 
 def test_step_offsets_fail_against_other_printed_offsets(tmp_path):
     _, folder = loop_run(tmp_path)
-    text = (folder / "offsets.txt").read_text().replace("up 4 16 30.000", "up 4 16 70.000")
+    text = (folder / "offsets.txt").read_text().replace("down 3 16 30.000", "down 3 16 70.000")
     (folder / "offsets.txt").write_text(text)
-    with pytest.raises(plots.PlotError, match="period 4"):
+    with pytest.raises(plots.PlotError, match="period 3"):
+        plots.step_offsets(folder)
+
+
+def test_step_offsets_fail_against_swapped_betas(tmp_path):
+    _, folder = loop_run(tmp_path)
+    (folder / "command.log").write_text("step_up_beta = 0.25\nstep_down_beta = 0.4\n")
+    with pytest.raises(plots.PlotError, match="step_up_beta"):
+        plots.step_offsets(folder)
+
+
+def test_step_offsets_fail_on_a_step_the_offsets_do_not_name(tmp_path):
+    _, folder = loop_run(tmp_path)
+    lines = (folder / "offsets.txt").read_text().splitlines()
+    (folder / "offsets.txt").write_text("\n".join(line for line in lines if line.startswith("up ")) + "\n")
+    with pytest.raises(plots.PlotError, match="names 1 steps"):
         plots.step_offsets(folder)
 
 
 @pytest.mark.parametrize("name, text", [
     ("header.spice", "* tt\n.param vdd=high\n"),
     ("header.spice", "* tt\n.temp 25\n"),
-    ("step_up.sp", "step run\n.tran 2p\n"),
+    ("step.sp", "step run\n.tran 2p\n"),
     ("offsets.txt", "up 0 16\n"),
+    ("command.log", "step_up_beta = 0.4\n"),
+    ("command.log", "step_up_beta = 0.4\nstep_down_beta = steep\n"),
 ])
 def test_step_offsets_fail_on_garbled_input(tmp_path, name, text):
     _, folder = loop_run(tmp_path)
@@ -181,12 +223,18 @@ def test_step_offsets_fail_on_garbled_input(tmp_path, name, text):
 
 def test_step_offsets_fail_on_a_missing_or_short_run(tmp_path):
     _, folder = loop_run(tmp_path)
-    lines = (folder / "step_down.txt").read_text().splitlines()
-    (folder / "step_down.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    lines = (folder / "step.txt").read_text().splitlines()
+    (folder / "step.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(MeasurementError):
         plots.step_offsets(folder)
-    (folder / "step_down.txt").unlink()
+    (folder / "step.txt").unlink()
     with pytest.raises(MeasurementError):
+        plots.step_offsets(folder)
+
+
+def test_step_offsets_fail_on_too_few_periods_after_a_step(tmp_path):
+    _, folder = loop_run(tmp_path, (("up", 3, 20e-12, 0.4), ("down", 11, -20e-12, 0.25)))
+    with pytest.raises(MeasurementError, match="17 needed"):
         plots.step_offsets(folder)
 
 

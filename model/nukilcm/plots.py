@@ -24,10 +24,10 @@ REFERENCE = 250e6
 TARGETS = {14: 3.5e9, 16: 4.0e9, 18: 4.5e9}
 PLOTS = ("tuning", "lock", "phase_noise", "layout")
 
-# the loop bench's step runs
-STEP_RUNS = (("up", 20e-12), ("down", -20e-12))
-STEP_EDGE = 4
 RATIO = 16
+# the loop bench's step run, and the least move of its reference that counts as a step
+STEP_RUN = "step"
+SMALLEST_STEP = 1e-12
 
 # figure size in inches at 100 dots an inch
 SIZE = (8, 5)
@@ -224,46 +224,66 @@ def read_offsets(path):
     return offsets
 
 
+def reference_steps(edges, reference):
+    """(edge, size in s) of each step of a reference whose edges come a period apart
+    but at a step, size positive for a later reference."""
+    gaps = np.diff(edges) - 1 / reference
+    return [(k + 1, float(gap)) for k, gap in enumerate(gaps) if abs(gap) > SMALLEST_STEP]
+
+
 def step_offsets(folder):
-    """Clock cycles and phase offset of each reference period of the step runs, from
-    their waveforms with the loop measurement, checked against the bench's own
-    offsets file. {run: (counts, offsets in s, beta)}"""
+    """Clock cycles and phase offset of each reference period of the step run, and
+    its steps, from its waveforms with the loop measurement. The steps are found in
+    the reference edges and named in their order by the bench's offsets file, and
+    each name's offsets and step response, taken by the loop bench's step_run_figures,
+    must be the bench's own. Returns counts, offsets in s and [(name, edge, size in
+    s, beta)]."""
     vdd = header_vdd(folder / "header.spice")
     printed = read_offsets(folder / "offsets.txt")
-    runs = {}
-    for name, _ in STEP_RUNS:
-        stop = deck_stop(folder / f"step_{name}.sp")
-        table = read_table(folder / f"step_{name}.txt", loop.COLUMNS)
-        _, lock = loop.run_lock(table, vdd, RATIO, stop, window=STEP_EDGE - 1)
-        counts, offsets = lock["counts"], lock["offsets"]
-        if len(offsets) < STEP_EDGE + 6:
-            raise PlotError(f"step_{name}.txt holds {len(offsets)} reference periods, {STEP_EDGE + 6} needed")
+    log = folder / "command.log"
+    figures = read_figures(log)
+    stop = deck_stop(folder / f"{STEP_RUN}.sp")
+    table = read_table(folder / f"{STEP_RUN}.txt", loop.COLUMNS)
+    edges, lock = loop.run_lock(table, vdd, RATIO, stop, window=1)
+    counts, offsets = lock["counts"], lock["offsets"]
+    moves = reference_steps(edges, REFERENCE)
+    names = list(dict.fromkeys(name for name, _ in printed))
+    if len(moves) != len(names):
+        raise PlotError(f"{STEP_RUN}.txt steps its reference at edges {[edge for edge, _ in moves]}, "
+                        f"the bench's offsets file names {len(names)} steps")
+    steps = []
+    for name, (edge, size) in zip(names, moves):
         for period, (count, offset) in enumerate(zip(counts, offsets)):
             if (name, period) not in printed:
                 raise PlotError(f"{folder / 'offsets.txt'} lacks period {period} of the {name} step")
             printed_count, printed_offset = printed[(name, period)]
             if printed_count != count or abs(printed_offset - offset * 1e12) > 0.01:
-                raise PlotError(f"step_{name}.txt gives {count} cycles and {offset * 1e12:.3f} ps in period {period}, "
-                                f"the bench's offsets file {printed_count} and {printed_offset:.3f} ps")
-        runs[name] = (counts, offsets, loop.step_response(offsets, STEP_EDGE))
-    return runs
+                raise PlotError(f"{STEP_RUN}.txt gives {count} cycles and {offset * 1e12:.3f} ps in period {period}, "
+                                f"the bench's offsets file {printed_count} and {printed_offset:.3f} ps for {name}")
+        step, _ = loop.step_run_figures(table, vdd, RATIO, REFERENCE, edge, stop, quiet_to=moves[0][0])
+        beta = step["beta"]
+        printed_beta = figure(figures, f"step_{name}_beta", log)
+        if not abs(beta - printed_beta) <= 1e-4 * abs(printed_beta):
+            raise PlotError(f"{STEP_RUN}.txt gives beta {beta:.6g} at edge {edge}, "
+                            f"{log} step_{name}_beta = {printed_beta:.6g}")
+        steps.append((name, edge, size, beta))
+    return counts, offsets, steps
 
 
 def lock_plot(run, run_name, path):
-    """Phase offset of each reference period through the transistor loop's two step runs at tt."""
+    """Phase offset of each reference period through the transistor loop's step run at tt."""
     folder = corner_folder(run, "loop", "tt")
-    runs = step_offsets(folder)
+    counts, offsets, steps = step_offsets(folder)
     fig, axis = plt.subplots(figsize=SIZE)
-    for (name, size), colour in zip(STEP_RUNS, ("tab:red", "tab:blue")):
-        counts, offsets, beta = runs[name]
-        periods = np.arange(len(offsets))
-        axis.plot(periods, offsets * 1e12, marker="o", markersize=4, color=colour,
-                  label=f"reference {size * 1e12:+.0f} ps at edge {STEP_EDGE}, beta {beta:.3f} a period")
-        slipped = counts != RATIO
-        if np.any(slipped):
-            axis.plot(periods[slipped], offsets[slipped] * 1e12, linestyle="none", marker="x", markersize=9,
-                      color="black", label=f"period without {RATIO} clock cycles" if name == STEP_RUNS[0][0] else None)
-    axis.axvline(STEP_EDGE - 0.5, color="0.4", linestyle="--", linewidth=0.8)
+    periods = np.arange(len(offsets))
+    axis.plot(periods, offsets * 1e12, marker="o", markersize=4, color="tab:blue", label="ph0 after the reference")
+    slipped = counts != RATIO
+    if np.any(slipped):
+        axis.plot(periods[slipped], offsets[slipped] * 1e12, linestyle="none", marker="x", markersize=9,
+                  color="black", label=f"period without {RATIO} clock cycles")
+    for (name, edge, size, beta), colour in zip(steps, ("tab:red", "tab:green", "tab:purple", "tab:orange")):
+        axis.axvline(edge - 0.5, color=colour, linestyle="--", linewidth=0.9,
+                     label=f"reference {size * 1e12:+.0f} ps at edge {edge}, beta {beta:.3f} a period")
     axis.set_xlabel("reference period", fontsize=8)
     axis.set_ylabel("ph0 rising edge after the reference edge (ps)", fontsize=8)
     axis.tick_params(labelsize=7)
@@ -272,7 +292,7 @@ def lock_plot(run, run_name, path):
     axis.set_title("Reference phase steps of the transistor loop at tt, ratio 16, tracking filter in co-simulation",
                    fontsize=9)
     fig.subplots_adjust(left=0.09, right=0.97, top=0.92, bottom=0.14)
-    note(fig, run_name, "loop bench step runs on schematic transistors at tt, read with the loop measurement")
+    note(fig, run_name, "loop bench step run on schematic transistors at tt, read with the loop measurement")
     save(fig, path)
 
 

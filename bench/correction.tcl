@@ -32,22 +32,30 @@ set correction_first_after 6e-9
 set correction_uic_free_from 56e-9
 set correction_uic_first_after 60e-9
 
-# the ilcm with codes and range from sources, injection on and the divider held in reset
+# the ilcm without the divider, with codes and range from sources and injection on. The
+# curve's figures don't need the divider, so only its input devices stay on tap2 with the
+# route, which saved 12 % of the curve's CPU at tt and 18 % at ff
 proc correction_deck {settings preset bias title points stop vectors data} {
     set vdd [dict get $settings vdd]
+    set keep {}
+    foreach line [lrange [subckt_lines $settings ilcm] 1 end-1] {
+        set instance [lindex [words $line] 0]
+        if {[string match -nocase x* $instance] && $instance ne "Xdivider"} { lappend keep $instance }
+    }
+    lassign [top_level_part $settings correction_top $keep {Xdivider clk divider} {}] subckt ports
     set deck [deck_preamble $settings $title]
-    append deck ".include $::root/cells/ilcm.sp\n"
+    append deck "$subckt.ends\n\n"
     append deck "vdd vdd 0 {vdd}\nvring vring 0 {vdd}\n"
     append deck "vsource source 0 pwl($points)\nRsource source ref_pad 100\n"
     append deck [band_sources [dict get $preset band]]
     append deck [code_sources [dict get $preset code]]
     append deck [range_sources [dict get $preset range]]
-    append deck "\n* ratio 16, injection on, no logic\n"
-    append deck [ilcm_top 0]
+    append deck "\n* injection on, no logic\n"
+    append deck [ilcm_part correction_top $ports]
     append deck "\n* operating point solved with the ring held mid-swing and the bias and dac at\n"
     append deck "* their own operating point, not under uic, which leaves the devices' internal nodes\n"
     append deck "* and the filter on vsp, returned to the ring supply, far from it\n"
-    append deck [ilcm_holds $vdd]
+    append deck [ilcm_holds $vdd 0]
     append deck $bias
     append deck ".save v(ref) v(early) v(late) v(xilcm.n4) v(xilcm.tap4) v(xilcm.sclk_e) v(xilcm.sclk_l)\n"
     # KLU, a fifth cheaper than the default solver on the whole ilcm

@@ -36,55 +36,10 @@ set pulse_lead 85.3e-12
 set pulse_rise 0.2e-9
 set pulse_stop 0.6e-9
 
-proc words {line} {
-    return [regexp -all -inline {\S+} $line]
-}
-
-# ports of a subcircuit and the nets of an instance line, as a map from port to net
-proc port_map {settings instance} {
-    set nets [lrange [words $instance] 1 end]
-    set cell [lindex $nets end]
-    set ports [lrange [words [lindex [subckt_lines $settings $cell] 0]] 2 end]
-    if {[llength $ports] != [llength $nets] - 1} { fail "$cell: [llength $ports] ports against '$instance'" }
-    set map {}
-    foreach port $ports net [lrange $nets 0 end-1] { dict set map $port $net }
-    return [list $cell $map]
-}
-
-proc instance_line {settings name} {
-    foreach line [subckt_lines $settings ilcm] {
-        if {[lindex [words $line] 0] eq $name} { return $line }
-    }
-    fail "the top level has no $name"
-}
-
-# devices of a cell whose gate is on one of ports, as loads on the nets the map gives
-# them, with drain and source on the rail of their bulk, where a device with no current
-# sits, those on nets missing from present left out. Fails when the cell has none
-proc gate_loads {settings cell map ports prefix {present {}}} {
-    set text ""
-    set count 0
-    foreach line [lrange [subckt_lines $settings $cell] 1 end-1] {
-        set fields [words $line]
-        if {![string match -nocase n* [lindex $fields 0]]} { continue }
-        lassign $fields name drain gate source bulk
-        if {$gate ni $ports} { continue }
-        incr count
-        foreach node [list $gate $bulk] {
-            if {![dict exists $map $node]} { fail "$cell: $name has $node, which is not a port" }
-        }
-        if {[llength $present] && ![dict exists $present [dict get $map $gate]]} { continue }
-        set rail [dict get $map $bulk]
-        append text "N${prefix}_[string range $name 1 end] $rail [dict get $map $gate] $rail $rail [join [lrange $fields 5 end]]\n"
-    }
-    if {$count == 0} { fail "$cell: no device on [join $ports {, }]" }
-    return $text
-}
-
 # the pulse generator at rest (reference low), as the starving devices of its replica
 # stages on vsn and vsp and its ramp driver, whose gate sits high, holding pulse low
 proc resting_pulsegen {settings} {
-    lassign [port_map $settings [instance_line $settings Xpulsegen]] cell map
+    lassign [instance_ports $settings [instance_line $settings Xpulsegen]] cell map
     set text "\n* the pulse generator at rest\n"
     set replicas 0
     set ramp ""
@@ -128,41 +83,8 @@ proc resting_pulsegen {settings} {
 # their nets, and the divider's and detector's input devices on the nets that remain.
 # replace maps a net of an instance line to another
 proc dj_top {settings keep {replace {}}} {
-    set lines [lrange [subckt_lines $settings ilcm] 1 end-1]
-    set body ""
-    set nets {}
-    set found {}
-    foreach line $lines {
-        set fields [words $line]
-        set name [lindex $fields 0]
-        if {![string match -nocase x* $name] || $name ni $keep} { continue }
-        lappend found $name
-        set fields [lreplace $fields 1 end-1 {*}[lmap net [lrange $fields 1 end-1] {
-            expr {[dict exists $replace $net] ? [dict get $replace $net] : $net}
-        }]]
-        append body "[join $fields]\n"
-        foreach net [lrange $fields 1 end-1] { dict set nets $net 1 }
-    }
-    foreach name $keep {
-        if {$name ni $found} { fail "the top level has no $name" }
-    }
-    append body "\n* the divider's and detector's input devices in place of the blocks\n"
-    lassign [port_map $settings [instance_line $settings Xdivider]] cell map
-    append body [gate_loads $settings $cell $map clk divider $nets]
-    lassign [port_map $settings [instance_line $settings Xspd]] cell map
-    append body [gate_loads $settings $cell $map {d sclk_e sclk_l} spd $nets]
-    append body "\n* routes\n"
-    foreach line $lines {
-        set fields [words $line]
-        if {[string match -nocase c* [lindex $fields 0]] && [dict exists $nets [lindex $fields 1]]} {
-            append body $line\n
-        }
-    }
-    set ports {}
-    foreach port [lrange [words [lindex [subckt_lines $settings ilcm] 0]] 2 end] {
-        if {[dict exists $nets $port] && $port ni {ref div early late rst_n r0 r1}} { lappend ports $port }
-    }
-    return [list ".subckt dj_top $ports\n$body" $ports]
+    return [top_level_part $settings dj_top $keep {Xdivider clk divider Xspd {d sclk_e sclk_l} detector} \
+        {ref div early late rst_n r0 r1} $replace]
 }
 
 # reference at the pad, rail to rail, rising from first for each of count periods. Each

@@ -17,6 +17,21 @@ Cload4 ph4 0 8f
 "
 }
 
+# a part of the top level (top_level_part) placed as Xilcm with injection on and every
+# phase loaded, its vss on ground
+proc ilcm_part {name ports} {
+    set nets [lmap port $ports { expr {$port eq "vss" ? 0 : $port} }]
+    return "vinject inj_en 0 {vdd}
+
+Xilcm [join $nets] $name
+Cload0 ph0 0 8f
+Cload1 ph1 0 8f
+Cload2 ph2 0 8f
+Cload3 ph3 0 8f
+Cload4 ph4 0 8f
+"
+}
+
 # reference at the pad, rail to rail, each edge 50 ps long and centred on its time, high
 # for half of the period. Every corner lies on a multiple of grid, the deck's largest
 # step. After a corner ngspice's time points fall an odd number of picoseconds later, so a
@@ -67,11 +82,13 @@ proc grid_ramp {start length low high grid} {
 # .ic lines that hold the whole ilcm's operating point: the ring mid-swing, the divider at
 # its reset state with half low, and ref low. The held ring stops the divider's clock and
 # leaves half and the five bits with no DC path, and at ff the whole ilcm solves only
-# with these held
-proc ilcm_holds {vdd} {
+# with these held. A top level without the divider (divider 0) holds the rest
+proc ilcm_holds {vdd {divider 1}} {
     set text ".ic v(xilcm.n0)=0 v(xilcm.n1)=$vdd v(xilcm.n2)=0 v(xilcm.n3)=$vdd v(xilcm.n4)=0\n"
-    append text ".ic v(xilcm.xdivider.half)=0 v(xilcm.xdivider.bit1)=$vdd v(xilcm.xdivider.bit2)=0\n"
-    append text ".ic v(xilcm.xdivider.bit3)=$vdd v(xilcm.xdivider.bit4)=0 v(xilcm.xdivider.bit5)=$vdd\n"
+    if {$divider} {
+        append text ".ic v(xilcm.xdivider.half)=0 v(xilcm.xdivider.bit1)=$vdd v(xilcm.xdivider.bit2)=0\n"
+        append text ".ic v(xilcm.xdivider.bit3)=$vdd v(xilcm.xdivider.bit4)=0 v(xilcm.xdivider.bit5)=$vdd\n"
+    }
     append text ".ic v(ref)=0\n"
     return $text
 }

@@ -55,7 +55,9 @@ The detector's window checks the clocks' window against what the samplers decide
 
 It fails on a missing or unreadable record, a missing vector, a slipped cycle, a record whose offsets reach less than 40 ps of either sign, fewer than two points near zero, a detector output that never changes, or `late` reading below the offsets where `early` reads. Beside the contract's keys it writes the record's frequency error, where each peak lies and the detector's window, and it warns when a peak is the record's largest offset, where the hold is a lower bound.
 
-`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` with the preset's range, band and code from sources, injection on and the divider in reset, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 185 ps before an edge of n4, about 15 ps late of the rest at tt. One deck then runs the reference at 16 times that period for two periods, moves it 0.25 ring periods early for seven, so that the ring lags it, and returns it for seven, so that the ring leads it. The deck is one ngspice process of about 71 ns, about 6 CPU-minutes at tt. Both decks use the KLU solver, which ran the free-running deck in 30.9 CPU-seconds against 38.8 with the default solver, with n4's edges within 0.14 fs of each other. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 60 ns and gives the period from 56 ns on, since under `uic` the bias filter's kick takes tens of nanoseconds to die away (Failures met). A steps deck whose measurement finds a slipped cycle runs again with steps of 0.2 and then 0.15 ring periods, from the options and time step that ran the first. Every attempt prints its options and step, keeps its log under the attempt's name, and the deck that reached its end prints `NAME_step_ps` and `NAME_attempts`.
+`bench/correction.tcl` provides `correction_curve {settings preset}` for the model bench. It builds the `ilcm` without its divider, with the preset's range, band and code from sources, injection on, a 100 ohm reference with 40 ps edges, 8 fF on each phase and the bias and DAC at their operating point. The operating point is solved with the ring held mid-swing, not taken under `uic`. A free-running run of about 6.4 ns gives the ring's period from 4 ns on and places the first reference edge 185 ps before an edge of n4, about 15 ps late of the rest at tt. One deck then runs the reference at 16 times that period for two periods, moves it 0.25 ring periods early for seven, so that the ring lags it, and returns it for seven, so that the ring leads it. The deck is one ngspice process of about 71 ns, about 4.7 CPU-minutes at tt. Both decks use the KLU solver, which ran the free-running deck in 30.9 CPU-seconds against 38.8 with the default solver, with n4's edges within 0.14 fs of each other. A deck whose operating point fails as written, with `noopiter` and with 50 gmin steps runs under `uic` with the supplies preset, and then the free-running run lasts about 60 ns and gives the period from 56 ns on, since under `uic` the bias filter's kick takes tens of nanoseconds to die away (Failures met). A steps deck whose measurement finds a slipped cycle runs again with steps of 0.2 and then 0.15 ring periods, from the options and time step that ran the first. Every attempt prints its options and step, keeps its log under the attempt's name, and the deck that reached its end prints `NAME_step_ps` and `NAME_attempts`.
+
+The divider is left out because no figure of the curve needs it. Its four clock devices stay on tap2 with tap2's route, as in the dj bench's short decks, and every other block of the top level stays whole in a subcircuit placed as `Xilcm`, so that n4, tap4 and the clocks keep their names. The operating point holds only the ring and the reference, and it solved at the first attempt at tt and at ff. Against the top level with the divider in reset, the curve cost 12 % less CPU at tt and 18 % less at ff, and `bw_mhz` moved by 0.02 MHz at tt and 0.14 MHz at ff (Results, Curve without the divider).
 
 The bench prints `rest_lead_ps`, n4's first rising edge after the reference edge at the pad at zero error, for the loop bench's runs that start in lock. It is the curve's rest after the reference buffer's edge plus that buffer's median delay from the pad in the steps record (`reference_delay_ps`). It was first the mean lead over the periods before the step, which still hold the start's settling: 177.5 ps at tt in the long deck, whose ring stood 6.8 to 12.2 ps late of its zero-error point in those periods, against 170.7 ps from the curve in the short one.
 
@@ -94,6 +96,25 @@ The curve of 2, 7 and 7 periods against the earlier one of 4, 8 and 8, at tt on 
 | free-running deck | not recorded | 31.5 CPU-s |
 
 `bw_mhz` moved by 0.62 MHz, under the 0.64 MHz that a tenth of the bandwidth row's margin allows, and stays on the late step. The early hold is lower because the early step starts from the late step's residue, 0.66^7 of the step, and reaches -57.7 ps in place of -59.5 ps. The model's step response iterates the curve's straight pieces within about 20 ps of zero, so the points that fall there set it. A subset of the long record's own points (periods 1, 4 to 10 and 12 to 18 of it) gave 16.82 MHz late and 18.10 MHz early, and the short deck's own points 17.07 and 17.42 MHz. With 2, 6 and 6 periods (`build/work/loop/corr_2p`) the early step read 18.57 MHz and became the worse side, and that curve was not taken.
+
+### Curve without the divider
+
+`bench/correction.tcl` alone, started as the model bench starts it, at the model bench's presets (tt range 3, band 4, code 30, and ff range 3, band 5, code 45). The decks with the divider in reset are the curve on the commit before this change, and each corner's pair ran side by side while a whole sign-off run shared the machine. The runs are `build/work/correction2/tt_divider`, `tt_nodivider`, `ff_divider` and `ff_nodivider`. The model bandwidth is the step response of `nukilcm.injection` at the model bench's frequency error on these cells (+0.0237 % at tt and +0.0465 % at ff, from its runs `build/work/model/run5` and `run4`), as the model bench takes it.
+
+| figure | tt, divider | tt, no divider | ff, divider | ff, no divider |
+|---|---|---|---|---|
+| beta, late and early side | 0.3463, 0.3588 | 0.3452, 0.3594 | 0.3663, 0.3933 | 0.3669, 0.3929 |
+| hold range, late and early side | 0.399 %, 0.477 % | 0.399 %, 0.477 % | 0.392 %, 0.528 % | 0.393 %, 0.530 % |
+| tdz | 13.831 ps | 13.828 ps | 13.592 ps | 13.569 ps |
+| window centre from the tap's edge | 11.547 ps | 11.578 ps | 8.087 ps | 8.099 ps |
+| `rest_lead_ps` | 170.717 | 170.684 | 156.193 | 156.182 |
+| model bandwidth, early and late step | 17.42, 17.07 MHz | 17.15, 17.09 MHz | 20.17, 18.93 MHz | 20.31, 18.80 MHz |
+| `bw_mhz` | 17.07 MHz | 17.09 MHz | 20.17 MHz | 20.31 MHz |
+| free-running deck | 31.2 CPU-s | 30.2 CPU-s | 32.9 CPU-s | 29.2 CPU-s |
+| steps deck | 325.4 CPU-s | 282.9 CPU-s | 419.2 CPU-s | 341.8 CPU-s |
+| whole curve | 5.96 CPU-min | 5.23 CPU-min | 7.55 CPU-min | 6.20 CPU-min |
+
+Both hold ranges stay lower bounds at the largest offset reached, as before. `bw_mhz` takes the late step at tt and the early step at ff in both forms. The early step's bandwidth at tt fell by 0.27 MHz, since the step response reads the few points within 20 ps of the rest, while `bw_mhz` moved by 0.016 MHz. The window centre and `rest_lead_ps` moved by 0.03 ps or less, against the loop bench's placement of the edge within 0.25 ps inside the window. The committed steps deck at ff took 355.8 CPU-s in the loop bench's run `build/work/loop/ff1` and 396.6 CPU-s in the model bench's run `build/work/model/run4`, with figures equal to `ff_divider`'s, so one deck's CPU moves by up to 18 % with the machine's load, and the saving above is that of each pair run together.
 
 ### Full circuit
 
@@ -289,6 +310,8 @@ Before the gate capacitor, on a copy of the cells at tt with the preset of the t
 ## Not run
 
 The check mode (pulse width at bands 0, 3 and 7, the +20 and -20 ps steps) and the frequency sweep were not run on the new cells, so pulse widths in ring periods are not measured. The logic pulse lasts six replica stages as before, 0.58 ring periods on the first ring. The slip sweep did not finish. The full-circuit curve ran at 4.0 GHz only, once a corner, so the 0.4 % row at 4.5 GHz is not shown, and the hold ranges above are the curve's peaks, not slip sweeps. The ideal-source bench was not rerun with the new clock loads. By the clocks' shift on `pulsegen` alone at tt, its window now sits about 11 ps later than in its table. No mismatch seeds, no noise and no doubled wire loads, and no corners beyond tt, ss, ff and the crossings. No closed loop with the tracking filter ran on the new clock loads, and the `loop` bench did not run on the gate capacitor. `inject_check` (ideal `vsn` and `vsp`) was not rerun on it at tt, ss or ff either, so its tables hold the cells before it, and only its crossings ran on the cells as built.
+
+The curve without the divider ran alone at tt and ff. The model and loop benches, ss and the quarter-injector fault did not run on it.
 
 ## Generated files
 

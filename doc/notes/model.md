@@ -42,7 +42,7 @@ The bench first writes `cells_frozen.spice`, one copy of the supplied netlist wi
 | bias points | `points.sp`: one stage, flattened, each kicked node held by its own sensed source at the transient's voltages at 48 phases, `.noise` at each sensed node and AC from each starving gate | each device's noise, the gates' admittance |
 | bias noise | `bias_noise.sp`: bias and idac with their still loads, `.noise` of the weighted node | bias and DAC noise as rate densities |
 | correction | `correction_curve` of `bench/correction.tcl` at the preset, beside the steps from the bias start-up to the bias noise | `correction/correction.json` |
-| tuning | `tune_ring`: code 32 of every range and band, codes 0 and 63 on bands 0, 7 and the preset band at the preset range and on bands 0 and 7 of every range, two check runs | `tuning.json` of the shared contract, end codes fitted |
+| tuning | `tune_ring`: code 32 of every band at the preset range and of bands 0 and 7 at the others, codes 0 and 63 on bands 0, 7 and the preset band at the preset range and on bands 0 and 7 of every range, two check runs | `tuning.json` of the shared contract, the rest fitted |
 | model | `nukilcm.jitter` | the figures below |
 | cold start | `python3 -m nukilcm.coldstart` on the table and the curve, seed 1, ratio 16 | `lock_us`, printed as inf when the logic finds no lock within 40 µs, which the cold start row reads as no value while the bench goes on |
 
@@ -52,7 +52,19 @@ Each kick's shift is the step between two straight lines fitted to the settled e
 
 ### Fitted tuning table
 
-The cold start needs codes 0, 32 and 63 of every range and band. `nukilcm.table_fit` measures code 32 everywhere and fits the end codes. The span from code 32 to an end code, in log frequency, is interpolated over the bands measured at the preset range and moved to each other range by the change that band 0 (code 0) or band 7 (code 63) shows between the two ranges. The range trim scales the base and the DAC units together, so the span changes by a few tenths of a percent from range to range, and that change hardly depends on the band. On the ring bench's full tables of the present ring (codes 0, 32 and 63 measured at every range and band) the fit misses no end code by more than 0.083 % at tt, 0.049 % at ss and 0.057 % at ff, against an LSB of 0.10 to 0.18 %. The bench checks each run with codes 0 and 63 of the preset band at the range farthest from the preset, prints the miss as `table_fit_check_pct`, and measures every end code instead when the miss exceeds 0.3 %. Fitted points carry `"measured": false`, and `made_by` says which were fitted. The table takes 28 runs in place of 96, reusing the preset's 25. Code 32 at the other ranges could come from bands 0 and 7 alone, with the ratio to the preset range interpolated over the bands in log frequency. On the tables of runs tt4, ss3 and ff3 that misses by at most 0.066, 0.072 and 0.090 %, and tt4's table so changed gives the same cold start (17.232 µs on tt4's curve). It would take 10 runs in place of 28, but `nukilcm.table_fit` needs code 32 measured at every range and band and does not fit it yet.
+The cold start needs codes 0, 32 and 63 of every range and band. `nukilcm.table_fit` measures code 32 at every band of the preset range and at bands 0 and 7 of the others, and fits the rest. At another range, code 32 is the preset range's at the same band times a ratio whose logarithm is interpolated between bands 0 and 7, as the range trim scales the whole ring's current. The span from code 32 to an end code, in log frequency, is interpolated over the bands measured at the preset range and moved to each other range by the change that band 0 (code 0) or band 7 (code 63) shows between the two ranges. The range trim scales the base and the DAC units together, so the span changes by a few tenths of a percent from range to range, and that change hardly depends on the band. On the ring bench's full tables of the present ring (codes 0, 32 and 63 measured at every range and band) the end-code fit misses by no more than 0.083 % at tt, 0.049 % at ss and 0.057 % at ff, and on the model bench's tables of runs tt7, ss3 and ff3 the code 32 fit misses by at most 0.084, 0.072 and 0.090 %, against an LSB of 0.10 to 0.18 %. The bench checks each run with codes 0 and 63 of the preset band at the range farthest from the preset. Their code 32 is fitted, so the check covers both fits. The bench prints the miss as `table_fit_check_pct`, and measures every code 0, 32 and 63 instead when the miss exceeds 0.3 %. Fitted points carry `"measured": false`, and `made_by` says which were fitted.
+
+Before code 32 was fitted, the table took 38 runs at tt (run tt7) and 40 at ff (ff3) besides the preset's. Runs tt8 (`build/work/table/tt`) and ff4 (`build/work/table/ff`) are the bench with code 32 fitted, through `signoff sim`. The tuning runs step the band inside one transient for each range and code, so the table takes as many transients as before (8 at tt, 10 at ff), with fewer bands in each.
+
+| figure | tt7 | tt8 | ff3 | ff4 |
+|---|---|---|---|---|
+| tuning runs, transients | 38, 8 | 20, 8 | 40, 10 | 22, 10 |
+| `tuning_a_cpu_s`, `tuning_b_cpu_s` | 36.7, 34.0 | 23.1, 20.4 | 46.5, 46.4 | 37.2, 32.4 |
+| `table_fit_check_pct` | 0.0439 | 0.1193 | 0.0369 | 0.1444 |
+| `rj_ps`, `bw_mhz`, `lock_us` | 2.573, 17.07, 17.232 | 2.572, 17.08, 17.232 | 2.784, 20.16, 17.232 | 2.792, 20.31, 17.232 |
+| `bench_cpu_min` | 9.35 | 7.85 | 11.75 | 10.35 |
+
+The check of tt8 and ff4 is larger because it now carries the code 32 fit as well. Their correction decks were those without the divider, then in the working tree and not committed, so `rj_ps` and `bw_mhz` moved with the curve and not with the table. On tt8's noise files and curve, tt7's table and tt8's give the same `rj_ps`, `bw_mhz` and `lock_us` (2.572 ps, 17.08 MHz, 17.232 µs), and on tt7's files so do tt7's table and one fitted from the runs of tt7 that the new list keeps. On ff4's files, ff3's table and ff4's give 2.792 ps, 20.31 MHz and 17.232 µs alike. The fitted code 32 lies within 0.097 % of the measured one of tt7 in tt8 and within 0.108 % of ff3's in ff4. The bench has not run with the fallback, at ss, or with the quarter-size injector on this table.
 
 | figure | meaning |
 |---|---|

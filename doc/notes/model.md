@@ -64,7 +64,7 @@ Before code 32 was fitted, the table took 38 runs at tt (run tt7) and 40 at ff (
 | `rj_ps`, `bw_mhz`, `lock_us` | 2.573, 17.07, 17.232 | 2.572, 17.08, 17.232 | 2.784, 20.16, 17.232 | 2.792, 20.31, 17.232 |
 | `bench_cpu_min` | 9.35 | 7.85 | 11.75 | 10.35 |
 
-The check of tt8 and ff4 is larger because it now carries the code 32 fit as well. Their correction decks were those without the divider, then in the working tree and not committed, so `rj_ps` and `bw_mhz` moved with the curve and not with the table. On tt8's noise files and curve, tt7's table and tt8's give the same `rj_ps`, `bw_mhz` and `lock_us` (2.572 ps, 17.08 MHz, 17.232 µs), and on tt7's files so do tt7's table and one fitted from the runs of tt7 that the new list keeps. On ff4's files, ff3's table and ff4's give 2.792 ps, 20.31 MHz and 17.232 µs alike. The fitted code 32 lies within 0.097 % of the measured one of tt7 in tt8 and within 0.108 % of ff3's in ff4. The bench has not run with the fallback, at ss, or with the quarter-size injector on this table.
+The check of tt8 and ff4 is larger because it now carries the code 32 fit as well. Their correction decks were already those without the divider, as the working tree held them at each run, so `rj_ps` and `bw_mhz` moved with the curve and not with the table. On tt8's noise files and curve, tt7's table and tt8's give the same `rj_ps`, `bw_mhz` and `lock_us` (2.572 ps, 17.08 MHz, 17.232 µs), and on tt7's files so do tt7's table and one fitted from the runs of tt7 that the new list keeps. On ff4's files, ff3's table and ff4's give 2.792 ps, 20.31 MHz and 17.232 µs alike. The fitted code 32 lies within 0.097 % of the measured one of tt7 in tt8 and within 0.108 % of ff3's in ff4. The bench has not run with the fallback, at ss, or with the quarter-size injector on this table.
 
 | figure | meaning |
 |---|---|

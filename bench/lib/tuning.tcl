@@ -35,6 +35,9 @@ proc tune_ring {settings name runs {periods ""}} {
     set count 0
     foreach log $logs {
         foreach line [split [read_text $log] \n] {
+            if {[regexp {^retry with (\S+)} $line -> option]} {
+                puts "[file tail [file rootname $log]]: operating point retried with $option"
+            }
             if {[regexp {^(tune|starve|power|supply) } $line]} { append text $line\n }
             if {[regexp {^(tune|supply) } $line]} { incr count }
         }

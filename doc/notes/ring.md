@@ -164,6 +164,30 @@ which holds the plan's 8 % either way. The ff pair was not run at one supply.
 
 **False operating points of the tuning deck.** With the ring preset mid-swing, the transient's operating point converged in one setting in eight at ss to a solution with 8e6 A in the ring supply, and the first time point failed at the bias core. Skipping the plain Newton step cured ss and broke every run at ss once the band capacitors were gates, and 50 gmin steps broke ff. Starting with `uic` from the bias cell's own operating point ran 10 % slow for the first 3 ns, as vsp settles about 30 mV lower in oscillation than at rest. Fix: each transient is tried plainly, then with `noopiter`, then with 50 gmin steps, and a transient that fails all three gives its settings no frequency and fails the bench. At ff the stepped bench still needs the gmin steps at range 2, code 63 (run folders `build/work/tuning/ring_ff1` and `ring_ff2`).
 
+**Operating points that depend on the solver.** A sign-off run at ff retried the plain operating point in two tuning decks, range 2, code 63 of the ring bench and range 0, code 63 of the model bench's tuning table. In both, the point that dynamic gmin stepping reached drew 4e18 A from the ring supply and put the middle and output of every tap buffer on a held-low ring node at 4.2e15 V, and the first time point stopped at `xidac.unitpart1`. `noopiter` failed the same way and 50 gmin steps solved both. The plain Newton step fails in every group of every deck, so each operating point is the end of a gmin or source stepping whose result moves with the solver, and a point whose devices were last evaluated far from the solution can pass its convergence test.
+
+The tuning decks never held the bias and DAC, so the spacing bench's fix does not apply as it stands. Trials, with each deck's groups and options otherwise unchanged:
+
+| trial | result |
+|---|---|
+| ring bench, KLU as committed | retries at ff in range 2, code 63 (noopiter, then 50 gmin steps). None at tt. None in the two decks at ss, run by hand |
+| ring bench, sparse 1.3 | no retry at tt or ff, and the model bench's ff deck of the sign-off run, run again by hand, solved all seven groups at once. At ss range 3, code 32 retried with noopiter, its first point having the right node voltages and 1.9 GA in the buffer supply |
+| range 2, code 63, band 0 at ff, to 30 ps by hand | KLU fails with the hold and with `itl1=1000`, solves without the hold. Sparse solves with the hold |
+| range 3, code 32, band 0 at ss, to 30 ps by hand | sparse fails with the hold alone in its deck, so the previous group's state is not the cause. Without the hold, sparse needs source stepping after both gmin steppings fail. KLU solves with the hold |
+
+| figure | tt, KLU | tt, sparse | ff, KLU | ff, sparse | a tenth of the row's margin |
+|---|---|---|---|---|---|
+| `fmin_ghz` | 2.14233 | 2.14233 | 1.84555 | 1.84555 | 0.136 |
+| `fmax_ghz` | 4.89706 | 4.89709 | 4.61509 | 4.61508 | 0.040 |
+| `overlap_min_mhz` | 99.08 | 99.08 | 71.87 | 71.87 | 9.8 |
+| `overlap_min_lsb` | 28.047 | 28.047 | 22.349 | 22.349 | |
+| `lsb_min_pct`, `lsb_max_pct` | 0.13802, 0.16645 | 0.13802, 0.16645 | 0.13764, 0.17293 | 0.13764, 0.17293 | |
+| setting for 4.0 GHz | 3, 4, 31 | 3, 4, 31 | 3, 5, 46 | 3, 5, 46 | |
+| operating point retries | none | none | 2 | none | |
+| CPU-minutes | 2.52 | 2.45 | 3.86 | 2.89 | |
+
+The runs are the ring bench through `signoff sim` in `build/work/retry/before_tt`, `after_tt`, `before_ff` and `after_ff`, and at ss with sparse in `after_ss` (fmin 2.32492 GHz, fmax 4.67473 GHz, overlap 99.46 MHz, setting 3, 4, 50). The solver moves no frequency at ff by more than 0.002 %. Neither solver reaches every corner at the first attempt, so the decks keep KLU and the three attempts. What is left to find is why the plain Newton step fails, with or without the hold.
+
 **Time step too small at ff.** At ff, range 1, band 7, code 63, the transient with 4 ps steps stopped at 0.66 ns. Fix: 3 ps steps, about 60 a period at the fastest setting.
 
 **LSB out of the window at the ends.** With a unit current in fixed proportion to the bias, the LSB in frequency spanned 0.077 % (ss) to 0.175 % (ff) and the bands did not overlap at ss. With the unit current rising with temperature and by 3 % a range step, ff at 125 C and 0.665 V still read 0.193 % at range 0, where the ring follows its current by 0.83, against 0.105 % at ss, range 3. Fix: 6 % a range step, which gives 0.105 to 0.173 % over every corner and crossing (bias and DAC notes).

@@ -135,6 +135,32 @@ def test_a_slipped_cycle_fails():
         correction.correction_curve([record], VDD, RATIO, "tt")
 
 
+def test_a_weak_injector_gives_a_short_curve():
+    def weak(offset):
+        return 0.1 * offset
+    records = [synthetic_record(-18e-12, curve=weak), synthetic_record(40e-12, curve=weak)]
+    curve = correction.correction_curve(records, VDD, RATIO, "tt")
+    assert curve["beta_late"] == pytest.approx(0.1, abs=0.01)
+    assert curve["beta_early"] == pytest.approx(0.1, abs=0.01)
+    assert curve["short_late"] and not curve["short_early"]
+    swapped = [synthetic_record(-40e-12, curve=weak), synthetic_record(12e-12, curve=weak)]
+    curve = correction.correction_curve(swapped, VDD, RATIO, "tt")
+    assert curve["short_early"] and not curve["short_late"]
+
+
+def test_full_curve_is_not_short(records):
+    curve = correction.correction_curve(list(records), VDD, RATIO, "tt")
+    assert not curve["short_late"] and not curve["short_early"]
+
+
+def test_a_side_under_the_least_reach_fails():
+    def weak(offset):
+        return 0.1 * offset
+    records = [synthetic_record(-6e-12, curve=weak), synthetic_record(40e-12, curve=weak)]
+    with pytest.raises(MeasurementError):
+        correction.correction_curve(records, VDD, RATIO, "tt")
+
+
 def test_a_record_of_one_sign_fails(records):
     with pytest.raises(MeasurementError):
         correction.correction_curve([records[0]], VDD, RATIO, "tt")

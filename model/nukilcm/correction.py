@@ -261,9 +261,11 @@ def rest_after_reference(window_delay, zero, period):
     return rest - period * np.floor(rest / period)
 
 
-def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, skip=1, made_by=""):
+def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, skip=1, made_by="", reach=10e-12):
     """Correction curve of the shared contract from records of phase steps of
-    both signs at the same codes."""
+    both signs at the same codes. Each sign must reach reach from zero for its
+    slope. A weak injector leaves a side short of span, the model's step, and the
+    curve then says so in short_late and short_early."""
     every = []
     periods = []
     references = []
@@ -293,9 +295,9 @@ def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, s
     correction = np.bincount(inverse, weights=correction) / np.bincount(inverse)
     offset = keys * 1e-12
     late, early = offset > 0, offset < 0
-    if offset[-1] < span or offset[0] > -span:
+    if offset[-1] < reach or offset[0] > -reach:
         raise MeasurementError(f"the offsets span only {offset[0] * 1e12:+.1f} to {offset[-1] * 1e12:+.1f} ps, "
-                               f"{span * 1e12:.0f} ps of each sign needed")
+                               f"{reach * 1e12:.0f} ps of each sign needed")
     peak_late = int(np.argmax(np.where(late, correction, -np.inf)))
     peak_early = int(np.argmin(np.where(early, correction, np.inf)))
     curve = {
@@ -317,6 +319,8 @@ def correction_curve(records, vdd, ratio, corner, span=20e-12, free_from=1e-9, s
         "peak_early_offset_ps": float(offset[peak_early]) * 1e12,
         "peak_late_inside": bool(peak_late < len(offset) - 1),
         "peak_early_inside": bool(peak_early > 0),
+        "short_late": bool(offset[-1] < span),
+        "short_early": bool(offset[0] > -span),
     }
     if detector is not None:
         curve.update(detector)
@@ -368,7 +372,10 @@ def main(arguments):
                  "detector_overlap_ps", "detector_both"):
         if name in curve:
             print(f"{name} = {curve[name]:.6g}")
-    for name in ("late", "early"):
+    for name, side in (("late", 1), ("early", -1)):
+        if curve[f"short_{name}"]:
+            reached = max(side * x for x in curve["offset_ps"])
+            print(f"correction: the {name} offsets reach only {reached:.1f} ps, short of the model's 20 ps step", file=sys.stderr)
         if not curve[f"peak_{name}_inside"]:
             print(f"correction: the {name} peak lies at the largest offset, so hold_{name}_pct is a lower bound", file=sys.stderr)
 

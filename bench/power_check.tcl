@@ -1,8 +1,12 @@
 source [file join [file dirname [info script]] lib common.tcl]
+# the loop bench's run layout, ratio and reference
+source [file join [file dirname [info script]] lib loop.tcl]
 
+# the loop bench takes power_mw in its step run, before the first step. Meter its
+# resting run at the highest held code over the same periods, as the step deck with
+# meters stopped within 0.2 ns at tt with every operating point option
 set run rest_high
-set ratio 16
-set reference 250e6
+set first_step [tcl::mathfunc::min {*}[lmap move $steps { lindex $move 1 }]]
 
 # the one value of a pattern in the loop bench's log
 proc one_line {log pattern what} {
@@ -55,6 +59,10 @@ foreach source {{vdd vdd 0 {vdd}} {vring vring 0 {vdd}}} {
 }
 if {![regexp -line {^\.tran \S+ (\S+) 0 \S+} $deck -> stop] || ![string is double -strict $stop]} {
     fail "$run.sp has no .tran line"
+}
+# check the tracking filter's build first, as ngspice hangs on a missing one
+foreach {line vvp} [regexp -all -inline -line {sim_args=\["([^"]+)"\]} $deck] {
+    if {![file readable $vvp]} { fail "missing $vvp, which $run.sp runs: run make first" }
 }
 
 # the ilcm subcircuit with a 0 V meter, named after the instance, between each
@@ -110,35 +118,53 @@ if {[llength $meters] == 0} { fail "no instance of the ilcm in $netlist is on vd
 set metered_netlist [file join $dir ilcm.sp]
 write_text $metered_netlist $text
 
-# the deck with that ilcm, the loop bench's option and step, and the meters written out
-set text [operating_point_variant $deck $option $step $vdd]
-if {![regexp -line "^\\.tran $step \\S+ 0 $step" $text]} { fail "cannot set the step $step in $run.sp" }
-if {$option eq "uic"} {
-    if {![regexp -line {^\.tran .* uic$} $text]} { fail "cannot set uic in $run.sp" }
-} elseif {$option ne "" && ![regexp -line "^\\.options method=trap .*\\m$option\\M" $text]} {
-    fail "cannot set the option $option in $run.sp"
+# the deck with that ilcm, an option and step, and the meters written out
+proc metered_deck {deck option step} {
+    global run vdd netlist metered_netlist meters data
+    set text [operating_point_variant $deck $option $step $vdd]
+    if {![regexp -line "^\\.tran $step \\S+ 0 $step" $text]} { fail "cannot set the step $step in $run.sp" }
+    if {$option eq "uic"} {
+        if {![regexp -line {^\.tran .* uic$} $text]} { fail "cannot set uic in $run.sp" }
+    } elseif {$option ne "" && ![regexp -line "^\\.options method=trap .*\\m$option\\M" $text]} {
+        fail "cannot set the option $option in $run.sp"
+    }
+    set text [string map [list "\n.include $netlist\n" "\n.include $metered_netlist\n"] $text]
+    if {![string match "*\n.include $metered_netlist\n*" $text]} { fail "cannot include $metered_netlist in $run.sp" }
+    set vectors "v(ref) v(ph0) i(vdd) i(vring)"
+    foreach meter $meters {
+        append vectors " i(v.xilcm.v[string tolower [lindex [split $meter :] 0]])"
+    }
+    if {[regexp -all -line {^wrdata } $text] != 1} { fail "$run.sp has [regexp -all -line {^wrdata } $text] wrdata lines, not one" }
+    regsub -line {^wrdata \S+ .*$} $text "wrdata $data $vectors" text
+    return $text
 }
-set text [string map [list "\n.include $netlist\n" "\n.include $metered_netlist\n"] $text]
-if {![string match "*\n.include $metered_netlist\n*" $text]} { fail "cannot include $metered_netlist in $run.sp" }
-set vectors "v(ref) v(ph0) i(vdd) i(vring)"
-foreach meter $meters {
-    append vectors " i(v.xilcm.v[string tolower [lindex [split $meter :] 0]])"
-}
-set data [file join $dir $run.txt]
-if {[regexp -all -line {^wrdata } $text] != 1} { fail "$run.sp has [regexp -all -line {^wrdata } $text] wrdata lines, not one" }
-regsub -line {^wrdata \S+ .*$} $text "wrdata $data $vectors" text
-write_text [file join $dir $run.sp] $text
-# remove the last run's data, so that a run that writes none cannot pass on it
-file delete $data
 
+# start with the loop bench's option and step, and take its next attempt on a deck that
+# stops short, as the meters move the operating point
 puts "loop_run = $loop_dir"
+set data [file join $dir $run.txt]
+set attempt [list $option $step]
+while {1} {
+    lassign $attempt option step
+    write_text [file join $dir $run.sp] [metered_deck $deck $option $step]
+    # remove the last run's data, so that a run that writes none cannot pass on it
+    file delete $data
+    set log [file join $dir $run.log]
+    catch {exec {*}[ngspice_command [file join $dir $run.sp]] >& $log}
+    if {[reached_stop $log $stop]} { break }
+    set failed [file join $dir ${run}_[string map {= {}} $option]_$step.log]
+    file rename -force $log $failed
+    puts "$run: no transient to the stop time with options '$option' and $step steps, see $failed"
+    set attempt [next_attempt $failed $option $step $loop_step_ladder $operating_point_options]
+    if {$attempt eq ""} { fail "$run: every operating point option and step failed" }
+}
+check_log $run.sp $log
 puts "${run}_step_ps = [string map {p {}} $step]"
 puts "${run}_option = '$option'"
-set log [run_ngspice $dir $run.sp]
-if {![reached_stop $log $stop]} { fail "$run.sp did not reach $stop s, see $log" }
 
 set arguments {}
 foreach meter $meters { lappend arguments --meter $meter }
 foreach name $unmetered { lappend arguments --unmetered $name }
-puts [python_measure nukilcm.power --vdd $vdd --ratio $ratio --reference $reference --stop $stop \
-    --meters $data {*}$arguments --deck [file join $loop_dir $run.txt] --loop-power-mw $loop_power]
+set reference [format %g [expr {1 / $reference_period}]]
+puts [python_measure nukilcm.power --vdd $vdd --ratio $loop_ratio --reference $reference --stop $stop \
+    --first-step $first_step --meters $data {*}$arguments --deck [file join $loop_dir $run.txt] --loop-power-mw $loop_power]

@@ -9,7 +9,9 @@ from nukilcm.waveform import MeasurementError
 CASES = Path(__file__).parent / "cases" / "power"
 VDD = 0.7
 STEP = 2e-12
-PERIODS = 6
+PERIODS = 11
+# the first step at edge 3 puts the power window from edge 1 to edge 3
+FIRST_STEP = 3
 
 # instance, cell, supply and mean current in A, each block's its own
 BLOCKS = [
@@ -44,10 +46,12 @@ TOTAL = sum(current for *_, current in BLOCKS)
 
 
 def waveforms(clock_period=125):
-    """A run locked at 16 clock cycles a 4 ns reference period on a 2 ps grid, and a
-    current for each block with its mean over any whole reference period. The phase
-    buffers draw square waves at half the clock and the divider one at the reference,
-    and the detector draws 1 mA more in the first period only, before the power window."""
+    """A run locked at 16 clock cycles a 4 ns reference period on a 2 ps grid, its
+    reference edges at samples 1000, 3000 and on, and a current for each block with
+    its mean over any whole reference period. The phase buffers draw square waves at
+    half the clock and the divider one at the reference, and the detector draws 1 mA
+    more before edge 1 and 3 mA more from edge 3 to edge 4, either side of the power
+    window."""
     samples = np.arange(PERIODS * 2000 + 250)
     time = samples * STEP
     reference = np.where(samples % 2000 < 1000, 0.0, VDD)
@@ -59,7 +63,8 @@ def waveforms(clock_period=125):
         elif cell == "divider":
             currents[name] = np.where(samples % 2000 < 1000, 0.5 * current, 1.5 * current)
         elif cell == "spd":
-            currents[name] = current + np.where((samples > 500) & (samples < 1500), 1e-3, 0.0)
+            currents[name] = (current + np.where((samples > 500) & (samples < 1500), 1e-3, 0.0)
+                              + np.where((samples > 7000) & (samples < 9000), 3e-3, 0.0))
         else:
             currents[name] = np.full(len(time), current)
     supplies = {supply: -sum(currents[name] for name, _, wired, _ in BLOCKS if wired == supply)
@@ -87,9 +92,10 @@ def write_run(folder, meters=None, supply_scale=1.0, clock_period=125, order=Non
     return metered, deck, time[-1]
 
 
-def arguments(metered, deck, stop, loop_power_mw=1e3 * VDD * TOTAL, blocks=BLOCKS, unmetered=("injector:injector",)):
+def arguments(metered, deck, stop, loop_power_mw=1e3 * VDD * TOTAL, blocks=BLOCKS, unmetered=("injector:injector",),
+              first_step=FIRST_STEP):
     items = ["--meters", metered, "--deck", deck, "--loop-power-mw", str(loop_power_mw),
-             "--vdd", str(VDD), "--stop", str(stop)]
+             "--vdd", str(VDD), "--stop", str(stop), "--first-step", str(first_step)]
     for name, cell, *_ in blocks:
         items += ["--meter", f"{name}:{cell}"]
     for item in unmetered:
@@ -122,6 +128,25 @@ def test_known_power_of_each_block(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "| phase buffers | 5 | 0.1470 |" in output
     assert "| injector | 1 | no supply pin | |" in output
+
+
+def test_window_ends_at_the_first_step(tmp_path):
+    # a first step at edge 4 takes in the detector's 3 mA from edge 3, over three periods
+    metered, deck, stop = write_run(tmp_path)
+    rows, _, figures = run(arguments(metered, deck, stop, first_step=4))
+    found = {label: watts for label, _, watts in rows}
+    assert found["detector"] == pytest.approx(VDD * (8e-6 + 1e-3), rel=1e-3)
+    assert figures["deck_mw"] == pytest.approx(1e3 * VDD * (TOTAL + 1e-3), rel=1e-3)
+    rows, _, _ = run(arguments(metered, deck, stop, first_step=2))
+    assert {label: watts for label, _, watts in rows}["detector"] == pytest.approx(VDD * 8e-6, rel=1e-3)
+
+
+def test_window_is_the_loop_bench_power_window(tmp_path):
+    metered, deck, stop = write_run(tmp_path)
+    table = power.read_table(deck, power.loop.COLUMNS)
+    step, _ = power.loop.step_run_figures(table, VDD, 16, 250e6, FIRST_STEP, stop)
+    _, _, figures = run(arguments(metered, deck, stop))
+    assert figures["deck_mw"] == pytest.approx(step["power_mw"], rel=1e-12)
 
 
 def test_meters_in_the_wrong_order_move_the_power(tmp_path):
@@ -203,6 +228,22 @@ def test_missing_input_fails(tmp_path):
         run(arguments(str(tmp_path / "absent.txt"), deck, stop))
     with pytest.raises(MeasurementError, match="cannot read"):
         run(arguments(metered, str(tmp_path / "absent.txt"), stop))
+
+
+def test_missing_first_step_fails(tmp_path):
+    items = arguments(*write_run(tmp_path))
+    index = items.index("--first-step")
+    with pytest.raises(SystemExit):
+        power.parse_arguments(items[:index] + items[index + 2 :])
+    items[index + 1] = "third"
+    with pytest.raises(SystemExit):
+        power.parse_arguments(items)
+
+
+@pytest.mark.parametrize("first_step", [1, 12])
+def test_first_step_outside_the_run_fails(tmp_path, first_step):
+    with pytest.raises(MeasurementError):
+        run(arguments(*write_run(tmp_path), first_step=first_step))
 
 
 def test_missing_meter_column_fails(tmp_path):

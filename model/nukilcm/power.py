@@ -1,4 +1,5 @@
 import argparse
+import inspect
 import sys
 
 import numpy as np
@@ -20,11 +21,6 @@ GROUPS = [
     ("spd", "detector"),
 ]
 
-# the loop bench's power window (step_run_figures in nukilcm.loop, quiet_from 1 and the
-# step at period 4): three whole reference periods from the second reference edge
-FIRST_PERIOD = 1
-PERIODS = 3
-
 # largest difference of the meters' sum from the supplies, and from the loop bench's power
 SUPPLY_TOLERANCE = 0.01
 LOOP_TOLERANCE = 0.02
@@ -38,28 +34,39 @@ def parse_instance(item):
     return name, cell
 
 
-def power_window(table, vdd, ratio, reference, stop):
-    """Start and end of the power window of a run that must have reached stop and
-    must hold ratio clock cycles in each period of the window."""
-    edges, lock = loop.run_lock(table, vdd, ratio, stop, window=FIRST_PERIOD + PERIODS)
-    counts = lock["counts"][FIRST_PERIOD : FIRST_PERIOD + PERIODS]
-    if len(counts) < PERIODS or np.any(counts != ratio):
+# the loop bench's first quiet period, where its power window starts
+QUIET_FROM = inspect.signature(loop.step_run_figures).parameters["quiet_from"].default
+
+
+def power_window(table, vdd, ratio, reference, first_step, stop):
+    """Start and end of the loop bench's power window, from its first quiet period to
+    the step run's first step, in a run that must have reached stop and must hold
+    ratio clock cycles in each period of the window."""
+    periods = first_step - QUIET_FROM
+    edges, lock = loop.run_lock(table, vdd, ratio, stop, window=periods)
+    counts = lock["counts"][QUIET_FROM:first_step]
+    if periods < 1 or len(counts) < periods or np.any(counts != ratio):
         raise MeasurementError(f"clock cycles {list(counts)} in the power window, {ratio} in each needed")
-    start = edges[FIRST_PERIOD]
-    return start, start + PERIODS / reference
+    start = edges[QUIET_FROM]
+    return start, start + periods / reference
 
 
-def drawn_power(time, current, supply, start, stop):
-    """Mean power through a meter whose current is positive into the block."""
-    return -average_power(time, current, supply, start, stop)
+def window_power(table, supply, ring_supply, vdd, ratio, reference, first_step, stop):
+    """Power in W drawn through two supply currents over the loop bench's power window."""
+    start, end = power_window(table, vdd, ratio, reference, first_step, stop)
+    return (average_power(table["time"], supply, vdd, start, end)
+            + average_power(table["time"], ring_supply, vdd, start, end))
 
 
-def block_powers(table, names, vdd, start, stop):
-    """{instance: W} from the meters. A meter that reads no current or a negative
-    mean is wired the wrong way round or not at all."""
+def block_powers(table, names, vdd, ratio, reference, first_step, stop):
+    """{instance: W} from the meters, whose current is positive into the block. A
+    meter that reads no current or a negative mean is wired the wrong way round or
+    not at all."""
     powers = {}
+    idle = np.zeros(len(table["time"]))
     for name in names:
-        power = drawn_power(table["time"], table[name], vdd, start, stop)
+        # negated, as the loop bench's supplies read current out of their positive terminal
+        power = window_power(table, -table[name], idle, vdd, ratio, reference, first_step, stop)
         if not power > 0:
             raise MeasurementError(f"the meter of {name} reads {power * 1e3:.4g} mW")
         powers[name] = power
@@ -110,9 +117,8 @@ def failures(figures):
             for key, limit in limits.items() if not abs(figures[key]) <= 100 * limit]
 
 
-def supply_power(table, vdd, start, stop):
-    return (average_power(table["time"], table["supply"], vdd, start, stop)
-            + average_power(table["time"], table["ring_supply"], vdd, start, stop))
+def supply_power(table, vdd, ratio, reference, first_step, stop):
+    return window_power(table, table["supply"], table["ring_supply"], vdd, ratio, reference, first_step, stop)
 
 
 def table_text(rows, total):
@@ -133,17 +139,16 @@ def measure(options):
         raise MeasurementError("no meters")
     names = [name for name, _ in meters]
     table = read_table(options.meters, ["ref", "ph0", "supply", "ring_supply"] + names)
-    start, stop = power_window(table, options.vdd, options.ratio, options.reference, options.stop)
-    powers = block_powers(table, names, options.vdd, start, stop)
+    window = (options.vdd, options.ratio, options.reference, options.first_step, options.stop)
+    powers = block_powers(table, names, *window)
     rows = group_rows(meters, unmetered, powers)
     total = sum(powers.values())
 
     deck = read_table(options.deck, loop.COLUMNS)
-    deck_start, deck_stop = power_window(deck, options.vdd, options.ratio, options.reference, options.stop)
     figures = {
         "meters_mw": 1e3 * total,
-        "supplies_mw": 1e3 * supply_power(table, options.vdd, start, stop),
-        "deck_mw": 1e3 * supply_power(deck, options.vdd, deck_start, deck_stop),
+        "supplies_mw": 1e3 * supply_power(table, *window),
+        "deck_mw": 1e3 * supply_power(deck, *window),
         "loop_power_mw": options.loop_power_mw,
     }
     figures.update(differences(figures["meters_mw"], figures["supplies_mw"], figures["deck_mw"],
@@ -161,6 +166,8 @@ def parse_arguments(arguments=None):
     parser.add_argument("--loop-power-mw", type=float, required=True, help="the loop bench's power_mw")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
+    parser.add_argument("--first-step", type=int, required=True,
+                        help="reference edge of the run's first step, where the power window ends")
     parser.add_argument("--ratio", type=int, default=16)
     parser.add_argument("--reference", type=float, default=250e6)
     return parser.parse_args(arguments)

@@ -325,6 +325,7 @@ proc main {} {
     puts "power: TT libraries, both clocks at 250 MHz, data inputs 0.1 transitions a cycle, propagated by OpenSTA"
     puts "routed layout: $odb and $gds"
     puts "not run: the flow's make lvs, which fails as installed"
+    cpu_report $dir
 }
 
 if {[info script] eq $::argv0} { main }

@@ -73,3 +73,4 @@ foreach name $listed {
 puts "failures = $failures"
 puts "listed_misses = $misses"
 puts "unknown_outputs = $unknown"
+cpu_report $dir

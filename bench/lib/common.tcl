@@ -65,33 +65,6 @@ proc failure_line {text} {
     return ""
 }
 
-# CPU seconds of every deck in a bench's folder and in the folders below it, each deck's
-# attempts added together, then the bench's own CPU with every child it has waited for
-# (ngspice, the model and child benches alike), as figures
-proc cpu_report {dir} {
-    set decks {}
-    foreach log [lsort [concat [glob -nocomplain -directory $dir cpu.log] [glob -nocomplain -directory $dir */cpu.log]]] {
-        set prefix [expr {[file dirname $log] eq $dir ? "" : "[file tail [file dirname $log]]_"}]
-        foreach line [split [string trim [read_text $log]] \n] {
-            if {[regexp {^Command (exited with non-zero status|terminated by signal) } $line]} { continue }
-            if {![regexp {^(\S+)\.sp (\S+) (\S+)$} $line -> deck user system]
-                    || ![string is double -strict $user] || ![string is double -strict $system]} {
-                fail "unread line in $log: $line"
-            }
-            dict set decks $prefix$deck [expr {([dict exists $decks $prefix$deck] ? [dict get $decks $prefix$deck] : 0.0) + $user + $system}]
-        }
-    }
-    foreach deck [dict keys $decks] {
-        puts "${deck}_cpu_s = [format %.1f [dict get $decks $deck]]"
-    }
-    set stat [read_text /proc/[pid]/stat]
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-    set ticks [exec getconf CLK_TCK]
-    set total 0
-    foreach index {11 12 13 14} { incr total [lindex $fields $index] }
-    puts "bench_cpu_min = [format %.2f [expr {double($total) / $ticks / 60.0}]]"
-}
-
 # every deck echoes a marker at the end of its control script. ngspice can stop a
 # transient early and still exit 0 and reach the marker, so each bench also checks
 # its measures or the transient's end time

@@ -128,7 +128,7 @@ wire2: rtl
 area:
 	PYTHONPATH=model $(PYTHON) -m nukilcm.area cells ilcm
 
-# power of each block from supply meters in a copy of a loop run's rest_high deck, for the
+# power of each block from supply meters in a copy of a loop run's resting deck, for the
 # datasheet, one ngspice run outside CI
 POWER_RUN ?= build/signoff/ilcm/spec/loop/tt
 .PHONY: power

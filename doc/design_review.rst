@@ -48,7 +48,7 @@ Findings on the plan
    * - R7
      - The transistor loop and CI exceed their time.
      - blocks the 30 minute CI aim
-     - The loop bench takes the two-run form: its transistor runs start in lock (two step runs of ten periods and two resting runs of 20), and the settling from the preset is the model's on the corner's correction curve and tuning runs. Every bench command starts at once.
+     - The loop bench takes the two-run form: its transistor runs start in lock (one step run of 15 periods with a step of each sign, and resting runs of 5), and the settling from the preset is the model's on the corner's correction curve and tuning runs. CI runs one bench command a core.
      - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 68 minutes on 8 cores with the dj, spacing and flow benches and four faults, the rows 55 and the faults 12, against the 30 minutes aimed at (listed).
    * - R8
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
@@ -178,7 +178,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
    * - V5
      - At 0.15 to 0.2 CPU-minutes a reference period, slip sweeps and phase steps inside the model and loop benches would cost over 430 CPU-minutes with the faults.
      - blocks the 30-minute CI aim
-     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the loop bench takes the two-run form with its transistor runs started in lock (two step runs of ten periods, two resting runs of 20), every whole-ilcm deck holds the divider and the reference through its operating point so that none waits out a start under ``uic``, a bench's decks run side by side, the correction curve runs beside the model bench's noise decks and the loop bench's code runs, and CI starts every bench command at once.
+     - The correction curve comes from one deck of two large steps, the slip sweep is a make target, the loop bench takes the two-run form with its transistor runs started in lock (one step run of 15 periods, resting runs of 5), every whole-ilcm deck holds the divider and the reference through its operating point so that none waits out a start under ``uic``, a bench's decks run side by side, the correction curve runs beside the model bench's noise decks and the loop bench's code runs, and CI runs one bench command a core.
      - Bench times of the sign-off run in the README. A whole ``.ci/run`` took 68 minutes on 8 cores, the rows 55 and the faults 12, against the 30 minutes aimed at (listed). At tt the loop bench's two resting runs are the largest part, 21 of its 47 CPU-minutes (loop notes).
 
 Findings on the corner-closing cells
@@ -224,12 +224,12 @@ The cells that closed lock at tt, ss and ff were read as netlists and bench scri
      - The repeated sign-off run took 83 minutes on eight cores and 528 CPU-minutes, over four hours on two cores against the 120 minutes after which a run can't land.
      - blocks landing on a two-core machine
      - Each bench brought toward its allotment of the Benches section by fewer, shorter and smaller decks, each shortened deck checked against the long one at tt, and each bench printing its CPU by deck.
-     - CPU of one whole ``.ci/run`` with each bench's share, in the README.
+     - One whole ``.ci/run`` of commit ``f301908`` on a clean clone took 161.7 CPU-minutes and 33.7 minutes on 8 cores, with every row, corner and fault that ran before, and ended SIGNOFF OPEN with all four faults caught. Each bench's share is in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes. The ring's tuning transients at ff still retry an operating point inside their deck (listed).
    * - E7
      - At ff the quarter-size injector's correction curve is too short for the model's fit, so the bandwidth row has no figure and the fault is an error.
      - blocks the fault's catch
      - The model's bandwidth from the curve's slope at zero error and its step response from the curve as measured.
-     - Planted fault ``injector_quarter`` at every corner in the sign-off run. It failed the bandwidth row at tt and ss and gave no figure at ff in the sign-off run with the 32-fin phase buffers (listed).
+     - Planted fault ``injector_quarter`` at every corner: 5.8, 6.0 and 1.1 MHz at tt, ss and ff against the 10 MHz floor, caught in the sign-off run of commit ``f301908``. The correction curve takes a side short of the model's 20 ps step as measured and says so.
    * - G1
      - With ring-node loads on the replicas adjacent taps lie T/10 apart with opposite edges, so no pair of whole taps gives the window, and a window fixed in picoseconds can't suit every ratio.
      - blocks lock at ratio 18

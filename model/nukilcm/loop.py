@@ -166,7 +166,7 @@ def worst_spur(nearest_spur, rests):
     """Worse spur of the highest and lowest codes that tracking holds: each resting
     run whose detector reads one way in less than the filter's share of its window.
     A code that reads one way more often is one that tracking would step away from.
-    With no resting run held, the spur of the code that the step runs' tracking
+    With no resting run held, the spur of the code that the step run's tracking
     filter keeps, read in their periods before the step."""
     held = [rest["spur_dbc"] for rest in rests if rest["held"]]
     return max(held) if held else nearest_spur
@@ -241,7 +241,7 @@ def main(arguments=None):
     offset.add_argument("--correction", required=True)
     offset.add_argument("--scale", type=float, required=True, help="code's frequency over the preset's")
     offset.add_argument("--target", type=float, default=4.0e9)
-    run = commands.add_parser("run", help="figures of the step runs and the resting-code runs")
+    run = commands.add_parser("run", help="figures of the step run and the resting-code runs")
     run.add_argument("--vdd", type=float, required=True)
     run.add_argument("--ratio", type=int, default=16)
     run.add_argument("--reference", type=float, default=250e6)
@@ -252,7 +252,7 @@ def main(arguments=None):
     run.add_argument("--rest-window", type=int, default=10, help="reference periods at the end of a resting-code run that it is judged on")
     run.add_argument("--offsets", help="file for the phase offset of each period of each step run")
     run.add_argument("--correction", required=True)
-    run.add_argument("--error", type=float, required=True, help="step runs' code's frequency error, percent")
+    run.add_argument("--error", type=float, required=True, help="step run's code's frequency error, percent")
     run.add_argument("--near", required=True, help="tuning log of the codes around the preset")
     run.add_argument("--range", type=int, required=True)
     run.add_argument("--band", type=int, required=True)
@@ -321,7 +321,7 @@ def main(arguments=None):
             figures[f"settle_{name}_{key}"] = value
         settled.append(result["locked"])
 
-    # the step runs' code is the one their tracking filter holds nearest the target
+    # the step run's code is the one its tracking filter holds nearest the target
     figures["spur_nearest_dbc"] = max(step["spur_dbc"] for _, step in runs)
     figures["spur_dbc"] = worst_spur(figures["spur_nearest_dbc"], rests)
     figures["power_mw"] = float(np.mean([step["power_mw"] for _, step in runs]))

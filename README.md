@@ -21,23 +21,23 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` on a clean clone of the commit that brought the phase buffers' 32-fin input devices (CI Matplotlib commit, `3b493dd`), read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. That run failed on the spur row at ss and on the weak-injector fault, which are now listed. The next run, with the bias deck's retry, repeated every figure it reached and stopped the `dj` bench at ff at its 60-minute time-out, which is now 90 minutes (dj notes). Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone of commit `f301908` (the pending list with the sign-off cost), read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.32 GHz | 1.85 GHz | `ring` bench |
 | highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 4.90 GHz | 4.67 GHz | 4.62 GHz | `ring` bench |
-| least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 71 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.59 ps | 1.67 ps | 2.72 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 16.4 MHz | 17.9 MHz | 21.1 MHz | `model` bench, model |
+| least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 72 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.57 ps | 1.67 ps | 2.79 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 17.1 MHz | 17.9 MHz | 20.3 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset | -30 dBc or less | -48.2 dBc | -29.9 dBc (not met) | -42.5 dBc | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 7.9 % | 10.5 % | 12.7 % | `loop` bench |
+| reference spur at 250 MHz offset | -30 dBc or less | -47.5 dBc | -29.9 dBc (not met) | -42.5 dBc | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 8.4 % | 9.4 % | 4.4 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
-| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.82 ps | 9.46 ps | 8.60 ps | `dj` bench |
-| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.00 ps | 0.92 ps | 1.34 ps | `spacing` bench |
+| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.76 ps | 9.88 ps | 8.86 ps | `dj` bench |
+| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.00 ps | 0.90 ps | 1.33 ps | `spacing` bench |
 | routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.959, 0.027 ns | | | `flow` bench, routed logic |
 | routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.352 mW | | | `flow` bench, routed logic |
 
@@ -50,16 +50,16 @@ Beside the rows, the same runs print the following figures.
 | coverage of one range setting | 1.58 | 1.50 | 1.65 | `ring` bench |
 | d ln f / d ln vdd at 4.0 GHz | +0.06 | +0.56 | -0.28 | `ring` bench |
 | d ln f / d ln I of the starving current | 0.68 to 0.84 | 0.51 to 0.72 | 0.80 to 0.90 | `ring` bench |
-| L(1 MHz), free-running ring | -76.1 dBc/Hz | -79.4 dBc/Hz | -75.5 dBc/Hz | `model` bench, model |
-| beta late, early (correction curve's slope at zero error) | 0.343, 0.362 | 0.352, 0.364 | 0.363, 0.404 | `model` bench, correction curve |
-| hold range late, early | 0.400 %, 0.492 % | 0.424 %, 0.508 % | 0.393 %, 0.593 % | `model` bench, correction curve |
-| tdz, window centre from the tap's edge | 13.8 ps, +11.8 ps | 13.2 ps, +22.7 ps | 13.6 ps, +8.2 ps | `model` bench, correction curve |
-| step bandwidth, +20 and -20 ps steps, transistors | 18.1, 16.3 MHz (model 17.5, 15.1) | 17.7, 16.3 MHz (model 16.9, 14.7) | 20.9, 17.7 MHz (model 20.2, 15.7) | `loop` bench, step runs |
-| spur of the step runs' code, of the higher and of the lower resting code, with that code's detector reads in its last ten periods | -48.2, -42.4 dBc (code 30 alone, 10 reads, left out) | -35.5, -35.9 (code 47, 10 reads, left out), -29.9 dBc (code 46, 0 reads) | -41.9, -42.5 dBc (code 45 alone, 0 reads) | `loop` bench |
-| supply-induced jitter with the reference-periodic pattern kept, free-running | 9.41, 4.32 ps | 16.57, 10.66 ps | 12.79, 10.37 ps | `dj` bench |
-| phase spacing without mismatch, worst seed | 0.030 ps, seed 8 | 0.033 ps, seed 7 | 0.025 ps, seed 8 | `spacing` bench |
+| L(1 MHz), free-running ring | -76.1 dBc/Hz | -79.4 dBc/Hz | -75.3 dBc/Hz | `model` bench, model |
+| beta late, early (correction curve's slope at zero error) | 0.345, 0.359 | 0.348, 0.366 | 0.367, 0.393 | `model` bench, correction curve |
+| hold range late, early | 0.399 %, 0.477 % | 0.424 %, 0.499 % | 0.393 %, 0.530 % | `model` bench, correction curve |
+| tdz, window centre from the tap's edge | 13.8 ps, +11.6 ps | 13.2 ps, +22.8 ps | 13.6 ps, +8.1 ps | `model` bench, correction curve |
+| step bandwidth, +20 and -20 ps steps, transistors | 18.0, 16.7 MHz (model 17.6, 15.4) | 18.3, 16.2 MHz (model 17.0, 14.8) | 20.4, 17.6 MHz (model 19.6, 17.0) | `loop` bench, step run |
+| spur of the step run's code, of the higher and of the lower resting code, with that code's detector reads in its last three periods | -47.5, -42.2 dBc (code 30 alone, 3 reads, left out) | -35.1, -35.9 (code 47, 3 reads, left out), -29.9 dBc (code 46, 0 reads) | -47.6, -42.5 dBc (code 45 alone, 0 reads) | `loop` bench |
+| supply-induced jitter with the reference-periodic pattern kept, free-running | 9.39, 3.57 ps | 16.91, 9.81 ps | 13.53, 9.00 ps | `dj` bench |
+| phase spacing without mismatch, worst seed | 0.030 ps, seed 8 | 0.033 ps, seed 7 | 0.024 ps, seed 8 | `spacing` bench |
 
-The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. The bias and DAC draw 0.73 and 0.84 mW of the power row at tt, the ring 0.51 mW and the five phase buffers 0.12 mW (`make power` on the same run's resting deck, datasheet). In the model at tt the DAC's base, its sum, the bias output and the DAC's feeds each give 1.0 to 1.3 ps of the jitter and the ring's own thermal noise 0.66 ps (phase noise plot in the datasheet).
+The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. The bias and DAC draw 0.73 and 0.84 mW of the power row at tt, the ring 0.51 mW and the five phase buffers 0.12 mW (`make power` on a resting deck of the sign-off run with the 32-fin phase buffers, datasheet). In the model at tt the DAC's base, its sum, the bias output and the DAC's feeds each give 1.0 to 1.3 ps of the jitter and the ring's own thermal noise 0.66 ps (phase noise plot in the datasheet).
 
 The spur row misses at ss by 0.1 dB. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and at ss the held code rests to one side of zero error (pulse generator notes). A first re-centring at ss met the row at -35.9 dBc but widened the window, and is not in the cells.
 
@@ -67,9 +67,25 @@ The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers, the supply-induced jitter, the phase spacing and the flow. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`. `make plots` draws the tuning curves, the lock transient, the phase noise by source and the routed logic into `doc/plots/`.
 
-The `loop` bench takes the two-run form that the specification allows where the transistor loop would take over 30 minutes a corner. The settling is the model's, on the behavioural ring, the correction curve of the whole circuit and the tuning runs at that corner: from the preset, with the edge 80 % of the curve's span late and then early, through reference steps of +20 ps at period 16 and -20 ps at period 28, with the tracking filter's rule, and lock judged on the last ten of 48 periods. On transistors four decks start in lock. Two step runs of ten reference periods from the held code nearest the target, with the tracking filter in co-simulation, move the reference by +20 and -20 ps at the fourth edge, and each must hold 16 ring cycles in every period and take the step back, which gives the transistors' step bandwidth of each sign. Two runs of 20 periods hold the highest and lowest codes that the correction curve places inside the detector's window. `locked` needs every one of these runs. The spur row takes the worse of the resting runs whose detector reads one way in fewer than 24 of 32 periods, the tracking filter's threshold, since a code that reads more often is one that tracking steps away from. Where neither is held, it takes the step runs' first three periods, at the code that their tracking filter keeps. At tt the step runs' edge still drifts by about 14 ps over those first periods before the step (lock plot in the datasheet), so that spur is read on a settling edge. Each deck holds the divider and the reference through its operating point, runs with 2 ps steps, and starts again with the next operating point option (plain, `noopiter`, `gminsteps=50`, `rshunt=1e12`, then `uic`) or with 1.5 ps and then 1 ps steps if it stops short (loop notes). The step each deck finished with is printed beside the figures.
+The `loop` bench takes the two-run form that the specification allows where the transistor loop would take over 30 minutes a corner. The settling is the model's, on the behavioural ring, the correction curve of the whole circuit and the tuning runs at that corner: from the preset, with the edge 80 % of the curve's span late and then early, through reference steps of +20 ps at period 16 and -20 ps at period 28, with the tracking filter's rule, and lock judged on the last ten of 48 periods. On transistors three decks start in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth, must hold 16 ring cycles in every period and take each step back, and gives the transistors' step bandwidth of each sign. Two runs of 5 periods hold the highest and lowest codes that the correction curve places inside the detector's window, started at their rest from the curve's rest lead, and are judged on their last three periods. `locked` needs every one of these runs. The spur row takes the worse of the resting runs whose detector reads one way in fewer than the tracking filter's share of their periods, since a code that reads more often is one that tracking steps away from. Where neither is held, it takes the step run's periods before its first step, at the code that its tracking filter keeps, whose edge still drifts toward its rest there (loop notes, Step runs' start). Each deck holds the reference and, where it has one, the divider through its operating point, runs with 2 ps steps, and starts again with the next operating point option (plain, `noopiter`, `gminsteps=50`, `rshunt=1e12`, then `uic`) or with 1.5 ps and then 1 ps steps if it stops short, printing each attempt (loop notes).
 
-In that sign-off run on 8 cores from a clean clone, `signoff run -j 12` started every bench command together. The rows took 55 minutes and the four planted faults 12, and the whole `.ci/run` 68 minutes, against the 30 minutes aimed at for CI (listed). By the run times of their decks under that load, the `loop` bench spent about 65 deck-minutes a corner, the `dj` bench 60, the `model` bench 52, the `ring` bench 29 and the `spacing` bench 14. Three of the four faults were caught: the phase buffers in ring order, the clock on the wrong SDC port and the tracking filter with its direction reversed. The quarter-size injector gives no bandwidth at ff, where its correction curve is too short to fit, and is listed.
+## Sign-off cost
+
+Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `f301908` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It ended SIGNOFF OPEN with exit status 0, the spur row at ss on the pending list and all four planted faults caught, in 33.7 minutes of wall time and 161.7 CPU-minutes of user and system time, against the 200 CPU-minutes of the architecture's Budgets. On a two-core machine that is about 81 minutes.
+
+| bench | tt | ss | ff | all corners | allotment a corner |
+|---|---|---|---|---|---|
+| `ring` | 2.66 | 2.45 | 2.93 | 8.04 | 4 |
+| `dj` | 7.01 | 6.79 | 7.11 | 20.91 | 7 |
+| `spacing` | 0.95 | 0.94 | 1.00 | 2.89 | 3 |
+| `model` | 8.33 | 8.15 | 9.02 | 25.50 | 8 |
+| `loop`, with its own preset and correction curve | 13.78 | 14.85 | 13.89 | 42.52 | 24 |
+| fault `injector_quarter`, the `model` bench | 8.63 | 8.11 | 11.76 | 28.50 | |
+| fault `phase_order`, the `spacing` bench | 1.18 | 1.28 | 1.28 | 3.74 | |
+| `logic` and `flow` benches and their faults, the build, the tests and the sign-off command's own work | | | | 29.6 | 12 |
+| whole `.ci/run` | | | | 161.7 | 200 |
+
+CPU-minutes, each from the bench's `bench_cpu_min`. The last two rows come from the run's whole time less the benches above, since the logic and flow benches of that commit did not yet print their own CPU (the `logic` bench alone takes about 0.5 CPU-minutes, and the flow notes give 10.4 for the `flow` bench). The `model` bench is over its allotment by about a CPU-minute a corner, as its correction curve takes about 5.5 of them, and the `loop` bench is well under its own, which leaves room for the resting runs at more window edges and ratios that the spur row will need. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench. No deck of that run needed a second attempt, with two exceptions. The ring's tuning transients at ff retried a failed operating point inside their deck, in the `ring` bench and in the `model` bench's tuning table (listed), and the faulted injector's correction deck at ff ran again at 1.5 ps after stopping at 2 ps, where the clean design's deck ran at its first attempt.
 
 ## Running it
 
@@ -82,7 +98,7 @@ make loop        # the closed transistor loop at tt, through signoff sim
 make test        # the model's pytest cases, the tracking filter's test and the reset test
 ```
 
-`make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench and `make logic` the logic's self-checking bench. `signoff sim signoff/ilcm.toml dj --corner tt` and the same with `spacing` run the supply-induced jitter and phase spacing benches, and `make flow` takes the logic through the stock OpenROAD flow for asap7 (dj, spacing and flow notes). `make wire2` runs every transistor and model bench at 1x and 2x wire and writes the margin table of the datasheet, `make area` prints each block's device footprint, `make power` meters each block's supply in a copy of a loop run's resting deck, and `make plots` draws the plots in `doc/plots/` from fresh runs, or from a run folder given as `PLOTS_RUN`. `make crossings` runs the ring and bias benches at the crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole with every bench command started at once, and prints the pending list.
+Every bench has a make target of its name in `signoff/ilcm.toml`. `make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench, `make dj` and `make spacing` the supply-induced jitter and phase spacing benches, `make logic` the logic's self-checking bench, and `make flow` takes the logic through the stock OpenROAD flow for asap7 (dj, spacing and flow notes). The transistor benches run through `signoff sim` into `build/sim/BENCH/CORNER`, print a line as each deck starts and ends (the bench's `decks.log`), and then the figures. `make wire2` runs every transistor and model bench at 1x and 2x wire and writes the margin table of the datasheet, `make area` prints each block's device footprint, `make power` meters each block's supply in a copy of a loop run's resting deck, and `make plots` draws the plots in `doc/plots/` from fresh runs, or from a run folder given as `PLOTS_RUN`. `make crossings` runs the ring and bias benches at the crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole with one bench command a core, and prints the pending list.
 
 ## Layout
 
@@ -90,7 +106,8 @@ make test        # the model's pytest cases, the tracking filter's test and the 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `ilcm.sp` |
 | `rtl/` | SystemVerilog logic |
-| `bench/` | Tcl scripts that write and run the ngspice decks, the co-simulation wrapper and the logic bench's harness |
+| `bench/` | one Tcl deck writer a bench, the block check benches, the co-simulation wrapper and the logic bench's harness |
+| `bench/lib/` | the helpers that the benches source: file and ngspice runners, the corner table, the tuning runs, the whole-`ilcm` decks and the loop bench's transistor runs |
 | `model/nukilcm/` | Python measurements and the phase-noise model |
 | `tests/` | pytest cases, the logic's reset test, the planted faults and the generated tables and curves in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -66,31 +66,31 @@ The logic (`rtl/ilcm_ctrl.sv`) runs on `clk_ref`, with the divider's edge counte
 
 ## Results
 
-ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit `3b493dd`, on the schematic unless the run column names the model, and the README's results table gives the figures printed beside these rows.
+ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit `f301908`, on the schematic unless the run column names the model, and the README's results table gives the figures printed beside these rows.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.32 GHz | 1.85 GHz | `ring` bench |
 | highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 4.90 GHz | 4.67 GHz | 4.62 GHz | `ring` bench |
-| least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 71 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.59 ps | 1.67 ps | 2.72 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 16.4 MHz | 17.9 MHz | 21.1 MHz | `model` bench, model |
+| least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 72 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.57 ps | 1.67 ps | 2.79 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 17.1 MHz | 17.9 MHz | 20.3 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset | -30 dBc or less | -48.2 dBc | -29.9 dBc (not met) | -42.5 dBc | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 7.9 % | 10.5 % | 12.7 % | `loop` bench |
+| reference spur at 250 MHz offset | -30 dBc or less | -47.5 dBc | -29.9 dBc (not met) | -42.5 dBc | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 8.4 % | 9.4 % | 4.4 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
-| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.82 ps | 9.46 ps | 8.60 ps | `dj` bench |
-| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.00 ps | 0.92 ps | 1.34 ps | `spacing` bench |
+| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.76 ps | 9.88 ps | 8.86 ps | `dj` bench |
+| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.00 ps | 0.90 ps | 1.33 ps | `spacing` bench |
 | routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.959, 0.027 ns | | | `flow` bench, routed logic |
 | routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.352 mW | | | `flow` bench, routed logic |
 
-The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 9.41, 16.57 and 12.79 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss (dj notes). The spur row misses at ss by 0.1 dB, as the detector's window lies 22.7 ps after the tap's edge there (pulse generator notes). Rows not met are listed with their reasons in `signoff/pending`.
+The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 9.39, 16.91 and 13.53 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss (dj notes). The spur row misses at ss by 0.1 dB, as the detector's window lies 22.8 ps after the tap's edge there (pulse generator notes). Rows not met are listed with their reasons in `signoff/pending`.
 
 ## Power by block
 
-Power of each block at tt, 4.0 GHz, locked at the held code with every phase loaded by 8 fF, from `make power` on the resting deck of the same sign-off run's `loop` bench at tt (schematic). The check meters each instance's supply pin with a 0 V source in a copy of the deck, averages over the three reference periods that the loop bench's `power_mw` uses, and fails if the meters' sum and the supplies differ by more than 1 %. They agree within 1e-6 %, and with the loop bench's 2.277 mW within 0.03 %.
+Power of each block at tt, 4.0 GHz, locked at the held code with every phase loaded by 8 fF, from `make power` on the resting deck of the `loop` bench at tt in the sign-off run of commit `3b493dd`, whose resting runs lasted 20 periods (schematic). On the present bench's shorter decks the metered copy of the deck stops at its first time points, so the table was not made again (pending list). The check meters each instance's supply pin with a 0 V source in a copy of the deck, averages over the three reference periods that the loop bench's `power_mw` uses, and fails if the meters' sum and the supplies differ by more than 1 %. They agree within 1e-6 %, and with the loop bench's 2.277 mW within 0.03 %.
 
 | block | instances | power (mW) | share |
 |---|---|---|---|
@@ -113,12 +113,12 @@ The sequencer's states take the fixed cycle counts of the table in Operation, 4,
 
 ## Plots
 
-`make plots` draws these from fresh sign-off simulations of the `ring`, `model`, `loop` and `flow` benches, and `make plots PLOTS_RUN=DIR` from a run that exists. The ones shown come from the sign-off run above, and each names its run and source.
+`make plots` draws these from fresh sign-off simulations of the `ring`, `model`, `loop` and `flow` benches, and `make plots PLOTS_RUN=DIR` from a run that exists. The ones shown come from the sign-off run of commit `3b493dd`, and each names its run and source.
 
 | plot | shows | source |
 |---|---|---|
 | `plots/tuning.png` | every band and range at tt, ss and ff against code, with the 3.5, 4.0 and 4.5 GHz targets | `ring` bench, schematic |
-| `plots/lock.png` | ph0's edge after each reference edge through the +20 and -20 ps steps at tt | `loop` bench step runs, schematic, tracking filter in co-simulation |
+| `plots/lock.png` | ph0's edge after each reference edge through the +20 and -20 ps steps at tt | `loop` bench step runs of commit `3b493dd`, schematic, tracking filter in co-simulation |
 | `plots/phase_noise.png` | phase noise by source, free-running and locked, with the 10 kHz to 125 MHz band | phase-domain model at tt |
 | `plots/layout.png` | the routed `ilcm_ctrl` | `flow` bench, routed logic |
 

@@ -26,7 +26,7 @@ Each sampler is the nine-device TSPC flip-flop (input stage, precharged stage, c
 
 ## Bench
 
-`tclsh bench/spd_check.tcl CORNER` (tt, ss or ff) writes its decks and logs into `build/spd_check/CORNER/`, runs two ngspice processes at a time and prints figures as `name = value`. A corner takes about 80 s of wall time and 160 CPU-seconds. It exits non-zero if ngspice fails, a measure is missing or a run stops before its end time.
+`tclsh bench/spd_check.tcl CORNER` (tt, ss or ff) writes its decks and logs into `build/spd_check/CORNER/`, runs two ngspice processes at a time and prints figures as `name = value`. Its corners come from the sign-off limits through the shared corner table in `bench/lib/corners.tcl`, and it prints each deck's CPU and its own (`DECK_cpu_s`, `bench_cpu_min`). A corner took 91 CPU-seconds at tt with `-jobs 1`. It exits non-zero if ngspice fails, a measure is missing or a run stops before its end time.
 
 | deck | stimulus and load |
 |---|---|

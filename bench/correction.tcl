@@ -34,7 +34,7 @@ set correction_uic_first_after 60e-9
 
 # the ilcm without the divider, with codes and range from sources and injection on. The
 # curve's figures don't need the divider, so only its input devices stay on tap2 with the
-# route, which saved 12 % of the curve's CPU at tt and 18 % at ff
+# route
 proc correction_deck {settings preset bias title points stop vectors data} {
     set vdd [dict get $settings vdd]
     set keep {}

@@ -85,7 +85,7 @@ Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_
 | `logic` and `flow` benches and their faults, the build, the tests and the sign-off command's own work | | | | 29.6 | 12 |
 | whole `.ci/run` | | | | 161.7 | 200 |
 
-CPU-minutes, each from the bench's `bench_cpu_min`. The last two rows come from the run's whole time less the benches above, since the logic and flow benches of that commit did not yet print their own CPU (the `logic` bench alone takes about 0.5 CPU-minutes, and the flow notes give 10.4 for the `flow` bench). The `model` bench is over its allotment by about a CPU-minute a corner, as its correction curve takes about 5.5 of them, and the `loop` bench is well under its own, which leaves room for the resting runs at more window edges and ratios that the spur row will need. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench. No deck of that run needed a second attempt, with two exceptions. The ring's tuning transients at ff retried a failed operating point inside their deck, in the `ring` bench and in the `model` bench's tuning table (listed), and the faulted injector's correction deck at ff ran again at 1.5 ps after stopping at 2 ps, where the clean design's deck ran at its first attempt.
+CPU-minutes, each from the bench's `bench_cpu_min`. The last two rows come from the run's whole time less the benches above, since the logic and flow benches of that commit did not yet print their own CPU. The same run on commit `dc31c21`, whose benches print it, took 184.6 CPU-minutes and 35.8 minutes, SIGNOFF OPEN with the same figures, with every transistor bench 10 to 20 % over its figure above, so one run's CPU moves by about a sixth with the machine's load. There the `logic` bench took 0.52 CPU-minutes and its fault 0.83, and the `flow` bench 13.95 and its fault 16.56, over the flow's allotment of 10. The `model` bench is over its allotment by about a CPU-minute a corner, as its correction curve takes about 5.5 of them, and the `loop` bench is well under its own, which leaves room for the resting runs at more window edges and ratios that the spur row will need. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench. No deck of that run needed a second attempt, with two exceptions. The ring's tuning transients at ff retried a failed operating point inside their deck, in the `ring` bench and in the `model` bench's tuning table (listed), and the faulted injector's correction deck at ff ran again at 1.5 ps after stopping at 2 ps, where the clean design's deck ran at its first attempt.
 
 ## Running it
 

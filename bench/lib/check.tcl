@@ -99,17 +99,7 @@ proc run_checks {dir decks {strict 1} {width 2}} {
     # decks write their data here
     set here [pwd]
     cd $dir
-    set failed {}
-    for {set first 0} {$first < [llength $decks]} {incr first $width} {
-        set last [expr {$first + $width - 1}]
-        set channels {}
-        foreach deck [lrange $decks $first $last] log [lrange $logs $first $last] {
-            lappend channels $deck [open "|[ngspice_command [file join $dir $deck]] >& $log" w]
-        }
-        foreach {deck channel} $channels {
-            if {[catch {close $channel} message]} { lappend failed "$deck: $message" }
-        }
-    }
+    set failed [run_batches $dir $decks $logs $width]
     cd $here
     if {[llength $failed]} { fail "ngspice failed on [join $failed {, }]" }
     if {$strict} {

@@ -163,14 +163,9 @@ proc code_sources {code {prefix vcode} {node d}} {
     return $text
 }
 
-# decks of one bench side by side, at most two ngspice processes of one thread at once,
-# with the checks of run_ngspice on each log. With strict 0 only the end marker is
-# checked, for decks that retry a failed analysis and check their own measures
-proc run_parallel {dir decks {strict 1} {width 2}} {
-    set logs {}
-    foreach deck $decks {
-        lappend logs [file join $dir [file rootname $deck].log]
-    }
+# decks of a folder width at a time, each into its log, and the decks whose ngspice
+# failed, with its message
+proc run_batches {dir decks logs width} {
     set failed {}
     for {set first 0} {$first < [llength $decks]} {incr first $width} {
         set last [expr {$first + $width - 1}]
@@ -182,6 +177,18 @@ proc run_parallel {dir decks {strict 1} {width 2}} {
             if {[catch {close $channel} message]} { lappend failed "$deck: $message" }
         }
     }
+    return $failed
+}
+
+# decks of one bench side by side, at most two ngspice processes of one thread at once,
+# with the checks of run_ngspice on each log. With strict 0 only the end marker is
+# checked, for decks that retry a failed analysis and check their own measures
+proc run_parallel {dir decks {strict 1} {width 2}} {
+    set logs {}
+    foreach deck $decks {
+        lappend logs [file join $dir [file rootname $deck].log]
+    }
+    set failed [run_batches $dir $decks $logs $width]
     if {[llength $failed]} {
         puts stderr "ngspice failed on [join $failed {, }]"
         exit 1

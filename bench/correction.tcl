@@ -135,10 +135,11 @@ proc correction_curve {settings preset} {
     set data [file join $dir correction_steps.data]
     set output [file join $dir correction.json]
     # a retry starts from the option and step that reached the stop time. Under uic the
-    # steps deck starts at the ladder's second step, as at ff every 2 ps steps deck stopped
-    # at the first late clock edge after 60 ns of free-running ring
-    set ladder $::correction_step_ladder
-    if {$option eq "uic"} { set ladder [lrange $ladder 1 end] }
+    # steps deck starts at 1.5 ps, as at ff every 2 ps steps deck stopped at the first late
+    # clock edge after 60 ns of free-running ring. The reference's corners stay on the 2 ps
+    # grid at every step
+    set ladder [detector_ladder $settings $::correction_step_ladder]
+    if {$option eq "uic" && [lindex $ladder 0] eq "2p"} { set ladder [lrange $ladder 1 end] }
     foreach share [concat $::correction_step $::correction_step_retries] {
         set step [expr {$share * $ring_period}]
         set edges {}

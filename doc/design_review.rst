@@ -223,7 +223,7 @@ The cells that closed lock at tt, ss and ff were read as netlists and bench scri
    * - E6
      - The repeated sign-off run took 83 minutes on eight cores and 528 CPU-minutes, over four hours on two cores against the 120 minutes after which a run can't land.
      - blocks landing on a two-core machine
-     - Each bench brought toward its allotment of the Benches section by fewer, shorter and smaller decks, each shortened deck checked against the long one at tt, each bench printing its CPU by deck, one deck runner for every bench, and the flow run with padding and fewer threads.
+     - Each bench brought toward its allotment of the Benches section by fewer, shorter and smaller decks, each shortened deck checked against the long one at tt, each bench printing its CPU by deck, one deck runner for every bench, the flow run with padding and fewer threads, and every deck whose reference fires the detector's clocks started at 1.5 ps at ff, where 2 ps steps stopped on the late clock's edge.
      - One whole ``.ci/run`` of commit ``7e364ff`` on a clean clone took 167.7 CPU-minutes and 32.3 minutes on 8 cores, with every row, corner and fault that ran before, and ended SIGNOFF OPEN with all four faults caught. Each bench's share and its wall time on two cores are in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes. No clean deck needed a second attempt. The quarter-size injector's correction deck at ff still runs again at 1.5 ps (listed).
    * - E7
      - At ff the quarter-size injector's correction curve is too short for the model's fit, so the bandwidth row has no figure and the fault is an error.

@@ -1,5 +1,4 @@
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] corners.tcl]
 
 # corner and options from the command line. A crossing option overrides the corner's value
 # and adds itself to the label, which names the folder. -options maps a bench's own option

@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join [file dirname [info script]] text.tcl]
 source [file join [file dirname [info script]] decks.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] ilcm.tcl]
 source [file join [file dirname [info script]] tuning.tcl]
 

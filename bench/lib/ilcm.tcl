@@ -113,6 +113,21 @@ proc operating_point_variant {deck option step vdd} {
     return $text
 }
 
+# largest time steps of a deck whose reference fires the detector's clocks, from a ladder.
+# The late clock's edge takes 2.9 ps from 20 to 80 % at ff, 3.8 at tt and 5.2 at ss, and
+# a 2 ps step that met it halfway at ff could not be solved at any smaller step (Model
+# notes, Decks that stop short). Decks at ff start at 1.5 ps, which crosses that edge in
+# as many steps as 2 ps does at tt
+proc detector_ladder {settings ladder} {
+    set corners [signoff_corners]
+    set corner [dict get $settings corner]
+    if {![dict exists $corners $corner]} { fail "no sign-off corner $corner for the time step" }
+    if {[dict get $corners $corner process] ne "ff"} { return $ladder }
+    set from [lsearch -exact $ladder 1.5p]
+    if {$from < 0} { fail "no 1.5p step in the ladder $ladder" }
+    return [lrange $ladder $from end]
+}
+
 # the next option and step after a run that did not reach its stop time: a smaller step
 # for a transient that stopped with timestep too small after its first nanosecond, else
 # the next of options from the first step. Empty when every attempt is spent

@@ -10,9 +10,7 @@
 set loop_target 4.0e9
 set loop_ratio 16
 set reference_period 4e-9
-# largest time steps, tried in turn on a deck that stops. At ff and -40 C the detector's
-# clock edges take a few ps, and with 2 ps steps some runs stopped with timestep too small
-# at the late clock's edge
+# largest time steps, tried in turn on a deck that stops, from 1.5 ps at ff (detector_ladder)
 set loop_step_ladder {2p 1.5p 1p}
 # codes either side of the preset in the tuning runs, enough for every code that rests
 # inside the window at an LSB of 0.10 % and a window 25 ps off centre. Three were too few
@@ -57,6 +55,7 @@ proc loop_deck {settings name edges preset tracking} {
     set vdd [dict get $settings vdd]
     lassign $preset range band code
     set stop [expr {[lindex $edges end] + $::record_tail}]
+    set step [lindex [detector_ladder $settings $::loop_step_ladder] 0]
 
     set deck [deck_preamble $settings "closed loop $name at [dict get $settings corner]"]
     append deck ".include $root/cells/ilcm.sp\n"
@@ -101,7 +100,7 @@ Abridgeout \[dc5 dc4 dc3 dc2 dc1 dc0 dup ddown\] \[d5 d4 d3 d2 d1 d0 up down\] b
     append deck [bias_point $settings $code xilcm. $range]
     append deck ".options klu
 .options method=trap
-.tran 2p [format %.6e $stop] 0 2p
+.tran $step [format %.6e $stop] 0 $step
 .control
 run
 let t_end = time\[length(time) - 1\]
@@ -118,7 +117,7 @@ echo bench_complete
 # smaller step when it stops short
 proc loop_spec {settings name text stop} {
     return [dict create name $name dir [dict get $settings dir] text $text stop $stop \
-        options $::operating_point_options ladder $::loop_step_ladder vdd [dict get $settings vdd]]
+        options $::operating_point_options ladder [detector_ladder $settings $::loop_step_ladder] vdd [dict get $settings vdd]]
 }
 
 # the first reference edge of a run started in lock at a code: n4's free-running edge from

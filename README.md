@@ -90,7 +90,7 @@ Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_
 
 CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from the run's whole time less the benches. One run's CPU moves by about a sixth with the machine's load: the run of commit `dc31c21` took 184.6 CPU-minutes with every transistor bench 10 to 20 % over the run of commit `f301908` before it, on the same decks. The flow bench fell from 13.95 to 8.88 CPU-minutes and its fault from 16.56 to 10.98 with cell padding, no metrics reports and one thread outside detailed routing (flow notes). The `model` bench is over its allotment by 2 to 3 CPU-minutes a corner, its correction curve taking about 5.5 of them, and the `loop` bench is well under its own. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench.
 
-No deck of the clean benches needed a second attempt, since the ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes). One deck of the planted faults did: the quarter-size injector's correction deck at ff stopped at 2 ps and ran again at 1.5 ps (listed).
+No deck of the clean benches needed a second attempt, since the ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes). In that run one deck of the planted faults did: the quarter-size injector's correction deck at ff stopped at 2 ps on the late clock's edge and ran again at 1.5 ps. Since then every deck whose reference fires the detector's clocks starts at 1.5 ps at ff (model notes, Decks that stop short).
 
 Each bench's time-out in `signoff/ilcm.toml` covers its wall time on two cores with room to spare. Run with `taskset` on two cores, two benches at a time as `signoff run -j 2` runs them on such a machine, on the decks of commit `9001a4d`, the `loop` bench at ss took 15.9 minutes beside the `model` bench at ff, which took 10.9, and the `dj` bench at ff 10.7 minutes beside the `ring` bench at ff, which took 3.8. The flow took 6.6 minutes and its fault 8.7 on at most two cores (flow notes). The time-outs are 30 minutes for `loop`, 20 for `model` and `dj`, 8 for `ring`, 5 for `spacing` and `logic` and 25 for `flow`.
 

@@ -326,7 +326,7 @@ The correction steps deck of the quarter-size injector's copy at ff stopped with
 
 At the stop the reference pad sits at the supply within 1 µV, with 1e-11 A in the source resistor, and nothing moves there. The late clock `sclk_l` is rising (0.06 to 0.36 V over the last 2 ps step), the late sampler's nodes `xl`, `yl` and `pl` are pushed 36 to 57 mV above the supply, and the plates of band capacitors 6 and 7 in one ring stage and one replica stage sit 25 to 52 mV above it, as on the loop decks' stops (Ring and loop bench, Loop deck stops at ff).
 
-Cause, as far as found: at the stop every node that the solve reaches holds NaN, and ngspice names the first node of its node list that holds NaN. `ref_pad` is the first node after `vdd`, `vring` and `source`, which sources set, so the reference's source, route and receiver are not the cause. A NaN at one time point comes back at every smaller step, down to 2.5e-24 s. With KLU, ngspice chooses the pivots at the operating point and at the first time step and refactors the matrix at every later iteration with the same pivot order (`klu_refactor`), choosing new pivots only when one is exactly zero, so a pivot gone stale at the late clock's edge is one way to the NaN. The sparse solver moved the stop but did not remove it: the hand run to 14.5 ns passed 14.3144 ns, but the whole faulted bench at ff with the sparse solver in the correction deck (`build/work/fault_ff2`, stopped by hand during its steps deck's second attempt) stopped at 50.3344 ns with 2 ps steps, 192 ps after a reference edge began at the pad, with the trouble named at the receiver's middle node. Where the NaN starts, in a device's evaluation or in the factorization, was not found. Of the runs below, only the faulted bench's steps deck at ff still needs its second attempt.
+At the stop every node that the solve reaches holds NaN, and ngspice names the first node of its node list that holds NaN. `ref_pad` is the first node after `vdd`, `vring` and `source`, which sources set, so the reference's source, route and receiver are not the cause. The sparse solver moved the stop but did not remove it: the whole faulted bench at ff with the sparse solver in the correction deck (`build/work/fault_ff2`) stopped at 50.3344 ns, 192 ps after a reference edge began at the pad.
 
 The stopped deck was made again from the sign-off sources of commit `b0ced34` with the patch applied (`tclsh bench/correction.tcl ff 3 5 39` through `signoff sim` with a configuration that lists it), and it stopped at 14.3144 ns as before. Copies of it were run by hand to 15 ns, and two to their end, one option each.
 
@@ -338,8 +338,21 @@ The stopped deck was made again from the sign-off sources of commit `b0ced34` wi
 | `abstol=1e-14` | stops at 6.2105 ns, at the top corner of the reference's first rising edge, with the trouble named at `vinject#branch` |
 | `gmin=1e-11` | passes 15 ns, and run to its end stops at 50.3344 ns, the time at which the sparse solver stopped |
 | `reltol=1e-4` | passes 15 ns, and run to its end stops at 38.3039 ns |
+| `itl4=40`, `itl4=100` | each stops at 14.3144 ns |
 
-The stop does not move with the integration method, the truncation tolerance or the solver's pivot tolerances, so it is not trap ringing. The pivot tolerances act only when KLU chooses its pivots afresh, not in its refactoring with the old order, so a stale pivot is not ruled out. Options that change each time point's solution by its convergence tolerance move the stop to other times about 190 to 220 ps after a reference edge, where the late clock rises. At the last accepted point the late sampler's `xl`, `pl` and `yl` stand 36 to 57 mV above the supply and the plates of band capacitors 6 and 7 in one replica stage and one ring stage 25 to 52 mV above it. Every transistor of the deck, evaluated alone at that point's node voltages with each node held by a source, gives finite currents at its operating point. What turns the next step's solve into NaN was not found.
+Made again from commit `cbc6a27` with the patch (`/work/dbg13/runs/a`, not kept), the deck stopped at 14.3144 ns, and with `set ngdebug` to 14.33 ns it shows where the solve breaks. KLU's refactoring with the old pivot order finds the matrix singular at the failed step, and the fresh factorization that follows finds it singular at the column of `xring.xstage3.plate6`, one of the switched-in band plates, at every smaller step down to 2.5e-24 s. That plate's switch pair and band capacitor, evaluated alone at the last accepted point's node voltages, give finite currents and finite admittances (`op` and `ac` of the three devices), so the NaN comes from a Newton iterate of the failed step, not from the point that it starts from. The stop does not move with the integration method or the truncation tolerance, so it is not trap ringing, and raising the iteration limit did not help, so the step does not fail for want of iterations.
+
+Why a stop is final comes from ngspice's source: after a Newton failure the transient loop cuts the step by eight without restoring the last accepted solution, and the OSDI devices, every transistor of the kit, are evaluated at the solver's last iterate, where ngspice's built-in devices predict their voltages from the accepted points. One NaN iterate therefore reaches every smaller step.
+
+What the failed steps have in common is the late clock's rising edge. The failed step at 14.3144 ns starts with `sclk_l` at half the supply, and the trials above moved the stop to other late clock edges, 190 to 220 ps after a reference edge. From 20 to 80 % of the supply that edge takes 2.9 ps at ff, 3.8 ps at tt and 5.2 ps at ss (correction steps decks through `signoff sim`, the faulted one at ff and clean ones at tt and ss), so a 2 ps step crosses it in 1.5 steps at ff against 1.9 at tt.
+
+Fix: every deck whose reference fires the detector's clocks, the correction steps decks and the `loop` bench's step and resting decks, starts at 1.5 ps at ff (`detector_ladder`), which crosses that edge in as many steps as 2 ps does at tt. The reference's corners stay on the 2 ps grid, on which every retry at 1.5 ps had run, so the faulted deck at ff is the deck that ran as its second attempt before. Where the NaN iterate starts, in a device's evaluation or in the factorization, was not found.
+
+| run, at ff | result |
+|---|---|
+| faulted `correction` bench, 1.5 ps steps, reference corners on a 1.5 ps grid (`/work/dbg13/runs/b`) | ran to its end at its first attempt, but the early side of the curve reached only -3.1 ps from zero, short of the 10 ps that the reader needs, so it gave no curve. With the corners on the 2 ps grid, the early side reached past -10 ps. The weak injector's curve at ff sits on that edge, which the finding on the weak-injector fault in the design review asks the model to read |
+| faulted `correction` bench as committed (`/work/dbg13/runs/c`) | ran to its end at its first attempt at 1.5 ps, in 496.6 CPU-s, and printed the curve of the second attempt before to every digit (`beta_late` 0.086599, `beta_early` 0.14847, `hold_late_pct` 0.1088, `peak_early_offset_ps` -14.649). The same deck made from the sources before the fix (`/work/dbg13/runs/a`) stopped at 14.3144 ns after 75.7 CPU-s and ran at 1.5 ps in 467.9 |
+| clean `loop` bench as committed (`/work/dbg13f/runs/ff`) | LOOP_RESULT |
 
 Not taken:
 

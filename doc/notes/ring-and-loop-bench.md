@@ -50,7 +50,7 @@ The first run of the bench at tt, with codes fixed 0.018 % from 4.0 GHz, read `l
 
 ## Loop deck stops at ff
 
-At ff the main and resting decks stopped with "timestep too small" 231 ps after a reference edge (41 to 53 ns into the run, with 2 ps steps), with or without the divider running, with `rshunt`, and with Gear integration. The resting deck at code 19 (run of the first whole sign-off at ff, rerun alone) stopped at 41.231 ns every time with 2 ps steps, whether with the KLU solver, `itl4=100`, `gmin=1e-10` or `pivrel=1e-2`, and at 33.231 ns with `chgtol=1e-16`. Each stop falls on the rising edge of the detector's late clock, which at ff and -40 C rises by 0.2 V in 1.5 ps, while the late sampler's precharged node is pushed about 60 mV above the supply. Smaller steps ran through: `chgtol=1e-17` and `1e-18` at 1.5 and 1.9 times the time points, 1.8 ps steps, and 1.5 ps steps over the whole 48-period main run and a 20-period resting run. Fix: the bench runs each deck with 2 ps steps and starts it again with 1.5 ps, then 1 ps, as soon as it stops short, and prints the step each deck finished with and its number of attempts (`step_step_ps`, `step_attempts`, `rest_high_step_ps` and so on). On the cells as built, with the reference's corners on the step grid and KLU, every deck of the bench at ff reached its end at 2 ps in its first attempt (Loop bench within its allotment). Which of the changes since the stops above removed them was not separated, In the repeated sign-off run of `.ci/run` on these cells, before the corners moved onto the grid, the dj bench's locked deck at ff, which already used KLU, stopped at 100.7 ns with 2 ps steps, 200 ps after a reference edge and away from the reference's corners.
+At ff the main and resting decks stopped with "timestep too small" 231 ps after a reference edge (41 to 53 ns into the run, with 2 ps steps), with or without the divider running, with `rshunt`, and with Gear integration. The resting deck at code 19 (run of the first whole sign-off at ff, rerun alone) stopped at 41.231 ns every time with 2 ps steps, whether with the KLU solver, `itl4=100`, `gmin=1e-10` or `pivrel=1e-2`, and at 33.231 ns with `chgtol=1e-16`. Each stop falls on the rising edge of the detector's late clock, which at ff and -40 C rises by 0.2 V in 1.5 ps, while the late sampler's precharged node is pushed about 60 mV above the supply. Smaller steps ran through: `chgtol=1e-17` and `1e-18` at 1.5 and 1.9 times the time points, 1.8 ps steps, and 1.5 ps steps over the whole 48-period main run and a 20-period resting run. Fix: the bench runs each deck with 2 ps steps and starts it again with 1.5 ps, then 1 ps, as soon as it stops short, and prints the step each deck finished with and its number of attempts (`step_step_ps`, `step_attempts`, `rest_high_step_ps` and so on). On the cells as built, with the reference's corners on the step grid and KLU, every deck of the bench at ff reached its end at 2 ps in its first attempt (Loop bench within its allotment). Which of the changes since the stops above removed them was not separated, In the repeated sign-off run of `.ci/run` on these cells, before the corners moved onto the grid, the dj bench's locked deck at ff, which already used KLU, stopped at 100.7 ns with 2 ps steps, 200 ps after a reference edge and away from the reference's corners. The quarter-size injector's correction deck at ff later stopped the same way on the late clock's edge, at every smaller step (model notes, Decks that stop short), so every loop deck at ff now starts at 1.5 ps, with the reference's corners kept on the 2 ps grid.
 
 With 1.5 ps steps on the cells of that run, the ff main run (from code 19, steps at periods 20 and 35) slipped one cycle at period 2 while it settled from its preset and then held 16 cycles in every period, but its step bandwidths were 22.0 MHz for the +20 ps step and 29.4 MHz for the -20 ps step against the model's 26.1 and 20.9 MHz from the ff curve, an error of 41 %. The model reads the early side of the ff curve as the steeper one and the transistors the late side.
 
@@ -213,3 +213,25 @@ The runner's own Tcl and the Python measurements took 0.25 CPU-minutes or less i
 The loop decks recorded ph0 only, and the spur row was read on it, while the pulse moves the rising edges of n1 and n3 (ph3 and ph4) early once a reference period. The resting run at code 30 of the sign-off run of commit `4743582` at tt, run again with every phase recorded, read ph3 and ph4 displaced 6.4 and 6.6 ps once a period against 0.4 to 0.7 ps on the others, the worst mean interval 0.44 ps short, and its spur -42.2 dBc on ph0 and -43.0 to -43.7 dBc on the others. Fix: the decks record all five phases, each run's spur is read on every phase and `spur_dbc` takes the worst, and the resting runs print each phase's displacement that repeats every reference period and the interval that departs most from a fifth of the ring's period (`locked_displacement_phN_ps`, `locked_interval_error_ps`), which gate nothing. The step run's periods before its first step still drift to their rest, so they give spurs alone.
 
 On the resting runs of the `loop` bench at ss (`signoff sim` on cores 0 and 1 beside the `model` bench, the figures read again from its records after the fix above), the worst phase reads 1.2 dB over ph0: -28.69 dBc on ph4 against -29.91 dBc on ph0 at code 46, with ph3 and ph4 displaced 11.1 and 11.6 ps and the worst interval 0.73 ps short. The first form read the intervals with the spacing bench's limit of 0.1 % on the period's drift between the window's halves, which the step run at ss broke at 0.123 %, and stopped the bench.
+
+## Figures against the time step
+
+Once the faulted correction deck at ff moved to 1.5 ps steps (model notes, Decks that stop short), the `loop` bench at ff through `signoff sim` read its figures again on 1.5 ps steps (`/work/dbg13f/runs/ff`) and on 1 ps steps (`/work/dbg13g/runs/ff`, from a copy whose decks at ff start at 1 ps), and they moved more than a tenth of their margins. To separate the step from the decks' other inputs, each resting and step deck of the 1 ps run at ff, and of the `loop` bench at tt on 2 ps steps (`/work/dbg13c/runs/looptt`), was run again by hand with only its largest step changed, and read with the bench's own measurement (`nukilcm.loop run`). The folders are under `/work/dbg13/probe` and were not kept.
+
+| deck, same text at every step | 2 ps | 1.5 ps | 1 ps | 0.5 ps |
+|---|---|---|---|---|
+| ff resting run at code 45, worst phase's spur | -42.05 dBc | -39.61 dBc | -37.77 dBc | -36.81 dBc |
+| ff resting run, detector reads in its last three periods | 0 | 3 | 3 | 3 |
+| ff step run, spur of the periods before the steps | -43.00 dBc | -40.29 dBc | -38.04 dBc | -36.98 dBc |
+| ff step run, step bandwidth up, down | 20.53, 17.53 MHz | 20.91, 18.77 MHz | 21.04, 19.20 MHz | 21.22, 19.62 MHz |
+| tt resting run at code 30, worst phase's spur | -42.25 dBc | -39.84 dBc | -38.09 dBc | -37.09 dBc |
+| tt step run, spur of the periods before the steps | -46.07 dBc | | -38.72 dBc | |
+| tt step run, step bandwidth up, down | 18.01, 16.71 MHz | | 17.98, 17.24 MHz | |
+| tt correction steps deck, beta late and early | 0.345, 0.359 | 0.346, 0.359 | 0.340, 0.360 | |
+| tt correction curve, model's step bandwidth up, down | 17.60, 15.41 MHz | 17.16, 15.50 MHz | 17.57, 15.16 MHz | |
+
+The spur converges from below. From 2 to 1 ps it rises by 4.2 and 4.3 dB on the resting runs at tt and ff and by 7.4 and 5.0 dB on the step runs, and from 1 to 0.5 ps by about 1 dB more. The sign-off's spur figures on 2 ps steps are therefore 5 to 8 dB better than the circuit's, and the spur row of the specification is judged on a step that its figure doesn't allow. The correction curve and the model's bandwidth at tt move by less than a tenth of their margins between 2 and 1 ps, and the transistors' step bandwidth by 0.5 MHz. At ff the detector itself decides differently at 2 ps: the resting run reads nothing on 2 ps steps and early or late in every period on smaller ones, and after the +20 ps step it reads early for four periods on 2 ps steps and six on 1.5 ps.
+
+At ff the faster decks also split the model from the transistors. The model's down step, read on the curve's late side within 20 ps of zero, gives 15.1 to 15.9 MHz on the 1.5 and 1 ps curves against the transistors' 18.8 to 19.6 MHz, so the `model_agreement` row reads 23.2 % on 1.5 ps steps and 20.7 % on 1 ps, where it read 4.4 % on 2 ps.
+
+The hand runs at 0.5 ps cost 2.6 to 3.4 times the CPU of 2 ps (resting deck at ff 455 against 155 CPU-s, step deck 1146 against 396). On 1 ps steps at every corner the `loop` bench would cost about twice its present 48 CPU-minutes, and with the correction decks of the `model` bench and of the faulted copy the whole run would pass 200 CPU-minutes. The sign-off keeps 2 ps at tt and ss and 1.5 ps at ff (listed).

@@ -24,7 +24,7 @@ Findings on the plan
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
      - The detector samples the tap of n4, with clocks from the replica one stage before the pulse.
-     - ``loop`` bench spur row on the worst of the five phases: -46.1, -28.7 and -42.5 dBc at tt, ss and ff (sign-off run of commit ``7e364ff``), missed at ss by 1.3 dB and listed, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
+     - ``loop`` bench spur row on the worst of the five phases: -46.1, -28.7 and -40.1 dBc at tt, ss and ff (sign-off run of commit ``acde6f4``, on 2 ps steps at tt and ss and 1.5 ps at ff, which read the spur 4 to 7 dB better than 1 ps steps, listed), missed at ss by 1.3 dB and listed, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
    * - R3
      - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
      - blocks range_high, band_overlap
@@ -104,7 +104,7 @@ These cases were found by reading the plan a second time, without simulation.
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
      - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 20 periods, and a resting code whose detector reads one way past the tracking filter's threshold is left out as one that tracking would not hold.
-     - ``loop`` bench ``spur_dbc`` on the worst of the five phases: -46.1 dBc at tt, from the step run as its one resting code reads three times, and -42.5 dBc at ff, where the window holds one code, and -28.7 dBc at ss, where code 47 reads its detector in every period and is left out and the held code 46 misses by 1.3 dB (listed) (sign-off run of commit ``7e364ff``). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
+     - ``loop`` bench ``spur_dbc`` on the worst of the five phases: -46.1 dBc at tt, from the step run as its one resting code reads three times, and -40.1 dBc at ff, from the step run as the one code that the window holds reads three times on 1.5 ps steps, and -28.7 dBc at ss, where code 47 reads its detector in every period and is left out and the held code 46 misses by 1.3 dB (listed) (sign-off run of commit ``acde6f4``). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
    * - S6
      - Lock is asserted on a free-running ring with injection off.
      - false lock
@@ -224,7 +224,7 @@ The cells that closed lock at tt, ss and ff were read as netlists and bench scri
      - The repeated sign-off run took 83 minutes on eight cores and 528 CPU-minutes, over four hours on two cores against the 120 minutes after which a run can't land.
      - blocks landing on a two-core machine
      - Each bench brought toward its allotment of the Benches section by fewer, shorter and smaller decks, each shortened deck checked against the long one at tt, each bench printing its CPU by deck, one deck runner for every bench, the flow run with padding and fewer threads, and every deck whose reference fires the detector's clocks started at 1.5 ps at ff, where 2 ps steps stopped on the late clock's edge.
-     - One whole ``.ci/run`` of commit ``7e364ff`` on a clean clone took 167.7 CPU-minutes and 32.3 minutes on 8 cores, with every row, corner and fault that ran before, and ended SIGNOFF OPEN with all four faults caught. Each bench's share and its wall time on two cores are in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes. No clean deck needed a second attempt. The quarter-size injector's correction deck at ff still runs again at 1.5 ps (listed).
+     - One whole ``.ci/run`` of commit ``acde6f4`` on a clean clone took 189.2 CPU-minutes and 37.5 minutes on 8 cores, with every row, corner and fault that ran before, and ended SIGNOFF OPEN with all four faults caught. No deck of it needed a second attempt. Each bench's share and its wall time on two cores are in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes. On 1.5 ps steps the model agreement at ff reads 23.2 % and is listed.
    * - E7
      - At ff the quarter-size injector's correction curve is too short for the model's fit, so the bandwidth row has no figure and the fault is an error.
      - blocks the fault's catch

@@ -21,19 +21,19 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` on a clean clone of commit `7e364ff` (the bench time-outs from two cores), read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone of commit `acde6f4` (the bench time-outs from two cores), read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff, and the same decks on 1 ps steps read the spur 4 to 7 dB worse, while the bandwidths and the correction curve at tt move by less than a tenth of their margins (ring and loop bench notes, Figures against the time step). Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.32 GHz | 1.85 GHz | `ring` bench |
 | highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 4.90 GHz | 4.67 GHz | 4.62 GHz | `ring` bench |
 | least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 72 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.57 ps | 1.67 ps | 2.79 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 17.1 MHz | 17.9 MHz | 20.3 MHz | `model` bench, model |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.57 ps | 1.67 ps | 2.74 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 17.1 MHz | 17.9 MHz | 21.1 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -46.1 dBc | -28.7 dBc (not met) | -42.5 dBc | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 8.4 % | 9.4 % | 4.4 % | `loop` bench |
+| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -46.1 dBc | -28.7 dBc (not met) | -40.1 dBc | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 8.4 % | 9.4 % | 23.2 % (not met) | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
 | supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.76 ps | 9.88 ps | 8.86 ps | `dj` bench |
@@ -51,12 +51,12 @@ Beside the rows, the same runs print the following figures.
 | d ln f / d ln vdd at 4.0 GHz | +0.06 | +0.56 | -0.28 | `ring` bench |
 | d ln f / d ln I of the starving current | 0.68 to 0.84 | 0.51 to 0.72 | 0.80 to 0.90 | `ring` bench |
 | L(1 MHz), free-running ring | -76.1 dBc/Hz | -79.4 dBc/Hz | -75.3 dBc/Hz | `model` bench, model |
-| beta late, early (correction curve's slope at zero error) | 0.345, 0.359 | 0.348, 0.366 | 0.367, 0.393 | `model` bench, correction curve |
-| hold range late, early | 0.399 %, 0.477 % | 0.424 %, 0.499 % | 0.393 %, 0.530 % | `model` bench, correction curve |
-| tdz, window centre from the tap's edge | 13.8 ps, +11.6 ps | 13.2 ps, +22.8 ps | 13.6 ps, +8.1 ps | `model` bench, correction curve |
-| step bandwidth, +20 and -20 ps steps, transistors | 18.0, 16.7 MHz (model 17.6, 15.4) | 18.3, 16.2 MHz (model 17.0, 14.8) | 20.4, 17.6 MHz (model 19.6, 17.0) | `loop` bench, step run |
-| worst phase's spur of the step run's code, of the higher and of the lower resting code, with that code's detector reads in its last three periods | -46.1 dBc on ph3, -42.2 dBc on ph0 (code 30 alone, 3 reads, left out) | -33.3 on ph4, -35.2 on ph4 (code 47, 3 reads, left out), -28.7 dBc on ph4 (code 46, 0 reads) | -41.0 dBc on ph2, -42.5 dBc on ph0 (code 45 alone, 0 reads) | `loop` bench |
-| displacement of ph3 and ph4 once a reference period, worst 72 degree interval, resting runs | 6.4, 6.6 ps, -0.44 ps | 11.1, 11.6 ps, -0.73 ps | 6.3, 6.5 ps, -0.41 ps | `loop` bench |
+| beta late, early (correction curve's slope at zero error) | 0.345, 0.359 | 0.348, 0.366 | 0.363, 0.399 | `model` bench, correction curve |
+| hold range late, early | 0.399 %, 0.477 % | 0.424 %, 0.499 % | 0.396 %, 0.567 % | `model` bench, correction curve |
+| tdz, window centre from the tap's edge | 13.8 ps, +11.6 ps | 13.2 ps, +22.8 ps | 13.6 ps, +8.3 ps | `model` bench, correction curve |
+| step bandwidth, +20 and -20 ps steps, transistors | 18.0, 16.7 MHz (model 17.6, 15.4) | 18.3, 16.2 MHz (model 17.0, 14.8) | 20.8, 18.6 MHz (model 20.3, 15.1) | `loop` bench, step run |
+| worst phase's spur of the step run's code, of the higher and of the lower resting code, with that code's detector reads in its last three periods | -46.1 dBc on ph3, -42.2 dBc on ph0 (code 30 alone, 3 reads, left out) | -33.3 on ph4, -35.2 on ph4 (code 47, 3 reads, left out), -28.7 dBc on ph4 (code 46, 0 reads) | -40.1 dBc on ph3, -39.7 dBc on ph0 (code 45 alone, 3 reads, left out) | `loop` bench |
+| displacement of ph3 and ph4 once a reference period, worst 72 degree interval, resting runs | 6.4, 6.6 ps, -0.44 ps | 11.1, 11.6 ps, -0.73 ps | 6.4, 6.7 ps, -0.37 ps | `loop` bench |
 | supply-induced jitter with the reference-periodic pattern kept, free-running | 9.39, 3.57 ps | 16.91, 9.81 ps | 13.53, 9.00 ps | `dj` bench |
 | phase spacing without mismatch, worst seed | 0.030 ps, seed 8 | 0.033 ps, seed 7 | 0.024 ps, seed 8 | `spacing` bench |
 
@@ -72,25 +72,25 @@ The `loop` bench takes the two-run form that the specification allows where the 
 
 ## Sign-off cost
 
-Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `7e364ff` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It ended SIGNOFF OPEN with exit status 0, the spur row at ss on the pending list and all four planted faults caught, in 32.3 minutes of wall time and 167.7 CPU-minutes of user and system time, against the 200 CPU-minutes of the architecture's Budgets. On a two-core machine that is about 84 minutes.
+Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `acde6f4` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It ended SIGNOFF OPEN with exit status 0, the spur row at ss and the model agreement at ff on the pending list and all four planted faults caught, in 37.5 minutes of wall time and 189.2 CPU-minutes of user and system time, against the 200 CPU-minutes of the architecture's Budgets. On a two-core machine that is about 95 minutes.
 
 | bench | tt | ss | ff | all corners | allotment a corner |
 |---|---|---|---|---|---|
-| `ring` | 3.45 | 3.08 | 3.55 | 10.08 | 4 |
-| `dj` | 7.90 | 8.35 | 7.28 | 23.53 | 7 |
-| `spacing` | 1.14 | 1.11 | 1.17 | 3.42 | 3 |
-| `model` | 10.04 | 10.28 | 11.11 | 31.43 | 8 |
-| `loop`, with its own preset and correction curve | 15.76 | 16.99 | 14.94 | 47.69 | 24 |
-| fault `injector_quarter`, the `model` bench | 7.86 | 7.41 | 10.83 | 26.10 | |
-| fault `phase_order`, the `spacing` bench | 1.04 | 1.11 | 1.04 | 3.19 | |
-| `logic` bench and fault `ftl_direction` | | | | 0.49, 0.67 | 2 |
-| `flow` bench and fault `sdc_port` | | | | 8.88, 10.98 | 10 |
-| the build, the tests and the sign-off command's own work | | | | 1.2 | |
-| whole `.ci/run` | | | | 167.7 | 200 |
+| `ring` | 3.74 | 3.45 | 3.97 | 11.16 | 4 |
+| `dj` | 8.64 | 8.16 | 8.54 | 25.34 | 7 |
+| `spacing` | 1.18 | 1.32 | 1.44 | 3.94 | 3 |
+| `model` | 9.94 | 10.20 | 12.72 | 32.86 | 8 |
+| `loop`, with its own preset and correction curve | 17.12 | 18.49 | 20.48 | 56.09 | 24 |
+| fault `injector_quarter`, the `model` bench | 9.87 | 8.83 | 11.13 | 29.83 | |
+| fault `phase_order`, the `spacing` bench | 1.14 | 1.20 | 1.32 | 3.66 | |
+| `logic` bench and fault `ftl_direction` | | | | 0.55, 0.71 | 2 |
+| `flow` bench and fault `sdc_port` | | | | 10.20, 13.49 | 10 |
+| the build, the tests and the sign-off command's own work | | | | 1.4 | |
+| whole `.ci/run` | | | | 189.2 | 200 |
 
-CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from the run's whole time less the benches. One run's CPU moves by about a sixth with the machine's load: the run of commit `dc31c21` took 184.6 CPU-minutes with every transistor bench 10 to 20 % over the run of commit `f301908` before it, on the same decks. The flow bench fell from 13.95 to 8.88 CPU-minutes and its fault from 16.56 to 10.98 with cell padding, no metrics reports and one thread outside detailed routing (flow notes). The `model` bench is over its allotment by 2 to 3 CPU-minutes a corner, its correction curve taking about 5.5 of them, and the `loop` bench is well under its own. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench.
+CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from the run's whole time less the benches. One run's CPU moves by up to a fifth with the machine's load: the benches whose decks did not change took from 2 % less to 23 % more than in the run of commit `7e364ff` (the flow's fault the most), and the whole run of commit `914ea28`, on the same decks but those at ff, took 156.7 CPU-minutes. The loop and correction decks at ff run on 1.5 ps steps since this run, which took the `loop` bench at ff from 14.94 to 20.48 CPU-minutes and the `model` bench at ff from 11.11 to 12.72. The `model` bench is over its allotment by 2 to 5 CPU-minutes a corner, its correction curve taking about 5.5 of them, and the `loop` bench is under its own. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench.
 
-No deck of the clean benches needed a second attempt, since the ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes). In that run one deck of the planted faults did: the quarter-size injector's correction deck at ff stopped at 2 ps on the late clock's edge and ran again at 1.5 ps. Since then every deck whose reference fires the detector's clocks starts at 1.5 ps at ff (model notes, Decks that stop short).
+No deck of the run needed a second attempt: every deck reached its stop time at its first step and operating point option. The ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes), and every deck whose reference fires the detector's clocks starts at 1.5 ps at ff, where the quarter-size injector's correction deck had stopped on 2 ps steps at the late clock's edge (model notes, Decks that stop short).
 
 Each bench's time-out in `signoff/ilcm.toml` covers its wall time on two cores with room to spare. Run with `taskset` on two cores, two benches at a time as `signoff run -j 2` runs them on such a machine, on the decks of commit `9001a4d`, the `loop` bench at ss took 15.9 minutes beside the `model` bench at ff, which took 10.9, and the `dj` bench at ff 10.7 minutes beside the `ring` bench at ff, which took 3.8. The flow took 6.6 minutes and its fault 8.7 on at most two cores (flow notes). The time-outs are 30 minutes for `loop`, 20 for `model` and `dj`, 8 for `ring`, 5 for `spacing` and `logic` and 25 for `flow`.
 

@@ -346,7 +346,7 @@ Why a stop is final comes from ngspice's source: after a Newton failure the tran
 
 What the failed steps have in common is the late clock's rising edge. The failed step at 14.3144 ns starts with `sclk_l` at half the supply, and the trials above moved the stop to other late clock edges, 190 to 220 ps after a reference edge. From 20 to 80 % of the supply that edge takes 2.9 ps at ff, 3.8 ps at tt and 5.2 ps at ss (correction steps decks through `signoff sim`, the faulted one at ff and clean ones at tt and ss), so a 2 ps step crosses it in 1.5 steps at ff against 1.9 at tt.
 
-Fix: every deck whose reference fires the detector's clocks, the correction steps decks and the `loop` bench's step and resting decks, starts at 1.5 ps at ff (`detector_ladder`), which crosses that edge in as many steps as 2 ps does at tt. The reference's corners stay on the 2 ps grid, on which every retry at 1.5 ps had run, so the faulted deck at ff is the deck that ran as its second attempt before. Where the NaN iterate starts, in a device's evaluation or in the factorization, was not found.
+Fix: every deck whose reference fires the detector's clocks, the correction steps decks and the `loop` bench's step and resting decks, starts at 1.5 ps at ff (`detector_ladder`), which crosses that edge in as many steps as 2 ps does at tt. The reference's corners stay on the 2 ps grid, on which every retry at 1.5 ps had run, so the faulted deck at ff is the deck that ran as its second attempt before. In the whole sign-off run of commit `acde6f4` every deck, the planted faults' included, reached its end at its first attempt. Where the NaN iterate starts, in a device's evaluation or in the factorization, was not found. The smaller step also moved the loop's figures at ff, and the spur at every corner depends on the step (ring and loop bench notes, Figures against the time step).
 
 | run, at ff | result |
 |---|---|
@@ -399,4 +399,4 @@ The model bench read the same `rj_ps`, `bw_mhz` and `lock_us` as runs tt8 and ff
 
 On the cells as built the bench ran end to end at tt, ss and ff in the sign-off run, and through `signoff sim` at each corner with the correction curve beside the noise decks, with the same figures. With the quarter-size injector it ran end to end through `signoff sim` at tt and ff and printed 4.16 and 2.52 MHz. At ss that run stopped in the step response before the fix that takes the curve's slope, and the step response of its files with the fix gives 4.54 MHz. The bench has not run at the crossings or with doubled wire loads. The noise of the reference buffer, pulse generator and injector is not in the model. The noise fix is built (Bias noise and its fix, Built). On the last cells the bench ran end to end at tt and ff through `signoff sim`, and at every corner in the sign-off run.
 
-The shortened bench ran end to end through `signoff sim` at tt (tt5, tt6, tt7), ss (ss3) and ff (ff3). Only tt has a long run beside it. The shortened bench has not run in a whole sign-off run, with the quarter-size injector, at the crossings or with doubled wire loads.
+The shortened bench ran end to end through `signoff sim` at tt (tt5, tt6, tt7), ss (ss3) and ff (ff3), and in the whole sign-off run of commit `acde6f4` at every corner, clean and with the quarter-size injector, every deck at its first attempt. Only tt has a long run beside it. It has not run at the crossings or with doubled wire loads.

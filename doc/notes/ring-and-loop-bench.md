@@ -225,8 +225,8 @@ Once the faulted correction deck at ff moved to 1.5 ps steps (model notes, Decks
 | ff step run, spur of the periods before the steps | -43.00 dBc | -40.29 dBc | -38.04 dBc | -36.98 dBc |
 | ff step run, step bandwidth up, down | 20.53, 17.53 MHz | 20.91, 18.77 MHz | 21.04, 19.20 MHz | 21.22, 19.62 MHz |
 | tt resting run at code 30, worst phase's spur | -42.25 dBc | -39.84 dBc | -38.09 dBc | -37.09 dBc |
-| tt step run, spur of the periods before the steps | -46.07 dBc | | -38.72 dBc | |
-| tt step run, step bandwidth up, down | 18.01, 16.71 MHz | | 17.98, 17.24 MHz | |
+| tt step run, spur of the periods before the steps | -46.07 dBc | | -38.72 dBc | -37.58 dBc |
+| tt step run, step bandwidth up, down | 18.01, 16.71 MHz | | 17.98, 17.24 MHz | 18.01, 17.31 MHz |
 | tt correction steps deck, beta late and early | 0.345, 0.359 | 0.346, 0.359 | 0.340, 0.360 | |
 | tt correction curve, model's step bandwidth up, down | 17.60, 15.41 MHz | 17.16, 15.50 MHz | 17.57, 15.16 MHz | |
 
@@ -234,4 +234,4 @@ The spur converges from below. From 2 to 1 ps it rises by 4.2 and 4.3 dB on the 
 
 At ff the faster decks also split the model from the transistors. The model's down step, read on the curve's late side within 20 ps of zero, gives 15.1 to 15.9 MHz on the 1.5 and 1 ps curves against the transistors' 18.8 to 19.6 MHz, so the `model_agreement` row reads 23.2 % on 1.5 ps steps and 20.7 % on 1 ps, where it read 4.4 % on 2 ps.
 
-The hand runs at 0.5 ps cost 2.6 to 3.4 times the CPU of 2 ps (resting deck at ff 455 against 155 CPU-s, step deck 1146 against 396). On 1 ps steps at every corner the `loop` bench would cost about twice its present 48 CPU-minutes, and with the correction decks of the `model` bench and of the faulted copy the whole run would pass 200 CPU-minutes. The sign-off keeps 2 ps at tt and ss and 1.5 ps at ff (listed).
+The hand runs at 0.5 ps cost 2.6 to 3.4 times the CPU of 2 ps (resting deck at ff 455 against 155 CPU-s, step deck 1146 against 396, and at tt 402 against 122 and 1143 against 340). On 1 ps steps at every corner the `loop` bench would cost about twice its present 48 CPU-minutes, and with the correction decks of the `model` bench and of the faulted copy the whole run would pass 200 CPU-minutes. The sign-off keeps 2 ps at tt and ss and 1.5 ps at ff (listed).

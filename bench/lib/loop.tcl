@@ -55,7 +55,6 @@ proc loop_deck {settings name edges preset tracking} {
     set vdd [dict get $settings vdd]
     lassign $preset range band code
     set stop [expr {[lindex $edges end] + $::record_tail}]
-    set step [lindex [detector_ladder $settings $::loop_step_ladder] 0]
 
     set deck [deck_preamble $settings "closed loop $name at [dict get $settings corner]"]
     append deck ".include $root/cells/ilcm.sp\n"
@@ -100,7 +99,7 @@ Abridgeout \[dc5 dc4 dc3 dc2 dc1 dc0 dup ddown\] \[d5 d4 d3 d2 d1 d0 up down\] b
     append deck [bias_point $settings $code xilcm. $range]
     append deck ".options klu
 .options method=trap
-.tran $step [format %.6e $stop] 0 $step
+.tran 2p [format %.6e $stop] 0 2p
 .control
 run
 let t_end = time\[length(time) - 1\]

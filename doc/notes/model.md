@@ -352,7 +352,7 @@ Fix: every deck whose reference fires the detector's clocks, the correction step
 |---|---|
 | faulted `correction` bench, 1.5 ps steps, reference corners on a 1.5 ps grid (`/work/dbg13/runs/b`) | ran to its end at its first attempt, but the early side of the curve reached only -3.1 ps from zero, short of the 10 ps that the reader needs, so it gave no curve. With the corners on the 2 ps grid, the early side reached past -10 ps. The weak injector's curve at ff sits on that edge, which the finding on the weak-injector fault in the design review asks the model to read |
 | faulted `correction` bench as committed (`/work/dbg13/runs/c`) | ran to its end at its first attempt at 1.5 ps, in 496.6 CPU-s, and printed the curve of the second attempt before to every digit (`beta_late` 0.086599, `beta_early` 0.14847, `hold_late_pct` 0.1088, `peak_early_offset_ps` -14.649). The same deck made from the sources before the fix (`/work/dbg13/runs/a`) stopped at 14.3144 ns after 75.7 CPU-s and ran at 1.5 ps in 467.9 |
-| clean `loop` bench as committed (`/work/dbg13f/runs/ff`) | LOOP_RESULT |
+| clean `loop` bench as committed (`/work/dbg13f/runs/ff`) | every deck reached its end at its first attempt, the correction steps, step and resting decks at 1.5 ps, in 21.7 CPU-minutes for the bench. The spur read -40.10 dBc and the model agreement 23.2 %, where 2 ps steps had read -42.5 dBc and 4.4 % (ring and loop bench notes, Figures against the time step) |
 
 Not taken:
 

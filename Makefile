@@ -81,14 +81,21 @@ clean:
 hold:
 	tclsh bench/inject_check.tcl $(CORNER) hold
 
+# the ring's range rows with the passives at either end of their spread at every process
+# corner, over the whole supply and temperature range, outside CI
+CROSSING_CORES ?= 8
+.PHONY: range-crossings
+range-crossings:
+	signoff run bench/crossings.toml -j $$(( $(CROSSING_CORES) / 2 ))
+
 # ring bench and every block's shortest bench at the crossings of the corners (the
 # injector's in curve mode), and the ring at the temperature ends of each process
 # corner, outside CI
 RING_CROSSINGS := ss,temp=-40 ff,temp=125,vdd=0.665 tt,rscale=0.9,cscale=1.1 tt,rscale=1.1,cscale=0.9 tt,temp=-40 tt,temp=125
-BLOCK_CROSSINGS := ss,-temp,-40 ff,-temp,125,-vdd,0.665 tt,-rscale,0.9,-cscale,1.1 tt,-rscale,1.1,-cscale,0.9
+BLOCK_CROSSINGS := ss,-temp,-40 ff,-temp,125,-vdd,0.665 ff,-rscale,1.1,-cscale,1.1 ss,-rscale,0.9,-cscale,0.9 tt,-rscale,0.9,-cscale,1.1 tt,-rscale,1.1,-cscale,0.9
 CROSSING_RESULTS := ring bias divider spd inject
 .PHONY: crossings
-crossings:
+crossings: range-crossings
 	mkdir -p build/crossings
 	rm -f $(CROSSING_RESULTS:%=build/crossings/%.txt)
 	for run in $(RING_CROSSINGS); do \

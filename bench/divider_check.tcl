@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib check.tcl]
 set usage "usage: tclsh bench/divider_check.tcl tt|ss|ff|sscold|ffhot ?-temp C? ?-vdd V? ?-rscale R? ?-cscale C? ?wire=N?"
 
 # required clock in GHz at each process corner
-set required_ghz {tt 6.6 ss 5.5 ff 7.6}
+set required_ghz {tt 7.6 ss 6.6 ff 7.6}
 set frequencies {3.0 4.0 5.5 6.6 7.6 11.0 15.0}
 # ratio and its code r1 r0
 set ratios {14 {0 0} 16 {0 1} 18 {1 0}}

@@ -5,21 +5,22 @@
 * Base, sum and units run at twelve times the first cut's current, and the copies and
 * ring diodes at six times, for noise. The ratios, and with them the lsb, are unchanged
 Nbase sum vbn vss vss nmos_lvt l=336n nfin=300 $ 300/512 of the vbn diode, base plus all 63 lsb
-Nsum sum sum vdd vdd pmos_lvt l=84n nfin=132 $ copied into the ring diodes at 1.8 to 3 times
+Nsum sum sum vdd vdd pmos_lvt l=84n nfin=132 $ copied into the ring diodes at 1.8 to 4.1 times
 
 * dac reference
 * Take the unit current from a degenerated copy of vbn, whose current goes as the thermal
 * voltage over the resistor. The lsb then rises by 15 to 20 % from -40 to 125 C against
 * the sum, which makes up for the ring following its current less closely when hot.
-* The unit diode loses three and six units with the range bits, so the lsb also rises by
-* about 6 % a range step, as the ring follows its current less closely at high current
+* The unit diode loses three units with range0 and eight with range1, so the lsb also rises
+* from setting to setting (53, 50, 45 and 42 units), as the ring follows its current less
+* closely at high current
 Nunitbias unit vbn unitsource vss nmos_lvt l=336n nfin=96 $ weak inversion, 12 uA at tt
 Runit unitsource vss {4k*rscale} $ 48 kohm over twelve
-Nunitdiode unit unit vdd vdd pmos_lvt l=672n nfin=540 $ 45 to 54 units of 12 fins, so the lsb is about 0.2 % of the sum
+Nunitdiode unit unit vdd vdd pmos_lvt l=672n nfin=504 $ 42 to 53 units of 12 fins, so the lsb is about 0.2 % of the sum
 Nunitpart0 unitpart0 unit vdd vdd pmos_lvt l=672n nfin=36 $ in while range0 is low
-Nunitpart1 unitpart1 unit vdd vdd pmos_lvt l=672n nfin=72 $ in while range1 is low
+Nunitpart1 unitpart1 unit vdd vdd pmos_lvt l=672n nfin=96 $ in while range1 is low
 Nunitswitch0 unit range0 unitpart0 vdd pmos_lvt l=21n nfin=12 $ carries 0.7 uA
-Nunitswitch1 unit range1 unitpart1 vdd pmos_lvt l=21n nfin=12 $ carries 1.4 uA
+Nunitswitch1 unit range1 unitpart1 vdd pmos_lvt l=21n nfin=12 $ carries 1.9 uA
 
 * binary dac, subtracting
 * a bit steers its units into sum while its input is low and dumps them into a diode
@@ -52,19 +53,32 @@ Ndumpfeed dump sum vdd vdd pmos_lvt l=84n nfin=12 $ keeps the diode on at code 0
 Ndumpdiode dump dump vss vss nmos_lvt l=84n nfin=20 $ 30 to 70 mV under sum at codes 31 and 32. Fewer fins stop some operating points
 
 * range trim
-* each copy of the sum has a fixed part and two switched segments of 8/40 and 18/40, so the
-* four settings are 1, 1.2, 1.45 and 1.65 times the fixed part, about 1.15 apart in frequency
-Ninvert0p range0b range0 vdd vdd pmos_lvt l=21n nfin=1 $ static input
-Ninvert0n range0b range0 vss vss nmos_lvt l=21n nfin=1 $ static input
+* Each copy of the sum has a fixed part and three segments that the decoded range adds in
+* turn, so the four settings are 1, 1.28, 1.65 and 2.23 times the fixed part. Setting 2
+* holds 4.0 GHz in band 4 or 5 at tt, ss and ff. Beta rises in the lower bands (band 3 at
+* ff put the bandwidth at 25.5 MHz), so the logic keeps 4.0 GHz in setting 2. Setting 3
+* reaches 4.5 GHz at ff with the resistors 10 % high, and a larger one lost the band
+* overlap at ss with them 10 % low, where the feeds run out of headroom. Setting 0 stays
+* under 3.5 GHz at ss with the resistors 10 % low
+Nlowestup0 loweststack range0 vdd vdd pmos_lvt l=21n nfin=1 $ static input, nor
+Nlowestup1 lowest range1 loweststack vdd pmos_lvt l=21n nfin=1 $ static input, nor
+Nlowestdown0 lowest range0 vss vss nmos_lvt l=21n nfin=1 $ static input, nor
+Nlowestdown1 lowest range1 vss vss nmos_lvt l=21n nfin=1 $ static input, nor
 Ninvert1p range1b range1 vdd vdd pmos_lvt l=21n nfin=1 $ static input
 Ninvert1n range1b range1 vss vss nmos_lvt l=21n nfin=1 $ static input
+Nhighestup0 highestb range0 vdd vdd pmos_lvt l=21n nfin=1 $ static input, nand
+Nhighestup1 highestb range1 vdd vdd pmos_lvt l=21n nfin=1 $ static input, nand
+Nhighestdown0 highestb range0 higheststack vss nmos_lvt l=21n nfin=1 $ static input, nand
+Nhighestdown1 higheststack range1 vss vss nmos_lvt l=21n nfin=1 $ static input, nand
 
 * nmos ring diode
-Nvsnfeed vsn sum vdd vdd pmos_lvt l=84n nfin=240 $ 240/132 of the summing diode, twice the current for noise
-Nvsnfeed0 vsnpart0 sum vdd vdd pmos_lvt l=84n nfin=48 $ range0 segment
-Nvsnfeed1 vsnpart1 sum vdd vdd pmos_lvt l=84n nfin=108 $ range1 segment
-Nvsnswitch0 vsn range0b vsnpart0 vdd pmos_lvt l=21n nfin=48 $ about 10 mV across it, fins follow the segment
-Nvsnswitch1 vsn range1b vsnpart1 vdd pmos_lvt l=21n nfin=96 $ as switch 0
+Nvsnfeed vsn sum vdd vdd pmos_lvt l=84n nfin=240 $ fixed part, 240/132 of the summing diode
+Nvsnfeed1 vsnpart1 sum vdd vdd pmos_lvt l=84n nfin=68 $ in from setting 1
+Nvsnfeed2 vsnpart2 sum vdd vdd pmos_lvt l=84n nfin=88 $ in from setting 2
+Nvsnfeed3 vsnpart3 sum vdd vdd pmos_lvt l=84n nfin=140 $ in at setting 3
+Nvsnswitch1 vsn lowest vsnpart1 vdd pmos_lvt l=21n nfin=68 $ about 10 mV across it, fins follow the segment
+Nvsnswitch2 vsn range1b vsnpart2 vdd pmos_lvt l=21n nfin=88 $ as switch 1
+Nvsnswitch3 vsn highestb vsnpart3 vdd pmos_lvt l=21n nfin=140 $ as switch 1
 Nvsndiode vsn vsn vss vss nmos_lvt l=84n nfin=120 $ half the ring's starving device
 * Filter every source of the chain, but keep the time constant short: the filter holds
 * the charge that a code step injects into sum, and 15 pF on the diode of 60 fins left
@@ -75,10 +89,12 @@ Cvsn vsn vss {10p*cscale} $ filter, returned to vss as the diode is. Twice the c
 * The middle diode's copy into the vsp diode is 44/28, so the ring's pmos starving current
 * is 0.78 of the nmos one, the flicker-optimal ratio of the two peak currents
 Nmidfeed mid sum vdd vdd pmos_lvt l=84n nfin=120 $ half the vsn feed
-Nmidfeed0 midpart0 sum vdd vdd pmos_lvt l=84n nfin=24 $ range0 segment
-Nmidfeed1 midpart1 sum vdd vdd pmos_lvt l=84n nfin=54 $ range1 segment
-Nmidswitch0 mid range0b midpart0 vdd pmos_lvt l=21n nfin=48 $ as the vsn switches
-Nmidswitch1 mid range1b midpart1 vdd pmos_lvt l=21n nfin=96 $ as the vsn switches
+Nmidfeed1 midpart1 sum vdd vdd pmos_lvt l=84n nfin=34 $ in from setting 1
+Nmidfeed2 midpart2 sum vdd vdd pmos_lvt l=84n nfin=44 $ in from setting 2
+Nmidfeed3 midpart3 sum vdd vdd pmos_lvt l=84n nfin=70 $ in at setting 3
+Nmidswitch1 mid lowest midpart1 vdd pmos_lvt l=21n nfin=68 $ as the vsn switches
+Nmidswitch2 mid range1b midpart2 vdd pmos_lvt l=21n nfin=88 $ as the vsn switches
+Nmidswitch3 mid highestb midpart3 vdd pmos_lvt l=21n nfin=140 $ as the vsn switches
 Nmiddiode mid mid vss vss nmos_lvt l=168n nfin=168 $ weak inversion, so its copy stays out of triode
 Nvspfeed vsp mid vss vss nmos_lvt l=168n nfin=264 $ 1.57 times the middle diode
 Nvspdiode vsp vsp vdd vdd pmos_lvt l=84n nfin=120 $ half the ring's starving device
@@ -92,12 +108,17 @@ Cwunitsource unitsource vss {0.15f*wire}
 Cwunitpart0 unitpart0 vss {0.15f*wire}
 Cwunitpart1 unitpart1 vss {0.15f*wire}
 Cwmid mid vss {0.15f*wire}
-Cwrange0b range0b vss {0.15f*wire}
+Cwlowest lowest vss {0.15f*wire}
+Cwloweststack loweststack vss {0.15f*wire}
 Cwrange1b range1b vss {0.15f*wire}
-Cwvsnpart0 vsnpart0 vss {0.15f*wire}
+Cwhighestb highestb vss {0.15f*wire}
+Cwhigheststack higheststack vss {0.15f*wire}
 Cwvsnpart1 vsnpart1 vss {0.15f*wire}
-Cwmidpart0 midpart0 vss {0.15f*wire}
+Cwvsnpart2 vsnpart2 vss {0.15f*wire}
+Cwvsnpart3 vsnpart3 vss {0.15f*wire}
 Cwmidpart1 midpart1 vss {0.15f*wire}
+Cwmidpart2 midpart2 vss {0.15f*wire}
+Cwmidpart3 midpart3 vss {0.15f*wire}
 Cwtail0 tail0 vss {0.15f*wire}
 Cwtail1 tail1 vss {0.15f*wire}
 Cwtail2 tail2 vss {0.15f*wire}

@@ -163,8 +163,8 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
    * - V2
      - 1/(R C) alone spans 1.49:1 between the ss and ff passives, and at the crossings the spread reaches about 1.75:1 against 2.03:1 of coverage.
      - blocks range rows at a crossing
-     - A range trim of the starving current in the DAC, four settings 1.07 to 1.17 times apart, chosen once at start-up by one count.
-     - ``ring`` bench: one range setting covers 1.58, 1.50 and 1.65:1 at tt, ss and ff (sign-off run with the 32-fin phase buffers). ``make crossings``: coverage 1.54 to 1.70 and two settings at every crossing (ring notes).
+     - A range trim of the starving current in the DAC, chosen once at start-up by one count. Its decoded settings, 1, 1.28, 1.65 and 2.23 times its fixed part, reach ff with the passives 10 % high, which the first trim missed at 3.86 GHz.
+     - ``make range-crossings``: the range rows hold at tt, ss and ff with the passives 10 % low and high, at -40 and 125 C and 0.665 and 0.735 V, fmax at least 4.92 GHz, fmin at most 2.74 GHz (ring notes).
    * - V3
      - Starving devices of 80 and 120 fins at 42 nm give threshold offsets of 2.4 and 1.9 mV, so a fully starved stage puts 0.66 to 0.82 ps of sigma on each 72 degree interval.
      - blocks spacing
@@ -277,9 +277,9 @@ Changes to the plan
    * - The band bank is made of PMOS gate capacitors, whose channel is driven to vdd or vss by the band line, in place of ideal capacitors switched by PMOS devices.
      - Ideal capacitors scale with cscale while the ring's own device capacitance moves the other way over the corners, so at ss the band steps outgrew the DAC span (overlap 1.9 LSB). Gate capacitors follow the devices.
      - ``ring`` bench: band steps 5.2 to 7.2 % over the corners, least overlap 66 MHz (15.6 LSB) at ff.
-   * - The range trim steps are 1.07 to 1.17 apart rather than about 1.15, and the ring follows its starving current by 0.50 to 0.90 rather than 0.8 or more.
-     - Each stage waits for its input to turn the inverter device on, a delay that does not scale with the starving current (ring notes, three attempts). The DAC's unit current rises with temperature and with the range, which holds the LSB in frequency inside 0.10 to 0.18 % instead.
-     - ``ring`` bench and ``make crossings``: LSB 0.105 to 0.177 % at every corner and crossing.
+   * - The range trim's settings are 1.14 to 1.26 apart in frequency rather than about 1.15, and the ring follows its starving current by 0.41 to 0.90 rather than 0.8 or more.
+     - The top setting carries the passives' spread at ff, and 4.0 GHz stays in setting 2, in band 4 or 5, where beta holds the bandwidth row (ring notes, Failures met). Each stage waits for its input to turn the inverter device on, a delay that does not scale with the starving current (ring notes, three attempts). The DAC's unit current rises with temperature and with the range, which holds the LSB in frequency near 0.10 to 0.18 %.
+     - ``ring`` bench: LSB 0.125 to 0.166 % at tt, 0.086 to 0.152 % at ss (under 0.10 % in range 3 alone, listed) and 0.140 to 0.174 % at ff.
    * - The detector's clocks pass through two copies of the tap buffer.
      - The detector sees n4 behind its tap buffer, 17 ps after the ring node at tt, which put the window off centre.
      - ``inject_check`` window offset.

@@ -1,8 +1,10 @@
 module ilcm_seq #(
-  // counts of a 256-cycle window at range 1, band 3, code 32 that divide the range settings
+  // counts of a 256-cycle window at range 1, band 3, code 32 that divide the range settings.
+  // RANGE_SLOW lies under the nearest-middle counts of 181 to 206, so that 4.0 GHz stays in
+  // setting 2, whose bands 4 and 5 hold the bandwidth row at ff, rather than setting 3's low bands
   parameter int RANGE_FAST = 265,
   parameter int RANGE_MIDDLE = 230,
-  parameter int RANGE_SLOW = 200,
+  parameter int RANGE_SLOW = 170,
   // 1,024-cycle counts per LSB before one is measured, 23 / 16 for 0.14 %
   parameter int SLOPE_COUNT = 23,
   parameter int SLOPE_CODE = 16,

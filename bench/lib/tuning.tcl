@@ -30,17 +30,61 @@ proc tune_ring {settings name runs {periods ""}} {
         write_text [file join $dir ${name}_$part.sp] [tune_deck $settings $chunk $periods]
         lappend decks ${name}_$part.sp
     }
-    set logs [run_parallel $dir $decks 0]
-    set text "tune_corner [dict get $settings corner]\n"
-    set count 0
+    # ngspice exits non-zero when a deck's last transient failed, which that group's -1
+    # lines show, so the decks are held to their end marker alone
+    set specs [lmap deck $decks { dict create name [file rootname $deck] dir $dir checks marker }]
+    set logs [deck_logs [run_deck_list $specs 2]]
+
+    # A group whose operating point failed with every option runs again alone, in a fresh
+    # process with the sparse solver. At -40 C groups stopped at the bias core's first time
+    # point where the same group solved alone, or alone with the sparse solver
+    set failed {}
     foreach log $logs {
         foreach line [split [read_text $log] \n] {
             if {[regexp {^retry with (\S+)} $line -> option]} {
                 puts "[file tail [file rootname $log]]: operating point retried with $option"
             }
-            if {[regexp {^(tune|starve|power|supply) } $line]} { append text $line\n }
-            if {[regexp {^(tune|supply) } $line]} { incr count }
+            if {[regexp {^tune (\S+) \S+ (\S+) -1$} $line -> range code]} {
+                dict set failed [list $range $code 1] 1
+            } elseif {[regexp {^supply (\S+) \S+ (\S+) (\S+) -1$} $line -> range code supply]} {
+                dict set failed [list $range $code $supply] 1
+            }
         }
+    }
+    set alone {}
+    foreach key [dict keys $failed] {
+        set deck ${name}_alone_[llength $alone].sp
+        write_text [file join $dir $deck] [tune_deck $settings [dict get $groups $key] $periods ""]
+        lappend alone $deck
+        puts "$name: range [lindex $key 0], code [lindex $key 1], supply [lindex $key 2] run again alone with the sparse solver"
+    }
+    set kept {}
+    foreach log $logs {
+        foreach line [split [read_text $log] \n] {
+            if {[regexp {^(?:tune|starve|power) (\S+) \S+ (\S+) } $line -> range code]} {
+                if {[dict exists $failed [list $range $code 1]]} { continue }
+            } elseif {[regexp {^supply (\S+) \S+ (\S+) (\S+) } $line -> range code supply]} {
+                if {[dict exists $failed [list $range $code $supply]]} { continue }
+            }
+            lappend kept $line
+        }
+    }
+    if {[llength $alone]} {
+        foreach log [run_parallel $dir $alone 0] {
+            foreach line [split [read_text $log] \n] {
+                if {[regexp {^retry with (\S+)} $line -> option]} {
+                    puts "[file tail [file rootname $log]]: operating point retried with $option"
+                }
+                lappend kept $line
+            }
+        }
+    }
+
+    set text "tune_corner [dict get $settings corner]\n"
+    set count 0
+    foreach line $kept {
+        if {[regexp {^(tune|starve|power|supply) } $line]} { append text $line\n }
+        if {[regexp {^(tune|supply) } $line]} { incr count }
     }
     if {$count != [llength $runs]} {
         puts stderr "$name: $count frequencies for [llength $runs] runs"
@@ -176,8 +220,8 @@ end
 # whose band lines step from run to run, and the options that each group retries. With
 # the buffers and stacks guessed no group needed a retry at tt, ss or ff (Ring, Failures
 # met), and each retry is printed. A group that fails all three leaves a frequency of -1,
-# which the tuning log's reader rejects
-proc tune_deck {settings runs {periods ""}} {
+# and runs again alone (tune_ring)
+proc tune_deck {settings runs {periods ""} {solver klu}} {
     global first_periods
     if {$periods eq ""} { set periods $first_periods }
     set vdd [dict get $settings vdd]
@@ -228,9 +272,8 @@ Cwn4 n4 0 {1f*wire}
 .nodeset v(xring.xstage0.bottom)=0 v(xring.xstage1.bottom)=0 v(xring.xstage2.bottom)=0
 .nodeset v(xring.xstage3.bottom)=0 v(xring.xstage4.bottom)=0
 .save v(ph0) @n.xidac.nvsndiode[ids] i(vring)
-.options method=trap klu
-.control
 }
+    append deck ".options method=trap $solver\n.control\n"
     # groups in the order of their first run
     set groups {}
     foreach run $runs {

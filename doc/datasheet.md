@@ -153,14 +153,14 @@ The analog blocks are not drawn on this kit. `make area` (`python3 -m nukilcm.ar
 |---|---|---|---|---|
 | refbuf | 1 | 0.1 | 0.00 | 0 |
 | bias | 1 | 182.7 | 80.00 | 8000 |
-| idac | 1 | 79.4 | 16.60 | 1660 |
+| idac | 1 | 81.2 | 16.60 | 1660 |
 | ring | 1 | 30.7 | 0.00 | 0 |
 | pulsegen | 1 | 43.1 | 0.02 | 2 |
 | injector | 1 | 1.0 | 0.00 | 0 |
-| phasebuf | 5 | 1.0 | 0.00 | 0 |
+| phasebuf | 5 | 1.6 | 0.00 | 0 |
 | outbuf | 2 | 0.3 | 0.00 | 0 |
 | divider | 1 | 0.2 | 0.00 | 0 |
 | spd | 1 | 0.2 | 0.00 | 0 |
-| total | | 338.7 | 96.62 | 9662 |
+| total | | 341.0 | 96.62 | 9662 |
 
 The routed logic's area is in the flow bench's own reports and is not summed here.

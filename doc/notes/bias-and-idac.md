@@ -7,9 +7,9 @@
 | cell | ports | devices | function |
 |---|---|---|---|
 | `bias` | vdd vss vbn | 14 | weak-inversion beta multiplier with a three-device start-up, a loop that holds a gate-source voltage across a second resistor, and an output diode that sums a third of the multiplier's current with the loop's current |
-| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 46 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, a diode for the dumped units, two range inverters, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
+| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 56 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, a diode for the dumped units, a static decode of the range bits, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
 
-The code inputs see gates only: bit k loads its line with 12 × 2^k PMOS fins and as many NMOS fins, all 42 nm long. Each range bit drives one inverter and one unit-diode switch.
+The code inputs see gates only: bit k loads its line with 12 × 2^k PMOS fins and as many NMOS fins, all 42 nm long. Each range bit drives the decode's gates (one fin each) and one unit-diode switch.
 
 ### bias
 
@@ -21,11 +21,11 @@ The start-up is unchanged but for a 16-fin kick device, in step with the core. T
 
 ### idac
 
-The DAC units run from their own diode, a 672 nm PMOS of 45 to 54 units of 12 fins, so the LSB is set by fin ratios. The unit current comes from a 96-fin copy of vbn with 4 kohm in its source. That current goes as the thermal voltage over the resistor, so the LSB rises by 15 to 20 % against the sum from -40 to 125 C. The ring follows its current less closely when hot (0.64 to 0.79 at ss and -40 C against 0.50 to 0.72 at ss and 125 C), and the larger LSB keeps the LSB in frequency inside the plan's window. The range bits also switch three and six units out of the unit diode, so the LSB rises by about 6 % for each range step, as the ring follows its current less closely at higher currents (0.83 at range 0 against 0.68 at range 3, ff at 125 C and 0.665 V).
+The DAC units run from their own diode, a 672 nm PMOS of 42 to 53 units of 12 fins, so the LSB is set by fin ratios. The unit current comes from a 96-fin copy of vbn with 4 kohm in its source. That current goes as the thermal voltage over the resistor, so the LSB rises by 15 to 20 % against the sum from -40 to 125 C. The ring follows its current less closely when hot (0.64 to 0.79 at ss and -40 C against 0.50 to 0.72 at ss and 125 C), and the larger LSB keeps the LSB in frequency inside the plan's window. The range bits also switch three (range0) and eight (range1) units out of the unit diode, so the four settings have 53, 50, 45 and 42 units and the LSB rises with the setting, as the ring follows its current less closely at higher currents (0.83 at range 0 against 0.68 at range 3, ff at 125 C and 0.665 V, on the earlier trim).
 
 The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them through a 42 nm NMOS of 12 × 2^k fins, as many as its steering device, into the dump diode while dk is high. The dump diode (20 fins, 84 nm) holds the dumped tails at 0.31 V at codes 31 and 32, 30 to 70 mV under the steered ones, and a 12-fin copy of the sum keeps it on at code 0, when nothing is dumped. A tail dumped to vss would fall by 0.3 V and, when its bit is steered back, recharge from its own current for several nanoseconds before its current reaches sum (Failures met). The summing diode (132 fins, 84 nm) gets the base (300/512 of the vbn diode's current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped. The base, the summing diode and the units run at twelve times the current of the first cut, and a unit is twelve fins, so every ratio, and the LSB as a share of the sum, is unchanged.
 
-The sum is copied into the vsn diode by a 240-fin PMOS with segments of 48 and 108 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 24 and 54 fins, each segment switched by a PMOS driven from an inverted range bit, whose fins follow its segment. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. The four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.2, 1.45 and 1.65 times the fixed part. The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
+The sum is copied into the vsn diode by a 240-fin PMOS with segments of 68, 88 and 140 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 34, 44 and 70 fins. A NOR, an inverter and a NAND of the range bits switch the segments in turn, each through a PMOS whose fins follow the vsn segment, so the four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.28, 1.65 and 2.23 times the fixed part. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. Setting 2 holds 4.0 GHz in band 4 or 5 at tt, ss and ff, and setting 3 carries the passives' spread (ring notes, Failures met). The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
 
 The feed devices are 84 nm long, against 168 nm in the first landing. Their drain voltage rises with vring one for one, and their output conductance makes the starving current rise with the supply, which offsets part of the ring's own fall of frequency with a rising supply (see the ring notes).
 

@@ -83,7 +83,7 @@ The `late` sampler switches 0.6 to 1.05 ps after the `early` one at every corner
 
 ## Crossings
 
-`tclsh bench/spd_check.tcl CORNER` takes the options `-temp`, `-vdd`, `-rscale` and `-cscale`, which override the corner's values and add their settings to the build folder's name (`build/spd_check/ss_temp-40/`), and `-jobs`, the number of ngspice processes at a time (2 by default). The bench prints the settings it ran at ahead of its figures. `make crossings` runs it at the four crossings of the corners. Each column below is one such run, `tclsh bench/spd_check.tcl` with the arguments in the first row and `-jobs 1`, made one at a time outside the make target. The cells are as built, with the four-fin input stage of `outbuf`, so the tt column of the results, measured with two fins, is not a baseline for these figures.
+`tclsh bench/spd_check.tcl CORNER` takes the options `-temp`, `-vdd`, `-rscale` and `-cscale`, which override the corner's values and add their settings to the build folder's name (`build/spd_check/ss_temp-40/`), and `-jobs`, the number of ngspice processes at a time (2 by default). The bench prints the settings it ran at ahead of its figures. `make crossings` runs it at the crossings of the corners. Each column below is one such run, `tclsh bench/spd_check.tcl` with the arguments in the first row and `-jobs 1`, made one at a time outside the make target. The cells are as built, with the four-fin input stage of `outbuf`, so the tt column of the results, measured with two fins, is not a baseline for these figures.
 
 | figure | unit | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 |
 |---|---|---|---|---|---|
@@ -103,6 +103,8 @@ The `late` sampler switches 0.6 to 1.05 ps after the `early` one at every corner
 | `outbuf` edges under 25 ps, `ref` edges under 20 ps | | met | met | met | met |
 
 A clean run has every measure present, a sweep that reaches both sides of each switch point and outputs that keep their values over the 4 ns hold runs. The edge limits are those of the architecture (Blocks). Neither buffer nor the SPD has a resistor or capacitor of its own, and the bench's 1 kohm and 100 ohm sources do not follow `rscale`, so both passive crossings give the tt figures. Each run took 84 to 95 CPU-seconds.
+
+`make crossings` also runs the bench at ff with the passives 10 % high and at ss with them 10 % low (`ff -rscale 1.1 -cscale 1.1` and `ss -rscale 0.9 -cscale 0.9`, 2.6 and 2.4 CPU-minutes with two processes). Both ran clean and met the edge limits: `outbuf` rise and fall 9.0 and 9.8 ps at ff and 18.5 ps at ss, `ref` edges 7.7 to 8.1 ps and 14.8 to 15.0 ps, and a dead zone of 25.3 ps at both. The reference receiver's edges equal the ff and ss columns of the results, for the same reason.
 
 ## Failures met
 

@@ -46,7 +46,7 @@ Each count is a 256 or 1,024-cycle enable window, read 4 cycles after the enable
 
 The first TRACK window is judged at cycle 4,308, so `lock` rises 17.23 us after reset at ratio 16 and 17.24 us at 14 and 18, whose register write adds its restart.
 
-RANGE compares its count with 265, 230 and 200. These are the counts at range 1, band 3, code 32 that put the target midway between the coverage middles of adjacent settings, taking settings 1.15 apart, a coverage middle half a band step above band 3 code 32, and a faster ring at a higher setting. BAND tests band 4, then 2 or 6, then the odd band between, and band 0 in the fourth slot only when bands 4, 2 and 1 are all fast. The two bands either side of the target are then both measured, and the one whose count is nearer the target is kept. The difference of their counts is kept as the band step for hops.
+RANGE compares its count with 265, 230 and 170. The first two are the counts at range 1, band 3, code 32 that put the target midway between the coverage middles of adjacent settings, taking settings 1.15 apart, a coverage middle half a band step above band 3 code 32, and a faster ring at a higher setting. The third lies under the 181 to 206 that the same rule gives between settings 2 and 3 on the measured tuning tables of tt, ss and ff, so that 4.0 GHz stays in setting 2 at every corner, in band 4 or 5, where the injection keeps the bandwidth row (ring notes, Failures met). BAND tests band 4, then 2 or 6, then the odd band between, and band 0 in the fourth slot only when bands 4, 2 and 1 are all fast. The two bands either side of the target are then both measured, and the one whose count is nearer the target is kept. The difference of their counts is kept as the band step for hops.
 
 Each code step is the count error over the slope found so far, rounded. The slope is a pair of a count change and a code change, so the step is a multiply and a 7-bit restoring divide that takes 9 cycles and saturates at 127 codes. It starts at 23 counts per 16 codes of a 1,024-cycle window (0.14 % an LSB) and takes the last two counts whenever the code moved 4 or more and the count moved the same way. An end stop is a last step whose unclamped code falls outside 0 to 63. CODE then runs once more in the other bracketing band, and a second end stop, or a first one with no other band, raises `cal_fail` and holds.
 
@@ -117,23 +117,23 @@ With `tests/faults/ftl_direction.patch` applied to a copy, the bench reports 21 
 
 ### Measured tables and curves
 
-`tests/cases/` holds the tuning tables that `make logic-tables` wrote from the `ring` bench at tt, ss and ff, and the correction curves that the `model` bench wrote at each corner (its `correction/correction.json`), all on the cells as built. `tclsh bench/logic.tcl` on them gave failures 0, two listed misses and 0 unknown outputs, in 13 s on 2 cores. Every case of the table above passed with these figures changed.
+`tests/cases/` holds the tuning tables that `make logic-tables` wrote from the `ring` bench at tt, ss and ff, and the correction curves that the `model` bench wrote at each corner (its `correction/correction.json`), all on the cells as built. `signoff sim signoff/ilcm.toml logic` on them gave failures 0, one listed miss and 0 unknown outputs. Every case of the table above passed with these figures changed.
 
 | case | figures on the measured tables |
 |---|---|
-| target across a band step, each ratio and corner (60, 53 and 67 targets) | worst code 1 LSB from the nearest, lock 17.23 to 17.24 us |
+| target across a band step, each ratio and corner (54, 50 and 60 targets) | worst code 1 LSB from the nearest, lock 17.23 to 17.24 us |
 | 1 % step in 100 ns during TRACK | `lol` after 227 cycles going fast and 491 going slow, relock 18.15 and 19.20 us |
-| 2 % drift over 100 us, each ratio, both signs | all pass, calibration leaves codes 34, 32 and 14 |
+| 2 % drift over 100 us, each ratio, both signs | all pass, calibration leaves codes 24, 30 and 40 |
 | drift of 8 % over 300 us through a band edge, each ratio | one hop, locked at the end, no restart |
+| CODE at an end stop, other band reachable, and in both bands | locked in band 5 at 26.70 us, and `cal_fail` at cycle 6,173 |
 
-On these tables calibration leaves codes at least 14 LSB from an end stop, so the 2 % drift no longer reaches one. The hazard stays, and two cases keep the tt table and curve of the cells before the bias and DAC filters (`tuning_tt_earlier_cells.json`, `correction_tt_earlier_cells.json`), on which they failed and still fail. They are listed misses.
+On these tables calibration leaves codes at least 23 LSB from an end stop, so the 2 % drift no longer reaches one. The hazard stays. Two cases keep the tt table and curve of the cells before the bias and DAC filters (`tuning_tt_earlier_cells.json`, `correction_tt_earlier_cells.json`), on which both failed. The 2 % drift at ratio 18 going slow now passes there, since RANGE_SLOW at 170 puts ratio 18 in range 2 of that table, where calibration leaves code 31, so it no longer shows the hazard. The other still fails and is a listed miss.
 
 | listed miss | figures |
 |---|---|
-| 2 % drift at ratio 18 going slow, earlier cells | code 51 reaches its end stop, the hop clears lock as its rule requires |
 | 8 % drift through a band edge at ratio 16, earlier cells | the hop from band 4 to 3 finds no clean TRACK window within 512 cycles, and the sequencer restarts at BIAS and relocks |
 
-The second miss also failed with the synthetic curve on that table, so its cause lies in the table's band 3 around the landing code, and it is not yet found. On the present tt table scaled by 1.005 to 1.015 the same drift hops from band 4 to 3 and passes.
+The miss also failed with the synthetic curve on that table, so its cause lies in the table's band 3 around the landing code, and it is not yet found. On the tt table that the bench used before the present one, scaled by 1.005 to 1.015, the same drift hops from band 4 to 3 and passes.
 
 With `tests/faults/ftl_direction.patch` applied to a copy, the bench on the measured tables reports 29 failures.
 

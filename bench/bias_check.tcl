@@ -153,7 +153,7 @@ set deck [header "code sweep with the ring's starving gates on vsn and vsp" {bia
 append deck "vdd vdd 0 {vdd}\n[bias_circuit][code_sources 0 vd][ring_load]\n"
 append deck "\n* reltol at 1e-5, as the default 1e-3 leaves steps 0.1 lsb off. Tighter current\n"
 append deck "* and voltage tolerances make some operating points fail at ff\n"
-append deck ".options reltol=1e-5\n[range_decode_guess $range $vdd]\n"
+append deck ".options reltol=1e-5\n\n"
 append deck ".control\nlet code = 0\nwhile code < 64\n  let rest = code\n  let bit = 0\n  while bit < 6\n"
 append deck "    let high = rest - 2 * floor(rest / 2)\n    let rest = floor(rest / 2)\n    let level = high * $vdd\n"
 append deck "    alter vd\$&bit dc = level\n    let bit = bit + 1\n  end\n  op\n"

@@ -53,32 +53,31 @@ Ndumpfeed dump sum vdd vdd pmos_lvt l=84n nfin=12 $ keeps the diode on at code 0
 Ndumpdiode dump dump vss vss nmos_lvt l=84n nfin=20 $ 30 to 70 mV under sum at codes 31 and 32. Fewer fins stop some operating points
 
 * range trim
-* Each copy of the sum has a fixed part and three segments that the decoded range adds in
-* turn, so the four settings are 1, 1.28, 1.65 and 2.23 times the fixed part. Setting 2
-* holds 4.0 GHz in band 4 or 5 at tt, ss and ff. Beta rises in the lower bands (band 3 at
-* ff put the bandwidth at 25.5 MHz), so the logic keeps 4.0 GHz in setting 2. Setting 3
-* reaches 4.5 GHz at ff with the resistors 10 % high, and a larger one lost the band
-* overlap at ss with them 10 % low, where the feeds run out of headroom. Setting 0 stays
-* under 3.5 GHz at ss with the resistors 10 % low
-Nlowestup0 loweststack range0 vdd vdd pmos_lvt l=21n nfin=1 $ static input, nor
-Nlowestup1 lowest range1 loweststack vdd pmos_lvt l=21n nfin=1 $ static input, nor
-Nlowestdown0 lowest range0 vss vss nmos_lvt l=21n nfin=1 $ static input, nor
-Nlowestdown1 lowest range1 vss vss nmos_lvt l=21n nfin=1 $ static input, nor
+* Each copy of the sum has a fixed part and three segments that the range adds in turn, so
+* the four settings are 1, 1.28, 1.65 and 2.23 times the fixed part. Setting 2 holds 4.0 GHz
+* in band 4 or 5 at tt, ss and ff. Beta rises in the lower bands (band 3 at ff put the
+* bandwidth at 25.5 MHz), so the logic keeps 4.0 GHz in setting 2. Setting 3 reaches
+* 4.5 GHz at ff with the resistors 10 % high, and a larger one lost the band overlap at ss
+* with them 10 % low, where the feeds run out of headroom. Setting 0 stays under 3.5 GHz at
+* ss with the resistors 10 % low
+Ninvert0p range0b range0 vdd vdd pmos_lvt l=21n nfin=1 $ static input
+Ninvert0n range0b range0 vss vss nmos_lvt l=21n nfin=1 $ static input
 Ninvert1p range1b range1 vdd vdd pmos_lvt l=21n nfin=1 $ static input
 Ninvert1n range1b range1 vss vss nmos_lvt l=21n nfin=1 $ static input
-Nhighestup0 highestb range0 vdd vdd pmos_lvt l=21n nfin=1 $ static input, nand
-Nhighestup1 highestb range1 vdd vdd pmos_lvt l=21n nfin=1 $ static input, nand
-Nhighestdown0 highestb range0 higheststack vss nmos_lvt l=21n nfin=1 $ static input, nand
-Nhighestdown1 higheststack range1 vss vss nmos_lvt l=21n nfin=1 $ static input, nand
 
 * nmos ring diode
 Nvsnfeed vsn sum vdd vdd pmos_lvt l=84n nfin=240 $ fixed part, 240/132 of the summing diode
 Nvsnfeed1 vsnpart1 sum vdd vdd pmos_lvt l=84n nfin=68 $ in from setting 1
 Nvsnfeed2 vsnpart2 sum vdd vdd pmos_lvt l=84n nfin=88 $ in from setting 2
 Nvsnfeed3 vsnpart3 sum vdd vdd pmos_lvt l=84n nfin=140 $ in at setting 3
-Nvsnswitch1 vsn lowest vsnpart1 vdd pmos_lvt l=21n nfin=68 $ about 10 mV across it, fins follow the segment
-Nvsnswitch2 vsn range1b vsnpart2 vdd pmos_lvt l=21n nfin=88 $ as switch 1
-Nvsnswitch3 vsn highestb vsnpart3 vdd pmos_lvt l=21n nfin=140 $ as switch 1
+* Switch the segments by the range bits alone, in parallel for the first and in series for
+* the last. A nor and a nand decoding the bits left 1-fin stack nodes that only leakage
+* held, and the operating point of bias and idac at ff failed from them
+Nvsnswitch1a vsn range0b vsnpart1 vdd pmos_lvt l=21n nfin=68 $ about 10 mV across it, fins follow the segment
+Nvsnswitch1b vsn range1b vsnpart1 vdd pmos_lvt l=21n nfin=68 $ as switch 1a
+Nvsnswitch2 vsn range1b vsnpart2 vdd pmos_lvt l=21n nfin=88 $ as switch 1a
+Nvsnswitch3a vsnseries range0b vsnpart3 vdd pmos_lvt l=21n nfin=280 $ twice the segment, two in series
+Nvsnswitch3b vsn range1b vsnseries vdd pmos_lvt l=21n nfin=280 $ as switch 3a
 Nvsndiode vsn vsn vss vss nmos_lvt l=84n nfin=120 $ half the ring's starving device
 * Filter every source of the chain, but keep the time constant short: the filter holds
 * the charge that a code step injects into sum, and 15 pF on the diode of 60 fins left
@@ -92,9 +91,11 @@ Nmidfeed mid sum vdd vdd pmos_lvt l=84n nfin=120 $ half the vsn feed
 Nmidfeed1 midpart1 sum vdd vdd pmos_lvt l=84n nfin=34 $ in from setting 1
 Nmidfeed2 midpart2 sum vdd vdd pmos_lvt l=84n nfin=44 $ in from setting 2
 Nmidfeed3 midpart3 sum vdd vdd pmos_lvt l=84n nfin=70 $ in at setting 3
-Nmidswitch1 mid lowest midpart1 vdd pmos_lvt l=21n nfin=68 $ as the vsn switches
+Nmidswitch1a mid range0b midpart1 vdd pmos_lvt l=21n nfin=68 $ as the vsn switches
+Nmidswitch1b mid range1b midpart1 vdd pmos_lvt l=21n nfin=68 $ as the vsn switches
 Nmidswitch2 mid range1b midpart2 vdd pmos_lvt l=21n nfin=88 $ as the vsn switches
-Nmidswitch3 mid highestb midpart3 vdd pmos_lvt l=21n nfin=140 $ as the vsn switches
+Nmidswitch3a midseries range0b midpart3 vdd pmos_lvt l=21n nfin=280 $ as the vsn switches
+Nmidswitch3b mid range1b midseries vdd pmos_lvt l=21n nfin=280 $ as the vsn switches
 Nmiddiode mid mid vss vss nmos_lvt l=168n nfin=168 $ weak inversion, so its copy stays out of triode
 Nvspfeed vsp mid vss vss nmos_lvt l=168n nfin=264 $ 1.57 times the middle diode
 Nvspdiode vsp vsp vdd vdd pmos_lvt l=84n nfin=120 $ half the ring's starving device
@@ -108,11 +109,10 @@ Cwunitsource unitsource vss {0.15f*wire}
 Cwunitpart0 unitpart0 vss {0.15f*wire}
 Cwunitpart1 unitpart1 vss {0.15f*wire}
 Cwmid mid vss {0.15f*wire}
-Cwlowest lowest vss {0.15f*wire}
-Cwloweststack loweststack vss {0.15f*wire}
+Cwrange0b range0b vss {0.15f*wire}
 Cwrange1b range1b vss {0.15f*wire}
-Cwhighestb highestb vss {0.15f*wire}
-Cwhigheststack higheststack vss {0.15f*wire}
+Cwvsnseries vsnseries vss {0.15f*wire}
+Cwmidseries midseries vss {0.15f*wire}
 Cwvsnpart1 vsnpart1 vss {0.15f*wire}
 Cwvsnpart2 vsnpart2 vss {0.15f*wire}
 Cwvsnpart3 vsnpart3 vss {0.15f*wire}

@@ -163,7 +163,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
    * - V2
      - 1/(R C) alone spans 1.49:1 between the ss and ff passives, and at the crossings the spread reaches about 1.75:1 against 2.03:1 of coverage.
      - blocks range rows at a crossing
-     - A range trim of the starving current in the DAC, chosen once at start-up by one count. Its decoded settings, 1, 1.28, 1.65 and 2.23 times its fixed part, reach ff with the passives 10 % high, which the first trim missed at 3.86 GHz.
+     - A range trim of the starving current in the DAC, chosen once at start-up by one count. Its settings, 1, 1.28, 1.65 and 2.23 times its fixed part, reach ff with the passives 10 % high, which the first trim missed at 3.86 GHz.
      - ``make range-crossings``: the range rows hold at tt, ss and ff with the passives 10 % low and high, at -40 and 125 C and 0.665 and 0.735 V, fmax at least 4.92 GHz, fmin at most 2.74 GHz (ring notes).
    * - V3
      - Starving devices of 80 and 120 fins at 42 nm give threshold offsets of 2.4 and 1.9 mV, so a fully starved stage puts 0.66 to 0.82 ps of sigma on each 72 degree interval.

@@ -123,24 +123,6 @@ proc range_sources {range {prefix vrange} {node range}} {
     return $text
 }
 
-# guesses of the idac's range decode at the levels that a static range gives it, with a
-# floating stack node at the level of its output. An operating point from zero bias of the
-# bias and idac alone failed at ff with the decode's gates left to the solver
-proc range_decode_guess {range vdd {instance xidac}} {
-    set r0 [expr {$range & 1}]
-    set r1 [expr {($range >> 1) & 1}]
-    set lowest [expr {$r0 || $r1 ? 0 : $vdd}]
-    set loweststack [expr {$r0 ? $lowest : $vdd}]
-    set highestb [expr {$r0 && $r1 ? 0 : $vdd}]
-    set higheststack [expr {$r1 ? 0 : $highestb}]
-    set range1b [expr {$r1 ? 0 : $vdd}]
-    set text ".nodeset"
-    foreach node {lowest loweststack range1b highestb higheststack} {
-        append text " v($instance.$node)=[set $node]"
-    }
-    return "$text\n"
-}
-
 proc code_sources {code {prefix vcode} {node d}} {
     set text ""
     for {set bit 0} {$bit < 6} {incr bit} {

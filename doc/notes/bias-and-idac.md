@@ -7,9 +7,9 @@
 | cell | ports | devices | function |
 |---|---|---|---|
 | `bias` | vdd vss vbn | 14 | weak-inversion beta multiplier with a three-device start-up, a loop that holds a gate-source voltage across a second resistor, and an output diode that sums a third of the multiplier's current with the loop's current |
-| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 56 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, a diode for the dumped units, a static decode of the range bits, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
+| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 54 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, a diode for the dumped units, two range inverters, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
 
-The code inputs see gates only: bit k loads its line with 12 × 2^k PMOS fins and as many NMOS fins, all 42 nm long. Each range bit drives the decode's gates (one fin each) and one unit-diode switch.
+The code inputs see gates only: bit k loads its line with 12 × 2^k PMOS fins and as many NMOS fins, all 42 nm long. Each range bit drives one inverter and one unit-diode switch.
 
 ### bias
 
@@ -25,7 +25,7 @@ The DAC units run from their own diode, a 672 nm PMOS of 42 to 53 units of 12 fi
 
 The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them through a 42 nm NMOS of 12 × 2^k fins, as many as its steering device, into the dump diode while dk is high. The dump diode (20 fins, 84 nm) holds the dumped tails at 0.31 V at codes 31 and 32, 30 to 70 mV under the steered ones, and a 12-fin copy of the sum keeps it on at code 0, when nothing is dumped. A tail dumped to vss would fall by 0.3 V and, when its bit is steered back, recharge from its own current for several nanoseconds before its current reaches sum (Failures met). The summing diode (132 fins, 84 nm) gets the base (300/512 of the vbn diode's current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped. The base, the summing diode and the units run at twelve times the current of the first cut, and a unit is twelve fins, so every ratio, and the LSB as a share of the sum, is unchanged.
 
-The sum is copied into the vsn diode by a 240-fin PMOS with segments of 68, 88 and 140 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 34, 44 and 70 fins. A NOR, an inverter and a NAND of the range bits switch the segments in turn, each through a PMOS whose fins follow the vsn segment, so the four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.28, 1.65 and 2.23 times the fixed part. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. Setting 2 holds 4.0 GHz in band 4 or 5 at tt, ss and ff, and setting 3 carries the passives' spread (ring notes, Failures met). The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
+The sum is copied into the vsn diode by a 240-fin PMOS with segments of 68, 88 and 140 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 34, 44 and 70 fins. The inverted range bits switch the segments in turn through PMOS switches whose fins follow the vsn segment, the first segment through two in parallel (either bit set) and the last through two in series of twice the fins (both bits set), so the four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.28, 1.65 and 2.23 times the fixed part. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. Setting 2 holds 4.0 GHz in band 4 or 5 at tt, ss and ff, and setting 3 carries the passives' spread (ring notes, Failures met). The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
 
 The feed devices are 84 nm long, against 168 nm in the first landing. Their drain voltage rises with vring one for one, and their output conductance makes the starving current rise with the supply, which offsets part of the ring's own fall of frequency with a rising supply (see the ring notes).
 
@@ -68,7 +68,7 @@ The ring's ripple on vsn and vsp is larger than half an LSB, so the bench averag
 
 ## Results
 
-Schematic transistors, range 1, wire loads at 1, on the cells as built (candidate h). The `bias_check` rows are `tclsh bench/bias_check.tcl tt`, `ss` and `ff`, each run whole. The start-up row is the model bench's `bias.sp` deck in the `model` runs below.
+Schematic transistors, range 1, wire loads at 1, on the cells as built (candidate h, with the range trim of four settings). The `bias_check` rows are `tclsh bench/bias_check.tcl tt`, `ss` and `ff`, each run whole, at tt and ss on the trim's first version, whose range segments were switched by a NOR and a NAND and which carries the same currents at range 1 (Failures met). The start-up row is the model bench's `bias.sp` deck in the `model` runs below.
 
 | figure | unit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -76,18 +76,18 @@ Schematic transistors, range 1, wire loads at 1, on the cells as built (candidat
 | `bias_settled_ns`, `core_settled_ns` (100 ns ramp) | ns | 183.4, 99.0 | 211.1, 99.0 | 163.5, 98.9 | `bias_check` |
 | `bias_release_ns`, `core_release_ns` | ns | 123.8, 1.4 | 156.8, 2.2 | 96.2, 0.4 | as above |
 | `ibias_ua` | µA | 271.6 | 267.4 | 285.1 | as above |
-| I_ref at code 0, 32, 63 | µA | 307.5, 327.5, 346.8 | 293.6, 314.2, 333.9 | 332.2, 351.6, 370.4 | as above |
-| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.190, 0.183 | 0.204, 0.193 | 0.172, 0.168 | as above |
-| worst DNL | LSB | −0.002 | −0.012 | −0.002 | as above |
+| I_ref at code 0, 32, 63 | µA | 327.6, 349.3, 370.3 | 312.7, 335.0, 356.2 | 354.2, 375.3, 395.8 | as above |
+| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.194, 0.187 | 0.206, 0.202 | 0.176, 0.171 | as above |
+| worst DNL | LSB | +0.003 | −0.012 | −0.002 | as above |
 | monotonic | | 1 | 1 | 1 | as above |
-| supply current at code 32 and 63 | µA | 1988, 2042 | 2064, 2119 | 2005, 2057 | as above |
-| one-LSB step, worst of vsn and vsp, up and down | ns | 6.38, 7.13 | 6.37, 8.65 | 5.42, 5.76 | as above |
-| full-scale step, worst | ns | 13.0 | 19.2 | 9.4 | as above |
-| ring, band 3, code 31 | GHz | 3.346 | 3.456 | 2.993 | as above |
+| supply current at code 32 and 63 | µA | 2038, 2095 | 2111, 2171 | 2059, 2115 | as above |
+| one-LSB step, worst of vsn and vsp, up and down | ns | 6.20, 6.93 | 6.22, 8.39 | 5.28, 5.58 | as above |
+| full-scale step, worst | ns | 12.6 | 18.5 | 9.1 | as above |
+| ring, band 3, code 31 | GHz | 3.519 | 3.600 | 3.166 | as above |
 
-The currents are twice candidate g's and the LSBs as a share of I_ref equal g's, so the DAC plan holds. vsn and vsp keep g's operating points within 1 µV at tt, ss and ff (operating points of both versions of the cells at range 1, code 32), so the ring's tuning holds (`ring` bench below). Every one-LSB step settles to half an LSB within 8.65 ns, the slowest being the step down on vsp at ss, a little faster than g's 8.94 ns. vbn still charges its filter at the output current and stays within 2 % of its final value 211 ns after the start of the ramp at ss, as on g. Both cells draw 1.99 mA at tt (1.39 mW at range 1, code 32), 0.90 mA more than candidate g.
+Range 1 now carries 1.28 times the fixed part, against 1.2 on the trim of two binary segments, so I_ref at range 1 is 6 to 7 % higher than there, and the LSB as a share of I_ref is 2 % higher, as the unit diode has 50 units at range 1 against 51. Every one-LSB step settles to half an LSB within 8.39 ns, the slowest being the step down on vsp at ss. vbn still charges its filter at the output current and stays within 2 % of its final value 211 ns after the start of the ramp at ss, as on g. Both cells draw 2.04 mA at tt (1.43 mW at range 1, code 32).
 
-`make crossings` ran `bias_check` on these cells at the crossings of the corners, in the same run as the ring's crossings (ring notes).
+`make crossings` ran `bias_check` at the crossings of the corners on the trim of two binary segments, in the same run as the ring's crossings then. It has not been run at the crossings on the present trim, nor at ff with the passives high or ss with them low, so the table below is of the earlier trim.
 
 | figure | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 |
 |---|---|---|---|---|
@@ -204,6 +204,8 @@ The tuning runs last 4.5 ns from an operating point. The 0.5 pF filters let vsn 
 **LSB step down slowed by dumped tails at vss.** With the dumps sized by the bit and returned to vss, a dumped tail sat 0.3 V below a steered one. On the step from 32 to 31 the MSB's tail had to charge up from its own 10 µA before its current reached sum, the sum jumped by 1.7 LSB the wrong way, and vsn and vsp took 15.8 and 16.5 ns to settle to half an LSB at ss (`settle` deck). Fix: the dumps return into a diode held near the sum's voltage, fed at code 0 by a tenth of the sum's current.
 
 **Operating points with a smaller dump diode.** A dump diode of 10 fins, which put the dump node at the sum's voltage at ss, stopped the model bench's bias operating point at ss (timestep too small at sum), and 14 and 16 fins left one code of the ff sweep without an operating point. Fix: 20 fins, with the dumped tails 30 to 70 mV under the steered ones.
+
+**Decoded range stopped the operating point at ff.** A NOR and a NAND of the range bits first switched the trim's segments. Their 1-fin stack nodes were held only by leakage, and the `bias_check` code sweep at ff found no operating point at most codes, from zero bias and from the last code's point, while the same cell with inverters alone solved every code. Fix: the segments switch through the inverted bits directly, two switches in parallel for the first and two in series for the last, which gives the same currents (the ring bench's starving currents at ff agree to six digits) and solved all 64 codes at every range at ff.
 
 ## Open problems
 

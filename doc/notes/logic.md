@@ -117,23 +117,24 @@ With `tests/faults/ftl_direction.patch` applied to a copy, the bench reports 21 
 
 ### Measured tables and curves
 
-`tests/cases/` holds the tuning tables that `make logic-tables` wrote from the `ring` bench at tt, ss and ff, and the correction curves that the `model` bench wrote at each corner (its `correction/correction.json`), all on the cells as built. `signoff sim signoff/ilcm.toml logic` on them gave failures 0, one listed miss and 0 unknown outputs. Every case of the table above passed with these figures changed.
+`tests/cases/` holds the tuning tables that `make logic-tables` wrote from the `ring` bench at tt, ss and ff, and the correction curves that the `model` bench wrote at each corner (its `correction/correction.json`), all on the cells as built. `signoff sim signoff/ilcm.toml logic` on them gave failures 0, two listed misses and 0 unknown outputs. Every case of the table above passed with these figures changed, except the drift through a band edge at ratio 14 (listed misses below).
 
 | case | figures on the measured tables |
 |---|---|
-| target across a band step, each ratio and corner (54, 50 and 60 targets) | worst code 1 LSB from the nearest, lock 17.23 to 17.24 us |
-| 1 % step in 100 ns during TRACK | `lol` after 227 cycles going fast and 491 going slow, relock 18.15 and 19.20 us |
+| target across a band step, each ratio and corner (54, 49 and 60 targets) | worst code 1 LSB from the nearest, lock 17.23 to 17.24 us |
+| 1 % step in 100 ns during TRACK | `lol` after 227 cycles either way, relock 18.15 us |
 | 2 % drift over 100 us, each ratio, both signs | all pass, calibration leaves codes 24, 30 and 40 |
-| drift of 8 % over 300 us through a band edge, each ratio | one hop, locked at the end, no restart |
+| drift of 8 % over 300 us through a band edge, ratios 16 and 18 | one hop, locked at the end, no restart |
 | CODE at an end stop, other band reachable, and in both bands | locked in band 5 at 26.70 us, and `cal_fail` at cycle 6,173 |
 
 On these tables calibration leaves codes at least 23 LSB from an end stop, so the 2 % drift no longer reaches one. The hazard stays. Two cases keep the tt table and curve of the cells before the bias and DAC filters (`tuning_tt_earlier_cells.json`, `correction_tt_earlier_cells.json`), on which both failed. The 2 % drift at ratio 18 going slow now passes there, since RANGE_SLOW at 170 puts ratio 18 in range 2 of that table, where calibration leaves code 31, so it no longer shows the hazard. The other still fails and is a listed miss.
 
 | listed miss | figures |
 |---|---|
+| 8 % drift through a band edge at ratio 14 | the hop from band 5 to 4 at code 24 finds no clean TRACK window within 512 cycles, and the sequencer restarts at BIAS and relocks. It passed on the tables of the range trim's first version, whose tt frequencies lie within 0.05 % of these |
 | 8 % drift through a band edge at ratio 16, earlier cells | the hop from band 4 to 3 finds no clean TRACK window within 512 cycles, and the sequencer restarts at BIAS and relocks |
 
-The miss also failed with the synthetic curve on that table, so its cause lies in the table's band 3 around the landing code, and it is not yet found. On the tt table that the bench used before the present one, scaled by 1.005 to 1.015, the same drift hops from band 4 to 3 and passes.
+The miss on the earlier cells also failed with the synthetic curve on that table, so its cause lies in the table's band 3 around the landing code, and it is not yet found. On the tt table that the bench used before the present one, scaled by 1.005 to 1.015, the same drift hops from band 4 to 3 and passes.
 
 With `tests/faults/ftl_direction.patch` applied to a copy, the bench on the measured tables reports 29 failures.
 

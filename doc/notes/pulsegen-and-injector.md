@@ -302,7 +302,7 @@ The block bench holds 0.411 % on the late side, where the ring is slow, and at l
 
 ## Crossings
 
-`tclsh bench/inject_check.tcl CORNER ?MODE?` takes the options `-temp`, `-vdd`, `-rscale` and `-cscale`, which override the corner's values and add their settings to the build folder's name (`build/inject_check/ss_temp-40/`), and `-jobs`, the number of ngspice processes at a time (2 by default). The mode and the options may come in any order after the corner. The bench prints the settings it ran at before the calibration. `make crossings` runs the curve mode at the four crossings of the corners, since its two decks of about 71 ns are the shortest of the modes (about 270 ns for the check mode). Each column below is one such run with `-jobs 1`, made one at a time outside the make target, on the cells as built with `refbuf` and `spd`, ideal `vsn` and `vsp`, wire loads at 1 and band 3.
+`tclsh bench/inject_check.tcl CORNER ?MODE?` takes the options `-temp`, `-vdd`, `-rscale` and `-cscale`, which override the corner's values and add their settings to the build folder's name (`build/inject_check/ss_temp-40/`), and `-jobs`, the number of ngspice processes at a time (2 by default). The mode and the options may come in any order after the corner. The bench prints the settings it ran at before the calibration. `make crossings` runs the curve mode at the crossings of the corners, since its two decks of about 71 ns are the shortest of the modes (about 270 ns for the check mode). Each column below is one such run with `-jobs 1`, made one at a time outside the make target, on the cells as built with `refbuf` and `spd`, ideal `vsn` and `vsp`, wire loads at 1 and band 3.
 
 | figure | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 | target |
 |---|---|---|---|---|---|
@@ -320,7 +320,7 @@ The block bench holds 0.411 % on the late side, where the ring is slow, and at l
 
 A clean run has a calibration inside its `vsn` range, every deck at its end time and records that the curve reader accepts (no slipped cycle, offsets of both signs, points near zero). The targets are those of the architecture (Injection and tracking). A late hold marked "or more" lies below 0.45 % at the largest offset reached, so it counts as not met. Each run took 865 to 901 CPU-seconds.
 
-The block works at every crossing but meets beta only at the two passive crossings. At ss and -40 C beta falls to 0.22 and 0.19 and the window centre sits 22.6 ps after the tap's edge. At ff, 125 C and 0.665 V beta rises to 0.47 and 0.48. tdz lies near 17 ps and the late hold under 0.45 % at every crossing. The ring's band capacitors are PMOS gates and do not follow `cscale` (ring notes), so both passive crossings calibrate to the same `vsn`, and their differences come from the pulse generator's capacitors alone. The bench has no run at tt, ss or ff on the cells as built, so the part of each miss that comes from the crossing is not separated from the part that comes from the ideal sources and the clock loads (Not run). On the full circuit at tt the curve reads beta 0.334 and 0.332, tdz 14.77 ps and the window at -2.15 ps (Results).
+The block works at every crossing but meets beta only at the two passive crossings. At ss and -40 C beta falls to 0.22 and 0.19 and the window centre sits 22.6 ps after the tap's edge. At ff, 125 C and 0.665 V beta rises to 0.47 and 0.48. tdz lies near 17 ps and the late hold under 0.45 % at every crossing. The ring's band capacitors are PMOS gates and do not follow `cscale` (ring notes), so both passive crossings calibrate to the same `vsn`, and their differences come from the pulse generator's capacitors alone. `make crossings` also runs the curve at ff with the passives 10 % high and ss with them 10 % low, the passive crossings of the ring notes (`ff curve -rscale 1.1 -cscale 1.1` and `ss curve -rscale 0.9 -cscale 0.9`, run one after the other outside the make target, 23.3 and 20.0 CPU-minutes on a loaded machine). Both ran clean. At ff with the passives high `vsn` calibrates to 0.4101 V, beta reads 0.335 late and 0.397 early (over 0.38), the late hold 0.525 %, tdz 16.94 ps and the window centre +16.84 ps (not met). At ss with them low `vsn` calibrates to 0.4314 V, beta reads 0.370 and 0.384 (over 0.38), the late hold 0.462 %, tdz 14.11 ps and the window centre +24.59 ps (not met). The bench has no run at tt, ss or ff on the cells as built, so the part of each miss that comes from the crossing is not separated from the part that comes from the ideal sources and the clock loads (Not run). On the full circuit at tt the curve reads beta 0.334 and 0.332, tdz 14.77 ps and the window at -2.15 ps (Results).
 
 ## Failures met
 

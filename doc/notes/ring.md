@@ -54,20 +54,20 @@ Schematic transistors, `ring` bench through `signoff sim` at each corner (`make 
 
 | figure | plan | tt | ss | ff |
 |---|---|---|---|---|
-| `fmin_ghz` | 3.5 or less | 2.138 | 2.328 | 1.842 |
-| `fmax_ghz` | 4.5 or more | 5.875 | 5.277 | 5.794 |
-| `overlap_min_mhz` | 1 or more | 103.3 | 64.0 | 75.5 |
+| `fmin_ghz` | 3.5 or less | 2.139 | 2.330 | 1.842 |
+| `fmax_ghz` | 4.5 or more | 5.876 | 5.278 | 5.794 |
+| `overlap_min_mhz` | 1 or more | 103.3 | 64.2 | 75.5 |
 | `overlap_min_lsb` | 8 or more | 27.4 | 17.3 | 23.3 |
-| `lsb_min_pct`, `lsb_max_pct` | 0.10 to 0.18 | 0.125, 0.166 | 0.086, 0.152 | 0.140, 0.174 |
-| `band_step_max_lsb` | | 38.4 | 48.3 | 41.8 |
+| `lsb_min_pct`, `lsb_max_pct` | 0.10 to 0.18 | 0.124, 0.166 | 0.086, 0.152 | 0.140, 0.174 |
+| `band_step_max_lsb` | | 38.3 | 48.3 | 41.8 |
 | `coverage_min` | 1.53 or more | 1.557 | 1.472 | 1.642 |
 | `target_ranges` | 1 or more | 1 | 1 | 1 |
-| `range_step_min`, `range_step_max` | | 1.194, 1.213 | 1.139, 1.166 | 1.226, 1.263 |
-| `band3_code32_ghz` | | 3.188 | 3.286 | 2.845 |
-| `spread_pct` | | -3.09 | -0.11 | -13.53 |
-| `current_sensitivity_min`, `_max` | 0.8 or more | 0.580, 0.835 | 0.405, 0.721 | 0.734, 0.903 |
+| `range_step_min`, `range_step_max` | | 1.194, 1.213 | 1.138, 1.167 | 1.226, 1.263 |
+| `band3_code32_ghz` | | 3.189 | 3.292 | 2.845 |
+| `spread_pct` | | -3.08 | +0.05 | -13.53 |
+| `current_sensitivity_min`, `_max` | 0.8 or more | 0.577, 0.835 | 0.405, 0.721 | 0.728, 0.903 |
 | `supply_sensitivity` | magnitude 0.6 or less | +0.063 | +0.562 | -0.282 |
-| setting for 4.0 GHz (range, band, code) | | 2, 4, 31 | 2, 4, 49 | 2, 5, 46 |
+| setting for 4.0 GHz (range, band, code) | | 2, 4, 31 | 2, 4, 48 | 2, 5, 46 |
 | ring, bias and DAC supply power at 4.0 GHz, mW | | 2.083 | 1.974 | 2.365 |
 | band steps at range 1, code 32 | about 7 % | 5.3 to 5.4 % | 4.8 to 4.9 % | 5.7 to 6.2 % |
 
@@ -227,14 +227,14 @@ The runs are the ring bench through `signoff sim` in `build/work/ring_ff0` and `
 
 **Resume ran a failed transient again.** After an operating point failed, each `resume` of the stop checks started the whole analysis again from its operating point, 192 times in one deck at ff. Fix: a transient without a second time point is marked as not running, and the checks neither stop nor resume it.
 
-**Highest setting short of 4.5 GHz with the passives high at ff.** At ff, 0.735 V and -40 C with rscale and cscale 1.1, range 3, band 7, code 63 read 3.859 GHz and no range setting held 3.5 to 4.5 GHz. Over the whole supply and temperature range that crossing read 3.86 to 4.07 GHz, and tt with the passives high 4.51 to 4.56 GHz (`make range-crossings` on the cells of commit `15b5823`). Every current of the bias is set by a resistor, so the starving current falls as 1/R, and at ff the ring gives about 12 % less frequency for its current than at tt. The range trim had been set on the corners' pairing of fast transistors with low resistors, and its top setting was the one that held 4.0 GHz at every corner. Fix: a fourth setting above the earlier top one, through a static decode of the range bits, so the settings are 1, 1.28, 1.65 and 2.23 times the fixed part, and the logic's third range threshold at 170 (logic notes). The designs run on the way, each through the ring bench at ff with the passives high (-40 C, 0.735 V) and at ss with them low (125 C, 0.735 V):
+**Highest setting short of 4.5 GHz with the passives high at ff.** At ff, 0.735 V and -40 C with rscale and cscale 1.1, range 3, band 7, code 63 read 3.859 GHz and no range setting held 3.5 to 4.5 GHz. Over the whole supply and temperature range that crossing read 3.86 to 4.07 GHz, and tt with the passives high 4.51 to 4.56 GHz (`make range-crossings` on the cells of commit `15b5823`). Every current of the bias is set by a resistor, so the starving current falls as 1/R, and at ff the ring gives about 12 % less frequency for its current than at tt. The range trim had been set on the corners' pairing of fast transistors with low resistors, and its top setting was the one that held 4.0 GHz at every corner. Fix: a fourth setting above the earlier top one, with the segments added in turn by the range bits, so the settings are 1, 1.28, 1.65 and 2.23 times the fixed part, and the logic's third range threshold at 170 (logic notes). The designs run on the way, each through the ring bench at ff with the passives high (-40 C, 0.735 V) and at ss with them low (125 C, 0.735 V):
 
 | design | settings, times the earlier fixed part | fmax, ff high | fmin, ss low | outcome |
 |---|---|---|---|---|
 | earlier trim | 1, 1.2, 1.45, 1.65 | 3.859 GHz | 2.736 GHz | range row missed |
 | fixed part scaled | 1.27, 1.53, 1.84, 2.10 | 4.667 GHz | 3.200 GHz | 3.7 % to spare at ff, not taken further |
 | fixed part 1.22, segments 0.27 and 0.56 of it, 42 to 54 units | 1.22, 1.55, 1.90, 2.23 | 4.917 GHz | 3.121 GHz | 4.0 GHz moved to range 1, band 5 at tt and range 2, band 3 at ss and ff. The `model` bench read 25.46 MHz of bandwidth at ff, over the row, as beta rises in the lower bands, and the `loop` bench's spur read -32.6 dBc at tt and -29.97 dBc at ss |
-| decoded, top setting 2.44 | 1, 1.28, 1.65, 2.44 | 5.258 GHz | 2.739 GHz | overlap -16.9 MHz at ss with the passives low, 125 C and 0.665 V, where the feeds run out of headroom and the ring follows its current by 0.34 |
-| built | 1, 1.28, 1.65, 2.23 | 4.915 GHz | 2.737 GHz | setting 2 holds 4.0 GHz at band 4, code 31 at tt, band 4, code 49 at ss and band 5, code 46 at ff, the earlier trim's range 3 codes |
+| segments in turn, top setting 2.44 | 1, 1.28, 1.65, 2.44 | 5.258 GHz | 2.739 GHz | overlap -16.9 MHz at ss with the passives low, 125 C and 0.665 V, where the feeds run out of headroom and the ring follows its current by 0.34 |
+| built | 1, 1.28, 1.65, 2.23 | 4.915 GHz | 2.737 GHz | setting 2 holds 4.0 GHz at band 4, code 31 at tt, band 4, code 48 at ss and band 5, code 46 at ff, the earlier trim's range 3 codes |
 
 **Operating points at -40 C at the crossings.** At -40 C the tuning decks at some crossings stopped at the first time point of one group with every option, with the bias core in trouble (ss with the passives low at 0.735 V on the earlier trim, and ss with the passives high at 0.665 V and both ss crossings at 0.665 V on later designs). Run alone, outside its deck, the same group solved at once, or with the sparse solver, so its operating point depends on the state that the groups before it left. Guessing the bias core at the cell's own operating point, and a reset before each group, each cured one case and not another. Fix: a group that fails every option runs again alone in a fresh ngspice process with the sparse solver, which solved every such group met, and the bench prints that it did.

@@ -247,12 +247,17 @@ def case_shift(corner, ratio):
                   f"table {source}, worst lock {worst:.2f} us, failed eighths {failed or 'none'}")
 
 
+class NoLock(Exception):
+    """The loop never locked from cold start, so a case that starts locked fails."""
+
+
 def locked_loop(ratio=16, table=None, curve=None, seed=5):
     table = table or table_for("tt")[0]
     curve = curve or curve_for("tt")[0]
     loop, monitor = start(table, curve, ratio, seed)
     if not monitor.lock_rises:
-        raise RuntimeError("no lock from cold start")
+        loop.close()
+        raise NoLock(f"no lock from cold start at ratio {ratio}")
     return loop, monitor
 
 
@@ -612,6 +617,8 @@ def run_case(item):
     kind, arguments = item
     try:
         return globals()[f"case_{kind}"](*arguments)
+    except NoLock as failure:
+        return result(f"{kind}{arguments}", False, str(failure))
     except Exception:
         return {"name": f"{kind}{arguments}", "passed": False, "error": traceback.format_exc()}
 

@@ -136,9 +136,11 @@ On these tables calibration leaves codes at least 23 LSB from an end stop, so th
 
 The miss on the earlier cells also failed with the synthetic curve on that table, so its cause lies in the table's band 3 around the landing code, and it is not yet found. On the tt table that the bench used before the present one, scaled by 1.005 to 1.015, the same drift hops from band 4 to 3 and passes.
 
-With `tests/faults/ftl_direction.patch` applied to a copy, the bench on the measured tables reports 29 failures.
+With `tests/faults/ftl_direction.patch` applied to a copy, the bench on the measured tables reports 37 failures.
 
 ## Failures met
+
+**Cases that start locked could not run under the planted fault.** On the tables of the four-setting range trim the tracking filter of `ftl_direction.patch` never lets the loop lock at ratio 16, and the cases that start from a locked loop raised an error, so the bench exited as unable to run and the fault was not caught. A loop that never locks is the product failing, so such a case now fails with the figure "no lock from cold start".
 
 **Lock cleared a cycle late on inj_off.** The lock detector cleared `lock` only when the sequencer left TRACK, one edge after the sequencer saw the CTRL write, so `lock` fell three edges after the write. The lock detector now clears it on inj_off or override directly.
 

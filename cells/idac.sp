@@ -53,8 +53,8 @@ Ndumpfeed dump sum vdd vdd pmos_lvt l=84n nfin=12 $ keeps the diode on at code 0
 Ndumpdiode dump dump vss vss nmos_lvt l=84n nfin=20 $ 30 to 70 mV under sum at codes 31 and 32. Fewer fins stop some operating points
 
 * range trim
-* Each copy of the sum has a fixed part and three segments that the range adds in turn, so
-* the four settings are 1, 1.28, 1.65 and 2.23 times the fixed part. Setting 2 holds 4.0 GHz
+* Each copy of the sum has a fixed part, a segment for each range bit and a third for both,
+* so the four settings are 1, 1.28, 1.65 and 2.23 times the fixed part. Setting 2 holds 4.0 GHz
 * in band 4 or 5 at tt, ss and ff. Beta rises in the lower bands (band 3 at ff put the
 * bandwidth at 25.5 MHz), so the logic keeps 4.0 GHz in setting 2. Setting 3 reaches
 * 4.5 GHz at ff with the resistors 10 % high, and a larger one lost the band overlap at ss
@@ -67,17 +67,18 @@ Ninvert1n range1b range1 vss vss nmos_lvt l=21n nfin=1 $ static input
 
 * nmos ring diode
 Nvsnfeed vsn sum vdd vdd pmos_lvt l=84n nfin=240 $ fixed part, 240/132 of the summing diode
-Nvsnfeed1 vsnpart1 sum vdd vdd pmos_lvt l=84n nfin=68 $ in from setting 1
-Nvsnfeed2 vsnpart2 sum vdd vdd pmos_lvt l=84n nfin=88 $ in from setting 2
-Nvsnfeed3 vsnpart3 sum vdd vdd pmos_lvt l=84n nfin=140 $ in at setting 3
-* Switch the segments by the range bits alone, in parallel for the first and in series for
-* the last. A nor and a nand decoding the bits left 1-fin stack nodes that only leakage
-* held, and the operating point of bias and idac at ff failed from them
-Nvsnswitch1a vsn range0b vsnpart1 vdd pmos_lvt l=21n nfin=68 $ about 10 mV across it, fins follow the segment
-Nvsnswitch1b vsn range1b vsnpart1 vdd pmos_lvt l=21n nfin=68 $ as switch 1a
-Nvsnswitch2 vsn range1b vsnpart2 vdd pmos_lvt l=21n nfin=88 $ as switch 1a
-Nvsnswitch3a vsnseries range0b vsnpart3 vdd pmos_lvt l=21n nfin=280 $ twice the segment, two in series
-Nvsnswitch3b vsn range1b vsnseries vdd pmos_lvt l=21n nfin=280 $ as switch 3a
+Nvsnfeed1 vsnpart1 sum vdd vdd pmos_lvt l=84n nfin=68 $ in while range0 is high
+Nvsnfeed2 vsnpart2 sum vdd vdd pmos_lvt l=84n nfin=156 $ in while range1 is high
+Nvsnfeed3 vsnpart3 sum vdd vdd pmos_lvt l=84n nfin=72 $ in while both are high
+* Switch each segment by the range bits alone. A nor and a nand decoding the bits left 1-fin
+* stack nodes that only leakage held, and the operating point of bias and idac at ff failed
+* from them, as it did with the first segment switched through two switches in parallel
+Nvsnswitch1 vsn range0b vsnpart1 vdd pmos_lvt l=21n nfin=68 $ about 10 mV across it, fins follow the segment
+Nvsnswitch2 vsn range1b vsnpart2 vdd pmos_lvt l=21n nfin=156 $ as switch 1
+* Keep the series switches as small as the segment. At twice its fins the first operating
+* point of the bias deck at tt failed and took 80 CPU-seconds before noopiter solved it
+Nvsnswitch3a vsnseries range0b vsnpart3 vdd pmos_lvt l=21n nfin=72 $ about 20 mV across the pair
+Nvsnswitch3b vsn range1b vsnseries vdd pmos_lvt l=21n nfin=72 $ as switch 3a
 Nvsndiode vsn vsn vss vss nmos_lvt l=84n nfin=120 $ half the ring's starving device
 * Filter every source of the chain, but keep the time constant short: the filter holds
 * the charge that a code step injects into sum, and 15 pF on the diode of 60 fins left
@@ -88,14 +89,13 @@ Cvsn vsn vss {10p*cscale} $ filter, returned to vss as the diode is. Twice the c
 * The middle diode's copy into the vsp diode is 44/28, so the ring's pmos starving current
 * is 0.78 of the nmos one, the flicker-optimal ratio of the two peak currents
 Nmidfeed mid sum vdd vdd pmos_lvt l=84n nfin=120 $ half the vsn feed
-Nmidfeed1 midpart1 sum vdd vdd pmos_lvt l=84n nfin=34 $ in from setting 1
-Nmidfeed2 midpart2 sum vdd vdd pmos_lvt l=84n nfin=44 $ in from setting 2
-Nmidfeed3 midpart3 sum vdd vdd pmos_lvt l=84n nfin=70 $ in at setting 3
-Nmidswitch1a mid range0b midpart1 vdd pmos_lvt l=21n nfin=68 $ as the vsn switches
-Nmidswitch1b mid range1b midpart1 vdd pmos_lvt l=21n nfin=68 $ as the vsn switches
-Nmidswitch2 mid range1b midpart2 vdd pmos_lvt l=21n nfin=88 $ as the vsn switches
-Nmidswitch3a midseries range0b midpart3 vdd pmos_lvt l=21n nfin=280 $ as the vsn switches
-Nmidswitch3b mid range1b midseries vdd pmos_lvt l=21n nfin=280 $ as the vsn switches
+Nmidfeed1 midpart1 sum vdd vdd pmos_lvt l=84n nfin=34 $ as the vsn segments
+Nmidfeed2 midpart2 sum vdd vdd pmos_lvt l=84n nfin=78 $ as the vsn segments
+Nmidfeed3 midpart3 sum vdd vdd pmos_lvt l=84n nfin=36 $ as the vsn segments
+Nmidswitch1 mid range0b midpart1 vdd pmos_lvt l=21n nfin=68 $ as the vsn switches
+Nmidswitch2 mid range1b midpart2 vdd pmos_lvt l=21n nfin=156 $ as the vsn switches
+Nmidswitch3a midseries range0b midpart3 vdd pmos_lvt l=21n nfin=144 $ four times the segment, two in series
+Nmidswitch3b mid range1b midseries vdd pmos_lvt l=21n nfin=144 $ as switch 3a
 Nmiddiode mid mid vss vss nmos_lvt l=168n nfin=168 $ weak inversion, so its copy stays out of triode
 Nvspfeed vsp mid vss vss nmos_lvt l=168n nfin=264 $ 1.57 times the middle diode
 Nvspdiode vsp vsp vdd vdd pmos_lvt l=84n nfin=120 $ half the ring's starving device

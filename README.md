@@ -64,7 +64,7 @@ The model's jitter is an estimate from simulated impulse sensitivities and `.noi
 
 The spur row misses at ss by 1.3 dB on its worst phase, ph4, and by 0.1 dB on ph0. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and at ss the held code rests to one side of zero error (pulse generator notes). A first re-centring at ss met the row at -35.9 dBc but widened the window, and is not in the cells.
 
-The crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, the passives against the transistors at tt, and tt at -40 and 125 C) keep the three range rows, at least 20 LSB of band overlap and an LSB of 0.124 to 0.173 % in one `make crossings` run on the cells before the phase buffers (ring notes). On the present cells only the crossing that lowers the highest frequency was run again, ff at 0.665 V and 125 C (`signoff sim` of the `ring` bench with `--at temp=125 --at vdd=0.665`), which reads 2.02 to 4.72 GHz with 101 MHz of least overlap.
+The passives against the transistors are ff with the passives 10 % high and ss with them 10 % low. `make range-crossings` runs the ring bench there and at the other end of the spread at tt, ss and ff, each at -40 and 125 C and at 0.665 and 0.735 V, and ends SIGNOFF PASS on the cells as built. ff with the passives high reaches 4.92 GHz or more, ss with them low starts at 2.74 GHz or less, and the least band overlap is 10.0 MHz (3.0 LSB), at ss with the passives low, 125 C and 0.665 V (ring notes, Crossings). The ring bench's runs of `make crossings` at ss and -40 C, at ff with 0.665 V and 125 C, at tt with the resistors and capacitors set against each other and at tt at -40 and 125 C keep the three range rows with at least 89 MHz and 22 LSB of band overlap on the cells as built. The other blocks' crossings are in the datasheet.
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers, the supply-induced jitter, the phase spacing and the flow. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`. `make plots` draws the tuning curves, the lock transient, the phase noise by source and the routed logic into `doc/plots/`.
 
@@ -105,7 +105,7 @@ make loop        # the closed transistor loop at tt, through signoff sim
 make test        # the model's pytest cases, the tracking filter's test and the reset test
 ```
 
-Every bench has a make target of its name in `signoff/ilcm.toml`, which runs it through `signoff sim` into `build/sim/BENCH/CORNER` and then prints its figures. `make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench, `make dj` and `make spacing` the supply-induced jitter and phase spacing benches, `make logic` the logic's self-checking bench, and `make flow` takes the logic through the stock OpenROAD flow for asap7 (dj, spacing and flow notes). The logic and flow benches sit at one corner. The transistor benches run their decks at most two at a time through one deck runner and print a line as each deck starts and ends (the bench's `decks.log`), a line for each retry, and beside each figure of the limits file the decks it comes from (ring and loop bench notes, Deck runner). `make wire2` runs every transistor and model bench at 1x and 2x wire and writes the margin table of the datasheet, `make area` prints each block's device footprint, `make power` meters each block's supply in a copy of a loop run's resting deck, and `make plots` draws the plots in `doc/plots/` from fresh runs, or from a run folder given as `PLOTS_RUN`. `make crossings` runs the ring and bias benches at the crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole with one bench command a core, and prints the pending list.
+Every bench has a make target of its name in `signoff/ilcm.toml`, which runs it through `signoff sim` into `build/sim/BENCH/CORNER` and then prints its figures. `make loop CORNER=ss` runs another corner, `make ring` the ring's tuning bench, `make model` the model bench, `make dj` and `make spacing` the supply-induced jitter and phase spacing benches, `make logic` the logic's self-checking bench, and `make flow` takes the logic through the stock OpenROAD flow for asap7 (dj, spacing and flow notes). The logic and flow benches sit at one corner. The transistor benches run their decks at most two at a time through one deck runner and print a line as each deck starts and ends (the bench's `decks.log`), a line for each retry, and beside each figure of the limits file the decks it comes from (ring and loop bench notes, Deck runner). `make wire2` runs every transistor and model bench at 1x and 2x wire and writes the margin table of the datasheet, `make area` prints each block's device footprint, `make power` meters each block's supply in a copy of a loop run's resting deck, and `make plots` draws the plots in `doc/plots/` from fresh runs, or from a run folder given as `PLOTS_RUN`. `make range-crossings` judges the ring's three range rows with the passives at either end of their spread at tt, ss and ff, over the whole supply and temperature range, through `signoff run bench/crossings.toml`, a configuration of the project's own that CI does not run. `make crossings` runs it and then the ring and every block's shortest bench at the other crossings of the corners, and `make hold CORNER=tt` sweeps the hold range. `make logic-tables` rewrites the measured tuning tables in `tests/cases/` that the logic bench uses, and the correction curves beside them are written by `bench/correction.tcl`. `.ci/run` builds everything from source, runs `make test`, then `signoff run signoff/ilcm.toml` whole with one bench command a core, and prints the pending list.
 
 ## Layout
 
@@ -113,7 +113,7 @@ Every bench has a make target of its name in `signoff/ilcm.toml`, which runs it 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `ilcm.sp` |
 | `rtl/` | SystemVerilog logic |
-| `bench/` | one Tcl deck writer a bench, the block check benches, the co-simulation wrapper and the logic bench's harness |
+| `bench/` | one Tcl deck writer a bench, the block check benches, the configuration of the range rows at the crossings, the co-simulation wrapper and the logic bench's harness |
 | `bench/lib/` | the helpers that the benches source: file helpers, the one deck runner, the corner table, the tuning runs, the whole-`ilcm` decks and the loop bench's transistor runs |
 | `model/nukilcm/` | Python measurements and the phase-noise model |
 | `tests/` | pytest cases, the logic's reset test, the planted faults and the generated tables and curves in `tests/cases/` |

@@ -136,14 +136,16 @@ The sequencer's states take the fixed cycle counts of the table in Operation, 4,
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at ss with -40 C, at ff with 0.665 V and 125 C, and at tt with the passives set against the transistors (rscale 0.9 with cscale 1.1, and the reverse), in one run of each bench on the cells before the phase buffers. On the present cells only the ring bench at ff with 0.665 V and 125 C was run again, and it reads 2.02 to 4.72 GHz with 101 MHz of least overlap.
+The passives against the transistors are ff with the passives 10 % high and ss with them 10 % low. The ring bench ran there and at the other end of the spread at tt, ss and ff, each at -40 and 125 C and at 0.665 and 0.735 V, in 24 runs of `make range-crossings`, which ended SIGNOFF PASS on the cells as built. It also ran at ss with -40 C, at ff with 0.665 V and 125 C, at tt with the resistors and capacitors set against each other (rscale 0.9 with cscale 1.1, and the reverse) and at tt at -40 and 125 C. Each other block's shortest bench ran once, outside CI, at ss with -40 C, at ff with 0.665 V and 125 C and at tt with the resistors and capacitors set against each other, on the cells before the phase buffers, and the divider, buffers, detector, pulse generator and injector also at the passives against the transistors. The bias and DAC bench has not run at the crossings on the present range trim.
 
 | block | bench | result at the crossings | notes |
 |---|---|---|---|
-| ring, bias and DAC | `ring` through `signoff sim --at`, `bias_check` | range rows, at least 20 LSB of band overlap and an LSB of 0.124 to 0.173 % at every crossing, bias started within 2.2 ns of release | ring notes, bias and DAC notes |
-| divider | `divider_check` | divides to 15 GHz at every crossing against 5.5 and 7.6 GHz needed | divider notes |
-| buffers, reference receiver and detector | `spd_check` | buffer edges 12.6 to 15.0 ps, reference edges 10.4 to 11.6 ps, detector window 25.3 to 25.4 ps | buffers and detector notes |
-| pulse generator and injector | `inject_check` curve, ideal vsn and vsp at band 3 | misses the plan's injection targets: beta 0.19 to 0.22 at ss and -40 C and 0.47 to 0.48 at ff with 0.665 V and 125 C, tdz 16.3 to 17.1 ps, window centre -2.2 to +22.6 ps, late hold 0.34 to 0.44 % (listed) | pulse generator notes |
+| ring, passives against the transistors and at the other end, whole supply and temperature range | `make range-crossings` | range rows met in all 24 runs, fmax 4.92 GHz or more at ff with the passives high, fmin 2.74 GHz or less at ss with them low, least band overlap 10.0 MHz (3.0 LSB) at ss with the passives low, 125 C and 0.665 V, LSB 0.067 to 0.204 % (listed) | ring notes |
+| ring, other crossings | `ring` through `signoff sim --at` | range rows, at least 89 MHz and 22 LSB of band overlap and an LSB of 0.112 to 0.176 % at every crossing | ring notes |
+| bias and DAC | `bias_check` | core started within 1.7 ns of release at ss with -40 C, ff with 0.665 V and 125 C and tt with the resistors and capacitors set against each other, on the trim of two binary segments | bias and DAC notes |
+| divider | `divider_check` | divides to 15 GHz at every crossing against 5.5 to 7.6 GHz needed | divider notes |
+| buffers, reference receiver and detector | `spd_check` | buffer edges 9.0 to 18.5 ps, reference edges 7.7 to 15.0 ps, detector window 25.3 to 25.4 ps | buffers and detector notes |
+| pulse generator and injector | `inject_check` curve, ideal vsn and vsp at band 3 | misses the plan's injection targets: beta 0.19 to 0.22 at ss and -40 C and 0.47 to 0.48 at ff with 0.665 V and 125 C, tdz 16.3 to 17.1 ps, window centre -2.2 to +22.6 ps, late hold 0.34 to 0.44 %, and at the passives against the transistors early beta 0.397 and 0.384 and window centre +16.8 and +24.6 ps (listed) | pulse generator notes |
 
 ## Area
 
@@ -153,7 +155,7 @@ The analog blocks are not drawn on this kit. `make area` (`python3 -m nukilcm.ar
 |---|---|---|---|---|
 | refbuf | 1 | 0.1 | 0.00 | 0 |
 | bias | 1 | 182.7 | 80.00 | 8000 |
-| idac | 1 | 81.2 | 16.60 | 1660 |
+| idac | 1 | 82.0 | 16.60 | 1660 |
 | ring | 1 | 30.7 | 0.00 | 0 |
 | pulsegen | 1 | 43.1 | 0.02 | 2 |
 | injector | 1 | 1.0 | 0.00 | 0 |
@@ -161,6 +163,6 @@ The analog blocks are not drawn on this kit. `make area` (`python3 -m nukilcm.ar
 | outbuf | 2 | 0.3 | 0.00 | 0 |
 | divider | 1 | 0.2 | 0.00 | 0 |
 | spd | 1 | 0.2 | 0.00 | 0 |
-| total | | 341.0 | 96.62 | 9662 |
+| total | | 341.8 | 96.62 | 9662 |
 
 The routed logic's area is in the flow bench's own reports and is not summed here.

@@ -7,7 +7,7 @@
 | cell | ports | devices | function |
 |---|---|---|---|
 | `bias` | vdd vss vbn | 14 | weak-inversion beta multiplier with a three-device start-up, a loop that holds a gate-source voltage across a second resistor, and an output diode that sums a third of the multiplier's current with the loop's current |
-| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 54 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, a diode for the dumped units, two range inverters, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
+| `idac` | vdd vss vbn range0 range1 d0 d1 d2 d3 d4 d5 vsn vsp | 52 | base current plus a subtracting binary DAC (d5 the MSB) summed in one diode, a diode for the dumped units, two range inverters, and copies of the sum through switched segments into the NMOS diode on vsn and, through a middle diode, the PMOS diode on vsp |
 
 The code inputs see gates only: bit k loads its line with 12 × 2^k PMOS fins and as many NMOS fins, all 42 nm long. Each range bit drives one inverter and one unit-diode switch.
 
@@ -25,7 +25,7 @@ The DAC units run from their own diode, a 672 nm PMOS of 42 to 53 units of 12 fi
 
 The DAC subtracts, as in the first landing. Bit k steers its units into the summing node while dk is low and dumps them through a 42 nm NMOS of 12 × 2^k fins, as many as its steering device, into the dump diode while dk is high. The dump diode (20 fins, 84 nm) holds the dumped tails at 0.31 V at codes 31 and 32, 30 to 70 mV under the steered ones, and a 12-fin copy of the sum keeps it on at code 0, when nothing is dumped. A tail dumped to vss would fall by 0.3 V and, when its bit is steered back, recharge from its own current for several nanoseconds before its current reaches sum (Failures met). The summing diode (132 fins, 84 nm) gets the base (300/512 of the vbn diode's current) less the unselected units, so it rises with the code and every unit stays saturated whether steered or dumped. The base, the summing diode and the units run at twelve times the current of the first cut, and a unit is twelve fins, so every ratio, and the LSB as a share of the sum, is unchanged.
 
-The sum is copied into the vsn diode by a 240-fin PMOS with segments of 68, 88 and 140 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 34, 44 and 70 fins. The inverted range bits switch the segments in turn through PMOS switches whose fins follow the vsn segment, the first segment through two in parallel (either bit set) and the last through two in series of twice the fins (both bits set), so the four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.28, 1.65 and 2.23 times the fixed part. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. Setting 2 holds 4.0 GHz in band 4 or 5 at tt, ss and ff, and setting 3 carries the passives' spread (ring notes, Failures met). The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
+The sum is copied into the vsn diode by a 240-fin PMOS with segments of 68, 156 and 72 fins, and into the middle NMOS diode by a 120-fin PMOS with segments of 34, 78 and 36 fins. The inverted range bits switch the segments through PMOS switches, the first segment while range0 is high, the second while range1 is high and the third, through two switches in series, while both are. The switches of the vsn segments have as many fins as their segment and those of the middle segments twice the vsn segment's, four times their own in the series pair, so the four range settings (range = 2 range1 + range0, 0 slowest) give 1, 1.28, 1.65 and 2.23 times the fixed part. The copies, the middle diode and the ring diodes run at six times the current of the first cut, so each ring diode has 120 fins, half the ring's starving device. Setting 2 holds 4.0 GHz in band 4 or 5 at tt, ss and ff, and setting 3 carries the passives' spread (ring notes, Failures met). The middle diode's copy into the vsp diode is 264/168, which puts the ring's PMOS starving current at 0.78 of the NMOS one, the flicker-optimal ratio of the peak currents.
 
 The feed devices are 84 nm long, against 168 nm in the first landing. Their drain voltage rises with vring one for one, and their output conductance makes the starving current rise with the supply, which offsets part of the ring's own fall of frequency with a rising supply (see the ring notes).
 
@@ -68,22 +68,22 @@ The ring's ripple on vsn and vsp is larger than half an LSB, so the bench averag
 
 ## Results
 
-Schematic transistors, range 1, wire loads at 1, on the cells as built (candidate h, with the range trim of four settings). The `bias_check` rows are `tclsh bench/bias_check.tcl tt`, `ss` and `ff`, each run whole, at tt and ss on the trim's first version, whose range segments were switched by a NOR and a NAND and which carries the same currents at range 1 (Failures met). The start-up row is the model bench's `bias.sp` deck in the `model` runs below.
+Schematic transistors, range 1, wire loads at 1, on the cells as built (candidate h, with the range trim of four settings). The `bias_check` rows are `tclsh bench/bias_check.tcl tt`, `ss` and `ff`, each run whole. The start-up row is the model bench's `bias.sp` deck in the `model` runs below.
 
 | figure | unit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| start-up, vsn and vsp within half an LSB of their operating point (model bench deck, 10 ns ramp) | ns | 218.2 | | 168.1 | `model` bench |
+| start-up, vsn and vsp within half an LSB of their operating point (model bench deck, 10 ns ramp) | ns | 216.8 | 273.5 | 168.3 | `model` bench |
 | `bias_settled_ns`, `core_settled_ns` (100 ns ramp) | ns | 183.4, 99.0 | 211.1, 99.0 | 163.5, 98.9 | `bias_check` |
 | `bias_release_ns`, `core_release_ns` | ns | 123.8, 1.4 | 156.8, 2.2 | 96.2, 0.4 | as above |
 | `ibias_ua` | µA | 271.6 | 267.4 | 285.1 | as above |
 | I_ref at code 0, 32, 63 | µA | 327.6, 349.3, 370.3 | 312.7, 335.0, 356.2 | 354.2, 375.3, 395.8 | as above |
-| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.194, 0.187 | 0.206, 0.202 | 0.176, 0.171 | as above |
+| LSB at the vsn and vsp diodes | % of I_ref(32) | 0.194, 0.187 | 0.206, 0.194 | 0.176, 0.171 | as above |
 | worst DNL | LSB | +0.003 | −0.012 | −0.002 | as above |
 | monotonic | | 1 | 1 | 1 | as above |
-| supply current at code 32 and 63 | µA | 2038, 2095 | 2111, 2171 | 2059, 2115 | as above |
-| one-LSB step, worst of vsn and vsp, up and down | ns | 6.20, 6.93 | 6.22, 8.39 | 5.28, 5.58 | as above |
+| supply current at code 32 and 63 | µA | 2038, 2096 | 2112, 2171 | 2059, 2115 | as above |
+| one-LSB step, worst of vsn and vsp, up and down | ns | 6.20, 6.91 | 6.22, 8.39 | 5.28, 5.58 | as above |
 | full-scale step, worst | ns | 12.6 | 18.5 | 9.1 | as above |
-| ring, band 3, code 31 | GHz | 3.519 | 3.600 | 3.166 | as above |
+| ring, band 3, code 31 | GHz | 3.519 | 3.603 | 3.166 | as above |
 
 Range 1 now carries 1.28 times the fixed part, against 1.2 on the trim of two binary segments, so I_ref at range 1 is 6 to 7 % higher than there, and the LSB as a share of I_ref is 2 % higher, as the unit diode has 50 units at range 1 against 51. Every one-LSB step settles to half an LSB within 8.39 ns, the slowest being the step down on vsp at ss. vbn still charges its filter at the output current and stays within 2 % of its final value 211 ns after the start of the ramp at ss, as on g. Both cells draw 2.04 mA at tt (1.43 mW at range 1, code 32).
 
@@ -100,46 +100,35 @@ Range 1 now carries 1.28 times the fixed part, against 1.2 on the trim of two bi
 
 Every crossing starts its core within 1.7 ns of a release and by the end of the 100 ns ramp, keeps the DAC monotonic, and settles a one-LSB step within 7.6 ns.
 
-The `model` bench (`signoff sim signoff/ilcm.toml model --corner CORNER`) ran end to end at tt in 16 minutes, and at ff once the correction deck took its period later under `uic` (pulse generator notes, Failures met). The ss corner was not run this way.
+The `model` bench (`signoff sim signoff/ilcm.toml model --corner tt,ss,ff`) ran end to end on the cells as built, every deck at its first attempt.
 
-| figure | tt | ff |
-|---|---|---|
-| preset range, band, code | 2, 4, 31 | 3, 4, 21 |
-| half an LSB on vsn, vsp (µV) | 77.5, 89.5 | 64.5, 69.5 |
-| rate per volt on vsn, vsp, direct | −3.64, +5.19 | −4.92, +7.26 |
-| L(1 MHz), free-running (dBc/Hz) | −75.7 | −74.9 |
-| bias and idac, thermal and flicker | −76.0, −92.0 | −75.1, −92.5 |
-| ring devices, thermal and flicker | −88.8, −107.5 | −89.4, −107.5 |
-| ring cell supply (mW) | 0.469 | 0.624 |
-| `rj_ps` | 2.84 | 3.16 |
-| `bw_mhz` | 15.2 | 21.3 |
-| `beta_early`, `beta_late` | 0.354, 0.318 | 0.414, 0.336 |
-| `hold_early_pct`, `hold_late_pct` | ≥ 0.495, ≥ 0.358 | ≥ 0.632, 0.347 |
-| `lock_us` | 17.23 | 17.23 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset range, band, code | 2, 4, 30 | 2, 4, 47 | 2, 5, 45 |
+| half an LSB on vsn, vsp (µV) | 87.5, 100.5 | 114.0, 138.0 | 63.0, 67.5 |
+| rate per volt on vsn, vsp, direct | −3.39, +4.65 | −1.88, +2.51 | −5.27, +6.52 |
+| L(1 MHz), free-running (dBc/Hz) | −76.1 | −79.4 | −75.3 |
+| bias and idac, thermal and flicker | −76.5, −92.5 | −79.9, −94.8 | −75.7, −92.9 |
+| ring devices, thermal and flicker | −88.3, −100.6 | −89.7, −111.2 | −87.4, −97.0 |
+| ring cell supply (mW) | 0.508 | 0.413 | 0.653 |
+| `rj_ps` | 2.60 | 1.66 | 2.78 |
+| `bw_mhz` | 16.7 | 17.9 | 19.6 |
+| `beta_early`, `beta_late` | 0.359, 0.343 | 0.366, 0.348 | 0.395, 0.368 |
+| `hold_early_pct`, `hold_late_pct` | 0.475, 0.398 | 0.499, 0.423 | 0.566, 0.396 |
+| `lock_us` | 17.23 | 17.23 | 17.23 |
 
-| group, jitter after injection (ps) | tt | ff |
-|---|---|---|
-| bias output | 1.20 | 1.47 |
-| bias core | 0.70 | 0.78 |
-| idac base | 1.35 | 1.49 |
-| idac sum | 1.26 | 1.43 |
-| idac units | 0.59 | 0.81 |
-| idac feeds | 1.20 | 1.21 |
-| vsn and vsp diodes | 0.59 | 0.59 |
-| ring devices | 0.76 | 0.69 |
+| group, jitter after injection (ps) | tt | ss | ff |
+|---|---|---|---|
+| bias output | 1.09 | 0.61 | 1.29 |
+| bias core | 0.64 | 0.37 | 0.69 |
+| idac base | 1.25 | 0.80 | 1.32 |
+| idac sum | 1.16 | 0.73 | 1.29 |
+| idac units | 0.59 | 0.23 | 0.39 |
+| idac feeds | 1.02 | 0.70 | 1.03 |
+| vsn and vsp diodes | 0.50 | 0.35 | 0.52 |
+| ring devices | 0.79 | 0.64 | 0.84 |
 
-The model's jitter is 2.84 ps at tt and 3.16 ps at ff against the specification's 4 ps, with the bandwidth inside 10 to 25 MHz and lock in 17.2 µs at both. The bias output, the idac's base and sum and the feeds now give about equal shares, 1.2 to 1.35 ps each at tt.
-
-The `ring` bench at ff (`signoff sim signoff/ilcm.toml ring --corner ff`) keeps its three rows, with every frequency within 0.1 % of candidate g's (in brackets, Candidate g below). It was not run at tt or ss.
-
-| figure | ff |
-|---|---|
-| fmin, fmax (GHz) | 1.991, 5.193 (1.992, 5.196) |
-| least band overlap (MHz) | 66.5 (66.5) |
-| LSB in frequency (%) | 0.137 to 0.173 (0.136 to 0.173) |
-| coverage of one range setting | 1.724 (1.725) |
-| range 1, band 3, code 32 (GHz) | 2.946 (2.948) |
-| ring supply at 4.0 GHz, ring, bias and idac (mW) | 2.289 (1.532) |
+The model's jitter is 2.60, 1.66 and 2.78 ps at tt, ss and ff against the specification's 4 ps, with the bandwidth inside 10 to 25 MHz and lock in 17.2 µs at each. The bias output, the idac's base and sum and the feeds give about equal shares, 1.0 to 1.25 ps each at tt. The `ring` bench's figures on the cells as built are in the ring notes (Results).
 
 ### Candidate g
 
@@ -205,7 +194,7 @@ The tuning runs last 4.5 ns from an operating point. The 0.5 pF filters let vsn 
 
 **Operating points with a smaller dump diode.** A dump diode of 10 fins, which put the dump node at the sum's voltage at ss, stopped the model bench's bias operating point at ss (timestep too small at sum), and 14 and 16 fins left one code of the ff sweep without an operating point. Fix: 20 fins, with the dumped tails 30 to 70 mV under the steered ones.
 
-**Decoded range stopped the operating point at ff.** A NOR and a NAND of the range bits first switched the trim's segments. Their 1-fin stack nodes were held only by leakage, and the `bias_check` code sweep at ff found no operating point at most codes, from zero bias and from the last code's point, while the same cell with inverters alone solved every code. Fix: the segments switch through the inverted bits directly, two switches in parallel for the first and two in series for the last, which gives the same currents (the ring bench's starving currents at ff agree to six digits) and solved all 64 codes at every range at ff.
+**Decoded range stopped the operating point at ff.** A NOR and a NAND of the range bits first switched three segments in turn. Their 1-fin stack nodes were held only by leakage, and the `bias_check` code sweep at ff found no operating point at most codes, from zero bias and from the last code's point, while the same cell with inverters alone solved every code. Switching the first segment through two switches in parallel, one for each bit, solved the sweep but not the `model` bench's bias deck at ss and ff, whose first operating point failed and cost 80 to 110 CPU-seconds before `noopiter` solved it. Fix: a segment for each bit and a third, through two switches in series, for both, which gives the same four currents (vsn within 0.02 % at every range at ff). With the vsn series pair at twice its segment's fins the bias deck's first operating point still failed at tt, where it took 82 CPU-seconds before `noopiter` solved it, and at the segment's own fins it solved at once at tt, ss and ff (`model` bench through `signoff sim`), and the `bias_check` sweep at ff solved all 64 codes at every range.
 
 ## Open problems
 

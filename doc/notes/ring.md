@@ -54,24 +54,24 @@ Schematic transistors, `ring` bench through `signoff sim` at each corner (`make 
 
 | figure | plan | tt | ss | ff |
 |---|---|---|---|---|
-| `fmin_ghz` | 3.5 or less | 2.139 | 2.330 | 1.842 |
-| `fmax_ghz` | 4.5 or more | 5.876 | 5.278 | 5.794 |
-| `overlap_min_mhz` | 1 or more | 103.3 | 64.2 | 75.5 |
-| `overlap_min_lsb` | 8 or more | 27.4 | 17.3 | 23.3 |
-| `lsb_min_pct`, `lsb_max_pct` | 0.10 to 0.18 | 0.124, 0.166 | 0.086, 0.152 | 0.140, 0.174 |
-| `band_step_max_lsb` | | 38.3 | 48.3 | 41.8 |
+| `fmin_ghz` | 3.5 or less | 2.138 | 2.327 | 1.842 |
+| `fmax_ghz` | 4.5 or more | 5.874 | 5.274 | 5.793 |
+| `overlap_min_mhz` | 1 or more | 103.3 | 63.6 | 75.5 |
+| `overlap_min_lsb` | 8 or more | 27.4 | 17.2 | 23.3 |
+| `lsb_min_pct`, `lsb_max_pct` | 0.10 to 0.18 | 0.125, 0.166 | 0.086, 0.152 | 0.140, 0.174 |
+| `band_step_max_lsb` | | 38.3 | 48.5 | 41.8 |
 | `coverage_min` | 1.53 or more | 1.557 | 1.472 | 1.642 |
 | `target_ranges` | 1 or more | 1 | 1 | 1 |
-| `range_step_min`, `range_step_max` | | 1.194, 1.213 | 1.138, 1.167 | 1.226, 1.263 |
-| `band3_code32_ghz` | | 3.189 | 3.292 | 2.845 |
-| `spread_pct` | | -3.08 | +0.05 | -13.53 |
-| `current_sensitivity_min`, `_max` | 0.8 or more | 0.577, 0.835 | 0.405, 0.721 | 0.728, 0.903 |
-| `supply_sensitivity` | magnitude 0.6 or less | +0.063 | +0.562 | -0.282 |
+| `range_step_min`, `range_step_max` | | 1.194, 1.213 | 1.138, 1.167 | 1.226, 1.262 |
+| `band3_code32_ghz` | | 3.188 | 3.288 | 2.845 |
+| `spread_pct` | | -3.09 | -0.05 | -13.53 |
+| `current_sensitivity_min`, `_max` | 0.8 or more | 0.580, 0.835 | 0.407, 0.721 | 0.728, 0.903 |
+| `supply_sensitivity` | magnitude 0.6 or less | +0.063 | +0.560 | -0.282 |
 | setting for 4.0 GHz (range, band, code) | | 2, 4, 31 | 2, 4, 48 | 2, 5, 46 |
-| ring, bias and DAC supply power at 4.0 GHz, mW | | 2.083 | 1.974 | 2.365 |
+| ring, bias and DAC supply power at 4.0 GHz, mW | | 2.083 | 1.973 | 2.365 |
 | band steps at range 1, code 32 | about 7 % | 5.3 to 5.4 % | 4.8 to 4.9 % | 5.7 to 6.2 % |
 
-Range 2 covers 3.10 to 4.90 GHz at tt, 3.12 to 4.68 GHz at ss and 2.79 to 4.62 GHz at ff, so 4.5 GHz also lies in range 2 at every corner, and range 3 (3.77 to 5.88, 3.58 to 5.28 and 3.53 to 5.79 GHz) carries the passives' spread (Crossings). At ss the lowest LSB lies in range 3, whose current the ring follows by only 0.41 to 0.45, and misses the plan's 0.10 % there, while range 2, which holds 4.0 GHz, keeps 0.111 to 0.133 %. One range setting covers 1.47:1 (range 3) to 1.53:1 (range 0) at ss, against the plan's 1.53 (listed). The spread is taken against 3.29 GHz, the plan's value at tt. At fixed codes ff runs 13.5 % slow, because the gate capacitance of the devices and of the band bank is largest at ff and -40 C, while the bias current moves by only a few percent.
+Range 2 covers 3.10 to 4.90 GHz at tt, 3.12 to 4.68 GHz at ss and 2.79 to 4.62 GHz at ff, so 4.5 GHz also lies in range 2 at every corner, and range 3 (3.77 to 5.87, 3.58 to 5.27 and 3.53 to 5.79 GHz) carries the passives' spread (Crossings). At ss the lowest LSB lies in range 3, whose current the ring follows by only 0.41 to 0.45, and misses the plan's 0.10 % there, while range 2, which holds 4.0 GHz, keeps 0.111 to 0.133 %. One range setting covers 1.47:1 (range 3) to 1.53:1 (range 0) at ss, against the plan's 1.53 (listed). The spread is taken against 3.29 GHz, the plan's value at tt. At fixed codes ff runs 13.5 % slow, because the gate capacitance of the devices and of the band bank is largest at ff and -40 C, while the bias current moves by only a few percent.
 
 The sensitivity to the supply is small at tt because two effects cancel: at fixed current the starved stage slows with a rising supply (its swing grows), while the 84 nm feed devices of the DAC raise the starving current with it. At ss the inverter-limited share of the delay adds a positive term, and at ff the ring is closest to fully starved and the negative term wins.
 
@@ -126,44 +126,44 @@ The rows that depend on it are held instead by the DAC: the LSB in frequency is 
 
 ## Crossings
 
-`make range-crossings` runs `bench/crossings.toml` through `signoff run`: the specification's three range rows on the ring bench at tt, ss and ff with the resistors and capacitors both 10 % low and both 10 % high, each at -40 and 125 C and at 0.665 and 0.735 V, 24 runs. The passives against the transistors are ff with the passives high and ss with them low, the ends of the spread away from the ones that the sign-off corners pair with those processes. The capacitors move the ring by about 0.3 %, so cscale follows rscale. On the cells as built the configuration ends SIGNOFF PASS, and three of its runs, at ff with the passives low and at ss with them low and high, all at -40 C and 0.665 V, ran one tuning group again alone (Failures met). Each row below gives the worst of its four runs.
+`make range-crossings` runs `bench/crossings.toml` through `signoff run`: the specification's three range rows on the ring bench at tt, ss and ff with the resistors and capacitors both 10 % low and both 10 % high, each at -40 and 125 C and at 0.665 and 0.735 V, 24 runs. The passives against the transistors are ff with the passives high and ss with them low, the ends of the spread away from the ones that the sign-off corners pair with those processes. The capacitors move the ring by about 0.3 %, so cscale follows rscale. On the cells as built the configuration ends SIGNOFF PASS, and no run needed a tuning group run again alone (Failures met). Each row below gives the worst of its four runs.
 
 | process, passives | highest `fmin_ghz` | lowest `fmax_ghz` | least `overlap_min_mhz` (LSB) | `lsb_min_pct` to `lsb_max_pct` |
 |---|---|---|---|---|
-| tt, 10 % low | 2.419 (125 C, 0.665 V) | 5.782 (125 C, 0.665 V) | 73.8 (16.3) | 0.094 to 0.172 |
-| tt, 10 % high | 2.037 (125 C, 0.665 V) | 5.273 (125 C, 0.665 V) | 81.0 (26.5) | 0.113 to 0.182 |
-| ss, 10 % low | 2.737 (125 C, 0.735 V) | 5.625 (125 C, 0.665 V) | 10.8 (3.2) | 0.067 to 0.153 |
-| ss, 10 % high | 2.328 (125 C, 0.665 V) | 5.277 (125 C, 0.665 V) | 64.0 (17.3) | 0.086 to 0.166 |
-| ff, 10 % low | 2.023 (125 C, 0.665 V) | 5.575 (125 C, 0.665 V) | 73.2 (22.5) | 0.121 to 0.189 |
-| ff, 10 % high | 1.670 (125 C, 0.665 V) | 4.915 (-40 C, 0.735 V) | 60.8 (22.3) | 0.134 to 0.205 |
+| tt, 10 % low | 2.419 (125 C, 0.665 V) | 5.780 (125 C, 0.665 V) | 73.5 (16.3) | 0.093 to 0.172 |
+| tt, 10 % high | 2.036 (125 C, 0.665 V) | 5.272 (125 C, 0.665 V) | 81.1 (26.5) | 0.113 to 0.183 |
+| ss, 10 % low | 2.736 (125 C, 0.735 V) | 5.622 (125 C, 0.665 V) | 10.0 (3.0) | 0.067 to 0.153 |
+| ss, 10 % high | 2.327 (125 C, 0.665 V) | 5.274 (125 C, 0.665 V) | 63.6 (17.2) | 0.086 to 0.166 |
+| ff, 10 % low | 2.022 (125 C, 0.665 V) | 5.574 (125 C, 0.665 V) | 73.2 (22.5) | 0.121 to 0.189 |
+| ff, 10 % high | 1.669 (125 C, 0.665 V) | 4.915 (-40 C, 0.735 V) | 60.8 (22.3) | 0.134 to 0.204 |
 
-Every run keeps 3.5 to 4.5 GHz inside one or more range settings. The least overlap, 10.8 MHz (3.2 LSB) at ss with the passives low, 125 C and 0.665 V, lies in range 3, where the ring follows its current by 0.34 to 0.38 and the DAC's span in frequency barely exceeds a band step, so it meets the row's 1 MHz and misses the plan's 8 LSB (listed). The LSB there spans 0.067 to 0.136 %, and ff with the passives high at 125 C and 0.735 V reads 0.17 to 0.21 % in every range, outside the plan's 0.10 to 0.18 % as on the earlier trim, which read 0.205 % there (listed).
+Every run keeps 3.5 to 4.5 GHz inside one or more range settings. The least overlap, 10.0 MHz (3.0 LSB) at ss with the passives low, 125 C and 0.665 V, lies in range 3, where the ring follows its current by 0.34 to 0.37 and the DAC's span in frequency barely exceeds a band step, so it meets the row's 1 MHz and misses the plan's 8 LSB (listed). The LSB there spans 0.067 to 0.137 %, and ff with the passives high at 125 C and 0.735 V reads 0.160 to 0.204 %, over the plan's 0.18 % in part of every range, as on the earlier trim, which read 0.205 % there (listed).
 
 `make crossings` runs `make range-crossings` first, then the ring bench through `signoff sim --at` at ss with -40 C, at ff with 125 C and 0.665 V, at tt with the resistors and capacitors set against each other, and at tt with -40 C and 125 C, and each block's shortest bench at ss with -40 C, ff with 125 C and 0.665 V, the passive crossings above at the corners' own supply and temperature, and tt with the resistors and capacitors set against each other. The ring's results on the cells as built are below, each run by hand with the target's own `signoff sim` line.
 
 | figure | ss, -40 C | ff, 125 C, 0.665 V | tt, rscale 0.9, cscale 1.1 | tt, rscale 1.1, cscale 0.9 | tt, -40 C | tt, 125 C |
 |---|---|---|---|---|---|---|
-| `fmin_ghz` | 2.286 | 2.023 | 2.355 | 1.955 | 2.119 | 2.187 |
-| `fmax_ghz` | 5.799 | 5.575 | 6.247 | 5.527 | 5.997 | 5.673 |
-| `overlap_min_mhz` | 97.7 | 104.3 | 109.6 | 97.2 | 89.3 | 116.5 |
-| `overlap_min_lsb` | 28.4 | 22.6 | 25.1 | 29.1 | 26.6 | 23.9 |
-| `lsb_min_pct`, `lsb_max_pct` | 0.111, 0.150 | 0.121, 0.175 | 0.115, 0.160 | 0.132, 0.172 | 0.130, 0.163 | 0.113, 0.171 |
+| `fmin_ghz` | 2.286 | 2.022 | 2.355 | 1.955 | 2.119 | 2.186 |
+| `fmax_ghz` | 5.798 | 5.574 | 6.246 | 5.526 | 5.996 | 5.672 |
+| `overlap_min_mhz` | 97.7 | 104.6 | 109.6 | 97.2 | 89.3 | 116.7 |
+| `overlap_min_lsb` | 28.3 | 22.6 | 25.1 | 29.1 | 26.6 | 23.9 |
+| `lsb_min_pct`, `lsb_max_pct` | 0.112, 0.150 | 0.121, 0.176 | 0.114, 0.160 | 0.132, 0.172 | 0.130, 0.163 | 0.113, 0.172 |
 | `coverage_min` | 1.476 | 1.612 | 1.542 | 1.568 | 1.556 | 1.550 |
-| `band3_code32_ghz` | 3.308 | 3.045 | 3.483 | 2.935 | 3.166 | 3.228 |
-| `current_sensitivity_min`, `_max` | 0.547, 0.792 | 0.532, 0.830 | 0.531, 0.812 | 0.616, 0.857 | 0.643, 0.845 | 0.498, 0.813 |
-| `supply_sensitivity` | +0.367 | +0.034 | +0.158 | +0.176 | +0.009 | +0.166 |
+| `band3_code32_ghz` | 3.308 | 3.048 | 3.483 | 2.935 | 3.166 | 3.231 |
+| `current_sensitivity_min`, `_max` | 0.549, 0.792 | 0.533, 0.831 | 0.531, 0.812 | 0.616, 0.857 | 0.644, 0.845 | 0.500, 0.813 |
+| `supply_sensitivity` | +0.367 | +0.034 | +0.158 | +0.175 | +0.009 | +0.166 |
 | ring, bias and idac at 4.0 GHz (mW) | 1.67 | 2.33 | 2.37 | 2.24 | 1.94 | 2.34 |
 | setting for 4.0 GHz (range, band, code) | 2, 3, 49 | 2, 5, 28 | 2, 2, 48 | 3, 1, 50 | 2, 4, 29 | 2, 4, 35 |
 
-Every one keeps the range rows and at least 22 LSB of overlap. At ss and -40 C one group of the supply decks failed every operating point option and solved alone (Failures met). The sensitivity to the starving current stays under 0.8 at part of every crossing (0.50 to 0.86).
+Every one keeps the range rows and at least 22 LSB of overlap, and no tuning group needed a second run alone. The sensitivity to the starving current stays under 0.8 at part of every crossing (0.50 to 0.86).
 
 At fixed codes (range 1, band 3, code 32) the ring moves with temperature by
 
 | process | -40 C | 25 C | 125 C | spread |
 |---|---|---|---|---|
-| tt, 0.70 V | 3.166 GHz | 3.188 GHz | 3.228 GHz | -0.7 to +1.3 % |
-| ss, 0.665 V | 3.308 GHz | | 3.286 GHz | 0.7 % |
-| ff | 2.845 GHz at 0.735 V | | 3.045 GHz at 0.665 V | +7.0 %, part of it the lower supply |
+| tt, 0.70 V | 3.166 GHz | 3.188 GHz | 3.231 GHz | -0.7 to +1.3 % |
+| ss, 0.665 V | 3.308 GHz | | 3.288 GHz | 0.6 % |
+| ff | 2.845 GHz at 0.735 V | | 3.048 GHz at 0.665 V | +7.1 %, part of it the lower supply |
 
 which holds the plan's 8 % either way. The ff pair was not run at one supply. The block benches' results at the crossings are in their own notes.
 
@@ -227,14 +227,14 @@ The runs are the ring bench through `signoff sim` in `build/work/ring_ff0` and `
 
 **Resume ran a failed transient again.** After an operating point failed, each `resume` of the stop checks started the whole analysis again from its operating point, 192 times in one deck at ff. Fix: a transient without a second time point is marked as not running, and the checks neither stop nor resume it.
 
-**Highest setting short of 4.5 GHz with the passives high at ff.** At ff, 0.735 V and -40 C with rscale and cscale 1.1, range 3, band 7, code 63 read 3.859 GHz and no range setting held 3.5 to 4.5 GHz. Over the whole supply and temperature range that crossing read 3.86 to 4.07 GHz, and tt with the passives high 4.51 to 4.56 GHz (`make range-crossings` on the cells of commit `15b5823`). Every current of the bias is set by a resistor, so the starving current falls as 1/R, and at ff the ring gives about 12 % less frequency for its current than at tt. The range trim had been set on the corners' pairing of fast transistors with low resistors, and its top setting was the one that held 4.0 GHz at every corner. Fix: a fourth setting above the earlier top one, with the segments added in turn by the range bits, so the settings are 1, 1.28, 1.65 and 2.23 times the fixed part, and the logic's third range threshold at 170 (logic notes). The designs run on the way, each through the ring bench at ff with the passives high (-40 C, 0.735 V) and at ss with them low (125 C, 0.735 V):
+**Highest setting short of 4.5 GHz with the passives high at ff.** At ff, 0.735 V and -40 C with rscale and cscale 1.1, range 3, band 7, code 63 read 3.859 GHz and no range setting held 3.5 to 4.5 GHz. Over the whole supply and temperature range that crossing read 3.86 to 4.07 GHz, and tt with the passives high 4.51 to 4.56 GHz (`make range-crossings` on the cells of commit `15b5823`). Every current of the bias is set by a resistor, so the starving current falls as 1/R, and at ff the ring gives about 12 % less frequency for its current than at tt. The range trim had been set on the corners' pairing of fast transistors with low resistors, and its top setting was the one that held 4.0 GHz at every corner. Fix: a fourth setting above the earlier top one, with a segment for each range bit and a third for both, so the settings are 1, 1.28, 1.65 and 2.23 times the fixed part, and the logic's third range threshold at 170 (logic notes). The designs run on the way, each through the ring bench at ff with the passives high (-40 C, 0.735 V) and at ss with them low (125 C, 0.735 V):
 
 | design | settings, times the earlier fixed part | fmax, ff high | fmin, ss low | outcome |
 |---|---|---|---|---|
 | earlier trim | 1, 1.2, 1.45, 1.65 | 3.859 GHz | 2.736 GHz | range row missed |
 | fixed part scaled | 1.27, 1.53, 1.84, 2.10 | 4.667 GHz | 3.200 GHz | 3.7 % to spare at ff, not taken further |
 | fixed part 1.22, segments 0.27 and 0.56 of it, 42 to 54 units | 1.22, 1.55, 1.90, 2.23 | 4.917 GHz | 3.121 GHz | 4.0 GHz moved to range 1, band 5 at tt and range 2, band 3 at ss and ff. The `model` bench read 25.46 MHz of bandwidth at ff, over the row, as beta rises in the lower bands, and the `loop` bench's spur read -32.6 dBc at tt and -29.97 dBc at ss |
-| segments in turn, top setting 2.44 | 1, 1.28, 1.65, 2.44 | 5.258 GHz | 2.739 GHz | overlap -16.9 MHz at ss with the passives low, 125 C and 0.665 V, where the feeds run out of headroom and the ring follows its current by 0.34 |
-| built | 1, 1.28, 1.65, 2.23 | 4.915 GHz | 2.737 GHz | setting 2 holds 4.0 GHz at band 4, code 31 at tt, band 4, code 48 at ss and band 5, code 46 at ff, the earlier trim's range 3 codes |
+| four settings, top one 2.44 | 1, 1.28, 1.65, 2.44 | 5.258 GHz | 2.739 GHz | overlap -16.9 MHz at ss with the passives low, 125 C and 0.665 V, where the feeds run out of headroom and the ring follows its current by 0.34 |
+| built | 1, 1.28, 1.65, 2.23 | 4.915 GHz | 2.736 GHz | setting 2 holds 4.0 GHz at band 4, code 31 at tt, band 4, code 48 at ss and band 5, code 46 at ff, the earlier trim's range 3 codes |
 
 **Operating points at -40 C at the crossings.** At -40 C the tuning decks at some crossings stopped at the first time point of one group with every option, with the bias core in trouble (ss with the passives low at 0.735 V on the earlier trim, and ss with the passives high at 0.665 V and both ss crossings at 0.665 V on later designs). Run alone, outside its deck, the same group solved at once, or with the sparse solver, so its operating point depends on the state that the groups before it left. Guessing the bias core at the cell's own operating point, and a reset before each group, each cured one case and not another. Fix: a group that fails every option runs again alone in a fresh ngspice process with the sparse solver, which solved every such group met, and the bench prints that it did.

@@ -19,17 +19,17 @@ Findings on the plan
      - A pulse shorter than n0's low time only advances a slow ring, so a fast ring drifts and the tracking loop cycles between two codes. The phase-step bandwidth then depends on the step's sign.
      - blocks lock, bandwidth, model agreement
      - The pulse lasts 0.55 to 0.6 of a ring period, timed by replica ring stages with the same band and starving, so it also holds back an early rising edge. The injector is starved from vsn.
-     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench. In the transistor loop's step runs the two step signs give bandwidths of 18.1 and 16.3 MHz against the model's 17.5 and 15.1 MHz at tt (``loop`` bench, sign-off run with the 32-fin phase buffers). The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
+     - Reference-frequency sweep on the ring and injector at tt (``inject_check`` with ``sweep``), -0.2 to +0.2 % in 0.04 % steps: the locked edge moves monotonically through zero error, and the zero-error positions from opposite starting phases agree within 0.01 ps. Phase steps of +20 and -20 ps give beta of 0.356 and 0.359 at tt on that bench. In the transistor loop's step runs the two step signs give bandwidths of 18.1 and 16.9 MHz against the model's 17.1 and 14.7 MHz at tt (``loop`` bench, sign-off run of commit ``535e00a``). The ``logic`` bench case at beta 0.25 with two codes straddling zero error rests on one code for 2,000 cycles at five target positions.
    * - R2
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
      - The detector samples the tap of n4, with clocks from the replica one stage before the pulse.
-     - ``loop`` bench spur row on the worst of the five phases: -46.1, -28.7 and -40.1 dBc at tt, ss and ff (sign-off run of commit ``acde6f4``, on 2 ps steps at tt and ss and 1.5 ps at ff, which read the spur 4 to 7 dB better than 1 ps steps, listed), missed at ss by 1.3 dB and listed, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
+     - ``loop`` bench spur row on the worst of the five phases: -32.3, -30.6 and -39.4 dBc at tt, ss and ff (sign-off run of commit ``535e00a``, on 2 ps steps at tt and ss and 1.5 ps at ff, which read the spur 4 to 7 dB better than 1 ps steps, listed), met at ss by 0.6 dB, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
    * - R3
      - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
      - blocks range_high, band_overlap
      - Eight equal steps of about 7.8 % from seven graded capacitors, thermometer coded, and a DAC span of about 9.5 %.
-     - ``ring`` bench at every corner: overlap 99, 99 and 71 MHz at tt, ss and ff (sign-off run with the 32-fin phase buffers). ``make crossings``: at least 81 MHz (20 LSB) at every crossing, on the cells before the phase buffers (ring notes).
+     - ``ring`` bench at every corner: overlap 103, 64 and 75 MHz at tt, ss and ff (sign-off run of commit ``535e00a``). ``make range-crossings``: at least 10.0 MHz (3.0 LSB), at ss with the passives 10 % low, 125 C and 0.665 V, short of the plan's 8 LSB (listed). The ring runs of ``make crossings``: at least 89 MHz (22 LSB) (ring notes).
    * - R4
      - A 64-cycle count resolves 1.56 %, so the band search can end 17 LSB off and the loop never locks.
      - blocks cold start, lock
@@ -54,7 +54,7 @@ Findings on the plan
      - A ring noise target of -84 dBc/Hz at 1 MHz would push the ring to 4 to 7 mW.
      - degrades the power margin
      - The target is -78 dBc/Hz at 1 MHz at the worst corner.
-     - ``model`` bench: L(1 MHz) free-running -76.1, -79.4 and -75.5 dBc/Hz at tt, ss and ff (sign-off run with the 32-fin phase buffers), still set by the bias and DAC (D5), so the -78 dBc/Hz target is met at ss only. The jitter row it serves is met (D5). A pytest case checks the integrator against a known 1/f^2 spectrum.
+     - ``model`` bench: L(1 MHz) free-running -76.1, -79.4 and -75.3 dBc/Hz at tt, ss and ff (sign-off run of commit ``535e00a``), still set by the bias and DAC (D5), so the -78 dBc/Hz target is met at ss only. The jitter row it serves is met (D5). A pytest case checks the integrator against a known 1/f^2 spectrum.
    * - R9
      - An inverting output buffer gives each phase a falling ring edge.
      - departs from the specification
@@ -64,7 +64,7 @@ Findings on the plan
      - The process corners move more than mobility, so a spread estimated from mobility alone is too small.
      - misleads design
      - The spread is taken from the ring bench.
-     - ``ring`` bench prints the frequency at range 1, band 3, code 32 at every corner: 3.03, 3.15 and 2.69 GHz at tt, ss and ff (sign-off run with the 32-fin phase buffers).
+     - ``ring`` bench prints the frequency at range 1, band 3, code 32 at every corner: 3.19, 3.29 and 2.84 GHz at tt, ss and ff (sign-off run of commit ``535e00a``).
 
 Cases from a second reading
 ---------------------------
@@ -84,12 +84,12 @@ These cases were found by reading the plan a second time, without simulation.
      - The bias start-up is never simulated, so a bias that stays off passes every row.
      - blocks start-up
      - The bias has a three-device start-up circuit. The bias bench ramps the supply from zero with every node discharged, and releases a bias held at zero current.
-     - ``bias_check`` at ss and ff and at the four crossings, run outside CI: the core settles by the end of a 100 ns ramp and a released zero state starts within 2.2 ns, while vbn takes up to 211 ns to charge its filter (bias and DAC notes). The ``model`` bench starts bias and DAC from a discharged state at every corner and fails beyond the 512 ns BIAS state: 217, 274 and 168 ns at tt, ss and ff (sign-off run with the 32-fin phase buffers).
+     - ``bias_check`` at ss and ff and at the four crossings, run outside CI: the core settles by the end of a 100 ns ramp and a released zero state starts within 2.2 ns, while vbn takes up to 211 ns to charge its filter (bias and DAC notes). The ``model`` bench starts bias and DAC from a discharged state at every corner and fails beyond the 512 ns BIAS state: 217, 274 and 168 ns at tt, ss and ff (sign-off run of commit ``535e00a``).
    * - S2
      - The detector window is centred one stage before the pulse start, not on n4's edge at zero error, so tracking rests 0.20 to 0.26 % off.
      - blocks spur
      - The window is centred on n4's measured edge with injection on and zero frequency error.
-     - Correction curve on the whole circuit (``model`` bench, sign-off run with the 32-fin phase buffers): the window's centre lies +11.8 ps from the tap's edge at zero error at tt, +22.7 ps at ss and +8.2 ps at ff, with tdz of 13.2 to 13.8 ps, against -1.9, +12.0 and -14.5 ps before the phase buffers. The centring is met at no corner and is listed, with one attempt at ss in the pulse generator notes.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run of commit ``535e00a``): the window's centre lies +11.7 ps from the tap's edge at zero error at tt, +22.7 ps at ss and +8.2 ps at ff, with tdz of 13.2 to 13.8 ps, against -1.9, +12.0 and -14.5 ps before the phase buffers. The centring is met at no corner and is listed, with one attempt at ss in the pulse generator notes.
    * - S3
      - After a supply step the loop stays unlocked, because most causes of loss of lock start no restart.
      - blocks relock
@@ -104,7 +104,7 @@ These cases were found by reading the plan a second time, without simulation.
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
      - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 20 periods, and a resting code whose detector reads one way past the tracking filter's threshold is left out as one that tracking would not hold.
-     - ``loop`` bench ``spur_dbc`` on the worst of the five phases: -46.1 dBc at tt, from the step run as its one resting code reads three times, and -40.1 dBc at ff, from the step run as the one code that the window holds reads three times on 1.5 ps steps, and -28.7 dBc at ss, where code 47 reads its detector in every period and is left out and the held code 46 misses by 1.3 dB (listed) (sign-off run of commit ``acde6f4``). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
+     - ``loop`` bench ``spur_dbc`` on the worst of the five phases: -32.3 dBc at tt and -30.6 dBc at ss, from the lower resting codes 29 and 45, as codes 30 and 46 read their detector in each of their last three periods and are left out, and -39.4 dBc at ff, from the step run as the one code that the window holds reads three times on 1.5 ps steps (sign-off run of commit ``535e00a``). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
    * - S6
      - Lock is asserted on a free-running ring with injection off.
      - false lock
@@ -129,27 +129,27 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - The partly starved ring follows its starving current by only 0.15 at ss, 0.3 at tt and 0.6 at ff, so it spreads 1.65:1 over the corners and band 7, code 63 reaches only 3.74 GHz at ss.
      - blocks range_high, band_overlap, lock at ss
      - Starving devices of 240 fins at 84 nm under inverter devices of 125 and 152 fins, a bias whose output sums the multiplier's current with one that falls with temperature, gate-capacitor bands, and a four-step range trim in the DAC.
-     - ``ring`` bench (sign-off run with the 32-fin phase buffers): fmin 2.14, 2.32 and 1.85 GHz, fmax 4.90, 4.67 and 4.62 GHz, overlap 99, 99 and 71 MHz at tt, ss and ff, and range 1, band 3, code 32 at 3.03, 3.15 and 2.69 GHz. The sensitivity to the starving current is 0.68 to 0.84 at tt, 0.51 to 0.72 at ss and 0.80 to 0.90 at ff, short of the plan's 0.8 and listed, with three attempts in the ring notes. ``make crossings`` on the cells before the phase buffers keeps the range rows at every crossing (ring notes).
+     - ``ring`` bench (sign-off run of commit ``535e00a``): fmin 2.14, 2.33 and 1.84 GHz, fmax 5.87, 5.27 and 5.79 GHz, overlap 103, 64 and 75 MHz at tt, ss and ff, and range 1, band 3, code 32 at 3.19, 3.29 and 2.84 GHz. The sensitivity to the starving current is 0.58 to 0.83 at tt, 0.41 to 0.72 at ss and 0.73 to 0.90 at ff, short of the plan's 0.8 and listed, with three attempts in the ring notes. ``make range-crossings`` and the ring runs of ``make crossings`` keep the range rows at every crossing (ring notes).
    * - D2
      - The correction per period levels off near 9 ps at offsets of 35 to 60 ps, so injection holds only about 0.23 % of frequency error at tt, less than one ff LSB.
      - blocks lock at ff, degrades bandwidth and model agreement
      - A stronger injector (50-fin switch over a 130-fin starving device) whose gate is driven by a starved inverter from vsp and vsn, so its current ramps in and out over about 100 ps.
-     - Correction curve on the whole circuit (``model`` bench, sign-off run with the 32-fin phase buffers): hold 0.400 % late and 0.492 % early at tt, 0.424 and 0.508 % at ss, 0.393 and 0.593 % at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` at tt, on the injector's block bench with ideal vsn and vsp, held 0.411 % late (moving at 0.461 %) and 0.539 % early, the largest error tried. It was not run at ss or ff.
+     - Correction curve on the whole circuit (``model`` bench, sign-off run of commit ``535e00a``): hold 0.398 % late and 0.475 % early at tt, 0.423 and 0.499 % at ss, 0.396 and 0.566 % at ff. The early side meets the plan's 0.45 %, the late side does not and is listed. ``make hold`` at tt, on the injector's block bench with ideal vsn and vsp, held 0.411 % late (moving at 0.461 %) and 0.539 % early, the largest error tried. It was not run at ss or ff.
    * - D3
      - The transistor loop rests 12 ps from zero error before its first tracking step, so a +20 ps step drives the edge into the flat part of the correction curve, and beta reads 0.12 and 0.33 for the two signs.
      - blocks model_agreement
      - The wider linear range of D2, step runs that start in lock at the held code nearest the target, and a model step response taken at the same rest point with the same steps.
-     - ``loop`` bench ``bw_err_pct``: 7.9, 10.5 and 12.7 % at tt, ss and ff (sign-off run with the 32-fin phase buffers), with the bandwidth of each step sign in the README's results.
+     - ``loop`` bench ``bw_err_pct``: 14.6, 7.7 and 7.9 % at tt, ss and ff (sign-off run of commit ``535e00a``), with the bandwidth of each step sign in the README's results.
    * - D4
      - A fully starved rail-to-rail ring runs at f = I / (C V), so 1 mV of supply moves it by about 0.14 %, about 17 to 22 ps peak-to-peak after the injection's high-pass.
      - degrades supply_dj, stretch row at risk
      - 84 nm feed devices in the DAC, whose output conductance raises the starving current with the supply.
-     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.06 at tt, +0.56 at ss, -0.28 at ff. ``dj`` bench, 1 mV at 20 MHz on the ring supply, locked: ``pp_ps`` 3.82, 9.46 and 8.60 ps at tt, ss and ff against 30 ps and the 15 ps stretch row, with 9.4 to 16.6 ps when the pattern that repeats every reference period is kept, and a sensitivity at 20 MHz of -0.17, +0.40 and -0.43 (sign-off run with the 32-fin phase buffers).
+     - ``ring`` bench, d ln f / d ln vdd at 4.0 GHz: +0.06 at tt, +0.56 at ss, -0.28 at ff. ``dj`` bench, 1 mV at 20 MHz on the ring supply, locked: ``pp_ps`` 3.79, 9.71 and 8.77 ps at tt, ss and ff against 30 ps and the 15 ps stretch row, with 9.4 to 15.6 ps when the pattern that repeats every reference period is kept, and a sensitivity at 20 MHz of -0.16, +0.40 and -0.41 (sign-off run of commit ``535e00a``).
    * - D5
      - The loop draws 0.67 mW at tt against a 3.7 mW budget while no phase-noise figure exists.
      - degrades the jitter margin
      - The model shows where the power must go: the bias and DAC's thermal noise through vsn and vsp. The bias runs at sixteen times its first cut's current, the DAC's base, sum and units at twelve and its feeds and ring diodes at six, with 80, 10 and 6.6 pF on vbn, vsn and vsp, about 1.2 mW more than the first cut at tt (bias and DAC notes, candidates a to h).
-     - ``model`` bench ``rj_ps``: 2.59, 1.67 and 2.72 ps at tt, ss and ff against 4 ps, and ``loop`` bench ``power_mw`` 2.28 mW at tt (sign-off run with the 32-fin phase buffers). ``make power`` on that run puts 0.73 mW in the bias and 0.84 mW in the DAC (datasheet). The parts by source are in the bias and DAC notes and the phase noise plot.
+     - ``model`` bench ``rj_ps``: 2.60, 1.66 and 2.78 ps at tt, ss and ff against 4 ps, and ``loop`` bench ``power_mw`` 2.28 mW at tt (sign-off run of commit ``535e00a``). ``make power`` on the sign-off run with the 32-fin phase buffers puts 0.73 mW in the bias and 0.84 mW in the DAC (datasheet). The parts by source are in the bias and DAC notes and the phase noise plot.
    * - D6
      - The lock rules of S3, S4 and S6 exist only in the plan.
      - blocks logic_bench
@@ -159,7 +159,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - An LSB of 0.2 % is wider than the 0.18 % dead zone at beta 0.30 and tdz 12 ps, so the code toggles, lock never asserts and the error dithers by 0.2 %.
      - blocks lock, cold_start and spur at ff
      - Beta 0.32 to 0.38, tdz 14 to 16 ps centred within 2 ps, and an LSB of 0.10 to 0.18 % at every code.
-     - ``ring`` bench LSB 0.138 to 0.167 % at tt, 0.108 to 0.149 % at ss, 0.138 to 0.173 % at ff (sign-off run with the 32-fin phase buffers). On the whole circuit tdz is 13.2 to 13.8 ps and beta late and early 0.343 and 0.362 at tt, 0.352 and 0.364 at ss and 0.363 and 0.404 at ff, so tdz lies just under 14 ps and beta at ff's early side over 0.38 (listed). The window's centre lies +11.8, +22.7 and +8.2 ps from the tap's edge, so the centring is met at no corner (listed). Logic-bench cases at beta 0.25 and at the weakest beta hold one code for 2,000 cycles.
+     - ``ring`` bench LSB 0.125 to 0.166 % at tt, 0.086 to 0.152 % at ss, 0.140 to 0.174 % at ff (sign-off run of commit ``535e00a``), under 0.10 % in range 3 at ss alone (listed). On the whole circuit tdz is 13.2 to 13.8 ps and beta late and early 0.343 and 0.359 at tt, 0.348 and 0.366 at ss and 0.368 and 0.395 at ff, so tdz lies just under 14 ps and beta at ff's early side over 0.38 (listed). The window's centre lies +11.7, +22.7 and +8.2 ps from the tap's edge, so the centring is met at no corner (listed). Logic-bench cases at beta 0.25 and at the weakest beta hold one code for 2,000 cycles.
    * - V2
      - 1/(R C) alone spans 1.49:1 between the ss and ff passives, and at the crossings the spread reaches about 1.75:1 against 2.03:1 of coverage.
      - blocks range rows at a crossing
@@ -169,7 +169,7 @@ The first landing closed the loop at tt on transistors. Its netlists, waveforms 
      - Starving devices of 80 and 120 fins at 42 nm give threshold offsets of 2.4 and 1.9 mV, so a fully starved stage puts 0.66 to 0.82 ps of sigma on each 72 degree interval.
      - blocks spacing
      - Every starving device has 240 fins at 84 nm, a threshold offset sigma of 0.97 mV.
-     - ``spacing`` bench, eight fixed seeds through ``delvtrand`` on 235 devices: 2.47, 3.21 and 2.58 ps at tt, ss and ff with 4-fin buffer inputs, set by the phase buffers' input NMOS, while the ring, injectors and taps give 0.40 ps rms an interval. With phase buffers of 24-fin input NMOS at 42 nm, 1.27 ps at tt and 1.61 ps at ff (``signoff sim`` of the bench). With 32 fins at 84 nm and a 3-fin 84 nm input PMOS, 1.00, 0.92 and 1.34 ps at tt, ss and ff (sign-off run), met at every corner (spacing notes).
+     - ``spacing`` bench, eight fixed seeds through ``delvtrand`` on 235 devices: 2.47, 3.21 and 2.58 ps at tt, ss and ff with 4-fin buffer inputs, set by the phase buffers' input NMOS, while the ring, injectors and taps give 0.40 ps rms an interval. With phase buffers of 24-fin input NMOS at 42 nm, 1.27 ps at tt and 1.61 ps at ff (``signoff sim`` of the bench). With 32 fins at 84 nm and a 3-fin 84 nm input PMOS, 1.39, 1.41 and 1.48 ps at tt, ss and ff on 241 devices (sign-off run of commit ``535e00a``, a new draw of offsets since the DAC's device count changed), met at every corner (spacing notes).
    * - V4
      - With every lol restarting the sequencer, every hop restarts at BIAS and inj_off restarts a search, and a hop estimated from a 256-cycle count lands outside a 0.4 % hold range.
      - blocks logic_bench, degrades drift tracking
@@ -224,7 +224,7 @@ The cells that closed lock at tt, ss and ff were read as netlists and bench scri
      - The repeated sign-off run took 83 minutes on eight cores and 528 CPU-minutes, over four hours on two cores against the 120 minutes after which a run can't land.
      - blocks landing on a two-core machine
      - Each bench brought toward its allotment of the Benches section by fewer, shorter and smaller decks, each shortened deck checked against the long one at tt, each bench printing its CPU by deck, one deck runner for every bench, the flow run with padding and fewer threads, and every deck whose reference fires the detector's clocks started at 1.5 ps at ff, where 2 ps steps stopped on the late clock's edge.
-     - One whole ``.ci/run`` of commit ``acde6f4`` on a clean clone took 189.2 CPU-minutes and 37.5 minutes on 8 cores, with every row, corner and fault that ran before, and ended SIGNOFF OPEN with all four faults caught. No deck of it needed a second attempt. Each bench's share and its wall time on two cores are in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes. On 1.5 ps steps the model agreement at ff reads 23.2 % and is listed.
+     - One whole ``.ci/run`` of commit ``535e00a`` on a clean clone took 217.5 CPU-minutes and 43.3 minutes on 8 cores, over the Budgets' 200 (listed), with every row, corner and fault that ran before and all four faults caught. Three mismatch decks of the spacing bench at ss needed a second attempt. Each bench's share and its wall time on two cores are in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes.
    * - E7
      - At ff the quarter-size injector's correction curve is too short for the model's fit, so the bandwidth row has no figure and the fault is an error.
      - blocks the fault's catch
@@ -288,4 +288,4 @@ Changes to the plan
      - ``model`` bench ``rj_ps`` and ``loop`` bench ``power_mw`` (sign-off run).
    * - The phases take their own buffer, ``phasebuf``, with an input NMOS of 32 fins at 84 nm and an input PMOS of 3 fins at 84 nm, and ``outbuf`` stays the tap buffer.
      - The 4-fin input NMOS of ``outbuf`` set most of the phase spacing error (2.47 to 3.21 ps). Growing only the phase buffers keeps one phase buffer and one tap buffer on every ring node and leaves the pulse generator's clock buffers as they were.
-     - ``spacing`` bench, 1.00, 0.92 and 1.34 ps at tt, ss and ff (sign-off run). The ring runs about 8 % slower at a fixed code than with ``outbuf``, and the ``ring`` bench keeps the range rows with fmax 4.67 GHz at ss and 4.62 GHz at ff. The heavier nodes moved the detector's window late (S2).
+     - ``spacing`` bench, 1.39, 1.41 and 1.48 ps at tt, ss and ff (sign-off run of commit ``535e00a``). The ring runs about 8 % slower at a fixed code than with ``outbuf``, and the ``ring`` bench keeps the range rows with fmax 5.27 GHz at ss and 5.79 GHz at ff. The heavier nodes moved the detector's window late (S2).

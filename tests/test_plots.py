@@ -53,6 +53,12 @@ def test_figures_take_the_last_value_and_skip_notes(tmp_path):
     assert plots.read_figures(log) == {"beta": 0.35, "rj_ps": 2.5}
 
 
+def test_figures_skip_the_decks_they_come_from(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("spur_dbc = -32.3\nspur_dbc_deck = rest_low.sp\nrj_ps_deck = ring.sp,slopes.sp\n")
+    assert plots.read_figures(log) == {"spur_dbc": -32.3}
+
+
 @pytest.mark.parametrize("text", ["rj_ps = fast\n", "a note alone\n", ""])
 def test_figures_fail_on_a_garbled_log(tmp_path, text):
     log = tmp_path / "command.log"

@@ -99,11 +99,12 @@ def corner_folder(run, bench, corner):
 
 def read_figures(path):
     """Figures 'name = number' of a bench's command.log, the last of each name. Lines
-    of other forms are the bench's notes."""
+    of other forms are the bench's notes, and 'name_deck = deck,...' names the decks
+    that a figure comes from."""
     figures = {}
     for line in read_lines(path):
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
+        if not match or match.group(1).endswith("_deck"):
             continue
         try:
             figures[match.group(1)] = float(match.group(2))

@@ -21,48 +21,50 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` on a clean clone of commit `acde6f4` (the bench time-outs from two cores), read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff, and the same decks on 1 ps steps read the spur 4 to 7 dB worse, while the bandwidths and the correction curve at tt move by less than a tenth of their margins (ring and loop bench notes, Figures against the time step). Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff, and the same decks on 1 ps steps read the spur 4 to 7 dB worse, while the bandwidths and the correction curve at tt move by less than a tenth of their margins (ring and loop bench notes, Figures against the time step). Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.32 GHz | 1.85 GHz | `ring` bench |
-| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 4.90 GHz | 4.67 GHz | 4.62 GHz | `ring` bench |
-| least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 72 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.57 ps | 1.67 ps | 2.74 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 17.1 MHz | 17.9 MHz | 21.1 MHz | `model` bench, model |
+| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.33 GHz | 1.84 GHz | `ring` bench |
+| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.87 GHz | 5.27 GHz | 5.79 GHz | `ring` bench |
+| least overlap of adjacent bands | 1 MHz or more | 103 MHz | 64 MHz | 75 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.60 ps | 1.66 ps | 2.78 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 16.7 MHz | 17.9 MHz | 19.6 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -46.1 dBc | -28.7 dBc (not met) | -40.1 dBc | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 8.4 % | 9.4 % | 23.2 % (not met) | `loop` bench |
+| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -32.3 dBc | -30.6 dBc | -39.4 dBc | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 14.6 % | 7.7 % | 7.9 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
-| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.76 ps | 9.88 ps | 8.86 ps | `dj` bench |
-| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.00 ps | 0.90 ps | 1.33 ps | `spacing` bench |
-| routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.953, 0.028 ns | | | `flow` bench, routed logic |
-| routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.358 mW | | | `flow` bench, routed logic |
+| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.79 ps | 9.71 ps | 8.77 ps | `dj` bench |
+| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.39 ps | 1.41 ps | 1.48 ps | `spacing` bench |
+| routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.947, 0.028 ns | | | `flow` bench, routed logic |
+| routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.341 mW | | | `flow` bench, routed logic |
 
 Beside the rows, the same runs print the following figures.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| range 1, band 3, code 32 | 3.03 GHz | 3.15 GHz | 2.69 GHz | `ring` bench |
-| DAC LSB in frequency | 0.138 to 0.167 % | 0.108 to 0.149 % | 0.138 to 0.173 % | `ring` bench |
-| coverage of one range setting | 1.58 | 1.50 | 1.65 | `ring` bench |
+| range 1, band 3, code 32 | 3.19 GHz | 3.29 GHz | 2.84 GHz | `ring` bench |
+| DAC LSB in frequency | 0.125 to 0.166 % | 0.086 to 0.152 % | 0.140 to 0.174 % | `ring` bench |
+| coverage of one range setting | 1.56 | 1.47 | 1.64 | `ring` bench |
 | d ln f / d ln vdd at 4.0 GHz | +0.06 | +0.56 | -0.28 | `ring` bench |
-| d ln f / d ln I of the starving current | 0.68 to 0.84 | 0.51 to 0.72 | 0.80 to 0.90 | `ring` bench |
+| d ln f / d ln I of the starving current | 0.58 to 0.83 | 0.41 to 0.72 | 0.73 to 0.90 | `ring` bench |
 | L(1 MHz), free-running ring | -76.1 dBc/Hz | -79.4 dBc/Hz | -75.3 dBc/Hz | `model` bench, model |
-| beta late, early (correction curve's slope at zero error) | 0.345, 0.359 | 0.348, 0.366 | 0.363, 0.399 | `model` bench, correction curve |
-| hold range late, early | 0.399 %, 0.477 % | 0.424 %, 0.499 % | 0.396 %, 0.567 % | `model` bench, correction curve |
-| tdz, window centre from the tap's edge | 13.8 ps, +11.6 ps | 13.2 ps, +22.8 ps | 13.6 ps, +8.3 ps | `model` bench, correction curve |
-| step bandwidth, +20 and -20 ps steps, transistors | 18.0, 16.7 MHz (model 17.6, 15.4) | 18.3, 16.2 MHz (model 17.0, 14.8) | 20.8, 18.6 MHz (model 20.3, 15.1) | `loop` bench, step run |
-| worst phase's spur of the step run's code, of the higher and of the lower resting code, with that code's detector reads in its last three periods | -46.1 dBc on ph3, -42.2 dBc on ph0 (code 30 alone, 3 reads, left out) | -33.3 on ph4, -35.2 on ph4 (code 47, 3 reads, left out), -28.7 dBc on ph4 (code 46, 0 reads) | -40.1 dBc on ph3, -39.7 dBc on ph0 (code 45 alone, 3 reads, left out) | `loop` bench |
-| displacement of ph3 and ph4 once a reference period, worst 72 degree interval, resting runs | 6.4, 6.6 ps, -0.44 ps | 11.1, 11.6 ps, -0.73 ps | 6.4, 6.7 ps, -0.37 ps | `loop` bench |
-| supply-induced jitter with the reference-periodic pattern kept, free-running | 9.39, 3.57 ps | 16.91, 9.81 ps | 13.53, 9.00 ps | `dj` bench |
-| phase spacing without mismatch, worst seed | 0.030 ps, seed 8 | 0.033 ps, seed 7 | 0.024 ps, seed 8 | `spacing` bench |
+| beta late, early (correction curve's slope at zero error) | 0.343, 0.359 | 0.348, 0.366 | 0.368, 0.395 | `model` bench, correction curve |
+| hold range late, early | 0.398 %, 0.475 % | 0.423 %, 0.499 % | 0.396 %, 0.566 % | `model` bench, correction curve |
+| tdz, window centre from the tap's edge | 13.8 ps, +11.7 ps | 13.2 ps, +22.7 ps | 13.6 ps, +8.2 ps | `model` bench, correction curve |
+| step bandwidth, +20 and -20 ps steps, transistors | 18.1, 16.9 MHz (model 17.1, 14.7) | 18.5, 16.7 MHz (model 17.1, 15.9) | 20.8, 18.8 MHz (model 19.9, 17.5) | `loop` bench, step run |
+| worst phase's spur of the step run's code, of the higher and of the lower resting code, with that code's detector reads in its last three periods | -43.2 dBc on ph3, -40.9 dBc on ph0 (code 30, 3 reads, left out), -32.3 dBc on ph4 (code 29, 0 reads) | -37.0 dBc on ph3, -39.2 dBc on ph4 (code 46, 3 reads, left out), -30.6 dBc on ph4 (code 45, 0 reads) | -39.4 dBc on ph3, -39.2 dBc on ph4 (code 45 alone, 3 reads, left out) | `loop` bench |
+| displacement of ph3 and ph4 once a reference period, worst 72 degree interval, resting runs | 6.5, 6.7 ps, -0.42 ps (code 30), 9.3, 9.5 ps, -0.60 ps (code 29) | 7.8, 8.1 ps, -0.57 ps (code 46), 10.3, 10.6 ps, -0.69 ps (code 45) | 6.5, 6.8 ps, -0.36 ps | `loop` bench |
+| supply-induced jitter with the reference-periodic pattern kept, free-running | 9.38, 3.57 ps | 15.62, 9.75 ps | 13.39, 8.99 ps | `dj` bench |
+| phase spacing without mismatch, worst seed | 0.030 ps, seed 3 | 0.032 ps, seed 3 | 0.024 ps, seed 5 | `spacing` bench |
 
-The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. The bias and DAC draw 0.73 and 0.84 mW of the power row at tt, the ring 0.51 mW and the five phase buffers 0.12 mW (`make power` on a resting deck of the sign-off run with the 32-fin phase buffers, datasheet). In the model at tt the DAC's base, its sum, the bias output and the DAC's feeds each give 1.0 to 1.3 ps of the jitter and the ring's own thermal noise 0.66 ps (phase noise plot in the datasheet).
+The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. The bias and DAC draw 0.73 and 0.84 mW of the power row at tt, the ring 0.51 mW and the five phase buffers 0.12 mW (`make power` on a resting deck of the sign-off run with the 32-fin phase buffers, datasheet). In the model at tt the DAC's base, its sum, the bias output and the DAC's feeds each give 1.0 to 1.25 ps of the jitter and the ring's own devices 0.79 ps (phase noise plot in the datasheet).
 
-The spur row misses at ss by 1.3 dB on its worst phase, ph4, and by 0.1 dB on ph0. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and at ss the held code rests to one side of zero error (pulse generator notes). A first re-centring at ss met the row at -35.9 dBc but widened the window, and is not in the cells.
+The spur row is met at ss by 0.6 dB on its worst phase, ph4, at the lower resting code 45, and at tt by 2.3 dB at code 29. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and the held code rests to one side of zero error (pulse generator notes). Those margins are smaller than the 4 to 7 dB by which 1 ps steps read the spur worse, and the loop decks at ss have not been run on 1 ps steps (listed).
+
+The spacing row reads 1.39 to 1.48 ps, against 0.90 to 1.33 ps in earlier sign-off runs, on the same ring and buffers. The seeds draw their offsets in the netlist's order, the DAC before the ring, so the DAC's two fewer devices gave every later device a new offset for the same seed (spacing notes).
 
 The passives against the transistors are ff with the passives 10 % high and ss with them 10 % low. `make range-crossings` runs the ring bench there and at the other end of the spread at tt, ss and ff, each at -40 and 125 C and at 0.665 and 0.735 V, and ends SIGNOFF PASS on the cells as built. ff with the passives high reaches 4.92 GHz or more, ss with them low starts at 2.74 GHz or less, and the least band overlap is 10.0 MHz (3.0 LSB), at ss with the passives low, 125 C and 0.665 V (ring notes, Crossings). The ring bench's runs of `make crossings` at ss and -40 C, at ff with 0.665 V and 125 C, at tt with the resistors and capacitors set against each other and at tt at -40 and 125 C keep the three range rows with at least 89 MHz and 22 LSB of band overlap on the cells as built. The other blocks' crossings are in the datasheet.
 
@@ -72,25 +74,25 @@ The `loop` bench takes the two-run form that the specification allows where the 
 
 ## Sign-off cost
 
-Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `acde6f4` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It ended SIGNOFF OPEN with exit status 0, the spur row at ss and the model agreement at ff on the pending list and all four planted faults caught, in 37.5 minutes of wall time and 189.2 CPU-minutes of user and system time, against the 200 CPU-minutes of the architecture's Budgets. On a two-core machine that is about 95 minutes.
+Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `535e00a` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It took 43.3 minutes of wall time and 217.5 CPU-minutes of user and system time, over the 200 CPU-minutes of the architecture's Budgets (listed). On a two-core machine that is about 109 minutes. All four planted faults were caught. It ended SIGNOFF FAIL on one item alone: the spur row at ss, met in that run, still stood on the pending list, which the next commit cleared.
 
 | bench | tt | ss | ff | all corners | allotment a corner |
 |---|---|---|---|---|---|
-| `ring` | 3.74 | 3.45 | 3.97 | 11.16 | 4 |
-| `dj` | 8.64 | 8.16 | 8.54 | 25.34 | 7 |
-| `spacing` | 1.18 | 1.32 | 1.44 | 3.94 | 3 |
-| `model` | 9.94 | 10.20 | 12.72 | 32.86 | 8 |
-| `loop`, with its own preset and correction curve | 17.12 | 18.49 | 20.48 | 56.09 | 24 |
-| fault `injector_quarter`, the `model` bench | 9.87 | 8.83 | 11.13 | 29.83 | |
-| fault `phase_order`, the `spacing` bench | 1.14 | 1.20 | 1.32 | 3.66 | |
-| `logic` bench and fault `ftl_direction` | | | | 0.55, 0.71 | 2 |
-| `flow` bench and fault `sdc_port` | | | | 10.20, 13.49 | 10 |
+| `ring` | 3.66 | 3.40 | 3.96 | 11.02 | 4 |
+| `dj` | 11.02 | 10.67 | 9.84 | 31.53 | 7 |
+| `spacing` | 1.62 | 1.63 | 1.38 | 4.63 | 3 |
+| `model` | 12.62 | 12.46 | 15.59 | 40.67 | 8 |
+| `loop`, with its own preset and correction curve | 23.38 | 23.06 | 25.27 | 71.71 | 24 |
+| fault `injector_quarter`, the `model` bench | 9.31 | 8.50 | 12.52 | 30.33 | |
+| fault `phase_order`, the `spacing` bench | 1.18 | 1.24 | 1.33 | 3.75 | |
+| `logic` bench and fault `ftl_direction` | | | | 0.51, 0.69 | 2 |
+| `flow` bench and fault `sdc_port` | | | | 10.33, 10.95 | 10 |
 | the build, the tests and the sign-off command's own work | | | | 1.4 | |
-| whole `.ci/run` | | | | 189.2 | 200 |
+| whole `.ci/run` | | | | 217.5 | 200 |
 
-CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from the run's whole time less the benches. One run's CPU moves by up to a fifth with the machine's load: the benches whose decks did not change took from 2 % less to 23 % more than in the run of commit `7e364ff` (the flow's fault the most), and the whole run of commit `914ea28`, on the same decks but those at ff, took 156.7 CPU-minutes. The loop and correction decks at ff run on 1.5 ps steps since this run, which took the `loop` bench at ff from 14.94 to 20.48 CPU-minutes and the `model` bench at ff from 11.11 to 12.72. The `model` bench is over its allotment by 2 to 5 CPU-minutes a corner, its correction curve taking about 5.5 of them, and the `loop` bench is under its own. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench.
+CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from the run's whole time less the benches. One run's CPU moves by up to a fifth with the machine's load: the whole run of commit `acde6f4` took 189.2 CPU-minutes and that of commit `18af797`, on the same decks, 171.6. The rest of the loop now lies between two codes at tt and ss, so the `loop` bench holds two resting runs there (codes 29 and 30 at tt, 45 and 46 at ss) against one in the run of commit `acde6f4`, whose `loop` bench took 17.1 and 18.5 CPU-minutes there. The `model` bench, 9.9 to 12.7 CPU-minutes a corner in that run, took 12.5 to 15.6, its correction steps deck 7.5 to 10.5 of them, and the `dj` bench 9.8 to 11.0 against 8.2 to 8.6. Neither deck set changed, and the part of their rise that the machine's load explains was not separated. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench.
 
-No deck of the run needed a second attempt: every deck reached its stop time at its first step and operating point option. The ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes), and every deck whose reference fires the detector's clocks starts at 1.5 ps at ff, where the quarter-size injector's correction deck had stopped on 2 ps steps at the late clock's edge (model notes, Decks that stop short).
+Two mismatch decks of the `spacing` bench at ss (seeds 1 and 5), and one of its planted fault's run (seed 8 at ss), stopped at their first operating point and solved on their second attempt with `noopiter`. Every other deck reached its stop time at its first step and operating point option, and no tuning group ran again alone. The ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes), and every deck whose reference fires the detector's clocks starts at 1.5 ps at ff, where the quarter-size injector's correction deck had stopped on 2 ps steps at the late clock's edge (model notes, Decks that stop short).
 
 Each bench's time-out in `signoff/ilcm.toml` covers its wall time on two cores with room to spare. Run with `taskset` on two cores, two benches at a time as `signoff run -j 2` runs them on such a machine, on the decks of commit `9001a4d`, the `loop` bench at ss took 15.9 minutes beside the `model` bench at ff, which took 10.9, and the `dj` bench at ff 10.7 minutes beside the `ring` bench at ff, which took 3.8. The flow took 6.6 minutes and its fault 8.7 on at most two cores (flow notes). The time-outs are 30 minutes for `loop`, 20 for `model` and `dj`, 8 for `ring`, 5 for `spacing` and `logic` and 25 for `flow`.
 

@@ -66,27 +66,27 @@ The logic (`rtl/ilcm_ctrl.sv`) runs on `clk_ref`, with the divider's edge counte
 
 ## Results
 
-ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit `acde6f4`, on the schematic unless the run column names the model, and the README's results table gives the figures printed beside these rows.
+ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, on the schematic unless the run column names the model, and the README's results table gives the figures printed beside these rows.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.32 GHz | 1.85 GHz | `ring` bench |
-| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 4.90 GHz | 4.67 GHz | 4.62 GHz | `ring` bench |
-| least overlap of adjacent bands | 1 MHz or more | 99 MHz | 99 MHz | 72 MHz | `ring` bench |
-| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.57 ps | 1.67 ps | 2.74 ps | `model` bench, model |
-| phase-step bandwidth | 10 to 25 MHz | 17.1 MHz | 17.9 MHz | 21.1 MHz | `model` bench, model |
+| lowest frequency, range 0, band 0, code 0 | 3.5 GHz or less | 2.14 GHz | 2.33 GHz | 1.84 GHz | `ring` bench |
+| highest frequency, range 3, band 7, code 63 | 4.5 GHz or more | 5.87 GHz | 5.27 GHz | 5.79 GHz | `ring` bench |
+| least overlap of adjacent bands | 1 MHz or more | 103 MHz | 64 MHz | 75 MHz | `ring` bench |
+| integrated random jitter, 10 kHz to 125 MHz | 4 ps or less (stretch 3 ps) | 2.60 ps | 1.66 ps | 2.78 ps | `model` bench, model |
+| phase-step bandwidth | 10 to 25 MHz | 16.7 MHz | 17.9 MHz | 19.6 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -46.1 dBc | -28.7 dBc (not met) | -40.1 dBc | `loop` bench |
-| model against transistors, step bandwidth | 20 % or less | 8.4 % | 9.4 % | 23.2 % (not met) | `loop` bench |
+| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -32.3 dBc | -30.6 dBc | -39.4 dBc | `loop` bench |
+| model against transistors, step bandwidth | 20 % or less | 14.6 % | 7.7 % | 7.9 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
-| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.76 ps | 9.88 ps | 8.86 ps | `dj` bench |
-| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.00 ps | 0.90 ps | 1.33 ps | `spacing` bench |
-| routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.953, 0.028 ns | | | `flow` bench, routed logic |
-| routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.358 mW | | | `flow` bench, routed logic |
+| supply-induced jitter, 1 mV at 20 MHz on the ring supply | 30 ps or less (stretch 15 ps) | 3.79 ps | 9.71 ps | 8.77 ps | `dj` bench |
+| phase spacing, eight fixed mismatch seeds | 1.5 ps or less | 1.39 ps | 1.41 ps | 1.48 ps | `spacing` bench |
+| routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.947, 0.028 ns | | | `flow` bench, routed logic |
+| routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.341 mW | | | `flow` bench, routed logic |
 
-The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 9.39, 16.91 and 13.53 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss (dj notes). The spur row misses at ss by 1.3 dB on its worst phase, ph4, as the detector's window lies 22.8 ps after the tap's edge there (pulse generator notes). The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff, and on 1 ps steps the same decks read the spur 4 to 7 dB worse (ring and loop bench notes, Figures against the time step). At ff the model's step bandwidth for the -20 ps step lies 23.2 % under the transistors', where 2 ps steps had read 4.4 %. Rows not met are listed with their reasons in `signoff/pending`.
+The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 9.38, 15.62 and 13.39 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss (dj notes). The spur row is met at ss by 0.6 dB on its worst phase, ph4, with the detector's window 22.7 ps after the tap's edge there (pulse generator notes). The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff, and on 1 ps steps the same decks read the spur 4 to 7 dB worse (ring and loop bench notes, Figures against the time step). Those margins, 0.6 dB at ss and 2.3 dB at tt, are smaller than that difference, and the loop decks at ss have not been run on 1 ps steps (listed). The spacing row's figures are a new draw of the mismatch on the same ring and buffers, since the DAC's two fewer devices shifted every later device's offset (spacing notes). Rows not met are listed with their reasons in `signoff/pending`.
 
 ## Power by block
 
@@ -113,12 +113,12 @@ The sequencer's states take the fixed cycle counts of the table in Operation, 4,
 
 ## Plots
 
-`make plots` draws these from fresh sign-off simulations of the `ring`, `model`, `loop` and `flow` benches, and `make plots PLOTS_RUN=DIR` from a run that exists. The ones shown come from the sign-off run of commit `3b493dd`, and each names its run and source.
+`make plots` draws these from fresh sign-off simulations of the `ring`, `model`, `loop` and `flow` benches, and `make plots PLOTS_RUN=DIR` from a run that exists. The ones shown come from the sign-off run of commit `535e00a`, and each names its run and source.
 
 | plot | shows | source |
 |---|---|---|
 | `plots/tuning.png` | every band and range at tt, ss and ff against code, with the 3.5, 4.0 and 4.5 GHz targets | `ring` bench, schematic |
-| `plots/lock.png` | ph0's edge after each reference edge through the +20 and -20 ps steps at tt | `loop` bench step runs of commit `3b493dd`, schematic, tracking filter in co-simulation |
+| `plots/lock.png` | ph0's edge after each reference edge through the +20 and -20 ps steps at tt | `loop` bench step runs of commit `535e00a`, schematic, tracking filter in co-simulation |
 | `plots/phase_noise.png` | phase noise by source, free-running and locked, with the 10 kHz to 125 MHz band | phase-domain model at tt |
 | `plots/layout.png` | the routed `ilcm_ctrl` | `flow` bench, routed logic |
 

@@ -36,7 +36,9 @@ The decks run through the benches' one deck runner (ring and loop bench notes, D
 
 Each device takes `delvtrand` on its instance line, drawn from a normal distribution with sigma 30 mV / sqrt(nfin x L / 21 nm), the mismatch of the architecture's Budgets. For each seed the bench writes `mismatched_cells_SEED.sp` into the run folder, a copy of the cell text with one subcircuit for every instance, named after the instance's path, so that no two instances share a value. The draws come from a splitmix64 generator started at the seed, in the order of the netlist, with a Box-Muller transform.
 
-Every seed puts offsets on 235 devices, in the bias (14), the DAC (46), the five ring stages (125), the real and dummy injectors (10), the dummy taps and the divider and detector taps (20), and the five phase buffers (20). What stands for the pulse generator, divider and detector keeps nominal devices. The mismatched instances keep the top level's order, so each device draws the same offset as in the whole top level's decks.
+Every seed puts offsets on 241 devices, in the bias (14), the DAC (52), the five ring stages (125), the real and dummy injectors (10), the dummy taps and the divider and detector taps (20), and the five phase buffers (20). What stands for the pulse generator, divider and detector keeps nominal devices. The mismatched instances keep the top level's order, so each device draws the same offset as in the whole top level's decks.
+
+The draws follow that order, so a change in a cell's device count gives every device after it a new offset for the same seed. The range trim's DAC of 52 devices put the row at 1.39, 1.41 and 1.48 ps at tt, ss and ff (sign-off run of commit `535e00a`), against 0.97, 0.91 and 1.09 ps with its DAC of 54 devices (sign-off run of commit `7eeae15`), on the same ring and buffers.
 
 Each run proves its offsets. The bench checks that the drawn offsets over their sigma have a mean within 0.3 and a spread between 0.8 and 1.25, and every mismatch deck prints each device's `delvtrand` back from ngspice after the transient, which the bench compares with the drawn value device by device. A missing or different value fails the bench.
 

@@ -224,7 +224,7 @@ The cells that closed lock at tt, ss and ff were read as netlists and bench scri
      - The repeated sign-off run took 83 minutes on eight cores and 528 CPU-minutes, over four hours on two cores against the 120 minutes after which a run can't land.
      - blocks landing on a two-core machine
      - Each bench brought toward its allotment of the Benches section by fewer, shorter and smaller decks, each shortened deck checked against the long one at tt, each bench printing its CPU by deck, one deck runner for every bench, the flow run with padding and fewer threads, and every deck whose reference fires the detector's clocks started at 1.5 ps at ff, where 2 ps steps stopped on the late clock's edge.
-     - One whole ``.ci/run`` of commit ``535e00a`` on a clean clone took 217.5 CPU-minutes and 43.3 minutes on 8 cores, over the Budgets' 200 (listed), with every row, corner and fault that ran before and all four faults caught. Three mismatch decks of the spacing bench at ss needed a second attempt. Each bench's share and its wall time on two cores are in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes.
+     - One whole ``.ci/run`` of commit ``535e00a`` on a clean clone took 217.5 CPU-minutes and 43.3 minutes on 8 cores, and that of commit ``9d7b2bf`` 203.7 CPU-minutes and 39.9 minutes, over the Budgets' 200 (listed), with every row, corner and fault that ran before and all four faults caught. Three mismatch decks of the spacing bench at ss needed a second attempt. Each bench's share and its wall time on two cores are in the README (Sign-off cost), and each shortened deck's figures beside the long deck's at tt in the bench's notes.
    * - E7
      - At ff the quarter-size injector's correction curve is too short for the model's fit, so the bandwidth row has no figure and the fault is an error.
      - blocks the fault's catch

@@ -74,7 +74,7 @@ The `loop` bench takes the two-run form that the specification allows where the 
 
 ## Sign-off cost
 
-Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `535e00a` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It took 43.3 minutes of wall time and 217.5 CPU-minutes of user and system time, over the 200 CPU-minutes of the architecture's Budgets (listed). On a two-core machine that is about 109 minutes. All four planted faults were caught. It ended SIGNOFF FAIL on one item alone: the spur row at ss, met in that run, still stood on the pending list, which the next commit cleared.
+Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `535e00a` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It took 43.3 minutes of wall time and 217.5 CPU-minutes of user and system time, over the 200 CPU-minutes of the architecture's Budgets (listed). On a two-core machine that is about 109 minutes. All four planted faults were caught. It ended SIGNOFF FAIL on one item alone: the spur row at ss, met in that run, still stood on the pending list. With that row removed, the whole `.ci/run` of commit `9d7b2bf`, run the same way, read every figure of `values.csv` the same and ended SIGNOFF PASS in 39.9 minutes and 203.7 CPU-minutes. The verdict judges the specification's rows, and the plan's targets and the runs not yet made stay open under the project's own keys in `signoff/pending`.
 
 | bench | tt | ss | ff | all corners | allotment a corner |
 |---|---|---|---|---|---|

@@ -76,7 +76,7 @@ Before the logic's fix the first run read a setup slack of -0.0126 ns at slow an
 
 ## Cost
 
-CPU of the bench by stage, user plus system time from each stage's own log, in seconds. The four runs went through `signoff sim` into `build/work/RUN` on the shared machine while other benches ran, the faulted ones on patched copies of the project, `/tmp/flowfault_base` for `fault0` and `/tmp/flowfault` for `fault1`. Runs `base1` and `fault0` used the settings before padding, with two threads in every stage and the metrics reports, and `after1` and `fault1` the settings above.
+CPU of the bench by stage, user plus system time from each stage's own log, in seconds. The four runs went through `signoff sim` into `build/work/RUN` on the shared machine while other benches ran, the faulted ones on patched copies of the project, `flowfault_base` for `fault0` and `flowfault` for `fault1`, outside the repository. Runs `base1` and `fault0` used the settings before padding, with two threads in every stage and the metrics reports, and `after1` and `fault1` the settings above.
 
 | stage | `base1` | `after1` | `fault0` | `fault1` |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ The flow's `make lvs` fails as installed and is not run, and the bench says so i
 
 ## Planted fault
 
-`tests/faults/sdc_port.patch` creates `clk_ref` on the `late` input. The flow then completes, and the reference domain's registers have no clock and so no checks, which leaves every worst slack positive. The bench finds 310 register clock pins without a clock and 340 endpoints without a check, and prints no setup or hold slack. Through `signoff sim` on a patched copy, the `flow_setup` and `flow_hold` rows were not measured, so `flow_hold`, which the clean design meets, fails. Power fell to 0.0512 mW there, since the reference net carries no clock. That run, `fault1` under `/tmp/flowfault/build/work`, took 14.45 CPU-minutes and 8.7 minutes of wall time in the flow. The same patch on the settings before padding, run `fault0` under `/tmp/flowfault_base/build/work`, gave the same counts and 0.0506 mW in 18.58 CPU-minutes. The sign-off command's own check of the fault was not run.
+`tests/faults/sdc_port.patch` creates `clk_ref` on the `late` input. The flow then completes, and the reference domain's registers have no clock and so no checks, which leaves every worst slack positive. The bench finds 310 register clock pins without a clock and 340 endpoints without a check, and prints no setup or hold slack. Through `signoff sim` on a patched copy, the `flow_setup` and `flow_hold` rows were not measured, so `flow_hold`, which the clean design meets, fails. Power fell to 0.0512 mW there, since the reference net carries no clock. That run, `fault1` under `flowfault/build/work`, took 14.45 CPU-minutes and 8.7 minutes of wall time in the flow. The same patch on the settings before padding, run `fault0` under `flowfault_base/build/work`, gave the same counts and 0.0506 mW in 18.58 CPU-minutes. The sign-off command's own check of the fault was not run.
 
 ## Failures met
 

@@ -314,7 +314,7 @@ In the sign-off run the model bench's tuning deck `tuning_b` at ff (range 0, cod
 
 ### Correction deck with the quarter-size injector
 
-The correction steps deck of the quarter-size injector's copy at ff stopped with 2 ps steps at 14.3144 ns in the last sign-off run (run folder `/tmp/ci4/main/build/signoff/ilcm/faults/injector_quarter/run/spec/model/ff`, timestep too small, trouble with node `ref_pad`, preset range 3, band 5, code 39), 222 ps after the reference's rising edge began at the pad, and ran to its end with 1.5 ps steps. That deck, run again by hand to 14.5 ns with its own frozen cells (run folder `build/work/refpad`), stopped at the same time.
+The correction steps deck of the quarter-size injector's copy at ff stopped with 2 ps steps at 14.3144 ns in the last sign-off run (run folder `build/signoff/ilcm/faults/injector_quarter/run/spec/model/ff` of its clean clone, timestep too small, trouble with node `ref_pad`, preset range 3, band 5, code 39), 222 ps after the reference's rising edge began at the pad, and ran to its end with 1.5 ps steps. That deck, run again by hand to 14.5 ns with its own frozen cells (run folder `build/work/refpad`), stopped at the same time.
 
 | trial on that deck | result |
 |---|---|
@@ -340,7 +340,7 @@ The stopped deck was made again from the sign-off sources of commit `b0ced34` wi
 | `reltol=1e-4` | passes 15 ns, and run to its end stops at 38.3039 ns |
 | `itl4=40`, `itl4=100` | each stops at 14.3144 ns |
 
-Made again from commit `cbc6a27` with the patch (`/work/dbg13/runs/a`, not kept), the deck stopped at 14.3144 ns, and with `set ngdebug` to 14.33 ns it shows where the solve breaks. KLU's refactoring with the old pivot order finds the matrix singular at the failed step, and the fresh factorization that follows finds it singular at the column of `xring.xstage3.plate6`, one of the switched-in band plates, at every smaller step down to 2.5e-24 s. That plate's switch pair and band capacitor, evaluated alone at the last accepted point's node voltages, give finite currents and finite admittances (`op` and `ac` of the three devices), so the NaN comes from a Newton iterate of the failed step, not from the point that it starts from. The stop does not move with the integration method or the truncation tolerance, so it is not trap ringing, and raising the iteration limit did not help, so the step does not fail for want of iterations.
+Made again from commit `cbc6a27` with the patch (`dbg13/runs/a`, not kept), the deck stopped at 14.3144 ns, and with `set ngdebug` to 14.33 ns it shows where the solve breaks. KLU's refactoring with the old pivot order finds the matrix singular at the failed step, and the fresh factorization that follows finds it singular at the column of `xring.xstage3.plate6`, one of the switched-in band plates, at every smaller step down to 2.5e-24 s. That plate's switch pair and band capacitor, evaluated alone at the last accepted point's node voltages, give finite currents and finite admittances (`op` and `ac` of the three devices), so the NaN comes from a Newton iterate of the failed step, not from the point that it starts from. The stop does not move with the integration method or the truncation tolerance, so it is not trap ringing, and raising the iteration limit did not help, so the step does not fail for want of iterations.
 
 Why a stop is final comes from ngspice's source: after a Newton failure the transient loop cuts the step by eight without restoring the last accepted solution, and the OSDI devices, every transistor of the kit, are evaluated at the solver's last iterate, where ngspice's built-in devices predict their voltages from the accepted points. One NaN iterate therefore reaches every smaller step.
 
@@ -350,9 +350,9 @@ Fix: every deck whose reference fires the detector's clocks, the correction step
 
 | run, at ff | result |
 |---|---|
-| faulted `correction` bench, 1.5 ps steps, reference corners on a 1.5 ps grid (`/work/dbg13/runs/b`) | ran to its end at its first attempt, but the early side of the curve reached only -3.1 ps from zero, short of the 10 ps that the reader needs, so it gave no curve. With the corners on the 2 ps grid, the early side reached past -10 ps. The weak injector's curve at ff sits on that edge, which the finding on the weak-injector fault in the design review asks the model to read |
-| faulted `correction` bench as committed (`/work/dbg13/runs/c`) | ran to its end at its first attempt at 1.5 ps, in 496.6 CPU-s, and printed the curve of the second attempt before to every digit (`beta_late` 0.086599, `beta_early` 0.14847, `hold_late_pct` 0.1088, `peak_early_offset_ps` -14.649). The same deck made from the sources before the fix (`/work/dbg13/runs/a`) stopped at 14.3144 ns after 75.7 CPU-s and ran at 1.5 ps in 467.9 |
-| clean `loop` bench as committed (`/work/dbg13f/runs/ff`) | every deck reached its end at its first attempt, the correction steps, step and resting decks at 1.5 ps, in 21.7 CPU-minutes for the bench. The spur read -40.10 dBc and the model agreement 23.2 %, where 2 ps steps had read -42.5 dBc and 4.4 % (ring and loop bench notes, Figures against the time step) |
+| faulted `correction` bench, 1.5 ps steps, reference corners on a 1.5 ps grid (`dbg13/runs/b`) | ran to its end at its first attempt, but the early side of the curve reached only -3.1 ps from zero, short of the 10 ps that the reader needs, so it gave no curve. With the corners on the 2 ps grid, the early side reached past -10 ps. The weak injector's curve at ff sits on that edge, which the finding on the weak-injector fault in the design review asks the model to read |
+| faulted `correction` bench as committed (`dbg13/runs/c`) | ran to its end at its first attempt at 1.5 ps, in 496.6 CPU-s, and printed the curve of the second attempt before to every digit (`beta_late` 0.086599, `beta_early` 0.14847, `hold_late_pct` 0.1088, `peak_early_offset_ps` -14.649). The same deck made from the sources before the fix (`dbg13/runs/a`) stopped at 14.3144 ns after 75.7 CPU-s and ran at 1.5 ps in 467.9 |
+| clean `loop` bench as committed (`dbg13f/runs/ff`) | every deck reached its end at its first attempt, the correction steps, step and resting decks at 1.5 ps, in 21.7 CPU-minutes for the bench. The spur read -40.10 dBc and the model agreement 23.2 %, where 2 ps steps had read -42.5 dBc and 4.4 % (ring and loop bench notes, Figures against the time step) |
 
 Not taken:
 

@@ -187,7 +187,7 @@ The model's bandwidth rose with the early side's beta and stays inside the speci
 **Cost of the loaded replica.** The pulse generator holds 295 devices against 238 before. At tt the model bench took 9.85 CPU-minutes against 8.50, with its correction steps deck 22 % dearer, and the loop bench 23.6 against 17.4, of which 2.5 are a resting run that it now holds (Results). Over the three corners and the benches that hold the pulse generator (loop, model and its fault, dj) that is several CPU-minutes a corner on a whole run that takes about 190 of its 200, so the sign-off budget is likely exceeded. A whole sign-off run was not made. Which part of the pulse generator costs the most was not run down. The phase buffers' output stages on the replica nodes and the 8 fF they drive are the first candidates, since the delay needs only their input stages and the load on them.
 ### Shortened curve
 
-The curve of 2, 7 and 7 periods against the earlier one of 4, 8 and 8, at tt on the cells as built, preset range 3, band 4, code 30. The long curve is the `loop` bench's own on the commit before this change (`signoff sim signoff/ilcm.toml loop --corner tt`, run folder `/tmp/base/loop/spec/loop/tt/correction`, equal to the `model` bench's of the same run), the short one the `loop` bench's on this change (`build/work/loop/tt1`). The model's bandwidth is the one the `model` bench computes, the worse of the +20 and -20 ps steps from the rest at that bench's frequency error of +0.0237 %, taken from each curve by `nukilcm.injection`. The `model` bench itself was not run on the short curve.
+The curve of 2, 7 and 7 periods against the earlier one of 4, 8 and 8, at tt on the cells as built, preset range 3, band 4, code 30. The long curve is the `loop` bench's own on the commit before this change (`signoff sim signoff/ilcm.toml loop --corner tt`, run folder `base/loop/spec/loop/tt/correction`, equal to the `model` bench's of the same run), the short one the `loop` bench's on this change (`build/work/loop/tt1`). The model's bandwidth is the one the `model` bench computes, the worse of the +20 and -20 ps steps from the rest at that bench's frequency error of +0.0237 %, taken from each curve by `nukilcm.injection`. The `model` bench itself was not run on the short curve.
 
 | figure | long curve | short curve |
 |---|---|---|

@@ -94,7 +94,7 @@ The loop bench at tt through `signoff sim` on the cells as built took 30.1 CPU-m
 | KLU on every whole-`ilcm` deck | a fifth cheaper, n4's edges within 0.14 fs of the default solver's |
 | decks two at a time, the tuning runs after the curve's deck | at most two ngspice processes at once, as the tuning runs take two |
 
-The runs are `signoff sim signoff/ilcm.toml loop --corner tt`. The long one ran on the commit before this change (run folder `/tmp/base/loop/spec/loop/tt`), one on this change with resting runs of 8 periods judged on their last 4 and records ending 2 ns after the last edge (`build/work/loop/tt1`), and one on this change with three codes either side of the preset (`build/work/loop/tt2`). Other benches' runs shared the machine with all of them, so one deck's CPU differs by up to a third between runs. The change as it stands, with five codes either side, ran once more (`build/work/loop/tt3`) and printed the same figures as `tt2` to the last digit, in 17.9 CPU-minutes, with the curve's decks at 32.4 and 397.5 CPU-s, the tuning runs near the preset at 41.9, the step run at 415.6 and the resting run at 158.3, against 312.6 and 123.2 for the same two decks in `tt2`.
+The runs are `signoff sim signoff/ilcm.toml loop --corner tt`. The long one ran on the commit before this change (run folder `base/loop/spec/loop/tt`), one on this change with resting runs of 8 periods judged on their last 4 and records ending 2 ns after the last edge (`build/work/loop/tt1`), and one on this change with three codes either side of the preset (`build/work/loop/tt2`). Other benches' runs shared the machine with all of them, so one deck's CPU differs by up to a third between runs. The change as it stands, with five codes either side, ran once more (`build/work/loop/tt3`) and printed the same figures as `tt2` to the last digit, in 17.9 CPU-minutes, with the curve's decks at 32.4 and 397.5 CPU-s, the tuning runs near the preset at 41.9, the step run at 415.6 and the resting run at 158.3, against 312.6 and 123.2 for the same two decks in `tt2`.
 
 | figure | long decks | short decks, 8-period resting run | short decks | a tenth of the row's margin |
 |---|---|---|---|---|
@@ -216,7 +216,7 @@ On the resting runs of the `loop` bench at ss (`signoff sim` on cores 0 and 1 be
 
 ## Figures against the time step
 
-Once the faulted correction deck at ff moved to 1.5 ps steps (model notes, Decks that stop short), the `loop` bench at ff through `signoff sim` read its figures again on 1.5 ps steps (`/work/dbg13f/runs/ff`) and on 1 ps steps (`/work/dbg13g/runs/ff`, from a copy whose decks at ff start at 1 ps), and they moved more than a tenth of their margins. To separate the step from the decks' other inputs, each resting and step deck of the 1 ps run at ff, and of the `loop` bench at tt on 2 ps steps (`/work/dbg13c/runs/looptt`), was run again by hand with only its largest step changed, and read with the bench's own measurement (`nukilcm.loop run`). The folders are under `/work/dbg13/probe` and were not kept.
+Once the faulted correction deck at ff moved to 1.5 ps steps (model notes, Decks that stop short), the `loop` bench at ff through `signoff sim` read its figures again on 1.5 ps steps (`dbg13f/runs/ff`) and on 1 ps steps (`dbg13g/runs/ff`, from a copy whose decks at ff start at 1 ps), and they moved more than a tenth of their margins. To separate the step from the decks' other inputs, each resting and step deck of the 1 ps run at ff, and of the `loop` bench at tt on 2 ps steps (`dbg13c/runs/looptt`), was run again by hand with only its largest step changed, and read with the bench's own measurement (`nukilcm.loop run`). The folders are under `dbg13/probe` and were not kept.
 
 | deck, same text at every step | 2 ps | 1.5 ps | 1 ps | 0.5 ps |
 |---|---|---|---|---|

@@ -77,7 +77,7 @@ The sensitivity to the supply is small at tt because two effects cancel: at fixe
 
 ## Cost
 
-The `ring` bench at tt through `signoff sim`, wire loads at 1, on a machine shared with other benches. The 99-run bench is the one before the tuning runs shared transients (commit 09c33e2, run folder `/tmp/base/ring/spec/ring/tt`, CPU from `/usr/bin/time` of the whole bench). The stepped bench is the present one (run folder `build/work/tuning/ring3/spec/ring/tt`, CPU from `bench_cpu_min`).
+The `ring` bench at tt through `signoff sim`, wire loads at 1, on a machine shared with other benches. The 99-run bench is the one before the tuning runs shared transients (commit 09c33e2, run folder `base/ring/spec/ring/tt`, CPU from `/usr/bin/time` of the whole bench). The stepped bench is the present one (run folder `build/work/tuning/ring3/spec/ring/tt`, CPU from `bench_cpu_min`).
 
 | figure | 99 single runs | stepped | row | a tenth of the row's margin |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The `ring` bench at tt through `signoff sim`, wire loads at 1, on a machine shar
 
 Over the 96 settings the stepped frequencies lie within -0.050 % and +0.015 % of the single runs'. The stepped settings read up to 0.05 % lower, as the single runs' edges fall in the first two nanoseconds after the operating point, while the ring still drifts. The supply sensitivity moved by 0.003, the size of the stop checks' effect on a run (below). The same bench took 2.47 CPU-minutes at ss and 3.51 at ff (run folders `build/work/tuning/ring_ss2` and `ring_ff2`), and met the three rows there (fmin 2.325 and 1.846 GHz, fmax 4.675 and 4.615 GHz, overlap 99.5 and 71.9 MHz). ff costs most, as its ring runs slowest at fixed codes (band 3, code 32 at 2.69 GHz) and one transient there needs its third operating point option.
 
-The preset at tt chose range 3, band 4, code 30 from 25 single runs in the model bench's run of commit 09c33e2 (`/tmp/base/model/spec/model/tt`), and the same from ten runs in the search (`preset_codes` alone in the ring bench's environment, run folder `build/work/tuning/pc_tt`). The decks of the 25-run preset took 188 s of deck time there, about 160 CPU-seconds at the ring bench's ratio of CPU to deck time in the same set of runs. The search took 21 CPU-seconds at tt, 25 at ss and 27 at ff (`pc_tt`, `pc_ss`, `pc_ff`). At ss it chose 3, 4, 49 and at ff 3, 5, 45, the range and band that the 25-run rules give on the ring bench's full tables at those corners, with the bracketing codes inside the seven that the 25-run preset would have measured. With the model bench's tuning table after it (`tuning_table` of commit ed08f01 in the same environment, run folder `build/work/tuning/pt_tt`), preset and table took 1.72 CPU-minutes at tt, and the fit missed its check runs by 0.044 %.
+The preset at tt chose range 3, band 4, code 30 from 25 single runs in the model bench's run of commit 09c33e2 (`base/model/spec/model/tt`), and the same from ten runs in the search (`preset_codes` alone in the ring bench's environment, run folder `build/work/tuning/pc_tt`). The decks of the 25-run preset took 188 s of deck time there, about 160 CPU-seconds at the ring bench's ratio of CPU to deck time in the same set of runs. The search took 21 CPU-seconds at tt, 25 at ss and 27 at ff (`pc_tt`, `pc_ss`, `pc_ff`). At ss it chose 3, 4, 49 and at ff 3, 5, 45, the range and band that the 25-run rules give on the ring bench's full tables at those corners, with the bracketing codes inside the seven that the 25-run preset would have measured. With the model bench's tuning table after it (`tuning_table` of commit ed08f01 in the same environment, run folder `build/work/tuning/pt_tt`), preset and table took 1.72 CPU-minutes at tt, and the fit missed its check runs by 0.044 %.
 
 Trials on single decks at tt, outside the benches:
 

@@ -24,7 +24,7 @@ Findings on the plan
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
      - The detector samples the tap of n4, with clocks from the replica one stage before the pulse.
-     - ``loop`` bench spur row on the worst of the five phases: -32.3, -30.6 and -39.4 dBc at tt, ss and ff (sign-off run of commit ``535e00a``, on 2 ps steps at tt and ss and 1.5 ps at ff, which read the spur 4 to 7 dB better than 1 ps steps, listed), met at ss by 0.6 dB, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
+     - ``loop`` bench spur row on the worst of the five phases: -32.3, -30.6 and -39.4 dBc at tt, ss and ff (sign-off run of commit ``535e00a``, on 2 ps steps at tt and ss and 1.5 ps at ff, which read the spur 5 to 8.5 dB and 2.8 to 3.3 dB better than 0.5 ps steps, listed), met at ss by 0.6 dB, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
    * - R3
      - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
      - blocks range_high, band_overlap

@@ -21,7 +21,7 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff, and the same decks on 1 ps steps read the spur 4 to 7 dB worse, while the bandwidths and the correction curve at tt move by less than a tenth of their margins (ring and loop bench notes, Figures against the time step). Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model or a hand run. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff. On 2 ps steps the same decks read the spur 5 to 8.5 dB better than on 0.5 ps steps, and on 1.5 ps steps 2.8 to 3.3 dB better, while the bandwidths and the correction curve at tt move by less than a tenth of their margins (ring and loop bench notes, Figures against the time step). The spur row therefore gives at tt and ff the worst figure of those decks run by hand on 0.5 ps steps, on the cells of commit `acde6f4` before the DAC's present range segments, beside the sign-off's own. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Figures come from the sign-off run of `.ci/run` on a clean clone of commit `535e
 | phase-step bandwidth | 10 to 25 MHz | 16.7 MHz | 17.9 MHz | 19.6 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -32.3 dBc | -30.6 dBc | -39.4 dBc | `loop` bench |
+| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -37.1 dBc (resting run at code 30, 0.5 ps steps), -32.3 dBc (sign-off, code 29, 2 ps steps) | -30.6 dBc (sign-off, code 45, 2 ps steps) | -36.8 dBc (resting run at code 45, 0.5 ps steps), -39.4 dBc (sign-off, step run, 1.5 ps steps) | `loop` bench, and its decks run by hand on 0.5 ps steps |
 | model against transistors, step bandwidth | 20 % or less | 14.6 % | 7.7 % | 7.9 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
@@ -62,7 +62,7 @@ Beside the rows, the same runs print the following figures.
 
 The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. The bias and DAC draw 0.73 and 0.84 mW of the power row at tt, the ring 0.51 mW and the five phase buffers 0.12 mW (`make power` on a resting deck of the sign-off run with the 32-fin phase buffers, datasheet). In the model at tt the DAC's base, its sum, the bias output and the DAC's feeds each give 1.0 to 1.25 ps of the jitter and the ring's own devices 0.79 ps (phase noise plot in the datasheet).
 
-The spur row is met at ss by 0.6 dB on its worst phase, ph4, at the lower resting code 45, and at tt by 2.3 dB at code 29. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and the held code rests to one side of zero error (pulse generator notes). Those margins are smaller than the 4 to 7 dB by which 1 ps steps read the spur worse, and the loop decks at ss have not been run on 1 ps steps (listed).
+In the sign-off the spur row is met at ss by 0.6 dB on its worst phase, ph4, at the lower resting code 45, and at tt by 2.3 dB at code 29. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and the held code rests to one side of zero error (pulse generator notes). Those margins are smaller than the 5 to 8.5 dB by which 2 ps steps read the spur better than 0.5 ps steps, and no deck of the present cells has been run on steps under 2 ps at tt and ss (listed).
 
 The spacing row reads 1.39 to 1.48 ps, against 0.90 to 1.33 ps in earlier sign-off runs, on the same ring and buffers. The seeds draw their offsets in the netlist's order, the DAC before the ring, so the DAC's two fewer devices gave every later device a new offset for the same seed (spacing notes).
 

@@ -230,7 +230,7 @@ Once the faulted correction deck at ff moved to 1.5 ps steps (model notes, Decks
 | tt correction steps deck, beta late and early | 0.345, 0.359 | 0.346, 0.359 | 0.340, 0.360 | |
 | tt correction curve, model's step bandwidth up, down | 17.60, 15.41 MHz | 17.16, 15.50 MHz | 17.57, 15.16 MHz | |
 
-The spur converges from below. From 2 to 1 ps it rises by 4.2 and 4.3 dB on the resting runs at tt and ff and by 7.4 and 5.0 dB on the step runs, and from 1 to 0.5 ps by about 1 dB more. The sign-off's spur figures on 2 ps steps are therefore 5 to 8 dB better than the circuit's, and the spur row of the specification is judged on a step that its figure doesn't allow. The correction curve and the model's bandwidth at tt move by less than a tenth of their margins between 2 and 1 ps, and the transistors' step bandwidth by 0.5 MHz. At ff the detector itself decides differently at 2 ps: the resting run reads nothing on 2 ps steps and early or late in every period on smaller ones, and after the +20 ps step it reads early for four periods on 2 ps steps and six on 1.5 ps.
+The spur converges from below. From 2 to 1 ps it rises by 4.2 and 4.3 dB on the resting runs at tt and ff and by 7.4 and 5.0 dB on the step runs, and from 1 to 0.5 ps by about 1 dB more. From 2 to 0.5 ps it rises by 5.2 to 8.5 dB, and from 1.5 to 0.5 ps at ff by 2.8 and 3.3 dB. The sign-off's spur figures on 2 ps steps are therefore 5 to 8.5 dB better than the circuit's, and the spur row of the specification is judged on a step that its figure doesn't allow. The correction curve and the model's bandwidth at tt move by less than a tenth of their margins between 2 and 1 ps, and the transistors' step bandwidth by 0.5 MHz. At ff the detector itself decides differently at 2 ps: the resting run reads nothing on 2 ps steps and early or late in every period on smaller ones, and after the +20 ps step it reads early for four periods on 2 ps steps and six on 1.5 ps.
 
 At ff the faster decks also split the model from the transistors. The model's down step, read on the curve's late side within 20 ps of zero, gives 15.1 to 15.9 MHz on the 1.5 and 1 ps curves against the transistors' 18.8 to 19.6 MHz, so the `model_agreement` row reads 23.2 % on 1.5 ps steps and 20.7 % on 1 ps, where it read 4.4 % on 2 ps.
 

@@ -76,7 +76,7 @@ Nvsnfeed3 vsnpart3 sum vdd vdd pmos_lvt l=84n nfin=72 $ in while both are high
 Nvsnswitch1 vsn range0b vsnpart1 vdd pmos_lvt l=21n nfin=68 $ about 10 mV across it, fins follow the segment
 Nvsnswitch2 vsn range1b vsnpart2 vdd pmos_lvt l=21n nfin=156 $ as switch 1
 * Keep the series switches as small as the segment. At twice its fins the first operating
-* point of the bias deck at tt failed and took 80 CPU-seconds before noopiter solved it
+* point of the bias deck at tt failed, and noopiter solved it (bias notes, Failures met)
 Nvsnswitch3a vsnseries range0b vsnpart3 vdd pmos_lvt l=21n nfin=72 $ about 20 mV across the pair
 Nvsnswitch3b vsn range1b vsnseries vdd pmos_lvt l=21n nfin=72 $ as switch 3a
 Nvsndiode vsn vsn vss vss nmos_lvt l=84n nfin=120 $ half the ring's starving device

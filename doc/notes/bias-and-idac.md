@@ -198,6 +198,6 @@ The tuning runs last 4.5 ns from an operating point. The 0.5 pF filters let vsn 
 
 ## Open problems
 
-**Noise of the shared bias.** Built as candidate h (Noise above). The `model` bench gives 2.84 ps at tt and 3.16 ps at ff end to end. The sign-off run's figures at every corner are in the README's results.
+**Noise of the shared bias.** Built as candidate h (Noise above). The `model` bench gives 2.60, 1.66 and 2.78 ps at tt, ss and ff end to end on the cells as built (Results). The sign-off run's figures at every corner are in the README's results.
 
 **DNL under mismatch.** With the specification's threshold sigma, a one-fin 672 nm device has a current sigma of about 16 % in weak inversion, so a twelve-fin unit has about 4.6 %, and the major carry compares 32 units with 31. Matching to 0.1 LSB would need about 14 times the present unit area. Not rerun on the present cell.

@@ -278,7 +278,7 @@ Run ff2, the `model` bench through `signoff sim` at ff on the cells with 15 and 
 
 Candidate g, the cells before the last (bias cell at eight times, feeds and ring diodes at three times, 40, 5 and 3.3 pF), was checked by rerunning the bias noise deck and the jitter report on the sign-off run's folders at each corner, which keeps that run's sensitivities, rates and curve: 3.08 ps at tt, 1.91 ps at ss and 3.51 ps at ff, against 10.46, 6.58 and 11.71 ps for the first cut by the same route. By the same route run ff2's cells gave 3.26 ps against the 3.19 ps of their own run, so the route reads a little high at ff.
 
-On the last cells the `model` bench ran end to end at tt and gave `rj_ps` 2.84 ps, `bw_mhz` 15.2 and `lock_us` 17.23, and at ff 3.16 ps, 21.3 MHz and 17.23 µs, once the correction deck took its period later under `uic` (bias and idac notes, Results). The sign-off run's figures at every corner are in the README's results.
+On candidate h, before the phase buffers of commit `9fb59ba`, the `model` bench ran end to end at tt and gave `rj_ps` 2.84 ps, `bw_mhz` 15.2 and `lock_us` 17.23, and at ff 3.16 ps, 21.3 MHz and 17.23 µs, once the correction deck took its period later under `uic`. The present cells' figures are in the bias and idac notes (Results) and the sign-off run's at every corner in the README's results.
 
 ## Failures met
 

@@ -3,9 +3,8 @@ source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
 # the loop bench takes power_mw in its step run, before the first step. Meter its
-# resting run at the highest held code over the same periods, as the step deck with
-# meters stopped within 0.2 ns at tt with every operating point option
-set run rest_high
+# resting run at the highest code where tracking rests over the same periods, as the step
+# deck with meters stopped within 0.2 ns at tt with every operating point option
 set first_step [tcl::mathfunc::min {*}[lmap move $steps { lindex $move 1 }]]
 
 # the one value of a pattern in the loop bench's log
@@ -29,6 +28,7 @@ if {[auto_execok ngspice] eq ""} { fail "no ngspice on the path" }
 
 # the loop bench's option, step and power for this run
 set log [read_text [file join $loop_dir command.log]]
+set run rest_[one_line $log {^resting_high = (\d+)$} resting_high]
 set step [one_line $log "^${run}_step_ps = (\\S+)$" ${run}_step_ps]p
 set loop_power [one_line $log {^power_mw = (\S+)$} power_mw]
 if {![string is double -strict $loop_power]} { fail "unreadable power_mw $loop_power" }

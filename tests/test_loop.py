@@ -226,36 +226,113 @@ def test_rest_figures_of_a_run_shorter_than_its_window_fail():
         loop.rest_figures(table, 0.7, 16, 250e6, stop, window=4)
 
 
-def test_worst_spur_takes_the_held_codes_in_either_order():
-    held = {"spur_dbc": -33.0, "held": 1}
-    left = {"spur_dbc": -25.0, "held": 0}
-    assert loop.worst_spur(-36.0, [held, left]) == -33.0
-    assert loop.worst_spur(-36.0, [left, held]) == -33.0
-    assert loop.worst_spur(-31.0, [left, held]) == -33.0
-    assert loop.worst_spur(-36.0, [{"spur_dbc": -29.0, "held": 1}, held]) == -29.0
-    assert loop.worst_spur(-36.0, [held, {"spur_dbc": -29.0, "held": 1}]) == -29.0
+def test_rest_figures_name_the_side_that_reads():
+    table, stop = synthetic_run()
+    table["early"] = np.where((np.mod(table["time"], 4e-9) > 1e-9) & (np.mod(table["time"], 4e-9) < 3e-9), 0.7, 0.0)
+    figures = loop.rest_figures(table, 0.7, 16, 250e6, stop)
+    assert (figures["reads_early"], figures["reads_late"], figures["held"]) == (1, 0, 0)
+    table["late"], table["early"] = table["early"], table["late"]
+    figures = loop.rest_figures(table, 0.7, 16, 250e6, stop)
+    assert (figures["reads_early"], figures["reads_late"], figures["held"]) == (0, 1, 0)
 
 
-def test_worst_spur_with_no_held_code_takes_the_nearest():
-    left = {"spur_dbc": -25.0, "held": 0}
-    assert loop.worst_spur(-36.0, [left]) == -36.0
-    assert loop.worst_spur(-36.0, []) == -36.0
-
-
-def test_worst_spur_deck_names_the_held_code_in_either_order():
-    high = {"spur_dbc": -33.0, "held": 1}
-    low = {"spur_dbc": -29.0, "held": 1}
-    assert loop.worst_spur_deck("step.sp", [high, low], ["rest_high.sp", "rest_low.sp"]) == "rest_low.sp"
-    assert loop.worst_spur_deck("step.sp", [low, high], ["rest_low.sp", "rest_high.sp"]) == "rest_low.sp"
-    left = {"spur_dbc": -25.0, "held": 0}
-    assert loop.worst_spur_deck("step.sp", [left, high], ["rest_high.sp", "rest_low.sp"]) == "rest_low.sp"
-    assert loop.worst_spur_deck("step.sp", [left], ["rest_high.sp"]) == "step.sp"
-    assert loop.worst_spur_deck("step.sp", [], []) == "step.sp"
-
-
-def test_worst_spur_deck_without_a_deck_for_each_run_fails():
+def test_rest_figures_reading_both_ways_fail():
+    table, stop = synthetic_run()
+    table["early"] = np.where((np.mod(table["time"], 4e-9) > 1e-9) & (np.mod(table["time"], 4e-9) < 3e-9), 0.7, 0.0)
+    table["late"] = table["early"].copy()
     with pytest.raises(MeasurementError):
-        loop.worst_spur_deck("step.sp", [{"spur_dbc": -33.0, "held": 1}], [])
+        loop.rest_figures(table, 0.7, 16, 250e6, stop)
+
+
+def reading(side, spur=-40.0):
+    return {"reads_early": int(side == "early"), "reads_late": int(side == "late"),
+            "held": int(side == "held"), "spur_dbc": spur}
+
+
+def test_codes_beyond_step_out_until_both_sides_read():
+    # the curve held 45 and 46. 46 reads early, 45 rests, so 44 is next
+    rests = {45: reading("held"), 46: reading("early")}
+    assert loop.codes_beyond(rests) == [44]
+    rests[44] = reading("held")
+    assert loop.codes_beyond(rests) == [43]
+    rests[43] = reading("late")
+    assert loop.codes_beyond(rests) == []
+    # both curve codes rest: both sides are run next
+    assert loop.codes_beyond({29: reading("held"), 30: reading("held")}) == [31, 28]
+
+
+def test_codes_beyond_stop_at_the_dac_ends():
+    assert loop.codes_beyond({0: reading("held"), 1: reading("early")}) == []
+    assert loop.codes_beyond({62: reading("late"), 63: reading("held")}) == []
+
+
+def test_codes_beyond_fail_on_a_gap_or_no_run():
+    with pytest.raises(MeasurementError):
+        loop.codes_beyond({44: reading("late"), 46: reading("early")})
+    with pytest.raises(MeasurementError):
+        loop.codes_beyond({})
+
+
+def test_resting_span_lies_between_the_reading_codes():
+    rests = {43: reading("late"), 44: reading("held"), 45: reading("held"), 46: reading("early")}
+    assert loop.resting_span(rests) == [44, 45]
+    # a code below the late one, run before the span closed, is left out
+    rests = {28: reading("late"), 29: reading("late"), 30: reading("held"), 31: reading("early")}
+    assert loop.resting_span(rests) == [30]
+
+
+def test_resting_span_with_no_code_between_takes_both():
+    assert loop.resting_span({45: reading("late"), 46: reading("early")}) == [45, 46]
+
+
+def test_resting_span_reaches_the_dac_end():
+    assert loop.resting_span({0: reading("held"), 1: reading("held"), 2: reading("early")}) == [0, 1]
+
+
+def test_resting_span_fails_open_or_crossed():
+    with pytest.raises(MeasurementError):
+        loop.resting_span({45: reading("held"), 46: reading("early")})
+    with pytest.raises(MeasurementError):
+        loop.resting_span({44: reading("early"), 45: reading("late")})
+
+
+def test_worst_rest_takes_the_worst_code_in_either_order():
+    rests = {44: reading("held", -27.5), 45: reading("held", -33.0)}
+    assert loop.worst_rest(rests, [44, 45]) == (44, -27.5)
+    assert loop.worst_rest(rests, [45, 44]) == (44, -27.5)
+    rests = {44: reading("held", -33.0), 45: reading("held", -27.5)}
+    assert loop.worst_rest(rests, [44, 45]) == (45, -27.5)
+    # a reading code outside the span does not count
+    rests[46] = reading("early", -20.0)
+    assert loop.worst_rest(rests, [44, 45]) == (45, -27.5)
+
+
+def test_worst_rest_without_a_run_fails():
+    with pytest.raises(MeasurementError):
+        loop.worst_rest({44: reading("held")}, [44, 45])
+    with pytest.raises(MeasurementError):
+        loop.worst_rest({44: reading("held")}, [])
+
+
+def write_run(path, table):
+    """An ngspice wrdata record: a time column before each vector."""
+    columns = []
+    for name in loop.COLUMNS:
+        columns.extend([table["time"], table[name]])
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e")
+
+
+def test_read_rests_are_named_by_code(tmp_path):
+    table, stop = synthetic_run(periods=8)
+    write_run(tmp_path / "rest_44.txt", table)
+    rests, decks = loop.read_rests([f"44:{tmp_path}/rest_44.txt:{stop}"], 0.7, 16, 250e6, 3)
+    assert list(rests) == [44] and decks == {44: "rest_44.sp"}
+    assert rests[44]["held"] == 1
+    for items in ([f"low:{tmp_path}/rest_44.txt:{stop}"],
+                  [f"44:{tmp_path}/rest_44.txt:{stop}", f"44:{tmp_path}/rest_44.txt:{stop}"],
+                  [f"45:{tmp_path}/none.txt:{stop}"]):
+        with pytest.raises(MeasurementError):
+            loop.read_rests(items, 0.7, 16, 250e6, 3)
 
 
 def test_deck_of_a_record():
@@ -407,3 +484,18 @@ def test_phase_figures_of_a_run_not_settled_give_spurs_alone():
     assert figures["spur_phase"] == 3
     assert math.isnan(figures["displacement_ph3_ps"])
     assert math.isnan(figures["interval_error_ps"])
+
+
+def test_rest_next_prints_each_side_and_the_codes_beyond(tmp_path, capsys):
+    table, stop = synthetic_run(periods=8)
+    write_run(tmp_path / "rest_44.txt", table)
+    loop.main(["rest_next", "--vdd", "0.7", "--rest", f"44:{tmp_path}/rest_44.txt:{stop}", "--rest-window", "3"])
+    assert capsys.readouterr().out.splitlines() == ["rest_44_reads = held", "rest_next = 45 43"]
+    table["late"] = np.where((np.mod(table["time"], 4e-9) > 1e-9) & (np.mod(table["time"], 4e-9) < 3e-9), 0.7, 0.0)
+    write_run(tmp_path / "rest_43.txt", table)
+    table["late"], table["early"] = table["early"], table["late"]
+    write_run(tmp_path / "rest_45.txt", table)
+    loop.main(["rest_next", "--vdd", "0.7", "--rest-window", "3"]
+              + [f"--rest={code}:{tmp_path}/rest_{code}.txt:{stop}" for code in (45, 44, 43)])
+    assert capsys.readouterr().out.splitlines() == [
+        "rest_43_reads = late", "rest_44_reads = held", "rest_45_reads = early", "rest_next ="]

@@ -55,7 +55,7 @@ def test_figures_take_the_last_value_and_skip_notes(tmp_path):
 
 def test_figures_skip_the_decks_they_come_from(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("spur_dbc = -32.3\nspur_dbc_deck = rest_low.sp\nrj_ps_deck = ring.sp,slopes.sp\n")
+    log.write_text("spur_dbc = -32.3\nspur_dbc_deck = rest_44.sp\nrj_ps_deck = ring.sp,slopes.sp\n")
     assert plots.read_figures(log) == {"spur_dbc": -32.3}
 
 

@@ -146,7 +146,7 @@ proc run_parallel {dir decks {strict 1} {width 2}} {
 }
 
 # a line beside a figure that names the decks it comes from, as paths under the bench's
-# folder joined by commas, for example 'spur_dbc_deck = rest_low.sp'. Each deck must be
+# folder joined by commas, for example 'spur_dbc_deck = rest_44.sp'. Each deck must be
 # there
 proc deck_line {dir figure decks} {
     if {![llength $decks]} { fail "$figure: no deck named" }

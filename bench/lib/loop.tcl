@@ -5,8 +5,8 @@
 # the steps is the model's, on the ring's tuning and correction curve fitted at this
 # corner, and the transistor runs start in lock. One step run from the held code nearest
 # the target, with the tracking filter in co-simulation, moves the reference later and
-# then back, and gives each sign's phase-step response, and the highest and lowest held
-# codes rest with the codes held.
+# then back, and gives each sign's phase-step response, and each code where tracking
+# rests runs with the code held.
 set loop_target 4.0e9
 set loop_ratio 16
 set reference_period 4e-9
@@ -163,17 +163,13 @@ proc loop_bench {settings figures} {
     set lead [expr {$lead * 1e-12}]
     set resting [figure_lines [python_measure nukilcm.loop resting $near_log --correction $correction \
         --range $range --band $band --code $code --target $loop_target]]
-    foreach key {rest_high rest_low rest_nearest rest_nearest_error_pct preset_error_pct} {
+    foreach key {curve_high curve_low rest_nearest rest_nearest_error_pct preset_error_pct} {
         if {![dict exists $resting $key]} { fail "no $key for the resting-code runs" }
         puts "$key = [dict get $resting $key]"
     }
     set nearest [dict get $resting rest_nearest]
-    set high [dict get $resting rest_high]
-    set low [dict get $resting rest_low]
 
-    # the step run from the held code nearest the target, with tracking, and the resting
-    # codes held, every deck side by side
-    set specs {}
+    # the step run from the held code nearest the target, with tracking, in the background
     set first [lock_start $settings $correction $lead $frequencies $code $nearest]
     set moves {}
     foreach step $steps {
@@ -181,21 +177,44 @@ proc loop_bench {settings figures} {
         lappend moves [list $at $size]
     }
     lassign [loop_deck $settings step [loop_edges $first $step_periods $moves] [list $range $band $nearest] 1] text stop
-    lappend specs [loop_spec $settings step $text $stop]
+    set step_spec [loop_spec $settings step $text $stop]
+    set step_job [start_deck_job [list $step_spec]]
     set step_arguments {}
     foreach step $steps {
         lassign $step name at size
         lappend step_arguments --step $name:$dir/step.txt:$at:$size:$stop
     }
-    set rest_arguments {}
-    foreach {name rest} [list high $high low $low] {
-        if {$name eq "low" && $low == $high} { continue }
-        set start [lock_start $settings $correction $lead $frequencies $code $rest]
-        lassign [loop_deck $settings rest_$name [loop_edges $start $rest_periods] [list $range $band $rest] 0] text stop
-        lappend specs [loop_spec $settings rest_$name $text $stop]
-        lappend rest_arguments --rest $name:$dir/rest_$name.txt:$stop
+
+    # codes held, first those the curve holds, then the codes beyond them in turn until
+    # the code above the span where tracking rests reads early and the code below it
+    # reads late. Don't stop at the curve's codes, which at ss left out a code that rests
+    # on transistors
+    set codes {}
+    for {set rest [dict get $resting curve_low]} {$rest <= [dict get $resting curve_high]} {incr rest} {
+        lappend codes $rest
     }
-    run_deck_list $specs
+    set rest_arguments {}
+    set rest_specs {}
+    while {[llength $codes]} {
+        set specs {}
+        foreach rest $codes {
+            if {![dict exists $frequencies $rest]} {
+                fail "code $rest lies beyond the codes measured around the preset, so its run cannot start in lock"
+            }
+            set start [lock_start $settings $correction $lead $frequencies $code $rest]
+            lassign [loop_deck $settings rest_$rest [loop_edges $start $rest_periods] [list $range $band $rest] 0] text stop
+            lappend specs [loop_spec $settings rest_$rest $text $stop]
+            lappend rest_arguments --rest $rest:$dir/rest_$rest.txt:$stop
+        }
+        run_deck_list $specs
+        lappend rest_specs {*}$specs
+        set reads [python_measure nukilcm.loop rest_next --vdd $vdd --ratio $loop_ratio {*}$rest_arguments \
+            --rest-window $rest_window]
+        puts [string trim $reads]
+        if {![regexp -line {^rest_next =((?: \d+)*)$} $reads -> codes]} { fail "no rest_next from the resting-code runs" }
+    }
+    finish_deck_job $step_job
+    set specs [concat [list $step_spec] $rest_specs]
 
     puts [python_measure nukilcm.loop run --vdd $vdd --ratio $loop_ratio \
         {*}$step_arguments {*}$rest_arguments --rest-window $rest_window --offsets $dir/offsets.txt --correction $correction \

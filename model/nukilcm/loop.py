@@ -200,7 +200,8 @@ def agreement(offsets, steps, curve, error, reference_frequency):
 def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10, share=None):
     """Lock and spur of a resting-code run, and how often the detector spoke in
     its last window. A held code reads one way in less than the tracking filter's
-    share of the window."""
+    share of the window, and one that reads early or late in that share or more is
+    one that tracking steps away from."""
     if share is None:
         share = tracking_share()
     reference_edges, lock, start, stop = locked_window(table, vdd, ratio, reference_frequency, stop, window)
@@ -208,31 +209,75 @@ def rest_figures(table, vdd, ratio, reference_frequency, stop, window=10, share=
     reads = {name: int(sum(np.interp(edge + 0.5 / reference_frequency, table["time"], table[name]) > half
                            for edge in reference_edges[-window - 1 : -1]))
              for name in ("early", "late")}
+    steps = {name: int(count >= share * window) for name, count in reads.items()}
+    if steps["early"] and steps["late"]:
+        raise MeasurementError(f"the detector read early {reads['early']} and late {reads['late']} times in {window} periods")
     return {
         "locked": lock["locked"],
         **phase_figures(table, vdd, ratio, start, stop, window, settled=bool(lock["locked"])),
         "detector_reads": reads["early"] + reads["late"],
-        "held": int(max(reads.values()) < share * window),
+        "reads_early": steps["early"],
+        "reads_late": steps["late"],
+        "held": int(not any(steps.values())),
     }
 
 
-def worst_spur(nearest_spur, rests):
-    """Worse spur of the highest and lowest codes that tracking holds: each resting
-    run whose detector reads one way in less than the filter's share of its window.
-    A code that reads one way more often is one that tracking would step away from.
-    With no resting run held, the spur of the code that the step run's tracking
-    filter keeps, read in their periods before the step."""
-    held = [rest["spur_dbc"] for rest in rests if rest["held"]]
-    return max(held) if held else nearest_spur
+def codes_beyond(rests, lowest=0, highest=63):
+    """Codes still to run before the span where tracking rests is closed, from the
+    resting-code runs {code: rest_figures}: the code above the highest run while
+    that one does not read early, and the code below the lowest while that one does
+    not read late, within the DAC's codes."""
+    if not rests:
+        raise MeasurementError("no resting-code run")
+    codes = sorted(rests)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasurementError(f"the resting-code runs at {codes} leave a gap")
+    beyond = []
+    if not rests[codes[-1]]["reads_early"] and codes[-1] < highest:
+        beyond.append(codes[-1] + 1)
+    if not rests[codes[0]]["reads_late"] and codes[0] > lowest:
+        beyond.append(codes[0] - 1)
+    return beyond
 
 
-def worst_spur_deck(nearest_deck, rests, decks):
-    """Deck of the spur that worst_spur takes, from the step run's deck and the deck of
-    each resting run in the order of rests."""
-    if len(decks) != len(rests):
-        raise MeasurementError(f"{len(decks)} decks for {len(rests)} resting runs")
-    held = [(rest["spur_dbc"], deck) for rest, deck in zip(rests, decks) if rest["held"]]
-    return max(held, key=lambda item: item[0])[1] if held else nearest_deck
+def resting_span(rests, lowest=0, highest=63):
+    """Codes where tracking rests: those between the highest code that reads late
+    and the lowest that reads early, or the DAC's end where no code beyond reads.
+    With no code between, tracking steps between those two codes, and both count."""
+    if codes_beyond(rests, lowest, highest):
+        raise MeasurementError(f"the resting-code runs at {sorted(rests)} do not close the span")
+    late = [code for code, rest in rests.items() if rest["reads_late"]]
+    early = [code for code, rest in rests.items() if rest["reads_early"]]
+    below = max(late) if late else lowest - 1
+    above = min(early) if early else highest + 1
+    if below >= above:
+        raise MeasurementError(f"code {below} reads late and code {above} below it reads early")
+    between = list(range(below + 1, above))
+    return between if between else [below, above]
+
+
+def worst_rest(rests, codes):
+    """Code of the worst spur among the resting codes, with its spur."""
+    missing = [code for code in codes if code not in rests]
+    if missing or not codes:
+        raise MeasurementError(f"no resting-code run at {missing or codes}")
+    code = max(codes, key=lambda code: rests[code]["spur_dbc"])
+    return code, rests[code]["spur_dbc"]
+
+
+def read_rests(items, vdd, ratio, reference_frequency, window):
+    """Resting-code runs CODE:PATH:STOP as {code: rest_figures} and {code: deck}."""
+    rests, decks = {}, {}
+    for item in items:
+        name, path, (stop,) = parse_run(item, 3, "resting run")
+        if not name.isdigit():
+            raise MeasurementError(f"resting run {item} is not named by its code")
+        code = int(name)
+        if code in rests:
+            raise MeasurementError(f"two resting runs at code {code}")
+        rests[code] = rest_figures(read_table(path, COLUMNS), vdd, ratio, reference_frequency, stop, window=window)
+        decks[code] = deck_of(path)
+    return rests, decks
 
 
 def deck_of(path):
@@ -309,6 +354,12 @@ def main(arguments=None):
     offset.add_argument("--correction", required=True)
     offset.add_argument("--scale", type=float, required=True, help="code's frequency over the preset's")
     offset.add_argument("--target", type=float, default=4.0e9)
+    following = commands.add_parser("rest_next", help="codes still to run before the resting span is closed")
+    following.add_argument("--vdd", type=float, required=True)
+    following.add_argument("--ratio", type=int, default=16)
+    following.add_argument("--reference", type=float, default=250e6)
+    following.add_argument("--rest", action="append", default=[], required=True, help="CODE:PATH:STOP of a resting-code run")
+    following.add_argument("--rest-window", type=int, default=10, help="reference periods at the end of a resting-code run that it is judged on")
     run = commands.add_parser("run", help="figures of the step run and the resting-code runs")
     run.add_argument("--vdd", type=float, required=True)
     run.add_argument("--ratio", type=int, default=16)
@@ -316,7 +367,7 @@ def main(arguments=None):
     run.add_argument("--step", action="append", default=[], required=True,
                      help="NAME:PATH:PERIOD:SIZE:STOP of a step, size in s, positive for a later reference; "
                           "steps of one run name the same path")
-    run.add_argument("--rest", action="append", default=[], help="NAME:PATH:STOP of a resting-code run")
+    run.add_argument("--rest", action="append", default=[], required=True, help="CODE:PATH:STOP of a resting-code run")
     run.add_argument("--rest-window", type=int, default=10, help="reference periods at the end of a resting-code run that it is judged on")
     run.add_argument("--offsets", help="file for the phase offset of each period of each step run")
     run.add_argument("--correction", required=True)
@@ -327,6 +378,12 @@ def main(arguments=None):
     run.add_argument("--preset", type=int, required=True, help="preset code, where the settling runs start")
     run.add_argument("--target", type=float, default=4.0e9)
     options = parser.parse_args(arguments)
+    if options.command == "rest_next":
+        rests, _ = read_rests(options.rest, options.vdd, options.ratio, options.reference, options.rest_window)
+        for code, rest in sorted(rests.items()):
+            print(f"rest_{code}_reads = {'early' if rest['reads_early'] else 'late' if rest['reads_late'] else 'held'}")
+        print("rest_next =" + "".join(f" {code}" for code in codes_beyond(rests)))
+        return
     curve = injection.read_curve(options.correction)
 
     if options.command == "resting":
@@ -338,8 +395,8 @@ def main(arguments=None):
         high, low, nearest = resting_codes(frequencies, options.target, curve)
         print_figures({
             "preset_error_pct": 100 * (frequencies[options.code] / options.target - 1),
-            "rest_high": high,
-            "rest_low": low,
+            "curve_high": high,
+            "curve_low": low,
             "rest_nearest": nearest,
             "rest_nearest_error_pct": 100 * (frequencies[nearest] / options.target - 1),
         })
@@ -366,16 +423,13 @@ def main(arguments=None):
         runs.append((name, step))
         offsets.extend((name, k, count, offset) for k, (count, offset) in enumerate(zip(lock["counts"], lock["offsets"])))
     figures["bw_err_pct"] = max(figures[f"bw_err_{name}_pct"] for name, _ in runs)
-    rests = []
-    rest_decks = []
-    for item in options.rest:
-        name, path, (stop,) = parse_run(item, 3, "resting run")
-        rest_decks.append(deck_of(path))
-        rest = rest_figures(read_table(path, COLUMNS), options.vdd, options.ratio, options.reference, stop,
-                            window=options.rest_window)
+    rests, rest_decks = read_rests(options.rest, options.vdd, options.ratio, options.reference, options.rest_window)
+    span = resting_span(rests)
+    for code, rest in rests.items():
         for key, value in rest.items():
-            figures[f"rest_{name}_{key}"] = value
-        rests.append(rest)
+            figures[f"rest_{code}_{key}"] = value
+    figures["resting_high"] = max(span)
+    figures["resting_low"] = min(span)
     # settling runs on the behavioural ring, from the preset with the edge 80 % of the
     # curve's measured span late and early
     table = read_tuning_log(options.near)
@@ -393,20 +447,18 @@ def main(arguments=None):
 
     # the step run's code is the one its tracking filter holds nearest the target
     figures["spur_nearest_dbc"] = max(step["spur_dbc"] for _, step in runs)
-    figures["spur_dbc"] = worst_spur(figures["spur_nearest_dbc"], rests)
-    nearest = max(range(len(runs)), key=lambda index: runs[index][1]["spur_dbc"])
-    spur_deck = worst_spur_deck(deck_of(steps[nearest][1]), rests, rest_decks)
+    spur_code, figures["spur_dbc"] = worst_rest(rests, span)
     figures["power_mw"] = float(np.mean([step["power_mw"] for _, step in runs]))
     # beside the spacing row, gating nothing
-    figures.update(locked_phase_figures(rests))
+    figures.update(locked_phase_figures([rests[code] for code in span]))
     figures["locked"] = int(all(settled) and all(step["corrected"] for _, step in runs)
-                            and all(rest["locked"] for rest in rests))
+                            and all(rests[code]["locked"] for code in span))
     if options.offsets:
         with open(options.offsets, "w") as stream:
             for name, period, count, value in offsets:
                 stream.write(f"{name} {period} {count} {value * 1e12:.3f}\n")
     print_figures(figures)
-    print(f"spur_dbc_deck = {spur_deck}")
+    print(f"spur_dbc_deck = {rest_decks[spur_code]}")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ Findings on the plan
      - Samplers on n0 see the edge after the pulse moved it, so tracking rests at beta tdz / ((1 - beta) 4 ns), a spur near -27 dBc.
      - blocks spur
      - The detector samples the tap of n4, with clocks from the replica one stage before the pulse.
-     - ``loop`` bench spur row on the worst of the five phases: -32.3, -30.6 and -39.4 dBc at tt, ss and ff (sign-off run of commit ``535e00a``, on 2 ps steps at tt and ss and 1.5 ps at ff, which read the spur 5 to 8.5 dB and 2.8 to 3.3 dB better than 0.5 ps steps, listed), met at ss by 0.6 dB, as the window now lies after the tap's edge (S2). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
+     - ``loop`` bench spur row on the worst of the five phases: -32.3, -26.1 and -34.1 dBc at tt, ss and ff (``loop`` bench through ``signoff sim`` on commit ``2bf931a``, on 2 ps steps at tt and ss and 1.5 ps at ff, which at tt and ff read the spur 5 to 8.5 dB and 2.8 to 3.3 dB better than 0.5 ps steps, listed). The row fails at ss at code 44, the lower code where tracking rests, as the window now lies after the tap's edge (S2, listed). The window offset is measured by ``inject_check`` and on the whole circuit by the correction curve.
    * - R3
      - Seven percent band steps and an 8 % span give 1.73:1, and a binary capacitor bank gives unequal steps with a gap at the top.
      - blocks range_high, band_overlap
@@ -103,8 +103,8 @@ These cases were found by reading the plan a second time, without simulation.
    * - S5
      - The spur row measures a chosen preset code, not a code where tracking comes to rest.
      - spur row measures the wrong case
-     - The loop bench measures the spur at the highest and lowest codes that the detector's window holds, found from the correction curve and the corner's own tuning runs, each run from a locked start for 20 periods, and a resting code whose detector reads one way past the tracking filter's threshold is left out as one that tracking would not hold.
-     - ``loop`` bench ``spur_dbc`` on the worst of the five phases: -32.3 dBc at tt and -30.6 dBc at ss, from the lower resting codes 29 and 45, as codes 30 and 46 read their detector in each of their last three periods and are left out, and -39.4 dBc at ff, from the step run as the one code that the window holds reads three times on 1.5 ps steps (sign-off run of commit ``535e00a``). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
+     - The loop bench holds the codes that the correction curve places inside the detector's window, each from a locked start, then the codes beyond until the code above reads early and the code below reads late, and takes the worst spur of the codes between, where tracking rests.
+     - ``loop`` bench ``spur_dbc`` on the worst of the five phases: -32.3 dBc at tt at code 29, where code 28 reads late and 30 early, -26.1 dBc at ss at code 44 of codes 44 and 45, over the limit (listed), and -34.1 dBc at ff at code 44 (``loop`` bench through ``signoff sim`` on commit ``2bf931a``). The decks hold the divider and the reference through their operating point, so none starts under ``uic`` (loop notes).
    * - S6
      - Lock is asserted on a free-running ring with injection off.
      - false lock

@@ -21,7 +21,7 @@ The ring's rising edges come in the order n0, n2, n4, n1, n3, so ph0 to ph4 are 
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model or a hand run. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff. On 2 ps steps the same decks read the spur 5 to 8.5 dB better than on 0.5 ps steps, and on 1.5 ps steps 2.8 to 3.3 dB better, while the bandwidths and the correction curve at tt move by less than a tenth of their margins (ring and loop bench notes, Figures against the time step). The spur row therefore gives at tt and ff the worst figure of those decks run by hand on 0.5 ps steps, on the cells of commit `acde6f4` before the DAC's present range segments, beside the sign-off's own. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
+Figures come from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, read from its bench logs, on schematic transistors with every stated wire load, unless the run column names the model or another run. ss is 0.665 V and 125 C, ff is 0.735 V and -40 C. The benches ran in their shortened decks (Sign-off cost below), each checked at tt against the long decks it replaces in its notes. The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff. On 2 ps steps the same decks read the spur 5 to 8.5 dB better than on 0.5 ps steps, and on 1.5 ps steps 2.8 to 3.3 dB better, while the bandwidths and the correction curve at tt move by less than a tenth of their margins (ring and loop bench notes, Figures against the time step). The spur row therefore gives at tt and ff the worst figure of those decks run by hand on 0.5 ps steps, on the cells of commit `acde6f4` before the DAC's present range segments, beside the bench's own. The sign-off now ends SIGNOFF OPEN, as the spur row at ss is on the pending list. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Figures come from the sign-off run of `.ci/run` on a clean clone of commit `535e
 | phase-step bandwidth | 10 to 25 MHz | 16.7 MHz | 17.9 MHz | 19.6 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -37.1 dBc (resting run at code 30, 0.5 ps steps), -32.3 dBc (sign-off, code 29, 2 ps steps) | -30.6 dBc (sign-off, code 45, 2 ps steps) | -36.8 dBc (resting run at code 45, 0.5 ps steps), -39.4 dBc (sign-off, step run, 1.5 ps steps) | `loop` bench, and its decks run by hand on 0.5 ps steps |
+| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -37.1 dBc (resting run at code 30, 0.5 ps steps), -32.3 dBc (code 29, 2 ps steps) | -26.1 dBc at code 44 on 2 ps steps (not met) | -36.8 dBc (resting run at code 45, 0.5 ps steps), -34.1 dBc (code 44, 1.5 ps steps) | `loop` bench through `signoff sim` on commit `2bf931a`, and its decks run by hand on 0.5 ps steps |
 | model against transistors, step bandwidth | 20 % or less | 14.6 % | 7.7 % | 7.9 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
@@ -55,14 +55,14 @@ Beside the rows, the same runs print the following figures.
 | hold range late, early | 0.398 %, 0.475 % | 0.423 %, 0.499 % | 0.396 %, 0.566 % | `model` bench, correction curve |
 | tdz, window centre from the tap's edge | 13.8 ps, +11.7 ps | 13.2 ps, +22.7 ps | 13.6 ps, +8.2 ps | `model` bench, correction curve |
 | step bandwidth, +20 and -20 ps steps, transistors | 18.1, 16.9 MHz (model 17.1, 14.7) | 18.5, 16.7 MHz (model 17.1, 15.9) | 20.8, 18.8 MHz (model 19.9, 17.5) | `loop` bench, step run |
-| worst phase's spur of the step run's code, of the higher and of the lower resting code, with that code's detector reads in its last three periods | -43.2 dBc on ph3, -40.9 dBc on ph0 (code 30, 3 reads, left out), -32.3 dBc on ph4 (code 29, 0 reads) | -37.0 dBc on ph3, -39.2 dBc on ph4 (code 46, 3 reads, left out), -30.6 dBc on ph4 (code 45, 0 reads) | -39.4 dBc on ph3, -39.2 dBc on ph4 (code 45 alone, 3 reads, left out) | `loop` bench |
-| displacement of ph3 and ph4 once a reference period, worst 72 degree interval, resting runs | 6.5, 6.7 ps, -0.42 ps (code 30), 9.3, 9.5 ps, -0.60 ps (code 29) | 7.8, 8.1 ps, -0.57 ps (code 46), 10.3, 10.6 ps, -0.69 ps (code 45) | 6.5, 6.8 ps, -0.36 ps | `loop` bench |
+| worst phase's spur of each held code's resting run, with the way its detector reads in its last three periods | -25.9 dBc on ph4 (code 28, late), -32.3 dBc on ph4 (code 29, held), -40.9 dBc on ph0 (code 30, early) | -23.0 dBc on ph4 (code 43, late), -26.1 dBc on ph4 (code 44, held), -30.6 dBc on ph4 (code 45, held), -39.2 dBc on ph4 (code 46, early) | -26.8 dBc on ph4 (code 43, late), -34.1 dBc on ph4 (code 44, held), -39.2 dBc on ph4 (code 45, early) | `loop` bench through `signoff sim` on commit `2bf931a` |
+| displacement of ph3 and ph4 once a reference period, worst 72 degree interval, codes where tracking rests | 9.3, 9.5 ps, -0.60 ps (code 29) | 12.7, 13.3 ps, -0.80 ps (code 44), 10.3, 10.6 ps, -0.69 ps (code 45) | 8.9, 9.0 ps, -0.57 ps (code 44) | `loop` bench through `signoff sim` on commit `2bf931a` |
 | supply-induced jitter with the reference-periodic pattern kept, free-running | 9.38, 3.57 ps | 15.62, 9.75 ps | 13.39, 8.99 ps | `dj` bench |
 | phase spacing without mismatch, worst seed | 0.030 ps, seed 3 | 0.032 ps, seed 3 | 0.024 ps, seed 5 | `spacing` bench |
 
 The model's jitter is an estimate from simulated impulse sensitivities and `.noise` of every device at the cycle's bias points, never from a noisy transient. The thermal noise of the bias and DAC reaches every ring stage at once through vsn and vsp, so the bias cell runs at sixteen times and the DAC's base, sum and units at twelve times their first cut's current, its feeds and ring diodes at six times, with filters of 80 pF on vbn, 10 pF on vsn and 6.6 pF on vsp. The bias and DAC draw 0.73 and 0.84 mW of the power row at tt, the ring 0.51 mW and the five phase buffers 0.12 mW (`make power` on a resting deck of the sign-off run with the 32-fin phase buffers, datasheet). In the model at tt the DAC's base, its sum, the bias output and the DAC's feeds each give 1.0 to 1.25 ps of the jitter and the ring's own devices 0.79 ps (phase noise plot in the datasheet).
 
-In the sign-off the spur row is met at ss by 0.6 dB on its worst phase, ph4, at the lower resting code 45, and at tt by 2.3 dB at code 29. The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and the held code rests to one side of zero error (pulse generator notes). Those margins are smaller than the 5 to 8.5 dB by which 2 ps steps read the spur better than 0.5 ps steps, and no deck of the present cells has been run on steps under 2 ps at tt and ss (listed).
+The spur row fails at ss at code 44, the lower code where tracking rests (listed). The phase buffers' heavier gates on the ring nodes moved the tap's edge against the detector's clocks, which are timed by replica stages with the old loads, so the window's centre lies 8 to 23 ps after the tap's edge and the codes where tracking rests lie to one side of zero error (pulse generator notes). The row is met at tt by 2.3 dB at code 29 and at ff by 4.1 dB at code 44. Those margins are smaller than the 5 to 8.5 dB and 2.8 to 3.3 dB by which 2 ps and 1.5 ps steps read the spur better than 0.5 ps steps, and no deck of the present cells has been run on steps under 2 ps at tt (listed).
 
 The spacing row reads 1.39 to 1.48 ps, against 0.90 to 1.33 ps in earlier sign-off runs, on the same ring and buffers. The seeds draw their offsets in the netlist's order, the DAC before the ring, so the DAC's two fewer devices gave every later device a new offset for the same seed (spacing notes).
 
@@ -70,11 +70,11 @@ The passives against the transistors are ff with the passives 10 % high and ss w
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers, the supply-induced jitter, the phase spacing and the flow. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`. `make plots` draws the tuning curves, the lock transient, the phase noise by source and the routed logic into `doc/plots/`.
 
-The `loop` bench takes the two-run form that the specification allows where the transistor loop would take over 30 minutes a corner. The settling is the model's, on the behavioural ring, the correction curve of the whole circuit and the tuning runs at that corner: from the preset, with the edge 80 % of the curve's span late and then early, through reference steps of +20 ps at period 16 and -20 ps at period 28, with the tracking filter's rule, and lock judged on the last ten of 48 periods. On transistors three decks start in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth, must hold 16 ring cycles in every period and take each step back, and gives the transistors' step bandwidth of each sign. Two runs of 5 periods hold the highest and lowest codes that the correction curve places inside the detector's window, started at their rest from the curve's rest lead, and are judged on their last three periods. `locked` needs every one of these runs. The spur row reads each run on all five phases and takes the worst phase, and of the runs it takes the worse of the resting runs whose detector reads one way in fewer than the tracking filter's share of their periods, since a code that reads more often is one that tracking steps away from. Where neither is held, it takes the step run's periods before its first step, at the code that its tracking filter keeps, whose edge still drifts toward its rest there (loop notes, Step runs' start). Each deck holds the reference and, where it has one, the divider through its operating point, runs with 2 ps steps, and starts again with the next operating point option (plain, `noopiter`, `gminsteps=50`, `rshunt=1e12`, then `uic`) or with 1.5 ps and then 1 ps steps if it stops short, printing each attempt (loop notes).
+The `loop` bench takes the two-run form that the specification allows where the transistor loop would take over 30 minutes a corner. The settling is the model's, on the behavioural ring, the correction curve of the whole circuit and the tuning runs at that corner: from the preset, with the edge 80 % of the curve's span late and then early, through reference steps of +20 ps at period 16 and -20 ps at period 28, with the tracking filter's rule, and lock judged on the last ten of 48 periods. On transistors every deck starts in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth, must hold 16 ring cycles in every period and take each step back, and gives the transistors' step bandwidth of each sign. Runs of 5 periods hold the codes that the correction curve places inside the detector's window, each started at its rest from the curve's rest lead and judged on its last three periods. A code reads early or late when its detector reads that way in the tracking filter's share of those periods or more, and is held otherwise. The bench then runs the codes beyond, one on each side at a time, until the code above reads early and the code below reads late. Tracking rests at every code between, and the spur row reads each of those runs on all five phases and takes the worst phase of the worst code. With no code between, tracking steps between the two, and both count. `locked` needs the step run, the settling and every code where tracking rests. Each deck holds the reference and, where it has one, the divider through its operating point, runs with 2 ps steps, and starts again with the next operating point option (plain, `noopiter`, `gminsteps=50`, `rshunt=1e12`, then `uic`) or with 1.5 ps and then 1 ps steps if it stops short, printing each attempt (loop notes).
 
 ## Sign-off cost
 
-Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `535e00a` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It took 43.3 minutes of wall time and 217.5 CPU-minutes of user and system time, over the 200 CPU-minutes of the architecture's Budgets (listed). On a two-core machine that is about 109 minutes. All four planted faults were caught. It ended SIGNOFF FAIL on one item alone: the spur row at ss, met in that run, still stood on the pending list. With that row removed, the whole `.ci/run` of commit `9d7b2bf`, run the same way, read every figure of `values.csv` the same and ended SIGNOFF PASS in 39.9 minutes and 203.7 CPU-minutes. The verdict judges the specification's rows, and the plan's targets and the runs not yet made stay open under the project's own keys in `signoff/pending`.
+Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_cpu_s`), and its own CPU with every process it waited for (`bench_cpu_min`). The figures below come from the whole `.ci/run` of commit `535e00a` on a clean clone beside a copy of the shared folder, with an empty HOME, on 8 cores (`/usr/bin/time -v bash .ci/run`). It took 43.3 minutes of wall time and 217.5 CPU-minutes of user and system time, over the 200 CPU-minutes of the architecture's Budgets (listed). On a two-core machine that is about 109 minutes. All four planted faults were caught. The whole `.ci/run` of commit `9d7b2bf`, run the same way on the same decks, read every figure of `values.csv` the same in 39.9 minutes and 203.7 CPU-minutes. The verdict judges the specification's rows, and the plan's targets and the runs not yet made stay open under the project's own keys in `signoff/pending`.
 
 | bench | tt | ss | ff | all corners | allotment a corner |
 |---|---|---|---|---|---|
@@ -90,11 +90,11 @@ Each bench prints the CPU seconds of every deck it ran, retries included (`DECK_
 | the build, the tests and the sign-off command's own work | | | | 1.4 | |
 | whole `.ci/run` | | | | 217.5 | 200 |
 
-CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from the run's whole time less the benches. One run's CPU moves by up to a fifth with the machine's load: the whole run of commit `acde6f4` took 189.2 CPU-minutes and that of commit `18af797`, on the same decks, 171.6. The rest of the loop now lies between two codes at tt and ss, so the `loop` bench holds two resting runs there (codes 29 and 30 at tt, 45 and 46 at ss) against one in the run of commit `acde6f4`, whose `loop` bench took 17.1 and 18.5 CPU-minutes there. The `model` bench, 9.9 to 12.7 CPU-minutes a corner in that run, took 12.5 to 15.6, its correction steps deck 7.5 to 10.5 of them, and the `dj` bench 9.8 to 11.0 against 8.2 to 8.6. Neither deck set changed, and the part of their rise that the machine's load explains was not separated. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench.
+CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from the run's whole time less the benches. One run's CPU moves by up to a fifth with the machine's load: the whole run of commit `acde6f4` took 189.2 CPU-minutes and that of commit `18af797`, on the same decks, 171.6. In the run of commit `535e00a` the `loop` bench held two resting runs at tt and ss and one at ff. It now runs every code where tracking rests and the code beyond each side, three at tt, four at ss and three at ff (`loop` bench through `signoff sim` on commit `2bf931a`), about 12 CPU-minutes more at the 2 to 2.6 CPU-minutes of a resting deck (ring and loop bench notes, Figures against the time step). The `model` bench, 9.9 to 12.7 CPU-minutes a corner in that run, took 12.5 to 15.6, its correction steps deck 7.5 to 10.5 of them, and the `dj` bench 9.8 to 11.0 against 8.2 to 8.6. Neither deck set changed, and the part of their rise that the machine's load explains was not separated. Each bench's decks and their CPU against the long decks they replaced are in the notes of the ring, the supply-induced jitter, the phase spacing, the model, and the ring and loop bench.
 
 Two mismatch decks of the `spacing` bench at ss (seeds 1 and 5), and one of its planted fault's run (seed 8 at ss), stopped at their first operating point and solved on their second attempt with `noopiter`. Every other deck reached its stop time at its first step and operating point option, and no tuning group ran again alone. The ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes), and every deck whose reference fires the detector's clocks starts at 1.5 ps at ff, where the quarter-size injector's correction deck had stopped on 2 ps steps at the late clock's edge (model notes, Decks that stop short).
 
-Each bench's time-out in `signoff/ilcm.toml` covers its wall time on two cores with room to spare. Run with `taskset` on two cores, two benches at a time as `signoff run -j 2` runs them on such a machine, on the decks of commit `9001a4d`, the `loop` bench at ss took 15.9 minutes beside the `model` bench at ff, which took 10.9, and the `dj` bench at ff 10.7 minutes beside the `ring` bench at ff, which took 3.8. The flow took 6.6 minutes and its fault 8.7 on at most two cores (flow notes). The time-outs are 30 minutes for `loop`, 20 for `model` and `dj`, 8 for `ring`, 5 for `spacing` and `logic` and 25 for `flow`.
+Each bench's time-out in `signoff/ilcm.toml` covers its wall time on two cores with room to spare. Run with `taskset` on two cores, two benches at a time as `signoff run -j 2` runs them on such a machine, on the decks of commit `9001a4d`, the `loop` bench at ss took 15.9 minutes beside the `model` bench at ff, which took 10.9, and the `dj` bench at ff 10.7 minutes beside the `ring` bench at ff, which took 3.8. The flow took 6.6 minutes and its fault 8.7 on at most two cores (flow notes). The time-outs are 45 minutes for `loop`, 20 for `model` and `dj`, 8 for `ring`, 5 for `spacing` and `logic` and 25 for `flow`.
 
 ## Running it
 

@@ -66,7 +66,7 @@ The logic (`rtl/ilcm_ctrl.sv`) runs on `clk_ref`, with the divider's edge counte
 
 ## Results
 
-ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, on the schematic unless the run column names the model or a hand run, and the README's results table gives the figures printed beside these rows.
+ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C with the passives 10 % low. "Schematic" is the transistor schematic with every stated wire load, "model" is the phase-domain model fitted to that corner's own block runs. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit `535e00a`, on the schematic unless the run column names the model or another run, and the README's results table gives the figures printed beside these rows.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C wit
 | phase-step bandwidth | 10 to 25 MHz | 16.7 MHz | 17.9 MHz | 19.6 MHz | `model` bench, model |
 | cold start, reset to lock | 20 us or less | 17.2 us | 17.2 us | 17.2 us | `model` bench, model and real logic |
 | closed loop reaches and holds lock | 1 | 1 | 1 | 1 | `loop` bench, two-run form: transistors started in lock, settling on the model |
-| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -37.1 dBc (resting run at code 30, 0.5 ps steps), -32.3 dBc (sign-off, code 29, 2 ps steps) | -30.6 dBc (sign-off, code 45, 2 ps steps) | -36.8 dBc (resting run at code 45, 0.5 ps steps), -39.4 dBc (sign-off, step run, 1.5 ps steps) | `loop` bench, and its decks run by hand on 0.5 ps steps |
+| reference spur at 250 MHz offset, worst of the five phases | -30 dBc or less | -37.1 dBc (resting run at code 30, 0.5 ps steps), -32.3 dBc (code 29, 2 ps steps) | -26.1 dBc at code 44 on 2 ps steps (not met) | -36.8 dBc (resting run at code 45, 0.5 ps steps), -34.1 dBc (code 44, 1.5 ps steps) | `loop` bench through `signoff sim` on commit `2bf931a`, and its decks run by hand on 0.5 ps steps |
 | model against transistors, step bandwidth | 20 % or less | 14.6 % | 7.7 % | 7.9 % | `loop` bench |
 | power, every analog block, 4.0 GHz | 6.5 mW or less | 2.28 mW | | | `loop` bench |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench and reset test, two listed misses |
@@ -86,7 +86,7 @@ ss is 0.665 V and 125 C with the passives 10 % high, ff is 0.735 V and -40 C wit
 | routed logic, setup and hold slack at the slow and fast corners with a 5 % derate | 0 ns or more | 0.947, 0.028 ns | | | `flow` bench, routed logic |
 | routed logic, violations after detailed route and power at 250 MHz | 0, 0.5 mW or less | 0, 0.341 mW | | | `flow` bench, routed logic |
 
-The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 9.38, 15.62 and 13.39 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss (dj notes). In the sign-off the spur row is met at ss by 0.6 dB on its worst phase, ph4, with the detector's window 22.7 ps after the tap's edge there (pulse generator notes). The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff. On 2 ps steps the same decks read the spur 5 to 8.5 dB better than on 0.5 ps steps, and on 1.5 ps steps 2.8 to 3.3 dB better (ring and loop bench notes, Figures against the time step). The spur row therefore gives at tt and ff the worst figure of those decks run by hand on 0.5 ps steps, on the cells of commit `acde6f4` before the DAC's present range segments, beside the sign-off's own. The sign-off's margins, 0.6 dB at ss and 2.3 dB at tt, are smaller than the difference on 2 ps steps, and no deck of the present cells has been run on steps under 2 ps at tt and ss (listed). The spacing row's figures are a new draw of the mismatch on the same ring and buffers, since the DAC's two fewer devices shifted every later device's offset (spacing notes). Rows not met are listed with their reasons in `signoff/pending`.
+The supply-induced figure leaves out the pattern that repeats every reference period, which is the reference spur seen in time and is judged by the spur row. With that pattern kept the locked run reads 9.38, 15.62 and 13.39 ps at tt, ss and ff, which meets the 30 ps row and misses the 15 ps stretch row at ss (dj notes). The spur row fails at ss at code 44, the lower code where tracking rests (listed), with the detector's window 22.7 ps after the tap's edge there (pulse generator notes). The loop and correction decks run on 2 ps steps at tt and ss and on 1.5 ps at ff. On 2 ps steps the same decks read the spur 5 to 8.5 dB better than on 0.5 ps steps, and on 1.5 ps steps 2.8 to 3.3 dB better (ring and loop bench notes, Figures against the time step). The spur row therefore gives at tt and ff the worst figure of those decks run by hand on 0.5 ps steps, on the cells of commit `acde6f4` before the DAC's present range segments, beside the bench's own. The margins at tt and ff, 2.3 dB at code 29 and 4.1 dB at code 44, are smaller than the difference at their steps, and no deck of the present cells has been run on steps under 2 ps at tt (listed). The spacing row's figures are a new draw of the mismatch on the same ring and buffers, since the DAC's two fewer devices shifted every later device's offset (spacing notes). Rows not met are listed with their reasons in `signoff/pending`.
 
 ## Power by block
 

@@ -386,11 +386,13 @@ The ss figures at 1.0 fF are slopes read by hand from the record, since the read
 
 **Time step too small at a clock edge.** The curve's steps deck at tt with 5 ps steps stopped at 6.391 ns, on the first rising edge of `sclk_e`, with "Timestep too small" and the trouble named on `ref_pad` or `xilcm.xrefbuf.mid`, nodes that stood still at that time. The name is the first node in the matrix that failed its convergence test, not the cause. KLU, `trtol=1` and `rshunt=1e12` stopped between 6.390 and 6.395 ns, Gear and `xmu=0.4` earlier, at 3.73 and 2.69 ns, before the first reference edge, and `cshunt=1e-17` took the deck past 6.4 ns and stopped it at the next reference period's clock, 10.406 ns (`build/work/loop/probe`, `build/work/loop/corr_5c`). It looks like the stop of the ff decks at 2 ps on the detector's late clock (loop notes) at a larger step, but that was not shown. The decks keep 2 ps steps.
 
+**Spur over the limit at ss at a code where tracking rests.** With the window's centre +22.7 ps after the tap's edge at ss, the codes where tracking rests lie on the late side of zero correction. The `loop` bench held only the codes that its correction curve placed inside the window, 45 and 46, and left out 46, which reads early in every period, so the spur row read -30.6 dBc at code 45 and was taken as met. On transistors code 44 rests too, as 43 reads late, and reads -26.1 dBc on ph4 (`loop` bench through `signoff sim` at ss on commit `2bf931a`, 2 ps steps). Fix in the bench: it steps out from the curve's codes until the code above reads early and the code below reads late, and the spur row takes the worst of the codes between (ring and loop bench notes). No fix in the cells: the four attempts at the window's centre are in Open problems and the pending list, and the row stays unmet at ss (listed).
+
 ## Open problems
 
 **Window moves with the corner.** On the full circuit the window centre sits -2.2 ps from the tap's edge at tt, +12.2 ps at ss and -15.3 ps at ff (-1.3, +15.2 and -10.9 ps before the gate capacitor). Each clock passes one or two inverters and two `outbuf` copies, the tap one `outbuf`, and those gates slow more at ss and speed up more at ff than the replica stages, whose delay the ring's current sets. The falling ramp also sets where the ring rests against the reference, so the gate capacitor and the 94 nm device moved the rest at each corner by a few picoseconds. Loads on the clock inverters move both clocks but add gate delay of the same kind, so they centre one corner only. The likely fix is clocks with the same gates as the tap's path, one `outbuf` each, with the window set by replica taps and replica loads alone. It was not tried.
 
-**Window late after the phase buffers.** With the 32-fin phase buffers on the ring nodes the window centre lies +11.8 ps from the tap's edge at tt, +22.7 ps at ss and +8.2 ps at ff, tdz 13.8, 13.2 and 13.6 ps (model bench's correction curve, sign-off run of `.ci/run`). The heavier nodes slow the ring's edges, and so the tap's, while the clocks keep the replica stages' old loads. At ss the held code then rests far enough from zero error that the spur reads -29.90 dBc, 0.1 dB over the specification's row. A copy with the early clock's 2 fF removed and the late clock's 3.3 fF cut to 2 fF, run through the loop bench at ss (`signoff sim signoff/ilcm.toml loop --corner ss`), put the centre at +4.2 ps and read -35.9 dBc, but the early clock moved about 28 ps and the late one about 8 ps, so tdz grew to 23.4 ps. The two loads act through drivers of different strength and so do not shift the window as one. It was not run at tt or ff and is not in the cells. Loads on the replica taps 4 and 5 that match the ring node's, or the clocks of the entry above, would move both clocks together.
+**Window late after the phase buffers.** With the 32-fin phase buffers on the ring nodes the window centre lies +11.8 ps from the tap's edge at tt, +22.7 ps at ss and +8.2 ps at ff, tdz 13.8, 13.2 and 13.6 ps (model bench's correction curve, sign-off run of `.ci/run`). The heavier nodes slow the ring's edges, and so the tap's, while the clocks keep the replica stages' old loads. At ss tracking then rests at codes 44 and 45, on the late side of zero error, and code 44 reads -26.1 dBc, over the specification's row (Failures met, listed). A copy with the early clock's 2 fF removed and the late clock's 3.3 fF cut to 2 fF, run through the loop bench at ss (`signoff sim signoff/ilcm.toml loop --corner ss`), put the centre at +4.2 ps and read -35.9 dBc, but the early clock moved about 28 ps and the late one about 8 ps, so tdz grew to 23.4 ps. The two loads act through drivers of different strength and so do not shift the window as one. It was not run at tt or ff and is not in the cells. Loads on the replica taps 4 and 5 that match the ring node's, or the clocks of the entry above, would move both clocks together.
 
 **Late hold on the full circuit.** The late side reaches 14 to 15.5 ps a period, a hold of 0.351 % or more at tt, 0.387 % or more at ss and 0.341 % at ff against the plan's 0.45 %, while the early side holds 0.49 % or more. The ideal-source bench gave 0.459 % or more at tt on an earlier `ring_stage` with weaker inverters. A larger starving device raises the peak current and beta together.
 

@@ -38,9 +38,9 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 ## Loop bench at every corner
 
-The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset once the curve's decks have ended, and keeps those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. It runs in the two-run form of the architecture (Budgets), since the transistor loop settling from its preset took over 30 CPU-minutes a corner (Loop bench over its budget).
+The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset once the curve's decks have ended, and starts from those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. It runs in the two-run form of the architecture (Budgets), since the transistor loop settling from its preset took over 30 CPU-minutes a corner (Loop bench over its budget).
 
-Its decks run two at a time, each started in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth. The run must hold 16 ring cycles in every period and take each step back at a share between 0 and 1 a period, a correction of the right sign, and each step gives that sign's step bandwidth over the six periods after it, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of the highest and lowest held codes lasts 5 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last three. Every record ends 0.5 ns after its last reference edge. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs all of these. The spur is the worse of the resting runs whose code tracking holds (Resting code that tracking would leave), or where neither is held the step run's two periods before its first step, at the code its tracking filter keeps. The step run's own spur is printed as `spur_nearest_dbc`. At ff the first periods of the earlier step runs still held the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
+Its decks run two at a time, each started in lock, the step run beside the resting runs' rounds. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth. The run must hold 16 ring cycles in every period and take each step back at a share between 0 and 1 a period, a correction of the right sign, and each step gives that sign's step bandwidth over the six periods after it, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of those codes lasts 5 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last three. A code reads early or late when its detector reads that way in three quarters of those three periods or more, the tracking filter's share (24 of 32), and is held otherwise. The bench then runs the codes beyond, one on each side at a time, until the code above reads early and the code below reads late, and tracking rests at every code between. With no code between, tracking steps between the two, and both count. A code that reads both ways fails the bench. Every record ends 0.5 ns after its last reference edge. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs the step run, the settling and every code where tracking rests. The spur is the worst of the codes where tracking rests. The step run's own spur is printed as `spur_nearest_dbc`. At ff the first periods of the earlier step runs still held the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
 
 A run starts in lock by the timing of its first reference edge. The correction bench's free-running deck at the preset gives n4's rising edges from the same operating point, and its curve gives n4's rest lead on the reference at zero error (pulse generator notes, Correction curve). The bench moves those edges to the run's code by the codes' measured frequencies and subtracts the lead and the code's resting offset on the curve. In a run through `signoff sim` at tt, with the lead from the curve's periods before its step, the resting runs started 3.7 ps from their rest, and the step runs about 15 ps from it, which they take back within the three periods before their step at a beta near 0.33. Their dac's inputs come from the co-simulation (Step runs' start).
 
@@ -63,7 +63,7 @@ In that run the resting run at code 22 read a spur of -27.1 dBc and did not lock
 
 ## Resting code that tracking would leave
 
-On the cells as built the bench chose codes 31 and 32 at tt as the codes that the detector's window holds, from the correction curve. In a 32-period run of code 32 (that run's deck rerun alone) the phase settled within 0.1 ps, but the detector read in every one of the last ten periods and the spur was -28.7 dBc. The ring's resting edge moves by about 19 ps a code at tt (an LSB of 0.15 % over beta 0.32), more than the 15 ps window, so at most one code rests inside it, and the curve's rest points are a few picoseconds off the transistors'. A code whose detector reads one way in every period is one that the tracking filter steps away from, and the specification's spur row takes the codes that tracking holds. Fix: `spur_dbc` is the worse of the main run's own spur, at the code that its tracking filter keeps, and the spur of each resting run whose detector reads one way in less than 24 of 32 periods, the filter's threshold, which `nukilcm.loop` reads from the parameters of `rtl/ilcm_ftl.sv`. Every resting run's spur, reads and lock are still printed.
+On the cells as built the bench chose codes 31 and 32 at tt as the codes that the detector's window holds, from the correction curve. In a 32-period run of code 32 (that run's deck rerun alone) the phase settled within 0.1 ps, but the detector read in every one of the last ten periods and the spur was -28.7 dBc. The ring's resting edge moves by about 19 ps a code at tt (an LSB of 0.15 % over beta 0.32), more than the 15 ps window, so at most one code rests inside it, and the curve's rest points are a few picoseconds off the transistors'. A code whose detector reads one way in every period is one that the tracking filter steps away from, and the specification's spur row takes the codes that tracking holds. Fix: `spur_dbc` is the worse of the main run's own spur, at the code that its tracking filter keeps, and the spur of each resting run whose detector reads one way in less than 24 of 32 periods, the filter's threshold, which `nukilcm.loop` reads from the parameters of `rtl/ilcm_ftl.sv`. Every resting run's spur, reads and lock are still printed. The spur now comes from the codes where tracking rests alone, found by stepping out from the curve's codes (Loop bench at every corner).
 
 ## Loop on the cells as built
 
@@ -213,6 +213,10 @@ The runner's own Tcl and the Python measurements took 0.25 CPU-minutes or less i
 The loop decks recorded ph0 only, and the spur row was read on it, while the pulse moves the rising edges of n1 and n3 (ph3 and ph4) early once a reference period. The resting run at code 30 of the sign-off run of commit `4743582` at tt, run again with every phase recorded, read ph3 and ph4 displaced 6.4 and 6.6 ps once a period against 0.4 to 0.7 ps on the others, the worst mean interval 0.44 ps short, and its spur -42.2 dBc on ph0 and -43.0 to -43.7 dBc on the others. Fix: the decks record all five phases, each run's spur is read on every phase and `spur_dbc` takes the worst, and the resting runs print each phase's displacement that repeats every reference period and the interval that departs most from a fifth of the ring's period (`locked_displacement_phN_ps`, `locked_interval_error_ps`), which gate nothing. The step run's periods before its first step still drift to their rest, so they give spurs alone.
 
 On the resting runs of the `loop` bench at ss (`signoff sim` on cores 0 and 1 beside the `model` bench, the figures read again from its records after the fix above), the worst phase reads 1.2 dB over ph0: -28.69 dBc on ph4 against -29.91 dBc on ph0 at code 46, with ph3 and ph4 displaced 11.1 and 11.6 ps and the worst interval 0.73 ps short. The first form read the intervals with the spacing bench's limit of 0.1 % on the period's drift between the window's halves, which the step run at ss broke at 0.123 %, and stopped the bench.
+
+## Co-simulation not loaded from a folder with capitals
+
+ngspice lowers the case of the `d_cosim` model's `sim_args` path. From a clone under `/tmp` in a folder named with a capital letter the step run's tracking filter did not load, with "Unable to open input file" and a warning of mismatched co-simulator input counts in the deck's log, and the deck ran on to its end. The step run then held 15 and 16 cycles a period, and the bench read it as not locked at tt and ss and stopped on a negative beta at ff. No fix in the bench, which needs a checkout whose path is in lower case.
 
 ## Figures against the time step
 

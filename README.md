@@ -94,7 +94,7 @@ CPU-minutes, each from the bench's `bench_cpu_min`, and the build's share from t
 
 Two mismatch decks of the `spacing` bench at ss (seeds 1 and 5), and one of its planted fault's run (seed 8 at ss), stopped at their first operating point and solved on their second attempt with `noopiter`. Every other deck reached its stop time at its first step and operating point option, and no tuning group ran again alone. The ring's tuning decks guess every buffer and stack at the held ring's levels (ring notes), and every deck whose reference fires the detector's clocks starts at 1.5 ps at ff, where the quarter-size injector's correction deck had stopped on 2 ps steps at the late clock's edge (model notes, Decks that stop short).
 
-Each bench's time-out in `signoff/ilcm.toml` covers its wall time on two cores with room to spare. Run with `taskset` on two cores, two benches at a time as `signoff run -j 2` runs them on such a machine, on the decks of commit `9001a4d`, the `loop` bench at ss took 15.9 minutes beside the `model` bench at ff, which took 10.9, and the `dj` bench at ff 10.7 minutes beside the `ring` bench at ff, which took 3.8. The flow took 6.6 minutes and its fault 8.7 on at most two cores (flow notes). The time-outs are 45 minutes for `loop`, 20 for `model` and `dj`, 8 for `ring`, 5 for `spacing` and `logic` and 25 for `flow`.
+Each bench's time-out in `signoff/ilcm.toml` covers its wall time on two cores with room to spare. Run with `taskset` on two cores, two benches at a time as `signoff run -j 2` runs them on such a machine, on the decks of commit `9001a4d`, the `loop` bench at ss took 15.9 minutes beside the `model` bench at ff, which took 10.9, and the `dj` bench at ff 10.7 minutes beside the `ring` bench at ff, which took 3.8. The flow took 6.6 minutes and its fault 8.7 on at most two cores (flow notes). In the whole `.ci/run` of commit `8094334`, on another machine of eight cores whose unchanged benches took 1.4 to 2.2 times the CPU of the run of commit `535e00a`, the `model` bench at ff passed its 20-minute time-out, the `dj` benches took 17 to 18 of their 20 minutes and the `loop` benches 32 to 38 of their 45. The time-outs are 60 minutes for `loop`, 40 for `model` and `dj`, 8 for `ring`, 5 for `spacing` and `logic` and 25 for `flow`.
 
 ## Running it
 

@@ -452,7 +452,7 @@ def main(arguments=None):
     # beside the spacing row, gating nothing
     figures.update(locked_phase_figures([rests[code] for code in span]))
     figures["locked"] = int(all(settled) and all(step["corrected"] for _, step in runs)
-                            and all(rests[code]["locked"] for code in span))
+                            and all(rest["locked"] for rest in rests.values()))
     if options.offsets:
         with open(options.offsets, "w") as stream:
             for name, period, count, value in offsets:

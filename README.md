@@ -70,7 +70,7 @@ The passives against the transistors are ff with the passives 10 % high and ss w
 
 The blocks were also measured on their own, outside sign-off, with the benches under `bench/`. Their figures and the design failures met on the way are in `doc/notes/`: the ring and its crossings, the bias and DAC, the pulse generator and injector, the model, the logic, the divider and the buffers, the supply-induced jitter, the phase spacing and the flow. The flicker fit that sets the ring's ratio is in `doc/flicker_fit.md`. The design review and its tests are in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`. `make plots` draws the tuning curves, the lock transient, the phase noise by source and the routed logic into `doc/plots/`.
 
-The `loop` bench takes the two-run form that the specification allows where the transistor loop would take over 30 minutes a corner. The settling is the model's, on the behavioural ring, the correction curve of the whole circuit and the tuning runs at that corner: from the preset, with the edge 80 % of the curve's span late and then early, through reference steps of +20 ps at period 16 and -20 ps at period 28, with the tracking filter's rule, and lock judged on the last ten of 48 periods. On transistors every deck starts in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth, must hold 16 ring cycles in every period and take each step back, and gives the transistors' step bandwidth of each sign. Runs of 5 periods hold the codes that the correction curve places inside the detector's window, each started at its rest from the curve's rest lead and judged on its last three periods. A code reads early or late when its detector reads that way in the tracking filter's share of those periods or more, and is held otherwise. The bench then runs the codes beyond, one on each side at a time, until the code above reads early and the code below reads late. Tracking rests at every code between, and the spur row reads each of those runs on all five phases and takes the worst phase of the worst code. With no code between, tracking steps between the two, and both count. `locked` needs the step run, the settling and every code where tracking rests. Each deck holds the reference and, where it has one, the divider through its operating point, runs with 2 ps steps, and starts again with the next operating point option (plain, `noopiter`, `gminsteps=50`, `rshunt=1e12`, then `uic`) or with 1.5 ps and then 1 ps steps if it stops short, printing each attempt (loop notes).
+The `loop` bench takes the two-run form that the specification allows where the transistor loop would take over 30 minutes a corner. The settling is the model's, on the behavioural ring, the correction curve of the whole circuit and the tuning runs at that corner: from the preset, with the edge 80 % of the curve's span late and then early, through reference steps of +20 ps at period 16 and -20 ps at period 28, with the tracking filter's rule, and lock judged on the last ten of 48 periods. On transistors every deck starts in lock. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth, must hold 16 ring cycles in every period and take each step back, and gives the transistors' step bandwidth of each sign. Runs of 5 periods hold the codes that the correction curve places inside the detector's window, each started at its rest from the curve's rest lead and judged on its last three periods. A code reads early or late when its detector reads that way in the tracking filter's share of those periods or more, and is held otherwise. The bench then runs the codes beyond, one on each side at a time, until the code above reads early and the code below reads late. Tracking rests at every code between, and the spur row reads each of those runs on all five phases and takes the worst phase of the worst code. With no code between, tracking steps between the two, and both count. `locked` needs the step run, the settling and every resting-code run. Each deck holds the reference and, where it has one, the divider through its operating point, runs with 2 ps steps, and starts again with the next operating point option (plain, `noopiter`, `gminsteps=50`, `rshunt=1e12`, then `uic`) or with 1.5 ps and then 1 ps steps if it stops short, printing each attempt (loop notes).
 
 ## Sign-off cost
 

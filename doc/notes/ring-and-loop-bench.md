@@ -40,7 +40,7 @@ Every deck echoes a marker at the end of its control script, and ngspice reaches
 
 The loop bench is `tclsh bench/model.tcl loop`. It finds the preset for 4.0 GHz from the corner's own tuning runs and the correction curve of the whole circuit (the model bench's first steps, without its noise steps), then measures the codes five either side of the preset once the curve's decks have ended, and starts from those whose resting edge the detector's window holds, from the curve's rest point, tdz and window offset. It runs in the two-run form of the architecture (Budgets), since the transistor loop settling from its preset took over 30 CPU-minutes a corner (Loop bench over its budget).
 
-Its decks run two at a time, each started in lock, the step run beside the resting runs' rounds. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth. The run must hold 16 ring cycles in every period and take each step back at a share between 0 and 1 a period, a correction of the right sign, and each step gives that sign's step bandwidth over the six periods after it, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of those codes lasts 5 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last three. A code reads early or late when its detector reads that way in three quarters of those three periods or more, the tracking filter's share (24 of 32), and is held otherwise. The bench then runs the codes beyond, one on each side at a time, until the code above reads early and the code below reads late, and tracking rests at every code between. With no code between, tracking steps between the two, and both count. A code that reads both ways fails the bench. Every record ends 0.5 ns after its last reference edge. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs the step run, the settling and every code where tracking rests. The spur is the worst of the codes where tracking rests. The step run's own spur is printed as `spur_nearest_dbc`. At ff the first periods of the earlier step runs still held the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
+Its decks run two at a time, each started in lock, the step run beside the resting runs' rounds. One step run of 15 reference periods from the held code nearest the target, with the tracking filter in co-simulation, moves the reference 20 ps later at the third edge and back at the ninth. The run must hold 16 ring cycles in every period and take each step back at a share between 0 and 1 a period, a correction of the right sign, and each step gives that sign's step bandwidth over the six periods after it, which `bw_err_pct` compares with the model's iteration of the curve from the same rest point for the same step. One run at each of those codes lasts 5 periods with the codes held, and must hold 16 cycles a period with a phase spread under 2 ps over its last three. A code reads early or late when its detector reads that way in three quarters of those three periods or more, the tracking filter's share (24 of 32), and is held otherwise. The bench then runs the codes beyond, one on each side at a time, until the code above reads early and the code below reads late, and tracking rests at every code between. With no code between, tracking steps between the two, and both count. A code that reads both ways fails the bench. Every record ends 0.5 ns after its last reference edge. The settling is the model's. From the preset, with the edge 80 % of the curve's measured span late and then early, `nukilcm.loop` iterates the curve period by period with the tracking filter's rule and the codes' frequencies from the bench's own tuning runs, through the same +20 and -20 ps steps at periods 16 and 28 as the earlier 48-period transistor run, and judges lock on the last ten periods. `locked` needs the step run, the settling and every resting-code run. The spur is the worst of the codes where tracking rests. The step run's own spur is printed as `spur_nearest_dbc`. At ff the first periods of the earlier step runs still held the start's settling and read -27.4 dBc, against -28.1 dBc for the resting run at the same code (run through `signoff sim`).
 
 A run starts in lock by the timing of its first reference edge. The correction bench's free-running deck at the preset gives n4's rising edges from the same operating point, and its curve gives n4's rest lead on the reference at zero error (pulse generator notes, Correction curve). The bench moves those edges to the run's code by the codes' measured frequencies and subtracts the lead and the code's resting offset on the curve. In a run through `signoff sim` at tt, with the lead from the curve's periods before its step, the resting runs started 3.7 ps from their rest, and the step runs about 15 ps from it, which they take back within the three periods before their step at a beta near 0.33. Their dac's inputs come from the co-simulation (Step runs' start).
 

@@ -146,7 +146,7 @@ proc loop_bench {settings figures} {
     set code [dict get $figures code]
 
     # codes around the preset once the correction curve's deck has ended, as the tuning
-    # runs take two processes, and the highest and lowest that tracking holds there
+    # runs take two processes, and the codes that the curve holds there
     set correction [finish_correction [dict get $figures correction_job]]
     set runs {}
     for {set near [expr {max(0, $code - $near_codes)}]} {$near <= min(63, $code + $near_codes)} {incr near} {
